@@ -1,0 +1,1 @@
+"""Ageing characteriser for the constraint arcs of sky130 sequential cells."""

@@ -1,0 +1,534 @@
+"""Characterisation of one cell at one corner"""
+
+import itertools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import jobs, measure, spice
+from .flop import Flop
+from .libwriter import CellModel, LeakageState, PinModel, TimingModel
+from .logic import Function
+from .plan import Cell, State, TimingGroup, plan_cell
+from .stimulus import Thresholds, nodesets, pin_source, pin_vector, trial_script, vector_lines
+from .table import Table
+
+DELAY_TOLERANCE = 0.1e-12
+CONSTRAINT_TOLERANCE = measure.STOP
+CAPACITANCE_SLEW_INDEX = 3
+CAPACITANCE_WINDOW = 1e-9
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def plan_of(kit_cell):
+    """The arc plan's view of a kit cell."""
+    if kit_cell.ff is None:
+        raise CharacteriseError(f"{kit_cell.name} has no ff group; latches are not built yet")
+    ff = kit_cell.ff
+    flop = Flop.from_group(ff.variables, {
+        "clocked_on": ff.clocked_on, "next_state": ff.next_state, "clear": ff.clear,
+        "preset": ff.preset, "clear_preset_var1": ff.clear_preset_var1})
+    inputs = [pin.name for pin in kit_cell.pins.values() if pin.direction == "input"]
+    outputs = {pin.name: pin.function for pin in kit_cell.pins.values() if pin.direction == "output"}
+    timing = [TimingGroup(group.pin, group.related_pin, group.timing_type,
+                          {kind: (tuple(grid.index_1), tuple(grid.index_2) if grid.index_2 is not None else ())
+                           for kind, grid in group.tables.items()},
+                          group.related_output_pin or "")
+              for group in kit_cell.timing]
+    return Cell(kit_cell.name, inputs, outputs, flop, timing)
+
+
+def thresholds_of(kit):
+    limits = kit.thresholds
+    return Thresholds(
+        input_rise=limits.input_threshold_pct_rise / 100,
+        input_fall=limits.input_threshold_pct_fall / 100,
+        output_rise=limits.output_threshold_pct_rise / 100,
+        output_fall=limits.output_threshold_pct_fall / 100,
+        slew_lower_rise=limits.slew_lower_threshold_pct_rise / 100,
+        slew_upper_rise=limits.slew_upper_threshold_pct_rise / 100,
+        slew_lower_fall=limits.slew_lower_threshold_pct_fall / 100,
+        slew_upper_fall=limits.slew_upper_threshold_pct_fall / 100,
+        slew_derate=limits.slew_derate_from_library,
+    )
+
+
+def check_driver(kit):
+    """The decks drive straight ramps, so the library's waveform must be one."""
+    waveform = kit.driver_waveform
+    for row in waveform.values:
+        span = row[-1] - row[0]
+        for voltage, time in zip(waveform.index_2, row):
+            if abs(row[0] + voltage * span - time) > 1e-6 * span:
+                raise CharacteriseError(f"{kit.path}: driver waveform {waveform.name} is not a straight ramp")
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: str
+    delays: dict = field(default_factory=dict)  # arc name -> point -> (delay s, slew s, state label)
+    constraints: dict = field(default_factory=dict)  # arc name -> point -> (value s, state label, at floor)
+    searches: dict = field(default_factory=dict)  # arc name -> state label -> point -> Search
+    screens: dict = field(default_factory=dict)  # arc name -> state label -> point -> value
+    checks: dict = field(default_factory=dict)  # arc name -> state label -> point -> (skew, passed)
+    capacitance: dict = field(default_factory=dict)  # pin -> (rise F, fall F)
+    leakage: dict = field(default_factory=dict)  # when -> W
+    transients: int = 0
+    core_seconds: float = 0.0
+    jobs: int = 0
+
+
+def carried_states(values, tolerance):
+    """States to measure at every point: the fewest that hold the largest value at each
+    screened point within the tolerance. values maps a state to {point: value}."""
+    states = list(values)
+    if not states:
+        raise CharacteriseError("no state to screen")
+    points = list(values[states[0]])
+    if any(set(values[state]) != set(points) for state in states):
+        raise CharacteriseError("the screened states do not share their points")
+    covers = {}
+    for state in states:
+        covers[state] = {point for point in points
+                         if values[state][point] >= max(values[other][point] for other in states) - tolerance}
+    chosen = []
+    open_points = set(points)
+    while open_points:
+        best = max(states, key=lambda state: (len(covers[state] & open_points), -states.index(state)))
+        chosen.append(best)
+        open_points -= covers[best]
+    return chosen
+
+
+def largest(values_by_state):
+    """Per point, the state with the largest value: {point: (value, state)}."""
+    merged = {}
+    for state, values in values_by_state.items():
+        for point, value in values.items():
+            if point not in merged or value > merged[point][0]:
+                merged[point] = (value, state)
+    return merged
+
+
+def corner_estimate(arc, corner_values, points):
+    """Bilinear estimates at inner points from the four corner values of a table."""
+    first_1, last_1 = arc.index_1[0], arc.index_1[-1]
+    first_2, last_2 = arc.index_2[0], arc.index_2[-1]
+    last_i, last_j = len(arc.index_1) - 1, len(arc.index_2) - 1
+    estimates = {}
+    for i, j in points:
+        u = (arc.index_1[i] - first_1) / (last_1 - first_1)
+        v = (arc.index_2[j] - first_2) / (last_2 - first_2)
+        estimates[(i, j)] = ((1 - u) * (1 - v) * corner_values[(0, 0)] + (1 - u) * v * corner_values[(0, last_j)]
+                             + u * (1 - v) * corner_values[(last_i, 0)] + u * v * corner_values[(last_i, last_j)])
+    return estimates
+
+
+def state_key(state):
+    return (state.levels, state.stored)
+
+
+def when_state(cell, when):
+    """The input levels and stored value of a leakage condition such as "RESET_B&!CLK&D&Q"."""
+    literals = [literal.strip() for literal in when.split("&")]
+    levels = {}
+    outputs = {}
+    for literal in literals:
+        name = literal.lstrip("!")
+        value = 0 if literal.startswith("!") else 1
+        if name in cell.inputs:
+            levels[name] = value
+        elif name in cell.outputs:
+            outputs[name] = value
+        else:
+            raise CharacteriseError(f"leakage condition {when!r} names {name}, which is no pin")
+    if set(levels) != set(cell.inputs):
+        raise CharacteriseError(f"leakage condition {when!r} leaves inputs open")
+    stored_values = [stored for stored in (0, 1)
+                     if all(cell.flop.output(cell.outputs[pin], stored) == value for pin, value in outputs.items())]
+    forced = cell.flop.forced(levels)
+    if forced is not None:
+        stored_values = [stored for stored in stored_values if stored == forced]
+    if len(stored_values) != 1:
+        raise CharacteriseError(f"leakage condition {when!r} does not fix the stored state")
+    stored = stored_values[0]
+    output = next(iter(cell.outputs))
+    start = cell.flop.output(cell.outputs[output], stored)
+    return State(tuple(sorted(levels.items())), stored, start, start, "hold")
+
+
+def every_state(cell):
+    """Every legal input state and stored value, for the capacitance runs."""
+    output = next(iter(cell.outputs))
+    states = []
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        levels = dict(zip(cell.inputs, values))
+        for stored in (0, 1):
+            forced = cell.flop.forced(levels)
+            if forced is not None and forced != stored:
+                continue
+            start = cell.flop.output(cell.outputs[output], stored)
+            states.append(State(tuple(sorted(levels.items())), stored, start, start, "hold"))
+    return states
+
+
+class Characteriser:
+    """Runs every job of one cell at one corner and gathers the tables."""
+
+    def __init__(self, kit, kit_cell, corner, netlist, root, ports, models=""):
+        self.kit = kit
+        self.kit_cell = kit_cell
+        self.cell = plan_of(kit_cell)
+        self.corner = corner
+        self.netlist = Path(netlist).resolve()
+        self.root = Path(root)
+        self.folder = self.root / "build" / "runs" / corner.name / kit_cell.name
+        check_driver(kit)
+        self.arcs = plan_cell(self.cell)
+        delay_loads = [arc.index_2[0] for arc in self.arcs if arc.kind == "delay"]
+        self.setting = measure.Setting(
+            cell=self.cell,
+            netlist=str(self.netlist),
+            ports=ports,
+            corner=corner,
+            thresholds=thresholds_of(kit),
+            driver=kit.driver_waveform,
+            time_unit=kit.units.time.scale,
+            capacitance_unit=kit.units.capacitive_load.scale,
+            constraint_load=min(delay_loads),
+            models=models,
+        )
+        self.result = CellResult(kit_cell.name, corner.name)
+        self.nodes = {}
+        self.folders = []
+
+    def job(self, name, deck, scripts, outputs=()):
+        folder = self.folder / name
+        self.folders.append(folder)
+        return jobs.Job(name, folder, deck, scripts, inputs=(self.netlist,), outputs=outputs)
+
+    def run(self, batch, label):
+        records = jobs.run_all(batch, f"{self.kit_cell.name} {self.corner.name} {label}")
+        self.result.jobs += len(batch)
+        for found in records.values():
+            self.result.transients += sum(1 for record in found if record["record"] in
+                                          ("trial", "capacitance", "state"))
+        return records
+
+    # states
+    def find_states(self):
+        output = next(iter(self.cell.outputs))
+        wanted = {}
+        for arc in self.arcs:
+            for state in arc.states:
+                wanted.setdefault(state_key(state), (state, arc.output))
+        for state in every_state(self.cell):
+            wanted.setdefault(state_key(state), (state, output))
+        for when in self.kit_cell.leakage_when:
+            state = when_state(self.cell, when)
+            wanted.setdefault(state_key(state), (state, output))
+        listed = list(wanted.values())
+        deck, scripts = measure.state_deck(self.setting, listed)
+        outputs = tuple(f"state_{number}.nodes" for number in range(len(listed)))
+        job = self.job("states", deck, scripts, outputs)
+        records = self.run([job], "states")[job.name]
+        found = measure.read_states(records, job.folder, listed)
+        for (state, _), text in zip(listed, found):
+            self.nodes[state_key(state)] = text
+
+    # delays
+    def delay_job(self, arc, number, state, points, tag):
+        deck, scripts = measure.delay_deck(self.setting, arc, state, self.nodes[state_key(state)], points)
+        return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
+
+    def delays(self):
+        screens, tables = [], []
+        for arc in self.arcs:
+            if arc.kind != "delay":
+                continue
+            if len(arc.states) == 1:
+                tables.append((arc, 0, self.delay_job(arc, 0, arc.states[0], arc.points(), "table")))
+            else:
+                for number, state in enumerate(arc.states):
+                    screens.append((arc, number, self.delay_job(arc, number, state, arc.corners(), "screen")))
+        records = self.run([job for _, _, job in screens + tables], "delay screens and single-state tables")
+
+        carried = {}
+        for arc in self.arcs:
+            if arc.kind != "delay" or len(arc.states) == 1:
+                continue
+            values = {}
+            for screened_arc, number, job in screens:
+                if screened_arc is arc:
+                    found = measure.read_delays(records[job.name], arc, arc.states[number], arc.corners())
+                    values[number] = {point: found[point][0] for point in found}
+            self.result.screens[arc.name] = {arc.states[n].label(): v for n, v in values.items()}
+            carried[arc.name] = carried_states(values, DELAY_TOLERANCE)
+            for number in carried[arc.name]:
+                tables.append((arc, number, self.delay_job(arc, number, arc.states[number], arc.points(), "table")))
+        more = [job for arc, number, job in tables if arc.name in carried]
+        records.update(self.run(more, "delay tables of the slowest states"))
+
+        for arc in self.arcs:
+            if arc.kind != "delay":
+                continue
+            by_state = {}
+            pairs = {}
+            for table_arc, number, job in tables:
+                if table_arc is arc:
+                    found = measure.read_delays(records[job.name], arc, arc.states[number], arc.points())
+                    by_state[number] = {point: value[0] for point, value in found.items()}
+                    pairs[number] = found
+            merged = largest(by_state)
+            self.result.delays[arc.name] = {
+                point: (pairs[number][point][0], pairs[number][point][1], arc.states[number].label())
+                for point, (_, number) in merged.items()}
+
+    def output_edge(self):
+        """The fastest full output edge at the constraint load, from the delay tables."""
+        edges = []
+        for arc in self.arcs:
+            if arc.kind == "delay" and arc.index_2[0] * self.setting.capacitance_unit == self.setting.load():
+                delay, slew, _ = self.result.delays[arc.name][(0, 0)]
+                edges.append(slew * self.setting.thresholds.slew_derate / self.setting.swing())
+        if not edges:
+            raise CharacteriseError("no delay table gives the output edge at the constraint load")
+        return min(edges)
+
+    # constraints
+    def constraint_job(self, arc, number, state, points, tag, warm=None):
+        deck, scripts = measure.constraint_deck(self.setting, arc, state, self.nodes[state_key(state)], points,
+                                                warm=warm)
+        return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
+
+    def sweep_job(self, arc, number, state, skews, tag):
+        deck, scripts = measure.sweep_deck(self.setting, arc, state, self.nodes[state_key(state)], skews)
+        return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
+
+    def constraints(self):
+        """The largest requirement over every state at every point of each table.
+
+        One state is searched at the table's corners first. Every other state is then
+        tried once at that limit: where it passes, its own limit is no larger, and
+        where it fails, it is searched there too. The states that hold the largest
+        limit at some corner are searched at the inner points, which on a two-axis
+        table start from a bracket around the bilinear estimate from the corners.
+        """
+        self.setting.output_edge = self.output_edge()
+        arcs = [arc for arc in self.arcs if arc.kind != "delay"]
+        first = {arc.name: next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0)
+                 for arc in arcs}
+        searched = {arc.name: {number: {} for number in range(len(arc.states))} for arc in arcs}
+
+        batch = []
+        for arc in arcs:
+            number = first[arc.name]
+            batch.append((arc, number, arc.corners(),
+                          self.constraint_job(arc, number, arc.states[number], arc.corners(), "corners")))
+        self.read_constraint_batch(batch, "constraints at the corners of each table", searched)
+
+        checks = []
+        for arc in arcs:
+            limits = {point: search.value for point, search in searched[arc.name][first[arc.name]].items()}
+            for number, state in enumerate(arc.states):
+                if number != first[arc.name]:
+                    skews = {point: [limits[point]] for point in arc.corners()}
+                    checks.append((arc, number, skews, self.sweep_job(arc, number, state, skews, "check")))
+        records = self.run([entry[-1] for entry in checks], "other states at the corner limits")
+        batch = []
+        for arc, number, skews, job in checks:
+            state = arc.states[number]
+            found = measure.read_sweep(records[job.name], arc, skews, f"{arc.name} from {state.label()}")
+            self.result.checks.setdefault(arc.name, {})[state.label()] = {
+                point: pairs[0] for point, pairs in found.items()}
+            failing = [point for point, pairs in found.items() if not pairs[0][1]]
+            if failing:
+                warm = {point: skews[point][0] for point in failing}
+                batch.append((arc, number, failing,
+                              self.constraint_job(arc, number, state, failing, "worse", warm)))
+        self.read_constraint_batch(batch, "states that need more at a corner", searched)
+
+        batch = []
+        for arc in arcs:
+            values = {number: {point: by_point[point].value if point in by_point else float("-inf")
+                               for point in arc.corners()}
+                      for number, by_point in searched[arc.name].items()}
+            merged = {point: value for point, (value, _) in largest(values).items()}
+            keep = carried_states(values, CONSTRAINT_TOLERANCE)
+            self.result.screens[arc.name] = {arc.states[n].label(): {point: (v if v > float("-inf") else None)
+                                                                     for point, v in values[n].items()}
+                                             for n in values}
+            inner = [point for point in arc.points() if point not in arc.corners()]
+            for number in keep:
+                if inner:
+                    warm = corner_estimate(arc, merged, inner) if arc.index_2 else None
+                    batch.append((arc, number, inner,
+                                  self.constraint_job(arc, number, arc.states[number], inner, "inner", warm)))
+        self.read_constraint_batch(batch, "constraints inside the tables of the worst states", searched)
+
+        for arc in arcs:
+            by_state = {number: {point: search.value for point, search in by_point.items()}
+                        for number, by_point in searched[arc.name].items() if by_point}
+            merged = largest(by_state)
+            if set(merged) != set(arc.points()):
+                raise CharacteriseError(f"{arc.name}: points {sorted(set(arc.points()) - set(merged))} unsearched")
+            self.result.constraints[arc.name] = {
+                point: (value, arc.states[number].label(), searched[arc.name][number][point].at_floor)
+                for point, (value, number) in merged.items()}
+            self.result.searches[arc.name] = {arc.states[number].label(): by_point
+                                              for number, by_point in searched[arc.name].items() if by_point}
+
+    def read_constraint_batch(self, batch, label, searched):
+        records = self.run([entry[-1] for entry in batch], label)
+        for arc, number, points, job in batch:
+            found = measure.read_searches(records[job.name], arc, arc.states[number], points)
+            searched[arc.name][number].update(found)
+
+    # capacitance and leakage
+    def capacitance_jobs(self):
+        slews = [arc.index_1 for arc in self.arcs if arc.kind == "delay"][0]
+        slew = slews[min(CAPACITANCE_SLEW_INDEX, len(slews) - 1)]
+        ramp = self.setting.ramp(slew)
+        batch = []
+        for number, state in enumerate(every_state(self.cell)):
+            levels = dict(state.levels)
+            blocks = [f"let ramp = {spice.number(ramp)}",
+                      f"let window = {spice.number(CAPACITANCE_WINDOW)}",
+                      f"let tmax = {spice.number(min(ramp / measure.EDGE_STEPS, measure.STEP_CAP))}"]
+            scripts = {}
+            for pin in self.cell.inputs:
+                lines = []
+                for other in self.cell.inputs:
+                    level = levels[other] * self.corner.vdd
+                    points = [("0", spice.number(level))]
+                    if other == pin:
+                        points += [("anchor - ramp / 2", spice.number(level)),
+                                   ("anchor + ramp / 2", spice.number((1 - levels[other]) * self.corner.vdd))]
+                    lines += vector_lines(other, points)
+                edge = "fall" if levels[pin] else "rise"
+                name = f"charge_{pin.lower()}"
+                scripts[name] = spice.render(spice.template("capacitance"), pin=pin, edge=edge,
+                                             state=state.label(), stimulus="\n".join(lines),
+                                             source=pin_source(pin))
+                blocks.append(name)
+            title = f"capacitance of {self.cell.name} at {self.corner.name} from {state.label()}"
+            deck = self.setting.circuit(title, next(iter(self.cell.outputs)), self.setting.load(),
+                                        self.nodes[state_key(state)])
+            batch.append((state, self.job(f"capacitance.s{number}", deck + measure.control(self.setting, "\n".join(blocks)), scripts)))
+        return batch
+
+    def leakage_jobs(self):
+        batch = []
+        output = next(iter(self.cell.outputs))
+        for number, when in enumerate(self.kit_cell.leakage_when):
+            state = when_state(self.cell, when)
+            levels = dict(state.levels)
+            sources = "\n".join(f"{pin_source(pin)} {pin.lower()} 0 {spice.number(levels[pin] * self.corner.vdd)}"
+                                for pin in self.cell.inputs)
+            terms = [f"{spice.number(self.corner.vdd)} * i(vvpwr)", f"{spice.number(self.corner.vdd)} * i(vvpb)"]
+            terms += [f"{spice.number(levels[pin] * self.corner.vdd)} * i({pin_source(pin)})"
+                      for pin in self.cell.inputs if levels[pin]]
+            deck = spice.render(
+                spice.template("leakage.sp"),
+                title=f"leakage of {self.cell.name} at {self.corner.name} when {when}",
+                models=self.setting.models or spice.model_lines(self.corner.process),
+                netlist=str(self.netlist), temp=spice.number(self.corner.temp),
+                vdd=spice.number(self.corner.vdd), sources=sources,
+                ports=" ".join(port.lower() for port in self.setting.ports), cell=self.cell.name,
+                nodesets=self.nodes[state_key(state)], power=f"-({' + '.join(terms)})",
+                output=output.lower())
+            batch.append((when, state, self.job(f"leakage.s{number}", deck, {})))
+        return batch
+
+    def capacitance_and_leakage(self):
+        capacitance = self.capacitance_jobs()
+        leakage = self.leakage_jobs()
+        records = self.run([job for _, job in capacitance] + [job for _, _, job in leakage],
+                           "capacitance and leakage")
+        rises = {pin: [] for pin in self.cell.inputs}
+        falls = {pin: [] for pin in self.cell.inputs}
+        for state, job in capacitance:
+            found = [record for record in records[job.name] if record["record"] == "capacitance"]
+            if len(found) != len(self.cell.inputs):
+                raise CharacteriseError(f"{job.folder}: {len(found)} capacitance runs of {len(self.cell.inputs)}")
+            levels = dict(state.levels)
+            for pin, record in zip(self.cell.inputs, found):
+                (falls if levels[pin] else rises)[pin].append(record["capacitance"])
+        for pin in self.cell.inputs:
+            if not rises[pin] or not falls[pin]:
+                raise CharacteriseError(f"{pin} has no rising or no falling capacitance run")
+            self.result.capacitance[pin] = (max(rises[pin]), max(falls[pin]))
+        for when, state, job in leakage:
+            found = [record for record in records[job.name] if record["record"] == "leakage"]
+            if len(found) != 1:
+                raise CharacteriseError(f"{job.folder}: no leakage record")
+            level = found[0]["output"]
+            if abs(level - state.start * self.corner.vdd) > 0.1 * self.corner.vdd:
+                raise CharacteriseError(f"{job.folder}: the operating point left state {when}")
+            if found[0]["power"] <= 0:
+                raise CharacteriseError(f"{job.folder}: leakage of {when} is not positive")
+            self.result.leakage[when] = found[0]["power"]
+
+    def characterise(self):
+        print(f"{self.kit_cell.name} at {self.corner.name}: {len(self.arcs)} arcs", flush=True)
+        self.find_states()
+        self.delays()
+        self.capacitance_and_leakage()
+        self.constraints()
+        self.result.core_seconds = jobs.core_seconds(self.folders)
+        return self.result
+
+
+def cell_model(kit, kit_cell, result):
+    """The written view of a characterised cell, in the library's units."""
+    time = kit.units.time.scale
+    capacitance = kit.units.capacitive_load.scale
+    power = kit.units.leakage_power.scale
+    cell = plan_of(kit_cell)
+    arcs = {arc.name: arc for arc in plan_cell(cell)}
+    pins = []
+    for pin in kit_cell.pins.values():
+        model = PinModel(name=pin.name, direction=pin.direction, clock=pin.clock, function=pin.function,
+                         max_transition=pin.max_transition, max_capacitance=pin.max_capacitance,
+                         related_power_pin=pin.related_power_pin, related_ground_pin=pin.related_ground_pin)
+        if pin.name in result.capacitance:
+            rise, fall = result.capacitance[pin.name]
+            model.rise_capacitance = rise / capacitance
+            model.fall_capacitance = fall / capacitance
+            model.capacitance = (rise + fall) / 2 / capacitance
+        for group in pin.timing:
+            tables = {}
+            for kind, grid in group.tables.items():
+                for arc in arcs.values():
+                    if (arc.pin, arc.related, arc.timing_type) != (group.pin, group.related_pin, group.timing_type):
+                        continue
+                    if arc.kind == "delay" and kind in (arc.table, arc.table.replace("cell_", "") + "_transition"):
+                        which = 0 if kind == arc.table else 1
+                        values = result.delays[arc.name]
+                        tables[kind] = (grid.template, grid_table(arc, lambda point: values[point][which] / time))
+                    elif arc.kind != "delay" and kind == arc.table:
+                        values = result.constraints[arc.name]
+                        tables[kind] = (grid.template, grid_table(arc, lambda point: values[point][0] / time))
+            missing = set(group.tables) - set(tables)
+            if missing:
+                raise CharacteriseError(f"{kit_cell.name}: no measured table for {sorted(missing)} of "
+                                        f"{group.timing_type} {group.related_pin} to {group.pin}")
+            model.timing.append(TimingModel(
+                related_pin=group.related_pin, timing_type=group.timing_type, tables=tables,
+                timing_sense=group.timing_sense, related_output_pin=group.related_output_pin,
+                when=group.when, sdf_cond=group.sdf_cond,
+                violation_delay_degrade_pct=group.violation_delay_degrade_pct))
+        pins.append(model)
+    leakage = [LeakageState(when, result.leakage[when] / power) for when in kit_cell.leakage_when]
+    return CellModel(name=kit_cell.name, area=kit_cell.area, footprint=kit_cell.footprint,
+                     pg_pins=kit_cell.pg_pins, ff=kit_cell.ff, leakage=leakage, pins=pins)
+
+
+def grid_table(arc, value):
+    if arc.index_2:
+        rows = [[value((i, j)) for j in range(len(arc.index_2))] for i in range(len(arc.index_1))]
+        return Table(arc.index_1, arc.index_2, rows)
+    return Table(arc.index_1, None, [value((i, None)) for i in range(len(arc.index_1))])

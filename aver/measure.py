@@ -1,0 +1,411 @@
+"""Measurement decks: delay tables and constraint searches"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .stimulus import Thresholds, nodesets, pin_source, preamble_script, trial_script
+
+STEP_CAP = 5e-12
+EDGE_STEPS = 20
+CONSTRAINT_WINDOW = 0.6e-9
+DELAY_WINDOW = 0.6e-9
+DELAY_WINDOW_PER_FARAD = 25e-9 / 1e-12
+COLD_LOW = -1.5e-9
+COLD_HIGH = 2.5e-9
+REFERENCE_SKEW = 5e-9
+STOP = 0.2e-12
+PASS_FAIL_STOP = 2e-12
+STEP_LIMIT = 40
+WARM_WIDTH = 50e-12
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Setting:
+    """Everything a deck of one cell at one corner needs."""
+
+    cell: object  # plan.Cell
+    netlist: str
+    ports: list
+    corner: Corner
+    thresholds: Thresholds
+    driver: object  # table.Table of the normalized driver waveform
+    time_unit: float = 1e-9
+    capacitance_unit: float = 1e-12
+    constraint_load: float = 0.0005
+    models: str = ""
+    step_factor: float = 1.0
+    degrade: float = 0.1
+    output_edge: float | None = None
+
+    def ramp(self, slew):
+        """Full 0 to 100 % time of the library's driver at a slew in library units."""
+        starts = self.driver.values[:, 0]
+        ends = self.driver.values[:, -1]
+        index = np.asarray(self.driver.index_1, dtype=float)
+        span = np.interp(slew, index, ends - starts, left=np.nan, right=np.nan)
+        if not np.isfinite(span):
+            raise MeasureError(f"slew {slew} lies outside the driver waveform's index")
+        return float(span) * self.time_unit
+
+    def load(self):
+        """Output load of the constraint searches, in farads."""
+        return self.constraint_load * self.capacitance_unit
+
+    def swing(self):
+        """Share of the full edge between the slew thresholds."""
+        lower = min(self.thresholds.slew_lower_rise, self.thresholds.slew_lower_fall)
+        upper = max(self.thresholds.slew_upper_rise, self.thresholds.slew_upper_fall)
+        return upper - lower
+
+    def cap(self, fastest_ramp):
+        """Step cap of a constraint run: its input ramps and the cell's fastest output edge."""
+        if self.output_edge is None:
+            raise MeasureError("the output edge at the constraint load is not measured yet")
+        return min(fastest_ramp / EDGE_STEPS, self.output_edge / EDGE_STEPS, STEP_CAP) / self.step_factor
+
+    def circuit(self, title, output, load, nodes):
+        sources = "\n".join(f"{pin_source(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.cell.inputs)
+        return spice.render(
+            spice.template("circuit.sp"),
+            title=title,
+            models=self.models or spice.model_lines(self.corner.process),
+            netlist=self.netlist,
+            temp=spice.number(self.corner.temp),
+            vdd=spice.number(self.corner.vdd),
+            sources=sources,
+            ports=" ".join(port.lower() for port in self.ports),
+            cell=self.cell.name,
+            output=output.lower(),
+            load=spice.number(load),
+            nodesets=nodes,
+        )
+
+
+def control(setting, body):
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "setcs sourcepath = ( $sourcepath . )",
+        "setplot const",
+        f"let vdd = {spice.number(setting.corner.vdd)}",
+        "let t_ready = 0",
+        body,
+        'echo "aver done"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def state_deck(setting, states):
+    """Preamble transients that leave each state's node voltages in state_N.nodes.
+
+    states is a list of (state, output pin).
+    """
+    scripts = {}
+    calls = []
+    for number, (state, output) in enumerate(states):
+        name = f"preamble_{number}"
+        scripts[name] = preamble_script(setting.cell, state, output, setting.corner.vdd,
+                                        f"state_{number}.nodes")
+        calls.append(name)
+    title = f"states of {setting.cell.name} at {setting.corner.name}"
+    deck = setting.circuit(title, states[0][1], setting.load(), "")
+    return deck + control(setting, "\n".join(calls)), scripts
+
+
+def read_states(records, folder, states):
+    found = [record for record in records if record["record"] == "state"]
+    if len(found) != len(states):
+        raise MeasureError(f"{len(found)} states reached of {len(states)}")
+    nodes = []
+    for number, ((state, output), record) in enumerate(zip(states, found)):
+        if not record["ready_ok"]:
+            raise MeasureError(f"the preamble misses state {state.label()}")
+        path = Path(folder) / f"state_{number}.nodes"
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+        nodes.append(nodesets(path.read_text(), output))
+    return nodes
+
+
+def minimum(terms):
+    result = terms[0]
+    for term in terms[1:]:
+        result = f"(({result}) + ({term}) - abs(({result}) - ({term}))) / 2"
+    return result
+
+
+def delay_order(points):
+    """Points with the fastest input first, so that each load's output edge is known early."""
+    ordered = sorted(points, key=lambda point: (point[0], point[1]))
+    first = {j for i, j in ordered if i == 0}
+    missing = {j for i, j in ordered if j not in first}
+    if missing:
+        raise MeasureError(f"delay points at loads {sorted(missing)} lack the fastest input slew")
+    return ordered
+
+
+def delay_deck(setting, arc, state, nodes, points):
+    """One transient per point of a delay table, from one state.
+
+    The step cap follows the fastest edge of each run, input or output; the
+    output edge at each load comes from the run with the fastest input there.
+    """
+    scripts = {"trial": trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd,
+                                     with_slew=True)}
+    swing = setting.swing()
+    blocks = [f"let edge_out = vector({len(arc.index_2)})", f"let edge_out = edge_out * 0 + 1"]
+    for point in delay_order(points):
+        i, j = point
+        ramp = setting.ramp(arc.index_1[i])
+        load = arc.index_2[j] * setting.capacitance_unit
+        cap = minimum([spice.number(ramp / EDGE_STEPS), f"edge_out[{j}] / {EDGE_STEPS}",
+                       spice.number(STEP_CAP)])
+        lines = [
+            f"* slew {arc.index_1[i]}, load {arc.index_2[j]}",
+            f"let point = {i * len(arc.index_2) + j}",
+            "let nstep = 0",
+            "let reference = 0",
+            "let dref = 1",
+            "let degrade = 0",
+            "let skew = 0",
+            f"let ramp_related = {spice.number(ramp)}",
+            f"let ramp_constrained = {spice.number(ramp)}",
+            f"let tmax = {cap} / {spice.number(setting.step_factor)}",
+            f"let window = {spice.number(DELAY_WINDOW + DELAY_WINDOW_PER_FARAD * load)}",
+            f"alter cload = {spice.number(load)}",
+            "trial",
+        ]
+        if i == 0:
+            lines.append(f"let edge_out[{j}] = slew * {spice.number(setting.thresholds.slew_derate)} / {spice.number(swing)}")
+        blocks.append("\n".join(lines))
+    title = f"delay {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
+    deck = setting.circuit(title, arc.output, arc.index_2[0] * setting.capacitance_unit, nodes)
+    return deck + control(setting, "\n\n".join(blocks)), scripts
+
+
+def read_delays(records, arc, state, points):
+    """Delay and slew in seconds at each point; a failed measure fails."""
+    trials = [record for record in records if record["record"] == "trial"]
+    if len(trials) != len(points):
+        raise MeasureError(f"{arc.name}: {len(trials)} trials for {len(points)} points")
+    found = {}
+    for point, trial in zip(points, trials):
+        where = f"{arc.name} from {state.label()} at point {point}"
+        if not trial["ready_ok"]:
+            raise MeasureError(f"{where}: the output did not start from its level")
+        if not trial["pf_ok"] or trial["delay"] >= 1:
+            raise MeasureError(f"{where}: the output did not switch")
+        found[point] = (trial["delay"], trial["slew"])
+    return found
+
+
+def search_block(setting, arc, point, warm=None, cold=None):
+    i, j = point
+    related = setting.ramp(arc.index_1[i])
+    if arc.kind == "pulse":
+        constrained = related
+        ramps = [constrained]
+        floor = constrained
+        low, high = floor, floor + COLD_HIGH
+    else:
+        constrained = setting.ramp(arc.index_2[j])
+        ramps = [related, constrained]
+        floor = 0.0
+        low, high = cold or (COLD_LOW, COLD_HIGH)
+    centre = warm.get(point) if warm else None
+    return "\n".join([
+        f"* point {point}",
+        f"let point = {arc.points().index(point)}",
+        f"let ramp_related = {spice.number(related)}",
+        f"let ramp_constrained = {spice.number(constrained)}",
+        f"let tmax = {spice.number(setting.cap(min(ramps)))}",
+        f"let window = {spice.number(CONSTRAINT_WINDOW)}",
+        f"let lo = {spice.number(low)}",
+        f"let hi = {spice.number(high)}",
+        f"let floor_at_lo = {1 if arc.kind == 'pulse' else 0}",
+        f"let floor = {spice.number(floor)}",
+        f"let warm = {0 if centre is None else 1}",
+        f"let centre = {spice.number(centre or 0.0)}",
+        "search",
+    ])
+
+
+def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, cold=None):
+    """One bisection per point of a constraint table, from one state.
+
+    warm maps a point to the centre of its first bracket; cold replaces the cold
+    bracket of a table that is not a pulse width. trial, when given, stands in for
+    the rendered trial script; the tests use it to drive the search with a known law.
+    """
+    scripts = {
+        "record": spice.template("record"),
+        "search": spice.render(spice.template("search"), trial="trial", record="record"),
+        "trial": trial or trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd),
+    }
+    blocks = [
+        f"let degrade = {spice.number(setting.degrade)}",
+        f"let stop = {spice.number(STOP)}",
+        f"let pf_stop = {spice.number(PASS_FAIL_STOP)}",
+        f"let limit = {STEP_LIMIT}",
+        f"let reference_skew = {spice.number(REFERENCE_SKEW)}",
+        f"let warm_width = {spice.number(WARM_WIDTH)}",
+    ]
+    blocks += [search_block(setting, arc, point, warm, cold) for point in points]
+    title = f"constraint {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
+    deck = setting.circuit(title, arc.output, setting.load(), nodes)
+    return deck + control(setting, "\n\n".join(blocks)), scripts
+
+
+@dataclass
+class Search:
+    """One finished bisection."""
+
+    value: float
+    low: float
+    high: float
+    pass_fail: float
+    pass_fail_low: float | None
+    reference: float
+    steps: int
+    at_floor: bool
+    trials: list
+
+
+def read_searches(records, arc, state, points, stop=STOP, limit=STEP_LIMIT):
+    """Check each search's bracket, stop and step count, and return its value."""
+    found = {}
+    trials = []
+    results = []
+    for record in records:
+        if record["record"] == "trial":
+            trials.append(record)
+        elif record["record"] == "result":
+            results.append((record, trials))
+            trials = []
+    if len(results) != len(points):
+        raise MeasureError(f"{arc.name}: {len(results)} searches for {len(points)} points")
+    for point, (result, own) in zip(points, results):
+        where = f"{arc.name} from {state.label()} at point {point}"
+        found[point] = judge_search(result, own, where, stop, limit)
+    return found
+
+
+def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT):
+    if result["failed"]:
+        raise MeasureError(f"{where}: the search failed")
+    if any(not trial["ready_ok"] for trial in trials):
+        raise MeasureError(f"{where}: a trial did not start from its state")
+    steps = int(result["nstep"])
+    counted = [trial for trial in trials if not trial["reference"]]
+    if steps != len(counted) or steps > limit:
+        raise MeasureError(f"{where}: {steps} steps against a limit of {limit}")
+    low, high = result["lo"], result["hi"]
+    at_floor = bool(result["at_floor"])
+    if not at_floor and high - low > stop * (1 + 1e-9):
+        raise MeasureError(f"{where}: bracket {high - low:.3e} s is wider than the stop")
+    passing = [trial["skew"] for trial in counted if trial["push_ok"]]
+    failing = [trial["skew"] for trial in counted if not trial["push_ok"]]
+    if high not in passing:
+        raise MeasureError(f"{where}: the written value was never a passing trial")
+    if failing and max(failing) > high or passing and min(passing) < high and not at_floor:
+        raise MeasureError(f"{where}: the trials do not pass and fail on either side of one limit")
+    pf_passing = [trial["skew"] for trial in counted if trial["pf_ok"]]
+    pf_failing = [trial["skew"] for trial in counted if not trial["pf_ok"]]
+    if pf_failing and pf_passing and max(pf_failing) > min(pf_passing):
+        raise MeasureError(f"{where}: the pass-fail trials are not ordered by skew")
+    pass_fail = min(pf_passing)
+    if high < pass_fail:
+        raise MeasureError(f"{where}: the written value lies on the failing side of the pass-fail limit")
+    reference = [trial for trial in trials if trial["reference"]]
+    if len(reference) != 1:
+        raise MeasureError(f"{where}: {len(reference)} reference trials")
+    return Search(
+        value=high,
+        low=low,
+        high=high,
+        pass_fail=pass_fail,
+        pass_fail_low=max(pf_failing) if pf_failing else None,
+        reference=reference[0]["delay"],
+        steps=steps,
+        at_floor=at_floor,
+        trials=[(trial["skew"], bool(trial["push_ok"]), bool(trial["pf_ok"])) for trial in counted],
+    )
+
+
+def sweep_deck(setting, arc, state, nodes, skews):
+    """Trials at fixed skews after each point's reference: skews maps a point to its skews.
+
+    It checks one state at another state's limit, and gives a second measure of one
+    constraint by a linear sweep.
+    """
+    scripts = {"trial": trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd)}
+    lines = [f"let degrade = {spice.number(setting.degrade)}"]
+    for point, values in skews.items():
+        lines += search_block(setting, arc, point).splitlines()[:-1]
+        lines += [
+            "let nstep = 0",
+            "let reference = 1",
+            "let dref = 0",
+            f"let skew = {spice.number(REFERENCE_SKEW)}",
+            "trial",
+            "let dref = delay",
+            "let reference = 0",
+        ]
+        for skew in values:
+            lines += [f"let skew = {spice.number(skew)}", "trial", "let nstep = nstep + 1"]
+    title = f"skews of {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
+    deck = setting.circuit(title, arc.output, setting.load(), nodes)
+    return deck + control(setting, "\n".join(lines)), scripts
+
+
+def read_sweep(records, arc, skews, where):
+    """Per point, the (skew, passed) pairs of the swept trials; the reference must pass."""
+    trials = [record for record in records if record["record"] == "trial"]
+    found = {}
+    index = 0
+    for point, values in skews.items():
+        count = 1 + len(values)
+        own = trials[index:index + count]
+        index += count
+        if len(own) != count or not own[0]["reference"]:
+            raise MeasureError(f"{where} at point {point}: {len(own)} trials for {count}")
+        if not own[0]["push_ok"]:
+            raise MeasureError(f"{where} at point {point}: the reference trial fails at a skew of 5 ns")
+        if any(not trial["ready_ok"] for trial in own):
+            raise MeasureError(f"{where} at point {point}: a trial did not start from its state")
+        if any(trial["point"] != arc.points().index(point) for trial in own):
+            raise MeasureError(f"{where}: trials out of order")
+        found[point] = [(trial["skew"], bool(trial["push_ok"])) for trial in own[1:]]
+    if index != len(trials):
+        raise MeasureError(f"{where}: {len(trials) - index} trials more than asked")
+    return found
+
+
+def least_passing(pairs, where):
+    """The least swept skew above every failing one."""
+    failing = [skew for skew, passed in pairs if not passed]
+    passing = [skew for skew, passed in pairs if passed]
+    if not failing or not passing:
+        raise MeasureError(f"{where}: the sweep does not cross the limit")
+    above = [skew for skew in passing if skew > max(failing)]
+    if not above:
+        raise MeasureError(f"{where}: no passing skew lies above the failing ones")
+    return min(above)

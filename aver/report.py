@@ -1,0 +1,105 @@
+"""Reports of the last study"""
+
+import json
+from pathlib import Path
+
+from . import compare, study
+
+BINS = (2, 5, 10, 25, 50, 100)
+BUDGET_MINUTES = 15
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def histogram(errors):
+    """Counts of absolute errors in percent by bin, as text bars."""
+    lines = []
+    low = 0
+    for high in BINS + (None,):
+        count = sum(1 for error in errors if abs(error) >= low and (high is None or abs(error) < high))
+        label = f"{low:>3}-{high:<3} %" if high is not None else f"{low:>3}+     %"
+        lines.append(f"    {label} {count:4d} {'#' * count}")
+        low = high
+    return lines
+
+
+def fresh_against_kit(root, selection):
+    lines = ["# Fresh libraries against the kit's tables", ""]
+    lines += ["This report compares each written table entry with the kit's entry at the same grid point. "
+              "The error is the difference over the magnitude of the kit's value. "
+              "The specification bounds the median of delays and slews together at 10 % on the extraction, "
+              "and the median of all constraints at 25 %. "
+              "The project holds each constraint class to 25 % as well.", ""]
+    for corner, cells in selection.items():
+        record_path = root / "build" / "lib" / f"{corner}.json"
+        library = root / "build" / "lib" / f"{corner}.lib"
+        if not record_path.is_file() or not library.is_file():
+            raise ReportError(f"{corner}: no study run to report; run `make study` first")
+        record = json.loads(record_path.read_text())
+        found = compare.entries(study.kit_path(corner), library, cells)
+        medians = compare.medians(found)
+        lines += [f"## {corner}", "", f"Made by `make report` from the study run of {record['run']}, "
+                  f"on the capacitance-only extraction.", ""]
+        lines += ["| Class | Entries | Median error | Worst error |", "|---|---|---|---|"]
+        groups = ["delay", "slew"] + list(compare.CONSTRAINT_CLASSES)
+        for group in groups:
+            errors = [entry.error_pct for entry in found if entry.group == group]
+            if not errors:
+                continue
+            worst = max(errors, key=abs)
+            lines.append(f"| {group} | {len(errors)} | {medians[group]:.1f} % | {worst:+.1f} % |")
+        lines.append(f"| delays and slews | {sum(1 for e in found if e.group in ('delay', 'slew'))} | "
+                     f"{medians['delay and slew']:.1f} % | |")
+        lines.append(f"| all constraints | {sum(1 for e in found if e.group in compare.CONSTRAINT_CLASSES)} | "
+                     f"{medians['constraints']:.1f} % | |")
+        lines.append("")
+        for title, members in (("Delays and slews", ("delay", "slew")), ("Constraints", compare.CONSTRAINT_CLASSES)):
+            errors = [entry.error_pct for entry in found if entry.group in members]
+            lines += [f"{title}, count of entries by absolute error:", "", "```"] + histogram(errors) + ["```", ""]
+        lines += ["| Cell | Jobs | Transients | Core-minutes | Budget |", "|---|---|---|---|---|"]
+        for cell in record["cells"]:
+            lines.append(f"| {cell['cell']} | {cell['jobs']} | {cell['transients']} | "
+                         f"{cell['core_seconds'] / 60:.1f} | {BUDGET_MINUTES} |")
+        lines.append("")
+        lines += states_section(record)
+    return "\n".join(lines)
+
+
+def states_section(record):
+    """Each state's value at the corners of the tables that have several states."""
+    lines = ["### States at the corners", "",
+             "A delay lists each state's delay. A constraint lists the limit of each searched state; "
+             "a state that passed at the first state's limit shows as passing there, since its own "
+             "limit is no larger.", ""]
+    for cell in record["cells"]:
+        for arc, states in sorted(cell["screens"].items()):
+            if len(states) < 2:
+                continue
+            checks = cell.get("checks", {}).get(arc, {})
+            points = list(next(iter(states.values())))
+            names = [point.replace(", None", "") for point in points]
+            lines += [f"{cell['cell']}, {arc}:", "", "| State | " + " | ".join(names) + " |",
+                      "|---" * (len(points) + 1) + "|"]
+            for state, values in states.items():
+                cells = []
+                for point in points:
+                    value = values[point]
+                    if value is not None:
+                        cells.append(f"{value * 1e12:.1f} ps")
+                    else:
+                        skew, passed = checks[state][point]
+                        cells.append(f"passes at {skew * 1e12:.1f} ps" if passed else "unsearched")
+                lines.append(f"| {state} | " + " | ".join(cells) + " |")
+            lines.append("")
+    return lines
+
+
+def write(root, selection):
+    root = Path(root)
+    folder = root / "reports"
+    folder.mkdir(exist_ok=True)
+    path = folder / "fresh_vs_kit.md"
+    path.write_text(fresh_against_kit(root, selection))
+    print(f"wrote {path.relative_to(root)}")

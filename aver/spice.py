@@ -1,0 +1,125 @@
+"""ngspice decks, runs and records"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+DECKS = Path(__file__).parent / "decks"
+PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+RECORD = re.compile(r"^aver (\w+)\s*$")
+VALUE = re.compile(r"^(?:\w+\.)?(\w+) = (\S+)\s*$")
+ERROR = re.compile(r"^\s*(?:Error|ERROR)\b|^aver error|fatal error|no such vector|no such variable", re.IGNORECASE)
+
+# The FET models of one process corner, the same as the kit's combined .lib section
+# without the models of devices that no standard cell uses; it loads in under a second.
+MODEL_FILES = (
+    "libs.tech/combined/continuous/parameters_fet_{process}.spice",
+    "libs.tech/combined/continuous/parameters_res_nom.spice",
+    "libs.tech/combined/continuous/parameters_cap_nom.spice",
+    "libs.tech/combined/continuous/models_global.spice",
+    "libs.tech/combined/continuous/models_fet.spice",
+    "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__{process}.pm3.spice",
+    "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice",
+)
+SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A")
+    if not path.is_dir():
+        raise SpiceError(f"no kit at {path}")
+    return path
+
+
+def model_files(process):
+    root = kit_root()
+    files = [root / name.format(process=process) for name in MODEL_FILES]
+    for path in files:
+        if not path.is_file():
+            raise SpiceError(f"model file {path} is missing")
+    return files
+
+
+def model_lines(process):
+    lines = [f".param {switch}" for switch in SWITCHES]
+    lines += [f'.include "{path}"' for path in model_files(process)]
+    return "\n".join(lines)
+
+
+def full_library_lines(process):
+    return f'.lib "{kit_root() / "libs.tech/combined/sky130.lib.spice"}" {process}'
+
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"deck template {name} is missing")
+    return path.read_text()
+
+
+def render(text, **values):
+    def replace(match):
+        key = match.group(1)
+        if key not in values:
+            raise SpiceError(f"template value {key} is missing")
+        return str(values[key])
+
+    return PLACEHOLDER.sub(replace, text)
+
+
+def number(value):
+    return f"{value:.12g}"
+
+
+def run(folder, deck, scripts=None):
+    """Write a deck and its command scripts into a run folder and run ngspice there."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in (scripts or {}).items():
+        (folder / name).write_text(text)
+    deck_path = folder / "deck.sp"
+    log_path = folder / "deck.log"
+    deck_path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        completed = subprocess.run(["ngspice", "-n", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
+    text = log_path.read_text(errors="replace")
+    problems = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if completed.returncode != 0:
+        problems.append(f"ngspice exit status {completed.returncode}")
+    if "aver done" not in text:
+        problems.append("the deck did not reach its end")
+    if problems:
+        shown = "; ".join(problems[:5])
+        raise SpiceError(f"{deck_path} failed, see {log_path}: {shown}")
+    return records(text, log_path)
+
+
+def records(text, source="log"):
+    """Records that the decks print: an 'aver NAME' line, then 'name = value' lines."""
+    found = []
+    current = None
+    for line in text.splitlines():
+        match = RECORD.match(line)
+        if match:
+            current = {"record": match.group(1)}
+            found.append(current)
+            continue
+        match = VALUE.match(line)
+        if match and current is not None:
+            try:
+                current[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"{source}: cannot read {line.strip()!r}")
+            continue
+        current = None
+    return found

@@ -1,0 +1,133 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, and a second review of the plan and the
+specification followed. This table keeps each finding with its failing case, its severity, the
+fix, and the test or run that covers it. "Not built yet" marks a fix whose part does not exist
+yet; that part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``alter`` wrote the shift over the kit's own ``delvto``, which lost a third of the ageing
+     - high
+     - Every path sets the fresh ``delvto`` plus the shift
+     - Not built yet: the read-back and zero-shift tests and the fault ``overwrite_delvto``
+   * - 2
+     - The plain netlist missed the kit's tables by about 37 % at the median
+     - high
+     - Every corner runs on the capacitance-only extraction; the plain netlist gives a separate
+       library for the 25 % check
+     - signoff ``reference`` on ``signoff/sample.toml`` (extraction). The plain library is not
+       built yet
+   * - 3
+     - A failed ``alter`` is silent, and the extraction renames devices
+     - high
+     - Any ``Error`` line fails the job; shift tables carry each device's type, nets and size;
+       each altered parameter is read back
+     - ``tests/test_jobs.py`` for the ``Error`` line. The shift tables and the read-back are not
+       built yet
+   * - 4
+     - Ten years of ageing moved a delay by less than the 5 % bound, so an unaged library passed
+     - high
+     - A change check and a direction check
+     - Not built yet: the faults ``flip_vth_sign`` and ``no_shift``
+   * - 5
+     - min_pulse_width had no bracket at the 0.5 and 1.5 ns slews
+     - high
+     - Pulses keep full-swing edges; the search starts at the full ramp, which is written as the
+       floor where the cell works there
+     - ``test_ramp_floor_at_the_slowest_slew`` on CLK high, CLK low and RESET_B low
+   * - 6
+     - dfbbp_1 has side states in which the output never switches
+     - medium
+     - States come from the ``ff`` group with ``clear_preset_var1``; only switching states are
+       kept; a failed measure in a switching state fails the job
+     - ``test_a_state_that_does_not_switch_is_left_out`` and
+       ``test_a_state_that_does_not_switch_is_refused``
+   * - 7
+     - Fresh corners had no netlists, so they could not be checked
+     - medium
+     - Every corner gets a netlist, the fresh ones unshifted
+     - The fresh netlist is the extraction copied unchanged. The generator with ``dvt`` and
+       ``mu`` and its last-digit test are not built yet
+   * - 8
+     - The study needed 27 to 73 core-hours against 8
+     - high
+     - Two lifetimes, a step cap, both criteria on one trial sequence, a budget counted before
+       a study starts, runs resumable by job
+     - The count printed by ``make study``; the core-minutes in ``reports/fresh_vs_kit.md``.
+       The benchmark is not built yet
+   * - 9
+     - CI could not hold a committed 17-corner set
+     - high
+     - Only a fixed sample is committed under ``lib/`` and rebuilt in CI
+     - ``signoff/sample.toml`` with ``[[rebuilt]]`` in ``.ci/run``
+   * - 10
+     - The committed libraries were bulk results
+     - medium
+     - As finding 9
+     - The sample of one cell at one corner is about 20 kB
+   * - 11
+     - The time-step rule failed its own convergence test
+     - medium
+     - The cap is the smaller of 1/20 of the fastest edge and 5 ps
+     - ``test_step_cap_converges`` on all three delay arcs. The fastest edge includes the output
+       edge, and the decks integrate with the trapezoidal rule, since the gear rule at 5 ps
+       missed the test by 0.09 ps at the 1.5 ns ramp and the largest load
+   * - 12
+     - A cold search took more transients than budgeted
+     - medium
+     - 17 trials plus the reference from cold, 10 from a warm bracket
+     - ``tests/test_search.py`` for the stop and the step limit. The benchmark is not built yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A constraint table could hold the easier state's limit, such as the RESET_B low pulse
+       from CLK = 0 where the CLK = 1 state needs more
+     - high
+     - Every state and stored value is searched at the table's corners, and the worst states
+       at every point
+     - ``test_dfrtp_states``; the screens of each study run
+   * - 2
+     - The pushout criterion passed a reset pulse that moved Q on time and let it fall back
+     - high
+     - A pushout trial passes only if the output also settles at its expected level
+     - ``test_limits_in_both_orders`` with the pass-fail limit above the pushout limit
+   * - 3
+     - The unseen points would choose the constraint grid that they judge
+     - medium
+     - Refine the grid with a separate set of points; keep the gate's points off every grid
+       value, one in every interval
+     - Not built yet
+   * - 4
+     - The pooled constraint median passes with 57 % of its entries from setup and hold alone
+     - high
+     - An own gate holds each constraint class to 25 %
+     - ``make check`` in CI
+   * - 5
+     - The strict direction check would reject a correct static-workload library
+     - medium
+     - On static corners, check an arc whose pull-up PMOS is stressed while parked
+     - Not built yet

@@ -1,0 +1,165 @@
+User guide
+==========
+
+Design
+------
+
+A study characterises each cell at each corner and writes one Liberty library per corner. A
+corner is a process, voltage and temperature point of the kit; aged corners will add an ageing
+state. Every run uses the capacitance-only extraction that ``signoff extract`` writes for the
+cell, copied unchanged to ``build/netlists/<corner>/<cell>.sp``, which is the netlist that
+signoff simulates too. The device models are the FET models of the kit's combined library for
+the corner's process. The decks include only the files that the kit's ``.lib tt`` section lists
+for FETs, which load in under a second; a test checks that they give the same delay as the whole
+library to the last digit.
+
+The steps of one cell at one corner are these.
+
+==========================  ===============================================================
+Step                        What it does
+==========================  ===============================================================
+Kit reader                  Reads the shipped library's header, grids, thresholds, driver
+                            waveform and the cell's pins, ``ff`` group and timing groups
+Arc plan                    Lists each delay and constraint table with every side state in
+                            which its test is seen at the output
+States                      Runs a short preamble into every state once and keeps its node
+                            voltages as ``.nodeset`` lines
+Delays                      Screens the states of each delay arc at the table's corners and
+                            measures the slowest at every point
+Capacitance and leakage     Charge over swing of each input edge in every state; leakage in
+                            each state the kit lists
+Constraints                 Searches one state at the table's corners, tries every other
+                            state there, and searches the worst states at the inner points
+Liberty writer              Writes the kit's header, templates and cell structure with the
+                            measured tables
+==========================  ===============================================================
+
+Running a study
+---------------
+
+``make study`` runs every cell and corner that ``aver/study.py`` lists as built. Before it
+starts it prints the count of searches and transients and the expected core-hours. Each job is
+one ngspice run with one thread in its own folder under ``build/runs/<corner>/<cell>/``; the
+jobs run on a process pool that prints a line per job. A job's records are kept in its
+``result.json`` with the hash of its deck, scripts and netlist, so a second study reruns only
+the jobs whose inputs changed. ``AVER_WORKERS`` sets the pool's size.
+
+A job fails, naming its deck and log, when ngspice prints an ``Error`` line, when a measure that
+should succeed fails, when a search has no bracket, or when the deck does not reach its end.
+Nothing is defaulted.
+
+States
+------
+
+A state is the level of every input before the test edges and the value stored in the cell.
+The arc plan derives them from the ``ff`` group, ``clear_preset_var1`` included. It keeps a
+state only where the test is seen at the output: for a delay, where the output switches in the
+table's direction; for a constraint, where passing and failing trials leave the output at
+different levels. The output either switches in a passing trial or holds, and that choice sets
+the criterion of the search.
+
+Each trial starts from the operating point of its state, found with ``.nodeset`` lines taken
+from a preamble run. The preamble starts from an asserted clear, so its own operating point is
+unique, and loads the stored value with a clock edge where it must. The operating point of the
+state is its equilibrium, so slowly settling floating nodes take their final values.
+
+A delay arc with several states is screened at the four corner points of its table. A state is
+carried to the whole table if it is the slowest at some corner within 0.1 ps, and each point
+takes the slowest carried state.
+
+A constraint table holds the largest requirement of all its states, so it never holds the easier
+state's limit. One state, one whose output switches where there is one, is searched at the
+table's corners. Every other state then runs one trial at each of those limits. Where it passes,
+its own limit is no larger, since a search assumes that a longer skew never fails where a shorter
+one passes. Where it fails, it is searched at that corner too. The states that hold the largest
+limit at some corner, within 0.2 ps, are searched at the inner points, and each point takes the
+largest of them.
+
+Measurements
+------------
+
+All edges are straight ramps from the library's ``normalized_driver_waveform``. Delays and
+slews use the library's thresholds.
+
+====================  ========================================================================
+Measurement           Definition
+====================  ========================================================================
+Delay                 From the input's 50 % point to the output's 50 % point
+Slew                  Between the 20 % and 80 % points, divided by ``slew_derate_from_library``
+Setup, recovery       Least time from the constrained edge before the clock edge that passes
+Hold, removal         Least time from the clock edge to the constrained edge after it that passes
+min_pulse_width       Least width between the 50 % points that passes
+Capacitance           Charge from the input's source over one edge, divided by the supply;
+                      the largest over states, rise and fall apart, and their mean
+Leakage               Power from all sources at the operating point of the state, with a gmin
+                      of 1e-15 S
+====================  ========================================================================
+
+The transient step is capped at the smaller of 5 ps and 1/20 of the fastest full edge of the run.
+The output's edge counts, since at a slow input ramp and a small load it is the fastest one; a
+delay deck takes it from its point with the fastest input at the same load, and a constraint
+deck from the delay tables at the constraint load. The decks integrate with the trapezoidal
+rule. With the gear rule at the 5 ps cap, the CLK to Q fall delay at the 1.5 ns ramp and the
+largest load came 0.19 ps from a run with a five times finer cap, over the 0.1 ps that the
+convergence test allows; the trapezoidal rule came within 0.07 ps.
+
+Constraint searches
+-------------------
+
+A constraint is searched by bisection inside an ngspice ``.control`` loop, with the models loaded
+once per job. Each trial applies both criteria to one transient.
+
+============  =============================================================================
+Criterion     A trial passes when
+============  =============================================================================
+Pushout       The output settles at its expected level, and the delay from the reference
+              edge grows by no more than ``violation_delay_degrade_pct`` over the delay at a
+              skew of 5 ns; where the output should hold, its glitch stays under 10 % of the
+              swing
+Pass-fail     The output settles at its expected level by the end of the run
+============  =============================================================================
+
+A pushout trial must settle too. Without that, a short reset pulse from CLK = 1 that moves Q on
+time and lets it fall back would pass, and the search would write a width that does not reset
+the cell.
+
+The search first takes the reference trial, then brackets the limit and bisects to the pushout
+limit until the bracket is 0.2 ps wide. It then bisects to the pass-fail limit at 2 ps, inside
+the part of its own trials that fail the pushout criterion. The written value is the pushout
+limit, and it must lie on the passing side of the pass-fail limit. A search fails if it takes
+more than 40 steps, or if its bracket does not hold.
+
+================  ===========================================================================
+Bracket           Use
+================  ===========================================================================
+Cold              -1.5 ns to 2.5 ns, at the corner points of each table
+Warm              50 ps either side of the bilinear estimate from the state's corners, doubled
+                  until it holds, at the inner points of a two-axis table
+Ramp floor        A pulse width starts at the full driver ramp (slew / 0.6 between the 50 %
+                  points); where the cell works there, that width is written as the floor
+================  ===========================================================================
+
+Own checks
+----------
+
+``make check`` runs the checks that signoff does not make, on the CI sample.
+
+==========================  =================================================================
+Check                       Bound
+==========================  =================================================================
+Kit median of each          The median error against the kit's tables of setup, hold,
+constraint class            recovery, removal and min_pulse_width, each at most 25 %
+Pending list                No row parks an accuracy gate; a kit median goal may stand there
+                            only for a corner that has no library yet
+==========================  =================================================================
+
+Parts not built yet
+-------------------
+
+These rules hold for parts that later work adds; each part stands in ``signoff/pending``.
+
+* The constraint grid gains points by a refinement check with its own points. The unseen points
+  of the between-point gate lie off every grid value, one in every interval of the final grid,
+  and never choose the grid.
+* On static-workload corners the direction check takes an arc whose pull-up PMOS is stressed
+  while the cell is parked, such as CLK to Q fall, since the PMOS that pull Q up are off there.

@@ -1,0 +1,379 @@
+/* Written by aver-reset (python -m aver) from its own ngspice runs of sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80. Do not edit: rerun the study. */
+library ("aver_reset__tt_025C_1v80") {
+    define(def_sim_opt,library,string);
+    define(default_arc_mode,library,string);
+    define(default_constraint_arc_mode,library,string);
+    define(driver_model,library,string);
+    define(leakage_sim_opt,library,string);
+    define(min_pulse_width_mode,library,string);
+    define(simulator,library,string);
+    define(switching_power_split_model,library,string);
+    define(sim_opt,timing,string);
+    define(violation_delay_degrade_pct,timing,string);
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_arc_mode : "worst_edges";
+    default_constraint_arc_mode : "worst";
+    default_leakage_power_density : 0.0000000000;
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+        tree_type : "balanced_tree";
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666670", \
+            "0.0000000000, 0.0192088180, 0.0384176350", \
+            "0.0000000000, 0.0442774400, 0.0885548810", \
+            "0.0000000000, 0.1020620700, 0.2041241500", \
+            "0.0000000000, 0.2352590100, 0.4705180100", \
+            "0.0000000000, 0.4166666700, 0.8333333300", \
+            "0.0000000000, 0.5422856800, 1.0845714000", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    library_features("report_delay_calculation");
+    voltage_map("VSS", 0.0000000000);
+    voltage_map("KAPWR", 1.8000000000);
+    voltage_map("LOWLVPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.8000000000);
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VPWRIN", 1.8000000000);
+    driver_model : "ramp";
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    min_pulse_width_mode : "max";
+    nom_process : 1.0000000000;
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    simulation : "true";
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.00000000;
+    slew_upper_threshold_pct_rise : 80.00000000;
+    switching_power_split_model : "true";
+    default_operating_conditions : "tt_025C_1v80";
+
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        leakage_power () {
+            value : 0.02036545151;
+            when : "RESET_B&CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.01639737408;
+            when : "RESET_B&!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.01215685053;
+            when : "!RESET_B&CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.01563307921;
+            when : "RESET_B&CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.01933781572;
+            when : "RESET_B&!CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.02027898318;
+            when : "!RESET_B&CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.01801801052;
+            when : "RESET_B&!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.01224335165;
+            when : "RESET_B&CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.01634587622;
+            when : "!RESET_B&!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.02360178615;
+            when : "RESET_B&CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.01787281104;
+            when : "RESET_B&!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.01797134004;
+            when : "!RESET_B&!CLK&D&!Q";
+        }
+        area : 25.02400000;
+        cell_footprint : "sky130_fd_sc_hd__dfrtp";
+        cell_leakage_power : 0.01751856082;
+        ff ("IQ","IQ_N") {
+            clear : "!RESET_B";
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            capacitance : 0.002070944722;
+            clock : "true";
+            direction : "input";
+            fall_capacitance : 0.002071000556;
+            max_transition : 1.500000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.002070888889;
+            timing () {
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    values("0.2386820479, 0.8333333300, 2.500000000");
+                }
+                related_output_pin : "Q";
+                related_pin : "CLK";
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    values("0.1579630537, 0.8333333300, 2.500000000");
+                }
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+        }
+        pin ("D") {
+            capacitance : 0.002152496389;
+            clock : "false";
+            direction : "input";
+            fall_capacitance : 0.002152236111;
+            max_transition : 1.500000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.002152756667;
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("0.09594726562, 0.3166177839, 0.6434326172", \
+                        "-0.006808082529, 0.2070467500, 0.5273619377", \
+                        "-0.07397460938, 0.1370915150, 0.4520263672");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("0.07617187500, 0.1899335413, 0.2670898438", \
+                        "0.002256088769, 0.1056806556, 0.1688478201", \
+                        "-0.004272460938, 0.09453796796, 0.1524658203");
+                }
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("-0.03271484375, -0.2338991716, -0.4882812500", \
+                        "0.06818306942, -0.1358318469, -0.4153425178", \
+                        "0.1303710938, -0.07201460256, -0.3549804687");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("-0.03784179688, -0.1393031997, -0.1895751953", \
+                        "0.02021189440, -0.07521543560, -0.1215674484", \
+                        "0.02465820312, -0.06841164403, -0.1146240234");
+                }
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.1748760000;
+            max_transition : 1.501018000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
+                    values("0.3473343665, 0.3555132665, 0.3720213665, 0.4031956665, 0.4641443665, 0.6008492665, 0.9512601665", \
+                        "0.3520301825, 0.3602125825, 0.3767176825, 0.4078949825, 0.4688441825, 0.6055488825, 0.9559609825", \
+                        "0.3628864595, 0.3710643595, 0.3875793595, 0.4187671595, 0.4797185595, 0.6164218595, 0.9668315595", \
+                        "0.3877427417, 0.3959254417, 0.4124459417, 0.4436348417, 0.5045914417, 0.6412939417, 0.9917033417", \
+                        "0.4326284283, 0.4408165283, 0.4573346283, 0.4885366283, 0.5494911283, 0.6861945283, 1.036603828", \
+                        "0.4933641333, 0.5015481333, 0.5180671333, 0.5492771333, 0.6102321333, 0.7469361333, 1.097346133", \
+                        "0.5618370000, 0.5700080000, 0.5865250000, 0.6177390000, 0.6786920000, 0.8153970000, 1.165807000");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
+                    values("0.2990569665, 0.3083148665, 0.3290157665, 0.3759019665, 0.4918691665, 0.7950577665, 1.597556666", \
+                        "0.3037946825, 0.3130532825, 0.3337546825, 0.3806399825, 0.4966053825, 0.7997930825, 1.602293182", \
+                        "0.3148245595, 0.3240876595, 0.3448008595, 0.3916763595, 0.5076378595, 0.8108232595, 1.613320559", \
+                        "0.3400889417, 0.3493551417, 0.3700762417, 0.4169591417, 0.5329137417, 0.8360971417, 1.638595342", \
+                        "0.3863568283, 0.3956278283, 0.4163688283, 0.4632460283, 0.5792051283, 0.8823898283, 1.684890828", \
+                        "0.4497521333, 0.4590271333, 0.4797691333, 0.5266551333, 0.6426091333, 0.9458001333, 1.748305133", \
+                        "0.5230010000, 0.5322830000, 0.5530360000, 0.5999270000, 0.7158780000, 1.019082000, 1.821600000");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
+                    values("0.03009320000, 0.03500890000, 0.04562970000, 0.06971810000, 0.1292545000, 0.2928928000, 0.7486513000", \
+                        "0.03010870000, 0.03502740000, 0.04565880000, 0.06973210000, 0.1292601000, 0.2928950000, 0.7486520000", \
+                        "0.03010380000, 0.03504460000, 0.04574090000, 0.06984080000, 0.1293123000, 0.2929133000, 0.7486541000", \
+                        "0.03012100000, 0.03507900000, 0.04575480000, 0.06988170000, 0.1292980000, 0.2929109000, 0.7486584000", \
+                        "0.03014060000, 0.03508280000, 0.04575540000, 0.06985500000, 0.1293258000, 0.2929172000, 0.7486592000", \
+                        "0.03011400000, 0.03507400000, 0.04572000000, 0.06988300000, 0.1292900000, 0.2929150000, 0.7486600000", \
+                        "0.03015000000, 0.03507100000, 0.04569100000, 0.06987500000, 0.1293140000, 0.2929180000, 0.7486610000");
+                }
+                related_pin : "CLK";
+                rise_transition ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
+                    values("0.03236030000, 0.04073580000, 0.06195300000, 0.1190581000, 0.2778489000, 0.7075032000, 1.850559500", \
+                        "0.03238620000, 0.04075730000, 0.06196570000, 0.1190662000, 0.2778513000, 0.7075033000, 1.850560100", \
+                        "0.03243540000, 0.04077430000, 0.06207160000, 0.1191003000, 0.2778634000, 0.7075085000, 1.850561200", \
+                        "0.03245340000, 0.04087230000, 0.06211090000, 0.1191259000, 0.2778585000, 0.7075042000, 1.850561100", \
+                        "0.03248680000, 0.04083890000, 0.06209800000, 0.1191148000, 0.2778703000, 0.7075106000, 1.850560000", \
+                        "0.03251330000, 0.04090900000, 0.06212000000, 0.1191470000, 0.2778710000, 0.7075070000, 1.850563000", \
+                        "0.03251200000, 0.04097200000, 0.06219500000, 0.1191820000, 0.2778800000, 0.7075080000, 1.850563000");
+                }
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+            }
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
+                    values("0.1599423665, 0.1685524665, 0.1861693665, 0.2201890665, 0.2835030665, 0.4184585665, 0.7706324665", \
+                        "0.1647405825, 0.1733547825, 0.1909842825, 0.2250166825, 0.2883541825, 0.4233685825, 0.7754860825", \
+                        "0.1771050595, 0.1857163595, 0.2033207595, 0.2373579595, 0.3007297595, 0.4358308595, 0.7878909595", \
+                        "0.2082721417, 0.2168719417, 0.2344668417, 0.2684591417, 0.3318599417, 0.4672329417, 0.8190594417", \
+                        "0.2837597283, 0.2922979283, 0.3097738283, 0.3437088283, 0.4070792283, 0.5433197283, 0.8942658283", \
+                        "0.4379201333, 0.4482211333, 0.4686301333, 0.5062071333, 0.5711041333, 0.7085551333, 1.058404133", \
+                        "0.6912170000, 0.7051660000, 0.7326560000, 0.7821160000, 0.8541130000, 0.9970990000, 1.346664000");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
+                    values("0.03181280000, 0.03717500000, 0.04907530000, 0.07566210000, 0.1300877000, 0.2996465000, 0.7494406000", \
+                        "0.03184540000, 0.03721360000, 0.04910890000, 0.07568760000, 0.1301106000, 0.2996383000, 0.7493872000", \
+                        "0.03187430000, 0.03729150000, 0.04918710000, 0.07576310000, 0.1301961000, 0.2996413000, 0.7493370000", \
+                        "0.03187390000, 0.03725590000, 0.04927890000, 0.07585170000, 0.1302150000, 0.2996079000, 0.7490986000", \
+                        "0.03194450000, 0.03736290000, 0.04935970000, 0.07593040000, 0.1301855000, 0.2993336000, 0.7481710000", \
+                        "0.04181790000, 0.04737220000, 0.05908820000, 0.08347700000, 0.1328170000, 0.2995750000, 0.7470980000", \
+                        "0.06190400000, 0.06916600000, 0.08398300000, 0.1084020000, 0.1449660000, 0.3073230000, 0.7476280000");
+                }
+                related_pin : "RESET_B";
+                timing_sense : "positive_unate";
+                timing_type : "clear";
+            }
+        }
+        pin ("RESET_B") {
+            capacitance : 0.003868978889;
+            clock : "false";
+            direction : "input";
+            fall_capacitance : 0.003945860000;
+            max_transition : 1.500000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.003792097778;
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("-0.2017822266, -0.06543001521, 0.2639160156", \
+                        "-0.3430824638, -0.2232911388, 0.05450365719", \
+                        "-0.4455566406, -0.3347384254, -0.08422851562");
+                }
+                timing_type : "recovery_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("0.2767333984, 0.4215656460, 0.6987304687", \
+                        "0.4024548422, 0.5448843813, 0.8155832175", \
+                        "0.4992675781, 0.6360123807, 0.8990478516");
+                }
+                timing_type : "removal_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    values("0.3058085127, 0.8333333300, 2.500000000");
+                }
+                related_output_pin : "Q";
+                related_pin : "RESET_B";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+        }
+    }
+}

@@ -1,0 +1,12 @@
+library ("unclosed") {
+    time_unit : "1ns";
+    cell ("first") {
+        area : 1.0;
+        pin ("A") {
+            direction : "input";
+
+    }
+    cell ("second") {
+        area : 2.0;
+    }
+}

@@ -1,0 +1,5 @@
+library ("unclosed") {
+    time_unit : "1ns";
+    cell ("first") {
+        area : 1.0;
+    }

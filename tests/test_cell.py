@@ -1,0 +1,104 @@
+"""Measurements on the extraction of dfrtp_1"""
+
+import pytest
+
+from aver import measure, spice
+from aver.characterise import state_key
+from aver.plan import State
+
+SWEEP_STEP = 2e-12
+
+
+def arc_named(item, name):
+    return next(arc for arc in item.arcs if arc.name == name)
+
+
+def test_ramp_floor_at_the_slowest_slew(characteriser):
+    item = characteriser
+    item.setting.output_edge = 50e-12
+    for name in ("pulse_CLK_CLK_rise_constraint", "pulse_CLK_CLK_fall_constraint",
+                 "pulse_RESET_B_RESET_B_fall_constraint"):
+        arc = arc_named(item, name)
+        ramp = item.setting.ramp(arc.index_1[-1])
+        for number, state in enumerate(arc.states):
+            print(f"{name} from {state.label()} at the 1.5 ns slew")
+            deck, scripts = measure.constraint_deck(item.setting, arc, state, item.nodes[state_key(state)],
+                                                    [(2, None)])
+            records = spice.run(item.folder / f"floor_{name}_{number}", deck, scripts)
+            found = measure.read_searches(records, arc, state, [(2, None)])[(2, None)]
+            print(f"  {found.value * 1e12:.1f} ps, ramp floor {ramp * 1e12:.1f} ps")
+            assert found.at_floor
+            assert found.value == pytest.approx(ramp, abs=1e-15)
+
+
+@pytest.mark.parametrize("name", ["delay_CLK_Q_cell_rise", "delay_CLK_Q_cell_fall", "delay_RESET_B_Q_cell_fall"])
+def test_step_cap_converges(characteriser, name):
+    item = characteriser
+    arc = arc_named(item, name)
+    state = arc.states[-1]
+    results = {}
+    for factor in (1, 5):
+        print(f"{name} from {state.label()} at the corners, step cap divided by {factor}")
+        item.setting.step_factor = factor
+        try:
+            deck, scripts = measure.delay_deck(item.setting, arc, state, item.nodes[state_key(state)], arc.corners())
+            records = spice.run(item.folder / f"converge_{name}_{factor}", deck, scripts)
+        finally:
+            item.setting.step_factor = 1
+        results[factor] = measure.read_delays(records, arc, state, arc.corners())
+    for point in arc.corners():
+        (delay, slew), (fine_delay, fine_slew) = results[1][point], results[5][point]
+        print(f"  {point}: delay {delay * 1e12:.3f} against {fine_delay * 1e12:.3f} ps, "
+              f"slew {slew * 1e12:.3f} against {fine_slew * 1e12:.3f} ps")
+        assert abs(delay - fine_delay) <= 0.1e-12
+        assert abs(slew - fine_slew) <= 0.005 * fine_slew
+
+
+def test_recovery_agrees_with_a_skew_sweep(characteriser):
+    item = characteriser
+    item.setting.output_edge = 50e-12
+    arc = arc_named(item, "recovery_CLK_RESET_B_rise_constraint")
+    state = arc.states[0]
+    point = (1, 1)
+    nodes = item.nodes[state_key(state)]
+    print(f"recovery at {point} by bisection")
+    deck, scripts = measure.constraint_deck(item.setting, arc, state, nodes, [point])
+    found = measure.read_searches(spice.run(item.folder / "recovery_bisection", deck, scripts), arc, state, [point])
+    value = found[point].value
+    skews = [value - 20e-12 + k * SWEEP_STEP for k in range(21)]
+    print(f"  {value * 1e12:.2f} ps; sweeping {skews[0] * 1e12:.1f} to {skews[-1] * 1e12:.1f} ps in 2 ps steps")
+    deck, scripts = measure.sweep_deck(item.setting, arc, state, nodes, {point: skews})
+    records = spice.run(item.folder / "recovery_sweep", deck, scripts)
+    pairs = measure.read_sweep(records, arc, {point: skews}, "recovery sweep")[point]
+    swept = measure.least_passing(pairs, "recovery sweep")
+    print(f"  the sweep passes from {swept * 1e12:.2f} ps")
+    assert abs(swept - value) <= SWEEP_STEP
+
+
+def test_a_state_that_does_not_switch_is_refused(characteriser):
+    item = characteriser
+    arc = arc_named(item, "delay_CLK_Q_cell_rise")
+    state = State((("CLK", 0), ("D", 0), ("RESET_B", 1)), 0, 0, 1, "switch")
+    print(f"{arc.name} from {state.label()}, where the output stays low")
+    deck, scripts = measure.delay_deck(item.setting, arc, state, item.nodes[state_key(state)], [(0, 0)])
+    records = spice.run(item.folder / "no_switch", deck, scripts)
+    with pytest.raises(measure.MeasureError, match="did not switch"):
+        measure.read_delays(records, arc, state, [(0, 0)])
+
+
+def test_model_subset_matches_the_kit_library(characteriser):
+    item = characteriser
+    arc = arc_named(item, "delay_CLK_Q_cell_rise")
+    state = arc.states[0]
+    found = {}
+    for label, models in (("subset", ""), ("whole", spice.full_library_lines(item.corner.process))):
+        print(f"{arc.name} at the first point with the {label} model set")
+        item.setting.models = models
+        try:
+            deck, scripts = measure.delay_deck(item.setting, arc, state, item.nodes[state_key(state)], [(0, 0)])
+            records = spice.run(item.folder / f"models_{label}", deck, scripts)
+        finally:
+            item.setting.models = ""
+        found[label] = measure.read_delays(records, arc, state, [(0, 0)])[(0, 0)]
+        print(f"  delay {found[label][0] * 1e12:.6f} ps")
+    assert found["subset"] == found["whole"]
