@@ -7,9 +7,8 @@ from pathlib import Path
 from . import jobs, measure, spice
 from .flop import Flop
 from .libwriter import CellModel, LeakageState, PinModel, TimingModel
-from .logic import Function
 from .plan import Cell, State, TimingGroup, plan_cell
-from .stimulus import Thresholds, nodesets, pin_source, pin_vector, trial_script, vector_lines
+from .stimulus import Thresholds, pin_source, vector_lines
 from .table import Table
 
 DELAY_TOLERANCE = 0.1e-12

@@ -5,7 +5,6 @@ import os
 import subprocess
 import time
 from datetime import datetime, timezone
-from dataclasses import asdict
 from pathlib import Path
 
 from . import characterise, jobs, netlist

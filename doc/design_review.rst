@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, and a second review of the plan and the
-specification followed. This table keeps each finding with its failing case, its severity, the
+The plan had one review before any design work and a second one, of the plan and the
+specification, later. This table keeps each finding with its failing case, its severity, the
 fix, and the test or run that covers it. "Not built yet" marks a fix whose part does not exist
 yet; that part stands in ``signoff/pending``.
 
@@ -109,12 +109,17 @@ Second review
      - high
      - Every state and stored value is searched at the table's corners, and the worst states
        at every point
-     - ``test_dfrtp_states``; the screens of each study run
+     - ``test_dfrtp_states``, and the section States at the corners of the report Fresh
+       libraries against the kit's tables. In the study run that it names, the RESET_B low
+       pulse at the 0.01 ns slew needs 181.0 ps from CLK = 0 and 305.8 ps from CLK = 1
    * - 2
      - The pushout criterion passed a reset pulse that moved Q on time and let it fall back
      - high
      - A pushout trial passes only if the output also settles at its expected level
-     - ``test_limits_in_both_orders`` with the pass-fail limit above the pushout limit
+     - ``test_limits_in_both_orders`` with the pass-fail limit above the pushout limit. In the
+       study run of commit 4ca0de8, the search from CLK = 1 and D = 1 tried reset pulses from
+       181.0 to 305.6 ps that moved Q with the reference delay of 159.5 ps and let it return
+       high; each failed for not settling
    * - 3
      - The unseen points would choose the constraint grid that they judge
      - medium

@@ -89,8 +89,9 @@ Slew                  Between the 20 % and 80 % points, divided by ``slew_derate
 Setup, recovery       Least time from the constrained edge before the clock edge that passes
 Hold, removal         Least time from the clock edge to the constrained edge after it that passes
 min_pulse_width       Least width between the 50 % points that passes
-Capacitance           Charge from the input's source over one edge, divided by the supply;
-                      the largest over states, rise and fall apart, and their mean
+Capacitance           Charge from the input's source over one edge at the fourth slew of the
+                      delay grid, divided by the supply; the largest over states, rise and
+                      fall apart, and their mean
 Leakage               Power from all sources at the operating point of the state, with a gmin
                       of 1e-15 S
 ====================  ========================================================================

@@ -114,4 +114,4 @@ def test_leakage_condition_gives_the_state(kit):
     assert state.stored == 1
     print("a condition naming no pin fails")
     with pytest.raises(CharacteriseError):
-        when_state(cell, "RESET_B&!CLK&D&NOKIT")
+        when_state(cell, "RESET_B&!CLK&D&NOPIN")
