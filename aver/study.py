@@ -31,9 +31,9 @@ SAMPLE = {
     "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
 }
 
-# Expected core seconds per transient and transients per search, from the study runs of
-# dfrtp_1 at tt_025C_1v80 on two workers
-SECONDS_PER_TRANSIENT = 0.7
+# Expected core seconds per transient and transients per search, from the study run of
+# dfrtp_1 at tt_025C_1v80 on two cores
+SECONDS_PER_TRANSIENT = 0.5
 TRANSIENTS_PER_SEARCH = 19
 
 

@@ -117,7 +117,7 @@ Second review
      - high
      - A pushout trial passes only if the output also settles at its expected level
      - ``test_limits_in_both_orders`` with the pass-fail limit above the pushout limit. In the
-       study run of commit 4ca0de8, the search from CLK = 1 and D = 1 tried reset pulses from
+       study run of commit 1c20466, the search from CLK = 1 and D = 1 tried reset pulses from
        181.0 to 305.6 ps that moved Q with the reference delay of 159.5 ps and let it return
        high; each failed for not settling
    * - 3

@@ -4,7 +4,7 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit no commit, 2026-12-19 22:56 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 1c20466, 2026-12-19 23:24 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -44,7 +44,7 @@ Constraints, count of entries by absolute error:
 
 | Cell | Jobs | Transients | Core-minutes | Budget |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 65 | 1475 | 16.1 | 15 |
+| sky130_fd_sc_hd__dfrtp_1 | 65 | 1475 | 12.2 | 15 |
 
 ### States at the corners
 
@@ -75,21 +75,21 @@ sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_rise_constraint:
 
 sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_fall_constraint:
 
-| State | (0, None) | (2, None) |
+| State | (0) | (2) |
 |---|---|---|
 | CLK=1 D=0 RESET_B=1 Q0=1 | 238.7 ps | 2500.0 ps |
 | CLK=1 D=1 RESET_B=1 Q0=0 | passes at 238.7 ps | passes at 2500.0 ps |
 
 sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_rise_constraint:
 
-| State | (0, None) | (2, None) |
+| State | (0) | (2) |
 |---|---|---|
 | CLK=0 D=0 RESET_B=1 Q0=1 | 128.7 ps | 2500.0 ps |
 | CLK=0 D=1 RESET_B=1 Q0=0 | 158.0 ps | passes at 2500.0 ps |
 
 sky130_fd_sc_hd__dfrtp_1, pulse_RESET_B_RESET_B_fall_constraint:
 
-| State | (0, None) | (2, None) |
+| State | (0) | (2) |
 |---|---|---|
 | CLK=0 D=0 RESET_B=1 Q0=1 | 181.0 ps | 2500.0 ps |
 | CLK=0 D=1 RESET_B=1 Q0=1 | passes at 181.0 ps | passes at 2500.0 ps |
