@@ -11,8 +11,8 @@ RECORD = re.compile(r"^aver (\w+)\s*$")
 VALUE = re.compile(r"^(?:\w+\.)?(\w+) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*(?:Error|ERROR)\b|^aver error|fatal error|no such vector|no such variable", re.IGNORECASE)
 
-# The FET models of one process corner, the same as the kit's combined .lib section
-# without the models of devices that no standard cell uses; it loads in under a second.
+# The FET models of one process corner: the kit's combined .lib section without the
+# models of devices that no standard cell uses, which keeps each job's load short.
 MODEL_FILES = (
     "libs.tech/combined/continuous/parameters_fet_{process}.spice",
     "libs.tech/combined/continuous/parameters_res_nom.spice",

@@ -24,7 +24,8 @@ First review
      - Every path sets the fresh ``delvto`` plus the shift
      - Not built yet: the read-back and zero-shift tests and the fault ``overwrite_delvto``
    * - 2
-     - The plain netlist missed the kit's tables by about 37 % at the median
+     - The plain netlist missed the kit's tables by about 37 % at the median in the reviewers'
+       runs
      - high
      - Every corner runs on the capacitance-only extraction; the plain netlist gives a separate
        library for the 25 % check
@@ -62,12 +63,12 @@ First review
      - The fresh netlist is the extraction copied unchanged. The generator with ``dvt`` and
        ``mu`` and its last-digit test are not built yet
    * - 8
-     - The study needed 27 to 73 core-hours against 8
+     - The study needed 27 to 73 core-hours against 8, by the reviewers' count
      - high
      - Two lifetimes, a step cap, both criteria on one trial sequence, a budget counted before
        a study starts, runs resumable by job
-     - The count printed by ``make study``; the core-minutes in ``reports/fresh_vs_kit.md``.
-       The benchmark is not built yet
+     - The count printed by ``make study``; the core-minutes in the report Fresh libraries
+       against the kit's tables. The benchmark is not built yet
    * - 9
      - CI could not hold a committed 17-corner set
      - high
@@ -84,7 +85,7 @@ First review
      - The cap is the smaller of 1/20 of the fastest edge and 5 ps
      - ``test_step_cap_converges`` on all three delay arcs. The fastest edge includes the output
        edge, and the decks integrate with the trapezoidal rule, since the gear rule at 5 ps
-       missed the test by 0.09 ps at the 1.5 ns ramp and the largest load
+       missed the test at the 1.5 ns ramp and the largest load
    * - 12
      - A cold search took more transients than budgeted
      - medium
@@ -127,7 +128,8 @@ Second review
        value, one in every interval
      - Not built yet
    * - 4
-     - The pooled constraint median passes with 57 % of its entries from setup and hold alone
+     - The pooled constraint median passes with 57 % of its entries from setup and hold alone,
+       by the second review's count over the six cells
      - high
      - An own gate holds each constraint class to 25 %
      - ``make check`` in CI

@@ -10,8 +10,8 @@ state. Every run uses the capacitance-only extraction that ``signoff extract`` w
 cell, copied unchanged to ``build/netlists/<corner>/<cell>.sp``, which is the netlist that
 signoff simulates too. The device models are the FET models of the kit's combined library for
 the corner's process. The decks include only the files that the kit's ``.lib tt`` section lists
-for FETs, which load in under a second; a test checks that they give the same delay as the whole
-library to the last digit.
+for FETs, which keeps each job's model load short; a test checks that they give the same delay as
+the whole library to the last digit.
 
 The steps of one cell at one corner are these.
 
@@ -100,9 +100,9 @@ The transient step is capped at the smaller of 5 ps and 1/20 of the fastest full
 The output's edge counts, since at a slow input ramp and a small load it is the fastest one; a
 delay deck takes it from its point with the fastest input at the same load, and a constraint
 deck from the delay tables at the constraint load. The decks integrate with the trapezoidal
-rule. With the gear rule at the 5 ps cap, the CLK to Q fall delay at the 1.5 ns ramp and the
-largest load came 0.19 ps from a run with a five times finer cap, over the 0.1 ps that the
-convergence test allows; the trapezoidal rule came within 0.07 ps.
+rule, since with the gear rule at the 5 ps cap the CLK to Q fall delay at the 1.5 ns ramp and
+the largest load missed the convergence test. The test prints each delay and slew against the
+run with a five times finer cap every time it runs.
 
 Constraint searches
 -------------------

@@ -48,4 +48,5 @@ Other targets:
 | `doc/` | The user guide and the design review table |
 | `tests/` | Tests, with the project's own inputs in `tests/cases/` |
 
-The user guide is `doc/guide.rst`.
+The user guide in `doc/` describes the method, and the design review table there keeps each
+finding of the reviews with the test that covers it.
