@@ -145,13 +145,6 @@ def read_states(records, folder, states):
     return nodes
 
 
-def minimum(terms):
-    result = terms[0]
-    for term in terms[1:]:
-        result = f"(({result}) + ({term}) - abs(({result}) - ({term}))) / 2"
-    return result
-
-
 def delay_order(points):
     """Points with the fastest input first, so that each load's output edge is known early."""
     ordered = sorted(points, key=lambda point: (point[0], point[1]))
@@ -176,7 +169,7 @@ def delay_deck(setting, arc, state, nodes, points):
         i, j = point
         ramp = setting.ramp(arc.index_1[i])
         load = arc.index_2[j] * setting.capacitance_unit
-        cap = minimum([spice.number(ramp / EDGE_STEPS), f"edge_out[{j}] / {EDGE_STEPS}",
+        cap = spice.smallest_of([spice.number(ramp / EDGE_STEPS), f"edge_out[{j}] / {EDGE_STEPS}",
                        spice.number(STEP_CAP)])
         lines = [
             f"* slew {arc.index_1[i]}, load {arc.index_2[j]}",
@@ -217,7 +210,8 @@ def read_delays(records, arc, state, points):
     return found
 
 
-def search_block(setting, arc, point, warm=None, cold=None):
+def point_lines(setting, arc, point, warm=None, cold=None):
+    """The vectors that one constraint point's trials and search read."""
     i, j = point
     related = setting.ramp(arc.index_1[i])
     if arc.kind == "pulse":
@@ -244,7 +238,6 @@ def search_block(setting, arc, point, warm=None, cold=None):
         f"let floor = {spice.number(floor)}",
         f"let warm = {0 if centre is None else 1}",
         f"let centre = {spice.number(centre or 0.0)}",
-        "search",
     ])
 
 
@@ -268,7 +261,7 @@ def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, c
         f"let reference_skew = {spice.number(REFERENCE_SKEW)}",
         f"let warm_width = {spice.number(WARM_WIDTH)}",
     ]
-    blocks += [search_block(setting, arc, point, warm, cold) for point in points]
+    blocks += [point_lines(setting, arc, point, warm, cold) + "\nsearch" for point in points]
     title = f"constraint {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
     deck = setting.circuit(title, arc.output, setting.load(), nodes)
     return deck + control(setting, "\n\n".join(blocks)), scripts
@@ -359,7 +352,7 @@ def sweep_deck(setting, arc, state, nodes, skews):
     scripts = {"trial": trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd)}
     lines = [f"let degrade = {spice.number(setting.degrade)}"]
     for point, values in skews.items():
-        lines += search_block(setting, arc, point).splitlines()[:-1]
+        lines.append(point_lines(setting, arc, point))
         lines += [
             "let nstep = 0",
             "let reference = 1",

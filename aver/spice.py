@@ -79,6 +79,23 @@ def number(value):
     return f"{value:.12g}"
 
 
+def largest_of(terms):
+    """A nutmeg expression for the largest of several expressions, which nutmeg lacks."""
+    return _fold(terms, "+")
+
+
+def smallest_of(terms):
+    """A nutmeg expression for the smallest of several expressions."""
+    return _fold(terms, "-")
+
+
+def _fold(terms, sign):
+    result = terms[0]
+    for term in terms[1:]:
+        result = f"(({result}) + ({term}) {sign} abs(({result}) - ({term}))) / 2"
+    return result
+
+
 def run(folder, deck, scripts=None):
     """Write a deck and its command scripts into a run folder and run ngspice there."""
     folder = Path(folder)

@@ -36,14 +36,6 @@ def pin_vector(pin):
     return f"pwl_{pin.lower()}"
 
 
-def maximum(terms):
-    """A nutmeg expression for the largest of several expressions."""
-    result = terms[0]
-    for term in terms[1:]:
-        result = f"(({result}) + ({term}) + abs(({result}) - ({term}))) / 2"
-    return result
-
-
 def vector_lines(pin, points):
     vector = pin_vector(pin)
     lines = [f"let {vector} = vector({2 * len(points)})"]
@@ -87,7 +79,7 @@ def stimulus_lines(cell, arc, state, vdd):
             begin = f"{centre} - {ramp} / 2"
             if previous_end is not None:
                 # A pulse at its ramp floor has no flat top; keep the PWL times increasing
-                begin = maximum([begin, f"{previous_end} + 1e-15"])
+                begin = spice.largest_of([begin, f"{previous_end} + 1e-15"])
             end = f"{centre} + {ramp} / 2"
             points.append((begin, spice.number(level * vdd)))
             points.append((end, spice.number(event.level * vdd)))
@@ -101,7 +93,7 @@ def layout_lines(arc):
     """How far the test edges reach before and after the anchor, for any skew."""
     lead = [f"{RAMP_OF_SLEW[event.slew]} / 2 - {OFFSET_OF_PLACE[event.place]}" for event in arc.events]
     tail = [f"{OFFSET_OF_PLACE[event.place]} + {RAMP_OF_SLEW[event.slew]} / 2" for event in arc.events]
-    return f"let lead = {maximum(lead)}\nlet tail = {maximum(tail)}"
+    return f"let lead = {spice.largest_of(lead)}\nlet tail = {spice.largest_of(tail)}"
 
 
 def output_levels(state, vdd):
