@@ -2,16 +2,21 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
+# Built cells and corners to narrow the study to, separated by spaces (empty for all)
+CELLS ?=
+CORNERS ?=
+SELECTION = $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner))
+
 .PHONY: install study sample lib check report test signoff clean
 
 install:
 	@echo "installing the Python package and its test dependencies"
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-# Characterise every cell and corner built so far, then sign the whole set off
+# Characterise every cell and corner built so far, or those of CELLS and CORNERS, then sign the set off
 study: install
-	$(PYTHON) -m aver study
-	$(PYTHON) -m aver check --study
+	$(PYTHON) -m aver study $(SELECTION)
+	$(PYTHON) -m aver check --study $(SELECTION)
 	$(SIGNOFF) run signoff/aging.toml
 
 # Rebuild the CI sample from nothing

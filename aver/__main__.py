@@ -4,27 +4,66 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import checks, report, study
+from . import checks, jobs, report, study
 
 
-def main(argv=None):
+def arguments():
     parser = argparse.ArgumentParser(prog="python -m aver", description="Characterise sky130 sequential cells.")
     parser.add_argument("command", choices=["study", "sample", "check", "report"],
                         help="study: characterise every cell and corner built so far; sample: the CI sample; "
                              "check: own checks on the written libraries; report: the reports of the last study")
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--study", action="store_true", help="check: every built library, not only the CI sample")
-    options = parser.parse_args(argv)
+    parser.add_argument("--cell", action="append", default=[], metavar="NAME",
+                        help="study, check --study and report: only this built cell; repeat for more")
+    parser.add_argument("--corner", action="append", default=[], metavar="NAME",
+                        help="study, check --study and report: only this built corner; repeat for more")
+    return parser
+
+
+def selection(options):
+    """The cells and corners of a command, after every check of the user's settings."""
+    sample = options.command == "sample" or (options.command == "check" and not options.study)
+    if sample and (options.cell or options.corner):
+        raise jobs.SettingError("the CI sample is fixed; --cell and --corner apply to study, check --study "
+                                "and report")
+    chosen = study.SAMPLE if sample else study.narrow(study.BUILT, options.cell, options.corner)
+    simulates = options.command in ("study", "sample")
+    if simulates:
+        jobs.workers()
+    study.check_kit(chosen, models=simulates)
+    return chosen
+
+
+def run(options):
     root = Path(options.root).resolve()
-    if options.command == "study":
-        study.run(study.BUILT, root)
-    elif options.command == "sample":
-        study.run(study.SAMPLE, root)
+    chosen = selection(options)
+    if options.command in ("study", "sample"):
+        study.run(chosen, root)
     elif options.command == "check":
-        return 1 if checks.run(root, study.BUILT if options.study else study.SAMPLE) else 0
+        return 1 if checks.run(root, chosen) else 0
     else:
-        report.write(root, study.BUILT)
+        report.write(root, chosen)
     return 0
+
+
+def guarded(action, name):
+    """Run an action, turning a wrong setting or an interrupt into one line and an exit status."""
+    try:
+        return action()
+    except jobs.SettingError as error:
+        print(f"{name}: {error}", file=sys.stderr, flush=True)
+        return 2
+    except KeyboardInterrupt:
+        done = jobs.PROGRESS
+        print(f"interrupted: kept {done.done} finished jobs ({done.run} run, {done.cached} cached) "
+              f"for the next run", file=sys.stderr, flush=True)
+        return 130
+
+
+def main(argv=None):
+    options = arguments().parse_args(argv)
+    return guarded(lambda: run(options), f"python -m aver {options.command}")
 
 
 if __name__ == "__main__":

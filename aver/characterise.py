@@ -34,7 +34,7 @@ def plan_of(kit_cell):
     timing = [TimingGroup(group.pin, group.related_pin, group.timing_type,
                           {kind: (tuple(grid.index_1), tuple(grid.index_2) if grid.index_2 is not None else ())
                            for kind, grid in group.tables.items()},
-                          group.related_output_pin or "")
+                          group.related_output_pin or "", group.violation_delay_degrade_pct)
               for group in kit_cell.timing]
     return Cell(kit_cell.name, inputs, outputs, flop, timing)
 
@@ -72,6 +72,8 @@ class CellResult:
     constraints: dict = field(default_factory=dict)  # arc name -> point -> (value s, state label, at floor)
     searches: dict = field(default_factory=dict)  # arc name -> state label -> point -> Search
     screens: dict = field(default_factory=dict)  # arc name -> state label -> point -> value
+    bends: dict = field(default_factory=dict)  # arc name -> state label -> least slew at the ramp floor
+    grids: dict = field(default_factory=dict)  # arc name -> (index_1, index_2) of the written table
     checks: dict = field(default_factory=dict)  # arc name -> state label -> point -> (skew, passed)
     capacitance: dict = field(default_factory=dict)  # pin -> (rise F, fall F)
     leakage: dict = field(default_factory=dict)  # when -> W
@@ -124,6 +126,31 @@ def corner_estimate(arc, corner_values, points):
         estimates[(i, j)] = ((1 - u) * (1 - v) * corner_values[(0, 0)] + (1 - u) * v * corner_values[(0, last_j)]
                              + u * (1 - v) * corner_values[(last_i, 0)] + u * v * corner_values[(last_i, last_j)])
     return estimates
+
+
+def widest(bends):
+    """Per arc, the largest of its states' bends: [(arc, slew)] in the order first seen."""
+    found = {}
+    for arc, slew in bends:
+        if arc.name not in found or slew > found[arc.name][1]:
+            found[arc.name] = (arc, slew)
+    return list(found.values())
+
+
+def insert_slew(arc, slew, tables):
+    """Insert a slew into a one-axis table's grid and move along the later points of
+    each table, a dict of {key: {point: value}}; returns the new point, or None where
+    the slew is a grid point already."""
+    if arc.index_2:
+        raise CharacteriseError(f"{arc.name}: a bend belongs to a one-axis table")
+    if any(abs(slew - value) <= 1e-9 * value for value in arc.index_1):
+        return None
+    position = sum(1 for value in arc.index_1 if value < slew)
+    arc.index_1 = tuple(sorted(arc.index_1 + (slew,)))
+    for table in tables:
+        for key, by_point in table.items():
+            table[key] = {(i + (1 if i >= position else 0), j): value for (i, j), value in by_point.items()}
+    return (position, None)
 
 
 def state_key(state):
@@ -213,8 +240,7 @@ class Characteriser:
         records = jobs.run_all(batch, f"{self.kit_cell.name} {self.corner.name} {label}")
         self.result.jobs += len(batch)
         for found in records.values():
-            self.result.transients += sum(1 for record in found if record["record"] in
-                                          ("trial", "capacitance", "state"))
+            self.result.transients += jobs.transients(found)
         return records
 
     # states
@@ -351,12 +377,16 @@ class Characteriser:
         self.read_constraint_batch(batch, "states that need more at a corner", searched)
 
         batch = []
+        bends = []
+        kept = {}
         for arc in arcs:
             values = {number: {point: by_point[point].value if point in by_point else float("-inf")
                                for point in arc.corners()}
                       for number, by_point in searched[arc.name].items()}
             merged = {point: value for point, (value, _) in largest(values).items()}
             keep = carried_states(values, CONSTRAINT_TOLERANCE)
+            kept[arc.name] = keep
+            bends += self.bend_jobs(arc, keep, searched[arc.name])
             self.result.screens[arc.name] = {arc.states[n].label(): {point: (v if v > float("-inf") else None)
                                                                      for point, v in values[n].items()}
                                              for n in values}
@@ -366,7 +396,19 @@ class Characteriser:
                     warm = corner_estimate(arc, merged, inner) if arc.index_2 else None
                     batch.append((arc, number, inner,
                                   self.constraint_job(arc, number, arc.states[number], inner, "inner", warm)))
-        self.read_constraint_batch(batch, "constraints inside the tables of the worst states", searched)
+        records = self.run([entry[-1] for entry in batch] + [entry[-1] for entry in bends],
+                           "constraints inside the tables of the worst states, and pulse-width bends")
+        self.read_constraint_records(batch, records, searched)
+
+        batch = []
+        for arc, slew in self.read_bends(bends, records):
+            point = self.add_grid_point(arc, slew, searched[arc.name])
+            if point is None:
+                continue
+            for number in kept[arc.name]:
+                batch.append((arc, number, [point],
+                              self.constraint_job(arc, number, arc.states[number], [point], "bend")))
+        self.read_constraint_batch(batch, "pulse widths at their bends", searched)
 
         for arc in arcs:
             by_state = {number: {point: search.value for point, search in by_point.items()}
@@ -381,10 +423,49 @@ class Characteriser:
                                               for number, by_point in searched[arc.name].items() if by_point}
 
     def read_constraint_batch(self, batch, label, searched):
-        records = self.run([entry[-1] for entry in batch], label)
+        self.read_constraint_records(batch, self.run([entry[-1] for entry in batch], label), searched)
+
+    def read_constraint_records(self, batch, records, searched):
         for arc, number, points, job in batch:
             found = measure.read_searches(records[job.name], arc, arc.states[number], points)
             searched[arc.name][number].update(found)
+
+    # pulse-width bends
+    def bend_jobs(self, arc, keep, searched):
+        """A bend search for each kept state that needs more than its ramp floor at the
+        first slew, where every searched state works at the floor at the last slew."""
+        if arc.kind != "pulse":
+            return []
+        first, last = arc.corners()
+        at_last = [by_point[last] for by_point in searched.values() if last in by_point]
+        if not at_last or not all(search.at_floor for search in at_last):
+            return []
+        found = []
+        for number in keep:
+            search = searched[number].get(first)
+            if search is None or search.at_floor:
+                continue
+            state = arc.states[number]
+            deck, scripts = measure.bend_deck(self.setting, arc, state, self.nodes[state_key(state)],
+                                              arc.index_1[0], arc.index_1[-1])
+            found.append((arc, number, self.job(f"{arc.name}.s{number}.bend_search", deck, scripts)))
+        return found
+
+    def read_bends(self, bends, records):
+        """The bend of each table, the largest over its states, as (arc, slew) pairs."""
+        found = []
+        for arc, number, job in bends:
+            state = arc.states[number]
+            bend = measure.read_bend(records[job.name], arc, state, self.setting, arc.index_1[0], arc.index_1[-1])
+            self.result.bends.setdefault(arc.name, {})[state.label()] = bend.slew
+            found.append((arc, bend.slew))
+        return widest(found)
+
+    def add_grid_point(self, arc, slew, searched):
+        """Insert a bend into a table, moving the points after it in every record of the arc."""
+        tables = [searched] + [table[arc.name] for table in (self.result.screens, self.result.checks)
+                               if arc.name in table]
+        return insert_slew(arc, slew, tables)
 
     # capacitance and leakage
     def capacitance_jobs(self):
@@ -477,6 +558,7 @@ class Characteriser:
         self.delays()
         self.capacitance_and_leakage()
         self.constraints()
+        self.result.grids = {arc.name: (arc.index_1, arc.index_2) for arc in self.arcs}
         self.result.core_seconds = jobs.core_seconds(self.folders)
         return self.result
 
@@ -507,10 +589,12 @@ def cell_model(kit, kit_cell, result):
                     if arc.kind == "delay" and kind in (arc.table, arc.table.replace("cell_", "") + "_transition"):
                         which = 0 if kind == arc.table else 1
                         values = result.delays[arc.name]
-                        tables[kind] = (grid.template, grid_table(arc, lambda point: values[point][which] / time))
+                        tables[kind] = (grid.template, grid_table(result.grids[arc.name],
+                                                                  lambda point: values[point][which] / time))
                     elif arc.kind != "delay" and kind == arc.table:
                         values = result.constraints[arc.name]
-                        tables[kind] = (grid.template, grid_table(arc, lambda point: values[point][0] / time))
+                        tables[kind] = (grid.template, grid_table(result.grids[arc.name],
+                                                                  lambda point: values[point][0] / time))
             missing = set(group.tables) - set(tables)
             if missing:
                 raise CharacteriseError(f"{kit_cell.name}: no measured table for {sorted(missing)} of "
@@ -526,8 +610,10 @@ def cell_model(kit, kit_cell, result):
                      pg_pins=kit_cell.pg_pins, ff=kit_cell.ff, leakage=leakage, pins=pins)
 
 
-def grid_table(arc, value):
-    if arc.index_2:
-        rows = [[value((i, j)) for j in range(len(arc.index_2))] for i in range(len(arc.index_1))]
-        return Table(arc.index_1, arc.index_2, rows)
-    return Table(arc.index_1, None, [value((i, None)) for i in range(len(arc.index_1))])
+def grid_table(grid, value):
+    """A written table on an arc's grid, which may hold more points than the kit's."""
+    index_1, index_2 = grid
+    if index_2:
+        rows = [[value((i, j)) for j in range(len(index_2))] for i in range(len(index_1))]
+        return Table(index_1, index_2, rows)
+    return Table(index_1, None, [value((i, None)) for i in range(len(index_1))])

@@ -1,66 +1,111 @@
 """Own checks on the written libraries"""
 
 import re
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 from . import compare, study
+from .liberty import LibertyError
 
 CLASS_LIMIT_PCT = 25.0
 GATE_FIGURE = re.compile(r"kit_median_error_(\w+?)_(constraints|extracted|plain)_pct")
 OWN_GATES = ("class_medians", "unseen_points", "timed_paths")
+GATE_CHECKS = ("reference",)
+PENDING_KEY = re.compile(r"[A-Za-z0-9_.*/-]+:[A-Za-z0-9_.-]+(:[A-Za-z0-9_.*/-]+)?")
 
 
 class CheckError(RuntimeError):
     pass
 
 
-def class_medians(corner, library, cells):
-    """Median kit error of each constraint class, held to the specification's 25 %."""
-    found = compare.entries(study.kit_path(corner), library, cells)
-    medians = compare.medians(found)
+def class_medians(corner, library, cells, kit=None):
+    """Median kit error of each constraint class, held to the specification's 25 %.
+
+    The kit's library of the corner is the default; a test passes its own.
+    """
+    found = compare.entries(kit if kit is not None else study.kit_path(corner), library, cells)
+    return judge_classes(compare.medians(found), library)
+
+
+def judge_classes(medians, where):
+    """Each constraint class with its median and whether it lies within the bound; a missing class fails."""
     rows = []
     for group in compare.CONSTRAINT_CLASSES:
         if group not in medians:
-            raise CheckError(f"{library}: no {group} entry to compare")
+            raise CheckError(f"{where}: no {group} entry to compare")
         rows.append((group, medians[group], medians[group] <= CLASS_LIMIT_PCT))
     return rows
 
 
 def pending_rows(path):
-    """Rows of the pending list as (key, reason); a row with no reason fails."""
+    """Rows of the pending list as (key, reason); a garbled row, or a key that stands twice, fails."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} is missing")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError as error:
+        raise CheckError(f"{path}: not text: {error}") from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    seen = {}
+    for number, line in enumerate(lines, start=1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
-        parts = text.split(None, 1)
-        if len(parts) < 2:
-            raise CheckError(f"{path}:{number}: the row {parts[0]} gives no reason")
-        rows.append((parts[0], parts[1]))
+        key, reason = pending_row(text, f"{path}:{number}")
+        if key in seen:
+            raise CheckError(f"{path}:{number}: the row {key} stands twice, first at line {seen[key]}")
+        seen[key] = number
+        rows.append((key, reason))
     return rows
 
 
+def pending_row(text, where):
+    """One row as (key, reason).
+
+    A key is NAME:CHECK or NAME:CHECK:ITEM of letters, digits and _ . - /, with *
+    allowed in NAME and ITEM as signoff allows it; anything else is garbled.
+    """
+    parts = text.split(None, 1)
+    key = parts[0]
+    if not PENDING_KEY.fullmatch(key):
+        raise CheckError(f"{where}: the key {key} is not NAME:CHECK or NAME:CHECK:ITEM")
+    if len(parts) < 2:
+        raise CheckError(f"{where}: the row {key} gives no reason")
+    return key, parts[1]
+
+
 def gates_on_pending(rows, built_corners):
-    """Rows that park an accuracy gate: an own gate, or a kit median of a built corner.
+    """Rows that park an accuracy gate: an own gate, the reference check, or a kit median of a built corner.
 
     A kit median goal of a corner that has no library yet may stand there, since
-    nothing can be measured for it.
+    nothing can be measured for it. A wildcard item, or a row of the whole goals
+    check, parks every figure that it matches.
     """
+    figures = [f"kit_median_error_{corner}_constraints_pct" for corner in built_corners]
     parked = []
     for key, _ in rows:
+        parts = key.split(":")
         match = GATE_FIGURE.search(key)
-        if match and match.group(1) in built_corners:
+        if any(gate in key for gate in OWN_GATES):
             parked.append(key)
-        elif any(gate in key for gate in OWN_GATES):
+        elif match and match.group(1) in built_corners:
+            parked.append(key)
+        elif len(parts) > 1 and parts[1] in GATE_CHECKS:
+            parked.append(key)
+        elif len(parts) > 1 and parts[1] == "goals" and figures and (
+                len(parts) == 2 or any(fnmatchcase(figure, parts[2]) for figure in figures)):
             parked.append(key)
     return parked
 
 
 def run(root, selection):
-    """Every own check on the libraries of a selection; returns the count of failures."""
+    """Every own check on the libraries of a selection; returns the count of failures.
+
+    A check that can't run counts as a failure. The pending list is held against
+    every built corner, not only the selection's, since a narrowed run must not let
+    another corner's kit median stand there.
+    """
     root = Path(root)
     failures = 0
     for corner, cells in selection.items():
@@ -70,12 +115,23 @@ def run(root, selection):
             failures += 1
             continue
         print(f"kit median error of each constraint class at {corner} (at most {CLASS_LIMIT_PCT:.0f} %)")
-        for group, value, passed in class_medians(corner, library, cells):
+        try:
+            judged = class_medians(corner, library, cells)
+        except (CheckError, compare.CompareError, LibertyError, KeyError) as error:
+            print(f"FAIL {corner}: the class medians can't be judged: {error}")
+            failures += 1
+            continue
+        for group, value, passed in judged:
             print(f"  {'pass' if passed else 'FAIL'} {group:16s} {value:6.1f} %")
             failures += 0 if passed else 1
-    parked = gates_on_pending(pending_rows(root / "signoff" / "pending"), set(selection))
-    for key in parked:
-        print(f"FAIL signoff/pending parks an accuracy gate: {key}")
-    failures += len(parked)
+    try:
+        pending = pending_rows(root / "signoff" / "pending")
+    except CheckError as error:
+        print(f"FAIL the pending list can't be read: {error}")
+        failures += 1
+    else:
+        for key in gates_on_pending(pending, set(study.BUILT) | set(selection)):
+            print(f"FAIL signoff/pending parks an accuracy gate: {key}")
+            failures += 1
     print(f"own checks: {failures} failed")
     return failures

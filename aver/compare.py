@@ -12,6 +12,7 @@ CLASSES = {
     "fall_transition": "slew",
 }
 CONSTRAINT_CLASSES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
+GRID_TOLERANCE = 1e-9
 
 
 class CompareError(ValueError):
@@ -46,11 +47,17 @@ def group_of(kind, timing_type):
 
 
 def entries(kit_library, our_library, cells):
-    """Every table entry that both libraries hold for these cells, on the same grid."""
+    """Every table entry of the kit's for these cells, beside the written entry at the same grid point.
+
+    A written table may hold grid points that the kit's lacks, such as the bend of a
+    pulse-width table; only the kit's own points are compared.
+    """
     kit = kit_library if isinstance(kit_library, KitLibrary) else KitLibrary.load(kit_library)
     ours = our_library if isinstance(our_library, KitLibrary) else KitLibrary.load(our_library)
     found = []
     for cell in cells:
+        if cell not in ours.cell_names:
+            raise CompareError(f"the written library has no cell {cell}")
         theirs = kit_tables(kit, cell).tables
         mine = kit_tables(ours, cell).tables
         missing = set(theirs) - set(mine)
@@ -59,15 +66,34 @@ def entries(kit_library, our_library, cells):
         for key, table in sorted(theirs.items()):
             pin, related, timing_type, kind = key
             own = mine[key]
-            if list(table.index_1) != list(own.index_1) or (
-                    table.index_2 is not None and list(table.index_2) != list(own.index_2)):
-                raise CompareError(f"{cell} {key}: the grids differ")
+            where = f"{cell} {key}"
+            if table.index_1 is None:
+                raise CompareError(f"{where}: the kit's table is a scalar, which this comparison does not read")
+            if (table.index_2 is None) != (own.index_2 is None) or own.index_1 is None:
+                raise CompareError(f"{where}: the grids differ in their number of indices")
+            rows = positions(table.index_1, own.index_1, f"{where} index_1")
+            columns = positions(table.index_2, own.index_2, f"{where} index_2") if table.index_2 is not None else [0]
             values = table.values.reshape(len(table.index_1), -1)
             own_values = own.values.reshape(len(own.index_1), -1)
-            for i in range(values.shape[0]):
-                for j in range(values.shape[1]):
+            for i, row in enumerate(rows):
+                for j, column in enumerate(columns):
                     found.append(Entry(cell, f"{related}->{pin} {timing_type}", kind, group_of(kind, timing_type),
-                                       (i, j), float(values[i, j]), float(own_values[i, j])))
+                                       (i, j), float(values[i, j]), float(own_values[row, column])))
+    return found
+
+
+def positions(kit_axis, own_axis, where):
+    """Where each of the kit's index values lies on a written axis, which may hold more points."""
+    found = []
+    for value in kit_axis:
+        matches = [number for number, own in enumerate(own_axis)
+                   if abs(own - value) <= GRID_TOLERANCE * max(abs(value), 1.0)]
+        if not matches:
+            raise CompareError(f"{where}: the grids differ, the written axis lacks the kit's point {value:g}")
+        if len(matches) > 1:
+            raise CompareError(f"{where}: the grids differ, {len(matches)} written points match the kit's "
+                               f"point {value:g}")
+        found.append(matches[0])
     return found
 
 

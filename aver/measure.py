@@ -49,7 +49,6 @@ class Setting:
     constraint_load: float = 0.0005
     models: str = ""
     step_factor: float = 1.0
-    degrade: float = 0.1
     output_edge: float | None = None
 
     def ramp(self, slew):
@@ -210,6 +209,13 @@ def read_delays(records, arc, state, points):
     return found
 
 
+def pushout_limit(arc):
+    """The share by which a constraint trial may delay the reference transition."""
+    if arc.degrade is None:
+        raise MeasureError(f"{arc.name}: no pushout limit; the kit's group gives no violation_delay_degrade_pct")
+    return arc.degrade
+
+
 def point_lines(setting, arc, point, warm=None, cold=None):
     """The vectors that one constraint point's trials and search read."""
     i, j = point
@@ -254,7 +260,7 @@ def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, c
         "trial": trial or trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd),
     }
     blocks = [
-        f"let degrade = {spice.number(setting.degrade)}",
+        f"let degrade = {spice.number(pushout_limit(arc))}",
         f"let stop = {spice.number(STOP)}",
         f"let pf_stop = {spice.number(PASS_FAIL_STOP)}",
         f"let limit = {STEP_LIMIT}",
@@ -350,7 +356,7 @@ def sweep_deck(setting, arc, state, nodes, skews):
     constraint by a linear sweep.
     """
     scripts = {"trial": trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd)}
-    lines = [f"let degrade = {spice.number(setting.degrade)}"]
+    lines = [f"let degrade = {spice.number(pushout_limit(arc))}"]
     for point, values in skews.items():
         lines.append(point_lines(setting, arc, point))
         lines += [
@@ -402,3 +408,115 @@ def least_passing(pairs, where):
     if not above:
         raise MeasureError(f"{where}: no passing skew lies above the failing ones")
     return min(above)
+
+
+BEND_GRAIN = 0.1e-12
+BEND_STOP = 0.2e-12
+
+
+@dataclass
+class Bend:
+    """The least slew, in library units, at which the cell works at its ramp floor."""
+
+    slew: float
+    low: float
+    steps: int
+    trials: list
+
+
+def floor_line(setting, arc):
+    """The full ramp against slew over a pulse-width table, as (seconds per slew unit, offset).
+
+    Above the bend a table holds the floor alone, which linear interpolation gives
+    exactly only where the floor is a straight line in slew.
+    """
+    first, last = arc.index_1[0], arc.index_1[-1]
+    per_slew = (setting.ramp(last) - setting.ramp(first)) / (last - first)
+    offset = setting.ramp(first) - per_slew * first
+    inside = [slew for slew in setting.driver.index_1 if first <= slew <= last] + list(arc.index_1)
+    for slew in inside:
+        ramp = setting.ramp(slew)
+        if abs(per_slew * slew + offset - ramp) > 1e-6 * ramp:
+            raise MeasureError(f"{arc.name}: the driver's full ramp is not a straight line in slew "
+                               f"at {slew}, so no table is exact above its bend")
+    return per_slew, offset
+
+
+def grains(setting, slew, where):
+    """A slew in library units as a whole count of bend grains."""
+    count = round(slew * setting.time_unit / BEND_GRAIN)
+    if abs(count * BEND_GRAIN - slew * setting.time_unit) > 1e-6 * BEND_GRAIN:
+        raise MeasureError(f"{where}: the slew {slew} does not lie on the bend search's grain")
+    return count
+
+
+def bend_deck(setting, arc, state, nodes, low, high, trial=None, limit=STEP_LIMIT):
+    """Bisection on slew between a grid slew where the cell needs more than its ramp
+    floor (low) and one where it works at the floor (high), in library units.
+
+    trial, when given, stands in for the rendered trial script, as in constraint_deck.
+    """
+    if arc.kind != "pulse":
+        raise MeasureError(f"{arc.name}: only a pulse width has a ramp floor")
+    if setting.output_edge is None:
+        raise MeasureError("the output edge at the constraint load is not measured yet")
+    per_slew, offset = floor_line(setting, arc)
+    cap = spice.smallest_of([f"ramp_constrained / {EDGE_STEPS}", spice.number(setting.output_edge / EDGE_STEPS),
+                             spice.number(STEP_CAP)])
+    scripts = {
+        "trial": trial or trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd),
+        "floor_trial": spice.render(spice.template("floor_trial"), trial="trial",
+                                    cap=f"({cap}) / {spice.number(setting.step_factor)}"),
+        "bend": spice.render(spice.template("bend"), floor_trial="floor_trial"),
+    }
+    where = f"bend of {arc.name}"
+    lines = [
+        f"let degrade = {spice.number(pushout_limit(arc))}",
+        f"let limit = {limit}",
+        f"let reference_skew = {spice.number(REFERENCE_SKEW)}",
+        f"let window = {spice.number(CONSTRAINT_WINDOW)}",
+        "let point = -1",
+        f"let grain = {spice.number(BEND_GRAIN / setting.time_unit)}",
+        f"let per_slew = {spice.number(per_slew)}",
+        f"let ramp_offset = {spice.number(offset)}",
+        f"let k_low = {grains(setting, low, where)}",
+        f"let k_high = {grains(setting, high, where)}",
+        f"let k_stop = {round(BEND_STOP / BEND_GRAIN)}",
+        "bend",
+    ]
+    title = f"bend of {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
+    deck = setting.circuit(title, arc.output, setting.load(), nodes)
+    return deck + control(setting, "\n".join(lines)), scripts
+
+
+def read_bend(records, arc, state, setting, low, high, limit=STEP_LIMIT):
+    """Check a bend search's bracket, order and steps, and return the bend."""
+    where = f"bend of {arc.name} from {state.label()}"
+    trials = [record for record in records if record["record"] == "trial"]
+    results = [record for record in records if record["record"] == "bend"]
+    if len(results) != 1:
+        raise MeasureError(f"{where}: {len(results)} results")
+    result = results[0]
+    if result["failed"]:
+        raise MeasureError(f"{where}: the search failed")
+    steps = int(result["nstep"])
+    if len(trials) != 2 * steps or steps > limit:
+        raise MeasureError(f"{where}: {len(trials)} trials for {steps} steps")
+    if any(not trial["ready_ok"] for trial in trials):
+        raise MeasureError(f"{where}: a trial did not start from its state")
+    references, floors = trials[0::2], trials[1::2]
+    if any(not trial["reference"] or not trial["push_ok"] for trial in references):
+        raise MeasureError(f"{where}: a reference trial fails at a skew of 5 ns")
+    if any(trial["reference"] for trial in floors):
+        raise MeasureError(f"{where}: trials out of order")
+    grain = BEND_GRAIN / setting.time_unit
+    k_low, k_high = round(result["k_low"]), round(result["k_high"])
+    if k_high - k_low > round(BEND_STOP / BEND_GRAIN) or not grains(setting, low, where) < k_high <= grains(
+            setting, high, where):
+        raise MeasureError(f"{where}: the bracket {k_low * grain} to {k_high * grain} does not hold")
+    tried = [(trial["skew"], bool(trial["push_ok"])) for trial in floors]
+    working = [skew for skew, passed in tried if passed]
+    failing = [skew for skew, passed in tried if not passed]
+    if working and failing and max(failing) > min(working):
+        raise MeasureError(f"{where}: the floor trials do not pass and fail on either side of one slew")
+    return Bend(slew=k_high * grain, low=k_low * grain, steps=steps, trials=tried)

@@ -69,6 +69,7 @@ class Arc:
     output: str = ""
     events: tuple = ()
     states: list = field(default_factory=list)
+    degrade: float | None = None  # pushout limit of a constraint, as a fraction of the reference delay
 
     @property
     def name(self):
@@ -105,6 +106,7 @@ class TimingGroup:
     timing_type: str
     tables: dict  # table kind -> (index_1, index_2)
     related_output_pin: str = ""
+    degrade_pct: float | None = None  # violation_delay_degrade_pct of a constraint group
 
 
 def active_level(flop, clock):
@@ -296,12 +298,18 @@ def plan_cell(cell):
             output = group.related_output_pin or next(iter(cell.outputs))
         else:
             continue
+        degrade = None
+        if kind != "delay":
+            if group.degrade_pct is None:
+                raise PlanError(f"{cell.name}: the kit's {group.timing_type} group of {group.related_pin} to "
+                                f"{group.pin} gives no violation_delay_degrade_pct, which sets the pushout limit")
+            degrade = group.degrade_pct / 100
         for table, edge in tables.items():
             if table not in group.tables:
                 continue
             index_1, index_2 = group.tables[table]
             arc = Arc(kind, group.pin, group.related_pin, group.timing_type, table, edge,
-                      tuple(index_1), tuple(index_2 or ()), output)
+                      tuple(index_1), tuple(index_2 or ()), output, degrade=degrade)
             events, moved = test_events(cell.flop, kind, group.pin, group.related_pin, edge)
             arc.events = events
             arc.states = switching_states(cell, arc, moved)

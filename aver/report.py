@@ -63,8 +63,35 @@ def fresh_against_kit(root, selection):
             lines.append(f"| {cell['cell']} | {cell['jobs']} | {cell['transients']} | "
                          f"{cell['core_seconds'] / 60:.1f} | {BUDGET_MINUTES} |")
         lines.append("")
+        lines += bends_section(record)
         lines += states_section(record)
     return "\n".join(lines)
+
+
+def point_name(point, grid):
+    """A table point such as "(0, 2)" by its index values, such as "(0.01, 1.5)"."""
+    indices = [int(part) for part in point.strip("()").replace("None", "").split(",") if part.strip()]
+    values = [f"{grid[axis][index]:g}" for axis, index in enumerate(indices)]
+    return "(" + ", ".join(values) + ")"
+
+
+def bends_section(record):
+    """The grid point that each pulse-width table gained at its bend."""
+    lines = ["### Pulse-width bends", "",
+             "Each pulse-width table gains a grid point at the least slew at which the cell works at its "
+             "ramp floor, the largest over the states searched for it. The kit comparison above reads the "
+             "kit's grid points only.", "",
+             "| Cell | Table | State | Bend (ns) | Written grid (ns) |", "|---|---|---|---|---|"]
+    count = 0
+    for cell in record["cells"]:
+        for arc, states in sorted(cell["bends"].items()):
+            grid = ", ".join(f"{value:g}" for value in cell["grids"][arc][0])
+            for state, slew in states.items():
+                lines.append(f"| {cell['cell']} | {arc} | {state} | {slew:g} | {grid} |")
+                count += 1
+    if not count:
+        lines = lines[:-2] + ["No pulse-width table of this run gained a bend point."]
+    return lines + [""]
 
 
 def states_section(record):
@@ -79,7 +106,7 @@ def states_section(record):
                 continue
             checks = cell.get("checks", {}).get(arc, {})
             points = list(next(iter(states.values())))
-            names = [point.replace(", None", "") for point in points]
+            names = [point_name(point, cell["grids"][arc]) for point in points]
             lines += [f"{cell['cell']}, {arc}:", "", "| State | " + " | ".join(names) + " |",
                       "|---" * (len(points) + 1) + "|"]
             for state, values in states.items():

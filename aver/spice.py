@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 DECKS = Path(__file__).parent / "decks"
@@ -27,6 +28,18 @@ SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_f
 
 class SpiceError(RuntimeError):
     pass
+
+
+# Running ngspice processes, so that an interrupt can kill them
+_RUNNING = set()
+_RUNNING_LOCK = threading.Lock()
+
+
+def kill_running():
+    """Kill every ngspice process that run() has started and that has not ended."""
+    with _RUNNING_LOCK:
+        for process in _RUNNING:
+            process.kill()
 
 
 def kit_root():
@@ -107,12 +120,19 @@ def run(folder, deck, scripts=None):
     deck_path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
-        completed = subprocess.run(["ngspice", "-n", "-b", "deck.sp"], cwd=folder, stdout=log,
+        process = subprocess.Popen(["ngspice", "-n", "-b", "deck.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=environment)
+        with _RUNNING_LOCK:
+            _RUNNING.add(process)
+        try:
+            returncode = process.wait()
+        finally:
+            with _RUNNING_LOCK:
+                _RUNNING.discard(process)
     text = log_path.read_text(errors="replace")
     problems = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if completed.returncode != 0:
-        problems.append(f"ngspice exit status {completed.returncode}")
+    if returncode != 0:
+        problems.append(f"ngspice exit status {returncode}")
     if "aver done" not in text:
         problems.append("the deck did not reach its end")
     if problems:

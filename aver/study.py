@@ -7,12 +7,14 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import characterise, jobs, netlist
+from . import characterise, jobs, netlist, spice
+from .jobs import SettingError
 from .kit import KitLibrary
 from .libwriter import write_library
 from .measure import Corner
 
 KIT_LIBRARY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+KIT_FOLDERS = ("libs.ref/sky130_fd_sc_hd/lib", "libs.tech/combined")
 EXTRACT_CONFIGURATION = "signoff/aging.toml"
 LIBRARY_NAME = "aver_reset__{corner}"
 
@@ -35,6 +37,7 @@ SAMPLE = {
 # dfrtp_1 at tt_025C_1v80 on two cores
 SECONDS_PER_TRANSIENT = 0.5
 TRANSIENTS_PER_SEARCH = 19
+TRANSIENTS_PER_BEND = 26
 
 
 def kit_path(corner):
@@ -42,6 +45,47 @@ def kit_path(corner):
     if not root:
         raise SystemExit("PDK_ROOT is not set")
     return Path(root) / os.environ.get("PDK", "sky130A") / KIT_LIBRARY.format(corner=corner)
+
+
+def narrow(selection, cells=(), corners=()):
+    """The part of a selection of the named cells at the named corners; no names means all."""
+    built_cells = sorted({cell for listed in selection.values() for cell in listed})
+    for corner in corners:
+        if corner not in selection:
+            raise SettingError(f"--corner {corner} is not a built corner; the built corners are "
+                               f"{', '.join(selection)}")
+    for cell in cells:
+        if cell not in built_cells:
+            raise SettingError(f"--cell {cell} is not a built cell; the built cells are {', '.join(built_cells)}")
+    narrowed = {}
+    for corner, listed in selection.items():
+        chosen = [cell for cell in listed if not cells or cell in cells]
+        if chosen and (not corners or corner in corners):
+            narrowed[corner] = chosen
+    if not narrowed:
+        raise SettingError(f"no cell of {', '.join(cells)} is built at {', '.join(corners)}")
+    return narrowed
+
+
+def check_kit(selection, models=True):
+    """Fail in one line unless PDK_ROOT holds the kit files that a selection reads."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SettingError("PDK_ROOT is not set; set it to the folder that holds the sky130A kit")
+    kit = Path(root) / os.environ.get("PDK", "sky130A")
+    for folder in KIT_FOLDERS:
+        if not (kit / folder).is_dir():
+            raise SettingError(f"PDK_ROOT={root} with PDK={kit.name} does not hold the kit: "
+                               f"{kit / folder} is missing")
+    for corner in selection:
+        if not kit_path(corner).is_file():
+            raise SettingError(f"PDK_ROOT={root} with PDK={kit.name} has no Liberty for {corner}: "
+                               f"{kit_path(corner)} is missing")
+        if models:
+            try:
+                spice.model_files(CORNERS[corner].process)
+            except spice.SpiceError as error:
+                raise SettingError(f"PDK_ROOT={root} with PDK={kit.name}: {error}")
 
 
 def fresh_netlist(cell, corner, root):
@@ -54,25 +98,35 @@ def estimate(characterisers):
     """Count searches and transients before a run starts.
 
     A constraint table is searched at its corners in one state and at its inner
-    points in one state; every other state costs two transients a corner.
+    points in one state; every other state costs two transients a corner. A
+    pulse-width table adds one bend search and one searched point. Every state
+    runs one preamble and one capacitance run per input.
     """
     searches = transients = 0
     for item in characterisers:
+        states = characterise.every_state(item.cell)
+        transients += len(states) * (1 + len(item.cell.inputs))
         for arc in item.arcs:
             states = len(arc.states)
             corners = len(arc.corners())
             if arc.kind == "delay":
                 transients += len(arc.points()) + (corners * states if states > 1 else 0)
-            else:
-                searches += len(arc.points())
-                transients += len(arc.points()) * TRANSIENTS_PER_SEARCH + (states - 1) * corners * 2
+                continue
+            searches += len(arc.points())
+            transients += len(arc.points()) * TRANSIENTS_PER_SEARCH + (states - 1) * corners * 2
+            if arc.kind == "pulse":
+                searches += 1
+                transients += TRANSIENTS_PER_BEND + TRANSIENTS_PER_SEARCH
     return searches, transients
 
 
 def run(selection, root):
     """Characterise each (corner, cells) of a selection and write one library per corner."""
     root = Path(root)
-    written = []
+
+    # Extract and count first
+    prepared = []
+    expected = 0
     for corner_name, cells in selection.items():
         corner = CORNERS[corner_name]
         kit = KitLibrary.load(kit_path(corner_name))
@@ -85,6 +139,16 @@ def run(selection, root):
         print(f"{corner_name}: {len(items)} cells, about {searches} searches and {transients} transients, "
               f"about {transients * SECONDS_PER_TRANSIENT / 3600:.2f} core-hours on {jobs.workers()} workers",
               flush=True)
+        prepared.append((corner_name, cells, kit, items))
+        expected += transients
+    if len(prepared) > 1:
+        print(f"in all: about {expected} transients, about {expected * SECONDS_PER_TRANSIENT / 3600:.2f} "
+              f"core-hours", flush=True)
+    jobs.track(expected, SECONDS_PER_TRANSIENT)
+
+    # Characterise and write
+    written = []
+    for corner_name, cells, kit, items in prepared:
         started = time.monotonic()
         models = []
         summaries = []
@@ -139,6 +203,8 @@ def summary(result):
         "searches": searches,
         "checks": {arc: {state: {str(point): pair for point, pair in points.items()}
                          for state, points in states.items()} for arc, states in result.checks.items()},
+        "bends": result.bends,
+        "grids": result.grids,
         "capacitance": result.capacitance,
         "leakage": result.leakage,
         "transients": result.transients,

@@ -138,3 +138,56 @@ Second review
      - medium
      - On static corners, check an arc whose pull-up PMOS is stressed while parked
      - Not built yet
+
+Review of the first landing
+---------------------------
+
+A review of the landed characterisation of dfrtp_1 at tt_025C_1v80 read the written tables, the
+own checks and the first-use path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pulse-width tables bend between their first two slews, where the cell's own limit
+       meets the ramp floor. On the kit's three slews the CLK ``fall_constraint`` table
+       interpolated 0.536 ns at 0.255 ns, where a direct run stops at the floor, 0.425 ns, a
+       26 % miss. Halving the interval does not cure it
+     - high
+     - Each pulse-width table gains a grid point at the least slew where the cell works at its
+       floor, found by a bend search; the kit comparison reads the kit's grid points only
+     - ``test_pulse_width_between_the_first_two_slews``, a direct run at 0.255 ns from every
+       state of the three tables against the committed sample; ``tests/test_bend.py`` for the
+       bend search's stop, step limit and reader
+   * - 2
+     - The pushout limit was fixed at 10 % and never read from the kit
+     - medium
+     - Each constraint arc takes the ``violation_delay_degrade_pct`` of its kit group, and a
+       group without one fails the plan
+     - ``test_pushout_limit_comes_from_the_kit_group`` on a case with 20 %, and
+       ``test_a_group_without_a_pushout_limit_fails``. The sample's decks were unchanged, since
+       every job of the sample was taken from the cache of the run before the change
+   * - 3
+     - The own checks that decide CI had no tests
+     - medium
+     - Short tests of the comparison, the class medians and the pending list
+     - ``tests/test_compare.py`` and ``tests/test_checks.py``
+   * - 4
+     - The pending list held parts but no unbuilt checks, reports or budgets
+     - medium
+     - Every part of the specification and the architecture that is not built yet has a row,
+       and no accuracy gate has one
+     - ``test_the_project_pending_list_reads`` and ``make check`` in CI
+   * - 5
+     - A new user could not run one cell or corner, a bad setting ended in a traceback, and an
+       interrupt took minutes to stop
+     - low
+     - ``--cell`` and ``--corner``, one-line errors before any job starts, an interrupt that
+       kills the pool and keeps every finished job
+     - ``tests/test_cli.py`` and ``tests/test_jobs.py``

@@ -37,12 +37,14 @@ Liberty writer              Writes the kit's header, templates and cell structur
 Running a study
 ---------------
 
-``make study`` runs every cell and corner that ``aver/study.py`` lists as built. Before it
-starts it prints the count of searches and transients and the expected core-hours. Each job is
-one ngspice run with one thread in its own folder under ``build/runs/<corner>/<cell>/``; the
-jobs run on a process pool that prints a line per job. A job's records are kept in its
-``result.json`` with the hash of its deck, scripts and netlist, so a second study reruns only
-the jobs whose inputs changed. ``AVER_WORKERS`` sets the pool's size.
+``make study`` runs every cell and corner that ``aver/study.py`` lists as built, and
+``CELLS`` and ``CORNERS`` narrow it to some of them. Before it starts it prints the count of
+searches and transients and the expected core-hours. Each job is one ngspice run with one thread
+in its own folder under ``build/runs/<corner>/<cell>/``. The jobs run on a pool of
+``AVER_WORKERS`` threads, each waiting on its own ngspice process, which prints a line per job
+and an overall line. A job's records are kept in its ``result.json`` with the hash of its deck,
+scripts and netlist, so a second study reruns only the jobs whose inputs changed. Ctrl-C kills
+every running ngspice process, keeps the finished jobs for the cache and exits with status 130.
 
 A job fails, naming its deck and log, when ngspice prints an ``Error`` line, when a measure that
 should succeed fails, when a search has no bracket, or when the deck does not reach its end.
@@ -120,6 +122,10 @@ Pushout       The output settles at its expected level, and the delay from the r
 Pass-fail     The output settles at its expected level by the end of the run
 ============  =============================================================================
 
+The pushout limit is the ``violation_delay_degrade_pct`` of the kit's own timing group of each
+constraint, 10 % on every group of dfrtp_1. A constraint group that gives none fails the arc
+plan, since no limit is assumed.
+
 A pushout trial must settle too. Without that, a short reset pulse from CLK = 1 that moves Q on
 time and lets it fall back would pass, and the search would write a width that does not reset
 the cell.
@@ -140,24 +146,98 @@ Ramp floor        A pulse width starts at the full driver ramp (slew / 0.6 betwe
                   points); where the cell works there, that width is written as the floor
 ================  ===========================================================================
 
+Pulse-width bends
+-----------------
+
+A pulse-width table holds the cell's own limit at slews where the cell needs more than the full
+ramp, and the ramp floor above them, so it bends where the two meet. Between the kit's first two
+slews, 0.01 and 0.5 ns, a straight line misses that bend badly. On the kit's three slews alone,
+the CLK ``fall_constraint`` table of the study run of commit 1c20466 interpolates 0.536 ns at a
+slew of 0.255 ns. A direct run there, in ``test_pulse_width_between_the_first_two_slews``, stops
+at the floor, 0.425 ns.
+
+Each pulse-width table therefore gains one grid point, the least slew at which the cell works at
+its ramp floor. Above it the table holds the floor alone, which interpolation gives exactly,
+because the floor is a straight line in slew. The bend is searched for every state that is kept
+for the inner points and needs more than its floor at the first slew, where the table's last
+slew is at the floor. The search bisects the slew on a grain of 0.1 ps until its bracket is
+0.2 ps wide. Each step runs a reference pulse of 5 ns and a pulse at the floor of that slew. The
+table takes the largest bend of its states, and each kept state is then searched there like any
+inner point. A bend search fails, as a constraint search does, if it takes more than 40 steps,
+if its floor trials do not pass and fail on either side of one slew, or if a reference pulse
+fails. It also fails where the driver's full ramp is not a straight line in slew over the table.
+
+The written tables keep the kit's template names and carry their own ``index_1``. The kit
+comparison and the own checks compare the kit's grid points only.
+
 Own checks
 ----------
 
-``make check`` runs the checks that signoff does not make, on the CI sample.
+``make check`` runs the checks that signoff does not make, on the CI sample. It fails when a
+check misses its bound and when a check can't run, such as for a missing library, a table that
+the written library lacks, or a pending list that can't be read.
 
 ==========================  =================================================================
 Check                       Bound
 ==========================  =================================================================
 Kit median of each          The median error against the kit's tables of setup, hold,
 constraint class            recovery, removal and min_pulse_width, each at most 25 %
-Pending list                No row parks an accuracy gate; a kit median goal may stand there
-                            only for a corner that has no library yet
+Pending list                Every row has a well-formed key and a reason, no key stands
+                            twice, and no row parks an accuracy gate
 ==========================  =================================================================
+
+The kit comparison takes every entry of the kit's tables and the written entry at the same grid
+point. A written table may hold more points than the kit's, such as the bend of a pulse-width
+table, and only the kit's own points are compared. A written axis that lacks one of the kit's
+points fails the comparison. The error is the difference over the magnitude of the kit's value,
+so a kit value of zero fails it too.
+
+A pending key is NAME:CHECK or NAME:CHECK:ITEM, made of letters, digits and the characters
+``_ . - /``, with ``*`` allowed in NAME and ITEM as signoff allows it. Any other key fails the
+check with the file and line of its row. An accuracy gate is the kit median of a corner that
+has a library, signoff's ``reference`` check, or one of the project's own gates, which are the
+class medians, the unseen-point gate on constraints and the whole-path gate. A row that names
+one, matches one through a wildcard item, or stands for the whole ``goals`` check fails.
+
+The tests in ``tests/test_compare.py`` and ``tests/test_checks.py`` run these checks on a
+small kit and written library pair in ``tests/cases/``, whose medians the tests work out by
+hand.
 
 Parts not built yet
 -------------------
 
-These rules hold for parts that later work adds; each part stands in ``signoff/pending``.
+``signoff/pending`` holds every part of the specification and the architecture that is not
+built yet, checks and reports included, a row each with its reason. CI prints it on every run.
+A part that signoff judges has signoff's key, such as
+``aging:liberty:tt_100C_1v80/present`` for a corner that has no library yet. Every other part
+has a key of the project's own under ``unbuilt:``.
+
+==========================  ================================================================
+Key                         Parts
+==========================  ================================================================
+``unbuilt:library``         The library from the kit's plain SPICE
+``unbuilt:inputs``          The stated ageing inputs and the workloads
+``unbuilt:part``            Stress analysis, shift tables, the corner netlist generator, the
+                            shifted devices, the clocked history, the constraint decks' own
+                            step cap and the aged bracket
+``unbuilt:check``           Yosys mapping, the change check and the direction check
+``unbuilt:test``            The shift tests and the fresh corner netlist test
+``unbuilt:second_measure``  The second measure of capacitance, leakage, stress duty and shift
+``unbuilt:fault``           The planted faults
+``unbuilt:report``          The ageing reports, the exponent's sensitivity rows and the plain
+                            library's kit comparison
+``unbuilt:budget``          The benchmark of one cell at one corner and the worker memory
+``unbuilt:sample``          The CI sample's other libraries
+``unbuilt:layout``          The folders ``sta/`` and ``tests/fixtures/``
+``unbuilt:macro``           The SRAM macros of the next release
+``unbuilt:case``            Cases of the second review whose part is not built yet
+==========================  ================================================================
+
+An accuracy gate never stands on the list, even before it is built, because it fails CI when
+it misses. A kit median goal may stand there only for a corner that has no library yet, since
+nothing can be measured for it. Remove a row in the change that builds its part.
+
+These rules hold for parts that later work adds.
 
 * The constraint grid gains points by a refinement check with its own points. The unseen points
   of the between-point gate lie off every grid value, one in every interval of the final grid,

@@ -186,14 +186,14 @@ library ("aver_reset__tt_025C_1v80") {
             rise_capacitance : 0.002070888889;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.2386820479, 0.8333333300, 2.500000000");
+                    index_1("0.01000000000, 0.1886000000, 0.5000000000, 1.500000000");
+                    values("0.2386820479, 0.3143333277, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.1579630537, 0.8333333300, 2.500000000");
+                    index_1("0.01000000000, 0.1048000000, 0.5000000000, 1.500000000");
+                    values("0.1579630537, 0.1746666664, 0.8333333300, 2.500000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.00000000;
@@ -366,8 +366,8 @@ library ("aver_reset__tt_025C_1v80") {
             }
             timing () {
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.3058085127, 0.8333333300, 2.500000000");
+                    index_1("0.01000000000, 0.2907000000, 0.5000000000, 1.500000000");
+                    values("0.3058085127, 0.4845000095, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

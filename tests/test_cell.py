@@ -1,12 +1,24 @@
 """Measurements on the extraction of dfrtp_1"""
 
+import dataclasses
+
 import pytest
 
 from aver import measure, spice
 from aver.characterise import state_key
+from aver.kit import kit_tables
 from aver.plan import State
+from aver.table import Table
+
+from conftest import CELL, ROOT
 
 SWEEP_STEP = 2e-12
+
+
+@pytest.fixture(scope="module")
+def sample():
+    print("reading the committed sample library")
+    return kit_tables(ROOT / "lib" / "tt_025C_1v80.lib", CELL).tables
 
 
 def arc_named(item, name):
@@ -102,3 +114,50 @@ def test_model_subset_matches_the_kit_library(characteriser):
         found[label] = measure.read_delays(records, arc, state, [(0, 0)])[(0, 0)]
         print(f"  delay {found[label][0] * 1e12:.6f} ps")
     assert found["subset"] == found["whole"]
+
+
+PULSE_ARCS = ("pulse_CLK_CLK_rise_constraint", "pulse_CLK_CLK_fall_constraint",
+              "pulse_RESET_B_RESET_B_fall_constraint")
+
+
+def test_pulse_width_between_the_first_two_slews(characteriser, sample):
+    # On the kit's three slews alone the CLK fall_constraint table interpolated 0.536 ns here,
+    # where a direct run stops at the ramp floor of 0.425 ns
+    item = characteriser
+    item.setting.output_edge = 50e-12
+    slew = 0.255
+    ramp = item.setting.ramp(slew)
+    for name in PULSE_ARCS:
+        arc = dataclasses.replace(arc_named(item, name), index_1=(slew,))
+        values = []
+        for number, state in enumerate(arc.states):
+            deck, scripts = measure.constraint_deck(item.setting, arc, state, item.nodes[state_key(state)],
+                                                    [(0, None)])
+            records = spice.run(item.folder / f"direct_{name}_{number}", deck, scripts)
+            found = measure.read_searches(records, arc, state, [(0, None)])[(0, None)]
+            print(f"{name} from {state.label()} at {slew} ns: {found.value * 1e12:.1f} ps"
+                  f"{', the ramp floor' if found.at_floor else ''}")
+            assert found.value >= ramp - 1e-15
+            values.append(found.value)
+        table = sample[(arc.pin, arc.related, arc.timing_type, arc.table)]
+        written = table.lookup(slew) * item.setting.time_unit
+        direct = max(values)
+        three = Table([table.index_1[0], 0.5], None, [table.lookup(table.index_1[0]), table.lookup(0.5)])
+        print(f"  library {written * 1e12:.1f} ps on its grid {[float(value) for value in table.index_1]}, "
+              f"{three.lookup(slew) * 1e3:.1f} ps on the kit's slews alone, direct {direct * 1e12:.1f} ps")
+        assert abs(written - direct) <= max(0.05 * abs(direct), 2e-12)
+
+
+def test_bend_of_the_clock_low_pulse(characteriser):
+    item = characteriser
+    item.setting.output_edge = 50e-12
+    arc = arc_named(item, "pulse_CLK_CLK_fall_constraint")
+    state = arc.states[0]
+    print(f"{arc.name} from {state.label()}: the least slew that works at the ramp floor")
+    deck, scripts = measure.bend_deck(item.setting, arc, state, item.nodes[state_key(state)],
+                                      arc.index_1[0], arc.index_1[-1])
+    found = measure.read_bend(spice.run(item.folder / "bend_clock_low", deck, scripts), arc, state,
+                              item.setting, arc.index_1[0], arc.index_1[-1])
+    print(f"  {found.slew:.4f} ns after {found.steps} steps")
+    assert arc.index_1[0] < found.slew < 0.255
+    assert (found.slew - found.low) * item.setting.time_unit <= measure.BEND_STOP * (1 + 1e-9)

@@ -2,11 +2,13 @@
 
 import pytest
 
+from aver import measure, spice
 from aver.characterise import CharacteriseError, carried_states, corner_estimate, largest, plan_of, when_state
 from aver.flop import Flop
+from aver.kit import KitLibrary
 from aver.plan import Arc, Cell, PlanError, TimingGroup, plan_cell, preamble
 
-from conftest import CELL
+from conftest import CASES, CELL
 
 GRID_3 = ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
 GRID_7 = ((0.01, 1.5), (0.0005, 0.17))
@@ -115,3 +117,30 @@ def test_leakage_condition_gives_the_state(kit):
     print("a condition naming no pin fails")
     with pytest.raises(CharacteriseError):
         when_state(cell, "RESET_B&!CLK&D&NOPIN")
+
+
+def test_pushout_limit_comes_from_the_kit_group():
+    kit = KitLibrary.load(CASES / "degrade_library.lib")
+    print("a hold group with violation_delay_degrade_pct 20 gives a pushout limit of 0.2")
+    (arc,) = plan_cell(plan_of(kit.cell("test_flop")))
+    assert arc.degrade == pytest.approx(0.2)
+    assert spice.number(measure.pushout_limit(arc)) == "0.2"
+
+
+def test_dfrtp_pushout_limit_is_the_kit_value(kit):
+    print("every constraint arc of dfrtp_1 takes the kit's 10 %")
+    for arc in arcs_of(kit).values():
+        if arc.kind != "delay":
+            assert arc.degrade == pytest.approx(0.1)
+        else:
+            assert arc.degrade is None
+
+
+def test_a_group_without_a_pushout_limit_fails():
+    kit = KitLibrary.load(CASES / "degrade_library.lib")
+    print("a constraint group with no violation_delay_degrade_pct fails the plan")
+    with pytest.raises(PlanError, match="test_flop_bare.*violation_delay_degrade_pct"):
+        plan_cell(plan_of(kit.cell("test_flop_bare")))
+    arc = Arc("hold", "D", "CK", "hold_rising", "rise_constraint", "rise", (0.1, 1.0), (0.1, 1.0), "Q")
+    with pytest.raises(measure.MeasureError, match="no pushout limit"):
+        measure.pushout_limit(arc)

@@ -30,7 +30,7 @@ def stand_in():
 
 
 def setup_arc():
-    arc = Arc("setup", "D", "CLK", "setup_rising", "rise_constraint", "rise", GRID, GRID, "Q")
+    arc = Arc("setup", "D", "CLK", "setup_rising", "rise_constraint", "rise", GRID, GRID, "Q", degrade=0.1)
     arc.events = (Event("D", 1, "before", "constrained"), Event("CLK", 1, "anchor", "related"))
     return arc
 

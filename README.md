@@ -7,14 +7,30 @@ hold and the delay arcs. Every number in a written library comes from the projec
 runs on the kit's device models; the kit's shipped tables are read only to compare with.
 
 So far the study holds one cell, sky130_fd_sc_hd__dfrtp_1, at one fresh corner, tt_025C_1v80.
-`signoff/pending` lists every cell, corner and fault that is not built yet.
+`signoff/pending` lists every part of the specification and the architecture that is not built
+yet, checks and reports included.
 
-## Set-up and use
+## Set-up
 
-You need the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`), Yosys, Python 3.11 and the
-sign-off command `signoff`. The project needs `signoff`: it extracts the kit's layout of each cell
-and judges every library that the study writes. Only a run whose last line is `SIGNOFF PASS` is
-signed off.
+You need ngspice, OpenSTA (`sta`), Yosys and Python 3.11, and two things that the project does
+not ship: the sky130A kit and the sign-off command `signoff`.
+
+`signoff` is the sign-off command installed on the machine. The study calls `signoff extract` to
+extract the kit's layout of each cell, and `make study` ends with `signoff run`, which judges every
+library that the study writes.
+
+The study reads its inputs from these settings in the environment.
+
+| Setting | What it holds | Default |
+|---|---|---|
+| `PDK_ROOT` | The folder that holds the kit. The study reads the kit's Liberty of sky130_fd_sc_hd from `$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lib/` and the device models from `$PDK_ROOT/$PDK/libs.tech/combined/` | None, you must set it |
+| `PDK` | The kit's folder in `PDK_ROOT` | `sky130A` |
+| `AVER_WORKERS` | How many ngspice jobs run at once, one core each, a whole number of 1 or more | The cores that the process may use |
+
+`python -m aver` checks these settings, and any cell or corner that you name, before the first
+job starts. A wrong one ends the run with one line that names it and exit status 2.
+
+## Use
 
 | Command | What it does |
 |---|---|
@@ -25,7 +41,57 @@ Both commands do all their set-up on a fresh machine. CI runs `.ci/run`, which r
 rebuilds the CI sample from nothing, runs the own checks, signs the sample off with
 `signoff run signoff/sample.toml` and prints `signoff/pending`.
 
-Other targets:
+### Running a study
+
+Before the first job, `make study` prints the transients and core-hours that it expects. Each job
+is one ngspice run in its own folder under `build/runs/`. As each job ends, the study prints a
+line for the job and an overall line with the jobs done, the core-minutes spent, the transients
+done against the expected count and the wall time left. The later jobs of a cell depend on the
+results of the earlier ones, so the study cannot count its jobs in advance and measures the way
+to go in transients instead. The time left assumes that every worker is busy, at a core time per
+transient that moves from the estimate to the measured rate as the transients run. A job taken
+from the cache counts as done and adds no core time.
+
+A job's records are kept in its `result.json` with the hash of its inputs, so a second study
+reruns only the jobs whose inputs changed.
+
+### The verdict
+
+The last line of `make study` is the verdict of `signoff run`.
+
+| Last line | Meaning | Exit status |
+|---|---|---|
+| `SIGNOFF PASS` | Every check passed. Only this verdict signs the study off | 0 |
+| `SIGNOFF OPEN` | Every check that failed has a row in `signoff/pending`. The study stays open while that list holds rows | 0 |
+| `SIGNOFF FAIL` | A check failed that no row of `signoff/pending` covers | 1 |
+
+`SIGNOFF OPEN` exits 0 like `SIGNOFF PASS`, so read the last line rather than the exit status.
+So far the study ends `SIGNOFF OPEN`, since the pending list holds every cell and corner that is
+not built yet.
+
+### One cell or one corner
+
+You can narrow a study to some of the built cells and corners. Give each name in full, as the
+kit spells it. In `make`, separate several names with spaces, and leave a list empty for all. In
+`python -m aver`, repeat the option.
+
+```
+make study CELLS=sky130_fd_sc_hd__dfrtp_1 CORNERS=tt_025C_1v80
+python -m aver study --cell sky130_fd_sc_hd__dfrtp_1 --corner tt_025C_1v80
+```
+
+The study runs the built cells that you name at the built corners that you name. A name that is
+not built ends the run before the first job. A narrowed study writes the library of each corner
+with the named cells alone, so run the whole study before you take its verdict for the study's.
+
+### Stopping and resuming
+
+Press Ctrl-C to stop a study. Every ngspice run of the pool stops within a few seconds, the
+finished jobs keep their `result.json`, and the study prints one line with the count of the jobs
+that it kept and exits with status 130. The next `make study` takes those jobs from the cache
+and runs the rest. A job that was stopped has no `result.json`, so it runs again from the start.
+
+### Other targets
 
 | Target | What it does |
 |---|---|
