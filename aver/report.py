@@ -99,7 +99,7 @@ def states_section(record):
     lines = ["### States at the corners", "",
              "A delay lists each state's delay. A constraint lists the limit of each searched state; "
              "a state that passed at the first state's limit shows as passing there, since its own "
-             "limit is no larger.", ""]
+             "limit is no larger. Each point is named by its index values in the library's units, ns and pF.", ""]
     for cell in record["cells"]:
         for arc, states in sorted(cell["screens"].items()):
             if len(states) < 2:

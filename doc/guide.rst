@@ -233,8 +233,9 @@ Key                         Parts
 ``unbuilt:case``            Cases of the second review whose part is not built yet
 ==========================  ================================================================
 
-An accuracy gate never stands on the list, even before it is built, because it fails CI when
-it misses. A kit median goal may stand there only for a corner that has no library yet, since
+A figure that is measured but not met yet, such as a budget, has a key under ``unmet:`` and
+gives its measured value. An accuracy gate never stands on the list, even before it is built,
+because it fails CI when it misses. A kit median goal may stand there only for a corner that has no library yet, since
 nothing can be measured for it. Remove a row in the change that builds its part.
 
 These rules hold for parts that later work adds.

@@ -161,3 +161,15 @@ def test_bend_of_the_clock_low_pulse(characteriser):
     print(f"  {found.slew:.4f} ns after {found.steps} steps")
     assert arc.index_1[0] < found.slew < 0.255
     assert (found.slew - found.low) * item.setting.time_unit <= measure.BEND_STOP * (1 + 1e-9)
+
+    # Check the bend with the ordinary search on both sides of it
+    for slew, at_floor in ((found.slew, True), (found.low, False)):
+        single = dataclasses.replace(arc, index_1=(slew,))
+        deck, scripts = measure.constraint_deck(item.setting, single, state, item.nodes[state_key(state)],
+                                                [(0, None)])
+        records = spice.run(item.folder / f"bend_check_{slew}", deck, scripts)
+        search = measure.read_searches(records, single, state, [(0, None)])[(0, None)]
+        ramp = item.setting.ramp(slew)
+        print(f"  search at {slew:.4f} ns: {search.value * 1e12:.2f} ps, ramp floor {ramp * 1e12:.2f} ps")
+        assert search.at_floor == at_floor
+        assert search.value >= ramp - 1e-15
