@@ -341,6 +341,8 @@ class Characteriser:
         where it fails, it is searched there too. The states that hold the largest
         limit at some corner are searched at the inner points, which on a two-axis
         table start from a bracket around the bilinear estimate from the corners.
+        Beside them, a pulse-width table's bend is searched, and the kept states are
+        then searched at that new grid point.
         """
         self.setting.output_edge = self.output_edge()
         arcs = [arc for arc in self.arcs if arc.kind != "delay"]

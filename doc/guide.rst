@@ -30,6 +30,7 @@ Capacitance and leakage     Charge over swing of each input edge in every state;
                             each state the kit lists
 Constraints                 Searches one state at the table's corners, tries every other
                             state there, and searches the worst states at the inner points
+                            and at the bend of each pulse-width table
 Liberty writer              Writes the kit's header, templates and cell structure with the
                             measured tables
 ==========================  ===============================================================
