@@ -73,9 +73,17 @@ class Setting:
 
     def cap(self, fastest_ramp):
         """Step cap of a constraint run: its input ramps and the cell's fastest output edge."""
+        return min(fastest_ramp / EDGE_STEPS, self.edge_cap(), STEP_CAP) / self.step_factor
+
+    def cap_expression(self, ramp):
+        """The same cap as a nutmeg expression, for a deck that sets its ramp itself."""
+        terms = [f"{ramp} / {EDGE_STEPS}", spice.number(self.edge_cap()), spice.number(STEP_CAP)]
+        return f"({spice.smallest_of(terms)}) / {spice.number(self.step_factor)}"
+
+    def edge_cap(self):
         if self.output_edge is None:
             raise MeasureError("the output edge at the constraint load is not measured yet")
-        return min(fastest_ramp / EDGE_STEPS, self.output_edge / EDGE_STEPS, STEP_CAP) / self.step_factor
+        return self.output_edge / EDGE_STEPS
 
     def circuit(self, title, output, load, nodes):
         sources = "\n".join(f"{pin_source(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.cell.inputs)
@@ -458,15 +466,11 @@ def bend_deck(setting, arc, state, nodes, low, high, trial=None, limit=STEP_LIMI
     """
     if arc.kind != "pulse":
         raise MeasureError(f"{arc.name}: only a pulse width has a ramp floor")
-    if setting.output_edge is None:
-        raise MeasureError("the output edge at the constraint load is not measured yet")
     per_slew, offset = floor_line(setting, arc)
-    cap = spice.smallest_of([f"ramp_constrained / {EDGE_STEPS}", spice.number(setting.output_edge / EDGE_STEPS),
-                             spice.number(STEP_CAP)])
     scripts = {
         "trial": trial or trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd),
         "floor_trial": spice.render(spice.template("floor_trial"), trial="trial",
-                                    cap=f"({cap}) / {spice.number(setting.step_factor)}"),
+                                    cap=setting.cap_expression("ramp_constrained")),
         "bend": spice.render(spice.template("bend"), floor_trial="floor_trial"),
     }
     where = f"bend of {arc.name}"
