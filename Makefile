@@ -7,7 +7,7 @@ CELLS ?=
 CORNERS ?=
 SELECTION = $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner))
 
-.PHONY: install study sample lib check report test signoff clean
+.PHONY: install study sample lib check report stepcap test signoff clean
 
 install:
 	@echo "installing the Python package and its test dependencies"
@@ -33,6 +33,10 @@ check: install
 
 report: install
 	$(PYTHON) -m aver report
+
+# Search every constraint table's corners at several step caps and a fifth of each
+stepcap: install
+	$(PYTHON) -m aver stepcap
 
 test: install
 	$(PYTHON) -m pytest

@@ -1,5 +1,6 @@
 """Characterisation of one cell at one corner"""
 
+import dataclasses
 import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -153,8 +154,16 @@ def insert_slew(arc, slew, tables):
     return (position, None)
 
 
+def parked_twin(arc, number):
+    """The number of the parked state with the same levels and stored value."""
+    parked = dataclasses.replace(arc.states[number], history="parked")
+    if parked not in arc.states:
+        raise CharacteriseError(f"{arc.name}: {arc.states[number].label()} has no parked twin")
+    return arc.states.index(parked)
+
+
 def state_key(state):
-    return (state.levels, state.stored)
+    return (state.levels, state.stored, state.history)
 
 
 def when_state(cell, when):
@@ -244,7 +253,8 @@ class Characteriser:
         return records
 
     # states
-    def find_states(self):
+    def started_states(self):
+        """Every state that some run starts from, once each, as (state, output pin)."""
         output = next(iter(self.cell.outputs))
         wanted = {}
         for arc in self.arcs:
@@ -255,7 +265,10 @@ class Characteriser:
         for when in self.kit_cell.leakage_when:
             state = when_state(self.cell, when)
             wanted.setdefault(state_key(state), (state, output))
-        listed = list(wanted.values())
+        return list(wanted.values())
+
+    def find_states(self):
+        listed = self.started_states()
         deck, scripts = measure.state_deck(self.setting, listed)
         outputs = tuple(f"state_{number}.nodes" for number in range(len(listed)))
         job = self.job("states", deck, scripts, outputs)
@@ -312,17 +325,6 @@ class Characteriser:
                 point: (pairs[number][point][0], pairs[number][point][1], arc.states[number].label())
                 for point, (_, number) in merged.items()}
 
-    def output_edge(self):
-        """The fastest full output edge at the constraint load, from the delay tables."""
-        edges = []
-        for arc in self.arcs:
-            if arc.kind == "delay" and arc.index_2[0] * self.setting.capacitance_unit == self.setting.load():
-                delay, slew, _ = self.result.delays[arc.name][(0, 0)]
-                edges.append(slew * self.setting.thresholds.slew_derate / self.setting.swing())
-        if not edges:
-            raise CharacteriseError("no delay table gives the output edge at the constraint load")
-        return min(edges)
-
     # constraints
     def constraint_job(self, arc, number, state, points, tag, warm=None):
         deck, scripts = measure.constraint_deck(self.setting, arc, state, self.nodes[state_key(state)], points,
@@ -334,17 +336,18 @@ class Characteriser:
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
     def constraints(self):
-        """The largest requirement over every state at every point of each table.
+        """The largest requirement over every state and history at every point of each table.
 
-        One state is searched at the table's corners first. Every other state is then
-        tried once at that limit: where it passes, its own limit is no larger, and
-        where it fails, it is searched there too. The states that hold the largest
-        limit at some corner are searched at the inner points, which on a two-axis
-        table start from a bracket around the bilinear estimate from the corners.
+        One parked state is searched at the table's corners first. Every other state,
+        the clocked ones included, is then tried once at that limit: where it passes,
+        its own limit is no larger, and where it fails, it is searched there too. The
+        states that hold the largest limit at some corner are searched at the inner
+        points, which on a two-axis table start from a bracket around the bilinear
+        estimate from the corners. A kept clocked state whose parked twin is kept too
+        starts instead from a bracket around the twin's limits, once they are known.
         Beside them, a pulse-width table's bend is searched, and the kept states are
         then searched at that new grid point.
         """
-        self.setting.output_edge = self.output_edge()
         arcs = [arc for arc in self.arcs if arc.kind != "delay"]
         first = {arc.name: next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0)
                  for arc in arcs}
@@ -379,6 +382,7 @@ class Characteriser:
         self.read_constraint_batch(batch, "states that need more at a corner", searched)
 
         batch = []
+        later = []
         bends = []
         kept = {}
         for arc in arcs:
@@ -394,13 +398,25 @@ class Characteriser:
                                              for n in values}
             inner = [point for point in arc.points() if point not in arc.corners()]
             for number in keep:
-                if inner:
-                    warm = corner_estimate(arc, merged, inner) if arc.index_2 else None
-                    batch.append((arc, number, inner,
-                                  self.constraint_job(arc, number, arc.states[number], inner, "inner", warm)))
+                if not inner:
+                    continue
+                twin = parked_twin(arc, number)
+                if twin != number and twin in keep:
+                    later.append((arc, number, inner, twin))
+                    continue
+                warm = corner_estimate(arc, merged, inner) if arc.index_2 else None
+                batch.append((arc, number, inner,
+                              self.constraint_job(arc, number, arc.states[number], inner, "inner", warm)))
         records = self.run([entry[-1] for entry in batch] + [entry[-1] for entry in bends],
                            "constraints inside the tables of the worst states, and pulse-width bends")
         self.read_constraint_records(batch, records, searched)
+
+        batch = []
+        for arc, number, inner, twin in later:
+            warm = {point: searched[arc.name][twin][point].value for point in inner}
+            batch.append((arc, number, inner,
+                          self.constraint_job(arc, number, arc.states[number], inner, "inner", warm)))
+        self.read_constraint_batch(batch, "clocked states inside the tables, around their parked limits", searched)
 
         batch = []
         for arc, slew in self.read_bends(bends, records):

@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .stimulus import Thresholds, nodesets, pin_source, preamble_script, trial_script
+from .stimulus import Thresholds, pin_source, preamble_script, start_lines, trial_script
 
 STEP_CAP = 5e-12
 EDGE_STEPS = 20
+CONSTRAINT_STEP_CAP = 3e-12
 CONSTRAINT_WINDOW = 0.6e-9
 DELAY_WINDOW = 0.6e-9
 DELAY_WINDOW_PER_FARAD = 25e-9 / 1e-12
@@ -49,7 +50,6 @@ class Setting:
     constraint_load: float = 0.0005
     models: str = ""
     step_factor: float = 1.0
-    output_edge: float | None = None
 
     def ramp(self, slew):
         """Full 0 to 100 % time of the library's driver at a slew in library units."""
@@ -71,19 +71,9 @@ class Setting:
         upper = max(self.thresholds.slew_upper_rise, self.thresholds.slew_upper_fall)
         return upper - lower
 
-    def cap(self, fastest_ramp):
-        """Step cap of a constraint run: its input ramps and the cell's fastest output edge."""
-        return min(fastest_ramp / EDGE_STEPS, self.edge_cap(), STEP_CAP) / self.step_factor
-
-    def cap_expression(self, ramp):
-        """The same cap as a nutmeg expression, for a deck that sets its ramp itself."""
-        terms = [f"{ramp} / {EDGE_STEPS}", spice.number(self.edge_cap()), spice.number(STEP_CAP)]
-        return f"({spice.smallest_of(terms)}) / {spice.number(self.step_factor)}"
-
-    def edge_cap(self):
-        if self.output_edge is None:
-            raise MeasureError("the output edge at the constraint load is not measured yet")
-        return self.output_edge / EDGE_STEPS
+    def constraint_cap(self):
+        """Step cap of a constraint or bend run, whatever its ramps."""
+        return CONSTRAINT_STEP_CAP / self.step_factor
 
     def circuit(self, title, output, load, nodes):
         sources = "\n".join(f"{pin_source(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.cell.inputs)
@@ -148,7 +138,7 @@ def read_states(records, folder, states):
         path = Path(folder) / f"state_{number}.nodes"
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
-        nodes.append(nodesets(path.read_text(), output))
+        nodes.append(start_lines(path.read_text(), output, state.history))
     return nodes
 
 
@@ -230,12 +220,10 @@ def point_lines(setting, arc, point, warm=None, cold=None):
     related = setting.ramp(arc.index_1[i])
     if arc.kind == "pulse":
         constrained = related
-        ramps = [constrained]
         floor = constrained
         low, high = floor, floor + COLD_HIGH
     else:
         constrained = setting.ramp(arc.index_2[j])
-        ramps = [related, constrained]
         floor = 0.0
         low, high = cold or (COLD_LOW, COLD_HIGH)
     centre = warm.get(point) if warm else None
@@ -244,7 +232,7 @@ def point_lines(setting, arc, point, warm=None, cold=None):
         f"let point = {arc.points().index(point)}",
         f"let ramp_related = {spice.number(related)}",
         f"let ramp_constrained = {spice.number(constrained)}",
-        f"let tmax = {spice.number(setting.cap(min(ramps)))}",
+        f"let tmax = {spice.number(setting.constraint_cap())}",
         f"let window = {spice.number(CONSTRAINT_WINDOW)}",
         f"let lo = {spice.number(low)}",
         f"let hi = {spice.number(high)}",
@@ -470,7 +458,7 @@ def bend_deck(setting, arc, state, nodes, low, high, trial=None, limit=STEP_LIMI
     scripts = {
         "trial": trial or trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd),
         "floor_trial": spice.render(spice.template("floor_trial"), trial="trial",
-                                    cap=setting.cap_expression("ramp_constrained")),
+                                    cap=spice.number(setting.constraint_cap())),
         "bend": spice.render(spice.template("bend"), floor_trial="floor_trial"),
     }
     where = f"bend of {arc.name}"

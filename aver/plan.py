@@ -1,5 +1,6 @@
 """Arc plan: arcs, side states and stimulus sequences"""
 
+import dataclasses
 import itertools
 from dataclasses import dataclass, field
 
@@ -26,6 +27,10 @@ PREAMBLE_GAP = 200e-12
 PREAMBLE_SETTLE = 350e-12
 PREAMBLE_FINAL = 1000e-12
 
+# A parked cell starts from its operating point; a clocked one from the end of a preamble
+# that has just clocked its stored value in, with the charge of its undriven nodes
+HISTORIES = ("parked", "clocked")
+
 
 class PlanError(ValueError):
     pass
@@ -50,10 +55,11 @@ class State:
     start: int  # output level before the test
     expected: int  # output level when the trial passes
     criterion: str  # switch or hold
+    history: str = "parked"  # parked or clocked
 
     def label(self):
         pins = " ".join(f"{pin}={level}" for pin, level in self.levels)
-        return f"{pins} Q0={self.start}"
+        return f"{pins} Q0={self.start}, {self.history}"
 
 
 @dataclass
@@ -171,7 +177,8 @@ def ordered(events, skew_sign):
 
 
 def switching_states(cell, arc, moved):
-    """Every side state and stored value in which the test is seen at the output."""
+    """Every side state and stored value in which the test is seen at the output, each
+    from both histories, the parked ones first."""
     flop = cell.flop
     function = cell.outputs[arc.output]
     side = [pin for pin in cell.inputs if pin not in moved]
@@ -203,13 +210,15 @@ def switching_states(cell, arc, moved):
                     continue
             criterion = "switch" if expected != start else "hold"
             states.append(State(tuple(sorted(levels.items())), stored, start, expected, criterion))
-    return states
+    return states + [dataclasses.replace(state, history="clocked") for state in states]
 
 
 def preamble(cell, state):
     """Slow edges that bring the cell from a forced start into the state.
 
-    Returns the pin levels at time zero, a list of (time, pin, level) moves at
+    A clocked state's preamble always holds a clock pulse that loads the stored
+    value shortly before the state stands, so that its undriven nodes keep the
+    charge that the pulse left. Returns the pin levels at time zero, a list of (time, pin, level) moves at
     their 50 % points, and the time at which the state stands.
     """
     flop = cell.flop
@@ -253,7 +262,9 @@ def preamble(cell, state):
     start.update(loading)
 
     phases = []
-    if stored != state.stored or target[clock] == active:
+    if state.history not in HISTORIES:
+        raise PlanError(f"{cell.name}: no history named {state.history}")
+    if stored != state.stored or target[clock] == active or state.history == "clocked":
         phases.append({forcing: 1 - asserted_level(flop, forcing)})
         phases.append({clock: active})
         if target[clock] != active:

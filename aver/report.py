@@ -97,6 +97,8 @@ def bends_section(record):
 def states_section(record):
     """Each state's value at the corners of the tables that have several states."""
     lines = ["### States at the corners", "",
+             "Each state is listed in both histories: parked, from its operating point, and clocked, "
+             "from the end of a preamble that has just clocked its stored value in. "
              "A delay lists each state's delay. A constraint lists the limit of each searched state; "
              "a state that passed at the first state's limit shows as passing there, since its own "
              "limit is no larger. Each point is named by its index values in the library's units, ns and pF.", ""]

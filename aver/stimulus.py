@@ -46,30 +46,40 @@ def vector_lines(pin, points):
     return lines
 
 
+def preamble_points(pin, start, moves, vdd):
+    """PWL points of one pin through a preamble, and the level where it ends."""
+    level = start[pin]
+    points = [("0", spice.number(level * vdd))]
+    for time, moved, new in moves:
+        if moved != pin:
+            continue
+        points.append((spice.number(time - PREAMBLE_RAMP / 2), spice.number(level * vdd)))
+        points.append((spice.number(time + PREAMBLE_RAMP / 2), spice.number(new * vdd)))
+        level = new
+    return points, level
+
+
 def preamble_lines(cell, state, vdd):
     """PWL vectors of the slow edges that bring the cell into a state."""
     start, moves, ready = preamble(cell, state)
     lines = []
     for pin in cell.inputs:
-        level = start[pin]
-        points = [("0", spice.number(level * vdd))]
-        for time, moved, new in moves:
-            if moved != pin:
-                continue
-            points.append((spice.number(time - PREAMBLE_RAMP / 2), spice.number(level * vdd)))
-            points.append((spice.number(time + PREAMBLE_RAMP / 2), spice.number(new * vdd)))
-            level = new
-        lines += vector_lines(pin, points)
+        lines += vector_lines(pin, preamble_points(pin, start, moves, vdd)[0])
     return "\n".join(lines), ready
 
 
-def stimulus_lines(cell, arc, state, vdd):
-    """PWL vectors of one trial: the state's levels, then the test edges."""
+def stimulus_lines(cell, arc, state, vdd, lead_in=None):
+    """PWL vectors of one trial: the state's levels, then the test edges.
+
+    lead_in, a preamble's start levels and moves, runs that preamble first.
+    """
     levels = dict(state.levels)
     lines = []
     for pin in cell.inputs:
         level = levels[pin]
         points = [("0", spice.number(level * vdd))]
+        if lead_in:
+            points, level = preamble_points(pin, *lead_in, vdd)
         previous_end = None
         for event in arc.events:
             if event.pin != pin:
@@ -122,14 +132,23 @@ def measure_lines(arc, state, thresholds, vdd, with_slew):
                         direction="rise" if rising else "fall", slew=slew)
 
 
-def trial_script(cell, arc, state, thresholds, vdd, with_slew=False):
+def trial_script(cell, arc, state, thresholds, vdd, with_slew=False, with_preamble=False):
+    """One trial from the state's start lines, or, with_preamble, from the forced start
+    of its preamble, which then runs inside every trial."""
     start_level, expected_level = output_levels(state, vdd)
+    lead_in = None
+    ready = ""
+    if with_preamble:
+        start, moves, at = preamble(cell, state)
+        lead_in = (start, moves)
+        ready = f"let t_ready = {spice.number(at)}"
     return spice.render(
         spice.template("trial"),
         arc=arc.name,
         state=state.label(),
+        ready=ready,
         layout=layout_lines(arc),
-        stimulus=stimulus_lines(cell, arc, state, vdd),
+        stimulus=stimulus_lines(cell, arc, state, vdd, lead_in),
         output=arc.output,
         start_level=start_level,
         expected_level=expected_level,
@@ -151,8 +170,17 @@ def preamble_script(cell, state, output, vdd, nodes):
     )
 
 
-def nodesets(text, output):
-    """.nodeset lines for the cell's inner nodes and its output, from wrnodev."""
+def start_lines(text, output, history):
+    """Lines that start a trial in a state, from the node voltages that wrnodev wrote.
+
+    A parked state gets .nodeset lines, which only guide ngspice to the state's
+    operating point. A clocked state gets .ic lines, which ngspice holds while it
+    finds the operating point and then releases, so that every node of the cell
+    starts at the preamble's voltage and every device agrees with it.
+    """
+    keyword = {"parked": ".nodeset", "clocked": ".ic"}.get(history)
+    if keyword is None:
+        raise ValueError(f"no history named {history}")
     lines = []
     for line in text.splitlines():
         match = NODE.match(line)
@@ -160,7 +188,7 @@ def nodesets(text, output):
             continue
         node, value = match.groups()
         if node.startswith("xdut.") or node == output.lower():
-            lines.append(f".nodeset v({node})={value}")
+            lines.append(f"{keyword} v({node})={value}")
     if not lines:
         raise ValueError("the node file holds no node of the cell")
     return "\n".join(lines)

@@ -33,9 +33,8 @@ SAMPLE = {
     "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
 }
 
-# Expected core seconds per transient and transients per search, from the study run of
-# dfrtp_1 at tt_025C_1v80 on two cores
-SECONDS_PER_TRANSIENT = 0.5
+# Expected core seconds per transient and transients per search, from runs of the CI sample
+SECONDS_PER_TRANSIENT = 0.3
 TRANSIENTS_PER_SEARCH = 19
 TRANSIENTS_PER_BEND = 26
 
@@ -98,22 +97,24 @@ def estimate(characterisers):
     """Count searches and transients before a run starts.
 
     A constraint table is searched at its corners in one state and at its inner
-    points in one state; every other state costs two transients a corner. A
-    pulse-width table adds one bend search and one searched point. Every state
-    runs one preamble and one capacitance run per input.
+    points in one state; every other state and history costs two transients a
+    corner, and one of them, such as the clocked twin of the first state, fails
+    there and is searched at each corner. A pulse-width table adds one bend search
+    and one searched point. Every state runs one preamble in each history that
+    some run starts from, and the parked ones one capacitance run per input.
     """
     searches = transients = 0
     for item in characterisers:
-        states = characterise.every_state(item.cell)
-        transients += len(states) * (1 + len(item.cell.inputs))
+        transients += len(item.started_states())
+        transients += len(characterise.every_state(item.cell)) * len(item.cell.inputs)
         for arc in item.arcs:
             states = len(arc.states)
             corners = len(arc.corners())
             if arc.kind == "delay":
                 transients += len(arc.points()) + (corners * states if states > 1 else 0)
                 continue
-            searches += len(arc.points())
-            transients += len(arc.points()) * TRANSIENTS_PER_SEARCH + (states - 1) * corners * 2
+            searches += len(arc.points()) + corners
+            transients += (len(arc.points()) + corners) * TRANSIENTS_PER_SEARCH + (states - 1) * corners * 2
             if arc.kind == "pulse":
                 searches += 1
                 transients += TRANSIENTS_PER_BEND + TRANSIENTS_PER_SEARCH

@@ -191,3 +191,41 @@ own checks and the first-use path.
      - ``--cell`` and ``--corner``, one-line errors before any job starts, an interrupt that
        kills the pool and keeps every finished job
      - ``tests/test_cli.py`` and ``tests/test_jobs.py``
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every trial started from the operating point of its state, which a clocked cell never
+       reaches, since an undriven node keeps the charge of the last clock edge. In the CI sample
+       run that the report Fresh libraries against the kit's tables names, the clocked history
+       raises setup on a falling D by 16 to 24 ps, hold on a falling D by 6 to 24 ps and
+       recovery by up to 30 ps. At the 0.01 ns slews setup on a falling D was written 95.9 ps,
+       where a cell that has just clocked Q high needs 112.2 ps
+     - high
+     - Every state is tried from two histories, parked at its operating point and clocked from
+       the end of a preamble that has just clocked its value in, as a second state is; each
+       table takes the larger requirement and each delay the slower history
+     - ``test_setup_on_a_falling_d_from_each_history``,
+       ``test_a_clocked_start_agrees_with_its_preamble_run_in_the_trial``,
+       ``test_a_clocked_preamble_that_misses_its_state_fails`` and
+       ``test_the_larger_history_wins_in_both_orders``; the section States at the corners of
+       the report Fresh libraries against the kit's tables
+   * - 2
+     - The constraint decks took the delay decks' step cap of 1/20 of the fastest edge, 0.83 ps
+       at the 0.01 ns ramp, so a second history would have taken dfrtp_1 past its budget of 15
+       core-minutes
+     - medium
+     - Constraint and bend decks cap the step at 3 ps, the largest cap that moves no corner
+       result by more than the search's 0.2 ps stop against a cap five times finer
+     - ``test_constraint_step_cap_converges`` and the report Step cap of the constraint decks
+

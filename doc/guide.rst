@@ -22,15 +22,15 @@ Kit reader                  Reads the shipped library's header, grids, threshold
                             waveform and the cell's pins, ``ff`` group and timing groups
 Arc plan                    Lists each delay and constraint table with every side state in
                             which its test is seen at the output
-States                      Runs a short preamble into every state once and keeps its node
-                            voltages as ``.nodeset`` lines
-Delays                      Screens the states of each delay arc at the table's corners and
-                            measures the slowest at every point
+States                      Runs a short preamble into every state once in each history and
+                            keeps its node voltages as ``.nodeset`` or ``.ic`` lines
+Delays                      Screens the states and histories of each delay arc at the table's
+                            corners and measures the slowest at every point
 Capacitance and leakage     Charge over swing of each input edge in every state; leakage in
                             each state the kit lists
 Constraints                 Searches one state at the table's corners, tries every other
-                            state there, and searches the worst states at the inner points
-                            and at the bend of each pulse-width table
+                            state and history there, and searches the worst at the inner
+                            points and at the bend of each pulse-width table
 Liberty writer              Writes the kit's header, templates and cell structure with the
                             measured tables
 ==========================  ===============================================================
@@ -61,22 +61,49 @@ table's direction; for a constraint, where passing and failing trials leave the 
 different levels. The output either switches in a passing trial or holds, and that choice sets
 the criterion of the search.
 
-Each trial starts from the operating point of its state, found with ``.nodeset`` lines taken
-from a preamble run. The preamble starts from an asserted clear, so its own operating point is
-unique, and loads the stored value with a clock edge where it must. The operating point of the
-state is its equilibrium, so slowly settling floating nodes take their final values.
+Every state is tried from two histories, because a cell that is being clocked is not at the
+equilibrium of its state. A node that no transistor drives keeps the charge of the last clock
+edge for far longer than a cycle.
 
-A delay arc with several states is screened at the four corner points of its table. A state is
-carried to the whole table if it is the slowest at some corner within 0.1 ps, and each point
-takes the slowest carried state.
+=========  ======================================================================================
+History    Start of each trial
+=========  ======================================================================================
+Parked     The operating point of the state, found with ``.nodeset`` lines from a preamble run.
+           The cell has stood in the state for a long time, so every node has reached its
+           equilibrium
+Clocked    The node voltages at the end of a preamble that clocks the stored value in shortly
+           before the state stands, given as ``.ic`` lines. The cell is in operation
+=========  ======================================================================================
 
-A constraint table holds the largest requirement of all its states, so it never holds the easier
-state's limit. One state, one whose output switches where there is one, is searched at the
-table's corners. Every other state then runs one trial at each of those limits. Where it passes,
-its own limit is no larger, since a search assumes that a longer skew never fails where a shorter
-one passes. Where it fails, it is searched at that corner too. The states that hold the largest
-limit at some corner, within 0.2 ps, are searched at the inner points, and each point takes the
-largest of them.
+Each preamble starts from an asserted clear, so its own operating point is unique. A parked
+preamble loads the stored value with a clock pulse only where it must, and a clocked one always
+does, then sets the other inputs and runs 1 ns more. ngspice holds each ``.ic`` node at its
+value while it finds the operating point and then releases it, so every device starts in
+agreement with the preamble's voltages. This costs nothing per trial. Running the preamble
+inside each trial instead would add its 2.25 ns of transient to every trial. A state whose
+preamble, in either history, leaves the output off its starting level fails the run.
+
+A state held in clear, such as the starting state of recovery, cannot take a clock pulse that
+loads its value. Its clocked preamble loads the value with the clear released and asserts the
+clear after the pulse, so the cell starts as one whose reset came between two clock edges.
+
+The histories differ most where the data falls before the clock, and on recovery. A clocked
+cell needs more setup there, since the node that the clock pulse left charged has to be pulled
+the other way.
+
+A delay arc is screened in every state and history at the four corner points of its table. A
+state is carried to the whole table if it is the slowest at some corner within 0.1 ps, and each
+point takes the slowest carried state.
+
+A constraint table holds the largest requirement of all its states and histories, so it never
+holds the easier one's limit. One parked state, one whose output switches where there is one, is
+searched at the table's corners. Every other state, clocked ones included, then runs one trial
+at each of those limits. Where it passes, its own limit is no larger, since a search assumes
+that a longer skew never fails where a shorter one passes. Where it fails, it is searched at
+that corner too. The states that hold the largest limit at some corner, within 0.2 ps, are
+searched at the inner points, and each point takes the largest of them. A kept clocked state
+whose parked twin is kept too is searched at the inner points after the twin, from a bracket
+around the twin's limits.
 
 Measurements
 ------------
@@ -99,13 +126,24 @@ Leakage               Power from all sources at the operating point of the state
                       of 1e-15 S
 ====================  ========================================================================
 
-The transient step is capped at the smaller of 5 ps and 1/20 of the fastest full edge of the run.
-The output's edge counts, since at a slow input ramp and a small load it is the fastest one; a
-delay deck takes it from its point with the fastest input at the same load, and a constraint
-deck from the delay tables at the constraint load. The decks integrate with the trapezoidal
-rule, since with the gear rule at the 5 ps cap the CLK to Q fall delay at the 1.5 ns ramp and
-the largest load missed the convergence test. The test prints each delay and slew against the
-run with a five times finer cap every time it runs.
+A delay deck caps the transient step at the smaller of 5 ps and 1/20 of the fastest full edge of
+the run. The output's edge counts, since at a slow input ramp and a small load it is the fastest
+one, and the deck takes it from its point with the fastest input at the same load. The decks
+integrate with the trapezoidal rule, since with the gear rule at the 5 ps cap the CLK to Q fall
+delay at the 1.5 ns ramp and the largest load missed the convergence test. The test prints each
+delay and slew against the run with a five times finer cap every time it runs.
+
+A constraint deck, and a bend search, caps the step at 3 ps whatever its ramps. ngspice's error
+control still shortens the step on every edge, and each PWL corner is a breakpoint, so the cap
+bounds mainly the steps between edges. A search's precision is its 0.2 ps stop, so the cap is the largest that
+moves no corner result of any constraint table by more than that against a cap five times
+finer. ``make stepcap`` searches the corners of every table of the CI sample from its first
+switching state in both histories at caps of 10, 5, 4, 3 and 2 ps and at a fifth of each, and
+writes ``reports/step_cap.md``. In the run that the report names, hold and recovery moved by
+0.24 ps at 4 ps, and setup, hold and recovery by 0.37 ps at 5 ps. At 3 ps the corner searches
+took 341 core-seconds, against 1431 at 0.6 ps.
+``test_constraint_step_cap_converges`` repeats the comparison at the four corners of setup on
+D falling and of recovery every time it runs.
 
 Constraint searches
 -------------------
@@ -140,9 +178,12 @@ more than 40 steps, or if its bracket does not hold.
 ================  ===========================================================================
 Bracket           Use
 ================  ===========================================================================
-Cold              -1.5 ns to 2.5 ns, at the corner points of each table
-Warm              50 ps either side of the bilinear estimate from the state's corners, doubled
-                  until it holds, at the inner points of a two-axis table
+Cold              -1.5 ns to 2.5 ns, where no centre is known, such as at the corner points of
+                  each table
+Warm              50 ps either side of a centre, doubled until it holds. The centre is the
+                  first state's limit for a state that fails there, the bilinear estimate from
+                  the table's corners at the inner points of a two-axis table, and the parked
+                  twin's limit at the inner points of a clocked state
 Ramp floor        A pulse width starts at the full driver ramp (slew / 0.6 between the 50 %
                   points); where the cell works there, that width is written as the floor
 ================  ===========================================================================
@@ -219,8 +260,7 @@ Key                         Parts
 ``unbuilt:library``         The library from the kit's plain SPICE
 ``unbuilt:inputs``          The stated ageing inputs and the workloads
 ``unbuilt:part``            Stress analysis, shift tables, the corner netlist generator, the
-                            shifted devices, the clocked history, the constraint decks' own
-                            step cap and the aged bracket
+                            shifted devices and the aged bracket
 ``unbuilt:check``           Yosys mapping, the change check and the direction check
 ``unbuilt:test``            The shift tests and the fresh corner netlist test
 ``unbuilt:second_measure``  The second measure of capacitance, leakage, stress duty and shift

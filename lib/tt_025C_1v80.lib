@@ -187,13 +187,13 @@ library ("aver_reset__tt_025C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.1886000000, 0.5000000000, 1.500000000");
-                    values("0.2386820479, 0.3143333277, 0.8333333300, 2.500000000");
+                    values("0.2388346357, 0.3143333277, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.01000000000, 0.1048000000, 0.5000000000, 1.500000000");
-                    values("0.1579630537, 0.1746666664, 0.8333333300, 2.500000000");
+                    index_1("0.01000000000, 0.1054000000, 0.5000000000, 1.500000000");
+                    values("0.1593302412, 0.1756666658, 0.8333333300, 2.500000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.00000000;
@@ -212,17 +212,17 @@ library ("aver_reset__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.5000000000, 1.500000000");
                     index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.09594726562, 0.3166177839, 0.6434326172", \
-                        "-0.006808082529, 0.2070467500, 0.5273619377", \
-                        "-0.07397460938, 0.1370915150, 0.4520263672");
+                    values("0.1121582031, 0.3341351195, 0.6677734375", \
+                        "0.009426941328, 0.2246989937, 0.5514699232", \
+                        "-0.05769042969, 0.1546204842, 0.4756591797");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.5000000000, 1.500000000");
                     index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.07617187500, 0.1899335413, 0.2670898438", \
-                        "0.002256088769, 0.1056806556, 0.1688478201", \
-                        "-0.004272460938, 0.09453796796, 0.1524658203");
+                    values("0.07695312500, 0.1906907050, 0.2677978516", \
+                        "0.002389792628, 0.1058193168, 0.1689965984", \
+                        "-0.004272460938, 0.09479751075, 0.1526611328");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -231,17 +231,17 @@ library ("aver_reset__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.5000000000, 1.500000000");
                     index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("-0.03271484375, -0.2338991716, -0.4882812500", \
-                        "0.06818306942, -0.1358318469, -0.4153425178", \
-                        "0.1303710938, -0.07201460256, -0.3549804687");
+                    values("-0.02666015625, -0.2241907312, -0.4639892578", \
+                        "0.07689741506, -0.1247969017, -0.3967177013", \
+                        "0.1385742187, -0.06008612102, -0.3354492188");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.5000000000, 1.500000000");
                     index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("-0.03784179688, -0.1393031997, -0.1895751953", \
-                        "0.02021189440, -0.07521543560, -0.1215674484", \
-                        "0.02465820312, -0.06841164403, -0.1146240234");
+                    values("-0.03725585937, -0.1385004850, -0.1883300781", \
+                        "0.02077374554, -0.07452129809, -0.1207986512", \
+                        "0.02517089844, -0.06813440515, -0.1142333984");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -269,13 +269,13 @@ library ("aver_reset__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
                     index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
-                    values("0.2990569665, 0.3083148665, 0.3290157665, 0.3759019665, 0.4918691665, 0.7950577665, 1.597556666", \
-                        "0.3037946825, 0.3130532825, 0.3337546825, 0.3806399825, 0.4966053825, 0.7997930825, 1.602293182", \
-                        "0.3148245595, 0.3240876595, 0.3448008595, 0.3916763595, 0.5076378595, 0.8108232595, 1.613320559", \
-                        "0.3400889417, 0.3493551417, 0.3700762417, 0.4169591417, 0.5329137417, 0.8360971417, 1.638595342", \
-                        "0.3863568283, 0.3956278283, 0.4163688283, 0.4632460283, 0.5792051283, 0.8823898283, 1.684890828", \
-                        "0.4497521333, 0.4590271333, 0.4797691333, 0.5266551333, 0.6426091333, 0.9458001333, 1.748305133", \
-                        "0.5230010000, 0.5322830000, 0.5530360000, 0.5999270000, 0.7158780000, 1.019082000, 1.821600000");
+                    values("0.3007079665, 0.3099726665, 0.3306822665, 0.3775749665, 0.4935459665, 0.7967394665, 1.599242666", \
+                        "0.3054458825, 0.3147114825, 0.3354212825, 0.3823134825, 0.4982827825, 0.8014750825, 1.603979182", \
+                        "0.3164889595, 0.3257587595, 0.3464784595, 0.3933670595, 0.5093293595, 0.8125166595, 1.615019559", \
+                        "0.3417975417, 0.3510685417, 0.3718012417, 0.4186841417, 0.5346428417, 0.8378350417, 1.640336342", \
+                        "0.3880869283, 0.3973637283, 0.4181087283, 0.4649991283, 0.5809571283, 0.8841468283, 1.686650828", \
+                        "0.4513011333, 0.4605811333, 0.4813331333, 0.5282221333, 0.6441761333, 0.9473741333, 1.749881133", \
+                        "0.5240710000, 0.5333600000, 0.5541180000, 0.6010090000, 0.7169610000, 1.020170000, 1.822689000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
@@ -292,13 +292,13 @@ library ("aver_reset__tt_025C_1v80") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
                     index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
-                    values("0.03236030000, 0.04073580000, 0.06195300000, 0.1190581000, 0.2778489000, 0.7075032000, 1.850559500", \
-                        "0.03238620000, 0.04075730000, 0.06196570000, 0.1190662000, 0.2778513000, 0.7075033000, 1.850560100", \
-                        "0.03243540000, 0.04077430000, 0.06207160000, 0.1191003000, 0.2778634000, 0.7075085000, 1.850561200", \
-                        "0.03245340000, 0.04087230000, 0.06211090000, 0.1191259000, 0.2778585000, 0.7075042000, 1.850561100", \
-                        "0.03248680000, 0.04083890000, 0.06209800000, 0.1191148000, 0.2778703000, 0.7075106000, 1.850560000", \
-                        "0.03251330000, 0.04090900000, 0.06212000000, 0.1191470000, 0.2778710000, 0.7075070000, 1.850563000", \
-                        "0.03251200000, 0.04097200000, 0.06219500000, 0.1191820000, 0.2778800000, 0.7075080000, 1.850563000");
+                    values("0.03240720000, 0.04077880000, 0.06198870000, 0.1190810000, 0.2778578000, 0.7075037000, 1.850560900", \
+                        "0.03242440000, 0.04079680000, 0.06199820000, 0.1190902000, 0.2778596000, 0.7075043000, 1.850560100", \
+                        "0.03250570000, 0.04090930000, 0.06205810000, 0.1191108000, 0.2778680000, 0.7075049000, 1.850563700", \
+                        "0.03250810000, 0.04086650000, 0.06209760000, 0.1191152000, 0.2778736000, 0.7075112000, 1.850562200", \
+                        "0.03247260000, 0.04090540000, 0.06215000000, 0.1191536000, 0.2778702000, 0.7075053000, 1.850562000", \
+                        "0.03255350000, 0.04093000000, 0.06216400000, 0.1191470000, 0.2778730000, 0.7075120000, 1.850563000", \
+                        "0.03261300000, 0.04099400000, 0.06219600000, 0.1191730000, 0.2778860000, 0.7075130000, 1.850563000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -345,9 +345,9 @@ library ("aver_reset__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.5000000000, 1.500000000");
                     index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("-0.2017822266, -0.06543001521, 0.2639160156", \
-                        "-0.3430824638, -0.2232911388, 0.05450365719", \
-                        "-0.4455566406, -0.3347384254, -0.08422851562");
+                    values("-0.1814697266, -0.05902402737, 0.2639160156", \
+                        "-0.3169284488, -0.2192920096, 0.05450365719", \
+                        "-0.4157958984, -0.3317569605, -0.08422851562");
                 }
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -357,7 +357,7 @@ library ("aver_reset__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.5000000000, 1.500000000");
                     index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.2767333984, 0.4215656460, 0.6987304687", \
+                    values("0.2767333984, 0.4213703335, 0.6987304687", \
                         "0.4024548422, 0.5448843813, 0.8155832175", \
                         "0.4992675781, 0.6360123807, 0.8990478516");
                 }
@@ -367,7 +367,7 @@ library ("aver_reset__tt_025C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.2907000000, 0.5000000000, 1.500000000");
-                    values("0.3058085127, 0.4845000095, 0.8333333300, 2.500000000");
+                    values("0.3056559248, 0.4845000095, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

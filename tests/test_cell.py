@@ -4,7 +4,7 @@ import dataclasses
 
 import pytest
 
-from aver import measure, spice
+from aver import measure, spice, stimulus
 from aver.characterise import state_key
 from aver.kit import kit_tables
 from aver.plan import State
@@ -25,9 +25,14 @@ def arc_named(item, name):
     return next(arc for arc in item.arcs if arc.name == name)
 
 
+def twins(arc):
+    """The first switching state of an arc, parked and clocked."""
+    parked = next(state for state in arc.states if state.criterion == "switch" and state.history == "parked")
+    return parked, dataclasses.replace(parked, history="clocked")
+
+
 def test_ramp_floor_at_the_slowest_slew(characteriser):
     item = characteriser
-    item.setting.output_edge = 50e-12
     for name in ("pulse_CLK_CLK_rise_constraint", "pulse_CLK_CLK_fall_constraint",
                  "pulse_RESET_B_RESET_B_fall_constraint"):
         arc = arc_named(item, name)
@@ -66,9 +71,33 @@ def test_step_cap_converges(characteriser, name):
         assert abs(slew - fine_slew) <= 0.005 * fine_slew
 
 
+@pytest.mark.parametrize("name", ["setup_CLK_D_fall_constraint", "recovery_CLK_RESET_B_rise_constraint"])
+def test_constraint_step_cap_converges(characteriser, name):
+    # The corners hold the fastest and the slowest ramps of both pins, and the two where one
+    # pin's ramp is fast and the other's slow, where a 5 ps cap moved these tables most
+    item = characteriser
+    arc = arc_named(item, name)
+    _, state = twins(arc)
+    points = arc.corners()
+    results = {}
+    for factor in (1, 5):
+        print(f"{name} from {state.label()} at the table's corners, "
+              f"step cap {measure.CONSTRAINT_STEP_CAP / factor * 1e12:g} ps")
+        item.setting.step_factor = factor
+        try:
+            deck, scripts = measure.constraint_deck(item.setting, arc, state, item.nodes[state_key(state)], points)
+            records = spice.run(item.folder / f"constraint_converge_{name}_{factor}", deck, scripts)
+        finally:
+            item.setting.step_factor = 1
+        results[factor] = measure.read_searches(records, arc, state, points)
+    for point in points:
+        value, fine = results[1][point].value, results[5][point].value
+        print(f"  {point}: {value * 1e12:.3f} against {fine * 1e12:.3f} ps")
+        assert abs(value - fine) <= measure.STOP * (1 + 1e-9)
+
+
 def test_recovery_agrees_with_a_skew_sweep(characteriser):
     item = characteriser
-    item.setting.output_edge = 50e-12
     arc = arc_named(item, "recovery_CLK_RESET_B_rise_constraint")
     state = arc.states[0]
     point = (1, 1)
@@ -124,7 +153,6 @@ def test_pulse_width_between_the_first_two_slews(characteriser, sample):
     # On the kit's three slews alone the CLK fall_constraint table interpolated 0.536 ns here,
     # where a direct run stops at the ramp floor of 0.425 ns
     item = characteriser
-    item.setting.output_edge = 50e-12
     slew = 0.255
     ramp = item.setting.ramp(slew)
     for name in PULSE_ARCS:
@@ -150,7 +178,6 @@ def test_pulse_width_between_the_first_two_slews(characteriser, sample):
 
 def test_bend_of_the_clock_low_pulse(characteriser):
     item = characteriser
-    item.setting.output_edge = 50e-12
     arc = arc_named(item, "pulse_CLK_CLK_fall_constraint")
     state = arc.states[0]
     print(f"{arc.name} from {state.label()}: the least slew that works at the ramp floor")
@@ -173,3 +200,59 @@ def test_bend_of_the_clock_low_pulse(characteriser):
         print(f"  search at {slew:.4f} ns: {search.value * 1e12:.2f} ps, ramp floor {ramp * 1e12:.2f} ps")
         assert search.at_floor == at_floor
         assert search.value >= ramp - 1e-15
+
+
+def test_setup_on_a_falling_d_from_each_history(characteriser):
+    # From its operating point the cell writes 95.9 ps here; after a clock pulse that loads Q,
+    # an undriven node keeps that pulse's charge and the cell needs about 112 ps
+    item = characteriser
+    arc = arc_named(item, "setup_CLK_D_fall_constraint")
+    found = {}
+    for state in twins(arc):
+        deck, scripts = measure.constraint_deck(item.setting, arc, state, item.nodes[state_key(state)], [(0, 0)])
+        records = spice.run(item.folder / f"history_{state.history}", deck, scripts)
+        found[state.history] = measure.read_searches(records, arc, state, [(0, 0)])[(0, 0)].value
+        print(f"{arc.name} at (0.01, 0.01) ns from {state.label()}: {found[state.history] * 1e12:.2f} ps")
+    assert found["clocked"] >= found["parked"] + 10e-12
+
+
+def test_a_clocked_preamble_that_misses_its_state_fails(characteriser, monkeypatch):
+    item = characteriser
+    arc = arc_named(item, "setup_CLK_D_fall_constraint")
+    _, clocked = twins(arc)
+    other = dataclasses.replace(clocked, stored=1 - clocked.stored, start=1 - clocked.start)
+    print(f"the preamble of {other.label()} run for {clocked.label()}")
+    original = stimulus.preamble
+    monkeypatch.setattr(stimulus, "preamble", lambda cell, state: original(cell, other))
+    deck, scripts = measure.state_deck(item.setting, [(clocked, arc.output)])
+    records = spice.run(item.folder / "missed_history", deck, scripts)
+    with pytest.raises(measure.MeasureError, match="misses state .*clocked"):
+        measure.read_states(records, item.folder / "missed_history", [(clocked, arc.output)])
+
+
+def test_a_clocked_state_starts_from_initial_conditions(characteriser):
+    item = characteriser
+    parked, clocked = twins(arc_named(item, "setup_CLK_D_fall_constraint"))
+    lines = {state.history: item.nodes[state_key(state)].splitlines() for state in (parked, clocked)}
+    print(f"{len(lines['parked'])} .nodeset lines and {len(lines['clocked'])} .ic lines")
+    assert lines["parked"] and all(line.startswith(".nodeset v(") for line in lines["parked"])
+    assert lines["clocked"] and all(line.startswith(".ic v(") for line in lines["clocked"])
+
+
+@pytest.mark.parametrize("name", ["setup_CLK_D_fall_constraint", "recovery_CLK_RESET_B_rise_constraint"])
+def test_a_clocked_start_agrees_with_its_preamble_run_in_the_trial(characteriser, name):
+    # The second simulation runs the clocked preamble inside every trial, from its forced start
+    item = characteriser
+    arc = arc_named(item, name)
+    _, state = twins(arc)
+    point = arc.corners()[0]
+    found = {}
+    for way, nodes, trial in (
+            ("initial conditions", item.nodes[state_key(state)], None),
+            ("preamble in the trial", "", stimulus.trial_script(item.cell, arc, state, item.setting.thresholds,
+                                                                item.corner.vdd, with_preamble=True))):
+        deck, scripts = measure.constraint_deck(item.setting, arc, state, nodes, [point], trial=trial)
+        records = spice.run(item.folder / f"second_{name}_{way.replace(' ', '_')}", deck, scripts)
+        found[way] = measure.read_searches(records, arc, state, [point])[point].value
+        print(f"{name} at {point} from {state.label()}, {way}: {found[way] * 1e12:.2f} ps")
+    assert abs(found["initial conditions"] - found["preamble in the trial"]) <= 1e-12

@@ -53,9 +53,11 @@ def test_a_cell_not_built_at_a_named_corner_fails():
 def test_the_sample_is_not_narrowed(tmp_path):
     fails_in_one_line(["sample", "--cell", CELL], tmp_path, "--cell")
     fails_in_one_line(["check", "--corner", CORNER], tmp_path, "--corner")
+    fails_in_one_line(["stepcap", "--cell", CELL], tmp_path, "--cell")
 
 
-@pytest.mark.parametrize("command", [["study"], ["sample"], ["check"], ["check", "--study"], ["report"]])
+@pytest.mark.parametrize("command", [["study"], ["sample"], ["check"], ["check", "--study"], ["report"],
+                                     ["stepcap"]])
 def test_a_wrong_pdk_root_fails(tmp_path, command):
     empty = tmp_path / "pdk"
     (empty / "sky130A").mkdir(parents=True)
@@ -78,7 +80,7 @@ def test_a_kit_without_models_fails(tmp_path, monkeypatch):
     study.check_kit({CORNER: [CELL]}, models=False)
 
 
-@pytest.mark.parametrize("command", ["study", "sample"])
+@pytest.mark.parametrize("command", ["study", "sample", "stepcap"])
 @pytest.mark.parametrize("count", ["three", "0", "-2"])
 def test_a_wrong_worker_count_fails(tmp_path, command, count):
     fails_in_one_line([command], tmp_path, f"AVER_WORKERS={count}", AVER_WORKERS=count)

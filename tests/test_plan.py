@@ -1,5 +1,7 @@
 """Arc plan, side states and the screen"""
 
+import dataclasses
+
 import pytest
 
 from aver import measure, spice
@@ -7,6 +9,7 @@ from aver.characterise import CharacteriseError, carried_states, corner_estimate
 from aver.flop import Flop
 from aver.kit import KitLibrary
 from aver.plan import Arc, Cell, PlanError, TimingGroup, plan_cell, preamble
+from aver.stimulus import start_lines
 
 from conftest import CASES, CELL
 
@@ -22,17 +25,47 @@ def test_dfrtp_states(kit):
     arcs = arcs_of(kit)
     print("reset to Q switches from each of CLK and D, with Q high before")
     clear = arcs["delay_RESET_B_Q_cell_fall"]
-    assert sorted(state.label() for state in clear.states) == [
-        "CLK=0 D=0 RESET_B=1 Q0=1", "CLK=0 D=1 RESET_B=1 Q0=1",
-        "CLK=1 D=0 RESET_B=1 Q0=1", "CLK=1 D=1 RESET_B=1 Q0=1"]
-    print("the reset pulse width is searched from every clock and data level")
-    assert len(arcs["pulse_RESET_B_RESET_B_fall_constraint"].states) == 4
+    levels = ["CLK=0 D=0 RESET_B=1 Q0=1", "CLK=0 D=1 RESET_B=1 Q0=1",
+              "CLK=1 D=0 RESET_B=1 Q0=1", "CLK=1 D=1 RESET_B=1 Q0=1"]
+    assert [state.label() for state in clear.states] == (
+        [f"{label}, parked" for label in levels] + [f"{label}, clocked" for label in levels])
+    print("the reset pulse width is searched from every clock and data level, in both histories")
+    assert len(arcs["pulse_RESET_B_RESET_B_fall_constraint"].states) == 8
     print("setup is searched with the output switching and with it holding")
-    assert sorted(state.criterion for state in arcs["setup_CLK_D_rise_constraint"].states) == ["hold", "switch"]
-    print("recovery and removal have one state each, with D high")
+    assert sorted(state.criterion for state in arcs["setup_CLK_D_rise_constraint"].states) == [
+        "hold", "hold", "switch", "switch"]
+    print("recovery and removal have one state each, with D high, parked and clocked")
     for name in ("recovery_CLK_RESET_B_rise_constraint", "removal_CLK_RESET_B_rise_constraint"):
-        (state,) = arcs[name].states
-        assert dict(state.levels)["D"] == 1
+        parked, clocked = arcs[name].states
+        assert dict(parked.levels)["D"] == 1
+        assert (parked.history, clocked.history) == ("parked", "clocked")
+        assert dataclasses.replace(clocked, history="parked") == parked
+
+
+def clock_moves(cell, state):
+    _, moves, _ = preamble(cell, state)
+    return [(pin, level) for _, pin, level in moves if pin == "CLK"]
+
+
+def test_a_clocked_preamble_loads_its_value_with_a_clock_pulse(kit):
+    cell = plan_of(kit.cell(CELL))
+    arc = arcs_of(kit)["setup_CLK_D_fall_constraint"]
+    print("Q0=0 is forced by the reset, so the parked preamble never clocks it")
+    held = next(state for state in arc.states if state.start == 0 and state.history == "parked")
+    assert clock_moves(cell, held) == []
+    print("the clocked preamble clocks the 0 in and leaves CLK low")
+    clocked = dataclasses.replace(held, history="clocked")
+    assert clock_moves(cell, clocked) == [("CLK", 1), ("CLK", 0)]
+    _, moves, _ = preamble(cell, clocked)
+    print("  and sets D to its level only after the clock pulse")
+    assert [pin for _, pin, _ in moves][-1] == "D"
+
+
+def test_an_unknown_history_fails(kit):
+    cell = plan_of(kit.cell(CELL))
+    state = dataclasses.replace(arcs_of(kit)["setup_CLK_D_fall_constraint"].states[0], history="frozen")
+    with pytest.raises(PlanError, match="no history named frozen"):
+        preamble(cell, state)
 
 
 def both_asynchronous_cell():
@@ -99,6 +132,19 @@ def test_largest_per_point_in_both_orders():
     assert largest({0: {(0, 0): 2.0}, 1: {(0, 0): 1.0}})[(0, 0)] == (2.0, 0)
 
 
+def test_the_larger_history_wins_in_both_orders(kit):
+    arc = arcs_of(kit)["setup_CLK_D_fall_constraint"]
+    parked = next(n for n, state in enumerate(arc.states) if state.criterion == "switch")
+    clocked = arc.states.index(dataclasses.replace(arc.states[parked], history="clocked"))
+    print(f"{arc.states[parked].label()} against {arc.states[clocked].label()} at one point")
+    lower, higher = {(0, 0): 95.9e-12}, {(0, 0): 111.9e-12}
+    assert largest({parked: lower, clocked: higher})[(0, 0)] == (111.9e-12, clocked)
+    assert largest({parked: higher, clocked: lower})[(0, 0)] == (111.9e-12, parked)
+    print("the same with the clocked state listed first")
+    assert largest({clocked: lower, parked: higher})[(0, 0)] == (111.9e-12, parked)
+    assert largest({clocked: higher, parked: lower})[(0, 0)] == (111.9e-12, clocked)
+
+
 def test_corner_estimate_is_bilinear():
     arc = Arc("setup", "D", "CLK", "setup_rising", "rise_constraint", "rise", *GRID_3)
     values = {(0, 0): 1.0, (0, 2): 3.0, (2, 0): 5.0, (2, 2): 11.0}
@@ -144,3 +190,28 @@ def test_a_group_without_a_pushout_limit_fails():
     arc = Arc("hold", "D", "CK", "hold_rising", "rise_constraint", "rise", (0.1, 1.0), (0.1, 1.0), "Q")
     with pytest.raises(measure.MeasureError, match="no pushout limit"):
         measure.pushout_limit(arc)
+
+
+NODE_FILE = """* Intermediate Transient Solution
+.ic v(vpwr) = 1.8
+.ic v(clk) = 0
+.ic v(xdut.a_639_47) = -0.183764
+.ic v(q) = 1.8
+"""
+
+
+def test_start_lines_of_each_history():
+    print("a parked state is guided to its operating point, a clocked one held at the preamble's end")
+    assert start_lines(NODE_FILE, "Q", "parked") == ".nodeset v(xdut.a_639_47)=-0.183764\n.nodeset v(q)=1.8"
+    assert start_lines(NODE_FILE, "Q", "clocked") == ".ic v(xdut.a_639_47)=-0.183764\n.ic v(q)=1.8"
+
+
+@pytest.mark.parametrize("text, history", [
+    ("", "clocked"),
+    ("* Intermediate Transient Solution\n.ic v(vpwr) = 1.8\n", "clocked"),
+    (".ic v(xdut.a_639_47) -0.183764\n", "parked"),
+    (NODE_FILE, "frozen"),
+])
+def test_a_missing_or_garbled_node_file_fails(text, history):
+    with pytest.raises(ValueError):
+        start_lines(text, "Q", history)

@@ -25,7 +25,6 @@ def stand_in():
                       ports=["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
                       corner=Corner("tt_025C_1v80", "tt", 1.8, 25.0), thresholds=Thresholds(), driver=driver,
                       models="* the stand-in cell needs no device model")
-    setting.output_edge = 50e-12
     return setting
 
 

@@ -99,6 +99,7 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | `make check` | Own checks on the CI sample: the kit median of each constraint class, and no accuracy gate on the pending list |
 | `make report` | Writes `reports/fresh_vs_kit.md` from the last study |
 | `make lib` | Copies the rebuilt sample over the committed one in `lib/`, after a change of method |
+| `make stepcap` | Searches the corners of the sample's constraint tables at several step caps and at a fifth of each, and writes `reports/step_cap.md`. It takes about 2 core-hours |
 | `make signoff` | `signoff run signoff/sample.toml` alone |
 
 ## Layout
@@ -110,7 +111,7 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | `spec/` | The locked specification, copied from the shared lock by `rsync -rl --exclude pending` |
 | `signoff/` | Sign-off configurations and the pending list |
 | `lib/` | The committed CI sample, written by `make lib` from a study run |
-| `reports/` | Reports that `make report` writes |
+| `reports/` | Reports that `make report` and `make stepcap` write |
 | `doc/` | The user guide and the design review table |
 | `tests/` | Tests, with the project's own inputs in `tests/cases/` |
 

@@ -4,19 +4,19 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit a576b63, 2026-12-20 04:52 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit b8e1996-dirty, 2026-12-20 09:00 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
-| delay | 147 | 3.2 % | +20.2 % |
+| delay | 147 | 3.3 % | +20.4 % |
 | slew | 147 | 6.9 % | +24.1 % |
-| setup | 18 | 16.3 % | +114.4 % |
-| hold | 18 | 14.1 % | -107.3 % |
-| recovery | 9 | 14.8 % | +322.9 % |
+| setup | 18 | 20.5 % | +300.3 % |
+| hold | 18 | 8.3 % | -106.5 % |
+| recovery | 9 | 20.7 % | +322.9 % |
 | removal | 9 | 4.1 % | -10.0 % |
-| min_pulse_width | 9 | 0.0 % | +69.2 % |
+| min_pulse_width | 9 | 0.0 % | +69.1 % |
 | delays and slews | 294 | 5.0 % | |
-| all constraints | 63 | 10.7 % | |
+| all constraints | 63 | 10.5 % | |
 
 Delays and slews, count of entries by absolute error:
 
@@ -33,18 +33,18 @@ Delays and slews, count of entries by absolute error:
 Constraints, count of entries by absolute error:
 
 ```
-      0-2   %   12 ############
-      2-5   %    8 ########
-      5-10  %    9 #########
-     10-25  %   18 ##################
-     25-50  %    6 ######
-     50-100 %    7 #######
-    100+     %    3 ###
+      0-2   %   11 ###########
+      2-5   %    7 #######
+      5-10  %   12 ############
+     10-25  %   14 ##############
+     25-50  %    9 #########
+     50-100 %    6 ######
+    100+     %    4 ####
 ```
 
 | Cell | Jobs | Transients | Core-minutes | Budget |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 75 | 1620 | 16.3 | 15 |
+| sky130_fd_sc_hd__dfrtp_1 | 111 | 2311 | 11.7 | 15 |
 
 ### Pulse-width bends
 
@@ -52,72 +52,120 @@ Each pulse-width table gains a grid point at the least slew at which the cell wo
 
 | Cell | Table | State | Bend (ns) | Written grid (ns) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_fall_constraint | CLK=1 D=0 RESET_B=1 Q0=1 | 0.1886 | 0.01, 0.1886, 0.5, 1.5 |
-| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_rise_constraint | CLK=0 D=0 RESET_B=1 Q0=1 | 0.0883 | 0.01, 0.1048, 0.5, 1.5 |
-| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_rise_constraint | CLK=0 D=1 RESET_B=1 Q0=0 | 0.1048 | 0.01, 0.1048, 0.5, 1.5 |
-| sky130_fd_sc_hd__dfrtp_1 | pulse_RESET_B_RESET_B_fall_constraint | CLK=0 D=0 RESET_B=1 Q0=1 | 0.1972 | 0.01, 0.2907, 0.5, 1.5 |
-| sky130_fd_sc_hd__dfrtp_1 | pulse_RESET_B_RESET_B_fall_constraint | CLK=1 D=0 RESET_B=1 Q0=1 | 0.2907 | 0.01, 0.2907, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_fall_constraint | CLK=1 D=0 RESET_B=1 Q0=1, parked | 0.1886 | 0.01, 0.1886, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_rise_constraint | CLK=0 D=0 RESET_B=1 Q0=1, parked | 0.0883 | 0.01, 0.1054, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_rise_constraint | CLK=0 D=1 RESET_B=1 Q0=0, clocked | 0.1054 | 0.01, 0.1054, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_RESET_B_RESET_B_fall_constraint | CLK=0 D=0 RESET_B=1 Q0=1, parked | 0.1972 | 0.01, 0.2907, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_RESET_B_RESET_B_fall_constraint | CLK=1 D=0 RESET_B=1 Q0=1, parked | 0.2907 | 0.01, 0.2907, 0.5, 1.5 |
 
 ### States at the corners
 
-A delay lists each state's delay. A constraint lists the limit of each searched state; a state that passed at the first state's limit shows as passing there, since its own limit is no larger. Each point is named by its index values in the library's units, ns and pF.
+Each state is listed in both histories: parked, from its operating point, and clocked, from the end of a preamble that has just clocked its stored value in. A delay lists each state's delay. A constraint lists the limit of each searched state; a state that passed at the first state's limit shows as passing there, since its own limit is no larger. Each point is named by its index values in the library's units, ns and pF.
+
+sky130_fd_sc_hd__dfrtp_1, delay_CLK_Q_cell_fall:
+
+| State | (0.01, 0.0005) | (0.01, 0.174876) | (1.5, 0.0005) | (1.5, 0.174876) |
+|---|---|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 347.3 ps | 951.3 ps | 561.8 ps | 1165.8 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | 347.2 ps | 950.9 ps | 561.7 ps | 1165.5 ps |
+
+sky130_fd_sc_hd__dfrtp_1, delay_CLK_Q_cell_rise:
+
+| State | (0.01, 0.0005) | (0.01, 0.174876) | (1.5, 0.0005) | (1.5, 0.174876) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | 299.1 ps | 1597.6 ps | 523.0 ps | 1821.6 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | 300.7 ps | 1599.2 ps | 524.1 ps | 1822.7 ps |
 
 sky130_fd_sc_hd__dfrtp_1, delay_RESET_B_Q_cell_fall:
 
 | State | (0.01, 0.0005) | (0.01, 0.174876) | (1.5, 0.0005) | (1.5, 0.174876) |
 |---|---|---|---|---|
-| CLK=0 D=0 RESET_B=1 Q0=1 | 159.9 ps | 767.0 ps | 691.2 ps | 1338.4 ps |
-| CLK=0 D=1 RESET_B=1 Q0=1 | 159.9 ps | 767.0 ps | 691.2 ps | 1338.4 ps |
-| CLK=1 D=0 RESET_B=1 Q0=1 | 159.5 ps | 770.6 ps | 688.6 ps | 1346.7 ps |
-| CLK=1 D=1 RESET_B=1 Q0=1 | 159.5 ps | 770.6 ps | 688.6 ps | 1346.7 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 159.9 ps | 767.0 ps | 691.2 ps | 1338.4 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | 159.9 ps | 767.0 ps | 691.2 ps | 1338.4 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, parked | 159.5 ps | 770.6 ps | 688.6 ps | 1346.7 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, parked | 159.5 ps | 770.6 ps | 688.6 ps | 1346.7 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | 159.7 ps | 766.4 ps | 690.7 ps | 1337.3 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | 159.7 ps | 766.4 ps | 690.7 ps | 1337.3 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, clocked | 159.1 ps | 770.1 ps | 687.5 ps | 1345.3 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, clocked | 159.1 ps | 770.1 ps | 687.5 ps | 1345.2 ps |
 
 sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_fall_constraint:
 
 | State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
 |---|---|---|---|---|
-| CLK=0 D=1 RESET_B=1 Q0=0 | -32.7 ps | -488.3 ps | 130.4 ps | -355.0 ps |
-| CLK=0 D=1 RESET_B=1 Q0=1 | passes at -32.7 ps | passes at -488.3 ps | passes at 130.4 ps | passes at -355.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | -32.7 ps | -488.4 ps | 130.4 ps | -355.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | passes at -32.7 ps | passes at -488.4 ps | passes at 130.4 ps | passes at -355.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | -26.7 ps | -464.0 ps | 138.6 ps | -335.4 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | passes at -32.7 ps | passes at -488.4 ps | passes at 130.4 ps | passes at -355.0 ps |
 
 sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_rise_constraint:
 
 | State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
 |---|---|---|---|---|
-| CLK=0 D=0 RESET_B=1 Q0=0 | passes at -37.8 ps | passes at -189.6 ps | passes at 24.7 ps | passes at -114.6 ps |
-| CLK=0 D=0 RESET_B=1 Q0=1 | -37.8 ps | -189.6 ps | 24.7 ps | -114.6 ps |
+| CLK=0 D=0 RESET_B=1 Q0=0, parked | passes at -37.8 ps | passes at -189.7 ps | passes at 24.8 ps | passes at -114.6 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | -37.8 ps | -189.7 ps | 24.8 ps | -114.6 ps |
+| CLK=0 D=0 RESET_B=1 Q0=0, clocked | passes at -37.8 ps | passes at -189.7 ps | passes at 24.8 ps | passes at -114.6 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | -37.3 ps | -188.3 ps | 25.2 ps | -114.2 ps |
 
 sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_fall_constraint:
 
 | State | (0.01) | (1.5) |
 |---|---|---|
-| CLK=1 D=0 RESET_B=1 Q0=1 | 238.7 ps | 2500.0 ps |
-| CLK=1 D=1 RESET_B=1 Q0=0 | passes at 238.7 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, parked | 238.8 ps | 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=0, parked | passes at 238.8 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, clocked | passes at 238.8 ps | passes at 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=0, clocked | passes at 238.8 ps | passes at 2500.0 ps |
 
 sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_rise_constraint:
 
 | State | (0.01) | (1.5) |
 |---|---|---|
-| CLK=0 D=0 RESET_B=1 Q0=1 | 128.7 ps | 2500.0 ps |
-| CLK=0 D=1 RESET_B=1 Q0=0 | 158.0 ps | passes at 2500.0 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 128.7 ps | 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | 158.0 ps | passes at 2500.0 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 128.7 ps | passes at 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | 159.3 ps | passes at 2500.0 ps |
 
 sky130_fd_sc_hd__dfrtp_1, pulse_RESET_B_RESET_B_fall_constraint:
 
 | State | (0.01) | (1.5) |
 |---|---|---|
-| CLK=0 D=0 RESET_B=1 Q0=1 | 181.0 ps | 2500.0 ps |
-| CLK=0 D=1 RESET_B=1 Q0=1 | passes at 181.0 ps | passes at 2500.0 ps |
-| CLK=1 D=0 RESET_B=1 Q0=1 | 305.8 ps | passes at 2500.0 ps |
-| CLK=1 D=1 RESET_B=1 Q0=1 | 305.8 ps | passes at 2500.0 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 180.9 ps | 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | passes at 180.9 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, parked | 305.7 ps | passes at 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, parked | 305.7 ps | passes at 2500.0 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 180.9 ps | passes at 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | passes at 180.9 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, clocked | 298.8 ps | passes at 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, clocked | 298.4 ps | passes at 2500.0 ps |
+
+sky130_fd_sc_hd__dfrtp_1, recovery_CLK_RESET_B_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=0 Q0=0, parked | -201.8 ps | 263.9 ps | -445.7 ps | -84.2 ps |
+| CLK=0 D=1 RESET_B=0 Q0=0, clocked | -181.5 ps | passes at 263.9 ps | -415.8 ps | passes at -84.2 ps |
+
+sky130_fd_sc_hd__dfrtp_1, removal_CLK_RESET_B_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=0 Q0=0, parked | 276.7 ps | 698.7 ps | 499.3 ps | 899.0 ps |
+| CLK=0 D=1 RESET_B=0 Q0=0, clocked | passes at 276.7 ps | passes at 698.7 ps | passes at 499.3 ps | passes at 899.0 ps |
 
 sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_fall_constraint:
 
 | State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
 |---|---|---|---|---|
-| CLK=0 D=1 RESET_B=1 Q0=0 | passes at 95.9 ps | passes at 643.4 ps | passes at -74.0 ps | passes at 452.0 ps |
-| CLK=0 D=1 RESET_B=1 Q0=1 | 95.9 ps | 643.4 ps | -74.0 ps | 452.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | passes at 95.9 ps | passes at 643.6 ps | passes at -74.1 ps | passes at 452.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | 95.9 ps | 643.6 ps | -74.1 ps | 452.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | passes at 95.9 ps | passes at 643.6 ps | passes at -74.1 ps | passes at 452.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | 112.2 ps | 667.8 ps | -57.7 ps | 475.7 ps |
 
 sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 | State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
 |---|---|---|---|---|
-| CLK=0 D=0 RESET_B=1 Q0=0 | 76.2 ps | 267.1 ps | -4.3 ps | 152.5 ps |
-| CLK=0 D=0 RESET_B=1 Q0=1 | passes at 76.2 ps | passes at 267.1 ps | passes at -4.3 ps | passes at 152.5 ps |
+| CLK=0 D=0 RESET_B=1 Q0=0, parked | 76.2 ps | 267.2 ps | -4.3 ps | 152.5 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | passes at 76.2 ps | passes at 267.2 ps | passes at -4.3 ps | passes at 152.5 ps |
+| CLK=0 D=0 RESET_B=1 Q0=0, clocked | 77.0 ps | 267.8 ps | passes at -4.3 ps | 152.7 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 76.2 ps | passes at 267.2 ps | passes at -4.3 ps | passes at 152.5 ps |
