@@ -4,7 +4,7 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit b8e1996-dirty, 2026-12-20 09:00 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 82f8560, 2026-12-20 09:18 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
