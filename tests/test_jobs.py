@@ -123,8 +123,10 @@ def test_an_interrupt_stops_the_pool(tmp_path, target):
     script.write_text(POOL.format(tests=str(Path(__file__).parent), folder=str(tmp_path / "runs")))
     environment = dict(os.environ, AVER_WORKERS="2")
     print("starting a pool of two quick and four endless ngspice jobs on two workers")
+    # A shell starts a background job with SIGINT ignored, and the pool would inherit that
     process = subprocess.Popen([sys.executable, str(script)], cwd=tmp_path, env=environment, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True)
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
     # Wait for the quick results and the two long runs
     deadline = time.monotonic() + 60

@@ -1,6 +1,6 @@
 # Step cap of the constraint decks
 
-Made by `make stepcap` from the run of commit 82f8560-dirty, 2026-12-20 09:18 UTC, on sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80. Every constraint table is searched at its corners from its first switching state in both histories, once at each cap and once at a fifth of it. A move is the largest difference between the two at any corner, given in ps under the cap of its column. A search's precision is its stop of 0.2 ps, so a cap passes when no table moves by more than that.
+Made by `make stepcap` from the run of commit 616d516, 2026-12-20 09:19 UTC, on sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80. Every constraint table is searched at its corners from its first switching state in both histories, once at each cap and once at a fifth of it. A move is the largest difference between the two at any corner, given in ps under the cap of its column. A search's precision is its stop of 0.2 ps, so a cap passes when no table moves by more than that.
 
 | Table | State | 10 ps | 5 ps | 4 ps | 3 ps | 2 ps |
 |---|---|---|---|---|---|---|
