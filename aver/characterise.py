@@ -335,20 +335,14 @@ class Characteriser:
         deck, scripts = measure.sweep_deck(self.setting, arc, state, self.nodes[state_key(state)], skews)
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
-    def constraints(self):
-        """The largest requirement over every state and history at every point of each table.
+    def corner_limits(self, arcs):
+        """Each state's limit at the corners of each table, where it needs more than the first.
 
-        One parked state is searched at the table's corners first. Every other state,
-        the clocked ones included, is then tried once at that limit: where it passes,
-        its own limit is no larger, and where it fails, it is searched there too. The
-        states that hold the largest limit at some corner are searched at the inner
-        points, which on a two-axis table start from a bracket around the bilinear
-        estimate from the corners. A kept clocked state whose parked twin is kept too
-        starts instead from a bracket around the twin's limits, once they are known.
-        Beside them, a pulse-width table's bend is searched, and the kept states are
-        then searched at that new grid point.
+        One parked state is searched at the corners. Every other state, the clocked
+        ones included, is then tried once at that limit: where it passes, its own limit
+        is no larger, and where it fails, it is searched there too. Returns
+        {arc name: {state number: {point: Search}}}.
         """
-        arcs = [arc for arc in self.arcs if arc.kind != "delay"]
         first = {arc.name: next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0)
                  for arc in arcs}
         searched = {arc.name: {number: {} for number in range(len(arc.states))} for arc in arcs}
@@ -380,6 +374,20 @@ class Characteriser:
                 batch.append((arc, number, failing,
                               self.constraint_job(arc, number, state, failing, "worse", warm)))
         self.read_constraint_batch(batch, "states that need more at a corner", searched)
+        return searched
+
+    def constraints(self):
+        """The largest requirement over every state and history at every point of each table.
+
+        After the corner limits, the states that hold the largest limit at some corner
+        are searched at the inner points, which on a two-axis table start from a
+        bracket around the bilinear estimate from the corners. A kept clocked state
+        whose parked twin is kept too starts instead from a bracket around the twin's
+        limits, once they are known. Beside them, a pulse-width table's bend is
+        searched, and the kept states are then searched at that new grid point.
+        """
+        arcs = [arc for arc in self.arcs if arc.kind != "delay"]
+        searched = self.corner_limits(arcs)
 
         batch = []
         later = []
