@@ -7,7 +7,7 @@ CELLS ?=
 CORNERS ?=
 SELECTION = $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner))
 
-.PHONY: install study sample lib check report stepcap test signoff clean
+.PHONY: install study sample lib check report stepcap bench test signoff clean
 
 install:
 	@echo "installing the Python package and its test dependencies"
@@ -26,7 +26,7 @@ sample: install
 
 # Copy the rebuilt CI sample over the committed one, after a change of method
 lib:
-	cp build/lib/tt_025C_1v80.lib lib/tt_025C_1v80.lib
+	cp build/lib/tt_025C_1v80.lib build/lib/tt_100C_1v80.lib lib/
 
 check: install
 	$(PYTHON) -m aver check
@@ -37,6 +37,11 @@ report: install
 # Search every constraint table's corners at several step caps and a fifth of each
 stepcap: install
 	$(PYTHON) -m aver stepcap
+
+# Characterise dfrtp_1 at tt_025C_1v80 from nothing in build/bench/ against its budget, and search
+# three constraint points both in one deck and with one deck per step
+bench: install
+	$(PYTHON) -m aver bench
 
 test: install
 	$(PYTHON) -m pytest

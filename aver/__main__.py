@@ -4,15 +4,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import checks, jobs, report, stepcap, study
+from . import bench, checks, jobs, report, stepcap, study
 
 
 def arguments():
     parser = argparse.ArgumentParser(prog="python -m aver", description="Characterise sky130 sequential cells.")
-    parser.add_argument("command", choices=["study", "sample", "check", "report", "stepcap"],
+    parser.add_argument("command", choices=["study", "sample", "check", "report", "stepcap", "bench"],
                         help="study: characterise every cell and corner built so far; sample: the CI sample; "
                              "check: own checks on the written libraries; report: the reports of the last study; "
-                             "stepcap: the constraint decks' step cap against a finer one, on the CI sample")
+                             "stepcap: the constraint decks' step cap against a finer one, on dfrtp_1 at tt_025C_1v80; "
+                             "bench: dfrtp_1 at tt_025C_1v80 against its budget, and the in-deck bisection "
+                             "against one deck per step")
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--study", action="store_true", help="check: every built library, not only the CI sample")
     parser.add_argument("--cell", action="append", default=[], metavar="NAME",
@@ -24,12 +26,12 @@ def arguments():
 
 def selection(options):
     """The cells and corners of a command, after every check of the user's settings."""
-    sample = options.command in ("sample", "stepcap") or (options.command == "check" and not options.study)
+    sample = options.command in ("sample", "stepcap", "bench") or (options.command == "check" and not options.study)
     if sample and (options.cell or options.corner):
         raise jobs.SettingError("the CI sample is fixed; --cell and --corner apply to study, check --study "
                                 "and report")
     chosen = study.SAMPLE if sample else study.narrow(study.BUILT, options.cell, options.corner)
-    simulates = options.command in ("study", "sample", "stepcap")
+    simulates = options.command in ("study", "sample", "stepcap", "bench")
     if simulates:
         jobs.workers()
     study.check_kit(chosen, models=simulates)
@@ -44,9 +46,9 @@ def run(options):
     elif options.command == "check":
         return 1 if checks.run(root, chosen) else 0
     elif options.command == "stepcap":
-        for corner, cells in chosen.items():
-            for cell in cells:
-                stepcap.write(root, corner, cell)
+        stepcap.write(root, stepcap.CORNER, stepcap.CELL)
+    elif options.command == "bench":
+        bench.write(root, bench.CORNER, bench.CELL)
     else:
         report.write(root, chosen)
     return 0

@@ -8,6 +8,8 @@ from . import characterise, jobs, measure, study
 from .kit import KitLibrary
 from .netlist import read
 
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+CORNER = "tt_025C_1v80"
 CAPS = (10e-12, 5e-12, 4e-12, 3e-12, 2e-12)
 FINER = 5
 

@@ -21,16 +21,19 @@ LIBRARY_NAME = "aver_reset__{corner}"
 # Fresh corners: name, process, supply, temperature
 CORNERS = {
     "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+    "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.8, 100.0),
 }
 
 # What the study builds so far, corner by corner
 BUILT = {
     "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
+    "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
 }
 
 # The fixed CI sample
 SAMPLE = {
     "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
+    "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
 }
 
 # Expected core seconds per transient and transients per search, from runs of the CI sample

@@ -68,7 +68,9 @@ First review
      - Two lifetimes, a step cap, both criteria on one trial sequence, a budget counted before
        a study starts, runs resumable by job
      - The count printed by ``make study``; the core-minutes in the report Fresh libraries
-       against the kit's tables. The benchmark is not built yet
+       against the kit's tables; ``make bench``, whose report Benchmark of one cell at one corner
+       gives dfrtp_1 at tt_025C_1v80 10.0 core-minutes against 15, and the in-deck bisection 2.4
+       times faster than a new deck for every step
    * - 9
      - CI could not hold a committed 17-corner set
      - high
@@ -78,7 +80,7 @@ First review
      - The committed libraries were bulk results
      - medium
      - As finding 9
-     - The sample of one cell at one corner is about 20 kB
+     - The sample of one cell at two corners is about 40 kB
    * - 11
      - The time-step rule failed its own convergence test
      - medium
@@ -90,7 +92,9 @@ First review
      - A cold search took more transients than budgeted
      - medium
      - 17 trials plus the reference from cold, 10 from a warm bracket
-     - ``tests/test_search.py`` for the stop and the step limit. The benchmark is not built yet
+     - ``tests/test_search.py`` for the stop and the step limit. Not met yet: the three cold
+       points of the benchmark report took 23, 27 and 24 transients against 22, and
+       ``signoff/pending`` lists the budget
 
 Second review
 -------------

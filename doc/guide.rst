@@ -251,7 +251,7 @@ Parts not built yet
 ``signoff/pending`` holds every part of the specification and the architecture that is not
 built yet, checks and reports included, a row each with its reason. CI prints it on every run.
 A part that signoff judges has signoff's key, such as
-``aging:liberty:tt_100C_1v80/present`` for a corner that has no library yet. Every other part
+``aging:liberty:tt_100C_1v80_vth_10y/present`` for a corner that has no library yet. Every other part
 has a key of the project's own under ``unbuilt:``.
 
 ==========================  ================================================================
@@ -267,7 +267,7 @@ Key                         Parts
 ``unbuilt:fault``           The planted faults
 ``unbuilt:report``          The ageing reports, the exponent's sensitivity rows and the plain
                             library's kit comparison
-``unbuilt:budget``          The benchmark of one cell at one corner and the worker memory
+``unbuilt:budget``          The worker memory
 ``unbuilt:sample``          The CI sample's other libraries
 ``unbuilt:layout``          The folders ``sta/`` and ``tests/fixtures/``
 ``unbuilt:macro``           The SRAM macros of the next release

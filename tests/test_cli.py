@@ -54,10 +54,11 @@ def test_the_sample_is_not_narrowed(tmp_path):
     fails_in_one_line(["sample", "--cell", CELL], tmp_path, "--cell")
     fails_in_one_line(["check", "--corner", CORNER], tmp_path, "--corner")
     fails_in_one_line(["stepcap", "--cell", CELL], tmp_path, "--cell")
+    fails_in_one_line(["bench", "--corner", CORNER], tmp_path, "--corner")
 
 
 @pytest.mark.parametrize("command", [["study"], ["sample"], ["check"], ["check", "--study"], ["report"],
-                                     ["stepcap"]])
+                                     ["stepcap"], ["bench"]])
 def test_a_wrong_pdk_root_fails(tmp_path, command):
     empty = tmp_path / "pdk"
     (empty / "sky130A").mkdir(parents=True)
@@ -80,7 +81,7 @@ def test_a_kit_without_models_fails(tmp_path, monkeypatch):
     study.check_kit({CORNER: [CELL]}, models=False)
 
 
-@pytest.mark.parametrize("command", ["study", "sample", "stepcap"])
+@pytest.mark.parametrize("command", ["study", "sample", "stepcap", "bench"])
 @pytest.mark.parametrize("count", ["three", "0", "-2"])
 def test_a_wrong_worker_count_fails(tmp_path, command, count):
     fails_in_one_line([command], tmp_path, f"AVER_WORKERS={count}", AVER_WORKERS=count)

@@ -1,0 +1,490 @@
+"""Benchmark: one cell at one corner against its budget, and the in-deck bisection
+against a search that runs one deck per step"""
+
+import contextlib
+import math
+import os
+import shutil
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import characterise, jobs, measure, spice, study
+from .kit import KitLibrary
+from .netlist import read
+from .stimulus import trial_script
+
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+CORNER = "tt_025C_1v80"
+BUDGET_SECONDS = 15 * 60
+# The bench's own root, cleared before every run so that no job comes from an earlier one
+FOLDER = Path("build") / "bench"
+# The folders that `signoff extract` reads from its working folder, linked into the bench's root
+LINKED = ("signoff", "spec")
+# Constraint points of the comparison: (table, point), each searched from its first switching parked state
+POINTS = (
+    ("setup_CLK_D_rise_constraint", (0, 0)),
+    ("recovery_CLK_RESET_B_rise_constraint", (1, 1)),
+    ("hold_CLK_D_fall_constraint", (2, 2)),
+)
+# What a trial prints that the per-step search reads
+TRIAL_VALUES = ("point", "nstep", "reference", "skew", "delay", "ready_ok", "push_ok", "pf_ok")
+FLAGS = ("reference", "ready_ok", "push_ok", "pf_ok")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# The search with one deck per step
+
+@dataclass(frozen=True)
+class Step:
+    """One trial that a per-step search asks for."""
+
+    skew: float
+    reference: bool
+    nstep: int  # steps taken before this trial
+    dref: float  # the reference trial's delay; 0 in the reference trial itself
+
+
+def bisection(low, high, stop=measure.STOP, pf_stop=measure.PASS_FAIL_STOP, limit=measure.STEP_LIMIT):
+    """The search of the search script from a cold bracket, one trial at a time.
+
+    A generator: it yields each Step and is sent back that trial's record, and it
+    returns the result record and the trials in the form that measure.judge_search
+    reads. Like the script, it takes the reference trial first, then brackets and
+    bisects to the pushout limit until the bracket is no wider than stop, then to
+    the pass-fail limit at pf_stop, and it fails where the script fails: a failing
+    reference, a bracket that does not hold, or a step past the limit.
+    """
+    trials = []
+    reference = yield Step(measure.REFERENCE_SKEW, True, 0, 0.0)
+    trials.append(reference)
+    if not reference["push_ok"]:
+        raise BenchError("the reference trial fails at a skew of 5 ns")
+    dref = reference["delay"]
+    lo, hi = low, high
+    nstep = 0
+
+    found = yield from _step(trials, hi, nstep, dref)
+    nstep += 1
+    if not found["push_ok"]:
+        raise BenchError("no bracket: the trial at the high end fails")
+    found = yield from _step(trials, lo, nstep, dref)
+    nstep += 1
+    if found["push_ok"]:
+        raise BenchError("no bracket: the trial at the low end passes")
+
+    while hi - lo > stop:
+        if nstep >= limit:
+            raise BenchError("the search ends after the step limit short of its stop")
+        skew = (lo + hi) / 2
+        found = yield from _step(trials, skew, nstep, dref)
+        nstep += 1
+        if found["push_ok"]:
+            hi = skew
+        else:
+            lo = skew
+
+    # The pass-fail bracket: below the least trial that settles, doubling until one does not
+    pf_lo, pf_hi = pass_fail_bracket(trials)
+    if pf_hi is None:
+        raise BenchError("no trial settles")
+    width = 2 * (hi - lo) + pf_stop
+    while pf_lo is None:
+        if nstep >= limit:
+            raise BenchError("no pass-fail bracket within the step limit")
+        yield from _step(trials, pf_hi - width, nstep, dref)
+        nstep += 1
+        pf_lo, pf_hi = pass_fail_bracket(trials)
+        width = 2 * width
+    while pf_hi - pf_lo > pf_stop:
+        if nstep >= limit:
+            raise BenchError("the pass-fail search ends after the step limit")
+        yield from _step(trials, (pf_lo + pf_hi) / 2, nstep, dref)
+        nstep += 1
+        pf_lo, pf_hi = pass_fail_bracket(trials)
+
+    result = {"record": "result", "failed": 0, "at_floor": 0, "lo": lo, "hi": hi, "pf_lo": pf_lo,
+              "pf_lo_set": 1, "pf_hi": pf_hi, "pf_hi_set": 1, "dref": dref, "nstep": nstep}
+    return result, trials
+
+
+def _step(trials, skew, nstep, dref):
+    found = yield Step(skew, False, nstep, dref)
+    trials.append(found)
+    return found
+
+
+def pass_fail_bracket(trials):
+    """The greatest skew that does not settle and the least that does, as the record script keeps them."""
+    counted = [trial for trial in trials if not trial["reference"]]
+    failing = [trial["skew"] for trial in counted if not trial["pf_ok"]]
+    passing = [trial["skew"] for trial in counted if trial["pf_ok"]]
+    return (max(failing) if failing else None), (min(passing) if passing else None)
+
+
+def drive(searches, run):
+    """Run several searches side by side, one step each per round.
+
+    searches maps a key to a bisection; run takes {key: Step} and returns
+    {key: trial record}. Returns {key: (result, trials)}.
+    """
+    asked = {key: next(search) for key, search in searches.items()}
+    done = {}
+    while asked:
+        found = run(asked)
+        missing = [key for key in asked if key not in found]
+        if missing:
+            raise BenchError(f"no trial record for {', '.join(str(key) for key in missing)}")
+        following = {}
+        for key in asked:
+            try:
+                following[key] = searches[key].send(found[key])
+            except StopIteration as end:
+                done[key] = end.value
+            except BenchError as error:
+                raise BenchError(f"{key}: {error}") from None
+        asked = following
+    return done
+
+
+def exact(value):
+    """A number in a deck with every digit of its double."""
+    return f"{value:.17g}"
+
+
+def step_deck(setting, arc, state, nodes, point, step, trial=None):
+    """One trial at one skew of one point: the deck of a single step.
+
+    trial, when given, stands in for the rendered trial script, as in measure.constraint_deck.
+    """
+    scripts = {"trial": trial or trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd)}
+    lines = [
+        f"let degrade = {spice.number(measure.pushout_limit(arc))}",
+        measure.point_lines(setting, arc, point),
+        f"let nstep = {step.nstep}",
+        f"let reference = {1 if step.reference else 0}",
+        f"let dref = {exact(step.dref)}",
+        f"let skew = {exact(step.skew)}",
+        "trial",
+    ]
+    what = "reference" if step.reference else f"step {step.nstep + 1}"
+    title = f"{what} of {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
+    deck = setting.circuit(title, arc.output, setting.load(), nodes)
+    return deck + measure.control(setting, "\n".join(lines)), scripts
+
+
+def read_step(records, step, where):
+    """The record of the one trial of a step's deck, with the skew that was asked for."""
+    trials = [record for record in records if record["record"] == "trial"]
+    if len(trials) != 1:
+        raise BenchError(f"{where}: {len(trials)} trial records from a deck of one trial")
+    record = trials[0]
+    missing = [name for name in TRIAL_VALUES if name not in record]
+    if missing:
+        raise BenchError(f"{where}: the trial record lacks {', '.join(missing)}")
+    garbled = [name for name in TRIAL_VALUES if not math.isfinite(record[name])]
+    garbled += [name for name in FLAGS if record[name] not in (0, 1) and name not in garbled]
+    if garbled:
+        raise BenchError(f"{where}: the trial record holds no usable {', '.join(garbled)}")
+    if (bool(record["reference"]) != step.reference or record["nstep"] != step.nstep
+            or abs(record["skew"] - step.skew) > 1e-9 * abs(step.skew) + 1e-21):
+        raise BenchError(f"{where}: the record is of another trial")
+    if not record["ready_ok"]:
+        raise BenchError(f"{where}: the trial did not start from its state")
+    return dict(record, skew=step.skew)
+
+
+@dataclass
+class Plan:
+    """One constraint point to search from one state."""
+
+    arc: object  # plan.Arc
+    state: object  # plan.State
+    point: tuple
+    nodes: str
+    trial: str | None = None  # a stand-in for the trial script
+
+    @property
+    def key(self):
+        return f"{self.arc.name}.{'_'.join(str(index) for index in self.point if index is not None)}"
+
+    def where(self):
+        return f"{self.arc.name} from {self.state.label()} at point {self.point}"
+
+
+@dataclass
+class Found:
+    """One method's search of one point."""
+
+    search: measure.Search
+    runs: int  # ngspice runs
+    core_seconds: float
+
+
+def per_step(setting, plans, folder):
+    """Search each point with a new deck for every step; {key: Found}.
+
+    The reference trial runs once per point, in a deck of its own, and each step's
+    deck is given its delay. The searches run side by side, a round of jobs at a time.
+    """
+    by_key = {plan.key: plan for plan in plans}
+    for plan in plans:
+        if plan.arc.kind == "pulse":
+            raise BenchError(f"{plan.arc.name}: the per-step search takes no ramp floor, so no pulse width")
+    folders = {key: [] for key in by_key}
+    rounds = [0]
+
+    def run(asked):
+        rounds[0] += 1
+        batch = {}
+        for key, step in asked.items():
+            plan = by_key[key]
+            deck, scripts = step_deck(setting, plan.arc, plan.state, plan.nodes, plan.point, step, plan.trial)
+            name = f"{key}.{'reference' if step.reference else f'step{step.nstep + 1:02d}'}"
+            job = jobs.Job(name, Path(folder) / key / name.rsplit(".", 1)[1], deck, scripts,
+                           inputs=(Path(setting.netlist),))
+            folders[key].append(job.folder)
+            batch[key] = job
+        records = jobs.run_all(list(batch.values()), f"per-step searches, round {rounds[0]}")
+        return {key: read_step(records[job.name], asked[key], f"{by_key[key].where()}, {job.name}")
+                for key, job in batch.items()}
+
+    searches = {key: bisection(measure.COLD_LOW, measure.COLD_HIGH) for key in by_key}
+    ended = drive(searches, run)
+    found = {}
+    for key, (result, trials) in ended.items():
+        search = measure.judge_search(result, trials, by_key[key].where())
+        found[key] = Found(search, len(folders[key]), jobs.core_seconds(folders[key]))
+    return found
+
+
+def in_deck(setting, plans, folder):
+    """Search each point with the project's constraint deck, one job per point; {key: Found}."""
+    batch = {}
+    for plan in plans:
+        deck, scripts = measure.constraint_deck(setting, plan.arc, plan.state, plan.nodes, [plan.point],
+                                                trial=plan.trial)
+        batch[plan.key] = jobs.Job(plan.key, Path(folder) / plan.key, deck, scripts,
+                                   inputs=(Path(setting.netlist),))
+    records = jobs.run_all(list(batch.values()), "in-deck searches")
+    found = {}
+    for plan in plans:
+        job = batch[plan.key]
+        search = measure.read_searches(records[job.name], plan.arc, plan.state, [plan.point])[plan.point]
+        found[plan.key] = Found(search, 1, jobs.core_seconds([job.folder]))
+    return found
+
+
+def disagreements(deck_found, step_found, stop=measure.STOP):
+    """The keys whose two limits differ by more than the stop."""
+    if set(deck_found) != set(step_found):
+        raise BenchError("the two methods did not search the same points")
+    return [key for key in deck_found
+            if not abs(deck_found[key].search.value - step_found[key].search.value) <= stop * (1 + 1e-9)]
+
+
+def same_trials(first, second):
+    """Whether two searches ran trials at the same skews, to the 12 digits of a log, with the same verdicts."""
+    if len(first.trials) != len(second.trials):
+        return False
+    return all(a[1:] == b[1:] and abs(a[0] - b[0]) <= 1e-9 * abs(b[0]) + 1e-21
+               for a, b in zip(first.trials, second.trials))
+
+
+def first_switching_parked(arc):
+    """The state that the comparison searches an arc from."""
+    for state in arc.states:
+        if state.criterion == "switch" and state.history == "parked":
+            return state
+    raise BenchError(f"{arc.name} has no switching parked state")
+
+
+# The bench
+
+def prepare(root):
+    """Clear the bench's root and link into it what `signoff extract` reads."""
+    bench = root / FOLDER
+    for name in LINKED:
+        if not (root / name).is_dir():
+            raise BenchError(f"{root / name} is missing; signoff extract reads it")
+    if bench.is_symlink() or bench.is_file():
+        raise BenchError(f"{bench} is not a folder of the bench's own")
+    if bench.exists():
+        print(f"clearing {bench.relative_to(root)}", flush=True)
+        shutil.rmtree(bench)
+    bench.mkdir(parents=True)
+    for name in LINKED:
+        (bench / name).symlink_to(root / name, target_is_directory=True)
+    return bench
+
+
+@dataclass
+class CellRun:
+    jobs: int
+    transients: int
+    core_seconds: float
+    wall_seconds: float
+    cached: int
+    expected_transients: int
+    extraction_seconds: float
+
+
+def characterise_cell(bench, corner_name, cell):
+    """A whole characterisation of one cell at one corner in the bench's root."""
+    corner = study.CORNERS[corner_name]
+    kit = KitLibrary.load(study.kit_path(corner_name))
+    started = time.monotonic()
+    # signoff writes its work folder under the folder it runs in, so run it in the bench's root
+    with contextlib.chdir(bench):
+        path = study.fresh_netlist(cell, corner_name, bench)
+    extraction = time.monotonic() - started
+    item = characterise.Characteriser(kit, kit.cell(cell), corner, path, bench, read(path, cell).ports)
+    searches, transients = study.estimate([item])
+    print(f"{cell} at {corner_name}: about {searches} searches and {transients} transients on "
+          f"{jobs.workers()} workers", flush=True)
+    progress = jobs.track(transients, study.SECONDS_PER_TRANSIENT)
+    started = time.monotonic()
+    result = item.characterise()
+    wall = time.monotonic() - started
+    print(f"{cell} at {corner_name}: {result.jobs} jobs, {result.transients} transients, "
+          f"{result.core_seconds / 60:.1f} core-minutes", flush=True)
+    return item, CellRun(result.jobs, result.transients, result.core_seconds, wall, progress.cached,
+                         transients, extraction)
+
+
+def compare(item, folder):
+    """The three points by both methods, from the states that the characterisation found."""
+    arcs = {arc.name: arc for arc in item.arcs}
+    plans = []
+    for name, point in POINTS:
+        if name not in arcs:
+            raise BenchError(f"{item.cell.name} has no table {name}")
+        arc = arcs[name]
+        if point not in arc.points():
+            raise BenchError(f"{name} has no point {point}")
+        state = first_switching_parked(arc)
+        plans.append(Plan(arc, state, point, item.nodes[characterise.state_key(state)]))
+    progress = jobs.track(0, study.SECONDS_PER_TRANSIENT)
+    deck_found = in_deck(item.setting, plans, Path(folder) / "in_deck")
+    step_found = per_step(item.setting, plans, Path(folder) / "per_step")
+    return plans, deck_found, step_found, progress.cached
+
+
+def seconds_text(value):
+    return f"{value:.1f}"
+
+
+def report(run, cell, corner, workers, loads, cell_run, plans, deck_found, step_found, cached):
+    """The text of reports/bench.md."""
+    budget_met = cell_run.core_seconds <= BUDGET_SECONDS
+    cache_line = ("No job was taken from a cache." if cell_run.cached + cached == 0 else
+                  f"{cell_run.cached + cached} jobs were taken from a cache, and their core time is that of "
+                  f"the run that made them.")
+    lines = [
+        "# Benchmark of one cell at one corner",
+        "",
+        f"Made by `make bench` from the run of {run}, on {cell} at {corner} with {workers} workers. "
+        f"The bench clears its own root, `build/bench/`, first and runs every job there. {cache_line} "
+        f"A core-second is the wall time of one ngspice run, which uses one thread, so a run on a busy "
+        f"machine counts longer: the load average over one minute was {loads[0]:.1f} when the bench "
+        f"started and {loads[1]:.1f} when it ended, on {os.cpu_count()} cores.",
+        "",
+        "## One cell at one corner",
+        "",
+        f"A whole characterisation, as `python -m aver study` runs it for each cell, of the cell's netlist that `signoff extract` "
+        f"wrote for the bench in {cell_run.extraction_seconds:.0f} s, which the core time leaves out. "
+        f"Before the first job the study's estimate gave {cell_run.expected_transients} transients.",
+        "",
+        "| Cell and corner | Jobs | Transients | Core-minutes | Budget, core-minutes | Within budget "
+        "| Wall minutes |",
+        "|---|---|---|---|---|---|---|",
+        f"| {cell} at {corner} | {cell_run.jobs} | {cell_run.transients} | {cell_run.core_seconds / 60:.1f} "
+        f"| {BUDGET_SECONDS / 60:g} | {'yes' if budget_met else 'no'} | {cell_run.wall_seconds / 60:.1f} |",
+        "",
+        "## In-deck bisection against one deck per step",
+        "",
+        f"Each point is searched from its table's first switching parked state, with the start lines "
+        f"that the characterisation found, in the cold bracket of {measure.COLD_LOW * 1e9:g} to "
+        f"{measure.COLD_HIGH * 1e9:g} ns, to the pushout limit at a stop of {measure.STOP * 1e12:g} ps and "
+        f"then to the pass-fail limit at {measure.PASS_FAIL_STOP * 1e12:g} ps, in at most "
+        f"{measure.STEP_LIMIT} steps, with the same trial script. The in-deck search is the project's "
+        f"constraint deck, one ngspice job per point that loads the models once and runs the reference "
+        f"trial and every step in its `.control` loop. The per-step search bisects in Python and runs a "
+        f"new deck for every trial: the reference trial at {measure.REFERENCE_SKEW * 1e9:g} ns once per "
+        f"point in a deck of its own, whose delay each step's deck is given, and one trial at one skew in "
+        f"each step's deck. A run is one ngspice process; steps leave out the reference trial. The ratio "
+        f"is the per-step search's core-seconds over the in-deck search's.",
+        "",
+        "| Table | Point | In-deck limit, ps | Per-step limit, ps | In-deck steps | Per-step steps "
+        "| In-deck runs | Per-step runs | In-deck core-seconds | Per-step core-seconds | Ratio |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    deck_total = step_total = 0.0
+    for plan in plans:
+        deck, step = deck_found[plan.key], step_found[plan.key]
+        deck_total += deck.core_seconds
+        step_total += step.core_seconds
+        i, j = plan.point
+        where = (f"({i}, {j}): {plan.arc.index_1[i]:g} and {plan.arc.index_2[j]:g} ns"
+                 if j is not None else f"({i}): {plan.arc.index_1[i]:g} ns")
+        lines.append(
+            f"| {plan.arc.name} | {where} | {deck.search.value * 1e12:.2f} | {step.search.value * 1e12:.2f} "
+            f"| {deck.search.steps} | {step.search.steps} | {deck.runs} | {step.runs} "
+            f"| {seconds_text(deck.core_seconds)} | {seconds_text(step.core_seconds)} "
+            f"| {ratio_text(step.core_seconds, deck.core_seconds)} |")
+    lines.append(
+        f"| all three | | | | {sum(found.search.steps for found in deck_found.values())} "
+        f"| {sum(found.search.steps for found in step_found.values())} "
+        f"| {sum(found.runs for found in deck_found.values())} | {sum(found.runs for found in step_found.values())} "
+        f"| {seconds_text(deck_total)} | {seconds_text(step_total)} | {ratio_text(step_total, deck_total)} |")
+    lines.append("")
+    differing = disagreements(deck_found, step_found)
+    if differing:
+        lines.append(f"The two limits differ by more than {measure.STOP * 1e12:g} ps at "
+                     f"{', '.join(differing)}, so the bench fails.")
+    else:
+        largest = max(abs(deck_found[key].search.value - step_found[key].search.value) for key in deck_found)
+        lines.append(f"The two limits differ by at most {largest * 1e12:.3f} ps, within the "
+                     f"{measure.STOP * 1e12:g} ps stop. Over the three points the per-step search took "
+                     f"{ratio_text(step_total, deck_total)} times the core time of the in-deck search.")
+    parted = [plan.key for plan in plans
+              if not same_trials(deck_found[plan.key].search, step_found[plan.key].search)]
+    if parted:
+        lines.append(f"The two searches ran different trials at {', '.join(parted)}.")
+    else:
+        lines.append("At every point the two searches ran their trials at the same skews, with the same "
+                     "verdicts.")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def ratio_text(numerator, denominator):
+    if not denominator > 0:
+        raise BenchError("a search took no core time")
+    return f"{numerator / denominator:.1f}"
+
+
+def write(root, corner, cell):
+    """Run the bench on one cell at one corner and write reports/bench.md."""
+    root = Path(root).resolve()
+    workers = jobs.workers()
+    study.check_kit({corner: [cell]})
+    start_load = os.getloadavg()[0]
+    run = study.run_name(root)
+    bench = prepare(root)
+    item, cell_run = characterise_cell(bench, corner, cell)
+    plans, deck_found, step_found, cached = compare(item, bench / "searches")
+    loads = (start_load, os.getloadavg()[0])
+    text = report(run, cell, corner, workers, loads, cell_run, plans, deck_found, step_found, cached)
+    path = root / "reports" / "bench.md"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(text)
+    print(text)
+    print(f"wrote {path.relative_to(root)}", flush=True)
+    differing = disagreements(deck_found, step_found)
+    if differing:
+        raise BenchError(f"the in-deck and per-step limits differ by more than {measure.STOP * 1e12:g} ps "
+                         f"at {', '.join(differing)}")

@@ -1,0 +1,379 @@
+/* Written by aver-reset (python -m aver) from its own ngspice runs of sky130_fd_sc_hd__dfrtp_1 at tt_100C_1v80. Do not edit: rerun the study. */
+library ("aver_reset__tt_100C_1v80") {
+    define(def_sim_opt,library,string);
+    define(default_arc_mode,library,string);
+    define(default_constraint_arc_mode,library,string);
+    define(driver_model,library,string);
+    define(leakage_sim_opt,library,string);
+    define(min_pulse_width_mode,library,string);
+    define(simulator,library,string);
+    define(switching_power_split_model,library,string);
+    define(sim_opt,timing,string);
+    define(violation_delay_degrade_pct,timing,string);
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_arc_mode : "worst_edges";
+    default_constraint_arc_mode : "worst";
+    default_leakage_power_density : 0.0000000000;
+    operating_conditions ("tt_100C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 100.00000000;
+        tree_type : "balanced_tree";
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666670", \
+            "0.0000000000, 0.0192088180, 0.0384176350", \
+            "0.0000000000, 0.0442774400, 0.0885548810", \
+            "0.0000000000, 0.1020620700, 0.2041241500", \
+            "0.0000000000, 0.2352590100, 0.4705180100", \
+            "0.0000000000, 0.4166666700, 0.8333333300", \
+            "0.0000000000, 0.5422856800, 1.0845714000", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    library_features("report_delay_calculation");
+    voltage_map("VSS", 0.0000000000);
+    voltage_map("KAPWR", 1.8000000000);
+    voltage_map("LOWLVPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.8000000000);
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VPWRIN", 1.8000000000);
+    driver_model : "ramp";
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    min_pulse_width_mode : "max";
+    nom_process : 1.0000000000;
+    nom_temperature : 100.00000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    simulation : "true";
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.00000000;
+    slew_upper_threshold_pct_rise : 80.00000000;
+    switching_power_split_model : "true";
+    default_operating_conditions : "tt_100C_1v80";
+
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        leakage_power () {
+            value : 0.1021626986;
+            when : "RESET_B&!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.09352344368;
+            when : "!RESET_B&!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.09780892502;
+            when : "RESET_B&CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.08410846707;
+            when : "RESET_B&!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.07528255987;
+            when : "!RESET_B&CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.1065598953;
+            when : "RESET_B&CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.09435441959;
+            when : "RESET_B&!CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.09054470142;
+            when : "!RESET_B&CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.09660079143;
+            when : "RESET_B&!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.08254676786;
+            when : "RESET_B&CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.07993595317;
+            when : "!RESET_B&!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.1015214210;
+            when : "RESET_B&CLK&D&Q";
+        }
+        area : 25.02400000;
+        cell_footprint : "sky130_fd_sc_hd__dfrtp";
+        cell_leakage_power : 0.09207917033;
+        ff ("IQ","IQ_N") {
+            clear : "!RESET_B";
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            capacitance : 0.002112004167;
+            clock : "true";
+            direction : "input";
+            fall_capacitance : 0.002112179444;
+            max_transition : 1.500000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.002111828889;
+            timing () {
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.1682000000, 0.5000000000, 1.500000000");
+                    values("0.2286112471, 0.2803333243, 0.8333333300, 2.500000000");
+                }
+                related_output_pin : "Q";
+                related_pin : "CLK";
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.1072000000, 0.5000000000, 1.500000000");
+                    values("0.1610758467, 0.1786666642, 0.8333333300, 2.500000000");
+                }
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+        }
+        pin ("D") {
+            capacitance : 0.002178490833;
+            clock : "false";
+            direction : "input";
+            fall_capacitance : 0.002177942222;
+            max_transition : 1.500000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.002179039444;
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("0.1045654297, 0.3013922570, 0.5700439453", \
+                        "0.007609158714, 0.1984940347, 0.4629912306", \
+                        "-0.05187988281, 0.1340692507, 0.3947753906");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("0.07658691406, 0.1803797779, 0.2401611328", \
+                        "0.008822652318, 0.1021782290, 0.1489538001", \
+                        "0.001782226562, 0.09131170695, 0.1338623047");
+                }
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("-0.02346191406, -0.1951091587, -0.3981201172", \
+                        "0.07331444657, -0.1002494664, -0.3186715145", \
+                        "0.1259033203, -0.04158730731, -0.2610595703");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("-0.03928222656, -0.1309435953, -0.1659667969", \
+                        "0.01492911729, -0.07129218230, -0.1035996815", \
+                        "0.01984863281, -0.06502415190, -0.09807128906");
+                }
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.1831150000;
+            max_transition : 1.499072000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.3428031665, 0.3512217665, 0.3687888665, 0.4028874665, 0.4710898665, 0.6281232665, 1.037311666", \
+                        "0.3471845825, 0.3556024825, 0.3731718825, 0.4072714825, 0.4754751825, 0.6325081825, 1.041697182", \
+                        "0.3574348595, 0.3658565595, 0.3834363595, 0.4175384595, 0.4857454595, 0.6427763595, 1.051962559", \
+                        "0.3809966417, 0.3894259417, 0.4069978417, 0.4411203417, 0.5093297417, 0.6663600417, 1.075546342", \
+                        "0.4232292283, 0.4316620283, 0.4492384283, 0.4833659283, 0.5515716283, 0.7086017283, 1.117787828", \
+                        "0.4784721333, 0.4868861333, 0.5044691333, 0.5385981333, 0.6068101333, 0.7638411333, 1.173028133", \
+                        "0.5392450000, 0.5476750000, 0.5652500000, 0.5993750000, 0.6675890000, 0.8246210000, 1.233808000");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.3012596665, 0.3107204665, 0.3316189665, 0.3775723665, 0.4884602665, 0.7785211665, 1.552073666", \
+                        "0.3056801825, 0.3151421825, 0.3360418825, 0.3819949825, 0.4928811825, 0.7829406825, 1.556493182", \
+                        "0.3160699595, 0.3255391595, 0.3464494595, 0.3924002595, 0.5032798595, 0.7933363595, 1.566886559", \
+                        "0.3400279417, 0.3494993417, 0.3704279417, 0.4163811417, 0.5272571417, 0.8173110417, 1.590860342", \
+                        "0.3836436283, 0.3931205283, 0.4140532283, 0.4600072283, 0.5708817283, 0.8609378283, 1.634487828", \
+                        "0.4413771333, 0.4508571333, 0.4717971333, 0.5177531333, 0.6286261333, 0.9186901333, 1.692245133", \
+                        "0.5067920000, 0.5162830000, 0.5372350000, 0.5832000000, 0.6940810000, 0.9841580000, 1.757724000");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.03097520000, 0.03652780000, 0.04870640000, 0.07639190000, 0.1459574000, 0.3401636000, 0.8821039000", \
+                        "0.03101030000, 0.03655610000, 0.04873040000, 0.07641150000, 0.1459661000, 0.3401661000, 0.8821045000", \
+                        "0.03103770000, 0.03662360000, 0.04886100000, 0.07646440000, 0.1459811000, 0.3401770000, 0.8821085000", \
+                        "0.03099010000, 0.03662210000, 0.04881430000, 0.07654160000, 0.1460192000, 0.3401826000, 0.8821104000", \
+                        "0.03102790000, 0.03662730000, 0.04883790000, 0.07652960000, 0.1460283000, 0.3401849000, 0.8821093000", \
+                        "0.03104800000, 0.03656700000, 0.04879300000, 0.07649700000, 0.1460080000, 0.3401760000, 0.8821070000", \
+                        "0.03102200000, 0.03663400000, 0.04884600000, 0.07654300000, 0.1460170000, 0.3401820000, 0.8821110000");
+                }
+                related_pin : "CLK";
+                rise_transition ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.03429920000, 0.04251060000, 0.06281090000, 0.1165162000, 0.2677108000, 0.6840284000, 1.802354300", \
+                        "0.03434740000, 0.04254990000, 0.06283210000, 0.1165234000, 0.2677124000, 0.6840281000, 1.802355800", \
+                        "0.03442030000, 0.04258220000, 0.06289150000, 0.1165724000, 0.2677257000, 0.6840329000, 1.802358000", \
+                        "0.03440990000, 0.04266080000, 0.06295730000, 0.1165682000, 0.2677222000, 0.6840357000, 1.802357900", \
+                        "0.03442640000, 0.04260160000, 0.06295710000, 0.1165760000, 0.2677187000, 0.6840355000, 1.802358000", \
+                        "0.03446490000, 0.04264520000, 0.06297900000, 0.1166000000, 0.2677330000, 0.6840370000, 1.802358000", \
+                        "0.03451000000, 0.04274800000, 0.06309600000, 0.1166530000, 0.2677650000, 0.6840400000, 1.802361000");
+                }
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+            }
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.1543053665, 0.1631703665, 0.1818954665, 0.2189316665, 0.2887072665, 0.4464171665, 0.8555555665", \
+                        "0.1586252825, 0.1674913825, 0.1862250825, 0.2232742825, 0.2930706825, 0.4507997825, 0.8599193825", \
+                        "0.1697918595, 0.1786617595, 0.1973647595, 0.2344112595, 0.3042475595, 0.4620208595, 0.8711199595", \
+                        "0.1981282417, 0.2069857417, 0.2256610417, 0.2626485417, 0.3325039417, 0.4904154417, 0.8994123417", \
+                        "0.2670452283, 0.2758197283, 0.2943787283, 0.3312834283, 0.4010746283, 0.5592544283, 0.9679738283", \
+                        "0.3963804333, 0.4070207333, 0.4289138333, 0.4704571333, 0.5420881333, 0.7011351333, 1.109471133", \
+                        "0.5996590000, 0.6130840000, 0.6407720000, 0.6927250000, 0.7693990000, 0.9338780000, 1.342290000");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.03277440000, 0.03880690000, 0.05230550000, 0.08179230000, 0.1460416000, 0.3464523000, 0.8810398000", \
+                        "0.03280700000, 0.03884080000, 0.05233230000, 0.08181890000, 0.1460659000, 0.3464433000, 0.8810225000", \
+                        "0.03283430000, 0.03894090000, 0.05245960000, 0.08191910000, 0.1461456000, 0.3464372000, 0.8810062000", \
+                        "0.03284690000, 0.03894480000, 0.05253010000, 0.08199400000, 0.1461429000, 0.3463586000, 0.8808863000", \
+                        "0.03323960000, 0.03928230000, 0.05284550000, 0.08216860000, 0.1460972000, 0.3459140000, 0.8805325000", \
+                        "0.04488630000, 0.05124090000, 0.06495800000, 0.09197520000, 0.1496060000, 0.3462010000, 0.8802320000", \
+                        "0.06395700000, 0.07167700000, 0.08834400000, 0.1141570000, 0.1594810000, 0.3510900000, 0.8810290000");
+                }
+                related_pin : "RESET_B";
+                timing_sense : "positive_unate";
+                timing_type : "clear";
+            }
+        }
+        pin ("RESET_B") {
+            capacitance : 0.003925767500;
+            clock : "false";
+            direction : "input";
+            fall_capacitance : 0.004003885000;
+            max_transition : 1.500000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.003847650000;
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("-0.1790039062, -0.06522651007, 0.2412109375", \
+                        "-0.3060384661, -0.2171522530, 0.03781721896", \
+                        "-0.3954345703, -0.3189538328, -0.09160156250");
+                }
+                timing_type : "recovery_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.5000000000, 1.500000000");
+                    values("0.2719726562, 0.3989238150, 0.6289062500", \
+                        "0.3905732225, 0.5145648517, 0.7389299431", \
+                        "0.4799804687, 0.5979641294, 0.8167724609");
+                }
+                timing_type : "removal_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.2555000000, 0.5000000000, 1.500000000");
+                    values("0.2926188154, 0.4258333389, 0.8333333300, 2.500000000");
+                }
+                related_output_pin : "Q";
+                related_pin : "RESET_B";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+        }
+    }
+}

@@ -6,7 +6,8 @@ flows leave fresh: recovery, removal and min_pulse_width on the asynchronous pin
 hold and the delay arcs. Every number in a written library comes from the project's own ngspice
 runs on the kit's device models; the kit's shipped tables are read only to compare with.
 
-So far the study holds one cell, sky130_fd_sc_hd__dfrtp_1, at one fresh corner, tt_025C_1v80.
+So far the study holds one cell, sky130_fd_sc_hd__dfrtp_1, at the two fresh corners tt_025C_1v80 and
+tt_100C_1v80.
 `signoff/pending` lists every part of the specification and the architecture that is not built
 yet, checks and reports included.
 
@@ -100,6 +101,7 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | `make report` | Writes `reports/fresh_vs_kit.md` from the last study |
 | `make lib` | Copies the rebuilt sample over the committed one in `lib/`, after a change of method |
 | `make stepcap` | Searches the corners of the sample's constraint tables at several step caps and at a fifth of each, and writes `reports/step_cap.md`. It takes about 2 core-hours |
+| `make bench` | Characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 from nothing in `build/bench/` against its budget of 15 core-minutes, searches three constraint points both with the project's in-deck bisection and with a new deck for every step, and writes `reports/bench.md`. It fails if the two searches' limits differ by more than 0.2 ps. In the run that its report names it took about 11 core-minutes |
 | `make signoff` | `signoff run signoff/sample.toml` alone |
 
 ## Layout
@@ -111,7 +113,7 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | `spec/` | The locked specification, copied from the shared lock by `rsync -rl --exclude pending` |
 | `signoff/` | Sign-off configurations and the pending list |
 | `lib/` | The committed CI sample, written by `make lib` from a study run |
-| `reports/` | Reports that `make report` and `make stepcap` write |
+| `reports/` | Reports that `make report`, `make stepcap` and `make bench` write |
 | `doc/` | The user guide and the design review table |
 | `tests/` | Tests, with the project's own inputs in `tests/cases/` |
 

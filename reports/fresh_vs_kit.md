@@ -4,7 +4,7 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit 82f8560, 2026-12-20 09:18 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 4fb830a-dirty, 2026-12-20 09:51 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -169,3 +169,171 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 | CLK=0 D=0 RESET_B=1 Q0=1, parked | passes at 76.2 ps | passes at 267.2 ps | passes at -4.3 ps | passes at 152.5 ps |
 | CLK=0 D=0 RESET_B=1 Q0=0, clocked | 77.0 ps | 267.8 ps | passes at -4.3 ps | 152.7 ps |
 | CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 76.2 ps | passes at 267.2 ps | passes at -4.3 ps | passes at 152.5 ps |
+
+## tt_100C_1v80
+
+Made by `make report` from the study run of commit 4fb830a-dirty, 2026-12-20 09:53 UTC, on the capacitance-only extraction.
+
+| Class | Entries | Median error | Worst error |
+|---|---|---|---|
+| delay | 147 | 2.8 % | +17.8 % |
+| slew | 147 | 7.1 % | +20.7 % |
+| setup | 18 | 21.2 % | +206.5 % |
+| hold | 18 | 11.1 % | -121.7 % |
+| recovery | 9 | 21.3 % | +191.0 % |
+| removal | 9 | 5.2 % | -11.1 % |
+| min_pulse_width | 9 | 0.0 % | +66.9 % |
+| delays and slews | 294 | 4.5 % | |
+| all constraints | 63 | 11.1 % | |
+
+Delays and slews, count of entries by absolute error:
+
+```
+      0-2   %   77 #############################################################################
+      2-5   %   82 ##################################################################################
+      5-10  %   74 ##########################################################################
+     10-25  %   61 #############################################################
+     25-50  %    0 
+     50-100 %    0 
+    100+     %    0 
+```
+
+Constraints, count of entries by absolute error:
+
+```
+      0-2   %   11 ###########
+      2-5   %    6 ######
+      5-10  %   11 ###########
+     10-25  %   16 ################
+     25-50  %    8 ########
+     50-100 %    5 #####
+    100+     %    6 ######
+```
+
+| Cell | Jobs | Transients | Core-minutes | Budget |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | 110 | 2254 | 9.1 | 15 |
+
+### Pulse-width bends
+
+Each pulse-width table gains a grid point at the least slew at which the cell works at its ramp floor, the largest over the states searched for it. The kit comparison above reads the kit's grid points only.
+
+| Cell | Table | State | Bend (ns) | Written grid (ns) |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_fall_constraint | CLK=1 D=0 RESET_B=1 Q0=1, parked | 0.1682 | 0.01, 0.1682, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_rise_constraint | CLK=0 D=0 RESET_B=1 Q0=1, parked | 0.091 | 0.01, 0.1072, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_rise_constraint | CLK=0 D=1 RESET_B=1 Q0=0, clocked | 0.1072 | 0.01, 0.1072, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_RESET_B_RESET_B_fall_constraint | CLK=0 D=0 RESET_B=1 Q0=1, parked | 0.1706 | 0.01, 0.2555, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_RESET_B_RESET_B_fall_constraint | CLK=1 D=0 RESET_B=1 Q0=1, parked | 0.2555 | 0.01, 0.2555, 0.5, 1.5 |
+
+### States at the corners
+
+Each state is listed in both histories: parked, from its operating point, and clocked, from the end of a preamble that has just clocked its stored value in. A delay lists each state's delay. A constraint lists the limit of each searched state; a state that passed at the first state's limit shows as passing there, since its own limit is no larger. Each point is named by its index values in the library's units, ns and pF.
+
+sky130_fd_sc_hd__dfrtp_1, delay_CLK_Q_cell_fall:
+
+| State | (0.01, 0.0005) | (0.01, 0.183115) | (1.5, 0.0005) | (1.5, 0.183115) |
+|---|---|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 342.8 ps | 1037.3 ps | 539.2 ps | 1233.8 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | 342.7 ps | 1037.0 ps | 539.1 ps | 1233.5 ps |
+
+sky130_fd_sc_hd__dfrtp_1, delay_CLK_Q_cell_rise:
+
+| State | (0.01, 0.0005) | (0.01, 0.183115) | (1.5, 0.0005) | (1.5, 0.183115) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | 299.9 ps | 1550.7 ps | 506.5 ps | 1757.4 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | 301.3 ps | 1552.1 ps | 506.8 ps | 1757.7 ps |
+
+sky130_fd_sc_hd__dfrtp_1, delay_RESET_B_Q_cell_fall:
+
+| State | (0.01, 0.0005) | (0.01, 0.183115) | (1.5, 0.0005) | (1.5, 0.183115) |
+|---|---|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 154.3 ps | 851.8 ps | 599.7 ps | 1332.8 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | 154.3 ps | 851.8 ps | 599.7 ps | 1332.8 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, parked | 153.6 ps | 855.6 ps | 595.1 ps | 1342.3 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, parked | 153.6 ps | 855.6 ps | 595.1 ps | 1342.3 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | 154.1 ps | 851.2 ps | 599.0 ps | 1331.6 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | 154.0 ps | 851.1 ps | 599.0 ps | 1331.6 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, clocked | 153.2 ps | 855.0 ps | 593.9 ps | 1340.9 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, clocked | 153.2 ps | 855.0 ps | 593.9 ps | 1340.9 ps |
+
+sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_fall_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | -29.9 ps | -417.8 ps | 119.3 ps | -280.4 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | passes at -29.9 ps | passes at -417.8 ps | passes at 119.3 ps | passes at -280.4 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | -23.5 ps | -398.1 ps | 125.9 ps | -261.1 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | passes at -29.9 ps | passes at -417.8 ps | passes at 119.3 ps | passes at -280.4 ps |
+
+sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=0, parked | passes at -39.7 ps | passes at -166.7 ps | passes at 19.7 ps | passes at -98.3 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | -39.7 ps | -166.7 ps | 19.7 ps | -98.3 ps |
+| CLK=0 D=0 RESET_B=1 Q0=0, clocked | passes at -39.7 ps | passes at -166.7 ps | passes at 19.7 ps | passes at -98.3 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | -39.3 ps | -166.0 ps | 19.8 ps | -98.1 ps |
+
+sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_fall_constraint:
+
+| State | (0.01) | (1.5) |
+|---|---|---|
+| CLK=1 D=0 RESET_B=1 Q0=1, parked | 228.6 ps | 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=0, parked | passes at 228.6 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, clocked | passes at 228.6 ps | passes at 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=0, clocked | passes at 228.6 ps | passes at 2500.0 ps |
+
+sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_rise_constraint:
+
+| State | (0.01) | (1.5) |
+|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 130.8 ps | 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | 159.9 ps | passes at 2500.0 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 130.8 ps | passes at 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | 161.1 ps | passes at 2500.0 ps |
+
+sky130_fd_sc_hd__dfrtp_1, pulse_RESET_B_RESET_B_fall_constraint:
+
+| State | (0.01) | (1.5) |
+|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 172.3 ps | 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | passes at 172.3 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, parked | 292.6 ps | passes at 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, parked | 292.4 ps | passes at 2500.0 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 172.3 ps | passes at 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | passes at 172.3 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, clocked | 286.2 ps | passes at 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, clocked | 285.6 ps | passes at 2500.0 ps |
+
+sky130_fd_sc_hd__dfrtp_1, recovery_CLK_RESET_B_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=0 Q0=0, parked | -197.8 ps | 241.2 ps | -423.0 ps | -91.8 ps |
+| CLK=0 D=1 RESET_B=0 Q0=0, clocked | -179.0 ps | passes at 241.2 ps | -395.4 ps | -91.6 ps |
+
+sky130_fd_sc_hd__dfrtp_1, removal_CLK_RESET_B_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=0 Q0=0, parked | 272.0 ps | 628.9 ps | 480.0 ps | 816.8 ps |
+| CLK=0 D=1 RESET_B=0 Q0=0, clocked | passes at 272.0 ps | passes at 628.9 ps | passes at 480.0 ps | passes at 816.8 ps |
+
+sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_fall_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | passes at 88.7 ps | passes at 547.0 ps | passes at -68.5 ps | passes at 370.4 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | 88.7 ps | 547.0 ps | -68.5 ps | 370.4 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | passes at 88.7 ps | passes at 547.0 ps | passes at -68.5 ps | passes at 370.4 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | 104.6 ps | 570.0 ps | -51.9 ps | 394.8 ps |
+
+sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=0, parked | 75.8 ps | 239.4 ps | 1.6 ps | 133.7 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | passes at 75.8 ps | passes at 239.4 ps | passes at 1.6 ps | passes at 133.7 ps |
+| CLK=0 D=0 RESET_B=1 Q0=0, clocked | 76.6 ps | 240.2 ps | 1.8 ps | 133.9 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 75.8 ps | passes at 239.4 ps | passes at 1.6 ps | passes at 133.7 ps |
