@@ -4,7 +4,7 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit 4fb830a-dirty, 2026-12-20 09:51 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 963e83b, 2026-12-20 10:01 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -172,7 +172,7 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_100C_1v80
 
-Made by `make report` from the study run of commit 4fb830a-dirty, 2026-12-20 09:53 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 963e83b, 2026-12-20 10:01 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
