@@ -41,16 +41,19 @@ def selection(options):
 def run(options):
     root = Path(options.root).resolve()
     chosen = selection(options)
+    plain = study.selected_plain(chosen)
     if options.command in ("study", "sample"):
         study.run(chosen, root)
+        if plain:
+            study.run(plain, root, plain=True)
     elif options.command == "check":
-        return 1 if checks.run(root, chosen) else 0
+        return 1 if checks.run(root, chosen, plain) else 0
     elif options.command == "stepcap":
         stepcap.write(root, stepcap.CORNER, stepcap.CELL)
     elif options.command == "bench":
         bench.write(root, bench.CORNER, bench.CELL)
     else:
-        report.write(root, chosen)
+        report.write(root, chosen, plain)
     return 0
 
 

@@ -213,14 +213,14 @@ def every_state(cell):
 class Characteriser:
     """Runs every job of one cell at one corner and gathers the tables."""
 
-    def __init__(self, kit, kit_cell, corner, netlist, root, ports, models=""):
+    def __init__(self, kit, kit_cell, corner, netlist, root, ports, models="", folder=None):
         self.kit = kit
         self.kit_cell = kit_cell
         self.cell = plan_of(kit_cell)
         self.corner = corner
         self.netlist = Path(netlist).resolve()
         self.root = Path(root)
-        self.folder = self.root / "build" / "runs" / corner.name / kit_cell.name
+        self.folder = Path(folder) if folder else self.root / "build" / "runs" / corner.name / kit_cell.name
         check_driver(kit)
         self.arcs = plan_cell(self.cell)
         delay_loads = [arc.index_2[0] for arc in self.arcs if arc.kind == "delay"]

@@ -1,5 +1,6 @@
 """Own checks on the written libraries"""
 
+import json
 import re
 from fnmatch import fnmatchcase
 from pathlib import Path
@@ -7,10 +8,11 @@ from pathlib import Path
 from . import compare, study
 from .liberty import LibertyError
 
-CLASS_LIMIT_PCT = 25.0
+CLASS_LIMIT_PCT = compare.CLASS_LIMIT_PCT
 GATE_FIGURE = re.compile(r"kit_median_error_(\w+?)_(constraints|extracted|plain)_pct")
 OWN_GATES = ("class_medians", "unseen_points", "timed_paths")
 GATE_CHECKS = ("reference",)
+PLAIN_NAME = "plain"
 PENDING_KEY = re.compile(r"[A-Za-z0-9_.*/-]+:[A-Za-z0-9_.-]+(:[A-Za-z0-9_.*/-]+)?")
 
 
@@ -99,8 +101,24 @@ def gates_on_pending(rows, built_corners):
     return parked
 
 
-def run(root, selection):
-    """Every own check on the libraries of a selection; returns the count of failures.
+def left_out_and_listed(library, corner, pending):
+    """Why a plain library was left out, where its study record says so and a pending row lists it."""
+    record = library.with_suffix(".json")
+    if not record.is_file():
+        return ""
+    try:
+        misses = json.loads(record.read_text()).get("left_out")
+    except (json.JSONDecodeError, UnicodeDecodeError, AttributeError):
+        return ""
+    key = f"{PLAIN_NAME}:liberty:{corner}/present"
+    if not misses or pending is None or key not in dict(pending):
+        return ""
+    return f"misses {'; '.join(misses)}, and signoff/pending lists {key}"
+
+
+def run(root, selection, plain=None):
+    """Every own check on the libraries of a selection, and on the plain libraries of
+    plain; returns the count of failures.
 
     A check that can't run counts as a failure. The pending list is held against
     every built corner, not only the selection's, since a narrowed run must not let
@@ -108,13 +126,32 @@ def run(root, selection):
     """
     root = Path(root)
     failures = 0
-    for corner, cells in selection.items():
-        library = root / "build" / "lib" / f"{corner}.lib"
+    judged_libraries = [(corner, cells, False) for corner, cells in selection.items()]
+    judged_libraries += [(corner, cells, True) for corner, cells in (plain or {}).items()]
+    try:
+        pending = pending_rows(root / "signoff" / "pending")
+    except CheckError as error:
+        print(f"FAIL the pending list can't be read: {error}")
+        failures += 1
+        pending = None
+    for corner, cells, on_plain in judged_libraries:
+        library = study.library_path(root, corner, on_plain)
+        if on_plain and not library.is_file():
+            listed = left_out_and_listed(library, corner, pending)
+            print(f"{'left out' if listed else 'FAIL'} {corner} on the kit's plain SPICE: {listed or 'no library'}")
+            failures += 0 if listed else 1
+            continue
         if not library.is_file():
             print(f"FAIL {corner}: {library.relative_to(root)} is missing")
             failures += 1
             continue
-        print(f"kit median error of each constraint class at {corner} (at most {CLASS_LIMIT_PCT:.0f} %)")
+        stale = f"{PLAIN_NAME}:liberty:{corner}/present"
+        if on_plain and pending is not None and stale in dict(pending):
+            print(f"FAIL {corner} on the kit's plain SPICE: the library is written, so remove {stale} "
+                  f"from signoff/pending")
+            failures += 1
+        source = " on the kit's plain SPICE" if on_plain else ""
+        print(f"kit median error of each constraint class at {corner}{source} (at most {CLASS_LIMIT_PCT:.0f} %)")
         try:
             judged = class_medians(corner, library, cells)
         except (CheckError, compare.CompareError, LibertyError, KeyError) as error:
@@ -124,12 +161,7 @@ def run(root, selection):
         for group, value, passed in judged:
             print(f"  {'pass' if passed else 'FAIL'} {group:16s} {value:6.1f} %")
             failures += 0 if passed else 1
-    try:
-        pending = pending_rows(root / "signoff" / "pending")
-    except CheckError as error:
-        print(f"FAIL the pending list can't be read: {error}")
-        failures += 1
-    else:
+    if pending is not None:
         for key in gates_on_pending(pending, set(study.BUILT) | set(selection)):
             print(f"FAIL signoff/pending parks an accuracy gate: {key}")
             failures += 1

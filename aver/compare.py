@@ -13,6 +13,8 @@ CLASSES = {
 }
 CONSTRAINT_CLASSES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
 GRID_TOLERANCE = 1e-9
+CLASS_LIMIT_PCT = 25.0
+PLAIN_LIMIT_PCT = 25.0
 
 
 class CompareError(ValueError):
@@ -112,3 +114,22 @@ def medians(found):
     if constraints:
         result["constraints"] = median(constraints)
     return result
+
+
+def plain_misses(medians):
+    """The bounds that a library on the kit's plain SPICE misses, as text.
+
+    The specification holds its delays and slews together, and its constraints
+    together, to 25 % at the median, and the project holds each constraint class
+    to 25 % as well. A median that was not measured misses.
+    """
+    bounds = [("delays and slews", "delay and slew", PLAIN_LIMIT_PCT), ("constraints", "constraints", PLAIN_LIMIT_PCT)]
+    bounds += [(group, group, CLASS_LIMIT_PCT) for group in CONSTRAINT_CLASSES]
+    misses = []
+    for name, key, limit in bounds:
+        if key not in medians:
+            misses.append(f"{name} not measured")
+        elif not medians[key] <= limit:
+            misses.append(f"{name} {medians[key]:.1f} % against {limit:.0f} %")
+    return misses
+

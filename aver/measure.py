@@ -326,6 +326,8 @@ def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT):
     pf_failing = [trial["skew"] for trial in counted if not trial["pf_ok"]]
     if pf_failing and pf_passing and max(pf_failing) > min(pf_passing):
         raise MeasureError(f"{where}: the pass-fail trials are not ordered by skew")
+    if not pf_passing:
+        raise MeasureError(f"{where}: no trial settles")
     pass_fail = min(pf_passing)
     if high < pass_fail:
         raise MeasureError(f"{where}: the written value lies on the failing side of the pass-fail limit")

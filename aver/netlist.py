@@ -83,3 +83,34 @@ def corner_netlist(source, corner, cell, root):
     if not target.is_file() or target.read_text() != text:
         target.write_text(text)
     return target
+
+
+def plain_netlist(source, cell, target):
+    """Copy a cell's subcircuit from the kit's plain SPICE to its own file.
+
+    The copy drops the '#' from the kit's internal node names, since wrnodev leaves
+    such nodes out and a state's start lines would lack them.
+    """
+    source = Path(source)
+    if not source.is_file():
+        raise NetlistError(f"{source}: no such netlist")
+    lines = []
+    inside = False
+    for raw in source.read_text().splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        if inside:
+            lines.append(raw.replace("#", ""))
+            if words and words[0].lower().startswith(".ends"):
+                break
+    if not lines or not lines[-1].split()[0].lower().startswith(".ends"):
+        raise NetlistError(f"{source}: no complete subcircuit {cell}")
+    text = f"* {cell}, from the kit's plain SPICE with '#' dropped from its node names\n" + "\n".join(lines) + "\n"
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    if not target.is_file() or target.read_text() != text:
+        target.write_text(text)
+    read(target, cell)
+    return target
+

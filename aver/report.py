@@ -25,23 +25,34 @@ def histogram(errors):
     return lines
 
 
-def fresh_against_kit(root, selection):
+def fresh_against_kit(root, selection, plain=None):
     lines = ["# Fresh libraries against the kit's tables", ""]
     lines += ["This report compares each written table entry with the kit's entry at the same grid point. "
               "The error is the difference over the magnitude of the kit's value. "
-              "The specification bounds the median of delays and slews together at 10 % on the extraction, "
-              "and the median of all constraints at 25 %. "
+              "The specification bounds the median of delays and slews together at 10 % on the extraction "
+              "and at 25 % on the kit's plain SPICE, and the median of all constraints at 25 % on both. "
               "The project holds each constraint class to 25 % as well.", ""]
-    for corner, cells in selection.items():
-        record_path = root / "build" / "lib" / f"{corner}.json"
-        library = root / "build" / "lib" / f"{corner}.lib"
-        if not record_path.is_file() or not library.is_file():
+    libraries = [(corner, cells, False) for corner, cells in selection.items()]
+    libraries += [(corner, cells, True) for corner, cells in (plain or {}).items()]
+    for corner, cells, on_plain in libraries:
+        library = study.library_path(root, corner, on_plain)
+        record_path = library.with_suffix(".json")
+        if not record_path.is_file():
             raise ReportError(f"{corner}: no study run to report; run `make study` first")
         record = json.loads(record_path.read_text())
+        if record.get("left_out"):
+            library = library.with_suffix(".left_out.lib")
+        if not library.is_file():
+            raise ReportError(f"{corner}: {library} is missing; run `make study` again")
         found = compare.entries(study.kit_path(corner), library, cells)
         medians = compare.medians(found)
-        lines += [f"## {corner}", "", f"Made by `make report` from the study run of {record['run']}, "
-                  f"on the capacitance-only extraction.", ""]
+        source = "the kit's plain SPICE" if on_plain else "the capacitance-only extraction"
+        title = f"{corner} on the kit's plain SPICE" if on_plain else corner
+        lines += [f"## {title}", "", f"Made by `make report` from the study run of {record['run']}, "
+                  f"on {source}.", ""]
+        if record.get("left_out"):
+            lines += [f"This library misses {'; '.join(record['left_out'])}. It is left out of the written "
+                      f"set, and `signoff/pending` lists it with these figures.", ""]
         lines += ["| Class | Entries | Median error | Worst error |", "|---|---|---|---|"]
         groups = ["delay", "slew"] + list(compare.CONSTRAINT_CLASSES)
         for group in groups:
@@ -125,10 +136,10 @@ def states_section(record):
     return lines
 
 
-def write(root, selection):
+def write(root, selection, plain=None):
     root = Path(root)
     folder = root / "reports"
     folder.mkdir(exist_ok=True)
     path = folder / "fresh_vs_kit.md"
-    path.write_text(fresh_against_kit(root, selection))
+    path.write_text(fresh_against_kit(root, selection, plain))
     print(f"wrote {path.relative_to(root)}")

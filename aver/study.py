@@ -7,13 +7,14 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import characterise, jobs, netlist, spice
+from . import characterise, compare, jobs, netlist, spice
 from .jobs import SettingError
 from .kit import KitLibrary
 from .libwriter import write_library
 from .measure import Corner
 
 KIT_LIBRARY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_FOLDERS = ("libs.ref/sky130_fd_sc_hd/lib", "libs.tech/combined")
 EXTRACT_CONFIGURATION = "signoff/aging.toml"
 LIBRARY_NAME = "aver_reset__{corner}"
@@ -30,7 +31,12 @@ BUILT = {
     "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
 }
 
-# The fixed CI sample
+# What the study builds on the kit's plain SPICE, for the plain check; all of it is in the CI sample
+PLAIN = {
+    "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
+}
+
+# The fixed CI sample on the extraction
 SAMPLE = {
     "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
     "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
@@ -96,6 +102,25 @@ def fresh_netlist(cell, corner, root):
     return netlist.corner_netlist(extracted, corner, cell, root)
 
 
+def plain_netlist(cell, corner, root):
+    """The kit's plain SPICE of a cell, as the netlist of the plain library."""
+    return netlist.plain_netlist(spice.kit_root() / KIT_SPICE, cell,
+                                 Path(root) / "build" / "netlists" / "plain" / corner / f"{cell}.sp")
+
+
+def library_path(root, corner, plain=False):
+    """Where the study writes the library of a corner, on the extraction or the plain SPICE."""
+    folder = Path(root) / "build" / "lib"
+    return (folder / "plain" if plain else folder) / f"{corner}.lib"
+
+
+def selected_plain(selection):
+    """The plain libraries of the cells and corners of a selection."""
+    chosen = {corner: [cell for cell in cells if cell in selection.get(corner, [])]
+              for corner, cells in PLAIN.items()}
+    return {corner: cells for corner, cells in chosen.items() if cells}
+
+
 def estimate(characterisers):
     """Count searches and transients before a run starts.
 
@@ -124,9 +149,11 @@ def estimate(characterisers):
     return searches, transients
 
 
-def run(selection, root):
-    """Characterise each (corner, cells) of a selection and write one library per corner."""
+def run(selection, root, plain=False):
+    """Characterise each (corner, cells) of a selection and write one library per corner,
+    on the extraction or, with plain, on the kit's plain SPICE."""
     root = Path(root)
+    source = "the kit's plain SPICE" if plain else "the capacitance-only extraction"
 
     # Extract and count first
     prepared = []
@@ -136,11 +163,13 @@ def run(selection, root):
         kit = KitLibrary.load(kit_path(corner_name))
         items = []
         for cell in cells:
-            path = fresh_netlist(cell, corner_name, root)
+            path = plain_netlist(cell, corner_name, root) if plain else fresh_netlist(cell, corner_name, root)
             subcircuit = netlist.read(path, cell)
-            items.append(characterise.Characteriser(kit, kit.cell(cell), corner, path, root, subcircuit.ports))
+            folder = root / "build" / "runs" / ("plain" if plain else "") / corner_name / cell
+            items.append(characterise.Characteriser(kit, kit.cell(cell), corner, path, root, subcircuit.ports,
+                                                    folder=folder))
         searches, transients = estimate(items)
-        print(f"{corner_name}: {len(items)} cells, about {searches} searches and {transients} transients, "
+        print(f"{corner_name} on {source}: {len(items)} cells, about {searches} searches and {transients} transients, "
               f"about {transients * SECONDS_PER_TRANSIENT / 3600:.2f} core-hours on {jobs.workers()} workers",
               flush=True)
         prepared.append((corner_name, cells, kit, items))
@@ -160,18 +189,31 @@ def run(selection, root):
             result = item.characterise()
             models.append(characterise.cell_model(kit, item.kit_cell, result))
             summaries.append(summary(result))
-            print(f"{result.cell} at {corner_name}: {result.jobs} jobs, {result.transients} transients, "
+            print(f"{result.cell} at {corner_name} on {source}: {result.jobs} jobs, {result.transients} transients, "
                   f"{result.core_seconds / 60:.1f} core-minutes", flush=True)
-        library = root / "build" / "lib" / f"{corner_name}.lib"
+        library = library_path(root, corner_name, plain)
         library.parent.mkdir(parents=True, exist_ok=True)
+        left_out = library.with_suffix(".left_out.lib")
+        for path in (library, left_out):
+            path.unlink(missing_ok=True)
         banner = (f"/* Written by aver-reset (python -m aver) from its own ngspice runs of {', '.join(cells)} "
-                  f"at {corner_name}. Do not edit: rerun the study. */\n")
+                  f"at {corner_name} on {source}. Do not edit: rerun the study. */\n")
         library.write_text(banner + write_library(kit, LIBRARY_NAME.format(corner=corner_name), models))
-        record = root / "build" / "lib" / f"{corner_name}.json"
-        record.write_text(json.dumps({"corner": corner_name, "run": run_name(root),
+
+        # Leave out a plain library that misses its bounds, keeping it aside for the report
+        misses = []
+        if plain:
+            misses = compare.plain_misses(compare.medians(compare.entries(kit, library, cells)))
+            if misses:
+                library.rename(left_out)
+                print(f"left out {library.relative_to(root)}, which misses {'; '.join(misses)}; "
+                      f"kept as {left_out.relative_to(root)} for the report", flush=True)
+        record = library.with_suffix(".json")
+        record.write_text(json.dumps({"corner": corner_name, "run": run_name(root), "left_out": misses,
                                       "seconds": time.monotonic() - started, "cells": summaries}, indent=1))
-        print(f"wrote {library.relative_to(root)}", flush=True)
-        written.append(library)
+        if not misses:
+            print(f"wrote {library.relative_to(root)}", flush=True)
+            written.append(library)
     return written
 
 

@@ -29,8 +29,10 @@ First review
      - high
      - Every corner runs on the capacitance-only extraction; the plain netlist gives a separate
        library for the 25 % check
-     - signoff ``reference`` on ``signoff/sample.toml`` (extraction). The plain library is not
-       built yet
+     - signoff ``reference`` on ``signoff/sample.toml`` (extraction). In the CI sample run that
+       the report Fresh libraries against the kit's tables names, the plain library is 22.6 %
+       from the kit's delays and slews at the median, within 25 %, and 32.0 % from its
+       constraints, past 25 %, so the study leaves it out and ``signoff/pending`` lists it
    * - 3
      - A failed ``alter`` is silent, and the extraction renames devices
      - high

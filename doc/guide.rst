@@ -13,6 +13,18 @@ the corner's process. The decks include only the files that the kit's ``.lib tt`
 for FETs, which keeps each job's model load short; a test checks that they give the same delay as
 the whole library to the last digit.
 
+The plain check characterises dfrtp_1 at tt_025C_1v80 a second time, on the kit's plain SPICE,
+as a library of its own in ``build/lib/plain/``. That netlist has no wiring or junction
+capacitance. The copy of the cell's subcircuit in ``build/netlists/plain/`` drops the ``#`` from
+the kit's internal node names, since ngspice's ``wrnodev`` leaves such nodes out. The
+specification holds this library to 25 % at the kit median for its delays and slews, and again
+for its constraints, and ``signoff/plain.toml`` signs it off. A plain library that misses either
+bound, or the project's 25 % on a constraint class, is left out of the written set. The study
+keeps it beside its record as ``<corner>.left_out.lib`` for the report, and ``signoff/pending``
+lists it with its measured error. ``signoff run`` refuses a configuration whose only corner has
+no library, so ``signoff/plain.toml`` runs only once the plain library is written, and until
+then ``make check`` holds the left-out record to its row in ``signoff/pending``.
+
 The steps of one cell at one corner are these.
 
 ==========================  ===============================================================
@@ -223,7 +235,10 @@ the written library lacks, or a pending list that can't be read.
 Check                       Bound
 ==========================  =================================================================
 Kit median of each          The median error against the kit's tables of setup, hold,
-constraint class            recovery, removal and min_pulse_width, each at most 25 %
+constraint class            recovery, removal and min_pulse_width, each at most 25 %, on the
+                            extraction and on the plain SPICE
+Plain library left out      Its study record gives the bounds that it missed, and
+                            ``signoff/pending`` lists ``plain:liberty:<corner>/present``
 Pending list                Every row has a well-formed key and a reason, no key stands
                             twice, and no row parks an accuracy gate
 ==========================  =================================================================
@@ -257,7 +272,6 @@ has a key of the project's own under ``unbuilt:``.
 ==========================  ================================================================
 Key                         Parts
 ==========================  ================================================================
-``unbuilt:library``         The library from the kit's plain SPICE
 ``unbuilt:inputs``          The stated ageing inputs and the workloads
 ``unbuilt:part``            Stress analysis, shift tables, the corner netlist generator, the
                             shifted devices and the aged bracket
@@ -265,10 +279,9 @@ Key                         Parts
 ``unbuilt:test``            The shift tests and the fresh corner netlist test
 ``unbuilt:second_measure``  The second measure of capacitance, leakage, stress duty and shift
 ``unbuilt:fault``           The planted faults
-``unbuilt:report``          The ageing reports, the exponent's sensitivity rows and the plain
-                            library's kit comparison
+``unbuilt:report``          The ageing reports and the exponent's sensitivity rows
 ``unbuilt:budget``          The worker memory
-``unbuilt:sample``          The CI sample's other libraries
+``unbuilt:sample``          The CI sample's aged library
 ``unbuilt:layout``          The folders ``sta/`` and ``tests/fixtures/``
 ``unbuilt:macro``           The SRAM macros of the next release
 ``unbuilt:case``            Cases of the second review whose part is not built yet

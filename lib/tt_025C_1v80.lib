@@ -1,4 +1,4 @@
-/* Written by aver-reset (python -m aver) from its own ngspice runs of sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80. Do not edit: rerun the study. */
+/* Written by aver-reset (python -m aver) from its own ngspice runs of sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the capacitance-only extraction. Do not edit: rerun the study. */
 library ("aver_reset__tt_025C_1v80") {
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);

@@ -207,3 +207,58 @@ def test_run_holds_the_pending_list_to_every_built_corner(tmp_path, monkeypatch)
     root = project_root(tmp_path, "pending_parks_a_gate")
     print("a run narrowed to tt_100C_1v80, whose library is missing, with tt_025C_1v80's median parked")
     assert checks.run(root, {"tt_100C_1v80": [CELL]}) == 2
+
+
+def test_run_judges_the_plain_library_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    root = project_root(tmp_path, "pending_parks_a_gate")
+    print("the extraction's recovery past its bound, a missing plain library and a parked gate")
+    assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 3
+    print("the same plain library in place: its recovery is past its bound too")
+    (root / "build" / "lib" / "plain").mkdir()
+    shutil.copy(WRITTEN, root / "build" / "lib" / "plain" / "tt_025C_1v80.lib")
+    assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 3
+
+
+def left_out_root(tmp_path, pending, record):
+    root = project_root(tmp_path, pending)
+    (root / "build" / "lib" / "plain").mkdir()
+    (root / "build" / "lib" / "plain" / "tt_025C_1v80.json").write_text(record)
+    return root
+
+
+LEFT_OUT = '{"corner": "tt_025C_1v80", "left_out": ["constraints 32.0 % against 25 %"]}'
+
+
+def test_a_left_out_plain_library_listed_in_pending_passes(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    root = left_out_root(tmp_path, "pending_plain_left_out", LEFT_OUT)
+    print("the extraction's recovery past its bound; the left-out plain library and its goal are listed")
+    assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 1
+
+
+@pytest.mark.parametrize("record", [
+    '{"corner": "tt_025C_1v80", "left_out": []}',
+    '{"corner": "tt_025C_1v80"',
+    '["left_out"]',
+])
+def test_a_plain_library_missing_without_a_left_out_record_fails(tmp_path, monkeypatch, record):
+    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    root = left_out_root(tmp_path, "pending_plain_left_out", record)
+    assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 2
+
+
+def test_a_left_out_plain_library_without_its_row_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    root = left_out_root(tmp_path, "pending_parks_a_gate", LEFT_OUT)
+    print("recovery past its bound, a parked gate, and a left-out plain library that no row lists")
+    assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 3
+
+
+def test_a_written_plain_library_with_its_left_out_row_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    root = left_out_root(tmp_path, "pending_plain_left_out", LEFT_OUT)
+    shutil.copy(WRITTEN, root / "build" / "lib" / "plain" / "tt_025C_1v80.lib")
+    print("recovery past its bound on both libraries, and a row that still lists the written plain library")
+    assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 3
+

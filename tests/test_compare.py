@@ -169,3 +169,27 @@ def test_an_unknown_timing_type_fails():
         compare.group_of("rise_constraint", "skew_rising")
     print("a delay table keeps its class whatever the timing type")
     assert compare.group_of("cell_rise", "clear") == "delay"
+
+
+PLAIN_MEDIANS = {"delay and slew": 22.6, "constraints": 20.0, "setup": 24.4, "hold": 20.0, "recovery": 20.0,
+                 "removal": 20.0, "min_pulse_width": 0.0}
+
+
+def test_a_plain_library_within_its_bounds_is_kept():
+    assert compare.plain_misses(PLAIN_MEDIANS) == []
+    print("each median at 25.0 % still holds")
+    assert compare.plain_misses({key: 25.0 for key in PLAIN_MEDIANS}) == []
+
+
+@pytest.mark.parametrize("key", list(PLAIN_MEDIANS))
+def test_a_plain_median_just_past_its_bound_is_left_out(key):
+    medians = dict(PLAIN_MEDIANS, **{key: 25.01})
+    misses = compare.plain_misses(medians)
+    print(f"{key} at 25.01 %: {misses}")
+    assert len(misses) == 1 and "25.0 % against 25 %" in misses[0]
+
+
+def test_a_plain_median_that_was_not_measured_is_left_out():
+    medians = dict(PLAIN_MEDIANS)
+    del medians["recovery"]
+    assert compare.plain_misses(medians) == ["recovery not measured"]

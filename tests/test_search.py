@@ -128,6 +128,12 @@ def test_judge_refuses_a_wide_bracket():
         judged([trial(5e-9, 1, 1, 1), trial(1e-12, 0, 0), trial(1.3e-12, 1, 1)], hi=1.3e-12)
 
 
+def test_judge_refuses_a_search_where_no_trial_settles():
+    print("a record whose trials all pass the pushout criterion without settling is refused")
+    with pytest.raises(MeasureError, match="no trial settles"):
+        judged([trial(5e-9, 1, 1, 1), trial(1e-12, 0, 0), trial(1.2e-12, 1, 0)])
+
+
 def test_judge_refuses_a_value_on_the_failing_side():
     print("a written value below a failing pass-fail trial is refused")
     with pytest.raises(MeasureError, match="not ordered|failing side"):

@@ -1,0 +1,37 @@
+"""Cell netlists from the kit's plain SPICE"""
+
+import pytest
+
+from aver import netlist, spice, study
+from aver.netlist import NetlistError
+
+from conftest import CASES, CELL
+
+
+def test_the_plain_netlist_of_dfrtp_1(tmp_path):
+    print("copying dfrtp_1 from the kit's plain SPICE")
+    path = netlist.plain_netlist(spice.kit_root() / study.KIT_SPICE, CELL, tmp_path / "plain.sp")
+    subcircuit = netlist.read(path, CELL)
+    print(f"  {len(subcircuit.devices)} transistors, ports {' '.join(subcircuit.ports)}")
+    assert subcircuit.ports == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert len(subcircuit.devices) == 28
+    assert "#" not in path.read_text().split("\n", 1)[1]
+    print("every internal node keeps its name without the '#'")
+    assert any(device.nets[0] == "a_1270_413" for device in subcircuit.devices)
+
+
+def test_a_second_copy_leaves_the_file_alone(tmp_path):
+    path = netlist.plain_netlist(spice.kit_root() / study.KIT_SPICE, CELL, tmp_path / "plain.sp")
+    stamp = path.stat().st_mtime_ns
+    netlist.plain_netlist(spice.kit_root() / study.KIT_SPICE, CELL, path)
+    assert path.stat().st_mtime_ns == stamp
+
+
+@pytest.mark.parametrize("source, cell", [
+    ("missing.spice", CELL),
+    ("unended_subcircuit.spice", CELL),
+    ("unended_subcircuit.spice", "sky130_fd_sc_hd__dfxtp_9"),
+])
+def test_a_missing_or_garbled_source_fails(tmp_path, source, cell):
+    with pytest.raises(NetlistError):
+        netlist.plain_netlist(CASES / source, cell, tmp_path / "plain.sp")

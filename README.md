@@ -35,12 +35,14 @@ job starts. A wrong one ends the run with one line that names it and exit status
 
 | Command | What it does |
 |---|---|
-| `make study` | Installs the package, characterises every cell and corner built so far into `build/lib/`, runs the own checks and signs the set off with `signoff/aging.toml` |
+| `make study` | Installs the package, characterises every cell and corner built so far into `build/lib/`, and the plain library into `build/lib/plain/`, runs the own checks and signs the set off with `signoff/aging.toml` |
 | `make test` | Installs the package and its test dependencies and runs the tests |
 
 Both commands do all their set-up on a fresh machine. CI runs `.ci/run`, which runs the tests,
-rebuilds the CI sample from nothing, runs the own checks, signs the sample off with
-`signoff run signoff/sample.toml` and prints `signoff/pending`.
+rebuilds the CI sample, the plain library included, from nothing, runs the own checks, signs the
+sample off with `signoff run signoff/sample.toml` and prints `signoff/pending`. The plain library
+misses its constraint bound so far, so the study leaves it out, and `signoff/pending` lists it
+with its measured error. `signoff/plain.toml` signs it off once it is written.
 
 ### Running a study
 

@@ -1,10 +1,10 @@
 # Fresh libraries against the kit's tables
 
-This report compares each written table entry with the kit's entry at the same grid point. The error is the difference over the magnitude of the kit's value. The specification bounds the median of delays and slews together at 10 % on the extraction, and the median of all constraints at 25 %. The project holds each constraint class to 25 % as well.
+This report compares each written table entry with the kit's entry at the same grid point. The error is the difference over the magnitude of the kit's value. The specification bounds the median of delays and slews together at 10 % on the extraction and at 25 % on the kit's plain SPICE, and the median of all constraints at 25 % on both. The project holds each constraint class to 25 % as well.
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit 963e83b, 2026-12-20 10:01 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 9ec9478-dirty, 2026-12-20 10:21 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -172,7 +172,7 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_100C_1v80
 
-Made by `make report` from the study run of commit 963e83b, 2026-12-20 10:01 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 9ec9478-dirty, 2026-12-20 10:21 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -337,3 +337,173 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 | CLK=0 D=0 RESET_B=1 Q0=1, parked | passes at 75.8 ps | passes at 239.4 ps | passes at 1.6 ps | passes at 133.7 ps |
 | CLK=0 D=0 RESET_B=1 Q0=0, clocked | 76.6 ps | 240.2 ps | 1.8 ps | 133.9 ps |
 | CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 75.8 ps | passes at 239.4 ps | passes at 1.6 ps | passes at 133.7 ps |
+
+## tt_025C_1v80 on the kit's plain SPICE
+
+Made by `make report` from the study run of commit 9ec9478-dirty, 2026-12-20 10:21 UTC, on the kit's plain SPICE.
+
+This library misses constraints 32.0 % against 25 %; hold 32.0 % against 25 %; recovery 78.0 % against 25 %; removal 28.5 % against 25 %. It is left out of the written set, and `signoff/pending` lists it with these figures.
+
+| Class | Entries | Median error | Worst error |
+|---|---|---|---|
+| delay | 147 | 28.2 % | -49.1 % |
+| slew | 147 | 19.8 % | -36.8 % |
+| setup | 18 | 24.4 % | +472.0 % |
+| hold | 18 | 32.0 % | -247.0 % |
+| recovery | 9 | 78.0 % | +1087.9 % |
+| removal | 9 | 28.5 % | -47.4 % |
+| min_pulse_width | 9 | 0.0 % | -49.8 % |
+| delays and slews | 294 | 22.6 % | |
+| all constraints | 63 | 32.0 % | |
+
+Delays and slews, count of entries by absolute error:
+
+```
+      0-2   %    1 #
+      2-5   %    5 #####
+      5-10  %   50 ##################################################
+     10-25  %  118 ######################################################################################################################
+     25-50  %  120 ########################################################################################################################
+     50-100 %    0 
+    100+     %    0 
+```
+
+Constraints, count of entries by absolute error:
+
+```
+      0-2   %    6 ######
+      2-5   %    3 ###
+      5-10  %    6 ######
+     10-25  %   10 ##########
+     25-50  %   17 #################
+     50-100 %    8 ########
+    100+     %   13 #############
+```
+
+| Cell | Jobs | Transients | Core-minutes | Budget |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | 117 | 2442 | 11.3 | 15 |
+
+### Pulse-width bends
+
+Each pulse-width table gains a grid point at the least slew at which the cell works at its ramp floor, the largest over the states searched for it. The kit comparison above reads the kit's grid points only.
+
+| Cell | Table | State | Bend (ns) | Written grid (ns) |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_fall_constraint | CLK=1 D=0 RESET_B=1 Q0=1, parked | 0.0919 | 0.01, 0.0919, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_rise_constraint | CLK=0 D=0 RESET_B=1 Q0=1, parked | 0.0384 | 0.01, 0.0487, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_CLK_CLK_rise_constraint | CLK=0 D=1 RESET_B=1 Q0=0, parked | 0.0487 | 0.01, 0.0487, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_RESET_B_RESET_B_fall_constraint | CLK=0 D=0 RESET_B=1 Q0=1, parked | 0.1317 | 0.01, 0.1808, 0.5, 1.5 |
+| sky130_fd_sc_hd__dfrtp_1 | pulse_RESET_B_RESET_B_fall_constraint | CLK=1 D=0 RESET_B=1 Q0=1, parked | 0.1808 | 0.01, 0.1808, 0.5, 1.5 |
+
+### States at the corners
+
+Each state is listed in both histories: parked, from its operating point, and clocked, from the end of a preamble that has just clocked its stored value in. A delay lists each state's delay. A constraint lists the limit of each searched state; a state that passed at the first state's limit shows as passing there, since its own limit is no larger. Each point is named by its index values in the library's units, ns and pF.
+
+sky130_fd_sc_hd__dfrtp_1, delay_CLK_Q_cell_fall:
+
+| State | (0.01, 0.0005) | (0.01, 0.174876) | (1.5, 0.0005) | (1.5, 0.174876) |
+|---|---|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 181.9 ps | 771.4 ps | 285.1 ps | 874.7 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | 181.7 ps | 770.9 ps | 284.8 ps | 874.2 ps |
+
+sky130_fd_sc_hd__dfrtp_1, delay_CLK_Q_cell_rise:
+
+| State | (0.01, 0.0005) | (0.01, 0.174876) | (1.5, 0.0005) | (1.5, 0.174876) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | 162.5 ps | 1457.8 ps | 280.9 ps | 1576.3 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | 162.9 ps | 1458.2 ps | 280.4 ps | 1575.8 ps |
+
+sky130_fd_sc_hd__dfrtp_1, delay_RESET_B_Q_cell_fall:
+
+| State | (0.01, 0.0005) | (0.01, 0.174876) | (1.5, 0.0005) | (1.5, 0.174876) |
+|---|---|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 105.1 ps | 696.2 ps | 580.6 ps | 1205.8 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | 105.1 ps | 696.2 ps | 580.6 ps | 1205.8 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, parked | 105.2 ps | 698.4 ps | 577.1 ps | 1213.4 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, parked | 105.2 ps | 698.4 ps | 577.1 ps | 1213.4 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | 104.9 ps | 695.7 ps | 579.8 ps | 1204.5 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | 104.9 ps | 695.7 ps | 579.8 ps | 1204.5 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, clocked | 104.7 ps | 697.7 ps | 575.3 ps | 1211.5 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, clocked | 104.7 ps | 697.7 ps | 575.3 ps | 1211.5 ps |
+
+sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_fall_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | -38.2 ps | -439.3 ps | 35.5 ps | -401.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | passes at -38.2 ps | passes at -439.3 ps | passes at 35.5 ps | passes at -401.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | -35.7 ps | -430.5 ps | 38.3 ps | -390.8 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | passes at -38.2 ps | passes at -439.3 ps | passes at 35.5 ps | passes at -401.0 ps |
+
+sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=0, parked | passes at -22.5 ps | passes at -98.8 ps | -41.3 ps | passes at -109.3 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | -22.5 ps | -98.8 ps | -45.4 ps | -109.3 ps |
+| CLK=0 D=0 RESET_B=1 Q0=0, clocked | passes at -22.5 ps | passes at -98.8 ps | -41.7 ps | passes at -109.3 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | -21.9 ps | -96.0 ps | -44.6 ps | -107.7 ps |
+
+sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_fall_constraint:
+
+| State | (0.01) | (1.5) |
+|---|---|---|
+| CLK=1 D=0 RESET_B=1 Q0=1, parked | 129.1 ps | 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=0, parked | passes at 129.1 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, clocked | passes at 129.1 ps | passes at 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=0, clocked | passes at 129.1 ps | passes at 2500.0 ps |
+
+sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_rise_constraint:
+
+| State | (0.01) | (1.5) |
+|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 56.6 ps | 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | 77.3 ps | passes at 2500.0 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 56.6 ps | passes at 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | 77.5 ps | passes at 2500.0 ps |
+
+sky130_fd_sc_hd__dfrtp_1, pulse_RESET_B_RESET_B_fall_constraint:
+
+| State | (0.01) | (1.5) |
+|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | 118.9 ps | 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | passes at 118.9 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, parked | 188.8 ps | passes at 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, parked | 188.8 ps | passes at 2500.0 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 118.9 ps | passes at 2500.0 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | passes at 118.9 ps | passes at 2500.0 ps |
+| CLK=1 D=0 RESET_B=1 Q0=1, clocked | 186.9 ps | passes at 2500.0 ps |
+| CLK=1 D=1 RESET_B=1 Q0=1, clocked | 186.7 ps | passes at 2500.0 ps |
+
+sky130_fd_sc_hd__dfrtp_1, recovery_CLK_RESET_B_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=0 Q0=0, parked | -94.6 ps | 426.6 ps | -224.7 ps | 176.8 ps |
+| CLK=0 D=1 RESET_B=0 Q0=0, clocked | -83.1 ps | passes at 426.6 ps | -210.5 ps | passes at 176.8 ps |
+
+sky130_fd_sc_hd__dfrtp_1, removal_CLK_RESET_B_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=0 Q0=0, parked | 171.3 ps | 580.7 ps | 291.9 ps | 673.7 ps |
+| CLK=0 D=1 RESET_B=0 Q0=0, clocked | passes at 171.3 ps | passes at 580.7 ps | passes at 291.9 ps | passes at 673.7 ps |
+
+sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_fall_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=1 RESET_B=1 Q0=0, parked | passes at 81.2 ps | passes at 549.0 ps | passes at 4.8 ps | passes at 470.8 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, parked | 81.2 ps | 549.0 ps | 4.8 ps | 470.8 ps |
+| CLK=0 D=1 RESET_B=1 Q0=0, clocked | passes at 81.2 ps | passes at 549.0 ps | passes at 4.8 ps | passes at 470.8 ps |
+| CLK=0 D=1 RESET_B=1 Q0=1, clocked | 84.5 ps | 553.2 ps | 7.9 ps | 475.1 ps |
+
+sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
+
+| State | (0.01, 0.01) | (0.01, 1.5) | (1.5, 0.01) | (1.5, 1.5) |
+|---|---|---|---|---|
+| CLK=0 D=0 RESET_B=1 Q0=0, parked | 42.0 ps | 158.9 ps | 44.1 ps | 117.3 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, parked | passes at 42.0 ps | passes at 158.9 ps | 47.0 ps | passes at 117.3 ps |
+| CLK=0 D=0 RESET_B=1 Q0=0, clocked | 43.0 ps | 159.9 ps | 44.5 ps | 117.9 ps |
+| CLK=0 D=0 RESET_B=1 Q0=1, clocked | passes at 42.0 ps | passes at 158.9 ps | 46.4 ps | passes at 117.3 ps |
