@@ -4,7 +4,7 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit 9ec9478-dirty, 2026-12-20 10:21 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit bb010aa, 2026-12-20 10:22 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -172,7 +172,7 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_100C_1v80
 
-Made by `make report` from the study run of commit 9ec9478-dirty, 2026-12-20 10:21 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit bb010aa, 2026-12-20 10:22 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -340,7 +340,7 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_025C_1v80 on the kit's plain SPICE
 
-Made by `make report` from the study run of commit 9ec9478-dirty, 2026-12-20 10:21 UTC, on the kit's plain SPICE.
+Made by `make report` from the study run of commit bb010aa, 2026-12-20 10:23 UTC, on the kit's plain SPICE.
 
 This library misses constraints 32.0 % against 25 %; hold 32.0 % against 25 %; recovery 78.0 % against 25 %; removal 28.5 % against 25 %. It is left out of the written set, and `signoff/pending` lists it with these figures.
 
