@@ -1,6 +1,6 @@
 # Benchmark of one cell at one corner
 
-Made by `make bench` from the run of commit 4fb830a-dirty, 2026-12-20 09:51 UTC, on sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 with 2 workers. The bench clears its own root, `build/bench/`, first and runs every job there. No job was taken from a cache. A core-second is the wall time of one ngspice run, which uses one thread, so a run on a busy machine counts longer: the load average over one minute was 3.9 when the bench started and 7.2 when it ended, on 8 cores.
+Made by `make bench` from the run of commit 372b535, 2026-12-20 10:23 UTC, on sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 with 4 workers. The bench clears its own root, `build/bench/`, first and runs every job there. No job was taken from a cache. A core-second is the wall time of one ngspice run, which uses one thread, so a run on a busy machine counts longer: the load average over one minute was 2.7 when the bench started and 2.3 when it ended, on 8 cores.
 
 ## One cell at one corner
 
@@ -8,7 +8,7 @@ A whole characterisation, as `python -m aver study` runs it for each cell, of th
 
 | Cell and corner | Jobs | Transients | Core-minutes | Budget, core-minutes | Within budget | Wall minutes |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 | 111 | 2311 | 10.0 | 15 | yes | 5.2 |
+| sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 | 111 | 2311 | 11.5 | 15 | yes | 3.6 |
 
 ## In-deck bisection against one deck per step
 
@@ -16,10 +16,10 @@ Each point is searched from its table's first switching parked state, with the s
 
 | Table | Point | In-deck limit, ps | Per-step limit, ps | In-deck steps | Per-step steps | In-deck runs | Per-step runs | In-deck core-seconds | Per-step core-seconds | Ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| setup_CLK_D_rise_constraint | (0, 0): 0.01 and 0.01 ns | 76.17 | 76.17 | 22 | 22 | 1 | 23 | 3.3 | 12.4 | 3.7 |
-| recovery_CLK_RESET_B_rise_constraint | (1, 1): 0.5 and 0.5 ns | -223.27 | -223.27 | 26 | 26 | 1 | 27 | 6.1 | 17.3 | 2.8 |
-| hold_CLK_D_fall_constraint | (2, 2): 1.5 and 1.5 ns | -354.98 | -354.98 | 23 | 23 | 1 | 24 | 11.0 | 20.0 | 1.8 |
-| all three | | | | 71 | 71 | 3 | 74 | 20.4 | 49.8 | 2.4 |
+| setup_CLK_D_rise_constraint | (0, 0): 0.01 and 0.01 ns | 76.17 | 76.17 | 22 | 22 | 1 | 23 | 4.7 | 12.2 | 2.6 |
+| recovery_CLK_RESET_B_rise_constraint | (1, 1): 0.5 and 0.5 ns | -223.27 | -223.27 | 26 | 26 | 1 | 27 | 7.0 | 18.3 | 2.6 |
+| hold_CLK_D_fall_constraint | (2, 2): 1.5 and 1.5 ns | -354.98 | -354.98 | 23 | 23 | 1 | 24 | 9.6 | 21.0 | 2.2 |
+| all three | | | | 71 | 71 | 3 | 74 | 21.3 | 51.5 | 2.4 |
 
 The two limits differ by at most 0.000 ps, within the 0.2 ps stop. Over the three points the per-step search took 2.4 times the core time of the in-deck search.
 At every point the two searches ran their trials at the same skews, with the same verdicts.
