@@ -147,15 +147,15 @@ delay and slew against the run with a five times finer cap every time it runs.
 
 A constraint deck, and a bend search, caps the step at 3 ps whatever its ramps. ngspice's error
 control still shortens the step on every edge, and each PWL corner is a breakpoint, so the cap
-bounds mainly the steps between edges. A search's precision is its 0.2 ps stop, so the cap is the largest that
-moves no corner result of any constraint table by more than that against a cap five times
-finer. ``make stepcap`` searches the corners of every table of the CI sample from its first
-switching state in both histories at caps of 10, 5, 4, 3 and 2 ps and at a fifth of each, and
-writes ``reports/step_cap.md``. In the run that the report names, hold and recovery moved by
-0.24 ps at 4 ps, and setup, hold and recovery by 0.37 ps at 5 ps. At 3 ps the corner searches
-took 341 core-seconds, against 1431 at 0.6 ps.
-``test_constraint_step_cap_converges`` repeats the comparison at the four corners of setup on
-D falling and of recovery every time it runs.
+bounds mainly the steps between edges. A search's precision is its 0.2 ps stop, so the cap is
+the largest that moves no corner result of any constraint table by more than that against a cap
+five times finer. ``make stepcap`` searches the corners of every table of dfrtp_1 at
+tt_025C_1v80 from its first switching state in both histories at caps of 10, 5, 4, 3 and 2 ps
+and at a fifth of each, and writes ``reports/step_cap.md``. In the run that the report names,
+hold and recovery moved by 0.24 ps at 4 ps, and setup, hold and recovery by 0.37 ps at 5 ps. At
+3 ps the corner searches took 341 core-seconds, against 1431 at 0.6 ps.
+``test_constraint_step_cap_converges`` repeats the comparison at the four corners of setup on D
+falling and of recovery every time it runs.
 
 Constraint searches
 -------------------
@@ -263,11 +263,11 @@ hand.
 Parts not built yet
 -------------------
 
-``signoff/pending`` holds every part of the specification and the architecture that is not
-built yet, checks and reports included, a row each with its reason. CI prints it on every run.
-A part that signoff judges has signoff's key, such as
-``aging:liberty:tt_100C_1v80_vth_10y/present`` for a corner that has no library yet. Every other part
-has a key of the project's own under ``unbuilt:``.
+``signoff/pending`` holds every part of the specification and the architecture that is not built
+yet, checks and reports included, a row each with its reason. CI prints it on every run. A part
+that signoff judges has signoff's key, such as ``aging:liberty:tt_100C_1v80_vth_10y/present``
+for a corner that has no library yet. Every other part has a key of the project's own under
+``unbuilt:``.
 
 ==========================  ================================================================
 Key                         Parts
@@ -289,8 +289,9 @@ Key                         Parts
 
 A figure that is measured but not met yet, such as a budget, has a key under ``unmet:`` and
 gives its measured value. An accuracy gate never stands on the list, even before it is built,
-because it fails CI when it misses. A kit median goal may stand there only for a corner that has no library yet, since
-nothing can be measured for it. Remove a row in the change that builds its part.
+because it fails CI when it misses. A kit median goal may stand there only for a corner that has
+no library yet, since nothing can be measured for it. Remove a row in the change that builds its
+part.
 
 These rules hold for parts that later work adds.
 

@@ -102,8 +102,8 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | `make check` | Own checks on the CI sample: the kit median of each constraint class, and no accuracy gate on the pending list |
 | `make report` | Writes `reports/fresh_vs_kit.md` from the last study |
 | `make lib` | Copies the rebuilt sample over the committed one in `lib/`, after a change of method |
-| `make stepcap` | Searches the corners of the sample's constraint tables at several step caps and at a fifth of each, and writes `reports/step_cap.md`. It takes about 2 core-hours |
-| `make bench` | Characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 from nothing in `build/bench/` against its budget of 15 core-minutes, searches three constraint points both with the project's in-deck bisection and with a new deck for every step, and writes `reports/bench.md`. It fails if the two searches' limits differ by more than 0.2 ps. It takes about 12 core-minutes |
+| `make stepcap` | Searches the corners of the constraint tables of dfrtp_1 at tt_025C_1v80 at several step caps and at a fifth of each, and writes `reports/step_cap.md`. Its report gives the core time of each cap |
+| `make bench` | Characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 from nothing in `build/bench/` against its budget of 15 core-minutes, searches three constraint points both with the project's in-deck bisection and with a new deck for every step, and writes `reports/bench.md`. It fails if the two searches' limits differ by more than 0.2 ps. Its report gives the core time that it took |
 | `make signoff` | `signoff run signoff/sample.toml` alone |
 
 ## Layout
