@@ -126,15 +126,13 @@ def run(root, selection, plain=None):
     """
     root = Path(root)
     failures = 0
-    judged_libraries = [(corner, cells, False) for corner, cells in selection.items()]
-    judged_libraries += [(corner, cells, True) for corner, cells in (plain or {}).items()]
     try:
         pending = pending_rows(root / "signoff" / "pending")
     except CheckError as error:
         print(f"FAIL the pending list can't be read: {error}")
         failures += 1
         pending = None
-    for corner, cells, on_plain in judged_libraries:
+    for corner, cells, on_plain in study.judged_libraries(selection, plain):
         library = study.library_path(root, corner, on_plain)
         if on_plain and not library.is_file():
             listed = left_out_and_listed(library, corner, pending)

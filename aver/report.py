@@ -32,9 +32,7 @@ def fresh_against_kit(root, selection, plain=None):
               "The specification bounds the median of delays and slews together at 10 % on the extraction "
               "and at 25 % on the kit's plain SPICE, and the median of all constraints at 25 % on both. "
               "The project holds each constraint class to 25 % as well.", ""]
-    libraries = [(corner, cells, False) for corner, cells in selection.items()]
-    libraries += [(corner, cells, True) for corner, cells in (plain or {}).items()]
-    for corner, cells, on_plain in libraries:
+    for corner, cells, on_plain in study.judged_libraries(selection, plain):
         library = study.library_path(root, corner, on_plain)
         record_path = library.with_suffix(".json")
         if not record_path.is_file():

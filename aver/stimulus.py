@@ -76,10 +76,11 @@ def stimulus_lines(cell, arc, state, vdd, lead_in=None):
     levels = dict(state.levels)
     lines = []
     for pin in cell.inputs:
-        level = levels[pin]
-        points = [("0", spice.number(level * vdd))]
         if lead_in:
             points, level = preamble_points(pin, *lead_in, vdd)
+        else:
+            level = levels[pin]
+            points = [("0", spice.number(level * vdd))]
         previous_end = None
         for event in arc.events:
             if event.pin != pin:

@@ -114,6 +114,12 @@ def library_path(root, corner, plain=False):
     return (folder / "plain" if plain else folder) / f"{corner}.lib"
 
 
+def judged_libraries(selection, plain=None):
+    """(corner, cells, on plain SPICE) of each library of a selection and of its plain part."""
+    return ([(corner, cells, False) for corner, cells in selection.items()]
+            + [(corner, cells, True) for corner, cells in (plain or {}).items()])
+
+
 def selected_plain(selection):
     """The plain libraries of the cells and corners of a selection."""
     chosen = {corner: [cell for cell in cells if cell in selection.get(corner, [])]
