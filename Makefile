@@ -7,7 +7,7 @@ CELLS ?=
 CORNERS ?=
 SELECTION = $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner))
 
-.PHONY: install study sample lib check report stepcap bench test signoff clean
+.PHONY: install study sample refine lib check paths report stepcap bench test signoff clean
 
 install:
 	@echo "installing the Python package and its test dependencies"
@@ -24,12 +24,21 @@ sample: install
 	rm -rf build/runs build/lib build/netlists build/extracted
 	$(PYTHON) -m aver sample
 
+# Probe the constraint tables of every built cell and corner between their grid points, and
+# write the refined grids to inputs/constraint_grids.toml and reports/grid_refinement.md
+refine: install
+	$(PYTHON) -m aver refine $(SELECTION)
+
 # Copy the rebuilt CI sample over the committed one, after a change of method
 lib:
 	cp build/lib/tt_025C_1v80.lib build/lib/tt_100C_1v80.lib lib/
 
 check: install
 	$(PYTHON) -m aver check
+
+# Map the reset tree onto each library of the CI sample, time it in OpenSTA and play its paths back
+paths: install
+	$(PYTHON) -m aver paths
 
 report: install
 	$(PYTHON) -m aver report

@@ -4,34 +4,37 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bench, checks, jobs, report, stepcap, study
+from . import bench, checks, jobs, paths, refine, report, stepcap, study
 
 
 def arguments():
     parser = argparse.ArgumentParser(prog="python -m aver", description="Characterise sky130 sequential cells.")
-    parser.add_argument("command", choices=["study", "sample", "check", "report", "stepcap", "bench"],
+    parser.add_argument("command", choices=["study", "sample", "refine", "check", "paths", "report",
+                                                       "stepcap", "bench"],
                         help="study: characterise every cell and corner built so far; sample: the CI sample; "
-                             "check: own checks on the written libraries; report: the reports of the last study; "
+                             "refine: the constraint grids of every built cell and corner on the extraction; "
+                             "check: own checks on the written libraries; paths: the reset tree's timed paths on the "
+                             "CI sample against ngspice; report: the reports of the last study; "
                              "stepcap: the constraint decks' step cap against a finer one, on dfrtp_1 at tt_025C_1v80; "
                              "bench: dfrtp_1 at tt_025C_1v80 against its budget, and the in-deck bisection "
                              "against one deck per step")
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--study", action="store_true", help="check: every built library, not only the CI sample")
     parser.add_argument("--cell", action="append", default=[], metavar="NAME",
-                        help="study, check --study and report: only this built cell; repeat for more")
+                        help="study, refine, check --study and report: only this built cell; repeat for more")
     parser.add_argument("--corner", action="append", default=[], metavar="NAME",
-                        help="study, check --study and report: only this built corner; repeat for more")
+                        help="study, refine, check --study and report: only this built corner; repeat for more")
     return parser
 
 
 def selection(options):
     """The cells and corners of a command, after every check of the user's settings."""
-    sample = options.command in ("sample", "stepcap", "bench") or (options.command == "check" and not options.study)
+    sample = options.command in ("sample", "paths", "stepcap", "bench") or (options.command == "check" and not options.study)
     if sample and (options.cell or options.corner):
         raise jobs.SettingError("the CI sample is fixed; --cell and --corner apply to study, check --study "
                                 "and report")
     chosen = study.SAMPLE if sample else study.narrow(study.BUILT, options.cell, options.corner)
-    simulates = options.command in ("study", "sample", "stepcap", "bench")
+    simulates = options.command in ("study", "sample", "refine", "paths", "stepcap", "bench")
     if simulates:
         jobs.workers()
     study.check_kit(chosen, models=simulates)
@@ -46,6 +49,10 @@ def run(options):
         study.run(chosen, root)
         if plain:
             study.run(plain, root, plain=True)
+    elif options.command == "refine":
+        refine.run(root, chosen)
+    elif options.command == "paths":
+        return 1 if paths.run(root, chosen, study.written_plain(root, plain)) else 0
     elif options.command == "check":
         return 1 if checks.run(root, chosen, plain) else 0
     elif options.command == "stepcap":

@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, jobs, measure, spice, study
+from . import characterise, jobs, measure, refine, spice, study
 from .kit import KitLibrary
 from .netlist import read
 from .stimulus import trial_script
@@ -332,8 +332,9 @@ class CellRun:
     extraction_seconds: float
 
 
-def characterise_cell(bench, corner_name, cell):
-    """A whole characterisation of one cell at one corner in the bench's root."""
+def characterise_cell(bench, corner_name, cell, grids=None):
+    """A whole characterisation of one cell at one corner in the bench's root, on the
+    refined constraint grids that the study uses."""
     corner = study.CORNERS[corner_name]
     kit = KitLibrary.load(study.kit_path(corner_name))
     started = time.monotonic()
@@ -341,7 +342,8 @@ def characterise_cell(bench, corner_name, cell):
     with contextlib.chdir(bench):
         path = study.fresh_netlist(cell, corner_name, bench)
     extraction = time.monotonic() - started
-    item = characterise.Characteriser(kit, kit.cell(cell), corner, path, bench, read(path, cell).ports)
+    item = characterise.Characteriser(kit, kit.cell(cell), corner, path, bench, read(path, cell).ports,
+                                      grids=grids)
     searches, transients = study.estimate([item])
     print(f"{cell} at {corner_name}: about {searches} searches and {transients} transients on "
           f"{jobs.workers()} workers", flush=True)
@@ -475,7 +477,7 @@ def write(root, corner, cell):
     start_load = os.getloadavg()[0]
     run = study.run_name(root)
     bench = prepare(root)
-    item, cell_run = characterise_cell(bench, corner, cell)
+    item, cell_run = characterise_cell(bench, corner, cell, refine.read_grids(root).get(corner, {}).get(cell))
     plans, deck_found, step_found, cached = compare(item, bench / "searches")
     loads = (start_load, os.getloadavg()[0])
     text = report(run, cell, corner, workers, loads, cell_run, plans, deck_found, step_found, cached)

@@ -154,6 +154,33 @@ def insert_slew(arc, slew, tables):
     return (position, None)
 
 
+def refined(arcs, grids):
+    """The arcs with the refined grids of {arc name: (index_1, index_2)} in place of the kit's.
+
+    A refined grid keeps every kit value and adds points inside it; anything else fails.
+    """
+    names = {arc.name for arc in arcs}
+    unknown = sorted(set(grids) - names)
+    if unknown:
+        raise CharacteriseError(f"refined grids name arcs that the cell does not have: {', '.join(unknown)}")
+    for arc in arcs:
+        if arc.name not in grids:
+            continue
+        index_1, index_2 = (tuple(float(value) for value in index) for index in grids[arc.name])
+        for kit_index, index, axis in ((arc.index_1, index_1, "index_1"), (arc.index_2, index_2, "index_2")):
+            if list(index) != sorted(set(index)):
+                raise CharacteriseError(f"{arc.name}: the refined {axis} {index} is not strictly rising")
+            if len(kit_index) != len(index) and not kit_index:
+                raise CharacteriseError(f"{arc.name}: the kit's table has no {axis} to refine")
+            if kit_index and (index[0] != kit_index[0] or index[-1] != kit_index[-1]
+                              or not all(any(abs(value - own) <= 1e-9 * abs(value) for own in index)
+                                         for value in kit_index)):
+                raise CharacteriseError(f"{arc.name}: the refined {axis} {index} does not keep the kit's "
+                                        f"{kit_index} with the same ends")
+        arc.index_1, arc.index_2 = index_1, index_2
+    return arcs
+
+
 def parked_twin(arc, number):
     """The number of the parked state with the same levels and stored value."""
     parked = dataclasses.replace(arc.states[number], history="parked")
@@ -213,7 +240,8 @@ def every_state(cell):
 class Characteriser:
     """Runs every job of one cell at one corner and gathers the tables."""
 
-    def __init__(self, kit, kit_cell, corner, netlist, root, ports, models="", folder=None):
+    def __init__(self, kit, kit_cell, corner, netlist, root, ports, models="", folder=None, grids=None,
+                 shift=None):
         self.kit = kit
         self.kit_cell = kit_cell
         self.cell = plan_of(kit_cell)
@@ -222,7 +250,7 @@ class Characteriser:
         self.root = Path(root)
         self.folder = Path(folder) if folder else self.root / "build" / "runs" / corner.name / kit_cell.name
         check_driver(kit)
-        self.arcs = plan_cell(self.cell)
+        self.arcs = refined(plan_cell(self.cell), grids or {})
         delay_loads = [arc.index_2[0] for arc in self.arcs if arc.kind == "delay"]
         self.setting = measure.Setting(
             cell=self.cell,
@@ -235,6 +263,7 @@ class Characteriser:
             capacitance_unit=kit.units.capacitive_load.scale,
             constraint_load=min(delay_loads),
             models=models,
+            shift=shift,
         )
         self.result = CellResult(kit_cell.name, corner.name)
         self.nodes = {}
@@ -326,23 +355,27 @@ class Characteriser:
                 for point, (_, number) in merged.items()}
 
     # constraints
-    def constraint_job(self, arc, number, state, points, tag, warm=None):
+    def constraint_job(self, arc, number, state, points, tag, warm=None, pass_fail=None):
         deck, scripts = measure.constraint_deck(self.setting, arc, state, self.nodes[state_key(state)], points,
-                                                warm=warm)
+                                                warm=warm, pass_fail=pass_fail)
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
     def sweep_job(self, arc, number, state, skews, tag):
         deck, scripts = measure.sweep_deck(self.setting, arc, state, self.nodes[state_key(state)], skews)
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
-    def corner_limits(self, arcs):
+    def corner_limits(self, arcs, everywhere=False):
         """Each state's limit at the corners of each table, where it needs more than the first.
 
         One parked state is searched at the corners. Every other state, the clocked
         ones included, is then tried once at that limit: where it passes, its own limit
-        is no larger, and where it fails, it is searched there too. Returns
+        is no larger, and where it fails, it is searched there too. With everywhere,
+        every point of each table is taken as a corner. Returns
         {arc name: {state number: {point: Search}}}.
         """
+        def corners(arc):
+            return arc.points() if everywhere else arc.corners()
+
         first = {arc.name: next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0)
                  for arc in arcs}
         searched = {arc.name: {number: {} for number in range(len(arc.states))} for arc in arcs}
@@ -350,8 +383,8 @@ class Characteriser:
         batch = []
         for arc in arcs:
             number = first[arc.name]
-            batch.append((arc, number, arc.corners(),
-                          self.constraint_job(arc, number, arc.states[number], arc.corners(), "corners")))
+            batch.append((arc, number, corners(arc),
+                          self.constraint_job(arc, number, arc.states[number], corners(arc), "corners")))
         self.read_constraint_batch(batch, "constraints at the corners of each table", searched)
 
         checks = []
@@ -359,7 +392,7 @@ class Characteriser:
             limits = {point: search.value for point, search in searched[arc.name][first[arc.name]].items()}
             for number, state in enumerate(arc.states):
                 if number != first[arc.name]:
-                    skews = {point: [limits[point]] for point in arc.corners()}
+                    skews = {point: [limits[point]] for point in corners(arc)}
                     checks.append((arc, number, skews, self.sweep_job(arc, number, state, skews, "check")))
         records = self.run([entry[-1] for entry in checks], "other states at the corner limits")
         batch = []
@@ -371,8 +404,9 @@ class Characteriser:
             failing = [point for point, pairs in found.items() if not pairs[0][1]]
             if failing:
                 warm = {point: skews[point][0] for point in failing}
+                pass_fail = {point: searched[arc.name][first[arc.name]][point].pass_fail for point in failing}
                 batch.append((arc, number, failing,
-                              self.constraint_job(arc, number, state, failing, "worse", warm)))
+                              self.constraint_job(arc, number, state, failing, "worse", warm, pass_fail)))
         self.read_constraint_batch(batch, "states that need more at a corner", searched)
         return searched
 
@@ -397,7 +431,10 @@ class Characteriser:
             values = {number: {point: by_point[point].value if point in by_point else float("-inf")
                                for point in arc.corners()}
                       for number, by_point in searched[arc.name].items()}
-            merged = {point: value for point, (value, _) in largest(values).items()}
+            by_point_largest = largest(values)
+            merged = {point: value for point, (value, _) in by_point_largest.items()}
+            merged_pass_fail = {point: searched[arc.name][number][point].pass_fail
+                                for point, (_, number) in by_point_largest.items()}
             keep = carried_states(values, CONSTRAINT_TOLERANCE)
             kept[arc.name] = keep
             bends += self.bend_jobs(arc, keep, searched[arc.name])
@@ -413,8 +450,10 @@ class Characteriser:
                     later.append((arc, number, inner, twin))
                     continue
                 warm = corner_estimate(arc, merged, inner) if arc.index_2 else None
+                pass_fail = corner_estimate(arc, merged_pass_fail, inner) if arc.index_2 else None
                 batch.append((arc, number, inner,
-                              self.constraint_job(arc, number, arc.states[number], inner, "inner", warm)))
+                              self.constraint_job(arc, number, arc.states[number], inner, "inner", warm,
+                                                  pass_fail)))
         records = self.run([entry[-1] for entry in batch] + [entry[-1] for entry in bends],
                            "constraints inside the tables of the worst states, and pulse-width bends")
         self.read_constraint_records(batch, records, searched)
@@ -422,8 +461,10 @@ class Characteriser:
         batch = []
         for arc, number, inner, twin in later:
             warm = {point: searched[arc.name][twin][point].value for point in inner}
+            pass_fail = {point: searched[arc.name][twin][point].pass_fail for point in inner}
             batch.append((arc, number, inner,
-                          self.constraint_job(arc, number, arc.states[number], inner, "inner", warm)))
+                          self.constraint_job(arc, number, arc.states[number], inner, "inner", warm,
+                                              pass_fail)))
         self.read_constraint_batch(batch, "clocked states inside the tables, around their parked limits", searched)
 
         batch = []

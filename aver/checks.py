@@ -5,7 +5,7 @@ import re
 from fnmatch import fnmatchcase
 from pathlib import Path
 
-from . import compare, study
+from . import compare, paths, study, unseen
 from .liberty import LibertyError
 
 CLASS_LIMIT_PCT = compare.CLASS_LIMIT_PCT
@@ -25,15 +25,21 @@ def class_medians(corner, library, cells, kit=None):
 
     The kit's library of the corner is the default; a test passes its own.
     """
-    found = compare.entries(kit if kit is not None else study.kit_path(corner), library, cells)
-    return judge_classes(compare.medians(found), library)
+    left_out = unseen.left_out_keys(library)
+    found = compare.entries(kit if kit is not None else study.kit_path(corner), library, cells, left_out)
+    groups = {compare.group_of(kind, timing_type) for _, (_, _, timing_type, kind) in left_out}
+    return judge_classes(compare.medians(found), library, groups)
 
 
-def judge_classes(medians, where):
-    """Each constraint class with its median and whether it lies within the bound; a missing class fails."""
+def judge_classes(medians, where, left_out=()):
+    """Each constraint class with its median and whether it lies within the bound, or None
+    for a class of left_out whose every table the study left out; any other missing class fails."""
     rows = []
     for group in compare.CONSTRAINT_CLASSES:
         if group not in medians:
+            if group in left_out:
+                rows.append((group, None, True))
+                continue
             raise CheckError(f"{where}: no {group} entry to compare")
         rows.append((group, medians[group], medians[group] <= CLASS_LIMIT_PCT))
     return rows
@@ -157,8 +163,14 @@ def run(root, selection, plain=None):
             failures += 1
             continue
         for group, value, passed in judged:
+            if value is None:
+                print(f"  left out {group}: the study left every table of the class out, and the unseen-point "
+                      f"check below holds each to its row in signoff/pending")
+                continue
             print(f"  {'pass' if passed else 'FAIL'} {group:16s} {value:6.1f} %")
             failures += 0 if passed else 1
+        failures += unseen.run(root, {corner: cells}, on_plain, dict(pending) if pending is not None else None)
+    failures += paths.run(root, selection, study.written_plain(root, plain))
     if pending is not None:
         for key in gates_on_pending(pending, set(study.BUILT) | set(selection)):
             print(f"FAIL signoff/pending parks an accuracy gate: {key}")

@@ -48,11 +48,12 @@ def group_of(kind, timing_type):
     raise CompareError(f"no class for {kind} of {timing_type}")
 
 
-def entries(kit_library, our_library, cells):
+def entries(kit_library, our_library, cells, left_out=frozenset()):
     """Every table entry of the kit's for these cells, beside the written entry at the same grid point.
 
     A written table may hold grid points that the kit's lacks, such as the bend of a
-    pulse-width table; only the kit's own points are compared.
+    pulse-width table; only the kit's own points are compared. left_out holds the
+    (cell, table key) of each table that the study left out, which is not compared.
     """
     kit = kit_library if isinstance(kit_library, KitLibrary) else KitLibrary.load(kit_library)
     ours = our_library if isinstance(our_library, KitLibrary) else KitLibrary.load(our_library)
@@ -60,7 +61,7 @@ def entries(kit_library, our_library, cells):
     for cell in cells:
         if cell not in ours.cell_names:
             raise CompareError(f"the written library has no cell {cell}")
-        theirs = kit_tables(kit, cell).tables
+        theirs = {key: table for key, table in kit_tables(kit, cell).tables.items() if (cell, key) not in left_out}
         mine = kit_tables(ours, cell).tables
         missing = set(theirs) - set(mine)
         if missing:

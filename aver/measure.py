@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import netlist, spice
+from .shift import check as check_table, inner_device
 from .stimulus import Thresholds, pin_source, preamble_script, start_lines, trial_script
 
 STEP_CAP = 5e-12
@@ -21,6 +22,8 @@ STOP = 0.2e-12
 PASS_FAIL_STOP = 2e-12
 STEP_LIMIT = 40
 WARM_WIDTH = 50e-12
+PASS_FAIL_WARM_WIDTH = 10e-12
+SHIFT_DIGITS = 17
 
 
 class MeasureError(RuntimeError):
@@ -50,6 +53,11 @@ class Setting:
     constraint_load: float = 0.0005
     models: str = ""
     step_factor: float = 1.0
+    shift: object = None  # shift.Table, which every deck applies by alter
+
+    def __post_init__(self):
+        if self.shift is not None:
+            check_table(self.shift, netlist.read(self.netlist, self.cell.name))
 
     def ramp(self, slew):
         """Full 0 to 100 % time of the library's driver at a slew in library units."""
@@ -100,6 +108,10 @@ def control(setting, body):
         "set numdgt=12",
         "setcs sourcepath = ( $sourcepath . )",
         "setplot const",
+    ]
+    if setting.shift is not None:
+        lines.append(shift_lines(setting.shift))
+    lines += [
         f"let vdd = {spice.number(setting.corner.vdd)}",
         "let t_ready = 0",
         body,
@@ -108,6 +120,51 @@ def control(setting, body):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def shift_lines(table):
+    """Alter each transistor's delvto to its fresh value plus dvt and its mulu0 to mu,
+    and read both back.
+
+    The records print every value to 17 digits, which gives back the exact double.
+    """
+    template = spice.template("shift")
+    blocks = [f"set numdgt={SHIFT_DIGITS}"]
+    for number, entry in enumerate(table.entries):
+        path = f"m.xdut.{entry.instance.lower()}.{inner_device(entry.device)}"
+        blocks.append(spice.render(template, instance=entry.instance, number=number, path=path,
+                                   dvt=spice.number(entry.dvt), mu=spice.number(entry.mu)).rstrip("\n"))
+    blocks.append("set numdgt=12")
+    return "\n".join(blocks)
+
+
+@dataclass
+class ShiftRecord:
+    """What a job read of one transistor: dvt and mu as ngspice parsed them, the fresh
+    delvto before the alter, and delvto and mulu0 after it."""
+
+    dvt: float
+    mu: float
+    fresh: float
+    delvto: float
+    mulu0: float
+
+
+def read_shift(records, table):
+    """Per instance, the ShiftRecord of a job's shift block."""
+    found = [record for record in records if record["record"] == "shift"]
+    if [round(record["shift_device"]) for record in found] != list(range(len(table.entries))):
+        raise MeasureError(f"{len(found)} shift records for {len(table.entries)} transistors, or out of order")
+    read = {}
+    for entry, record in zip(table.entries, found):
+        parsed = ShiftRecord(record["shift_dvt"], record["shift_mu"], record["delvto_fresh"], record["delvto_read"],
+                             record["mulu0_read"])
+        # ngspice's number parser may land one unit in the last place away from Python's
+        if abs(parsed.dvt - entry.dvt) > 1e-15 or abs(parsed.mu - entry.mu) > 1e-15:
+            raise MeasureError(f"{entry.instance}: ngspice took dvt {parsed.dvt} and mu {parsed.mu} for "
+                               f"{entry.dvt} and {entry.mu}")
+        read[entry.instance] = parsed
+    return read
 
 
 def state_deck(setting, states):
@@ -214,7 +271,7 @@ def pushout_limit(arc):
     return arc.degrade
 
 
-def point_lines(setting, arc, point, warm=None, cold=None):
+def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None):
     """The vectors that one constraint point's trials and search read."""
     i, j = point
     related = setting.ramp(arc.index_1[i])
@@ -227,6 +284,7 @@ def point_lines(setting, arc, point, warm=None, cold=None):
         floor = 0.0
         low, high = cold or (COLD_LOW, COLD_HIGH)
     centre = warm.get(point) if warm else None
+    pass_fail_centre = pass_fail.get(point) if pass_fail else None
     return "\n".join([
         f"* point {point}",
         f"let point = {arc.points().index(point)}",
@@ -240,15 +298,18 @@ def point_lines(setting, arc, point, warm=None, cold=None):
         f"let floor = {spice.number(floor)}",
         f"let warm = {0 if centre is None else 1}",
         f"let centre = {spice.number(centre or 0.0)}",
+        f"let pf_warm = {0 if pass_fail_centre is None else 1}",
+        f"let pf_centre = {spice.number(pass_fail_centre or 0.0)}",
     ])
 
 
-def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, cold=None):
+def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, cold=None, pass_fail=None):
     """One bisection per point of a constraint table, from one state.
 
-    warm maps a point to the centre of its first bracket; cold replaces the cold
-    bracket of a table that is not a pulse width. trial, when given, stands in for
-    the rendered trial script; the tests use it to drive the search with a known law.
+    warm maps a point to the centre of its first bracket, and pass_fail to the
+    centre of its first pass-fail bracket; cold replaces the cold bracket of a
+    table that is not a pulse width. trial, when given, stands in for the rendered
+    trial script; the tests use it to drive the search with a known law.
     """
     scripts = {
         "record": spice.template("record"),
@@ -262,8 +323,9 @@ def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, c
         f"let limit = {STEP_LIMIT}",
         f"let reference_skew = {spice.number(REFERENCE_SKEW)}",
         f"let warm_width = {spice.number(WARM_WIDTH)}",
+        f"let pf_width = {spice.number(PASS_FAIL_WARM_WIDTH)}",
     ]
-    blocks += [point_lines(setting, arc, point, warm, cold) + "\nsearch" for point in points]
+    blocks += [point_lines(setting, arc, point, warm, cold, pass_fail) + "\nsearch" for point in points]
     title = f"constraint {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
     deck = setting.circuit(title, arc.output, setting.load(), nodes)
     return deck + control(setting, "\n\n".join(blocks)), scripts

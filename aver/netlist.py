@@ -67,8 +67,9 @@ def extract(configuration, cell, folder):
         raise NetlistError("signoff is not on PATH; it is needed to extract the kit's layout")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    completed = subprocess.run(["signoff", "extract", str(configuration), cell, "--to", str(folder)],
-                               capture_output=True, text=True)
+    # Keep signoff's logs beside the netlist, so that two extractions into different folders never share them
+    completed = subprocess.run(["signoff", "extract", str(configuration), cell, "--to", str(folder),
+                                "--out", str(folder / f"{cell}.extract")], capture_output=True, text=True)
     written = folder / f"{cell}.spice"
     if completed.returncode != 0 or not written.is_file():
         raise NetlistError(f"signoff extract of {cell} failed: {completed.stdout}{completed.stderr}".strip())

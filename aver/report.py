@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import compare, study
+from . import compare, paths, study, unseen
 
 BINS = (2, 5, 10, 25, 50, 100)
 BUDGET_MINUTES = 15
@@ -42,7 +42,7 @@ def fresh_against_kit(root, selection, plain=None):
             library = library.with_suffix(".left_out.lib")
         if not library.is_file():
             raise ReportError(f"{corner}: {library} is missing; run `make study` again")
-        found = compare.entries(study.kit_path(corner), library, cells)
+        found = compare.entries(study.kit_path(corner), library, cells, unseen.left_out_keys(library))
         medians = compare.medians(found)
         source = "the kit's plain SPICE" if on_plain else "the capacitance-only extraction"
         title = f"{corner} on the kit's plain SPICE" if on_plain else corner
@@ -134,10 +134,69 @@ def states_section(record):
     return lines
 
 
+def unseen_points(root, selection, plain=None):
+    """Each unseen point of each written library, from the records of the last own checks."""
+    lines = ["# Constraints at the unseen points", "",
+             "The unseen points of a constraint table are the midpoints of the first and the last interval "
+             "of each index of the kit's grid, taken together in both axes. The own checks search each one "
+             "directly on the netlist that the library was characterised on, over every state and history, "
+             "and compare the library's interpolated value. The bound is 5 % of the direct value or 2 ps, "
+             "whichever is larger, and 3 ps for recovery and removal within 60 ps of zero. A table whose "
+             "grid was refined is listed in the report Constraint grid refinement.", ""]
+    for corner, cells, on_plain in study.judged_libraries(selection, plain):
+        library = study.library_path(root, corner, on_plain)
+        record_path = library.with_suffix(".unseen.json")
+        if not library.is_file():
+            lines += [f"## {corner} on the kit's plain SPICE" if on_plain else f"## {corner}", "",
+                      "No library is written here, so there is nothing to judge.", ""]
+            continue
+        if not record_path.is_file():
+            raise ReportError(f"{corner}: no unseen-point record; run `make check` first")
+        record = json.loads(record_path.read_text())
+        source = "the kit's plain SPICE" if on_plain else "the capacitance-only extraction"
+        title = f"{corner} on the kit's plain SPICE" if on_plain else corner
+        lines += [f"## {title}", "", f"Made by `make check` in the run of {record['run']}, on the library "
+                  f"that the study run of {record['library_run']} wrote on {source}.", ""]
+        for cell in cells:
+            points = record["cells"].get(cell)
+            if points is None:
+                raise ReportError(f"{corner}: the unseen-point record has no {cell}")
+            failed = sum(1 for point in points if not point["passed"])
+            lines += [f"{cell}: {len(points)} points, {failed} past their bound.", "",
+                      "| Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) | Result |",
+                      "|---|---|---|---|---|---|---|"]
+            for point in points:
+                slews = ", ".join(f"{slew:g}" for slew in point["slews"])
+                lines.append(f"| {point['arc']} | {slews} | {point['library'] * 1e12:.2f} | "
+                             f"{point['direct'] * 1e12:.2f} | {(point['library'] - point['direct']) * 1e12:+.2f} | "
+                             f"{point['bound'] * 1e12:.2f} | {'pass' if point['passed'] else 'FAIL'} |")
+            lines.append("")
+            left_out = record.get("left_out", {}).get(cell, {})
+            if left_out:
+                lines += ["The study left these tables out of the library, since a point of each missed its bound. "
+                          "Each row gives the worst point, from the library that the study wrote before it left "
+                          "the table out.", "",
+                          "| Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) |",
+                          "|---|---|---|---|---|---|"]
+                for arc, entry in sorted(left_out.items()):
+                    slews = ", ".join(f"{slew:g}" for slew in entry["slews"])
+                    lines.append(f"| {arc} | {slews} | {entry['library'] * 1e12:.2f} | {entry['direct'] * 1e12:.2f} | "
+                                 f"{entry['error'] * 1e12:+.2f} | {entry['bound'] * 1e12:.2f} |")
+                lines.append("")
+    return "\n".join(lines)
+
+
 def write(root, selection, plain=None):
     root = Path(root)
     folder = root / "reports"
     folder.mkdir(exist_ok=True)
-    path = folder / "fresh_vs_kit.md"
-    path.write_text(fresh_against_kit(root, selection, plain))
-    print(f"wrote {path.relative_to(root)}")
+    for name, text in (("fresh_vs_kit.md", fresh_against_kit(root, selection, plain)),
+                       ("unseen_points.md", unseen_points(root, selection, plain))):
+        path = folder / name
+        path.write_text(text)
+        print(f"wrote {path.relative_to(root)}")
+    try:
+        paths.write_report(root, selection, study.written_plain(root, plain))
+    except paths.PathError as error:
+        raise ReportError(str(error)) from error
+    print(f"wrote {paths.REPORT}")

@@ -1,5 +1,6 @@
 """The study: cells and corners built so far"""
 
+import dataclasses
 import json
 import os
 import subprocess
@@ -7,7 +8,7 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import characterise, compare, jobs, netlist, spice
+from . import characterise, compare, jobs, netlist, refine, spice, unseen
 from .jobs import SettingError
 from .kit import KitLibrary
 from .libwriter import write_library
@@ -120,6 +121,11 @@ def judged_libraries(selection, plain=None):
             + [(corner, cells, True) for corner, cells in (plain or {}).items()])
 
 
+def written_plain(root, plain):
+    """The corners of plain whose plain library is written, not left out."""
+    return [corner for corner in (plain or {}) if library_path(root, corner, plain=True).is_file()]
+
+
 def selected_plain(selection):
     """The plain libraries of the cells and corners of a selection."""
     chosen = {corner: [cell for cell in cells if cell in selection.get(corner, [])]
@@ -134,7 +140,8 @@ def estimate(characterisers):
     points in one state; every other state and history costs two transients a
     corner, and one of them, such as the clocked twin of the first state, fails
     there and is searched at each corner. A pulse-width table adds one bend search
-    and one searched point. Every state runs one preamble in each history that
+    and one searched point. The unseen points of each table are searched like its
+    corners. Every state runs one preamble in each history that
     some run starts from, and the parked ones one capacitance run per input.
     """
     searches = transients = 0
@@ -152,6 +159,11 @@ def estimate(characterisers):
             if arc.kind == "pulse":
                 searches += 1
                 transients += TRANSIENTS_PER_BEND + TRANSIENTS_PER_SEARCH
+
+            # Count the unseen points that judge the written table
+            unseen_points = len(unseen.unseen_arc(arc).points())
+            searches += unseen_points
+            transients += unseen_points * (TRANSIENTS_PER_SEARCH + (states - 1) * 2)
     return searches, transients
 
 
@@ -162,6 +174,7 @@ def run(selection, root, plain=False):
     source = "the kit's plain SPICE" if plain else "the capacitance-only extraction"
 
     # Extract and count first
+    grids = {} if plain else refine.read_grids(root)
     prepared = []
     expected = 0
     for corner_name, cells in selection.items():
@@ -173,7 +186,7 @@ def run(selection, root, plain=False):
             subcircuit = netlist.read(path, cell)
             folder = root / "build" / "runs" / ("plain" if plain else "") / corner_name / cell
             items.append(characterise.Characteriser(kit, kit.cell(cell), corner, path, root, subcircuit.ports,
-                                                    folder=folder))
+                                                    folder=folder, grids=grids.get(corner_name, {}).get(cell)))
         searches, transients = estimate(items)
         print(f"{corner_name} on {source}: {len(items)} cells, about {searches} searches and {transients} transients, "
               f"about {transients * SECONDS_PER_TRANSIENT / 3600:.2f} core-hours on {jobs.workers()} workers",
@@ -214,13 +227,44 @@ def run(selection, root, plain=False):
                 library.rename(left_out)
                 print(f"left out {library.relative_to(root)}, which misses {'; '.join(misses)}; "
                       f"kept as {left_out.relative_to(root)} for the report", flush=True)
+
+        # Judge a written library's unseen points, and leave out each table that misses one
+        left_out_tables = []
+        if not misses:
+            missed = unseen.missed_tables(unseen.assess(root, corner_name, cells, library, plain))
+            if missed:
+                models = [without_tables(model, missed.get(model.name, {})) for model in models]
+                library.write_text(banner + write_library(kit, LIBRARY_NAME.format(corner=corner_name), models))
+            for cell, arcs in missed.items():
+                for arc, point in sorted(arcs.items()):
+                    left_out_tables.append(dataclasses.asdict(point) | {
+                        "cell": cell, "bound": point.bound, "error": point.error})
+                    print(f"left out {arc} of {cell} at {corner_name}: error {point.error * 1e12:+.2f} ps "
+                          f"against {point.bound * 1e12:.2f} ps at its unseen point "
+                          f"({', '.join(f'{slew:g}' for slew in point.slews)}) ns", flush=True)
         record = library.with_suffix(".json")
         record.write_text(json.dumps({"corner": corner_name, "run": run_name(root), "left_out": misses,
-                                      "seconds": time.monotonic() - started, "cells": summaries}, indent=1))
+                                      "left_out_tables": left_out_tables, "seconds": time.monotonic() - started,
+                                      "cells": summaries}, indent=1))
         if not misses:
             print(f"wrote {library.relative_to(root)}", flush=True)
             written.append(library)
     return written
+
+
+def without_tables(model, missed):
+    """A cell model without the tables of missed, {arc name: Point}; a timing group that
+    loses every table goes too."""
+    keys = {point.table for point in missed.values()}
+    for pin in model.pins:
+        kept = []
+        for timing in pin.timing:
+            timing.tables = {kind: table for kind, table in timing.tables.items()
+                             if (pin.name, timing.related_pin, timing.timing_type, kind) not in keys}
+            if timing.tables:
+                kept.append(timing)
+        pin.timing = kept
+    return model
 
 
 def run_name(root):

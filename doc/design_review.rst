@@ -22,7 +22,10 @@ First review
      - ``alter`` wrote the shift over the kit's own ``delvto``, which lost a third of the ageing
      - high
      - Every path sets the fresh ``delvto`` plus the shift
-     - Not built yet: the read-back and zero-shift tests and the fault ``overwrite_delvto``
+     - ``test_each_pmos_width_reads_back_fresh_plus_dvt`` on one PMOS of each width, fresh and
+       aged; ``test_a_zero_shift_by_alter_reproduces_the_fresh_value`` at one CLK to Q point;
+       ``test_overwrite_delvto_fails_the_read_back``, which applies the fault
+       ``overwrite_delvto`` to a copy. signoff does not run the fault yet
    * - 2
      - The plain netlist missed the kit's tables by about 37 % at the median in the reviewers'
        runs
@@ -38,13 +41,15 @@ First review
      - high
      - Any ``Error`` line fails the job; shift tables carry each device's type, nets and size;
        each altered parameter is read back
-     - ``tests/test_jobs.py`` for the ``Error`` line. The shift tables and the read-back are not
-       built yet
+     - ``tests/test_jobs.py`` for the ``Error`` line; ``test_a_plain_table_on_the_extraction_fails``
+       and ``test_a_misspelled_instance_fails_the_job`` for the tables; the read-back test of
+       finding 1
    * - 4
      - Ten years of ageing moved a delay by less than the 5 % bound, so an unaged library passed
      - high
      - A change check and a direction check
-     - Not built yet: the faults ``flip_vth_sign`` and ``no_shift``
+     - Not built yet: the two checks. The faults ``flip_vth_sign`` and ``no_shift`` are written
+       in ``tests/faults/`` and wait for them
    * - 5
      - min_pulse_width had no bracket at the 0.5 and 1.5 ns slews
      - high
@@ -62,8 +67,9 @@ First review
      - Fresh corners had no netlists, so they could not be checked
      - medium
      - Every corner gets a netlist, the fresh ones unshifted
-     - The fresh netlist is the extraction copied unchanged. The generator with ``dvt`` and
-       ``mu`` and its last-digit test are not built yet
+     - ``test_a_fresh_corner_netlist_reproduces_the_source`` to the last digit of CLK to Q, and
+       ``test_an_aged_shift_is_slower_and_the_same_by_both_paths``. The study still copies the
+       extraction unchanged for its fresh corners, since no aged corner is registered yet
    * - 8
      - The study needed 27 to 73 core-hours against 8, by the reviewers' count
      - high
@@ -97,6 +103,56 @@ First review
      - ``tests/test_search.py`` for the stop and the step limit. Not met yet: the three cold
        points of the benchmark report took 23, 27 and 24 transients against 22, and
        ``signoff/pending`` lists the budget
+
+First review, second round
+--------------------------
+
+The second round of the first review read the two-history rule and the work items of the
+reset-tree design and the next two cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Searching every state again from a clocked start would double the constraint work
+     - high
+     - The clocked history is tried like a second state: one trial at the first history's
+       limit at each table corner, a search only where it fails
+     - The cost table of the report Fresh libraries against the kit's tables
+   * - 14
+     - OpenSTA reports neither the clear path nor the reset pulse width
+     - high
+     - The timing script enables preset and clear arcs; the RESET_B pulse width stays with the
+       own constraint checks
+     - The fixed path from ``rst_n`` through ``sync_first_reg/RESET_B`` in the timed-path
+       check, and ``test_a_pulse_width_report_without_its_note_fails``
+   * - 15
+     - The pulse-width tables bend between their first two points
+     - high
+     - Each pulse-width table gains a grid point where the cell's limit meets the floor
+     - ``test_pulse_width_between_the_first_two_slews``, and the pulse-width points of the
+       unseen-point check in ``make check``
+   * - 16
+     - The path gate could time the wrong library, and the plain library would be played back
+       on the extraction
+     - medium
+     - The timing script reads the written library alone, since OpenSTA 3.1.0 takes a cell's
+       tables from the last library that defines it even where it links the cell to the first,
+       and checks each instance's library; the plain library has its own name and netlist
+       folder
+     - ``test_a_path_timed_with_other_tables_fails``, which also holds each looked-up value to
+       the written table within 0.1 ps
+   * - 17
+     - The reset-tree design could not switch its register-to-register path
+     - medium
+     - An eight-bit serial-in shift register whose input toggles every cycle after the reset
+     - ``test_a_path_that_does_not_switch_fails``
 
 Second review
 -------------
@@ -132,7 +188,10 @@ Second review
      - medium
      - Refine the grid with a separate set of points; keep the gate's points off every grid
        value, one in every interval
-     - Not built yet
+     - ``make refine`` probes a third of the way into each interval, never at a midpoint, and
+       ``tests/test_refine.py``; ``test_a_point_on_the_written_grid_fails`` for a gate point on
+       a grid value. The gate keeps the architecture's fixed points, so the refined intervals
+       that hold none of them are not judged, and ``signoff/pending`` lists that part
    * - 4
      - The pooled constraint median passes with 57 % of its entries from setup and hold alone,
        by the second review's count over the six cells

@@ -224,6 +224,37 @@ fails. It also fails where the driver's full ramp is not a straight line in slew
 The written tables keep the kit's template names and carry their own ``index_1``. The kit
 comparison and the own checks compare the kit's grid points only.
 
+Constraint grid refinement
+--------------------------
+
+On the kit's 3 x 3 grid, straight lines between grid points miss the constraint tables of
+dfrtp_1 by far more than the unseen-point bound, because every two-axis table curves in both
+slews. ``make refine`` therefore adds grid points where its own probes show that a table needs
+them, and writes the grids to ``inputs/constraint_grids.toml``. The study reads that file, and a
+table that it does not list keeps the kit's grid. The file is generated, so rerun the refinement
+rather than editing it, and commit it with the libraries that it shapes.
+
+The refinement works on each two-axis table of each built cell and corner on the extraction.
+
+1. It characterises the constraint tables on the current grid.
+2. On each axis it places one probe a third of the way into each interval, on every grid line
+   of the other axis, and searches it directly over every state and history, as the gate does.
+3. It compares each probe with the table's straight line along that axis. The bound is half of
+   the unseen-point bound at the probe's direct value, since an unseen point lies inside both
+   axes and can collect the error of each.
+4. A probe that misses joins its axis as a grid point. The next round probes only the intervals
+   beside the new points.
+
+It stops after the rounds that ``aver/refine.py`` sets, and ``reports/grid_refinement.md``
+lists every probe, the grid of each refined table and any probe of the last round that still
+missed. The probes sit at a third of an interval and the unseen points at its midpoint, so no
+probe is ever an unseen point, and the gate's results never enter the refinement. One-axis
+pulse-width tables are not refined, since they gain their bend point instead.
+
+The refined grids keep every value of the kit's grid with the same ends, so the kit comparison
+still finds every kit point. A grid file that drops a kit value, moves an end, names an arc that
+the cell lacks or is garbled fails the study before any job starts.
+
 Own checks
 ----------
 
@@ -241,7 +272,31 @@ Plain library left out      Its study record gives the bounds that it missed, an
                             ``signoff/pending`` lists ``plain:liberty:<corner>/present``
 Pending list                Every row has a well-formed key and a reason, no key stands
                             twice, and no row parks an accuracy gate
+Unseen points               Each constraint table at its unseen points, searched directly,
+                            within 5 % of the direct value or 2 ps, whichever is larger, and
+                            3 ps for recovery and removal within 60 ps of zero
+Timed paths                 The arrival of each fixed path of the reset tree in ngspice
+                            within 10 % of OpenSTA's path delay, at every corner
 ==========================  =================================================================
+
+The unseen points of a table are the midpoints of the first and the last interval of each index
+of the kit's grid, taken together in both axes, so dfrtp_1 has 30 of them. The check searches
+each one on the netlist that the library was characterised on, with the characteriser's own
+search: one state cold, every other state and history tried at its limit and searched where it
+fails there. It takes the largest requirement, as a table does, and compares the written
+library's bilinear interpolation. A point that lies on a grid value of the written table is not
+unseen, so it fails the check, as does a library, table or search that is missing. The check
+writes ``<corner>.unseen.json`` beside each library, and ``make report`` turns the records into
+``reports/unseen_points.md``.
+
+The study runs the same searches as soon as it has written a library. A table with a point past
+its bound is left out of the library, and the study's record gives its worst point with the
+error. ``signoff/pending`` must then list it as ``unmet:left_out:<corner>/<cell>/<arc>`` with
+that error, and ``make check`` fails while the row is missing, while the left-out table is
+written, and once a row names a table that the study wrote again. A timing group that loses its
+only table goes too, so the library then defines no such check. The kit comparison and the
+timed-path check skip what was left out, and the timed-path check requires OpenSTA to find no
+path for a check that the library does not define.
 
 The kit comparison takes every entry of the kit's tables and the written entry at the same grid
 point. A written table may hold more points than the kit's, such as the bend of a pulse-width
@@ -260,6 +315,107 @@ The tests in ``tests/test_compare.py`` and ``tests/test_checks.py`` run these ch
 small kit and written library pair in ``tests/cases/``, whose medians the tests work out by
 hand.
 
+Ageing inputs and shifted devices
+---------------------------------
+
+The parts of the first two ageing methods, ``vth`` and ``vthmu``, are built, but no aged corner
+is registered in the study yet. ``inputs/ageing.toml`` states every input of the shift model
+with its source, and marks A, M and s_ref as assumed. ``aver/shift.py`` reads it, gives the
+threshold shift and the mobility factor at a lifetime, and writes a shift table that lists each
+transistor of the cell netlist by instance name with its device, nets, width, length, ``dvt``
+and ``mu``. Every PMOS of ``vth`` and ``vthmu`` takes the same shift, and no NMOS takes one.
+Applying a table to a netlist whose devices do not match fails.
+
+A shift reaches the devices by two paths, which must agree.
+
+==================  ========================================================================
+Path                How it shifts a transistor
+==================  ========================================================================
+``alter``           With a shift table on the setting, every job reads each instance's fresh
+                    ``delvto`` after the models load, alters it to the fresh value plus
+                    ``dvt`` and ``mulu0`` to ``mu``, and reads both back. A read-back that
+                    differs, or any ``Error`` line, fails the job
+Corner netlist      ``aver/corners.py`` copies the kit's nfet_01v8, special_nfet_01v8 and
+                    pfet_01v8_hvt subcircuits from the corner's model files into ``build/``
+                    with ``dvt`` and ``mu`` parameters, where ``delvto`` becomes the kit's
+                    expression plus ``dvt``, and points every transistor of the cell at its copy
+==================  ========================================================================
+
+The kit sets ``delvto`` on every pfet_01v8_hvt instance, so a shift is always added to it and
+never written over it. The patches in ``tests/faults/`` plant the three faults of the
+architecture in a copy of the project; signoff does not run them yet, since the change and
+direction checks are not built.
+
+Timed paths
+-----------
+
+The timed-path check maps a small design onto each written library, times it in OpenSTA and
+plays its paths back in ngspice on the netlists that the library was characterised on. The
+design, ``sta/reset_tree.v``, holds no gate, so every path is made of written cells.
+
+=====================  ==================  ==================
+Register               D                   RESET_B
+=====================  ==================  ==================
+``sync_first_reg``     tied high           ``rst_n``
+``sync_second_reg``    ``sync_first``      ``rst_n``
+``stage_1_reg``        ``serial_in``       ``sync_second``
+``stage_2_reg`` to     the stage before    ``sync_second``
+``stage_7_reg``
+``serial_out_reg``     ``stage_7``         ``sync_second``
+=====================  ==================  ==================
+
+The first two registers are a reset synchroniser, which asserts at once and releases on the
+second clock edge. Its output holds the eight stages of a serial-in shift register in reset, so
+eight RESET_B pins hang on one net.
+
+``sta/map.tcl`` synthesises the design with Yosys, maps every flip-flop with ``dfflibmap`` onto
+the written library and any gate with ``abc`` onto the kit's library, and fails if a generic cell
+is left. The check also fails if a flip-flop maps to a cell outside the written library.
+
+``sta/timing.tcl`` reads the written library alone, then the mapped netlist and
+``sta/reset_tree.sdc``. OpenSTA 3.1.0 links a cell name to the first library that defines it but
+takes its tables from the last one, without a warning, so no other library that defines a
+written cell is read beside it. The script enables preset and clear arcs, which OpenSTA leaves
+out by default, and fails unless every instance is bound to the written library. It reports the
+worst setup, hold, recovery and removal paths, the clock pulse widths and each fixed path, and
+writes SDF, which it reads back. OpenSTA checks min_pulse_width on clock pins only, so the
+RESET_B pulse width stays with the own constraint checks. Any warning from a read fails.
+
+===================  ==========================================================
+Constraint           Value
+===================  ==========================================================
+Clock                4 ns period, 0.1 ns transition
+Inputs               ``rst_n`` and ``serial_in``, 0.2 ns transition, 1 ns after
+                     the rising edge
+Output               ``serial_out``, 0.005 pF
+===================  ==========================================================
+
+Each transition lies between two points of the library's slew index. Every delay, slew and
+constraint that a fixed path looks up must lie inside its table's grid, and must match the
+written table within 0.1 ps, which shows that OpenSTA used the written tables.
+
+The playback builds one SPICE netlist of the mapped design from the cell netlists in
+``build/netlists/<corner>/``, or in ``build/netlists/plain/<corner>/`` for the plain library,
+and runs it in ``build/paths/<corner>/``. The clock and the inputs are ramps of the library's
+driver at the constraint file's transitions. After the reset is released, ``serial_in`` toggles
+every cycle, so every stage switches.
+
+======================================================  ==================================
+Fixed path                                              Edge at the endpoint
+======================================================  ==================================
+``sync_second_reg/CLK`` to each of the eight RESET_B    rise
+``stage_3_reg/CLK`` to ``stage_4_reg/D``                rise and fall
+``rst_n`` through ``sync_first_reg/RESET_B`` to         fall
+``sync_second_reg/D``
+======================================================  ==================================
+
+The error of a path is the difference of the ngspice arrival and OpenSTA's arrival over
+OpenSTA's path delay, its arrival less the launch, so the input delay does not dilute it. Every
+switching of the endpoint in the run is measured, and the one with the largest error counts. A
+path that does not switch, a missing tool or report section and an unparsed line each fail the
+check. ``make paths`` runs the check alone, ``make check`` runs it with the other own checks,
+and ``make report`` writes ``reports/timed_paths.md`` from its last run.
+
 Parts not built yet
 -------------------
 
@@ -275,14 +431,12 @@ Key                         Parts
 ``unbuilt:inputs``          The stated ageing inputs and the workloads
 ``unbuilt:part``            Stress analysis, shift tables, the corner netlist generator, the
                             shifted devices and the aged bracket
-``unbuilt:check``           Yosys mapping, the change check and the direction check
+``unbuilt:check``           The change check and the direction check
 ``unbuilt:test``            The shift tests and the fresh corner netlist test
 ``unbuilt:second_measure``  The second measure of capacitance, leakage, stress duty and shift
 ``unbuilt:fault``           The planted faults
 ``unbuilt:report``          The ageing reports and the exponent's sensitivity rows
 ``unbuilt:budget``          The worker memory
-``unbuilt:sample``          The CI sample's aged library
-``unbuilt:layout``          The folders ``sta/`` and ``tests/fixtures/``
 ``unbuilt:macro``           The SRAM macros of the next release
 ``unbuilt:case``            Cases of the second review whose part is not built yet
 ==========================  ================================================================

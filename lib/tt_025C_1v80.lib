@@ -210,39 +210,38 @@ library ("aver_reset__tt_025C_1v80") {
             rise_capacitance : 0.002152756667;
             timing () {
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.1121582031, 0.3341351195, 0.6677734375", \
-                        "0.009426941328, 0.2246989937, 0.5514699232", \
-                        "-0.05769042969, 0.1546204842, 0.4756591797");
+                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.1121582031, 0.1859427662, 0.3341351195, 0.4611557748, 0.6677734375", \
+                        "0.06366043644, 0.1369822419, 0.2828817286, 0.4079893332, 0.6125385431", \
+                        "0.009426941328, 0.08279963021, 0.2246989937, 0.3479332874, 0.5514699232", \
+                        "-0.02329327843, 0.05109604721, 0.1909267874, 0.3128516461, 0.5153315774", \
+                        "-0.05769042969, 0.01697419319, 0.1546204842, 0.2750980134, 0.4756591797");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.07695312500, 0.1906907050, 0.2677978516", \
-                        "0.002389792628, 0.1058193168, 0.1689965984", \
-                        "-0.004272460938, 0.09479751075, 0.1526611328");
+                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.07695312500, 0.1285332572, 0.1906907050, 0.2277169427, 0.2677978516", \
+                        "0.02937914384, 0.08074726253, 0.1385741839, 0.1730112450, 0.2102573013", \
+                        "0.002389792628, 0.05196644740, 0.1058193168, 0.1368353282, 0.1689965984", \
+                        "-0.006404662267, 0.04195000342, 0.09492088559, 0.1246306840, 0.1551555815", \
+                        "-0.004272460938, 0.04241922714, 0.09479751075, 0.1234568740, 0.1526611328");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.00000000;
             }
             timing () {
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("-0.02666015625, -0.2241907312, -0.4639892578", \
-                        "0.07689741506, -0.1247969017, -0.3967177013", \
-                        "0.1385742187, -0.06008612102, -0.3354492188");
+                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("-0.02666015625, -0.09880900174, -0.2241907312, -0.3202596231, -0.4639892578", \
+                        "0.02094127517, -0.05067176447, -0.1775212146, -0.2787865785, -0.4389641146", \
+                        "0.07689741506, 0.002644779734, -0.1247969017, -0.2282526355, -0.3967177013", \
+                        "0.1078042156, 0.03401917079, -0.09385506806, -0.1975844052, -0.3679644161", \
+                        "0.1385742187, 0.06650533505, -0.06008612102, -0.1639725907, -0.3354492188");
                 }
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("-0.03725585937, -0.1385004850, -0.1883300781", \
-                        "0.02077374554, -0.07452129809, -0.1207986512", \
-                        "0.02517089844, -0.06813440515, -0.1142333984");
-                }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.00000000;
             }
@@ -343,23 +342,12 @@ library ("aver_reset__tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("-0.1814697266, -0.05902402737, 0.2639160156", \
-                        "-0.3169284488, -0.2192920096, 0.05450365719", \
-                        "-0.4157958984, -0.3317569605, -0.08422851562");
-                }
-                timing_type : "recovery_rising";
-                violation_delay_degrade_pct : 10.00000000;
-            }
-            timing () {
-                related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.2767333984, 0.4213703335, 0.6987304687", \
-                        "0.4024548422, 0.5448843813, 0.8155832175", \
-                        "0.4992675781, 0.6360123807, 0.8990478516");
+                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 1.500000000");
+                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 1.500000000");
+                    values("0.2767333984, 0.3110690820, 0.4213703335, 0.6987304687", \
+                        "0.3327631721, 0.3672226220, 0.4771853053, 0.7521300286", \
+                        "0.4024548422, 0.4367710364, 0.5448843813, 0.8155832175", \
+                        "0.4992675781, 0.5327308604, 0.6360123807, 0.8990478516");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10.00000000;

@@ -1,10 +1,11 @@
 """Measurements on the extraction of dfrtp_1"""
 
 import dataclasses
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from aver import measure, spice, stimulus
+from aver import jobs, measure, spice, stimulus
 from aver.characterise import state_key
 from aver.kit import kit_tables
 from aver.plan import State
@@ -25,6 +26,13 @@ def arc_named(item, name):
     return next(arc for arc in item.arcs if arc.name == name)
 
 
+def run_side_by_side(item, runs):
+    """Run {key: (folder name, deck, scripts)} on the pool's workers; returns {key: records}."""
+    with ThreadPoolExecutor(jobs.workers()) as pool:
+        found = pool.map(lambda key: spice.run(item.folder / runs[key][0], *runs[key][1:]), runs)
+        return dict(zip(runs, found))
+
+
 def twins(arc):
     """The first switching state of an arc, parked and clocked."""
     parked = next(state for state in arc.states if state.criterion == "switch" and state.history == "parked")
@@ -33,19 +41,22 @@ def twins(arc):
 
 def test_ramp_floor_at_the_slowest_slew(characteriser):
     item = characteriser
+    runs = {}
     for name in ("pulse_CLK_CLK_rise_constraint", "pulse_CLK_CLK_fall_constraint",
                  "pulse_RESET_B_RESET_B_fall_constraint"):
         arc = arc_named(item, name)
-        ramp = item.setting.ramp(arc.index_1[-1])
         for number, state in enumerate(arc.states):
-            print(f"{name} from {state.label()} at the 1.5 ns slew")
-            deck, scripts = measure.constraint_deck(item.setting, arc, state, item.nodes[state_key(state)],
-                                                    [(2, None)])
-            records = spice.run(item.folder / f"floor_{name}_{number}", deck, scripts)
-            found = measure.read_searches(records, arc, state, [(2, None)])[(2, None)]
-            print(f"  {found.value * 1e12:.1f} ps, ramp floor {ramp * 1e12:.1f} ps")
-            assert found.at_floor
-            assert found.value == pytest.approx(ramp, abs=1e-15)
+            runs[(name, number)] = (f"floor_{name}_{number}",) + measure.constraint_deck(
+                item.setting, arc, state, item.nodes[state_key(state)], [(2, None)])
+    print(f"{len(runs)} searches at the 1.5 ns slew on {jobs.workers()} workers")
+    for (name, number), records in run_side_by_side(item, runs).items():
+        arc = arc_named(item, name)
+        state = arc.states[number]
+        ramp = item.setting.ramp(arc.index_1[-1])
+        found = measure.read_searches(records, arc, state, [(2, None)])[(2, None)]
+        print(f"{arc.name} from {state.label()}: {found.value * 1e12:.1f} ps, ramp floor {ramp * 1e12:.1f} ps")
+        assert found.at_floor
+        assert found.value == pytest.approx(ramp, abs=1e-15)
 
 
 @pytest.mark.parametrize("name", ["delay_CLK_Q_cell_rise", "delay_CLK_Q_cell_fall", "delay_RESET_B_Q_cell_fall"])
@@ -79,17 +90,25 @@ def test_constraint_step_cap_converges(characteriser, name):
     arc = arc_named(item, name)
     _, state = twins(arc)
     points = arc.corners()
-    results = {}
+
+    # Write one deck a corner and cap, then run them on the pool's workers
+    runs = {}
     for factor in (1, 5):
-        print(f"{name} from {state.label()} at the table's corners, "
-              f"step cap {measure.CONSTRAINT_STEP_CAP / factor * 1e12:g} ps")
         item.setting.step_factor = factor
         try:
-            deck, scripts = measure.constraint_deck(item.setting, arc, state, item.nodes[state_key(state)], points)
-            records = spice.run(item.folder / f"constraint_converge_{name}_{factor}", deck, scripts)
+            for point in points:
+                runs[(factor, point)] = measure.constraint_deck(item.setting, arc, state,
+                                                                item.nodes[state_key(state)], [point])
         finally:
             item.setting.step_factor = 1
-        results[factor] = measure.read_searches(records, arc, state, points)
+    print(f"{name} from {state.label()} at the table's corners, step cap "
+          f"{measure.CONSTRAINT_STEP_CAP * 1e12:g} and {measure.CONSTRAINT_STEP_CAP / 5 * 1e12:g} ps, "
+          f"{len(runs)} runs on {jobs.workers()} workers")
+    records = run_side_by_side(item, {key: (f"constraint_converge_{name}_{key[0]}_{key[1][0]}_{key[1][1]}",)
+                                             + runs[key] for key in runs})
+    results = {factor: {} for factor in (1, 5)}
+    for (factor, point), found in records.items():
+        results[factor].update(measure.read_searches(found, arc, state, [point]))
     for point in points:
         value, fine = results[1][point].value, results[5][point].value
         print(f"  {point}: {value * 1e12:.3f} against {fine * 1e12:.3f} ps")
@@ -155,14 +174,16 @@ def test_pulse_width_between_the_first_two_slews(characteriser, sample):
     item = characteriser
     slew = 0.255
     ramp = item.setting.ramp(slew)
-    for name in PULSE_ARCS:
-        arc = dataclasses.replace(arc_named(item, name), index_1=(slew,))
+    arcs = {name: dataclasses.replace(arc_named(item, name), index_1=(slew,)) for name in PULSE_ARCS}
+    runs = {(name, number): (f"direct_{name}_{number}",) + measure.constraint_deck(
+                item.setting, arc, state, item.nodes[state_key(state)], [(0, None)])
+            for name, arc in arcs.items() for number, state in enumerate(arc.states)}
+    print(f"{len(runs)} searches at {slew} ns on {jobs.workers()} workers")
+    played = run_side_by_side(item, runs)
+    for name, arc in arcs.items():
         values = []
         for number, state in enumerate(arc.states):
-            deck, scripts = measure.constraint_deck(item.setting, arc, state, item.nodes[state_key(state)],
-                                                    [(0, None)])
-            records = spice.run(item.folder / f"direct_{name}_{number}", deck, scripts)
-            found = measure.read_searches(records, arc, state, [(0, None)])[(0, None)]
+            found = measure.read_searches(played[(name, number)], arc, state, [(0, None)])[(0, None)]
             print(f"{name} from {state.label()} at {slew} ns: {found.value * 1e12:.1f} ps"
                   f"{', the ramp floor' if found.at_floor else ''}")
             assert found.value >= ramp - 1e-15

@@ -20,6 +20,36 @@ UNBUILT_MEDIAN = "aging:goals:kit_median_error_tt_100C_1v80_constraints_pct"
 ORDINARY = "aging:liberty:tt_100C_1v80/present"
 
 
+@pytest.fixture(autouse=True)
+def gates(monkeypatch):
+    """Stand in for the unseen-point and timed-path gates, which need a built sample and have
+    their own tests, and record what they were asked to judge."""
+    asked = []
+    monkeypatch.setattr(checks.unseen, "run", lambda root, selection, plain=False, pending=None: asked.append(
+        ("unseen", dict(selection), plain)) or 0)
+    monkeypatch.setattr(checks.paths, "run", lambda root, corners, plain=(): asked.append(
+        ("paths", list(corners), list(plain))) or 0)
+    return asked
+
+
+def test_run_adds_the_failures_of_both_gates(tmp_path, monkeypatch, gates):
+    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    root = project_root(tmp_path, "pending_plain_left_out")
+    monkeypatch.setattr(checks.unseen, "run", lambda root, selection, plain=False, pending=None: 2)
+    monkeypatch.setattr(checks.paths, "run", lambda root, corners, plain=(): 1)
+    print("recovery past its bound, and two unseen points and one timed path past theirs")
+    assert checks.run(root, {"tt_025C_1v80": [CELL]}) == 4
+
+
+def test_run_asks_both_gates_for_each_written_library(tmp_path, monkeypatch, gates):
+    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    root = project_root(tmp_path, "pending_plain_left_out")
+    print("the left-out plain library is judged by neither gate")
+    checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]})
+    print(gates)
+    assert gates == [("unseen", {"tt_025C_1v80": [CELL]}, False), ("paths", ["tt_025C_1v80"], [])]
+
+
 def medians_at(value, group=None):
     """Every constraint class at 10 %, and one class at the given value."""
     medians = {name: 10.0 for name in compare.CONSTRAINT_CLASSES}
@@ -262,3 +292,12 @@ def test_a_written_plain_library_with_its_left_out_row_fails(tmp_path, monkeypat
     print("recovery past its bound on both libraries, and a row that still lists the written plain library")
     assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 3
 
+
+
+def test_a_class_whose_every_table_is_left_out_is_not_judged():
+    medians = {name: 10.0 for name in compare.CONSTRAINT_CLASSES if name != "recovery"}
+    print("recovery has no entry; it passes only where the study left its tables out")
+    judged = checks.judge_classes(medians, "a case", {"recovery"})
+    assert ("recovery", None, True) in judged
+    with pytest.raises(CheckError, match="no recovery entry"):
+        checks.judge_classes(medians, "a case", {"hold"})

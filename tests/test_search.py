@@ -37,13 +37,15 @@ def setup_arc():
 STATE = State((("CLK", 0), ("D", 0), ("RESET_B", 1)), 0, 0, 1, "switch")
 
 
-def search(tmp_path, push, pass_fail, cold=None, warm=None, point=(1, 1)):
+def search(tmp_path, push, pass_fail, cold=None, warm=None, point=(1, 1), pf_centre=None):
     """Run one search whose trials pass above the given limits."""
     setting = stand_in()
     arc = setup_arc()
     trial = spice.render((CASES / "analytic_trial").read_text(), push=spice.number(push),
                          pass_fail=spice.number(pass_fail))
-    deck, scripts = measure.constraint_deck(setting, arc, STATE, "", [point], warm=warm, trial=trial, cold=cold)
+    pass_fail_warm = {point: pf_centre} if pf_centre is not None else None
+    deck, scripts = measure.constraint_deck(setting, arc, STATE, "", [point], warm=warm, trial=trial, cold=cold,
+                                            pass_fail=pass_fail_warm)
     records = spice.run(tmp_path / "run", deck, scripts)
     found = measure.read_searches(records, arc, STATE, [point])[point]
     print(f"  limit {found.value * 1e12:.4f} ps, pass-fail {found.pass_fail * 1e12:.4f} ps, {found.steps} steps")
@@ -104,6 +106,25 @@ def test_warm_bracket_doubles_until_it_holds(tmp_path):
     found = search(tmp_path, 130e-12, 120e-12, warm={(1, 1): 530e-12})
     assert 0 <= found.value - 130e-12 <= STOP
     assert found.steps < 20
+
+
+@pytest.mark.parametrize("centre", [101e-12, 99e-12, 400e-12, -300e-12])
+def test_a_warm_pass_fail_centre_finds_the_same_limit(tmp_path, centre):
+    print(f"pass-fail limit 100 ps below a pushout limit of 150 ps, centre {centre * 1e12:.0f} ps")
+    cold = search(tmp_path / "cold", 150e-12, 100e-12, warm={(1, 1): 140e-12})
+    found = search(tmp_path / "warm", 150e-12, 100e-12, warm={(1, 1): 140e-12}, pf_centre=centre)
+    assert 0 <= found.value - 150e-12 <= STOP
+    assert found.value == cold.value
+    assert 0 <= found.pass_fail - 100e-12 <= measure.PASS_FAIL_STOP
+    assert found.pass_fail_low < 100e-12
+
+
+def test_a_close_pass_fail_centre_saves_steps(tmp_path):
+    cold = search(tmp_path / "cold", 150e-12, 0.0, warm={(1, 1): 140e-12})
+    found = search(tmp_path / "warm", 150e-12, 0.0, warm={(1, 1): 140e-12}, pf_centre=3e-12)
+    print(f"pass-fail 150 ps below the pushout limit: {cold.steps} steps cold, {found.steps} from a centre 3 ps off")
+    assert found.steps < cold.steps
+    assert 0 <= found.pass_fail <= measure.PASS_FAIL_STOP
 
 
 def judged(trials, **result):

@@ -38,9 +38,9 @@ job starts. A wrong one ends the run with one line that names it and exit status
 | `make study` | Installs the package, characterises every cell and corner built so far into `build/lib/`, and the plain library into `build/lib/plain/`, runs the own checks and signs the set off with `signoff/aging.toml` |
 | `make test` | Installs the package and its test dependencies and runs the tests |
 
-Both commands do all their set-up on a fresh machine. CI runs `.ci/run`, which runs the tests,
-rebuilds the CI sample, the plain library included, from nothing, runs the own checks, signs the
-sample off with `signoff run signoff/sample.toml` and prints `signoff/pending`. The plain library
+Both commands do all their set-up on a fresh machine. CI runs `.ci/run`, which runs the tests
+while it rebuilds the CI sample, the plain library included, from nothing, then runs the own
+checks, signs the sample off with `signoff run signoff/sample.toml` and prints `signoff/pending`. The plain library
 misses its constraint bound so far, so the study leaves it out, and `signoff/pending` lists it
 with its measured error. `signoff/plain.toml` signs it off once it is written.
 
@@ -99,8 +99,10 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | Target | What it does |
 |---|---|
 | `make sample` | Rebuilds the CI sample in `build/lib/` from nothing |
-| `make check` | Own checks on the CI sample: the kit median of each constraint class, and no accuracy gate on the pending list |
-| `make report` | Writes `reports/fresh_vs_kit.md` from the last study |
+| `make refine` | Probes the constraint tables of every built cell and corner between their grid points, adds grid points where a table misses, and writes `inputs/constraint_grids.toml` and `reports/grid_refinement.md` |
+| `make check` | Own checks on the CI sample: the kit median of each constraint class, the constraints at the unseen points against direct searches, the timed paths of the reset tree against ngspice, and no accuracy gate on the pending list |
+| `make paths` | The timed-path check alone: maps the reset tree in `sta/` onto each library of the CI sample with Yosys, times it with OpenSTA and plays its paths back in ngspice |
+| `make report` | Writes `reports/fresh_vs_kit.md`, `reports/unseen_points.md` and `reports/timed_paths.md` from the last study and the last own checks |
 | `make lib` | Copies the rebuilt sample over the committed one in `lib/`, after a change of method |
 | `make stepcap` | Searches the corners of the constraint tables of dfrtp_1 at tt_025C_1v80 at several step caps and at a fifth of each, and writes `reports/step_cap.md`. Its report gives the core time of each cap |
 | `make bench` | Characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 from nothing in `build/bench/` against its budget of 15 core-minutes, searches three constraint points both with the project's in-deck bisection and with a new deck for every step, and writes `reports/bench.md`. It fails if the two searches' limits differ by more than 0.2 ps. Its report gives the core time that it took |
@@ -113,11 +115,13 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | `aver/` | Kit reader, arc plan, deck rendering, searches, jobs, Liberty writer, comparison and own checks |
 | `aver/decks/` | SPICE deck templates and the nutmeg scripts of the trials and the bisection |
 | `spec/` | The locked specification, copied from the shared lock by `rsync -rl --exclude pending` |
+| `inputs/` | The stated inputs of the ageing model, and the refined constraint grids that `make refine` writes |
+| `sta/` | The reset-tree design, its constraints, the Yosys mapping script and the OpenSTA script of the timed-path check |
 | `signoff/` | Sign-off configurations and the pending list |
 | `lib/` | The committed CI sample, written by `make lib` from a study run |
-| `reports/` | Reports that `make report`, `make stepcap` and `make bench` write |
+| `reports/` | Reports that `make report`, `make refine`, `make stepcap` and `make bench` write |
 | `doc/` | The user guide and the design review table |
-| `tests/` | Tests, with the project's own inputs in `tests/cases/` |
+| `tests/` | Tests, with the project's own inputs in `tests/cases/`, files taken from elsewhere, such as a verbatim OpenSTA log of the reset tree, in `tests/fixtures/`, and planted faults in `tests/faults/` |
 
 The user guide in `doc/` describes the method, and the design review table there keeps each
 finding of the reviews with the test that covers it.

@@ -4,19 +4,18 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit bb010aa, 2026-12-20 10:22 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit d8d3a6b-dirty, 2026-12-20 13:26 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
 | delay | 147 | 3.3 % | +20.4 % |
 | slew | 147 | 6.9 % | +24.1 % |
 | setup | 18 | 20.5 % | +300.3 % |
-| hold | 18 | 8.3 % | -106.5 % |
-| recovery | 9 | 20.7 % | +322.9 % |
+| hold | 9 | 6.5 % | -40.5 % |
 | removal | 9 | 4.1 % | -10.0 % |
 | min_pulse_width | 9 | 0.0 % | +69.1 % |
 | delays and slews | 294 | 5.0 % | |
-| all constraints | 63 | 10.5 % | |
+| all constraints | 45 | 8.1 % | |
 
 Delays and slews, count of entries by absolute error:
 
@@ -33,18 +32,18 @@ Delays and slews, count of entries by absolute error:
 Constraints, count of entries by absolute error:
 
 ```
-      0-2   %   11 ###########
-      2-5   %    7 #######
-      5-10  %   12 ############
-     10-25  %   14 ##############
-     25-50  %    9 #########
-     50-100 %    6 ######
-    100+     %    4 ####
+      0-2   %   10 ##########
+      2-5   %    6 ######
+      5-10  %   11 ###########
+     10-25  %    7 #######
+     25-50  %    6 ######
+     50-100 %    3 ###
+    100+     %    2 ##
 ```
 
 | Cell | Jobs | Transients | Core-minutes | Budget |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 111 | 2311 | 11.7 | 15 |
+| sky130_fd_sc_hd__dfrtp_1 | 111 | 4365 | 20.9 | 15 |
 
 ### Pulse-width bends
 
@@ -172,19 +171,18 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_100C_1v80
 
-Made by `make report` from the study run of commit bb010aa, 2026-12-20 10:22 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit d8d3a6b-dirty, 2026-12-20 13:31 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
 | delay | 147 | 2.8 % | +17.8 % |
 | slew | 147 | 7.1 % | +20.7 % |
 | setup | 18 | 21.2 % | +206.5 % |
-| hold | 18 | 11.1 % | -121.7 % |
-| recovery | 9 | 21.3 % | +191.0 % |
+| hold | 9 | 6.5 % | -89.0 % |
 | removal | 9 | 5.2 % | -11.1 % |
 | min_pulse_width | 9 | 0.0 % | +66.9 % |
 | delays and slews | 294 | 4.5 % | |
-| all constraints | 63 | 11.1 % | |
+| all constraints | 45 | 8.6 % | |
 
 Delays and slews, count of entries by absolute error:
 
@@ -201,18 +199,18 @@ Delays and slews, count of entries by absolute error:
 Constraints, count of entries by absolute error:
 
 ```
-      0-2   %   11 ###########
-      2-5   %    6 ######
-      5-10  %   11 ###########
-     10-25  %   16 ################
-     25-50  %    8 ########
-     50-100 %    5 #####
-    100+     %    6 ######
+      0-2   %   10 ##########
+      2-5   %    5 #####
+      5-10  %   10 ##########
+     10-25  %    9 #########
+     25-50  %    5 #####
+     50-100 %    2 ##
+    100+     %    4 ####
 ```
 
 | Cell | Jobs | Transients | Core-minutes | Budget |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 110 | 2254 | 9.1 | 15 |
+| sky130_fd_sc_hd__dfrtp_1 | 110 | 4015 | 19.9 | 15 |
 
 ### Pulse-width bends
 
@@ -340,7 +338,7 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_025C_1v80 on the kit's plain SPICE
 
-Made by `make report` from the study run of commit bb010aa, 2026-12-20 10:23 UTC, on the kit's plain SPICE.
+Made by `make report` from the study run of commit d8d3a6b-dirty, 2026-12-20 13:34 UTC, on the kit's plain SPICE.
 
 This library misses constraints 32.0 % against 25 %; hold 32.0 % against 25 %; recovery 78.0 % against 25 %; removal 28.5 % against 25 %. It is left out of the written set, and `signoff/pending` lists it with these figures.
 
@@ -382,7 +380,7 @@ Constraints, count of entries by absolute error:
 
 | Cell | Jobs | Transients | Core-minutes | Budget |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 117 | 2442 | 11.3 | 15 |
+| sky130_fd_sc_hd__dfrtp_1 | 117 | 2429 | 12.6 | 15 |
 
 ### Pulse-width bends
 
