@@ -4,7 +4,7 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit d8d3a6b-dirty, 2026-12-20 13:26 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 1c6b5c9, 2026-12-20 13:42 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -171,7 +171,7 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_100C_1v80
 
-Made by `make report` from the study run of commit d8d3a6b-dirty, 2026-12-20 13:31 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 1c6b5c9, 2026-12-20 13:42 UTC, on the capacitance-only extraction.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -338,7 +338,7 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_025C_1v80 on the kit's plain SPICE
 
-Made by `make report` from the study run of commit d8d3a6b-dirty, 2026-12-20 13:34 UTC, on the kit's plain SPICE.
+Made by `make report` from the study run of commit 1c6b5c9, 2026-12-20 13:42 UTC, on the kit's plain SPICE.
 
 This library misses constraints 32.0 % against 25 %; hold 32.0 % against 25 %; recovery 78.0 % against 25 %; removal 28.5 % against 25 %. It is left out of the written set, and `signoff/pending` lists it with these figures.
 

@@ -25,7 +25,7 @@ OpenSTA gives a pin the largest slew of all the arcs into it. At a register's Q 
 
 ## tt_025C_1v80
 
-Made by the timed-path run of commit d8d3a6b-dirty, 2026-12-20 13:41 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 97d0e7fec5b5) with the netlists in `build/netlists/tt_025C_1v80`.
+Made by the timed-path run of commit 1c6b5c9, 2026-12-20 13:43 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 97d0e7fec5b5) with the netlists in `build/netlists/tt_025C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80
 
-Made by the timed-path run of commit d8d3a6b-dirty, 2026-12-20 13:41 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 85ee7d28e3f7) with the netlists in `build/netlists/tt_100C_1v80`.
+Made by the timed-path run of commit 1c6b5c9, 2026-12-20 13:43 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 85ee7d28e3f7) with the netlists in `build/netlists/tt_100C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|

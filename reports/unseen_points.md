@@ -4,7 +4,7 @@ The unseen points of a constraint table are the midpoints of the first and the l
 
 ## tt_025C_1v80
 
-Made by `make check` in the run of commit d8d3a6b-dirty, 2026-12-20 13:38 UTC, on the library that the study run of commit d8d3a6b-dirty, 2026-12-20 13:26 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 1c6b5c9, 2026-12-20 13:42 UTC, on the library that the study run of commit 1c6b5c9, 2026-12-20 13:42 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 22 points, 0 past their bound.
 
@@ -42,7 +42,7 @@ The study left these tables out of the library, since a point of each missed its
 
 ## tt_100C_1v80
 
-Made by `make check` in the run of commit d8d3a6b-dirty, 2026-12-20 13:38 UTC, on the library that the study run of commit d8d3a6b-dirty, 2026-12-20 13:31 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 1c6b5c9, 2026-12-20 13:42 UTC, on the library that the study run of commit 1c6b5c9, 2026-12-20 13:42 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 22 points, 0 past their bound.
 
