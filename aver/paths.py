@@ -260,6 +260,30 @@ def path_report(lines, where, section, unconstrained=False):
     items = rows(lines, where)
     if unconstrained:
         return unconstrained_report(items, where, section)
+    labels, found, arrival_at, pins = launched_path(items, where, section)
+    checks = [re.match(r"library (\w+) time", item.text) for item in found[arrival_at:]]
+    checks = [(match.group(1), item) for match, item in zip(checks, found[arrival_at:]) if match]
+    clocks = [item for item in found[arrival_at + 1:] if item.text.startswith("clock ") and "edge" in item.text]
+    slacks = [item for item in found if item.text.startswith("slack")]
+    if len(checks) != 1 or len(slacks) != 1 or len(clocks) != 1:
+        raise PathError(f"{where}: the {section} section gives no single check, capture clock and slack")
+    check, margin = checks[0]
+    return PathReport(
+        startpoint=labels["Startpoint"].split()[0],
+        endpoint=labels["Endpoint"].split()[0],
+        group=labels["Path Group"],
+        kind=labels["Path Type"],
+        pins=pins,
+        arrival=found[arrival_at].values["Time"],
+        check=check,
+        clock_slew=clocks[0].values.get("Slew"),
+        margin=margin.values["Delay"],
+        slack=slacks[0].values["Time"],
+    )
+
+
+def launched_path(items, where, section):
+    """The labels, rows, place of the arrival row and pins of the one path of a section."""
     labels = {value[0]: value[1] for kind, _, value in items if kind == "label"}
     for name in ("Startpoint", "Endpoint", "Path Group", "Path Type"):
         if name not in labels:
@@ -282,49 +306,16 @@ def path_report(lines, where, section, unconstrained=False):
                         item.values.get("Slew"), item.values.get("Delay"), item.values["Time"]))
     if not pins:
         raise PathError(f"{where}: the {section} section holds no pin")
-    checks = [re.match(r"library (\w+) time", item.text) for item in found[arrival_at:]]
-    checks = [(match.group(1), item) for match, item in zip(checks, found[arrival_at:]) if match]
-    clocks = [item for item in found[arrival_at + 1:] if item.text.startswith("clock ") and "edge" in item.text]
-    slacks = [item for item in found if item.text.startswith("slack")]
-    if len(checks) != 1 or len(slacks) != 1 or len(clocks) != 1:
-        raise PathError(f"{where}: the {section} section gives no single check, capture clock and slack")
-    check, margin = checks[0]
-    return PathReport(
-        startpoint=labels["Startpoint"].split()[0],
-        endpoint=labels["Endpoint"].split()[0],
-        group=labels["Path Group"],
-        kind=labels["Path Type"],
-        pins=pins,
-        arrival=found[arrival_at].values["Time"],
-        check=check,
-        clock_slew=clocks[0].values.get("Slew"),
-        margin=margin.values["Delay"],
-        slack=slacks[0].values["Time"],
-    )
+    return labels, found, arrival_at, pins
 
 
 def unconstrained_report(items, where, section):
     """The arrival of a path that no check ends, such as into a reset pin whose recovery
     table the study left out."""
-    labels = {value[0]: value[1] for kind, _, value in items if kind == "label"}
-    for name in ("Startpoint", "Endpoint", "Path Type"):
-        if name not in labels:
-            raise PathError(f"{where}: the {section} section gives no {name}")
-    if labels.get("Path Group") != "unconstrained" or not any(kind == "unconstrained" for kind, _, _ in items):
+    labels, found, arrival_at, pins = launched_path(items, where, section)
+    if labels["Path Group"] != "unconstrained" or not any(kind == "unconstrained" for kind, _, _ in items):
         raise PathError(f"{where}: the {section} section reports a constrained path where no check was expected")
-    found = [value for kind, _, value in items if kind == "row"]
-    texts = [item.text for item in found]
-    if "data arrival time" not in texts:
-        raise PathError(f"{where}: the {section} section gives no data arrival time")
-    arrival_at = texts.index("data arrival time")
-    pins = []
-    for item in found[:arrival_at]:
-        match = PIN_TEXT.match(item.text)
-        if not match or not item.edge or "Time" not in item.values:
-            raise PathError(f"{where}:{item.number}: cannot read the pin row {item.text!r}")
-        pins.append(Pin(match.group(1), match.group(2), item.edge, item.values.get("Cap"),
-                        item.values.get("Slew"), item.values.get("Delay"), item.values["Time"]))
-    if not pins or found[arrival_at + 1:]:
+    if found[arrival_at + 1:]:
         raise PathError(f"{where}: the {section} section is not a single unconstrained path")
     return PathReport(startpoint=labels["Startpoint"].split()[0], endpoint=labels["Endpoint"].split()[0],
                       group=labels["Path Group"], kind=labels["Path Type"], pins=pins,
