@@ -269,10 +269,10 @@ class Characteriser:
         self.nodes = {}
         self.folders = []
 
-    def job(self, name, deck, scripts, outputs=()):
+    def job(self, name, deck, scripts, outputs=(), weight=1):
         folder = self.folder / name
         self.folders.append(folder)
-        return jobs.Job(name, folder, deck, scripts, inputs=(self.netlist,), outputs=outputs)
+        return jobs.Job(name, folder, deck, scripts, inputs=(self.netlist,), outputs=outputs, weight=weight)
 
     def run(self, batch, label):
         records = jobs.run_all(batch, f"{self.kit_cell.name} {self.corner.name} {label}")
@@ -309,7 +309,7 @@ class Characteriser:
     # delays
     def delay_job(self, arc, number, state, points, tag):
         deck, scripts = measure.delay_deck(self.setting, arc, state, self.nodes[state_key(state)], points)
-        return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
+        return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts, weight=len(points))
 
     def delays(self):
         screens, tables = [], []
@@ -358,19 +358,20 @@ class Characteriser:
     def constraint_job(self, arc, number, state, points, tag, warm=None, pass_fail=None):
         deck, scripts = measure.constraint_deck(self.setting, arc, state, self.nodes[state_key(state)], points,
                                                 warm=warm, pass_fail=pass_fail)
-        return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
+        return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts, weight=len(points))
 
     def sweep_job(self, arc, number, state, skews, tag):
         deck, scripts = measure.sweep_deck(self.setting, arc, state, self.nodes[state_key(state)], skews)
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
-    def corner_limits(self, arcs, everywhere=False):
+    def corner_limits(self, arcs, everywhere=False, warm=None):
         """Each state's limit at the corners of each table, where it needs more than the first.
 
         One parked state is searched at the corners. Every other state, the clocked
         ones included, is then tried once at that limit: where it passes, its own limit
         is no larger, and where it fails, it is searched there too. With everywhere,
-        every point of each table is taken as a corner. Returns
+        every point of each table is taken as a corner, and warm, {arc name: {point:
+        centre}}, starts the first state's searches of those arcs warm. Returns
         {arc name: {state number: {point: Search}}}.
         """
         def corners(arc):
@@ -384,7 +385,8 @@ class Characteriser:
         for arc in arcs:
             number = first[arc.name]
             batch.append((arc, number, corners(arc),
-                          self.constraint_job(arc, number, arc.states[number], corners(arc), "corners")))
+                          self.constraint_job(arc, number, arc.states[number], corners(arc), "corners",
+                                              (warm or {}).get(arc.name))))
         self.read_constraint_batch(batch, "constraints at the corners of each table", searched)
 
         checks = []

@@ -32,6 +32,7 @@ class Job:
     scripts: dict = field(default_factory=dict)
     inputs: tuple = ()  # files whose contents the deck reads
     outputs: tuple = ()  # files the deck writes and the caller reads
+    weight: int = 1  # searches or runs in the deck, which orders a batch longest first
 
     def key(self):
         digest = hashlib.sha256()
@@ -229,7 +230,8 @@ def run_all(jobs, label, count=None):
     if handled:
         signal.signal(signal.SIGINT, stop.interrupt)
     pool = ThreadPoolExecutor(max_workers=min(count, len(jobs)))
-    futures = [pool.submit(stop.execute, job) for job in jobs]
+    # Start the heaviest jobs first, so that a light one ends the batch rather than a heavy one
+    futures = [pool.submit(stop.execute, job) for job in sorted(jobs, key=lambda job: -job.weight)]
     failure = None
     try:
         for future in as_completed(futures):

@@ -51,6 +51,12 @@ def fresh_against_kit(root, selection, plain=None):
         if record.get("left_out"):
             lines += [f"This library misses {'; '.join(record['left_out'])}. It is left out of the written "
                       f"set, and `signoff/pending` lists it with these figures.", ""]
+        tables = record.get("left_out_tables", [])
+        if tables:
+            names = ", ".join(f"{entry['arc']} of {entry['cell']}" for entry in tables)
+            lines += [f"The study left {names} out of this library, since each missed its unseen points, so the "
+                      f"comparison below lacks their entries. The report Constraints at the unseen points gives "
+                      f"their errors.", ""]
         lines += ["| Class | Entries | Median error | Worst error |", "|---|---|---|---|"]
         groups = ["delay", "slew"] + list(compare.CONSTRAINT_CLASSES)
         for group in groups:
@@ -140,7 +146,8 @@ def unseen_points(root, selection, plain=None):
              "The unseen points of a constraint table are the midpoints of the first and the last interval "
              "of each index of the kit's grid, taken together in both axes. The own checks search each one "
              "directly on the netlist that the library was characterised on, over every state and history, "
-             "and compare the library's interpolated value. The bound is 5 % of the direct value or 2 ps, "
+             "from a bracket around the library's value that widens until it holds, and compare the library's "
+             "interpolated value. The bound is 5 % of the direct value or 2 ps, "
              "whichever is larger, and 3 ps for recovery and removal within 60 ps of zero. A table whose "
              "grid was refined is listed in the report Constraint grid refinement.", ""]
     for corner, cells, on_plain in study.judged_libraries(selection, plain):

@@ -88,12 +88,16 @@ def worst(points):
     return max(points, key=lambda point: abs(point.error) / point.bound)
 
 
-def direct_limits(root, corner_name, cell, plain=False):
+def direct_limits(root, corner_name, cell, plain=False, library=None, left_out=()):
     """Direct searches at every table's unseen points on the corner netlist, or with
     plain on the kit's plain SPICE that the plain library was characterised on.
 
-    Returns (arc, {point: (value in s, state label)}) for each constraint arc, with
-    each point the largest requirement over every state and history.
+    The first state's search at each point starts from a warm bracket around the
+    value that library interpolates there, and widens it by doubling until both of
+    its ends hold, as the characteriser's own inner points do; a table that library
+    lacks starts cold. The arcs named in left_out are not searched. Returns (arc,
+    {point: (value in s, state label)}) for each other constraint arc, with each
+    point the largest requirement over every state and history.
     """
     root = Path(root)
     kit = KitLibrary.load(study.kit_path(corner_name))
@@ -105,8 +109,8 @@ def direct_limits(root, corner_name, cell, plain=False):
                                       netlist.read(path, cell).ports)
     item.folder = root / "build" / "runs" / "unseen" / folder / cell
     item.find_states()
-    arcs = [unseen_arc(arc) for arc in plan_cell(item.cell) if arc.kind != "delay"]
-    searched = item.corner_limits(arcs)
+    arcs = [unseen_arc(arc) for arc in plan_cell(item.cell) if arc.kind != "delay" and arc.name not in left_out]
+    searched = item.corner_limits(arcs, warm=library_values(library, cell, arcs) if library else None)
     found = []
     for arc in arcs:
         by_state = {number: {point: search.value for point, search in by_point.items()}
@@ -118,18 +122,38 @@ def direct_limits(root, corner_name, cell, plain=False):
     return found, kit.units.time.scale
 
 
-def compare(found, library, cell, time_unit, left_out=()):
-    """Each unseen point with the written library's interpolated value; the arcs named in
-    left_out must be absent from the library and are not judged."""
+def library_values(library, cell, arcs):
+    """{arc name: {point: value in s}} that a written library interpolates at each arc's points."""
+    try:
+        written = KitLibrary.load(library)
+        tables = kit_tables(written, cell).tables
+    except (LibertyError, OSError, KeyError) as error:
+        raise UnseenError(f"{library}: {error}") from error
+    values = {}
+    for arc in arcs:
+        table = tables.get((arc.pin, arc.related, arc.timing_type, arc.table))
+        if table is None:
+            continue
+        values[arc.name] = {(i, j): table.lookup(*((arc.index_1[i],) if j is None else (arc.index_1[i], arc.index_2[j])))
+                            * written.units.time.scale for i, j in arc.points()}
+    return values
+
+
+def compare(found, library, cell, time_unit, left_out=None):
+    """Each unseen point with the written library's interpolated value. The tables of
+    left_out, {arc name: record with its table key}, must be absent from the library and
+    are not judged."""
     try:
         tables = kit_tables(library, cell).tables
     except (LibertyError, OSError, KeyError) as error:
         raise UnseenError(f"{library}: {error}") from error
+    left_out = left_out or {}
+    for name, entry in left_out.items():
+        if tuple(entry["table"]) in tables:
+            raise UnseenError(f"{library}: {name} is recorded as left out but is written")
     points = []
     for arc, by_point in found:
         if arc.name in left_out:
-            if (arc.pin, arc.related, arc.timing_type, arc.table) in tables:
-                raise UnseenError(f"{library}: {arc.name} is recorded as left out but is written")
             continue
         key = (arc.pin, arc.related, arc.timing_type, arc.table)
         if key not in tables:
@@ -164,7 +188,7 @@ def assess(root, corner, cells, library, plain=False):
     """Every unseen point of each cell of a written library: {cell: [Point]}."""
     found = {}
     for cell in cells:
-        limits, time_unit = direct_limits(root, corner, cell, plain)
+        limits, time_unit = direct_limits(root, corner, cell, plain, library)
         found[cell] = compare(limits, library, cell, time_unit)
     return found
 
@@ -215,7 +239,7 @@ def run(root, selection, plain=False, pending=None):
                 if not library.is_file():
                     raise UnseenError(f"{library.relative_to(root)} is missing")
                 left_out = left_out_tables(library).get(cell, {})
-                found, time_unit = direct_limits(root, corner, cell, plain)
+                found, time_unit = direct_limits(root, corner, cell, plain, library, left_out)
                 points = compare(found, library, cell, time_unit, left_out)
             except (UnseenError, RuntimeError, ValueError, KeyError, OSError) as error:
                 print(f"FAIL {cell} at {corner}: the unseen points can't be judged: {error}")

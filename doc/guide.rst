@@ -282,9 +282,11 @@ Timed paths                 The arrival of each fixed path of the reset tree in 
 The unseen points of a table are the midpoints of the first and the last interval of each index
 of the kit's grid, taken together in both axes, so dfrtp_1 has 30 of them. The check searches
 each one on the netlist that the library was characterised on, with the characteriser's own
-search: one state cold, every other state and history tried at its limit and searched where it
-fails there. It takes the largest requirement, as a table does, and compares the written
-library's bilinear interpolation. A point that lies on a grid value of the written table is not
+search. One state starts from a warm bracket of 50 ps either side of the library's value there,
+doubled until both of its ends hold, as the inner points of a table do, and every other state
+and history is tried at its limit and searched where it fails there. The check takes the
+largest requirement, as a table does, and compares the written library's bilinear
+interpolation. A point that lies on a grid value of the written table is not
 unseen, so it fails the check, as does a library, table or search that is missing. The check
 writes ``<corner>.unseen.json`` beside each library, and ``make report`` turns the records into
 ``reports/unseen_points.md``.

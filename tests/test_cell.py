@@ -91,28 +91,31 @@ def test_constraint_step_cap_converges(characteriser, name):
     _, state = twins(arc)
     points = arc.corners()
 
-    # Write one deck a corner and cap, then run them on the pool's workers
-    runs = {}
+    # Search each corner at the cap, then at a fifth of it from a bracket around the first limit
+    results = {}
     for factor in (1, 5):
         item.setting.step_factor = factor
         try:
-            for point in points:
-                runs[(factor, point)] = measure.constraint_deck(item.setting, arc, state,
-                                                                item.nodes[state_key(state)], [point])
+            warm = {point: found.value for point, found in results[1].items()} if factor == 5 else None
+            runs = {point: (f"constraint_converge_{name}_{factor}_{point[0]}_{point[1]}",)
+                    + measure.constraint_deck(item.setting, arc, state, item.nodes[state_key(state)], [point],
+                                              warm=warm, pass_fail=pass_fails(results.get(1)))
+                    for point in points}
         finally:
             item.setting.step_factor = 1
-    print(f"{name} from {state.label()} at the table's corners, step cap "
-          f"{measure.CONSTRAINT_STEP_CAP * 1e12:g} and {measure.CONSTRAINT_STEP_CAP / 5 * 1e12:g} ps, "
-          f"{len(runs)} runs on {jobs.workers()} workers")
-    records = run_side_by_side(item, {key: (f"constraint_converge_{name}_{key[0]}_{key[1][0]}_{key[1][1]}",)
-                                             + runs[key] for key in runs})
-    results = {factor: {} for factor in (1, 5)}
-    for (factor, point), found in records.items():
-        results[factor].update(measure.read_searches(found, arc, state, [point]))
+        print(f"{name} from {state.label()} at the table's corners, step cap "
+              f"{measure.CONSTRAINT_STEP_CAP / factor * 1e12:g} ps, {len(runs)} runs on {jobs.workers()} workers")
+        results[factor] = {point: measure.read_searches(found, arc, state, [point])[point]
+                           for point, found in run_side_by_side(item, runs).items()}
     for point in points:
         value, fine = results[1][point].value, results[5][point].value
         print(f"  {point}: {value * 1e12:.3f} against {fine * 1e12:.3f} ps")
         assert abs(value - fine) <= measure.STOP * (1 + 1e-9)
+
+
+def pass_fails(found):
+    """The pass-fail limit of each search, as centres for the next searches."""
+    return {point: search.pass_fail for point, search in found.items()} if found else None
 
 
 def test_recovery_agrees_with_a_skew_sweep(characteriser):

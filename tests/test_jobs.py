@@ -230,3 +230,15 @@ def test_progress_counts_cached_jobs_without_core_time():
     progress.add([{"record": "trial"}] * 70, 10.0, False)
     print(progress.line())
     assert progress.line().endswith("past the estimate")
+
+
+def test_a_batch_starts_its_heaviest_jobs_first(tmp_path, monkeypatch):
+    started = []
+    monkeypatch.setattr(jobs, "execute", lambda job: started.append(job.name) or (job.name, [], 0.0, True))
+    for order in (("light", "heavy", "middle"), ("heavy", "middle", "light")):
+        started.clear()
+        weights = {"light": 1, "middle": 4, "heavy": 21}
+        batch = [jobs.Job(name, tmp_path / name, GOOD, weight=weights[name]) for name in order]
+        jobs.run_all(batch, "weights", count=1)
+        print(f"listed {order}, started {started}")
+        assert started == ["heavy", "middle", "light"]

@@ -131,9 +131,10 @@ def test_a_left_out_table_is_not_judged_and_must_be_absent():
     found = [(arc, {(0, 0): (0.1 * NS, "state")})]
     print("a left-out arc is skipped, and one that is still written fails")
     missing = dataclasses.replace(arc, table="fall_constraint", edge="fall")
-    assert compare([(missing, {(0, 0): (0.1 * NS, "state")})], WRITTEN, CELL, NS, {missing.name: {}}) == []
+    record = {"table": [missing.pin, missing.related, missing.timing_type, missing.table]}
+    assert compare([(missing, {(0, 0): (0.1 * NS, "state")})], WRITTEN, CELL, NS, {missing.name: record}) == []
     with pytest.raises(UnseenError, match="left out but is written"):
-        compare(found, WRITTEN, CELL, NS, {arc.name: {}})
+        compare(found, WRITTEN, CELL, NS, {arc.name: {"table": [arc.pin, arc.related, arc.timing_type, arc.table]}})
 
 
 def test_left_out_tables_read_from_the_study_record(tmp_path):
@@ -166,3 +167,15 @@ def test_a_missed_table_leaves_its_model_and_an_emptied_group_goes():
     print("RESET_B loses its recovery group; D keeps its hold group with the fall table alone")
     assert model.pins[0].timing == []
     assert list(model.pins[1].timing[0].tables) == ["fall_constraint"]
+
+
+def test_the_warm_centres_are_the_library_values_by_hand():
+    arc = setup_arc()
+    print("the case's setup table gives 0.27 ns at the middle of both axes, the mean of its corners")
+    values = unseen.library_values(WRITTEN, CELL, [arc])
+    assert values[arc.name][(0, 0)] == pytest.approx(0.27 * NS, rel=1e-12)
+    print("a table that the library lacks gets no centre, and a garbled library fails")
+    lacking = dataclasses.replace(arc, table="fall_constraint", edge="fall")
+    assert unseen.library_values(WRITTEN, CELL, [lacking]) == {}
+    with pytest.raises(UnseenError):
+        unseen.library_values(CASES / "garbled_header.lib", CELL, [arc])
