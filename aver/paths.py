@@ -1188,6 +1188,11 @@ def write_report(root, corners, plain=()):
         for name, check in record["checks"].items():
             lines.append(f"| {name} | {check['startpoint']} | {check['endpoint']} | {check['arrival']:.4f} | "
                          f"{check['slack']:.4f} |")
+        absent = [name for name in CHECKS if name not in record["checks"]]
+        if absent:
+            lines += ["", f"The library defines no {' or '.join(absent)} check, since the study left those tables "
+                          f"out, so OpenSTA finds no such path. A fixed path into a pin whose check is left out "
+                          f"is timed by its arrival alone."]
         widths = [PulseWidth(**width) for width in record["pulse_widths"]]
         least = min(widths, key=lambda width: width.slack)
         pins = {width.pin for width in widths}

@@ -77,8 +77,9 @@ First review
        a study starts, runs resumable by job
      - The count printed by ``make study``; the core-minutes in the report Fresh libraries
        against the kit's tables; ``make bench``, whose report Benchmark of one cell at one corner
-       gives dfrtp_1 at tt_025C_1v80 11.5 core-minutes against 15, and the in-deck bisection 2.4
-       times faster than a new deck for every step
+       gives dfrtp_1 at tt_025C_1v80 11.5 core-minutes against 15 on the kit's grids, and the
+       in-deck bisection 2.4 times faster than a new deck for every step. On the refined
+       constraint grids the cell takes about 20 core-minutes, which ``signoff/pending`` lists
    * - 9
      - CI could not hold a committed 17-corner set
      - high

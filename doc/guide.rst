@@ -242,12 +242,12 @@ The refinement works on each two-axis table of each built cell and corner on the
 3. It compares each probe with the table's straight line along that axis. The bound is half of
    the unseen-point bound at the probe's direct value, since an unseen point lies inside both
    axes and can collect the error of each.
-4. A probe that misses joins its axis as a grid point. The next round probes only the intervals
-   beside the new points.
+4. A probe that misses joins its axis as a grid point.
 
-It stops after the rounds that ``aver/refine.py`` sets, and ``reports/grid_refinement.md``
-lists every probe, the grid of each refined table and any probe of the last round that still
-missed. The probes sit at a third of an interval and the unseen points at its midpoint, so no
+``aver/refine.py`` runs one round, so the points that it adds are not probed again. A second
+round, which would probe the intervals beside the new points, grows most tables of dfrtp_1
+further than the CI sample can build in its time. ``reports/grid_refinement.md`` lists the grid
+of each refined table and, per table and axis, the probes, the misses and the worst error. The probes sit at a third of an interval and the unseen points at its midpoint, so no
 probe is ever an unseen point, and the gate's results never enter the refinement. One-axis
 pulse-width tables are not refined, since they gain their bend point instead.
 

@@ -4,7 +4,9 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit 1c6b5c9, 2026-12-20 13:42 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 4fded12, 2026-12-20 14:38 UTC, on the capacitance-only extraction.
+
+The study left hold_CLK_D_rise_constraint of sky130_fd_sc_hd__dfrtp_1, recovery_CLK_RESET_B_rise_constraint of sky130_fd_sc_hd__dfrtp_1 out of this library, since each missed its unseen points, so the comparison below lacks their entries. The report Constraints at the unseen points gives their errors.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -43,7 +45,7 @@ Constraints, count of entries by absolute error:
 
 | Cell | Jobs | Transients | Core-minutes | Budget |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 111 | 4365 | 20.9 | 15 |
+| sky130_fd_sc_hd__dfrtp_1 | 111 | 4365 | 19.8 | 15 |
 
 ### Pulse-width bends
 
@@ -171,7 +173,9 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_100C_1v80
 
-Made by `make report` from the study run of commit 1c6b5c9, 2026-12-20 13:42 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 4fded12, 2026-12-20 14:38 UTC, on the capacitance-only extraction.
+
+The study left hold_CLK_D_rise_constraint of sky130_fd_sc_hd__dfrtp_1, recovery_CLK_RESET_B_rise_constraint of sky130_fd_sc_hd__dfrtp_1 out of this library, since each missed its unseen points, so the comparison below lacks their entries. The report Constraints at the unseen points gives their errors.
 
 | Class | Entries | Median error | Worst error |
 |---|---|---|---|
@@ -338,7 +342,7 @@ sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint:
 
 ## tt_025C_1v80 on the kit's plain SPICE
 
-Made by `make report` from the study run of commit 1c6b5c9, 2026-12-20 13:42 UTC, on the kit's plain SPICE.
+Made by `make report` from the study run of commit 4fded12, 2026-12-20 14:38 UTC, on the kit's plain SPICE.
 
 This library misses constraints 32.0 % against 25 %; hold 32.0 % against 25 %; recovery 78.0 % against 25 %; removal 28.5 % against 25 %. It is left out of the written set, and `signoff/pending` lists it with these figures.
 

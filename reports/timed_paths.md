@@ -25,7 +25,7 @@ OpenSTA gives a pin the largest slew of all the arcs into it. At a register's Q 
 
 ## tt_025C_1v80
 
-Made by the timed-path run of commit 1c6b5c9, 2026-12-20 13:43 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 97d0e7fec5b5) with the netlists in `build/netlists/tt_025C_1v80`.
+Made by the timed-path run of commit 4fded12, 2026-12-20 14:40 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 97d0e7fec5b5) with the netlists in `build/netlists/tt_025C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -49,11 +49,13 @@ The worst path is rst_n through sync_first_reg/RESET_B to sync_second_reg/D fall
 | hold | stage_7_reg | serial_out_reg | 0.3941 | 0.4073 |
 | removal | sync_second_reg | serial_out_reg | 0.5672 | 0.1705 |
 
+The library defines no recovery check, since the study left those tables out, so OpenSTA finds no such path. A fixed path into a pin whose check is left out is timed by its arrival alone.
+
 OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least slack of 1.7231 ns at serial_out_reg/CLK (low). It checks min_pulse_width on clock pins only, so the pulse width of RESET_B is left to the project's own constraint checks.
 
 ## tt_100C_1v80
 
-Made by the timed-path run of commit 1c6b5c9, 2026-12-20 13:43 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 85ee7d28e3f7) with the netlists in `build/netlists/tt_100C_1v80`.
+Made by the timed-path run of commit 4fded12, 2026-12-20 14:40 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 85ee7d28e3f7) with the netlists in `build/netlists/tt_100C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -76,5 +78,7 @@ The worst path is rst_n through sync_first_reg/RESET_B to sync_second_reg/D fall
 | setup | rst_n | serial_out_reg | 1.6266 | 2.2801 |
 | hold | stage_7_reg | serial_out_reg | 0.3884 | 0.3990 |
 | removal | sync_second_reg | serial_out_reg | 0.5546 | 0.1798 |
+
+The library defines no recovery check, since the study left those tables out, so OpenSTA finds no such path. A fixed path into a pin whose check is left out is timed by its arrival alone.
 
 OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least slack of 1.7420 ns at serial_out_reg/CLK (low). It checks min_pulse_width on clock pins only, so the pulse width of RESET_B is left to the project's own constraint checks.
