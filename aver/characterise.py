@@ -138,13 +138,18 @@ def widest(bends):
     return list(found.values())
 
 
+def on_grid(slew, index):
+    """Whether a slew is one of an index's values, to within rounding."""
+    return any(abs(slew - value) <= 1e-9 * abs(value) for value in index)
+
+
 def insert_slew(arc, slew, tables):
     """Insert a slew into a one-axis table's grid and move along the later points of
     each table, a dict of {key: {point: value}}; returns the new point, or None where
     the slew is a grid point already."""
     if arc.index_2:
         raise CharacteriseError(f"{arc.name}: a bend belongs to a one-axis table")
-    if any(abs(slew - value) <= 1e-9 * value for value in arc.index_1):
+    if on_grid(slew, arc.index_1):
         return None
     position = sum(1 for value in arc.index_1 if value < slew)
     arc.index_1 = tuple(sorted(arc.index_1 + (slew,)))
@@ -170,11 +175,10 @@ def refined(arcs, grids):
         for kit_index, index, axis in ((arc.index_1, index_1, "index_1"), (arc.index_2, index_2, "index_2")):
             if list(index) != sorted(set(index)):
                 raise CharacteriseError(f"{arc.name}: the refined {axis} {index} is not strictly rising")
-            if len(kit_index) != len(index) and not kit_index:
+            if index and not kit_index:
                 raise CharacteriseError(f"{arc.name}: the kit's table has no {axis} to refine")
-            if kit_index and (index[0] != kit_index[0] or index[-1] != kit_index[-1]
-                              or not all(any(abs(value - own) <= 1e-9 * abs(value) for own in index)
-                                         for value in kit_index)):
+            if kit_index and (not on_grid(index[0], kit_index[:1]) or not on_grid(index[-1], kit_index[-1:])
+                              or not all(on_grid(value, index) for value in kit_index)):
                 raise CharacteriseError(f"{arc.name}: the refined {axis} {index} does not keep the kit's "
                                         f"{kit_index} with the same ends")
         arc.index_1, arc.index_2 = index_1, index_2

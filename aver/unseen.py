@@ -161,10 +161,10 @@ def compare(found, library, cell, time_unit, left_out=None):
         table = tables[key]
         for (i, j), (direct, state) in sorted(by_point.items(), key=lambda item: (item[0][0], item[0][1] or 0)):
             slews = (arc.index_1[i],) if j is None else (arc.index_1[i], arc.index_2[j])
-            on_grid = [slew for slew, index in zip(slews, (table.index_1, table.index_2))
-                       if any(abs(slew - value) <= 1e-9 * abs(value) for value in index)]
-            if on_grid:
-                raise UnseenError(f"{library}: {arc.name} has a grid point at the unseen slew {on_grid[0]:g} ns, "
+            seen = [slew for slew, index in zip(slews, (table.index_1, table.index_2))
+                    if characterise.on_grid(slew, index)]
+            if seen:
+                raise UnseenError(f"{library}: {arc.name} has a grid point at the unseen slew {seen[0]:g} ns, "
                                   f"so the point is not unseen")
             points.append(judged(arc, slews, table.lookup(*slews) * time_unit, direct, state))
     return points
