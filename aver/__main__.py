@@ -20,6 +20,9 @@ def arguments():
                              "against one deck per step")
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--study", action="store_true", help="check: every built library, not only the CI sample")
+    parser.add_argument("--budget", action="store_true",
+                        help="bench: only the CI sample's searches and CI budget, from the records of the last "
+                             "build of the CI sample, without running the bench")
     parser.add_argument("--cell", action="append", default=[], metavar="NAME",
                         help="study, refine, check --study and report: only this built cell; repeat for more")
     parser.add_argument("--corner", action="append", default=[], metavar="NAME",
@@ -43,6 +46,8 @@ def selection(options):
 
 def run(options):
     root = Path(options.root).resolve()
+    if options.budget:
+        return budget(options, root)
     chosen = selection(options)
     plain = study.selected_plain(chosen)
     if options.command in ("study", "sample"):
@@ -61,6 +66,20 @@ def run(options):
         bench.write(root, bench.CORNER, bench.CELL)
     else:
         report.write(root, chosen, plain)
+    return 0
+
+
+def budget(options, root):
+    """Write the CI sample's part of the bench report, which reads records and runs nothing."""
+    if options.command != "bench":
+        raise jobs.SettingError("--budget applies to bench alone")
+    if options.cell or options.corner or options.study:
+        raise jobs.SettingError("bench --budget reads the fixed CI sample; it takes no --cell, --corner or --study")
+    try:
+        bench.write_budget(root)
+    except bench.BenchError as error:
+        print(f"python -m aver bench --budget: {error}", file=sys.stderr, flush=True)
+        return 1
     return 0
 
 

@@ -2,14 +2,16 @@
 against a search that runs one deck per step"""
 
 import contextlib
+import json
 import math
 import os
+import re
 import shutil
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, jobs, measure, refine, spice, study
+from . import characterise, grid, jobs, measure, spice, study
 from .kit import KitLibrary
 from .netlist import read
 from .stimulus import trial_script
@@ -88,6 +90,7 @@ def bisection(low, high, stop=measure.STOP, pf_stop=measure.PASS_FAIL_STOP, limi
             lo = skew
 
     # The pass-fail bracket: below the least trial that settles, doubling until one does not
+    pushout_steps = nstep
     pf_lo, pf_hi = pass_fail_bracket(trials)
     if pf_hi is None:
         raise BenchError("no trial settles")
@@ -106,8 +109,9 @@ def bisection(low, high, stop=measure.STOP, pf_stop=measure.PASS_FAIL_STOP, limi
         nstep += 1
         pf_lo, pf_hi = pass_fail_bracket(trials)
 
-    result = {"record": "result", "failed": 0, "at_floor": 0, "lo": lo, "hi": hi, "pf_lo": pf_lo,
-              "pf_lo_set": 1, "pf_hi": pf_hi, "pf_hi_set": 1, "dref": dref, "nstep": nstep}
+    result = {"record": "result", "failed": 0, "warm": 0, "at_floor": 0, "lo": lo, "hi": hi, "pf_lo": pf_lo,
+              "pf_lo_set": 1, "pf_hi": pf_hi, "pf_hi_set": 1, "dref": dref, "nstep": nstep,
+              "pushout_steps": pushout_steps, "doublings": 0}
     return result, trials
 
 
@@ -380,21 +384,19 @@ def seconds_text(value):
 
 
 def report(run, cell, corner, workers, loads, cell_run, plans, deck_found, step_found, cached):
-    """The text of reports/bench.md."""
+    """The bench's part of reports/bench.md."""
     budget_met = cell_run.core_seconds <= BUDGET_SECONDS
     cache_line = ("No job was taken from a cache." if cell_run.cached + cached == 0 else
                   f"{cell_run.cached + cached} jobs were taken from a cache, and their core time is that of "
                   f"the run that made them.")
     lines = [
-        "# Benchmark of one cell at one corner",
+        "## One cell at one corner",
         "",
         f"Made by `make bench` from the run of {run}, on {cell} at {corner} with {workers} workers. "
         f"The bench clears its own root, `build/bench/`, first and runs every job there. {cache_line} "
         f"A core-second is the wall time of one ngspice run, which uses one thread, so a run on a busy "
         f"machine counts longer: the load average over one minute was {loads[0]:.1f} when the bench "
         f"started and {loads[1]:.1f} when it ended, on {os.cpu_count()} cores.",
-        "",
-        "## One cell at one corner",
         "",
         f"A whole characterisation, as `python -m aver study` runs it for each cell, of the cell's netlist that `signoff extract` "
         f"wrote for the bench in {cell_run.extraction_seconds:.0f} s, which the core time leaves out. "
@@ -477,16 +479,392 @@ def write(root, corner, cell):
     start_load = os.getloadavg()[0]
     run = study.run_name(root)
     bench = prepare(root)
-    item, cell_run = characterise_cell(bench, corner, cell, refine.read_grids(root).get(corner, {}).get(cell))
+    item, cell_run = characterise_cell(bench, corner, cell, grid.read_grids(root).get(corner, {}).get(cell))
     plans, deck_found, step_found, cached = compare(item, bench / "searches")
     loads = (start_load, os.getloadavg()[0])
     text = report(run, cell, corner, workers, loads, cell_run, plans, deck_found, step_found, cached)
-    path = root / "reports" / "bench.md"
-    path.parent.mkdir(exist_ok=True)
-    path.write_text(text)
+    path = splice(root, bench_part=text)
     print(text)
-    print(f"wrote {path.relative_to(root)}", flush=True)
+    print(f"wrote the bench's sections of {path.relative_to(root)}", flush=True)
     differing = disagreements(deck_found, step_found)
     if differing:
         raise BenchError(f"the in-deck and per-step limits differ by more than {measure.STOP * 1e12:g} ps "
                          f"at {', '.join(differing)}")
+    write_budget(root)
+
+
+# The CI sample's searches and the CI budget
+
+REPORT = Path("reports") / "bench.md"
+TITLE = "# Benchmarks"
+INTRO = ("`make bench` writes every section of this report. `python -m aver bench --budget` writes the last "
+         "two alone, from the records that the last build of the CI sample left in `build/`, without running "
+         "the bench again. Each part names the run that it comes from.")
+SAMPLE_HEADING = "## Searches of the CI sample"
+CI_TIMES = Path("build") / "ci_times.tsv"
+CI_STAGES = ("tests", "sample", "check", "signoff")
+CI_CORES = 2
+CI_BUDGET_SECONDS = 45 * 60
+UNSEEN_BUDGET_SECONDS = 5 * 60
+UNSEEN = "unseen"
+# Transients a search up to its pushout limit, the reference trial included, and after it
+WARM_BUDGET = 10
+COLD_BUDGET = 18
+PASS_FAIL_BUDGET = 4
+# The kind of search of each tag that ends a job's name
+TAGS = {"corners": "corner", "inner": "inner", "check": "other", "worse": "other"}
+KINDS = {
+    "corner": "Table corners, first state",
+    "inner": "Inner points, kept states",
+    "other": "Other states at the table corners",
+    "unseen": "Unseen points, first state",
+    "unseen other": "Other states at the unseen points",
+}
+
+
+@dataclass
+class Tally:
+    """The jobs of one kind of search and what they ran."""
+
+    jobs: int = 0
+    points: int = 0  # points searched, or for the other states points tried
+    searches: int = 0
+    transients: int = 0
+    doublings: int = 0
+
+
+@dataclass
+class Starts:
+    """The searches of one kind from one kind of bracket."""
+
+    searches: int = 0
+    pushout: int = 0  # transients up to the pushout limit, the reference trial included
+    pass_fail: int = 0
+    doublings: int = 0
+
+
+@dataclass(frozen=True)
+class Searched:
+    """What one search of a job's records ran."""
+
+    warm: bool
+    transients: int
+    pushout: int
+    doublings: int
+
+
+def job_kind(runs, folder):
+    """The kind of search of a job folder under the run folder, or None for a job that
+    belongs to no library of the CI sample or its unseen points."""
+    parts = Path(folder).relative_to(runs).parts
+    gate = parts[:1] == (UNSEEN,)
+    parts = parts[1:] if gate else parts
+    plain = parts[:1] == ("plain",)
+    parts = parts[1:] if plain else parts
+    corners = study.PLAIN if plain else study.SAMPLE
+    if len(parts) != 3 or parts[0] not in corners or parts[1] not in corners[parts[0]]:
+        return None
+    kind = TAGS.get(parts[2].rsplit(".", 1)[-1])
+    if gate and kind is not None:
+        return {"corner": "unseen", "other": "unseen other"}.get(kind)
+    return kind
+
+
+def job_records(path):
+    """The records of a job's result.json."""
+    try:
+        records = json.loads(Path(path).read_text())["records"]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: no job records: {error}") from None
+    if not isinstance(records, list) or not all(isinstance(record, dict) and "record" in record
+                                                for record in records):
+        raise BenchError(f"{path}: the job records are garbled")
+    return records
+
+
+def searches_of(records, where):
+    """Each search of a job's records, whose transients must be its steps and its reference trial."""
+    found = []
+    count = 0
+    for record in records:
+        if record["record"] in jobs.TRANSIENT_RECORDS:
+            count += 1
+        if record["record"] != "result":
+            continue
+        try:
+            steps = measure.whole_count(record.get("nstep"), "the step count")
+            pushout = measure.whole_count(record.get("pushout_steps"), "the pushout step count")
+            doublings = measure.whole_count(record.get("doublings"), "the doubling count")
+            warm = measure.whole_count(record.get("warm"), "the warm flag")
+        except measure.MeasureError as error:
+            raise BenchError(f"{where}: search {len(found) + 1}: {error}") from None
+        if count != steps + 1 or pushout > steps or warm > 1 or doublings >= max(pushout, 1):
+            raise BenchError(f"{where}: search {len(found) + 1} ran {count} transients for {steps} steps, "
+                             f"{pushout} of them to the pushout limit, with {doublings} doublings")
+        found.append(Searched(bool(warm), count, pushout + 1, doublings))
+        count = 0
+    if count or not found:
+        raise BenchError(f"{where}: {count} transients after {len(found)} searches")
+    return found
+
+
+def search_costs(runs):
+    """Per kind, the jobs, points, transients and doublings of the CI sample's searches
+    under a run folder, and per kind and start, the transients of each part of a search.
+
+    Returns ({kind: Tally}, {(kind, warm): Starts}); a kind that has no job fails.
+    """
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise BenchError(f"{runs} is missing; build the CI sample first")
+    tallies = {}
+    starts = {}
+    for path in sorted(runs.rglob("result.json")):
+        kind = job_kind(runs, path.parent)
+        if kind is None:
+            continue
+        records = job_records(path)
+        tag = path.parent.name.rsplit(".", 1)[-1]
+        tally = tallies.setdefault(kind, Tally())
+        tally.jobs += 1
+        tally.transients += jobs.transients(records)
+
+        # Count a check's points by their reference trials
+        if tag == "check":
+            tally.points += sum(1 for record in records if record["record"] == "trial" and record.get("reference"))
+            continue
+
+        # Count each search, where a worse search adds to the point that its check counted
+        found = searches_of(records, path)
+        tally.searches += len(found)
+        tally.doublings += sum(search.doublings for search in found)
+        if tag != "worse":
+            tally.points += len(found)
+        for search in found:
+            start = starts.setdefault((kind, search.warm), Starts())
+            start.searches += 1
+            start.pushout += search.pushout
+            start.pass_fail += search.transients - search.pushout
+            start.doublings += search.doublings
+    missing = [kind for kind in KINDS if not tallies.get(kind, Tally()).points]
+    if missing:
+        raise BenchError(f"{runs} holds no point of {', '.join(missing)} searches of the CI sample")
+    return tallies, starts
+
+
+def read_ci_times(path):
+    """The wall seconds of each CI stage from the file that .ci/run writes: {stage: seconds}."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; .ci/run writes it as the CI runs")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError as error:
+        raise BenchError(f"{path}: not text: {error}") from None
+    times = {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split("\t")
+        if len(fields) != 2 or fields[0] not in CI_STAGES or not re.fullmatch("[0-9]+", fields[1]):
+            raise BenchError(f"{path}, line {number}: {line!r} is not a CI stage, a tab and whole seconds")
+        if fields[0] in times:
+            raise BenchError(f"{path}, line {number}: the stage {fields[0]} stands twice")
+        times[fields[0]] = int(fields[1])
+    missing = [stage for stage in CI_STAGES if stage not in times]
+    if missing:
+        raise BenchError(f"{path} lacks the stage {', '.join(missing)}")
+    return times
+
+
+@dataclass
+class LibraryCost:
+    """One cell of one library of the CI sample."""
+
+    corner: str
+    cell: str
+    plain: bool
+    run: str
+    core_seconds: float
+    unseen_seconds: float | None  # None where the study left the library out, so the gate never ran
+
+
+def seconds_of(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise BenchError(f"{where}: {value!r} is no time in seconds")
+    return float(value)
+
+
+def gate_seconds(folder):
+    """Core seconds of the gate's jobs of one cell in one library."""
+    found = sorted(Path(folder).glob("*/result.json"))
+    if not found:
+        raise BenchError(f"{folder} holds no job; the study runs the unseen points of every library that it writes")
+    total = 0.0
+    for path in found:
+        try:
+            total += seconds_of(json.loads(path.read_text())["seconds"], str(path))
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+            raise BenchError(f"{path}: no run time: {error}") from None
+    return total
+
+
+def library_costs(root):
+    """Each cell of each library of the CI sample with its core time, from the study's records."""
+    root = Path(root)
+    costs = []
+    for corner, cells, plain in study.judged_libraries(study.SAMPLE, study.selected_plain(study.SAMPLE)):
+        path = study.library_path(root, corner, plain).with_suffix(".json")
+        if not path.is_file():
+            raise BenchError(f"{path} is missing; build the CI sample first")
+        try:
+            record = json.loads(path.read_text())
+            run, left_out = record["run"], record["left_out"]
+            by_cell = {entry["cell"]: entry for entry in record["cells"]}
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+            raise BenchError(f"{path}: the study's record is garbled: {error}") from None
+        if not isinstance(left_out, list) or not isinstance(run, str):
+            raise BenchError(f"{path}: the study's record is garbled")
+        for cell in cells:
+            if cell not in by_cell:
+                raise BenchError(f"{path} has no record of {cell}")
+            seconds = seconds_of(by_cell[cell].get("core_seconds"), f"{path}, core seconds of {cell}")
+            if not seconds > 0:
+                raise BenchError(f"{path} records no core time for {cell}")
+            gate = root / "build" / "runs" / UNSEEN / ("plain" if plain else "") / corner / cell
+            costs.append(LibraryCost(corner, cell, plain, run, seconds, None if left_out else gate_seconds(gate)))
+    return costs
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f}"
+
+
+def within(met):
+    return "yes" if met else "no"
+
+
+def sample_report(root):
+    """The CI sample's part of reports/bench.md, from its records in build/."""
+    root = Path(root)
+    tallies, starts = search_costs(root / "build" / "runs")
+    costs = library_costs(root)
+    times = read_ci_times(root / CI_TIMES)
+    runs = sorted({cost.run for cost in costs})
+
+    # Count the searches by kind
+    lines = [
+        SAMPLE_HEADING,
+        "",
+        f"Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study "
+        f"run of {' and '.join(runs)} left for the libraries of the CI sample and their unseen points. A point "
+        f"is one searched point. For the other states it is one trial at the first state's limit, with the search that "
+        f"follows where the state fails there. Transients count every trial, the reference trial at "
+        f"{measure.REFERENCE_SKEW * 1e9:g} ns included. A doubling is one widening of a warm bracket whose end "
+        f"did not hold.",
+        "",
+        "| Kind | Jobs | Points | Searches | Transients | Transients a point | Doublings |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for kind, label in KINDS.items():
+        tally = tallies[kind]
+        lines.append(f"| {label} | {tally.jobs} | {tally.points} | {tally.searches} | {tally.transients} "
+                     f"| {tally.transients / tally.points:.1f} | {tally.doublings} |")
+
+    # Split each search at its pushout limit
+    lines += [
+        "",
+        f"A warm search may take {WARM_BUDGET} transients up to its pushout limit, the reference trial "
+        f"included, and {PASS_FAIL_BUDGET} more for its pass-fail limit. A cold search may take {COLD_BUDGET} "
+        f"and {PASS_FAIL_BUDGET}.",
+        "",
+        "| Kind | Bracket | Searches | Transients a search to the pushout limit | Pass-fail transients "
+        "a search | Doublings a search | Within budget |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for kind, label in KINDS.items():
+        for warm in (False, True):
+            start = starts.get((kind, warm))
+            if start is None:
+                continue
+            pushout = start.pushout / start.searches
+            pass_fail = start.pass_fail / start.searches
+            met = pushout <= (WARM_BUDGET if warm else COLD_BUDGET) and pass_fail <= PASS_FAIL_BUDGET
+            lines.append(f"| {label} | {'warm' if warm else 'cold'} | {start.searches} | {pushout:.1f} "
+                         f"| {pass_fail:.1f} | {start.doublings / start.searches:.2f} | {within(met)} |")
+
+    # Budget each cell of each library and its unseen points
+    lines += [
+        "",
+        "## CI budget",
+        "",
+        f"The CI runs on {CI_CORES} cores and may take {CI_BUDGET_SECONDS / 60:g} minutes of wall time. Each "
+        f"cell at each corner may take {BUDGET_SECONDS / 60:g} core-minutes for its characterisation and "
+        f"{UNSEEN_BUDGET_SECONDS / 60:g} for its unseen points. The core-minutes come from the study's records "
+        f"in `build/lib/` and the unseen points' jobs under `build/runs/unseen/`, and the wall minutes of each "
+        f"CI stage from `{CI_TIMES}`, which `.ci/run` writes.",
+        "",
+        "| Library | Cell | Characterisation, core-minutes | Budget | Unseen points, core-minutes | Budget "
+        "| Within budget |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for cost in costs:
+        source = "the kit's plain SPICE" if cost.plain else "the extraction"
+        met = cost.core_seconds <= BUDGET_SECONDS
+        if cost.unseen_seconds is None:
+            unseen_text = "not run, since the study left the library out"
+        else:
+            unseen_text = minutes(cost.unseen_seconds)
+            met = met and cost.unseen_seconds <= UNSEEN_BUDGET_SECONDS
+        lines.append(f"| {cost.corner} on {source} | {cost.cell} | {minutes(cost.core_seconds)} "
+                     f"| {BUDGET_SECONDS / 60:g} | {unseen_text} | {UNSEEN_BUDGET_SECONDS / 60:g} | {within(met)} |")
+    characterisation = sum(cost.core_seconds for cost in costs)
+    gate = sum(cost.unseen_seconds or 0.0 for cost in costs)
+    lines.append(f"| The CI sample | | {minutes(characterisation)} | | {minutes(gate)} | | |")
+
+    # Budget the wall time of the CI stages
+    total = max(times["tests"], times["sample"]) + times["check"] + times["signoff"]
+    lines += [
+        "",
+        "| CI stage | What it runs | Wall minutes |",
+        "|---|---|---|",
+        f"| tests | `make test`, beside the sample build | {minutes(times['tests'])} |",
+        f"| sample | `make sample`, the libraries above with their unseen points | {minutes(times['sample'])} |",
+        f"| check | `make check`, the own checks with the timed paths | {minutes(times['check'])} |",
+        f"| signoff | `signoff run signoff/sample.toml` | {minutes(times['signoff'])} |",
+        f"| CI | the longer of tests and sample, then check and signoff | {minutes(total)} |",
+        "",
+        f"The CI stages took {minutes(total)} minutes against a budget of {CI_BUDGET_SECONDS / 60:g}, which is "
+        f"{'within' if total <= CI_BUDGET_SECONDS else 'past'} it. The set-up before the first stage is left "
+        f"out. On {CI_CORES} cores the sample's {minutes(characterisation + gate)} core-minutes need at least "
+        f"{minutes((characterisation + gate) / CI_CORES)} minutes of its {minutes(times['sample'])}.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def splice(root, bench_part=None, sample_part=None):
+    """Write reports/bench.md from the bench's part and the CI sample's part, keeping
+    from the file the part that is not given; returns the report's path."""
+    path = Path(root) / REPORT
+    old = path.read_text() if path.is_file() else ""
+    head = f"{TITLE}\n\n{INTRO}\n"
+    if old.startswith(head):
+        old = old[len(head):]
+    elif old.startswith("# "):
+        old = old.partition("\n")[2]
+    at = old.find(SAMPLE_HEADING)
+    kept_bench, kept_sample = (old[:at], old[at:]) if at >= 0 else (old, "")
+    parts = [TITLE, INTRO, kept_bench if bench_part is None else bench_part,
+             kept_sample if sample_part is None else sample_part]
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n\n".join(part.strip("\n") for part in parts if part.strip()) + "\n")
+    return path
+
+
+def write_budget(root):
+    """Write the CI sample's sections of reports/bench.md from its records in build/."""
+    root = Path(root).resolve()
+    print("counting the CI sample's searches and its budget from build/", flush=True)
+    text = sample_report(root)
+    path = splice(root, sample_part=text)
+    print(text)
+    print(f"wrote the CI sample's sections of {path.relative_to(root)}", flush=True)

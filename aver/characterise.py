@@ -14,6 +14,10 @@ from .table import Table
 
 DELAY_TOLERANCE = 0.1e-12
 CONSTRAINT_TOLERANCE = measure.STOP
+# The corners' bilinear estimate missed the kit's inner grid points of the CI sample by 46 ps at the median
+CORNER_MISS = 50e-12
+# An estimate over the kit's grid points missed by half its distance from the corners' estimate, at the median
+INTERPOLATED_SHARE = 0.5
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_WINDOW = 1e-9
 
@@ -127,6 +131,48 @@ def corner_estimate(arc, corner_values, points):
         estimates[(i, j)] = ((1 - u) * (1 - v) * corner_values[(0, 0)] + (1 - u) * v * corner_values[(0, last_j)]
                              + u * (1 - v) * corner_values[(last_i, 0)] + u * v * corner_values[(last_i, last_j)])
     return estimates
+
+
+def kit_lines(arc, kit_grid):
+    """The rows and columns of an arc's grid that hold the kit's own values."""
+    kit_1, kit_2 = kit_grid
+    rows = [i for i, value in enumerate(arc.index_1) if on_grid(value, kit_1)]
+    columns = [j for j, value in enumerate(arc.index_2) if on_grid(value, kit_2)]
+    return rows, columns
+
+
+def inner_passes(arc, kit_grid):
+    """A table's inner points in two passes: those on the kit's grid, then those that a
+    refined grid adds. A table on one axis takes every inner point in the first."""
+    inner = [point for point in arc.points() if point not in arc.corners()]
+    if not arc.index_2:
+        return inner, []
+    rows, columns = kit_lines(arc, kit_grid)
+    on_kit = [(i, j) for i, j in inner if i in rows and j in columns]
+    return on_kit, [point for point in inner if point not in on_kit]
+
+
+def grid_estimate(arc, values, rows, columns, points):
+    """Bilinear estimates at points inside the cells of the part grid rows x columns,
+    at every point of which values holds a value."""
+    table = Table([arc.index_1[i] for i in rows], [arc.index_2[j] for j in columns],
+                  [[values[(i, j)] for j in columns] for i in rows])
+    return {(i, j): table.lookup(arc.index_1[i], arc.index_2[j]) for i, j in points}
+
+
+def refined_estimates(arc, values, rows, columns, points):
+    """Centres and half-widths of the warm brackets at the points that a refined grid adds.
+
+    values holds the limits at the kit's grid points, rows x columns. The centre
+    interpolates over all of them, and its expected miss is a share of its distance
+    from the estimate of the table's corners alone. Returns ({point: centre},
+    {point: half-width}).
+    """
+    centres = grid_estimate(arc, values, rows, columns, points)
+    corners = grid_estimate(arc, values, [rows[0], rows[-1]], [columns[0], columns[-1]], points)
+    widths = {point: measure.half_width(INTERPOLATED_SHARE * abs(centres[point] - corners[point]))
+              for point in points}
+    return centres, widths
 
 
 def widest(bends):
@@ -254,7 +300,9 @@ class Characteriser:
         self.root = Path(root)
         self.folder = Path(folder) if folder else self.root / "build" / "runs" / corner.name / kit_cell.name
         check_driver(kit)
-        self.arcs = refined(plan_cell(self.cell), grids or {})
+        arcs = plan_cell(self.cell)
+        self.kit_grids = {arc.name: (arc.index_1, arc.index_2) for arc in arcs}
+        self.arcs = refined(arcs, grids or {})
         delay_loads = [arc.index_2[0] for arc in self.arcs if arc.kind == "delay"]
         self.setting = measure.Setting(
             cell=self.cell,
@@ -359,26 +407,38 @@ class Characteriser:
                 for point, (_, number) in merged.items()}
 
     # constraints
-    def constraint_job(self, arc, number, state, points, tag, warm=None, pass_fail=None):
+    def constraint_job(self, arc, number, state, points, tag, warm=None, pass_fail=None, widths=None):
         deck, scripts = measure.constraint_deck(self.setting, arc, state, self.nodes[state_key(state)], points,
-                                                warm=warm, pass_fail=pass_fail)
+                                                warm=warm, pass_fail=pass_fail, widths=widths)
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts, weight=len(points))
+
+    def twin_entry(self, arc, number, twin, points, tag, searched):
+        """A clocked state's searches at points, each around its parked twin's limit."""
+        warm = {point: searched[arc.name][twin][point].value for point in points}
+        pass_fail = {point: searched[arc.name][twin][point].pass_fail for point in points}
+        return (arc, number, points,
+                self.constraint_job(arc, number, arc.states[number], points, tag, warm, pass_fail))
 
     def sweep_job(self, arc, number, state, skews, tag):
         deck, scripts = measure.sweep_deck(self.setting, arc, state, self.nodes[state_key(state)], skews)
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
-    def corner_limits(self, arcs, everywhere=False, warm=None):
+    def corner_limits(self, arcs, everywhere=False, warm=None, points=None):
         """Each state's limit at the corners of each table, where it needs more than the first.
 
         One parked state is searched at the corners. Every other state, the clocked
         ones included, is then tried once at that limit: where it passes, its own limit
         is no larger, and where it fails, it is searched there too. With everywhere,
-        every point of each table is taken as a corner, and warm, {arc name: {point:
-        centre}}, starts the first state's searches of those arcs warm. Returns
-        {arc name: {state number: {point: Search}}}.
+        every point of each table is taken as a corner, and points, {arc name: [point]},
+        takes the listed points of an arc instead. warm, {arc name: {point: centre}},
+        starts the first state's searches of those arcs warm. Every warm bracket here
+        starts at the floor half-width, around warm's centre or, for a state that fails
+        the first state's limit, around that limit. Returns {arc name: {state number:
+        {point: Search}}}.
         """
         def corners(arc):
+            if points is not None and arc.name in points:
+                return list(points[arc.name])
             return arc.points() if everywhere else arc.corners()
 
         first = {arc.name: next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0)
@@ -420,19 +480,24 @@ class Characteriser:
         """The largest requirement over every state and history at every point of each table.
 
         After the corner limits, the states that hold the largest limit at some corner
-        are searched at the inner points, which on a two-axis table start from a
-        bracket around the bilinear estimate from the corners. A kept clocked state
-        whose parked twin is kept too starts instead from a bracket around the twin's
-        limits, once they are known. Beside them, a pulse-width table's bend is
-        searched, and the kept states are then searched at that new grid point.
+        are searched at the inner points in two passes. On a two-axis table, the inner
+        points on the kit's grid start from a bracket around the bilinear estimate from
+        the corners, and the points that a refined grid adds then start from a narrower
+        one around the interpolation over the kit's grid points. A kept clocked state
+        whose parked twin is kept too follows each pass a batch later, from a bracket at
+        the floor around the twin's limits. Beside the first pass, a pulse-width table's
+        bend is searched, and the kept states are then searched at that new grid point.
         """
         arcs = [arc for arc in self.arcs if arc.kind != "delay"]
         searched = self.corner_limits(arcs)
 
+        # Search the inner points on the kit's grid, and the bends
         batch = []
-        later = []
+        twins = []
         bends = []
         kept = {}
+        passes = {}
+        corner_values = {}
         for arc in arcs:
             values = {number: {point: by_point[point].value if point in by_point else float("-inf")
                                for point in arc.corners()}
@@ -441,39 +506,58 @@ class Characteriser:
             merged = {point: value for point, (value, _) in by_point_largest.items()}
             merged_pass_fail = {point: searched[arc.name][number][point].pass_fail
                                 for point, (_, number) in by_point_largest.items()}
+            corner_values[arc.name] = (merged, merged_pass_fail)
             keep = carried_states(values, CONSTRAINT_TOLERANCE)
             kept[arc.name] = keep
             bends += self.bend_jobs(arc, keep, searched[arc.name])
             self.result.screens[arc.name] = {arc.states[n].label(): {point: (v if v > float("-inf") else None)
                                                                      for point, v in values[n].items()}
                                              for n in values}
-            inner = [point for point in arc.points() if point not in arc.corners()]
+            on_kit, added = passes[arc.name] = inner_passes(arc, self.kit_grids[arc.name])
             for number in keep:
-                if not inner:
+                if not on_kit:
                     continue
                 twin = parked_twin(arc, number)
                 if twin != number and twin in keep:
-                    later.append((arc, number, inner, twin))
+                    twins.append((arc, number, twin))
                     continue
-                warm = corner_estimate(arc, merged, inner) if arc.index_2 else None
-                pass_fail = corner_estimate(arc, merged_pass_fail, inner) if arc.index_2 else None
-                batch.append((arc, number, inner,
-                              self.constraint_job(arc, number, arc.states[number], inner, "inner", warm,
-                                                  pass_fail)))
+                warm = widths = pass_fail = None
+                if arc.index_2:
+                    warm = corner_estimate(arc, merged, on_kit)
+                    widths = {point: measure.half_width(CORNER_MISS) for point in on_kit}
+                    pass_fail = corner_estimate(arc, merged_pass_fail, on_kit)
+                batch.append((arc, number, on_kit,
+                              self.constraint_job(arc, number, arc.states[number], on_kit, "kit.inner", warm,
+                                                  pass_fail, widths)))
         records = self.run([entry[-1] for entry in batch] + [entry[-1] for entry in bends],
-                           "constraints inside the tables of the worst states, and pulse-width bends")
+                           "worst states at the inner points on the kit's grid, and pulse-width bends")
         self.read_constraint_records(batch, records, searched)
 
+        # Search the points that the refined grids add, from the kit's points around them
+        first_pass = batch
         batch = []
-        for arc, number, inner, twin in later:
-            warm = {point: searched[arc.name][twin][point].value for point in inner}
-            pass_fail = {point: searched[arc.name][twin][point].pass_fail for point in inner}
-            batch.append((arc, number, inner,
-                          self.constraint_job(arc, number, arc.states[number], inner, "inner", warm,
-                                              pass_fail)))
-        self.read_constraint_batch(batch, "clocked states inside the tables, around their parked limits", searched)
+        for arc, number, _, _ in first_pass:
+            added = passes[arc.name][1]
+            if not added:
+                continue
+            merged, merged_pass_fail = corner_values[arc.name]
+            own = searched[arc.name][number]
+            known = merged | {point: search.value for point, search in own.items()}
+            known_pass_fail = merged_pass_fail | {point: search.pass_fail for point, search in own.items()}
+            rows, columns = kit_lines(arc, self.kit_grids[arc.name])
+            warm, widths = refined_estimates(arc, known, rows, columns, added)
+            pass_fail = grid_estimate(arc, known_pass_fail, rows, columns, added)
+            batch.append((arc, number, added,
+                          self.constraint_job(arc, number, arc.states[number], added, "refined.inner", warm,
+                                              pass_fail, widths)))
+        batch += [self.twin_entry(arc, number, twin, passes[arc.name][0], "kit.inner", searched)
+                  for arc, number, twin in twins]
+        self.read_constraint_batch(batch, "worst states at the points that the refined grids add, and clocked "
+                                          "states at the kit's inner points", searched)
 
-        batch = []
+        # Search the clocked states at the added points, and every kept state at the bends
+        batch = [self.twin_entry(arc, number, twin, passes[arc.name][1], "refined.inner", searched)
+                 for arc, number, twin in twins if passes[arc.name][1]]
         for arc, slew in self.read_bends(bends, records):
             point = self.add_grid_point(arc, slew, searched[arc.name])
             if point is None:
@@ -481,7 +565,8 @@ class Characteriser:
             for number in kept[arc.name]:
                 batch.append((arc, number, [point],
                               self.constraint_job(arc, number, arc.states[number], [point], "bend")))
-        self.read_constraint_batch(batch, "pulse widths at their bends", searched)
+        self.read_constraint_batch(batch, "clocked states at the points that the refined grids add, and pulse "
+                                          "widths at their bends", searched)
 
         for arc in arcs:
             by_state = {number: {point: search.value for point, search in by_point.items()}

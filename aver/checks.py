@@ -123,8 +123,8 @@ def left_out_and_listed(library, corner, pending):
 
 
 def run(root, selection, plain=None):
-    """Every own check on the libraries of a selection, and on the plain libraries of
-    plain; returns the count of failures.
+    """Every own check on the libraries of a selection, the fixed probe cases included,
+    and on the plain libraries of plain; returns the count of failures.
 
     A check that can't run counts as a failure. The pending list is held against
     every built corner, not only the selection's, since a narrowed run must not let
@@ -170,6 +170,7 @@ def run(root, selection, plain=None):
             print(f"  {'pass' if passed else 'FAIL'} {group:16s} {value:6.1f} %")
             failures += 0 if passed else 1
         failures += unseen.run(root, {corner: cells}, on_plain, dict(pending) if pending is not None else None)
+    failures += unseen.run_cases(root, selection, dict(pending) if pending is not None else None)
     failures += paths.run(root, selection, study.written_plain(root, plain))
     if pending is not None:
         for key in gates_on_pending(pending, set(study.BUILT) | set(selection)):

@@ -1,5 +1,6 @@
 """Measurement decks: delay tables and constraint searches"""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,7 +22,9 @@ REFERENCE_SKEW = 5e-9
 STOP = 0.2e-12
 PASS_FAIL_STOP = 2e-12
 STEP_LIMIT = 40
-WARM_WIDTH = 50e-12
+# Start a warm bracket no narrower than 3 ps: a 6 ps bracket halves to the stop in five steps,
+# and a narrower one saves a step only below 1.6 ps, closer than most estimates come
+WARM_FLOOR = 3e-12
 PASS_FAIL_WARM_WIDTH = 10e-12
 SHIFT_DIGITS = 17
 
@@ -271,8 +274,23 @@ def pushout_limit(arc):
     return arc.degrade
 
 
-def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None):
-    """The vectors that one constraint point's trials and search read."""
+def half_width(miss):
+    """The half-width of a warm bracket around an estimate that is expected to miss by miss.
+
+    A bracket that misses by less than its own width costs one step less than one
+    that holds, so half the expected miss is the cheapest start.
+    """
+    if not math.isfinite(miss) or miss < 0:
+        raise MeasureError(f"an expected miss of {miss} s gives no bracket")
+    return max(WARM_FLOOR, miss / 2)
+
+
+def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None, widths=None):
+    """The vectors that one constraint point's trials and search read.
+
+    widths maps a warm point to the half-width of its first bracket; a warm point
+    without one starts at the floor.
+    """
     i, j = point
     related = setting.ramp(arc.index_1[i])
     if arc.kind == "pulse":
@@ -285,6 +303,9 @@ def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None):
         low, high = cold or (COLD_LOW, COLD_HIGH)
     centre = warm.get(point) if warm else None
     pass_fail_centre = pass_fail.get(point) if pass_fail else None
+    width = (widths or {}).get(point, WARM_FLOOR)
+    if not width >= WARM_FLOOR:
+        raise MeasureError(f"{arc.name} at point {point}: a warm half-width of {width} s lies below the floor")
     return "\n".join([
         f"* point {point}",
         f"let point = {arc.points().index(point)}",
@@ -298,18 +319,22 @@ def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None):
         f"let floor = {spice.number(floor)}",
         f"let warm = {0 if centre is None else 1}",
         f"let centre = {spice.number(centre or 0.0)}",
+        f"let warm_width = {spice.number(width)}",
         f"let pf_warm = {0 if pass_fail_centre is None else 1}",
         f"let pf_centre = {spice.number(pass_fail_centre or 0.0)}",
     ])
 
 
-def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, cold=None, pass_fail=None):
+def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, cold=None, pass_fail=None,
+                    widths=None):
     """One bisection per point of a constraint table, from one state.
 
-    warm maps a point to the centre of its first bracket, and pass_fail to the
-    centre of its first pass-fail bracket; cold replaces the cold bracket of a
-    table that is not a pulse width. trial, when given, stands in for the rendered
-    trial script; the tests use it to drive the search with a known law.
+    warm maps a point to the centre of its first bracket and widths to that
+    bracket's half-width, at least the floor, which is also the default; pass_fail
+    maps a point to the centre of its first pass-fail bracket. cold replaces the
+    cold bracket of a table that is not a pulse width. trial, when given, stands in
+    for the rendered trial script; the tests use it to drive the search with a known
+    law.
     """
     scripts = {
         "record": spice.template("record"),
@@ -322,10 +347,9 @@ def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, c
         f"let pf_stop = {spice.number(PASS_FAIL_STOP)}",
         f"let limit = {STEP_LIMIT}",
         f"let reference_skew = {spice.number(REFERENCE_SKEW)}",
-        f"let warm_width = {spice.number(WARM_WIDTH)}",
         f"let pf_width = {spice.number(PASS_FAIL_WARM_WIDTH)}",
     ]
-    blocks += [point_lines(setting, arc, point, warm, cold, pass_fail) + "\nsearch" for point in points]
+    blocks += [point_lines(setting, arc, point, warm, cold, pass_fail, widths) + "\nsearch" for point in points]
     title = f"constraint {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
     deck = setting.circuit(title, arc.output, setting.load(), nodes)
     return deck + control(setting, "\n\n".join(blocks)), scripts
@@ -342,6 +366,7 @@ class Search:
     pass_fail_low: float | None
     reference: float
     steps: int
+    doublings: int  # times the warm bracket doubled before it held
     at_floor: bool
     trials: list
 
@@ -374,6 +399,9 @@ def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT):
     counted = [trial for trial in trials if not trial["reference"]]
     if steps != len(counted) or steps > limit:
         raise MeasureError(f"{where}: {steps} steps against a limit of {limit}")
+    doublings = whole_count(result.get("doublings"), f"{where}: the doubling count")
+    if doublings >= max(steps, 1):
+        raise MeasureError(f"{where}: {doublings} doublings in {steps} steps")
     low, high = result["lo"], result["hi"]
     at_floor = bool(result["at_floor"])
     if not at_floor and high - low > stop * (1 + 1e-9):
@@ -404,9 +432,18 @@ def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT):
         pass_fail_low=max(pf_failing) if pf_failing else None,
         reference=reference[0]["delay"],
         steps=steps,
+        doublings=doublings,
         at_floor=at_floor,
         trials=[(trial["skew"], bool(trial["push_ok"]), bool(trial["pf_ok"])) for trial in counted],
     )
+
+
+def whole_count(value, what):
+    """A count read from a record, which must be a whole number of 0 or more."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value < 0 or value != int(value):
+        raise MeasureError(f"{what} {value!r} is not a whole number")
+    return int(value)
 
 
 def sweep_deck(setting, arc, state, nodes, skews):

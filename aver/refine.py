@@ -2,103 +2,45 @@
 
 import dataclasses
 import json
-import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise, netlist, study, unseen
+from .grid import GRIDS, GridError, intervals, probe_value, read_grids, read_left_out, write_grids
+from .table import Table
 from .kit import KitLibrary
 
-GRIDS = Path("inputs") / "constraint_grids.toml"
 REPORT = Path("reports") / "grid_refinement.md"
 RECORDS = Path("build") / "refine"
 
-# A probe sits a third of the way into its interval, off the unseen points at the midpoints
-PROBE_SHARE = 1 / 3
-PROBE_DIGITS = 4
-ROUNDS = 1
+ROUNDS = 4
+AXIS_LIMIT = 9
 
-# Each axis gets half of the unseen-point bound, since an unseen point lies inside both axes
+# Each axis gets half of the unseen-point bound, since a gate point at a cell's centre carries both axes' errors
 AXIS_SHARE = 0.5
 
+# CI cost of what the grids do not change, from the two-core CI run of d91c4ed
+CI_CORES = 2
+CI_FIXED_MINUTES = 17
+PLAIN_CORE_MINUTES = 12.6
 
-class RefineError(RuntimeError):
+# Probe kinds: along axis 1 on a grid line of axis 2, along axis 2, and inside a grid cell
+KINDS = ("axis_1", "axis_2", "cell")
+
+
+class RefineError(GridError):
     pass
-
-
-def read_grids(root):
-    """The refined grids of inputs/constraint_grids.toml: {corner: {cell: {arc: (index_1, index_2)}}}.
-
-    A missing file means no table is refined; a garbled one fails.
-    """
-    path = Path(root) / GRIDS
-    if not path.is_file():
-        return {}
-    try:
-        rows = tomllib.loads(path.read_text()).get("grid", [])
-    except tomllib.TOMLDecodeError as error:
-        raise RefineError(f"{path}: {error}") from error
-    grids = {}
-    for number, row in enumerate(rows, 1):
-        try:
-            corner, cell, arc = row["corner"], row["cell"], row["arc"]
-            index_1 = tuple(float(value) for value in row["index_1"])
-            index_2 = tuple(float(value) for value in row["index_2"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise RefineError(f"{path}: grid {number} lacks or garbles {error}") from error
-        if arc in grids.get(corner, {}).get(cell, {}):
-            raise RefineError(f"{path}: grid {number} repeats {arc} of {cell} at {corner}")
-        grids.setdefault(corner, {}).setdefault(cell, {})[arc] = (index_1, index_2)
-    return grids
-
-
-def write_grids(root, grids):
-    """Write every refined grid, in a stable order."""
-    lines = ["# Constraint grids refined by python -m aver refine (aver/refine.py). Generated: rerun",
-             "# the refinement rather than editing. A table not listed keeps the kit's grid.", ""]
-    for corner in sorted(grids):
-        for cell in sorted(grids[corner]):
-            for arc in sorted(grids[corner][cell]):
-                index_1, index_2 = grids[corner][cell][arc]
-                lines += ["[[grid]]", f'corner = "{corner}"', f'cell = "{cell}"', f'arc = "{arc}"',
-                          f"index_1 = [{', '.join(f'{value:g}' for value in index_1)}]",
-                          f"index_2 = [{', '.join(f'{value:g}' for value in index_2)}]", ""]
-    path = Path(root) / GRIDS
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-
-
-def probe_value(low, high):
-    """The probe of an interval, rounded; it never lands on an unseen point or a grid value."""
-    value = round(low + PROBE_SHARE * (high - low), PROBE_DIGITS)
-    if not low < value < high or math.isclose(value, (low + high) / 2, rel_tol=1e-6):
-        raise RefineError(f"the probe of ({low:g}, {high:g}) falls at {value:g}")
-    return value
-
-
-def intervals(index):
-    return list(zip(index[:-1], index[1:]))
-
-
-def line_value(index, values, at):
-    """Linear interpolation along one axis between the two grid values around at."""
-    for (low, high), (below, above) in zip(intervals(index), zip(values[:-1], values[1:])):
-        if low < at < high:
-            share = (at - low) / (high - low)
-            return below + share * (above - below)
-    raise RefineError(f"{at:g} lies inside no interval of {index}")
 
 
 @dataclass
 class Probe:
-    """A direct search off the grid against the table along one axis, in seconds."""
+    """A direct search off the grid against the table's interpolation there, in seconds."""
 
     arc: str
     kind: str
-    axis: int
-    at: float
-    other: float
+    where: str
+    slews: tuple
+    cell: tuple
     table: float
     direct: float
 
@@ -111,108 +53,204 @@ class Probe:
         return AXIS_SHARE * unseen.bound(self.kind, self.direct)
 
     @property
+    def share(self):
+        return abs(self.error) / self.bound
+
+    @property
     def passed(self):
         return abs(self.error) <= self.bound * (1 + 1e-9)
 
 
-def probe_arc(arc, axis, values):
-    """The arc with the probes on one axis and the grid on the other."""
-    if axis == 1:
-        return dataclasses.replace(arc, index_1=tuple(values))
-    return dataclasses.replace(arc, index_2=tuple(values))
+def wanted_probes(index_1, index_2, new_1=None, new_2=None):
+    """The probes of one round on a grid, as (where, (slew 1, slew 2), (cell i, cell j)).
 
-
-def judge(arc, axis, probed, merged, table):
-    """Each probe of an arc on one axis against its table.
-
-    probed is the probe arc, merged {point: (direct value, state)} on its grid, and
-    table {point: value} on the arc's grid.
+    With no new values every interval is probed. Otherwise an edge probe is taken where
+    its interval or its grid line touches a new value, and a cell probe where a side of
+    its cell does.
     """
-    probes = []
-    for (i, j), (direct, _) in sorted(merged.items()):
-        if axis == 1:
-            at, other = probed.index_1[i], arc.index_2[j]
-            line = [table[(row, j)] for row in range(len(arc.index_1))]
-            interpolated = line_value(arc.index_1, line, at)
+    def touched(values, new):
+        return new is None or any(value in new for value in values)
+
+    found = []
+    for i, (low_1, high_1) in enumerate(intervals(index_1)):
+        for j, line in enumerate(index_2):
+            if touched((low_1, high_1), new_1) or touched((line,), new_2):
+                found.append(("axis_1", (probe_value(low_1, high_1), line), (i, min(j, len(index_2) - 2))))
+    for j, (low_2, high_2) in enumerate(intervals(index_2)):
+        for i, line in enumerate(index_1):
+            if touched((low_2, high_2), new_2) or touched((line,), new_1):
+                found.append(("axis_2", (line, probe_value(low_2, high_2)), (min(i, len(index_1) - 2), j)))
+    for i, (low_1, high_1) in enumerate(intervals(index_1)):
+        for j, (low_2, high_2) in enumerate(intervals(index_2)):
+            if touched((low_1, high_1), new_1) or touched((low_2, high_2), new_2):
+                found.append(("cell", (probe_value(low_1, high_1), probe_value(low_2, high_2)), (i, j)))
+    return found
+
+
+def probed_arc(arc, probes):
+    """The arc on the grid of every probe's slews, with the (i, j) of each probe."""
+    index_1 = tuple(sorted({slews[0] for _, slews, _ in probes}))
+    index_2 = tuple(sorted({slews[1] for _, slews, _ in probes}))
+    points = [(index_1.index(slews[0]), index_2.index(slews[1])) for _, slews, _ in probes]
+    return dataclasses.replace(arc, index_1=index_1, index_2=index_2), points
+
+
+def judge(arc, probes, direct, table):
+    """Each probe of an arc against the table's interpolation; direct maps slews to the
+    direct value and table is the arc's written Table."""
+    found = []
+    for where, slews, cell in probes:
+        if slews not in direct:
+            raise RefineError(f"{arc.name}: the probe at {slews} was not searched")
+        found.append(Probe(arc.name, arc.kind, where, tuple(float(slew) for slew in slews), tuple(cell),
+                           float(table.lookup(*slews)), float(direct[slews])))
+    return found
+
+
+def edge_shares(latest, index_1, index_2, cell):
+    """The larger error share of a cell's edge probes on each axis, from the latest
+    probe of each edge in any round."""
+    i, j = cell
+    low_1, high_1 = index_1[i], index_1[i + 1]
+    low_2, high_2 = index_2[j], index_2[j + 1]
+    keys = {"axis_1": [("axis_1", (probe_value(low_1, high_1), line)) for line in (low_2, high_2)],
+            "axis_2": [("axis_2", (line, probe_value(low_2, high_2))) for line in (low_1, high_1)]}
+    return {axis: max((latest[key].share for key in own if key in latest), default=0.0)
+            for axis, own in keys.items()}
+
+
+def insert_missed(grid, probes, latest):
+    """Add each missed probe's slew to its axis, at most AXIS_LIMIT values an axis.
+
+    A missed edge probe adds its slew to its axis. A missed cell probe whose cell has
+    no missed edge probe adds its slew to the axis whose edge probes of that cell
+    missed more. Returns the new grid, the new values of each axis, and the slews that
+    could not be added.
+    """
+    index_1, index_2 = grid
+    add_1, add_2 = set(), set()
+    for probe in probes:
+        if probe.passed:
+            continue
+        if probe.where == "axis_1":
+            add_1.add(probe.slews[0])
+        elif probe.where == "axis_2":
+            add_2.add(probe.slews[1])
+    for probe in probes:
+        if probe.passed or probe.where != "cell":
+            continue
+        i, j = probe.cell
+        edges_1 = [p for p in probes if p.where == "axis_1" and not p.passed and p.slews[0] == probe.slews[0]
+                   and p.slews[1] in (index_2[j], index_2[j + 1])]
+        edges_2 = [p for p in probes if p.where == "axis_2" and not p.passed and p.slews[1] == probe.slews[1]
+                   and p.slews[0] in (index_1[i], index_1[i + 1])]
+        if edges_1 or edges_2:
+            continue
+        shares = edge_shares(latest, index_1, index_2, probe.cell)
+        if shares["axis_2"] > shares["axis_1"]:
+            add_2.add(probe.slews[1])
         else:
-            at, other = probed.index_2[j], arc.index_1[i]
-            line = [table[(i, column)] for column in range(len(arc.index_2))]
-            interpolated = line_value(arc.index_2, line, at)
-        probes.append(Probe(arc.name, arc.kind, axis, float(at), float(other), float(interpolated), float(direct)))
-    return probes
+            add_1.add(probe.slews[0])
+    blocked = []
+    grown = []
+    for index, add in ((index_1, add_1), (index_2, add_2)):
+        room = AXIS_LIMIT - len(index)
+        taken = sorted(add)[:max(room, 0)] if len(add) > room else sorted(add)
+        blocked += sorted(set(add) - set(taken))
+        grown.append(tuple(sorted(set(index) | set(taken))))
+    return (grown[0], grown[1]), (set(grown[0]) - set(index_1), set(grown[1]) - set(index_2)), blocked
 
 
-def characteriser(root, corner_name, cell, path, grids):
+def characteriser(root, corner_name, cell, path, grids, names=None):
+    """A characteriser of the cell's two-axis constraint tables, or of those named."""
     kit = KitLibrary.load(study.kit_path(corner_name))
-    return characterise.Characteriser(kit, kit.cell(cell), study.CORNERS[corner_name], path, root,
+    item = characterise.Characteriser(kit, kit.cell(cell), study.CORNERS[corner_name], path, root,
                                       netlist.read(path, cell).ports, grids=grids)
+    item.arcs = [arc for arc in item.arcs if arc.kind != "delay" and arc.index_2
+                 and (names is None or arc.name in names)]
+    return item
 
 
 def refine_cell(root, corner_name, cell, grids):
-    """Refine the two-axis constraint tables of one cell at one corner; returns the probes
-    of every round as [(round, [Probe])] and updates grids, {arc: (index_1, index_2)}, in place."""
+    """Refine the two-axis constraint tables of one cell at one corner in rounds.
+
+    Each round characterises the tables on their grids, searches every probe directly
+    over every state and history, and adds the slews of the probes that miss. grids,
+    {arc: (index_1, index_2)}, is updated in place. Returns the probes of every round as
+    [(round, [Probe])] and {arc: the worst probe of its last round} for each table that
+    still misses after the last round or at the axis limit.
+    """
     root = Path(root)
     rounds = []
-    wanted = None
     path = study.fresh_netlist(cell, corner_name, root)
+    new = {}
+    latest = {}
+    unresolved = {}
     for number in range(1, ROUNDS + 1):
-        item = characteriser(root, corner_name, cell, path, dict(grids))
+        item = characteriser(root, corner_name, cell, path, dict(grids), set(new) if number > 1 else None)
+        folder = root / "build" / "runs" / "refine" / corner_name / cell / f"round_{number}"
+        item.folder = folder / "tables"
         item.find_states()
         item.constraints()
-        tables = {name: {point: value for point, (value, _, _) in points.items()}
-                  for name, points in item.result.constraints.items()}
-        arcs = [arc for arc in item.arcs if arc.kind != "delay" and arc.index_2]
+        by_arc = {arc.name: arc for arc in item.arcs}
+        tables = {}
+        for name, arc in by_arc.items():
+            values = item.result.constraints[name]
+            tables[name] = Table(arc.index_1, arc.index_2,
+                                 [[values[(i, j)][0] for j in range(len(arc.index_2))]
+                                  for i in range(len(arc.index_1))])
+        if new:
+            print(f"round {number}: probing the intervals beside the new values of {', '.join(sorted(new))}",
+                  flush=True)
+
+        # Search every probe of the tables still refined
+        chosen = {}
+        for name, arc in by_arc.items():
+            new_1, new_2 = new.get(name, (None, None))
+            chosen[name] = wanted_probes(arc.index_1, arc.index_2, new_1, new_2)
+        arcs, points, warm = [], {}, {}
+        for name, probes in chosen.items():
+            arc, listed = probed_arc(by_arc[name], probes)
+            arcs.append(arc)
+            points[name] = listed
+            warm[name] = {point: tables[name].lookup(arc.index_1[point[0]], arc.index_2[point[1]])
+                          for point in listed}
+        item.folder = folder / "probes"
+        searched = item.corner_limits(arcs, warm=warm, points=points)
+
+        # Judge the probes and grow the grids
         found = []
-        for axis in (1, 2):
-            probed_arcs = []
-            for arc in arcs:
-                index = arc.index_1 if axis == 1 else arc.index_2
-                spans = intervals(index) if wanted is None else wanted.get((arc.name, axis), [])
-                if not spans:
-                    continue
-                values = [probe_value(low, high) for low, high in spans]
-                probed = probe_arc(arc, axis, values)
-                probed_arcs.append((arc, probed))
-            if not probed_arcs:
+        new = {}
+        for arc in arcs:
+            by_state = {state: {point: search.value for point, search in by_point.items()}
+                        for state, by_point in searched[arc.name].items() if by_point}
+            merged = characterise.largest(by_state)
+            direct = {(arc.index_1[i], arc.index_2[j]): value for (i, j), (value, _) in merged.items()}
+            probes = judge(arc, chosen[arc.name], direct, tables[arc.name])
+            found += probes
+            for probe in probes:
+                latest[(probe.where, probe.slews)] = probe
+            grid = (by_arc[arc.name].index_1, by_arc[arc.name].index_2)
+            grown, added, blocked = insert_missed(grid, probes, latest)
+            missed = [probe for probe in probes if not probe.passed]
+            if not missed:
                 continue
-            item.folder = root / "build" / "runs" / "refine" / corner_name / cell / f"round_{number}_axis_{axis}"
-            searched = item.corner_limits([probed for _, probed in probed_arcs], everywhere=True)
-            for arc, probed in probed_arcs:
-                by_state = {state: {point: search.value for point, search in by_point.items()}
-                            for state, by_point in searched[probed.name].items() if by_point}
-                merged = characterise.largest(by_state)
-                if set(merged) != set(probed.points()):
-                    raise RefineError(f"{arc.name}: probes {sorted(set(probed.points()) - set(merged))} unsearched")
-                found += judge(arc, axis, probed, merged, tables[arc.name])
-        rounds.append((number, found))
-        wanted = insert_missed(grids, {arc.name: arc for arc in arcs}, found)
+
+            # Keep the grid of a table that can't grow, which the study leaves out
+            if blocked or number == ROUNDS:
+                unresolved[arc.name] = max(missed, key=lambda probe: probe.share)
+                continue
+            grids[arc.name] = grown
+            new[arc.name] = added
         for probe in found:
-            print(f"  round {number} {'pass' if probe.passed else 'miss'} {probe.arc} axis {probe.axis} at "
-                  f"{probe.at:g} ns (other axis {probe.other:g} ns): table {probe.table * 1e12:.1f} ps, direct "
+            print(f"  round {number} {'pass' if probe.passed else 'miss'} {probe.arc} {probe.where} at "
+                  f"({probe.slews[0]:g}, {probe.slews[1]:g}) ns: table {probe.table * 1e12:.1f} ps, direct "
                   f"{probe.direct * 1e12:.1f} ps, error {probe.error * 1e12:+.1f} ps against "
                   f"{probe.bound * 1e12:.1f} ps", flush=True)
-        if not wanted:
+        rounds.append((number, found))
+        if not new:
             break
-    return rounds
-
-
-def insert_missed(grids, arcs, probes):
-    """Insert each missed probe into its axis; returns the new intervals to probe next,
-    {(arc, axis): [(low, high)]}."""
-    missed = {}
-    for probe in probes:
-        if not probe.passed:
-            missed.setdefault((probe.arc, probe.axis), set()).add(probe.at)
-    wanted = {}
-    for (name, axis), values in sorted(missed.items()):
-        arc = arcs[name]
-        index_1, index_2 = grids.get(name, (arc.index_1, arc.index_2))
-        index = index_1 if axis == 1 else index_2
-        grown = tuple(sorted(set(index) | values))
-        grids[name] = (grown, index_2) if axis == 1 else (index_1, grown)
-        spans = [(low, high) for low, high in intervals(grown) if low in values or high in values]
-        wanted[(name, axis)] = spans
-    return wanted
+    return rounds, unresolved
 
 
 def run(root, selection):
@@ -224,27 +262,66 @@ def run(root, selection):
     """
     root = Path(root)
     read_grids(root)
+    read_left_out(root)
     for corner, cells in selection.items():
         for cell in cells:
-            print(f"refining the constraint grids of {cell} at {corner}, up to {ROUNDS} rounds", flush=True)
+            print(f"refining the constraint grids of {cell} at {corner}, up to {ROUNDS} rounds and "
+                  f"{AXIS_LIMIT} values an axis", flush=True)
             own = {}
-            rounds = refine_cell(root, corner, cell, own)
-            grids = read_grids(root)
-            grids.setdefault(corner, {})[cell] = own
-            write_grids(root, grids)
+            rounds, unresolved = refine_cell(root, corner, cell, own)
             record = {"run": study.run_name(root), "corner": corner, "cell": cell,
                       "grids": {arc: list(map(list, grid)) for arc, grid in own.items()},
-                      "rounds": [{"round": number, "probes": [dataclasses.asdict(probe) | {"bound": float(probe.bound),
-                                                                                         "passed": bool(probe.passed)}
-                                                              for probe in probes]} for number, probes in rounds]}
+                      "left_out": {arc: probe_record(probe) for arc, probe in unresolved.items()},
+                      "rounds": [{"round": number, "probes": [probe_record(probe) for probe in probes]}
+                                 for number, probes in rounds]}
             path = root / RECORDS / f"{corner}.{cell}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(record, indent=1))
-            unmet = sum(1 for probe in rounds[-1][1] if not probe.passed)
-            print(f"refined {cell} at {corner}: {len(own)} tables gained points; {unmet} probes of the last round "
-                  f"still miss", flush=True)
+
+            # Print the cost of the grids, then merge them into the file
+            grids = read_grids(root)
+            grids.setdefault(corner, {})[cell] = own
+            print_cost(root, grids, {cell: study.fresh_netlist(cell, corner, root)})
+            left_out = read_left_out(root)
+            left_out.setdefault(corner, {})[cell] = {arc: {"slews": list(probe.slews), "table": probe.table,
+                                                           "direct": probe.direct, "error": probe.error,
+                                                           "bound": probe.bound}
+                                                     for arc, probe in unresolved.items()}
+            write_grids(root, grids, left_out)
+            print(f"refined {cell} at {corner} in {len(rounds)} rounds: {len(own)} tables gained points, "
+                  f"{len(unresolved)} still miss", flush=True)
     write_report(root)
     print(f"wrote {GRIDS} and {REPORT}", flush=True)
+
+
+def probe_record(probe):
+    return dataclasses.asdict(probe) | {"bound": float(probe.bound), "passed": bool(probe.passed)}
+
+
+def print_cost(root, grids, paths):
+    """Print the core-minutes of each sample library on grids, and the two-core CI time.
+
+    paths maps each cell to a netlist of it, which gives the ports; the extraction is the
+    same at every corner, so no other run's extraction is waited for.
+    """
+    total = 0.0
+    for corner, cells in study.SAMPLE.items():
+        items = []
+        kit = KitLibrary.load(study.kit_path(corner))
+        for cell in cells:
+            path = paths.get(cell) or study.fresh_netlist(cell, corner, root)
+            items.append(characterise.Characteriser(kit, kit.cell(cell), study.CORNERS[corner], path, root,
+                                                    netlist.read(path, cell).ports,
+                                                    grids=grids.get(corner, {}).get(cell)))
+        _, transients = study.estimate(items)
+        minutes = transients * study.SECONDS_PER_TRANSIENT / 60
+        total += minutes
+        print(f"  grids imply about {transients} transients, {minutes:.1f} core-minutes, for {', '.join(cells)} "
+              f"at {corner} with its unseen points", flush=True)
+    plain = PLAIN_CORE_MINUTES + total
+    print(f"  the CI sample with its plain library: about {plain:.1f} core-minutes, so about "
+          f"{plain / CI_CORES + CI_FIXED_MINUTES:.0f} minutes of CI on {CI_CORES} cores with "
+          f"{CI_FIXED_MINUTES} minutes for the checks and signoff", flush=True)
 
 
 def write_report(root):
@@ -253,17 +330,25 @@ def write_report(root):
     records = [json.loads(path.read_text()) for path in sorted((root / RECORDS).glob("*.json"))]
     if not records:
         raise RefineError(f"no refinement record in {RECORDS}; run python -m aver refine first")
+    for record in records:
+        if not record.get("rounds") or any(not round_["probes"] for round_ in record["rounds"]):
+            raise RefineError(f"the refinement record of {record.get('cell')} at {record.get('corner')} "
+                              f"has a round without probes")
     runs = "; ".join(f"{record['cell']} at {record['corner']}, the run of {record['run']}" for record in records)
     lines = ["# Constraint grid refinement", "",
              f"This report was written by `python -m aver refine` from its runs of {runs}.", "",
-             "A constraint table starts from the kit's grid. The refinement searches each two-axis table "
-             "directly at probes a third of the way into each interval of one axis, on every grid line of "
-             "the other axis, and compares the table's linear interpolation there. Where a probe misses by "
-             "more than half of the unseen-point bound, the probe's slew joins that axis. The refinement runs "
-             f"{'one round' if ROUNDS == 1 else f'{ROUNDS} rounds, each probing the intervals beside the last points'}"
-             ", and the points that its last round adds are not probed again. The probes never fall on the unseen "
-             "points, which sit at interval midpoints, and the unseen-point gate never feeds the refinement. "
-             "One-axis pulse-width tables are not refined here, since they gain their bend point instead.", "",
+             "Each two-axis constraint table starts from the kit's 3 x 3 grid. In each round the refinement "
+             "characterises the table on its grid and searches it directly, over every state and history, at "
+             "probes a third of the way into every interval of each axis on every grid line of the other axis, "
+             "and once inside every grid cell a third of the way along both axes. A probe misses when the "
+             "table's interpolation there is further from the direct search than half of the unseen-point "
+             "bound. A missed edge probe adds its slew to its axis. A missed cell probe whose cell has no "
+             "missed edge probe adds its slew to the axis whose edge probes of that cell missed more. The next "
+             "round probes every interval beside a new value and every interval along a new grid line. "
+             f"The refinement stops after {ROUNDS} rounds or at {AXIS_LIMIT} values an axis, and a table that "
+             "still misses then is left out of the library. Probes never fall on the unseen points of the gate, "
+             "which sit at interval midpoints, and the gate never feeds the refinement. One-axis pulse-width "
+             "tables are not refined here, since they gain their bend point instead.", "",
              "## Grids", "",
              "| Corner | Arc | index_1 (ns) | index_2 (ns) |", "|---|---|---|---|"]
     for cell in records:
@@ -272,27 +357,48 @@ def write_report(root):
                          f"{', '.join(f'{v:g}' for v in index_2)} |")
         if not cell["grids"]:
             lines.append(f"| {cell['corner']} | every table keeps the kit's grid | | |")
-    lines += ["", "## Probes", "",
-              "| Corner | Round | Probes | Missed | Worst error against its bound |", "|---|---|---|---|---|"]
+    lines += ["", "## Rounds", "",
+              "| Corner | Round | Tables probed | Probes | Missed | Worst error against its bound |",
+              "|---|---|---|---|---|---|"]
     for cell in records:
         for round_ in cell["rounds"]:
             probes = round_["probes"]
-            worst = max(probes, key=lambda probe: abs(probe["table"] - probe["direct"]) / probe["bound"])
-            lines.append(f"| {cell['corner']} | {round_['round']} | {len(probes)} | "
-                         f"{sum(1 for probe in probes if not probe['passed'])} | {worst['arc']} axis "
-                         f"{worst['axis']} at {worst['at']:g} ns: {(worst['table'] - worst['direct']) * 1e12:+.1f} "
-                         f"ps against {worst['bound'] * 1e12:.1f} ps |")
-    lines += ["", "## Probes of each table and axis", "",
-              "| Corner | Arc | Axis | Probes | Missed | Worst error against its bound |", "|---|---|---|---|---|---|"]
+            worst = max(probes, key=share)
+            lines.append(f"| {cell['corner']} | {round_['round']} | {len({probe['arc'] for probe in probes})} | "
+                         f"{len(probes)} | {sum(1 for probe in probes if not probe['passed'])} | "
+                         f"{describe(worst)} |")
+    lines += ["", "## Tables", "",
+              "| Corner | Arc | Rounds | Probes | Missed | Worst error of the last round against its bound |",
+              "|---|---|---|---|---|---|"]
     for cell in records:
-        probes = [probe for round_ in cell["rounds"] for probe in round_["probes"]]
-        for arc, axis in sorted({(probe["arc"], probe["axis"]) for probe in probes}):
-            own = [probe for probe in probes if probe["arc"] == arc and probe["axis"] == axis]
-            worst = max(own, key=lambda probe: abs(probe["table"] - probe["direct"]) / probe["bound"])
-            lines.append(f"| {cell['corner']} | {arc} | {axis} | {len(own)} | "
-                         f"{sum(1 for probe in own if not probe['passed'])} | "
-                         f"{(worst['table'] - worst['direct']) * 1e12:+.1f} ps against {worst['bound'] * 1e12:.1f} ps "
-                         f"at {worst['at']:g} ns, other axis {worst['other']:g} ns |")
+        arcs = sorted({probe["arc"] for round_ in cell["rounds"] for probe in round_["probes"]})
+        for arc in arcs:
+            own = [(round_["round"], [probe for probe in round_["probes"] if probe["arc"] == arc])
+                   for round_ in cell["rounds"]]
+            own = [(number, probes) for number, probes in own if probes]
+            every = [probe for _, probes in own for probe in probes]
+            last = max(own[-1][1], key=share)
+            lines.append(f"| {cell['corner']} | {arc} | {len(own)} | {len(every)} | "
+                         f"{sum(1 for probe in every if not probe['passed'])} | {describe(last)} |")
+    left_out = [(cell["corner"], arc, probe) for cell in records for arc, probe in sorted(cell["left_out"].items())]
+    lines += ["", "## Tables left out", ""]
+    if left_out:
+        lines += ["These tables still missed after the last round, or could not grow past the axis limit, so the "
+                  "study leaves them out of the library and `signoff/pending` lists each with its error.", "",
+                  "| Corner | Arc | Worst probe |", "|---|---|---|"]
+        lines += [f"| {corner} | {arc} | {describe(probe)} |" for corner, arc, probe in left_out]
+    else:
+        lines.append("Every table came within half the unseen-point bound at every probe of its last round.")
     path = Path(root) / REPORT
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def share(probe):
+    return abs(probe["table"] - probe["direct"]) / probe["bound"]
+
+
+def describe(probe):
+    slews = ", ".join(f"{slew:g}" for slew in probe["slews"])
+    return (f"{probe['arc']} {probe['where'].replace('_', ' ')} at ({slews}) ns: "
+            f"{(probe['table'] - probe['direct']) * 1e12:+.1f} ps against {probe['bound'] * 1e12:.1f} ps")

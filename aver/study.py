@@ -8,7 +8,7 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import characterise, compare, jobs, netlist, refine, spice, unseen
+from . import characterise, compare, grid, jobs, netlist, spice, unseen
 from .jobs import SettingError
 from .kit import KitLibrary
 from .libwriter import write_library
@@ -45,7 +45,8 @@ SAMPLE = {
 
 # Expected core seconds per transient and transients per search, from runs of the CI sample
 SECONDS_PER_TRANSIENT = 0.3
-TRANSIENTS_PER_SEARCH = 19
+TRANSIENTS_PER_COLD_SEARCH = 20
+TRANSIENTS_PER_WARM_SEARCH = 15
 TRANSIENTS_PER_BEND = 26
 
 
@@ -136,12 +137,12 @@ def selected_plain(selection):
 def estimate(characterisers):
     """Count searches and transients before a run starts.
 
-    A constraint table is searched at its corners in one state and at its inner
-    points in one state; every other state and history costs two transients a
+    A constraint table is searched cold at its corners in one state and warm at its
+    inner points in one state; every other state and history costs two transients a
     corner, and one of them, such as the clocked twin of the first state, fails
-    there and is searched at each corner. A pulse-width table adds one bend search
-    and one searched point. The unseen points of each table are searched like its
-    corners. Every state runs one preamble in each history that
+    there and is searched warm at each corner. A pulse-width table adds one bend
+    search and one searched point. The gate points of each table are searched warm
+    from the library's value. Every state runs one preamble in each history that
     some run starts from, and the parked ones one capacitance run per input.
     """
     searches = transients = 0
@@ -155,15 +156,16 @@ def estimate(characterisers):
                 transients += len(arc.points()) + (corners * states if states > 1 else 0)
                 continue
             searches += len(arc.points()) + corners
-            transients += (len(arc.points()) + corners) * TRANSIENTS_PER_SEARCH + (states - 1) * corners * 2
+            transients += (corners * TRANSIENTS_PER_COLD_SEARCH + len(arc.points()) * TRANSIENTS_PER_WARM_SEARCH
+                           + (states - 1) * corners * 2)
             if arc.kind == "pulse":
                 searches += 1
-                transients += TRANSIENTS_PER_BEND + TRANSIENTS_PER_SEARCH
+                transients += TRANSIENTS_PER_BEND + TRANSIENTS_PER_WARM_SEARCH
 
-            # Count the unseen points that judge the written table
-            unseen_points = len(unseen.unseen_arc(arc).points())
+            # Count the gate points that judge the written table
+            unseen_points = unseen.point_count(arc, item.cell)
             searches += unseen_points
-            transients += unseen_points * (TRANSIENTS_PER_SEARCH + (states - 1) * 2)
+            transients += unseen_points * (TRANSIENTS_PER_WARM_SEARCH + (states - 1) * 2)
     return searches, transients
 
 
@@ -174,7 +176,7 @@ def run(selection, root, plain=False):
     source = "the kit's plain SPICE" if plain else "the capacitance-only extraction"
 
     # Extract and count first
-    grids = {} if plain else refine.read_grids(root)
+    grids = {} if plain else grid.read_grids(root)
     prepared = []
     expected = 0
     for corner_name, cells in selection.items():
@@ -228,17 +230,30 @@ def run(selection, root, plain=False):
                 print(f"left out {library.relative_to(root)}, which misses {'; '.join(misses)}; "
                       f"kept as {left_out.relative_to(root)} for the report", flush=True)
 
+        # Leave out each table that the refinement could not bring within its bound
+        left_out_tables = [] if misses else refused_tables(root, corner_name, items, plain)
+        for entry in left_out_tables:
+            print(f"left out {entry['arc']} of {entry['cell']} at {corner_name}: after its last round of refinement "
+                  f"the table is {entry['error'] * 1e12:+.2f} ps from a direct search against "
+                  f"{entry['bound'] * 1e12:.2f} ps at ({', '.join(f'{slew:g}' for slew in entry['slews'])}) ns",
+                  flush=True)
+
         # Judge a written library's unseen points, and leave out each table that misses one
-        left_out_tables = []
         if not misses:
-            missed = unseen.missed_tables(unseen.assess(root, corner_name, cells, library, plain))
+            refused = {}
+            for entry in left_out_tables:
+                refused.setdefault(entry["cell"], {})[entry["arc"]] = entry
+            if refused:
+                models = [without_tables(model, refused.get(model.name, {})) for model in models]
+                library.write_text(banner + write_library(kit, LIBRARY_NAME.format(corner=corner_name), models))
+            missed = unseen.missed_tables(unseen.assess(root, corner_name, cells, library, plain, refused))
             if missed:
                 models = [without_tables(model, missed.get(model.name, {})) for model in models]
                 library.write_text(banner + write_library(kit, LIBRARY_NAME.format(corner=corner_name), models))
             for cell, arcs in missed.items():
                 for arc, point in sorted(arcs.items()):
                     left_out_tables.append(dataclasses.asdict(point) | {
-                        "cell": cell, "bound": point.bound, "error": point.error})
+                        "cell": cell, "bound": point.bound, "error": point.error, "by": "unseen points"})
                     print(f"left out {arc} of {cell} at {corner_name}: error {point.error * 1e12:+.2f} ps "
                           f"against {point.bound * 1e12:.2f} ps at its unseen point "
                           f"({', '.join(f'{slew:g}' for slew in point.slews)}) ns", flush=True)
@@ -252,10 +267,32 @@ def run(selection, root, plain=False):
     return written
 
 
+def refused_tables(root, corner, items, plain=False):
+    """The records of the tables that the refinement left out at a corner, with each
+    table's key; the plain library keeps the kit's grids and leaves none out."""
+    if plain:
+        return []
+    refused = grid.read_left_out(root).get(corner, {})
+    found = []
+    for item in items:
+        arcs = {arc.name: arc for arc in item.arcs}
+        for name, entry in sorted(refused.get(item.kit_cell.name, {}).items()):
+            if name not in arcs:
+                raise characterise.CharacteriseError(f"{grid.GRIDS} leaves out {name}, which "
+                                                     f"{item.kit_cell.name} does not have")
+            arc = arcs[name]
+            found.append({"arc": name, "kind": arc.kind, "slews": entry["slews"], "library": entry["table"],
+                          "direct": entry["direct"], "state": "", "table": [arc.pin, arc.related, arc.timing_type,
+                                                                         arc.table],
+                          "cell": item.kit_cell.name, "bound": entry["bound"], "error": entry["error"],
+                          "by": "refinement"})
+    return found
+
+
 def without_tables(model, missed):
-    """A cell model without the tables of missed, {arc name: Point}; a timing group that
-    loses every table goes too."""
-    keys = {point.table for point in missed.values()}
+    """A cell model without the tables of missed, {arc name: record with its table key};
+    a timing group that loses every table goes too."""
+    keys = {tuple(entry["table"]) if isinstance(entry, dict) else entry.table for entry in missed.values()}
     for pin in model.pins:
         kept = []
         for timing in pin.timing:
@@ -285,7 +322,7 @@ def summary(result):
 
     searches = {arc: {state: {str(point): {"value": search.value, "pass_fail": search.pass_fail,
                                            "reference": search.reference, "steps": search.steps,
-                                           "at_floor": search.at_floor}
+                                           "doublings": search.doublings, "at_floor": search.at_floor}
                               for point, search in points.items()}
                       for state, points in states.items()}
                 for arc, states in result.searches.items()}

@@ -1,15 +1,17 @@
 """Unseen-point gate on the constraint tables"""
 
 import dataclasses
+import itertools
 import json
 import math
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, netlist, study
+from . import characterise, grid, netlist, study
 from .kit import KitLibrary, kit_tables
 from .liberty import LibertyError
-from .plan import plan_cell
+from .plan import CONSTRAINT_TYPES
 
 SHARE = 0.05
 FLOOR = 2e-12
@@ -18,9 +20,24 @@ NEAR_ZERO_BOUND = 3e-12
 NEAR_ZERO_KINDS = ("recovery", "removal")
 LEFT_OUT_NAME = "unmet:left_out"
 
+# Two slews within half of the probes' rounding grain, in ns, are one point
+SAME_SLEW = 0.5 * 10 ** -grid.PROBE_DIGITS
+
+CASES = Path("tests") / "cases" / "probe_points.toml"
+CASE_NAME = "unmet:case"
+CASE_FIELDS = ("corner", "cell", "arc", "variables", "slews", "found")
+
 
 class UnseenError(RuntimeError):
     pass
+
+
+# Errors that leave a cell or a case unjudged, which the gate counts as failures
+UNJUDGED = (UnseenError, RuntimeError, ValueError, KeyError, OSError, LibertyError)
+
+
+def shown(slews):
+    return ", ".join(f"{slew:g}" for slew in slews)
 
 
 def unseen_values(index):
@@ -32,13 +49,118 @@ def unseen_values(index):
     return (first,) if len(index) == 2 else (first, last)
 
 
-def unseen_arc(arc):
-    """The arc on a grid of its unseen points alone, so that every point is a table corner.
+def midpoints(index):
+    return [(low + high) / 2 for low, high in grid.intervals(index)]
 
-    The arc must carry the kit's grid, so that the points never move with the written grid.
+
+def axis_values(index):
+    return () if index is None else tuple(float(value) for value in index)
+
+
+def written_axis(index, name):
+    """An axis of a written table, which must rise strictly over two values or more."""
+    values = axis_values(index)
+    if len(values) < 2:
+        raise UnseenError(f"the written {name} {values} has no interval")
+    if not all(math.isfinite(value) for value in values) or any(
+            high <= low for low, high in grid.intervals(values)):
+        raise UnseenError(f"the written {name} {values} does not rise strictly")
+    return values
+
+
+def landing(slew, index):
+    """The grid value of a written axis, or the refinement probe between two of its values,
+    that a slew lands on; None where it lands on neither.
+
+    Every grid that the refinement probed is a subset of the written one, so the probe
+    of every pair of written values is checked, not only of neighbours.
     """
-    return dataclasses.replace(arc, index_1=unseen_values(arc.index_1),
-                               index_2=unseen_values(arc.index_2) if arc.index_2 else ())
+    for value in index:
+        if abs(slew - value) <= SAME_SLEW:
+            return f"the grid value {value:g}"
+    for low, high in itertools.combinations(index, 2):
+        try:
+            probe = grid.probe_value(low, high)
+        except grid.GridError as error:
+            raise UnseenError(str(error)) from error
+        if abs(slew - probe) <= SAME_SLEW:
+            return f"the probe {probe:g} of ({low:g}, {high:g})"
+    return None
+
+
+def gate_points(index_1, index_2, kit_index_1, kit_index_2):
+    """The gate points of a table, as slew tuples in ns, from its written grid and the
+    kit's grid, and the kit points dropped, as (slews, what they land on).
+
+    A one-axis table takes the midpoint of every interval. A two-axis table takes the
+    centres of the grid cells on one diagonal, the shorter axis wrapping round, so that
+    every interval of either axis holds one. Beside them stand the kit's old points, the
+    midpoints of the kit's first and last intervals, taken together in both axes. A
+    centre on a grid value or a probe fails, and a kit point there is dropped.
+    """
+    names = ("index_1", "index_2")
+    axes = [written_axis(index_1, names[0])]
+    kit_axes = [axis_values(kit_index_1)]
+    if bool(axis_values(index_2)) != bool(axis_values(kit_index_2)):
+        raise UnseenError(f"the written table has {2 if axis_values(index_2) else 1} axes and the kit's "
+                          f"{2 if axis_values(kit_index_2) else 1}")
+    if axis_values(index_2):
+        axes.append(written_axis(index_2, names[1]))
+        kit_axes.append(axis_values(kit_index_2))
+
+    # Check the span
+    for axis, kit_axis, name in zip(axes, kit_axes, names):
+        if len(kit_axis) < 2 or kit_axis[0] < axis[0] - SAME_SLEW or kit_axis[-1] > axis[-1] + SAME_SLEW:
+            raise UnseenError(f"the written {name} {axis} does not span the kit's {kit_axis}")
+
+    # Take the diagonal
+    centres = [midpoints(axis) for axis in axes]
+    diagonal = [tuple(along[step % len(along)] for along in centres)
+                for step in range(max(len(along) for along in centres))]
+    for point in diagonal:
+        for slew, axis, name in zip(point, axes, names):
+            found = landing(slew, axis)
+            if found:
+                raise UnseenError(f"the centre ({shown(point)}) ns lands on {found} of {name}")
+
+    # Add the kit's old points
+    points = list(diagonal)
+    dropped = []
+    for point in itertools.product(*(unseen_values(kit_axis) for kit_axis in kit_axes)):
+        found = [f"{what} of {name}" for slew, axis, name in zip(point, axes, names)
+                 if (what := landing(slew, axis))]
+        if found:
+            dropped.append((point, found[0]))
+        elif not any(all(abs(slew - other) <= SAME_SLEW for slew, other in zip(point, held)) for held in points):
+            points.append(point)
+    return sorted(points), dropped
+
+
+def kit_grid(cell, arc):
+    """The kit's (index_1, index_2) of an arc's table, from the planned cell's timing groups."""
+    for group in cell.timing:
+        if (group.pin, group.related_pin, group.timing_type) == (arc.pin, arc.related, arc.timing_type) \
+                and arc.table in group.tables:
+            return group.tables[arc.table]
+    raise UnseenError(f"{cell.name} has no kit table for {arc.name}")
+
+
+def point_count(arc, cell):
+    """How many gate points judge an arc's table on the arc's grid, with the kit's grid
+    from the planned cell."""
+    return len(gate_points(arc.index_1, arc.index_2, *kit_grid(cell, arc))[0])
+
+
+def gate_arc(arc, slews):
+    """The arc on the distinct slews of a list of slew tuples, with the point of each tuple on it."""
+    width = 2 if arc.index_2 else 1
+    if not slews or any(len(point) != width for point in slews):
+        raise UnseenError(f"{arc.name} takes points of {width} slews, not {list(slews)}")
+    index_1 = tuple(sorted({float(point[0]) for point in slews}))
+    index_2 = tuple(sorted({float(point[1]) for point in slews})) if width == 2 else ()
+    points = [(index_1.index(float(point[0])), index_2.index(float(point[1])) if width == 2 else None)
+              for point in slews]
+    return dataclasses.replace(arc, index_1=index_1, index_2=index_2), points
 
 
 def bound(kind, direct):
@@ -88,54 +210,118 @@ def worst(points):
     return max(points, key=lambda point: abs(point.error) / point.bound)
 
 
-def direct_limits(root, corner_name, cell, plain=False, library=None, left_out=()):
-    """Direct searches at every table's unseen points on the corner netlist, or with
-    plain on the kit's plain SPICE that the plain library was characterised on.
+def table_key(arc):
+    return (arc.pin, arc.related, arc.timing_type, arc.table)
 
-    The first state's search at each point starts from a warm bracket around the
-    value that library interpolates there, and widens it by doubling until both of
-    its ends hold, as the characteriser's own inner points do; a table that library
-    lacks starts cold. The arcs named in left_out are not searched. Returns (arc,
-    {point: (value in s, state label)}) for each other constraint arc, with each
-    point the largest requirement over every state and history.
-    """
-    root = Path(root)
+
+def written_tables(library, cell):
+    """The tables of a cell in a written library and the library's time unit in s."""
+    try:
+        written = KitLibrary.load(library)
+        return kit_tables(written, cell).tables, written.units.time.scale
+    except (LibertyError, OSError, KeyError) as error:
+        raise UnseenError(f"{library}: {error}") from error
+
+
+def characteriser(root, corner_name, cell, plain, folder):
+    """A characteriser of a cell on the netlist that its library was characterised on,
+    with its runs under build/runs/<folder>/."""
     kit = KitLibrary.load(study.kit_path(corner_name))
-    folder = Path("plain", corner_name) if plain else Path(corner_name)
-    path = root / "build" / "netlists" / folder / f"{cell}.sp"
+    source = Path("plain", corner_name) if plain else Path(corner_name)
+    path = root / "build" / "netlists" / source / f"{cell}.sp"
     if not path.is_file():
         raise UnseenError(f"{path} is missing; build the library first")
     item = characterise.Characteriser(kit, kit.cell(cell), study.CORNERS[corner_name], path, root,
                                       netlist.read(path, cell).ports)
-    item.folder = root / "build" / "runs" / "unseen" / folder / cell
+    item.folder = root / "build" / "runs" / folder / source / cell
+    return item
+
+
+def search_slews(item, slews, library=None):
+    """Direct searches of a characteriser's cell at the listed points of each arc,
+    {arc name: [slews]}, over every state and history.
+
+    The first state's search at each point starts from a warm bracket around the value
+    that library interpolates there, and widens it by doubling until both of its ends
+    hold, as the characteriser's own inner points do; a table that library lacks starts
+    cold. Returns ([(arc, {point: (value in s, state label)})], time unit in s), with
+    each arc on the distinct slews of its points and each point the largest requirement
+    over every state and history.
+    """
+    planned = {arc.name: arc for arc in item.arcs if arc.kind != "delay"}
+    unknown = sorted(set(slews) - set(planned))
+    if unknown:
+        raise UnseenError(f"{item.kit_cell.name} has no constraint table {', '.join(unknown)}")
+    if not slews:
+        return [], item.kit.units.time.scale
+
+    # Place the points
+    arcs = []
+    points = {}
+    for name, listed in slews.items():
+        arc, points[name] = gate_arc(planned[name], listed)
+        arcs.append(arc)
+
+    # Search every state and history
+    warm = library_values(library, item.kit_cell.name, arcs, points) if library else None
     item.find_states()
-    arcs = [unseen_arc(arc) for arc in plan_cell(item.cell) if arc.kind != "delay" and arc.name not in left_out]
-    searched = item.corner_limits(arcs, warm=library_values(library, cell, arcs) if library else None)
+    searched = item.corner_limits(arcs, warm=warm, points=points)
+
+    # Take the largest requirement
     found = []
     for arc in arcs:
         by_state = {number: {point: search.value for point, search in by_point.items()}
                     for number, by_point in searched[arc.name].items() if by_point}
         merged = characterise.largest(by_state)
-        if set(merged) != set(arc.points()):
-            raise UnseenError(f"{arc.name}: unseen points {sorted(set(arc.points()) - set(merged))} unsearched")
+        if set(merged) != set(points[arc.name]):
+            raise UnseenError(f"{arc.name}: points {sorted(set(points[arc.name]) - set(merged))} unsearched")
         found.append((arc, {point: (value, arc.states[number].label()) for point, (value, number) in merged.items()}))
-    return found, kit.units.time.scale
+    return found, item.kit.units.time.scale
 
 
-def library_values(library, cell, arcs):
-    """{arc name: {point: value in s}} that a written library interpolates at each arc's points."""
-    try:
-        written = KitLibrary.load(library)
-        tables = kit_tables(written, cell).tables
-    except (LibertyError, OSError, KeyError) as error:
-        raise UnseenError(f"{library}: {error}") from error
+def direct_limits(root, corner_name, cell, plain=False, library=None, left_out=()):
+    """Direct searches at every table's gate points on the corner netlist, or with plain
+    on the kit's plain SPICE that the plain library was characterised on.
+
+    The gate points come from the grid of each table as library writes it, beside the
+    kit's old points, and a kit point that lands on a grid value or a probe is dropped
+    with a line that says so. The arcs named in left_out are not searched. Returns
+    (arc, {point: (value in s, state label)}) for each other constraint arc, as
+    search_slews does, and the time unit in s.
+    """
+    if library is None:
+        raise UnseenError("the gate points come from the written library, and none was given")
+    root = Path(root)
+    item = characteriser(root, corner_name, cell, plain, "unseen")
+    tables, _ = written_tables(library, cell)
+    slews = {}
+    for arc in item.arcs:
+        if arc.kind == "delay" or arc.name in left_out:
+            continue
+        table = tables.get(table_key(arc))
+        if table is None:
+            raise UnseenError(f"{library}: no {arc.table} table of {arc.timing_type} {arc.related} to {arc.pin}")
+        try:
+            slews[arc.name], dropped = gate_points(table.index_1, table.index_2, arc.index_1, arc.index_2)
+        except UnseenError as error:
+            raise UnseenError(f"{library}: {arc.name}: {error}") from error
+        for point, what in dropped:
+            print(f"  dropped the kit point ({shown(point)}) ns of {arc.name}: it lands on {what}", flush=True)
+    return search_slews(item, slews, library)
+
+
+def library_values(library, cell, arcs, points=None):
+    """{arc name: {point: value in s}} that a written library interpolates at each arc's
+    points, or at those of points, {arc name: [point]}, where it lists the arc."""
+    tables, scale = written_tables(library, cell)
     values = {}
     for arc in arcs:
-        table = tables.get((arc.pin, arc.related, arc.timing_type, arc.table))
+        table = tables.get(table_key(arc))
         if table is None:
             continue
+        listed = (points or {}).get(arc.name, arc.points())
         values[arc.name] = {(i, j): table.lookup(*((arc.index_1[i],) if j is None else (arc.index_1[i], arc.index_2[j])))
-                            * written.units.time.scale for i, j in arc.points()}
+                            * scale for i, j in listed}
     return values
 
 
@@ -155,7 +341,7 @@ def compare(found, library, cell, time_unit, left_out=None):
     for arc, by_point in found:
         if arc.name in left_out:
             continue
-        key = (arc.pin, arc.related, arc.timing_type, arc.table)
+        key = table_key(arc)
         if key not in tables:
             raise UnseenError(f"{library}: no {arc.table} table of {arc.timing_type} {arc.related} to {arc.pin}")
         table = tables[key]
@@ -184,12 +370,15 @@ def missed_tables(points_by_cell):
     return missed
 
 
-def assess(root, corner, cells, library, plain=False):
-    """Every unseen point of each cell of a written library: {cell: [Point]}."""
+def assess(root, corner, cells, library, plain=False, left_out=None):
+    """Every unseen point of each cell of a written library: {cell: [Point]}. The tables
+    of left_out, {cell: {arc name: record with its table key}}, must be absent from the
+    library and are neither searched nor judged."""
     found = {}
     for cell in cells:
-        limits, time_unit = direct_limits(root, corner, cell, plain, library)
-        found[cell] = compare(limits, library, cell, time_unit)
+        skipped = (left_out or {}).get(cell, {})
+        limits, time_unit = direct_limits(root, corner, cell, plain, library, skipped)
+        found[cell] = compare(limits, library, cell, time_unit, skipped)
     return found
 
 
@@ -241,7 +430,7 @@ def run(root, selection, plain=False, pending=None):
                 left_out = left_out_tables(library).get(cell, {})
                 found, time_unit = direct_limits(root, corner, cell, plain, library, left_out)
                 points = compare(found, library, cell, time_unit, left_out)
-            except (UnseenError, RuntimeError, ValueError, KeyError, OSError) as error:
+            except UNJUDGED as error:
                 print(f"FAIL {cell} at {corner}: the unseen points can't be judged: {error}")
                 failures += 1
                 continue
@@ -251,13 +440,12 @@ def run(root, selection, plain=False, pending=None):
                 key = left_out_key(corner, cell, arc)
                 listed = pending is not None and key in pending
                 print(f"  {'left out' if listed else 'FAIL'} {arc}: error {entry['error'] * 1e12:+.2f} ps against "
-                      f"{entry['bound'] * 1e12:.2f} ps at ({', '.join(f'{slew:g}' for slew in entry['slews'])}) ns"
+                      f"{entry['bound'] * 1e12:.2f} ps at ({shown(entry['slews'])}) ns"
                       f"{', and signoff/pending lists ' + key if listed else ', and signoff/pending lacks ' + key}")
                 failures += 0 if listed else 1
 
             for point in points:
-                slews = ", ".join(f"{slew:g}" for slew in point.slews)
-                print(f"  {'pass' if point.passed else 'FAIL'} {point.arc} at ({slews}) ns: library "
+                print(f"  {'pass' if point.passed else 'FAIL'} {point.arc} at ({shown(point.slews)}) ns: library "
                       f"{point.library * 1e12:.2f} ps, direct {point.direct * 1e12:.2f} ps, error "
                       f"{point.error * 1e12:+.2f} ps against {point.bound * 1e12:.2f} ps")
                 failures += 0 if point.passed else 1
@@ -287,3 +475,193 @@ def stale_rows(root, selection, pending):
         if corner in selection and arc not in left_out_tables(study.library_path(root, corner)).get(cell, {}):
             stale.append(key)
     return stale
+
+
+@dataclass(frozen=True)
+class Case:
+    """A fixed arc-point that a review found past its bound, judged at every make check."""
+
+    corner: str
+    cell: str
+    arc: str
+    variables: tuple
+    slews: tuple
+    found: str
+
+    @property
+    def key(self):
+        return f"{CASE_NAME}:{self.corner}/{self.cell}/{self.arc}/{'_'.join(f'{slew:g}' for slew in self.slews)}"
+
+
+def read_cases(path):
+    """The cases of a case file; a missing file, a garbled case or a case that stands twice fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise UnseenError(f"{path} is missing")
+    try:
+        rows = tomllib.loads(path.read_text()).get("case")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise UnseenError(f"{path}: {error}") from error
+    if not isinstance(rows, list) or not rows:
+        raise UnseenError(f"{path} holds no [[case]]")
+    cases = []
+    for number, row in enumerate(rows, 1):
+        where = f"{path}: case {number}"
+        if not isinstance(row, dict) or set(row) != set(CASE_FIELDS):
+            raise UnseenError(f"{where} must give exactly {', '.join(CASE_FIELDS)}")
+        if not all(isinstance(row[name], str) and row[name].strip() for name in ("corner", "cell", "arc", "found")):
+            raise UnseenError(f"{where}: corner, cell, arc and found must be text")
+        slews, variables = row["slews"], row["variables"]
+        if not isinstance(slews, list) or len(slews) not in (1, 2) or not all(
+                isinstance(slew, (int, float)) and not isinstance(slew, bool) and math.isfinite(slew) and slew > 0
+                for slew in slews):
+            raise UnseenError(f"{where}: slews must be one or two positive numbers in ns")
+        if not isinstance(variables, list) or len(variables) != len(slews) or not all(
+                isinstance(variable, str) for variable in variables):
+            raise UnseenError(f"{where}: variables must name the table's variable of each slew")
+        case = Case(row["corner"], row["cell"], row["arc"], tuple(variables), tuple(float(slew) for slew in slews),
+                    row["found"])
+        if any(held.key == case.key for held in cases):
+            raise UnseenError(f"{where} repeats {case.key}")
+        cases.append(case)
+    return cases
+
+
+def case_table(kit, case):
+    """The key of a case's table, after checking the case's arc and the variables of its
+    slews against the kit's table."""
+    for group in kit.cell(case.cell).timing:
+        kind = CONSTRAINT_TYPES.get(group.timing_type)
+        for table, where in group.tables.items():
+            if kind is None or f"{kind}_{group.related_pin}_{group.pin}_{table}" != case.arc:
+                continue
+            template = kit.templates.get(where.template)
+            variables = tuple(template.variables) if template else ()
+            if variables != case.variables:
+                raise UnseenError(f"the kit's {case.arc} table has the variables {variables}, "
+                                  f"not {case.variables}")
+            return (group.pin, group.related_pin, group.timing_type, table)
+    raise UnseenError(f"the kit's {case.cell} has no constraint table {case.arc}")
+
+
+def case_search(root, corner, cell, slews, library):
+    """Direct searches at the points of cases, {arc name: [slews]}, as the gate searches,
+    with the runs under build/runs/cases/."""
+    return search_slews(characteriser(root, corner, cell, False, "cases"), slews, library)
+
+
+def inside_grid(case, table, library):
+    """Check that the written library has a case's table, with the case's slews inside its grid."""
+    if table is None:
+        raise UnseenError(f"{library}: no table of {case.arc}")
+    for slew, index in zip(case.slews, (table.index_1, table.index_2)):
+        if not index[0] < slew < index[-1]:
+            raise UnseenError(f"the slew {slew:g} ns lies outside the written grid ({index[0]:g}, {index[-1]:g})")
+
+
+def judge_cases(root, corner, cell, cases, library):
+    """The Point of each case of one cell at one corner, against the corner's written library."""
+    slews = {}
+    for case in cases:
+        slews.setdefault(case.arc, []).append(case.slews)
+    found, time_unit = case_search(root, corner, cell, slews, library)
+    points = compare(found, library, cell, time_unit)
+    matched = []
+    for case in cases:
+        at = [point for point in points if point.arc == case.arc and len(point.slews) == len(case.slews)
+              and all(abs(slew - other) <= SAME_SLEW for slew, other in zip(point.slews, case.slews))]
+        if len(at) != 1:
+            raise UnseenError(f"{case.key}: the search gave {len(at)} points there")
+        matched.append(at[0])
+    return matched
+
+
+def run_cases(root, selection, pending=None):
+    """The fixed cases of tests/cases/probe_points.toml against the written libraries of a
+    selection; returns the count of failures.
+
+    Each case is searched directly over every state and history, as the gate searches,
+    and held to the gate's bound. A case that misses needs its row in pending, {key:
+    reason}, and a case that passes must have none. A case that can't be searched or
+    compared, a row that names no case, and a missing or garbled case file each fail. A
+    case of a built cell and corner outside the selection is not judged.
+    """
+    root = Path(root)
+    rows = pending or {}
+    print(f"probe cases of {CASES} (5 % or 2 ps, whichever is larger; 3 ps for recovery and removal "
+          f"within 60 ps of zero)", flush=True)
+    try:
+        cases = read_cases(root / CASES)
+    except UnseenError as error:
+        print(f"FAIL the probe cases can't be read: {error}")
+        print("probe cases: 1 failed")
+        return 1
+    failures = 0
+    groups = {}
+    for case in cases:
+        groups.setdefault((case.corner, case.cell), []).append(case)
+    for (corner, cell), group in groups.items():
+        if cell not in study.BUILT.get(corner, []):
+            for case in group:
+                print(f"  FAIL {case.key}: {cell} is not built at {corner}")
+            failures += len(group)
+            continue
+        if cell not in selection.get(corner, []):
+            for case in group:
+                print(f"  not judged {case.key}: {cell} at {corner} lies outside this selection")
+            continue
+
+        # Check each case against the kit and the written grid
+        library = study.library_path(root, corner)
+        try:
+            if not library.is_file():
+                raise UnseenError(f"{library.relative_to(root)} is missing")
+            kit = KitLibrary.load(study.kit_path(corner))
+            tables, _ = written_tables(library, cell)
+        except UNJUDGED as error:
+            for case in group:
+                print(f"  FAIL {case.key}: the case can't be judged: {error}")
+            failures += len(group)
+            continue
+        sound = []
+        for case in group:
+            try:
+                inside_grid(case, tables.get(case_table(kit, case)), library)
+                sound.append(case)
+            except UNJUDGED as error:
+                print(f"  FAIL {case.key}: the case can't be judged: {error}")
+                failures += 1
+
+        # Search and compare
+        try:
+            points = judge_cases(root, corner, cell, sound, library) if sound else []
+        except UNJUDGED as error:
+            for case in sound:
+                print(f"  FAIL {case.key}: the case can't be judged: {error}")
+            failures += len(sound)
+            continue
+
+        # Hold each miss to its row
+        for case, point in zip(sound, points):
+            listed = case.key in rows
+            line = (f"{case.arc} of {cell} at {corner} at ({shown(case.slews)}) ns: library "
+                    f"{point.library * 1e12:.2f} ps, direct {point.direct * 1e12:.2f} ps, error "
+                    f"{point.error * 1e12:+.2f} ps against {point.bound * 1e12:.2f} ps")
+            if point.passed and listed:
+                print(f"  FAIL {line}, and it passes, so remove {case.key} from signoff/pending")
+            elif point.passed:
+                print(f"  pass {line}")
+            elif listed:
+                print(f"  missed {line}, and signoff/pending lists {case.key}")
+            else:
+                print(f"  FAIL {line}, and signoff/pending lacks {case.key}")
+            failures += 1 if point.passed == listed else 0
+
+    # Fail a row that names no case
+    keys = {case.key for case in cases}
+    for key in sorted(rows):
+        if key.startswith(CASE_NAME + ":") and key not in keys:
+            print(f"FAIL {key}: no case of {CASES} has this key, so remove its row from signoff/pending")
+            failures += 1
+    print(f"probe cases: {failures} failed")
+    return failures

@@ -190,9 +190,10 @@ Second review
      - Refine the grid with a separate set of points; keep the gate's points off every grid
        value, one in every interval
      - ``make refine`` probes a third of the way into each interval, never at a midpoint, and
-       ``tests/test_refine.py``; ``test_a_point_on_the_written_grid_fails`` for a gate point on
-       a grid value. The gate keeps the architecture's fixed points, so the refined intervals
-       that hold none of them are not judged, and ``signoff/pending`` lists that part
+       ``tests/test_refine.py``. The gate takes its points from each table's written grid, one
+       in every interval of either axis, and no point on a grid value or a refinement probe:
+       the tests of ``gate_points`` in ``tests/test_unseen.py`` on a 5 x 5, a 5 x 4 and a
+       one-axis grid, and the gate on the CI sample in ``make check``
    * - 4
      - The pooled constraint median passes with 57 % of its entries from setup and hold alone,
        by the second review's count over the six cells
@@ -257,6 +258,58 @@ own checks and the first-use path.
      - ``--cell`` and ``--corner``, one-line errors before any job starts, an interrupt that
        kills the pool and keeps every finished job
      - ``tests/test_cli.py`` and ``tests/test_jobs.py``
+
+Third review
+------------
+
+The third review read the plan's change for refinement to the bound, gate points on the
+written grid and the plain library by arc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - An aged corner that took every grid of its fresh base corner would keep the fresh bend
+       of each pulse-width table, so the change check would see a library change of 2.6 ps
+       where the direct change is zero
+     - high
+     - An aged corner takes only the two-axis grids of its base corner, and each pulse-width
+       table takes its bend from the corner's own run
+     - Not built yet, since no aged corner is built; the change check on
+       tt_100C_1v80_vth_10y will cover it
+   * - 19
+     - Refinement could converge while the gate failed at cell centres, where the curvatures of
+       both axes add, and rounds that probed only new intervals left old intervals on a new
+       grid line unprobed
+     - high
+     - One probe inside every grid cell at a third of both axes, and every interval of a new
+       grid line probed in the next round
+     - ``test_the_first_round_probes_every_interval_and_cell``,
+       ``test_a_later_round_probes_only_beside_new_values`` and
+       ``test_a_cell_probe_that_alone_misses_joins_the_axis_whose_edges_missed_more``; the
+       rounds of the report Constraint grid refinement and the gate on the CI sample
+   * - 20
+     - Gate points on both diagonals beside the kit's points would take about 80 searches a
+       corner and push the two-core CI past its limit
+     - high
+     - One wrapped diagonal beside the kit's points, a CI budget written line by line from
+       measured costs, and ``make refine`` printing the CI time that its grids imply
+     - The CI budget of the report Benchmark of one cell at one corner, from the two-core CI
+       run that it names
+   * - 21
+     - The whole-study budget of 16 core-hours was about a third of what the refined grids and
+       the gate need
+     - medium
+     - 15 core-minutes a cell-corner for the characterisation and 5 for its unseen points,
+       about 40 core-hours for the study, with refinement rounds counted on top
+     - The searches and CI budget of the report Benchmark of one cell at one corner;
+       ``signoff/pending`` lists each budget that is not met
 
 Later findings
 --------------

@@ -185,17 +185,24 @@ The search first takes the reference trial, then brackets the limit and bisects 
 limit until the bracket is 0.2 ps wide. It then bisects to the pass-fail limit at 2 ps, inside
 the part of its own trials that fail the pushout criterion. The written value is the pushout
 limit, and it must lie on the passing side of the pass-fail limit. A search fails if it takes
-more than 40 steps, or if its bracket does not hold.
+more than 40 steps, or if its bracket does not hold. Each search records its steps to the
+pushout limit and how often its warm bracket doubled, and ``make bench`` counts both by kind of
+search.
 
 ================  ===========================================================================
 Bracket           Use
 ================  ===========================================================================
 Cold              -1.5 ns to 2.5 ns, where no centre is known, such as at the corner points of
                   each table
-Warm              50 ps either side of a centre, doubled until it holds. The centre is the
-                  first state's limit for a state that fails there, the bilinear estimate from
-                  the table's corners at the inner points of a two-axis table, and the parked
-                  twin's limit at the inner points of a clocked state
+Warm              A half-width either side of a centre, doubled until both ends hold. The
+                  half-width is half of the estimate's expected miss and at least 3 ps. At
+                  the inner points on the kit's grid the centre is the bilinear estimate from
+                  the table's corners, whose expected miss is 50 ps. At the points that a
+                  refined grid adds, searched next, the centre interpolates over every kit
+                  point, and its expected miss is half its distance from the corners'
+                  estimate. The parked twin's limit for a clocked state, the first state's
+                  limit for a state that fails there, and the library's value at a gate
+                  point take the 3 ps floor
 Ramp floor        A pulse width starts at the full driver ramp (slew / 0.6 between the 50 %
                   points); where the cell works there, that width is written as the floor
 ================  ===========================================================================
@@ -234,22 +241,32 @@ them, and writes the grids to ``inputs/constraint_grids.toml``. The study reads 
 table that it does not list keeps the kit's grid. The file is generated, so rerun the refinement
 rather than editing it, and commit it with the libraries that it shapes.
 
-The refinement works on each two-axis table of each built cell and corner on the extraction.
+The refinement works in rounds on each two-axis table of each built cell and corner on the
+extraction, starting from the kit's 3 x 3 grid.
 
-1. It characterises the constraint tables on the current grid.
-2. On each axis it places one probe a third of the way into each interval, on every grid line
-   of the other axis, and searches it directly over every state and history, as the gate does.
-3. It compares each probe with the table's straight line along that axis. The bound is half of
-   the unseen-point bound at the probe's direct value, since an unseen point lies inside both
-   axes and can collect the error of each.
-4. A probe that misses joins its axis as a grid point.
+1. It characterises the constraint tables on their current grids.
+2. It places probes a third of the way into each interval of one axis, on every grid line of
+   the other axis, and one probe inside each grid cell, a third of the way along both axes.
+   Each probe is searched directly over every state and history, as the gate does.
+3. It compares each probe with the table's interpolation there. The bound is half of the
+   unseen-point bound at the probe's direct value, because a gate point at a cell's centre
+   collects the error of both axes.
+4. A missed edge probe adds its slew to its axis. A missed cell probe whose cell has no missed
+   edge probe adds its slew to the axis whose edge probes of that cell came nearer their bound.
+5. The next round probes every interval beside a new value and every interval along a new grid
+   line, with the cells between them.
 
-``aver/refine.py`` runs one round, so the points that it adds are not probed again. A second
-round, which would probe the intervals beside the new points, grows most tables of dfrtp_1
-further than the CI sample can build in its time. ``reports/grid_refinement.md`` lists the grid
-of each refined table and, per table and axis, the probes, the misses and the worst error. The probes sit at a third of an interval and the unseen points at its midpoint, so no
-probe is ever an unseen point, and the gate's results never enter the refinement. One-axis
-pulse-width tables are not refined, since they gain their bend point instead.
+The refinement stops when a round misses nothing, after 4 rounds, or when an axis would pass 9
+values. A table that still misses then is written to the grids file as ``left_out`` with its
+worst probe, and the study leaves it out of the library as it does a table that misses the gate.
+Before it writes the file, ``make refine`` prints the core-minutes that the grids imply for each
+library of the CI sample and the two-core CI time.
+
+``reports/grid_refinement.md`` lists each round with its probes and misses, each table's final
+grid and worst probe of its last round, and the tables left out. The probes sit at a third of an
+interval and the gate points at interval midpoints, so no probe is ever a gate point, and the
+gate's results never enter the refinement. One-axis pulse-width tables are not refined, since
+they gain their bend point instead.
 
 The refined grids keep every value of the kit's grid with the same ends, so the kit comparison
 still finds every kit point. A grid file that drops a kit value, moves an end, names an arc that
@@ -279,17 +296,31 @@ Timed paths                 The arrival of each fixed path of the reset tree in 
                             within 10 % of OpenSTA's path delay, at every corner
 ==========================  =================================================================
 
-The unseen points of a table are the midpoints of the first and the last interval of each index
-of the kit's grid, taken together in both axes, so dfrtp_1 has 30 of them. The check searches
-each one on the netlist that the library was characterised on, with the characteriser's own
-search. One state starts from a warm bracket of 50 ps either side of the library's value there,
-doubled until both of its ends hold, as the inner points of a table do, and every other state
-and history is tried at its limit and searched where it fails there. The check takes the
+The unseen points of a table come from its written grid. A one-axis table takes the midpoint of
+every interval. A two-axis table takes the centres of the grid cells on one diagonal, with the
+shorter axis wrapping round, so that every interval of either axis holds one. Beside them stand
+the points that the kit's grid gave before refinement, the midpoints of its first and last
+intervals taken together in both axes, so a refined table is judged at every point that it was
+judged at before. On dfrtp_1's 5 x 5 grid of 0.01, 0.1733, 0.5, 0.8333 and 1.5 ns these are the
+four centres at 0.0917, 0.3367, 0.6667 and 1.1667 ns on both axes, and the four kit points at
+0.255 and 1.0 ns. No gate point is a grid value or a refinement probe. A kit point that lands on
+one is dropped and the check says so, and a centre that lands on one fails.
+
+The check searches each point on the netlist that the library was characterised on, with the
+characteriser's own search. One state starts from a warm bracket around the library's value
+there, doubled until both of its ends hold, as the inner points of a table do, and every other
+state and history is tried at its limit and searched where it fails there. The check takes the
 largest requirement, as a table does, and compares the written library's bilinear
-interpolation. A point that lies on a grid value of the written table is not
-unseen, so it fails the check, as does a library, table or search that is missing. The check
-writes ``<corner>.unseen.json`` beside each library, and ``make report`` turns the records into
+interpolation. A library, table or search that is missing fails the check. The check writes
+``<corner>.unseen.json`` beside each library, and ``make report`` turns the records into
 ``reports/unseen_points.md``.
+
+``tests/cases/probe_points.toml`` holds four further points, where a probe of the libraries at
+random off-grid slews found setup on a rising D and hold on a falling D past the bound. The
+check searches them in the same way and compares each with its library. A case that misses is a
+listed miss, which does not fail the check while ``signoff/pending`` lists it as
+``unmet:case:<corner>/<cell>/<arc>/<slew_1>_<slew_2>`` with its error. A miss without its row,
+a row whose case passes, and a case that can't be searched each fail.
 
 The study runs the same searches as soon as it has written a library. A table with a point past
 its bound is left out of the library, and the study's record gives its worst point with the

@@ -1,10 +1,11 @@
 """The search with one deck per step, driven by trials of known law"""
 
+import json
 import math
 
 import pytest
 
-from aver import bench, measure, spice
+from aver import bench, measure, spice, study
 from aver.bench import BenchError, Step
 
 from conftest import CASES
@@ -158,7 +159,7 @@ def test_searches_side_by_side_end_apart():
 
 
 def found_at(value):
-    return bench.Found(measure.Search(value, value - STOP, value, value, None, DREF, 17, False, []), 1, 1.0)
+    return bench.Found(measure.Search(value, value - STOP, value, value, None, DREF, 17, 0, False, []), 1, 1.0)
 
 
 def test_limits_that_differ_by_the_stop_agree_and_just_past_do_not():
@@ -207,3 +208,177 @@ def test_both_methods_give_one_limit_on_a_trial_of_known_law(tmp_path, push, pas
     assert step.runs == step.search.steps + 1 and deck.runs == 1
     assert deck.core_seconds > 0 and step.core_seconds > 0
     assert bench.disagreements({"a": deck}, {"a": step}) == []
+
+
+# The CI sample's records
+
+CORNER = next(iter(study.SAMPLE))
+CELL = study.SAMPLE[CORNER][0]
+
+
+def searched_records(transients, pushout, doublings, warm):
+    """The records of one search: its trials, the reference first, and its result."""
+    trials = [{"record": "trial", "reference": 1}] + [{"record": "trial", "reference": 0}] * (transients - 1)
+    return trials + [{"record": "result", "nstep": transients - 1, "pushout_steps": pushout - 1,
+                      "doublings": doublings, "warm": warm}]
+
+
+def checked_records(points):
+    return [{"record": "trial", "reference": reference} for _ in range(points) for reference in (1, 0)]
+
+
+def job(folder, records, seconds=1.0):
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(json.dumps({"key": "made up", "records": records, "seconds": seconds}))
+
+
+def sample_runs(runs, corner_searches, inner_searches):
+    """A run folder of the CI sample's first library with every kind of job, and jobs that are no search."""
+    cell = runs / CORNER / CELL
+    job(cell / "setup.s0.corners", sum((searched_records(*search, 0) for search in corner_searches), []))
+    job(cell / "setup.s0.kit.inner", sum((searched_records(*search, 1) for search in inner_searches), []))
+    job(cell / "setup.s1.check", checked_records(4))
+    job(cell / "setup.s1.worse", searched_records(12, 9, 3, 1))
+    job(cell / "states", [{"record": "state"}] * 6)
+    gate = runs / bench.UNSEEN / CORNER / CELL
+    job(gate / "setup.s0.corners", searched_records(8, 6, 1, 1) + searched_records(10, 8, 2, 1))
+    job(gate / "setup.s1.check", checked_records(2))
+    job(runs / "refine" / CORNER / CELL / "round_1" / "setup.s0.corners", searched_records(30, 20, 0, 0))
+
+
+# (transients, up to the pushout limit, doublings) of each search
+FEW = [(9, 7, 1), (11, 9, 2)]
+MANY = [(20, 16, 0)]
+
+
+@pytest.mark.parametrize("corner_searches, inner_searches", [(MANY, FEW), (FEW, MANY)])
+def test_the_searches_are_counted_by_kind(tmp_path, corner_searches, inner_searches):
+    print(f"corner searches {corner_searches}, inner searches {inner_searches}")
+    sample_runs(tmp_path, corner_searches, inner_searches)
+    tallies, starts = bench.search_costs(tmp_path)
+    for kind, tally in tallies.items():
+        print(f"  {kind}: {tally}")
+    for kind, searches in (("corner", corner_searches), ("inner", inner_searches)):
+        assert tallies[kind] == bench.Tally(jobs=1, points=len(searches), searches=len(searches),
+                                            transients=sum(search[0] for search in searches),
+                                            doublings=sum(search[2] for search in searches))
+    assert starts[("corner", False)].pushout == sum(search[1] for search in corner_searches)
+    assert starts[("inner", True)].pass_fail == sum(search[0] - search[1] for search in inner_searches)
+    assert tallies["other"] == bench.Tally(jobs=2, points=4, searches=1, transients=8 + 12, doublings=3)
+    assert tallies["unseen"] == bench.Tally(jobs=1, points=2, searches=2, transients=18, doublings=3)
+    assert tallies["unseen other"] == bench.Tally(jobs=1, points=2, searches=0, transients=4, doublings=0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"doublings": 1.5}, "not a whole number"),
+    ({"pushout_steps": None}, "not a whole number"),
+    ({"nstep": 7}, "transients for 7 steps"),
+    ({"doublings": 15}, "with 15 doublings"),
+])
+def test_a_garbled_search_record_fails(tmp_path, change, message):
+    sample_runs(tmp_path, MANY, FEW)
+    path = tmp_path / CORNER / CELL / "setup.s0.corners" / "result.json"
+    saved = json.loads(path.read_text())
+    saved["records"][-1].update(change)
+    path.write_text(json.dumps(saved))
+    print(f"a corner search whose result holds {change} fails")
+    with pytest.raises(BenchError, match=message):
+        bench.search_costs(tmp_path)
+
+
+def test_a_kind_without_a_job_fails(tmp_path):
+    sample_runs(tmp_path, MANY, FEW)
+    (tmp_path / CORNER / CELL / "setup.s0.kit.inner" / "result.json").unlink()
+    print("a run folder without inner searches fails")
+    with pytest.raises(BenchError, match="no point of inner"):
+        bench.search_costs(tmp_path)
+
+
+TIMES = "tests\t1500\nsample\t1380\ncheck\t240\nsignoff\t60\n"
+
+
+def test_the_ci_times_are_read(tmp_path):
+    path = tmp_path / "ci_times.tsv"
+    path.write_text(TIMES)
+    assert bench.read_ci_times(path) == {"tests": 1500, "sample": 1380, "check": 240, "signoff": 60}
+
+
+def test_missing_ci_times_fail(tmp_path):
+    print("a CI budget without build/ci_times.tsv fails")
+    with pytest.raises(BenchError, match="missing"):
+        bench.read_ci_times(tmp_path / "ci_times.tsv")
+
+
+@pytest.mark.parametrize("text, message", [
+    (TIMES.replace("tests\t1500", "tests 1500"), "line 1"),
+    (TIMES.replace("1380", "1380.5"), "line 2"),
+    (TIMES.replace("240", "-240"), "line 3"),
+    (TIMES.replace("signoff", "sign-off"), "line 4"),
+    (TIMES + "\n", "line 5"),
+    (TIMES + "check\t20\n", "stands twice"),
+    (TIMES.replace("check\t240\n", ""), "lacks the stage check"),
+    ("", "lacks the stage tests"),
+])
+def test_garbled_ci_times_fail(tmp_path, text, message):
+    path = tmp_path / "ci_times.tsv"
+    path.write_text(text)
+    print(f"a garbled build/ci_times.tsv fails: {text!r}")
+    with pytest.raises(BenchError, match=message):
+        bench.read_ci_times(path)
+
+
+def sample_root(root):
+    """A project root with the records of a whole CI sample, the plain library left out."""
+    runs = root / "build" / "runs"
+    sample_runs(runs, MANY, FEW)
+    for corner, cells, plain in study.judged_libraries(study.SAMPLE, study.selected_plain(study.SAMPLE)):
+        record = study.library_path(root, corner, plain).with_suffix(".json")
+        record.parent.mkdir(parents=True, exist_ok=True)
+        record.write_text(json.dumps({"corner": corner, "run": "commit made up", "left_out": ["a bound"] if plain else [],
+                                      "cells": [{"cell": cell, "core_seconds": 690.0} for cell in cells]}))
+        for cell in cells:
+            if not plain:
+                job(runs / bench.UNSEEN / corner / cell / "states", [], seconds=15.0)
+    (root / bench.CI_TIMES).write_text(TIMES)
+
+
+def test_the_ci_budget_from_the_sample_records(tmp_path):
+    sample_root(tmp_path)
+    text = bench.sample_report(tmp_path)
+    print(text)
+    libraries = len(study.judged_libraries(study.SAMPLE, study.selected_plain(study.SAMPLE)))
+    assert text.count(f"| {CELL} | 11.5 | 15 |") == libraries
+    assert "| not run, since the study left the library out |" in text
+    assert "| CI | the longer of tests and sample, then check and signoff | 30.0 |" in text
+    assert "within it" in text
+
+
+@pytest.mark.parametrize("missing, message", [("record", "is missing"), ("gate", "holds no job"),
+                                              ("times", "ci_times.tsv is missing")])
+def test_the_ci_budget_fails_without_an_input(tmp_path, missing, message):
+    sample_root(tmp_path)
+    corner = list(study.SAMPLE)[-1]
+    cell = study.SAMPLE[corner][0]
+    path = {"record": study.library_path(tmp_path, corner).with_suffix(".json"),
+            "gate": tmp_path / "build" / "runs" / bench.UNSEEN / corner / cell / "states" / "result.json",
+            "times": tmp_path / bench.CI_TIMES}[missing]
+    path.unlink()
+    print(f"the CI budget without {path.relative_to(tmp_path)} fails")
+    with pytest.raises(BenchError, match=message):
+        bench.sample_report(tmp_path)
+
+
+def test_each_part_of_the_report_keeps_the_other(tmp_path):
+    path = tmp_path / bench.REPORT
+    path.parent.mkdir()
+    path.write_text("# Benchmark of one cell at one corner\n\nMade by `make bench`.\n\n## One cell at one corner\n")
+    print("the CI sample's part goes after the bench's part of an older report, and a new bench part keeps it")
+    bench.splice(tmp_path, sample_part=f"{bench.SAMPLE_HEADING}\n\nfirst\n")
+    bench.splice(tmp_path, sample_part=f"{bench.SAMPLE_HEADING}\n\nsecond\n")
+    text = path.read_text()
+    assert text.startswith(f"{bench.TITLE}\n\n{bench.INTRO}\n\nMade by `make bench`.")
+    assert "second" in text and "first" not in text
+    bench.splice(tmp_path, bench_part="## One cell at one corner\n\nagain\n")
+    text = path.read_text()
+    assert "again" in text and "Made by" not in text and text.endswith("second\n")
+    assert text.count(bench.INTRO) == 1

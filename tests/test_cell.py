@@ -118,6 +118,26 @@ def pass_fails(found):
     return {point: search.pass_fail for point, search in found.items()} if found else None
 
 
+def test_a_warm_search_that_misses_finds_the_cold_limit(characteriser):
+    # The floor's bracket of 3 ps doubles to 6, 12 and 24 ps above a centre 20 ps below the limit
+    item = characteriser
+    arc = arc_named(item, "setup_CLK_D_fall_constraint")
+    state, _ = twins(arc)
+    point = (0, 0)
+    nodes = item.nodes[state_key(state)]
+    print(f"{arc.name} at {point} from {state.label()}, cold")
+    deck, scripts = measure.constraint_deck(item.setting, arc, state, nodes, [point])
+    cold = measure.read_searches(spice.run(item.folder / "miss_cold", deck, scripts), arc, state, [point])[point]
+    centre = cold.value - 20e-12
+    print(f"  {cold.value * 1e12:.2f} ps in {cold.steps} steps; warm from {centre * 1e12:.2f} ps")
+    deck, scripts = measure.constraint_deck(item.setting, arc, state, nodes, [point], warm={point: centre})
+    warm = measure.read_searches(spice.run(item.folder / "miss_warm", deck, scripts), arc, state, [point])[point]
+    print(f"  {warm.value * 1e12:.2f} ps in {warm.steps} steps after {warm.doublings} doublings")
+    assert cold.doublings == 0 and warm.doublings == 3
+    assert abs(warm.value - cold.value) <= measure.STOP * (1 + 1e-9)
+    assert warm.steps < cold.steps
+
+
 def test_recovery_agrees_with_a_skew_sweep(characteriser):
     item = characteriser
     arc = arc_named(item, "recovery_CLK_RESET_B_rise_constraint")

@@ -22,32 +22,57 @@ ORDINARY = "aging:liberty:tt_100C_1v80/present"
 
 @pytest.fixture(autouse=True)
 def gates(monkeypatch):
-    """Stand in for the unseen-point and timed-path gates, which need a built sample and have
-    their own tests, and record what they were asked to judge."""
+    """Stand in for the unseen-point gate, its probe cases and the timed-path gate, which need
+    a built sample and have their own tests, and record what they were asked to judge."""
     asked = []
     monkeypatch.setattr(checks.unseen, "run", lambda root, selection, plain=False, pending=None: asked.append(
         ("unseen", dict(selection), plain)) or 0)
+    monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None: asked.append(
+        ("cases", dict(selection))) or 0)
     monkeypatch.setattr(checks.paths, "run", lambda root, corners, plain=(): asked.append(
         ("paths", list(corners), list(plain))) or 0)
     return asked
 
 
-def test_run_adds_the_failures_of_both_gates(tmp_path, monkeypatch, gates):
+def test_run_adds_the_failures_of_both_gates_and_the_cases(tmp_path, monkeypatch, gates):
     monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_plain_left_out")
     monkeypatch.setattr(checks.unseen, "run", lambda root, selection, plain=False, pending=None: 2)
+    monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None: 3)
     monkeypatch.setattr(checks.paths, "run", lambda root, corners, plain=(): 1)
-    print("recovery past its bound, and two unseen points and one timed path past theirs")
-    assert checks.run(root, {"tt_025C_1v80": [CELL]}) == 4
+    print("recovery past its bound, two unseen points, three probe cases and one timed path past theirs")
+    assert checks.run(root, {"tt_025C_1v80": [CELL]}) == 7
 
 
 def test_run_asks_both_gates_for_each_written_library(tmp_path, monkeypatch, gates):
     monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_plain_left_out")
-    print("the left-out plain library is judged by neither gate")
+    print("the left-out plain library is judged by neither gate, and the cases once on the extraction")
     checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]})
     print(gates)
-    assert gates == [("unseen", {"tt_025C_1v80": [CELL]}, False), ("paths", ["tt_025C_1v80"], [])]
+    assert gates == [("unseen", {"tt_025C_1v80": [CELL]}, False), ("cases", {"tt_025C_1v80": [CELL]}),
+                     ("paths", ["tt_025C_1v80"], [])]
+
+
+def test_run_hands_the_pending_rows_to_the_cases(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    root = project_root(tmp_path, "pending_plain_left_out")
+    handed = []
+    monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None: handed.append(pending) or 0)
+    checks.run(root, {"tt_025C_1v80": [CELL]})
+    print(f"{len(handed[0])} rows handed to the cases")
+    assert handed[0] == dict(checks.pending_rows(root / "signoff" / "pending"))
+    print("a pending list that can't be read hands none")
+    shutil.copy(CASES / "pending_garbled", root / "signoff" / "pending")
+    checks.run(root, {"tt_025C_1v80": [CELL]})
+    assert handed[1] is None
+
+
+def test_a_case_row_is_well_formed_and_parks_no_gate():
+    key = "unmet:case:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/setup_CLK_D_rise_constraint/0.0798_0.1155"
+    print(f"row {key}")
+    assert checks.pending_row(f"{key}  misses by 3.1 ps", "a case:7") == (key, "misses by 3.1 ps")
+    assert checks.gates_on_pending([(key, "misses by 3.1 ps")], BUILT) == []
 
 
 def medians_at(value, group=None):

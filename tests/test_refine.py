@@ -4,10 +4,12 @@ import json
 
 import pytest
 
-from aver import refine
+from aver import grid, refine
 from aver.characterise import CharacteriseError, refined
 from aver.plan import Arc
-from aver.refine import Probe, RefineError, insert_missed, judge, line_value, probe_arc, probe_value, read_grids
+from aver.grid import GridError, intervals, probe_value, read_grids, read_left_out, write_grids
+from aver.refine import AXIS_LIMIT, Probe, RefineError, insert_missed, judge, wanted_probes
+from aver.table import Table
 
 PS = 1e-12
 KIT = (0.01, 0.5, 1.5)
@@ -17,27 +19,37 @@ def recovery_arc():
     return Arc("recovery", "RESET_B", "CLK", "recovery_rising", "rise_constraint", "rise", KIT, KIT, "Q")
 
 
-def probe(kind, direct, error, axis=1, at=0.1733):
-    return Probe("arc", kind, axis, at, 0.01, direct + error, direct)
+def probe(kind, direct, error, where="axis_1", slews=(0.1733, 0.01), cell=(0, 0)):
+    return Probe("arc", kind, where, slews, cell, direct + error, direct)
 
 
 def test_probes_sit_a_third_into_each_interval():
     print("probes of the kit grid: 0.1733 and 0.8333 ns, never the midpoints 0.255 and 1.0 ns")
-    assert [probe_value(low, high) for low, high in refine.intervals(KIT)] == [0.1733, 0.8333]
+    assert [probe_value(low, high) for low, high in intervals(KIT)] == [0.1733, 0.8333]
     print("an interval too narrow for a rounded probe fails")
-    with pytest.raises(RefineError):
+    with pytest.raises(GridError):
         probe_value(0.01, 0.01001)
 
 
-def test_line_value_off_the_grid_and_in_the_last_interval():
-    values = [10.0, 40.0, 100.0]
-    print("0.8333 ns lies a third into the last interval, about 60")
-    assert line_value(KIT, values, 0.8333) == pytest.approx(40 + 60 * (0.8333 - 0.5) / 1.0)
-    assert line_value(KIT, values, 0.1733) == pytest.approx(10 + 30 * (0.1733 - 0.01) / 0.49)
-    print("a slew on a grid value or outside the grid fails")
-    for at in (0.5, 1.6, 0.0):
-        with pytest.raises(RefineError):
-            line_value(KIT, values, at)
+def test_the_first_round_probes_every_interval_and_cell():
+    found = wanted_probes(KIT, KIT)
+    print(f"{len(found)} probes on the kit's 3 x 3 grid")
+    assert sorted(found) == sorted(
+        [("axis_1", (x, y), (i, min(j, 1))) for i, x in enumerate((0.1733, 0.8333)) for j, y in enumerate(KIT)]
+        + [("axis_2", (x, y), (min(i, 1), j)) for j, y in enumerate((0.1733, 0.8333)) for i, x in enumerate(KIT)]
+        + [("cell", (x, y), (i, j)) for i, x in enumerate((0.1733, 0.8333)) for j, y in enumerate((0.1733, 0.8333))])
+
+
+def test_a_later_round_probes_only_beside_new_values():
+    index_1 = (0.01, 0.1733, 0.5, 1.5)
+    found = wanted_probes(index_1, KIT, {0.1733}, set())
+    print("a new value 0.1733 on axis 1: its two intervals on every line, the new line's intervals, two cells each")
+    assert sorted(found) == sorted(
+        [("axis_1", (x, y), (i, min(j, 1))) for i, x in ((0, 0.0644), (1, 0.2822)) for j, y in enumerate(KIT)]
+        + [("axis_2", (0.1733, y), (1, j)) for j, y in enumerate((0.1733, 0.8333))]
+        + [("cell", (x, y), (i, j)) for i, x in ((0, 0.0644), (1, 0.2822)) for j, y in enumerate((0.1733, 0.8333))])
+    print("nothing new, nothing probed")
+    assert wanted_probes(index_1, KIT, set(), set()) == []
 
 
 def test_half_the_unseen_bound_per_axis_and_just_past_it():
@@ -49,35 +61,68 @@ def test_half_the_unseen_bound_per_axis_and_just_past_it():
             assert not probe(kind, direct, sign * limit * 1.01).passed
 
 
-def test_judge_on_a_table_whose_corners_all_differ():
+def test_judge_interpolates_off_the_grid_in_both_axes_and_the_last_interval():
     arc = recovery_arc()
-    table = {(i, j): (100 * i + 7 * j + i * j) * PS for i in range(3) for j in range(3)}
-    probed = probe_arc(arc, 1, [0.1733, 0.8333])
-    merged = {(i, j): (0.0, "state") for i in range(2) for j in range(3)}
-    found = judge(arc, 1, probed, merged, table)
-    print("axis 1 probes in the last interval on the last grid line of axis 2")
-    last = next(item for item in found if item.at == 0.8333 and item.other == 1.5)
+    rows = [[(100 * i + 7 * j + 3 * i * j) * PS for j in range(3)] for i in range(3)]
+    table = Table(KIT, KIT, rows)
+    probes = [("cell", (0.8333, 0.8333), (1, 1)), ("axis_1", (0.8333, 1.5), (1, 1)), ("axis_2", (0.5, 0.1733), (1, 0))]
+    direct = {slews: 0.0 for _, slews, _ in probes}
+    found = judge(arc, probes, direct, table)
     share = (0.8333 - 0.5) / 1.0
-    assert last.table == pytest.approx(((1 - share) * (100 + 14 + 2) + share * (200 + 14 + 4)) * PS)
-    print("axis 2 probes in the first interval on the middle grid line of axis 1")
-    probed = probe_arc(arc, 2, [0.1733, 0.8333])
-    merged = {(i, j): (0.0, "state") for i in range(3) for j in range(2)}
-    found = judge(arc, 2, probed, merged, table)
-    first = next(item for item in found if item.at == 0.1733 and item.other == 0.5)
-    share = (0.1733 - 0.01) / 0.49
-    assert first.table == pytest.approx(((1 - share) * 100 + share * (100 + 7 + 1)) * PS)
+    print("a cell probe in the last interval of both axes, by hand")
+    low = (1 - share) * rows[1][1] + share * rows[2][1]
+    high = (1 - share) * rows[1][2] + share * rows[2][2]
+    assert found[0].table == pytest.approx((1 - share) * low + share * high)
+    print("an axis 1 probe on the last grid line of axis 2")
+    assert found[1].table == pytest.approx((1 - share) * rows[1][2] + share * rows[2][2])
+    first = (0.1733 - 0.01) / 0.49
+    assert found[2].table == pytest.approx((1 - first) * rows[1][0] + first * rows[1][1])
+    print("an unsearched probe fails")
+    with pytest.raises(RefineError):
+        judge(arc, probes, {}, table)
 
 
-def test_a_missed_probe_joins_its_axis_and_opens_two_intervals():
-    arc = recovery_arc()
-    grids = {}
-    probes = [probe("recovery", 200 * PS, 10 * PS, axis=2, at=0.8333), probe("recovery", 200 * PS, 1 * PS, axis=1)]
-    wanted = insert_missed(grids, {"arc": arc}, probes)
-    print(f"grids {grids}, next probes {wanted}")
-    assert grids == {"arc": (KIT, (0.01, 0.5, 0.8333, 1.5))}
-    assert wanted == {("arc", 2): [(0.5, 0.8333), (0.8333, 1.5)]}
-    print("no miss, no new point")
-    assert insert_missed({}, {"arc": arc}, probes[1:]) == {}
+def test_a_missed_edge_probe_joins_its_axis():
+    grid = (KIT, KIT)
+    probes = [probe("recovery", 200 * PS, 10 * PS, "axis_2", (0.5, 0.8333), (1, 1)),
+              probe("recovery", 200 * PS, 1 * PS)]
+    grown, added, blocked = insert_missed(grid, probes, {})
+    print(f"grid {grown}, new values {added}")
+    assert grown == (KIT, (0.01, 0.5, 0.8333, 1.5))
+    assert added == (set(), {0.8333}) and blocked == []
+    print("no miss, no new value")
+    assert insert_missed(grid, probes[1:], {}) == (grid, (set(), set()), [])
+
+
+def test_a_cell_probe_that_alone_misses_joins_the_axis_whose_edges_missed_more():
+    grid = (KIT, KIT)
+    alone = probe("setup", 100 * PS, 6 * PS, "cell", (0.1733, 0.8333), (0, 1))
+    edge_1 = probe("setup", 100 * PS, 2.0 * PS, "axis_1", (0.1733, 0.5), (0, 1))
+    edge_2 = probe("setup", 100 * PS, -2.4 * PS, "axis_2", (0.01, 0.8333), (0, 1))
+    for first, second, axis in ((edge_1, edge_2, 1), (edge_2, edge_1, 1)):
+        latest = {(item.where, item.slews): item for item in (first, second)}
+        grown, added, _ = insert_missed(grid, [alone, first, second], latest)
+        print(f"edges within the bound, axis 2's nearer it: the cell's slew joins axis 2: {added}")
+        assert added == (set(), {0.8333}) and grown == (KIT, (0.01, 0.5, 0.8333, 1.5))
+    edge_1 = probe("setup", 100 * PS, 2.45 * PS, "axis_1", (0.1733, 0.5), (0, 1))
+    latest = {(item.where, item.slews): item for item in (edge_1, edge_2)}
+    grown, added, _ = insert_missed(grid, [alone, edge_1, edge_2], latest)
+    print(f"axis 1's edge nearer its bound: {added}")
+    assert added == ({0.1733}, set())
+    print("a cell probe whose edge missed adds nothing of its own")
+    edge_1 = probe("setup", 100 * PS, 3 * PS, "axis_1", (0.1733, 0.5), (0, 1))
+    grown, added, _ = insert_missed(grid, [alone, edge_1], {})
+    assert added == ({0.1733}, set())
+
+
+def test_an_axis_stops_at_its_limit():
+    index = (0.01, 0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.0)
+    grid = (index, KIT)
+    probes = [probe("setup", 100 * PS, 10 * PS, "axis_1", (value, 0.01)) for value in (0.0233, 1.1667)]
+    grown, added, blocked = insert_missed(grid, probes, {})
+    print(f"8 values and two misses: one joins, {blocked} is blocked")
+    assert len(grown[0]) == AXIS_LIMIT == 9
+    assert added == ({0.0233}, set()) and blocked == [1.1667]
 
 
 def test_the_report_picks_the_worst_probe_in_both_orders(tmp_path):
@@ -86,32 +131,53 @@ def test_the_report_picks_the_worst_probe_in_both_orders(tmp_path):
     for order in ([near, past], [past, near]):
         folder = tmp_path / str(len(list(tmp_path.iterdir())))
         (folder / refine.RECORDS).mkdir(parents=True)
-        record = {"run": "commit test", "corner": "tt_025C_1v80", "cell": "cell", "grids": {},
-                  "rounds": [{"round": 1, "probes": [vars(item) | {"bound": item.bound, "passed": item.passed}
-                                                     for item in order]}]}
+        record = {"run": "commit test", "corner": "tt_025C_1v80", "cell": "cell", "grids": {}, "left_out": {},
+                  "rounds": [{"round": 1, "probes": [refine.probe_record(item) for item in order]}]}
         (folder / refine.RECORDS / "tt_025C_1v80.cell.json").write_text(json.dumps(record))
         refine.write_report(folder)
         text = (folder / refine.REPORT).read_text()
         print([line for line in text.splitlines() if line.startswith("| tt_025C_1v80 | 1 |")])
-        assert "-1.5 ps against 1.0 ps" in text
+        assert "| tt_025C_1v80 | 1 | 1 | 2 | 1 | arc axis 1 at (0.1733, 0.01) ns: -1.5 ps against 1.0 ps |" in text
+    print("no record, or a round without probes, fails")
     with pytest.raises(RefineError):
         refine.write_report(tmp_path / "none")
+    record["rounds"].append({"round": 2, "probes": []})
+    (folder / refine.RECORDS / "tt_025C_1v80.cell.json").write_text(json.dumps(record))
+    with pytest.raises(RefineError):
+        refine.write_report(folder)
 
 
 def test_grids_read_back_and_garbled_files_fail(tmp_path):
     print("no file: every table keeps the kit's grid")
     assert read_grids(tmp_path) == {}
     grids = {"tt_025C_1v80": {"cell": {"arc": (KIT, (0.01, 0.1733, 0.5, 1.5))}}}
-    refine.write_grids(tmp_path, grids)
+    write_grids(tmp_path, grids)
     assert read_grids(tmp_path) == grids
-    path = tmp_path / refine.GRIDS
+    path = tmp_path / grid.GRIDS
     text = path.read_text()
     for garbled in (text.replace("index_2", "index_3"), text.replace("[0.01, 0.5", "[0.01, 0.5,,"),
                     text + text[text.index("[[grid]]"):]):
         path.write_text(garbled)
-        with pytest.raises(RefineError):
+        with pytest.raises(GridError):
             read_grids(tmp_path)
         print("garbled grids fail")
+
+
+def test_left_out_tables_read_back_and_garbled_rows_fail(tmp_path):
+    grids = {"tt_025C_1v80": {"cell": {"arc": (KIT, (0.01, 0.1733, 0.5, 1.5))}}}
+    left_out = {"tt_025C_1v80": {"cell": {"arc": {"slews": [0.2822, 1.5], "table": -1e-11, "direct": -1.9e-11,
+                                                  "error": 9e-12, "bound": 1.5e-12}}}}
+    write_grids(tmp_path, grids, left_out)
+    print("a left-out table reads back beside the grids")
+    assert read_left_out(tmp_path) == left_out and read_grids(tmp_path) == grids
+    path = tmp_path / grid.GRIDS
+    text = path.read_text()
+    for garbled in (text.replace("bound = ", "limit = "), text.replace("slews = [0.2822, 1.5]", 'slews = ["a"]'),
+                    text + text[text.index("[[left_out]]"):]):
+        path.write_text(garbled)
+        with pytest.raises(GridError):
+            read_left_out(tmp_path)
+        print("a garbled left-out row fails")
 
 
 def test_a_refined_grid_must_keep_the_kit_grid():

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from aver import measure, spice
+from aver import characterise, measure, spice
 from aver.flop import Flop
 from aver.kit import DriverWaveform
 from aver.measure import Corner, MeasureError, Setting
@@ -37,7 +37,7 @@ def setup_arc():
 STATE = State((("CLK", 0), ("D", 0), ("RESET_B", 1)), 0, 0, 1, "switch")
 
 
-def search(tmp_path, push, pass_fail, cold=None, warm=None, point=(1, 1), pf_centre=None):
+def search(tmp_path, push, pass_fail, cold=None, warm=None, point=(1, 1), pf_centre=None, widths=None):
     """Run one search whose trials pass above the given limits."""
     setting = stand_in()
     arc = setup_arc()
@@ -45,10 +45,11 @@ def search(tmp_path, push, pass_fail, cold=None, warm=None, point=(1, 1), pf_cen
                          pass_fail=spice.number(pass_fail))
     pass_fail_warm = {point: pf_centre} if pf_centre is not None else None
     deck, scripts = measure.constraint_deck(setting, arc, STATE, "", [point], warm=warm, trial=trial, cold=cold,
-                                            pass_fail=pass_fail_warm)
+                                            pass_fail=pass_fail_warm, widths=widths)
     records = spice.run(tmp_path / "run", deck, scripts)
     found = measure.read_searches(records, arc, STATE, [point])[point]
-    print(f"  limit {found.value * 1e12:.4f} ps, pass-fail {found.pass_fail * 1e12:.4f} ps, {found.steps} steps")
+    print(f"  limit {found.value * 1e12:.4f} ps, pass-fail {found.pass_fail * 1e12:.4f} ps, {found.steps} steps, "
+          f"{found.doublings} doublings")
     return found
 
 
@@ -102,10 +103,106 @@ def test_limits_in_both_orders(tmp_path, push, pass_fail):
 
 
 def test_warm_bracket_doubles_until_it_holds(tmp_path):
-    print("a warm bracket 400 ps off the limit widens by doubling")
+    # From 533 and 527 ps, the low end moves to 530 ps less 6, 12, 24, 48, 96, 192, 384 and 768 ps,
+    # and -238 ps is the first to fail
+    print("a warm bracket at the floor, 400 ps above the limit, widens by doubling")
     found = search(tmp_path, 130e-12, 120e-12, warm={(1, 1): 530e-12})
     assert 0 <= found.value - 130e-12 <= STOP
-    assert found.steps < 20
+    assert found.doublings == 8
+
+
+def test_a_missed_estimate_doubles_and_finds_the_cold_limit(tmp_path):
+    # From 135 ps the high end moves to 140, 150 and 170 ps, and 170 ps is the first to pass
+    print("an estimate 21.3 ps below the limit, with a half-width of 5 ps")
+    push = 151.3e-12
+    cold = search(tmp_path / "cold", push, 100e-12)
+    found = search(tmp_path / "warm", push, 100e-12, warm={(1, 1): 130e-12}, widths={(1, 1): 5e-12})
+    assert cold.doublings == 0
+    assert found.doublings == 3
+    assert 0 <= found.value - push <= STOP and 0 <= cold.value - push <= STOP
+    assert abs(found.value - cold.value) <= STOP
+    assert found.steps < cold.steps
+
+
+def test_a_bracket_that_holds_does_not_double(tmp_path):
+    print("an estimate 4 ps above the limit, with a half-width of 5 ps")
+    found = search(tmp_path, 151.3e-12, 100e-12, warm={(1, 1): 155.3e-12}, widths={(1, 1): 5e-12})
+    assert found.doublings == 0
+    assert 0 <= found.value - 151.3e-12 <= STOP
+
+
+def test_the_floor_of_the_half_width():
+    floor = measure.WARM_FLOOR
+    print(f"a half-width is half the expected miss, and at least {floor * 1e12:g} ps")
+    assert measure.half_width(2 * floor * (1 - 1e-6)) == floor
+    assert measure.half_width(2 * floor * (1 + 1e-6)) == pytest.approx(floor * (1 + 1e-6), rel=1e-12)
+    assert measure.half_width(2 * floor * (1 + 1e-6)) > floor
+    assert measure.half_width(0.0) == floor
+    with pytest.raises(MeasureError, match="no bracket"):
+        measure.half_width(float("nan"))
+
+
+def test_a_deck_refuses_a_half_width_below_the_floor():
+    print("a warm point whose half-width lies just below the floor is refused")
+    setting, arc = stand_in(), setup_arc()
+    below = measure.WARM_FLOOR * (1 - 1e-6)
+    with pytest.raises(MeasureError, match="below the floor"):
+        measure.constraint_deck(setting, arc, STATE, "", [(1, 1)], warm={(1, 1): 0.0}, widths={(1, 1): below},
+                                trial="* none")
+    deck, _ = measure.constraint_deck(setting, arc, STATE, "", [(1, 1)], warm={(1, 1): 0.0}, trial="* none")
+    assert f"let warm_width = {spice.number(measure.WARM_FLOOR)}" in deck
+
+
+REFINED = (0.01, 0.1733, 0.5, 0.8333, 1.5)
+# Limits in ps at the kit's grid points, rows on index_1 and columns on index_2
+KIT_LIMITS = {(0, 0): 112.0, (0, 2): 420.0, (0, 4): 668.0,
+              (2, 0): 40.0, (2, 2): 250.0, (2, 4): 600.0,
+              (4, 0): -58.0, (4, 2): 150.0, (4, 4): 476.0}
+
+
+def refined_arc():
+    arc = setup_arc()
+    arc.index_1 = arc.index_2 = REFINED
+    return arc
+
+
+def test_inner_points_on_the_kit_grid_come_first():
+    arc = refined_arc()
+    on_kit, added = characterise.inner_passes(arc, (GRID, GRID))
+    print(f"{len(on_kit)} inner points on the kit's grid, then {len(added)} that the refined grid adds")
+    assert on_kit == [(0, 2), (2, 0), (2, 2), (2, 4), (4, 2)]
+    assert len(added) == 16 and not set(added) & set(on_kit + arc.corners())
+    assert characterise.inner_passes(setup_arc(), (GRID, GRID)) == ([(0, 1), (1, 0), (1, 1), (1, 2), (2, 1)], [])
+
+
+def test_the_half_width_from_the_spread_at_one_point():
+    arc = refined_arc()
+    values = {point: value * 1e-12 for point, value in KIT_LIMITS.items()}
+    rows, columns = characterise.kit_lines(arc, (GRID, GRID))
+    centres, widths = characterise.refined_estimates(arc, values, rows, columns, [(1, 3)])
+
+    # Interpolate in the kit's cell from (0, 2) to (2, 4), and across the whole table from the corners
+    u, v = (0.1733 - 0.01) / (0.5 - 0.01), (0.8333 - 0.5) / (1.5 - 0.5)
+    fine = (1 - u) * (1 - v) * 420 + (1 - u) * v * 668 + u * (1 - v) * 250 + u * v * 600
+    u, v = (0.1733 - 0.01) / 1.49, (0.8333 - 0.01) / 1.49
+    coarse = (1 - u) * (1 - v) * 112 + (1 - u) * v * 668 + u * (1 - v) * -58 + u * v * 476
+    width = max(3.0, 0.5 * abs(fine - coarse) / 2)
+    print(f"centre {centres[(1, 3)] * 1e12:.3f} ps against {fine:.3f} ps by hand, corners' estimate "
+          f"{coarse:.3f} ps, half-width {widths[(1, 3)] * 1e12:.3f} ps against {width:.3f} ps")
+    assert width > 3.0
+    assert centres[(1, 3)] == pytest.approx(fine * 1e-12, rel=1e-9)
+    assert widths[(1, 3)] == pytest.approx(width * 1e-12, rel=1e-9)
+
+
+def test_the_half_width_at_the_floor_where_the_kit_points_agree_with_the_corners():
+    # The kit's points lie on the corners' plane but for 1 ps at the centre, so no spread reaches 12 ps
+    arc = refined_arc()
+    plane = {(i, j): (100 + 50 * REFINED[i] + 200 * REFINED[j]) * 1e-12 for i, j in KIT_LIMITS}
+    plane[(2, 2)] += 1e-12
+    rows, columns = characterise.kit_lines(arc, (GRID, GRID))
+    _, widths = characterise.refined_estimates(arc, plane, rows, columns, [(1, 1), (3, 3)])
+    print(f"half-widths {', '.join(f'{width * 1e12:.3f}' for width in widths.values())} ps")
+    assert all(width == measure.WARM_FLOOR for width in widths.values())
 
 
 @pytest.mark.parametrize("centre", [101e-12, 99e-12, 400e-12, -300e-12])
@@ -128,7 +225,7 @@ def test_a_close_pass_fail_centre_saves_steps(tmp_path):
 
 
 def judged(trials, **result):
-    defaults = dict(failed=0, at_floor=0, lo=1e-12, hi=1.2e-12, nstep=len(trials) - 1)
+    defaults = dict(failed=0, at_floor=0, lo=1e-12, hi=1.2e-12, nstep=len(trials) - 1, doublings=0)
     defaults.update(result)
     return measure.judge_search(defaults, trials, "a made-up search")
 
@@ -141,6 +238,13 @@ def test_judge_accepts_a_clean_search():
     print("a bracket of 0.2 ps whose high end passes is accepted")
     found = judged([trial(5e-9, 1, 1, 1), trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)])
     assert found.value == 1.2e-12
+
+
+@pytest.mark.parametrize("doublings", [0.5, -1, float("nan"), None, 2])
+def test_judge_refuses_a_doubling_count_that_is_no_whole_count_of_its_steps(doublings):
+    print(f"a doubling count of {doublings} in 2 steps is refused")
+    with pytest.raises(MeasureError, match="doubling"):
+        judged([trial(5e-9, 1, 1, 1), trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], doublings=doublings)
 
 
 def test_judge_refuses_a_wide_bracket():

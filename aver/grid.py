@@ -1,0 +1,102 @@
+"""Refined constraint grids and their probes"""
+
+import math
+import tomllib
+from pathlib import Path
+
+GRIDS = Path("inputs") / "constraint_grids.toml"
+
+# A probe sits a third of the way into its interval, off the unseen points at the midpoints
+PROBE_SHARE = 1 / 3
+PROBE_DIGITS = 4
+
+
+class GridError(RuntimeError):
+    pass
+
+
+def intervals(index):
+    return list(zip(index[:-1], index[1:]))
+
+
+def probe_value(low, high):
+    """The probe of an interval, rounded; it never lands on an interval's midpoint."""
+    value = round(low + PROBE_SHARE * (high - low), PROBE_DIGITS)
+    if not low < value < high or math.isclose(value, (low + high) / 2, rel_tol=1e-6):
+        raise GridError(f"the probe of ({low:g}, {high:g}) falls at {value:g}")
+    return value
+
+
+def read_grids(root):
+    """The refined grids of inputs/constraint_grids.toml: {corner: {cell: {arc: (index_1, index_2)}}}.
+
+    A missing file means no table is refined; a garbled one fails.
+    """
+    path = Path(root) / GRIDS
+    if not path.is_file():
+        return {}
+    try:
+        rows = tomllib.loads(path.read_text()).get("grid", [])
+    except tomllib.TOMLDecodeError as error:
+        raise GridError(f"{path}: {error}") from error
+    grids = {}
+    for number, row in enumerate(rows, 1):
+        try:
+            corner, cell, arc = row["corner"], row["cell"], row["arc"]
+            index_1 = tuple(float(value) for value in row["index_1"])
+            index_2 = tuple(float(value) for value in row["index_2"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise GridError(f"{path}: grid {number} lacks or garbles {error}") from error
+        if arc in grids.get(corner, {}).get(cell, {}):
+            raise GridError(f"{path}: grid {number} repeats {arc} of {cell} at {corner}")
+        grids.setdefault(corner, {}).setdefault(cell, {})[arc] = (index_1, index_2)
+    return grids
+
+
+def read_left_out(root):
+    """The tables that the refinement could not bring within half the unseen-point bound:
+    {corner: {cell: {arc: {"slews", "table", "direct", "error", "bound"}}}}, in seconds."""
+    path = Path(root) / GRIDS
+    if not path.is_file():
+        return {}
+    try:
+        rows = tomllib.loads(path.read_text()).get("left_out", [])
+    except tomllib.TOMLDecodeError as error:
+        raise GridError(f"{path}: {error}") from error
+    found = {}
+    for number, row in enumerate(rows, 1):
+        try:
+            entry = {"slews": [float(value) for value in row["slews"]]}
+            for name in ("table", "direct", "error", "bound"):
+                entry[name] = float(row[name])
+            corner, cell, arc = row["corner"], row["cell"], row["arc"]
+        except (KeyError, TypeError, ValueError) as error:
+            raise GridError(f"{path}: left_out {number} lacks or garbles {error}") from error
+        if arc in found.get(corner, {}).get(cell, {}):
+            raise GridError(f"{path}: left_out {number} repeats {arc} of {cell} at {corner}")
+        found.setdefault(corner, {}).setdefault(cell, {})[arc] = entry
+    return found
+
+
+def write_grids(root, grids, left_out=None, header=()):
+    """Write every refined grid, and each table left out, in a stable order."""
+    lines = ["# Constraint grids refined by python -m aver refine (aver/refine.py). Generated: rerun",
+             "# the refinement rather than editing. A table not listed keeps the kit's grid, and a",
+             "# left_out table still missed after the last round; the study leaves it out.", *header, ""]
+    for corner in sorted(grids):
+        for cell in sorted(grids[corner]):
+            for arc in sorted(grids[corner][cell]):
+                index_1, index_2 = grids[corner][cell][arc]
+                lines += ["[[grid]]", f'corner = "{corner}"', f'cell = "{cell}"', f'arc = "{arc}"',
+                          f"index_1 = [{', '.join(f'{value:g}' for value in index_1)}]",
+                          f"index_2 = [{', '.join(f'{value:g}' for value in index_2)}]", ""]
+    left_out = left_out or {}
+    for corner in sorted(left_out):
+        for cell in sorted(left_out[corner]):
+            for arc, entry in sorted(left_out[corner][cell].items()):
+                lines += ["[[left_out]]", f'corner = "{corner}"', f'cell = "{cell}"', f'arc = "{arc}"',
+                          f"slews = [{', '.join(f'{value:g}' for value in entry['slews'])}]"]
+                lines += [f"{name} = {entry[name]:.6g}" for name in ("table", "direct", "error", "bound")] + [""]
+    path = Path(root) / GRIDS
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))

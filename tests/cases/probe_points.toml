@@ -1,0 +1,36 @@
+# Arc-points of dfrtp_1 that a review probe found past the unseen-point bound. make check
+# searches each one directly over every state and history, as the unseen-point gate does, and
+# compares the written library of the CI sample there. index_1 is the CLK slew and index_2 the D
+# slew, in ns, as the kit's vio_3_3_1 template names them.
+
+[[case]]
+corner = "tt_025C_1v80"
+cell = "sky130_fd_sc_hd__dfrtp_1"
+arc = "setup_CLK_D_rise_constraint"
+variables = ["related_pin_transition", "constrained_pin_transition"]
+slews = [0.0798, 0.1155]
+found = "past its bound in the review probe"
+
+[[case]]
+corner = "tt_025C_1v80"
+cell = "sky130_fd_sc_hd__dfrtp_1"
+arc = "hold_CLK_D_fall_constraint"
+variables = ["related_pin_transition", "constrained_pin_transition"]
+slews = [0.0798, 0.1155]
+found = "past its bound in the review probe"
+
+[[case]]
+corner = "tt_100C_1v80"
+cell = "sky130_fd_sc_hd__dfrtp_1"
+arc = "setup_CLK_D_rise_constraint"
+variables = ["related_pin_transition", "constrained_pin_transition"]
+slews = [0.7459, 0.2927]
+found = "past its bound in the review probe"
+
+[[case]]
+corner = "tt_100C_1v80"
+cell = "sky130_fd_sc_hd__dfrtp_1"
+arc = "hold_CLK_D_fall_constraint"
+variables = ["related_pin_transition", "constrained_pin_transition"]
+slews = [0.7459, 0.2927]
+found = "past its bound in the review probe"

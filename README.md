@@ -99,13 +99,13 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | Target | What it does |
 |---|---|
 | `make sample` | Rebuilds the CI sample in `build/lib/` from nothing |
-| `make refine` | Probes the constraint tables of every built cell and corner between their grid points, adds grid points where a table misses, and writes `inputs/constraint_grids.toml` and `reports/grid_refinement.md` |
-| `make check` | Own checks on the CI sample: the kit median of each constraint class, the constraints at the unseen points against direct searches, the timed paths of the reset tree against ngspice, and no accuracy gate on the pending list |
+| `make refine` | Probes the two-axis constraint tables of every built cell and corner between their grid points in up to 4 rounds, adds grid points where a table misses, prints the core-minutes and two-core CI time that the grids imply, and writes `inputs/constraint_grids.toml` and `reports/grid_refinement.md` |
+| `make check` | Own checks on the CI sample: the kit median of each constraint class, the constraints at the unseen points of each table's written grid and at the fixed cases of `tests/cases/probe_points.toml` against direct searches, the timed paths of the reset tree against ngspice, and no accuracy gate on the pending list |
 | `make paths` | The timed-path check alone: maps the reset tree in `sta/` onto each library of the CI sample with Yosys, times it with OpenSTA and plays its paths back in ngspice |
 | `make report` | Writes `reports/fresh_vs_kit.md`, `reports/unseen_points.md` and `reports/timed_paths.md` from the last study and the last own checks |
 | `make lib` | Copies the rebuilt sample over the committed one in `lib/`, after a change of method |
 | `make stepcap` | Searches the corners of the constraint tables of dfrtp_1 at tt_025C_1v80 at several step caps and at a fifth of each, and writes `reports/step_cap.md`. Its report gives the core time of each cap |
-| `make bench` | Characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 from nothing in `build/bench/` against its budget of 15 core-minutes, searches three constraint points both with the project's in-deck bisection and with a new deck for every step, and writes `reports/bench.md`. It fails if the two searches' limits differ by more than 0.2 ps. Its report gives the core time that it took |
+| `make bench` | Characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 from nothing in `build/bench/` against its budget of 15 core-minutes, searches three constraint points both with the project's in-deck bisection and with a new deck for every step, and writes `reports/bench.md`. It fails if the two searches' limits differ by more than 0.2 ps. Its report gives the core time that it took, and, from the records of the last CI sample build and the stage times in `build/ci_times.tsv` that `.ci/run` writes, the transients a point by kind of search and the CI budget line by line. `python -m aver bench --budget` writes only those last two sections |
 | `make signoff` | `signoff run signoff/sample.toml` alone |
 
 ## Layout
