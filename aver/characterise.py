@@ -75,6 +75,7 @@ class CellResult:
     corner: str
     delays: dict = field(default_factory=dict)  # arc name -> point -> (delay s, slew s, state label)
     constraints: dict = field(default_factory=dict)  # arc name -> point -> (value s, state label, at floor)
+    left_out: tuple = ()  # constraint arcs left out of the library, never characterised
     searches: dict = field(default_factory=dict)  # arc name -> state label -> point -> Search
     screens: dict = field(default_factory=dict)  # arc name -> state label -> point -> value
     bends: dict = field(default_factory=dict)  # arc name -> state label -> least slew at the ramp floor
@@ -291,7 +292,7 @@ class Characteriser:
     """Runs every job of one cell at one corner and gathers the tables."""
 
     def __init__(self, kit, kit_cell, corner, netlist, root, ports, models="", folder=None, grids=None,
-                 shift=None):
+                 shift=None, left_out=()):
         self.kit = kit
         self.kit_cell = kit_cell
         self.cell = plan_of(kit_cell)
@@ -302,7 +303,14 @@ class Characteriser:
         check_driver(kit)
         arcs = plan_cell(self.cell)
         self.kit_grids = {arc.name: (arc.index_1, arc.index_2) for arc in arcs}
-        self.arcs = refined(arcs, grids or {})
+
+        # Drop the tables left out of the library, which are never written
+        unknown = sorted(set(left_out) - {arc.name for arc in arcs if arc.kind != "delay"})
+        if unknown:
+            raise CharacteriseError(f"{kit_cell.name} has no constraint table {', '.join(unknown)} to leave out")
+        self.left_out = {arc.name: arc for arc in arcs if arc.name in left_out}
+        self.arcs = refined([arc for arc in arcs if arc.name not in left_out],
+                            {name: grid for name, grid in (grids or {}).items() if name not in left_out})
         delay_loads = [arc.index_2[0] for arc in self.arcs if arc.kind == "delay"]
         self.setting = measure.Setting(
             cell=self.cell,
@@ -317,7 +325,7 @@ class Characteriser:
             models=models,
             shift=shift,
         )
-        self.result = CellResult(kit_cell.name, corner.name)
+        self.result = CellResult(kit_cell.name, corner.name, left_out=tuple(sorted(self.left_out)))
         self.nodes = {}
         self.folders = []
 
@@ -727,7 +735,9 @@ def cell_model(kit, kit_cell, result):
     capacitance = kit.units.capacitive_load.scale
     power = kit.units.leakage_power.scale
     cell = plan_of(kit_cell)
-    arcs = {arc.name: arc for arc in plan_cell(cell)}
+    arcs = {arc.name: arc for arc in plan_cell(cell) if arc.name not in result.left_out}
+    skipped = {(arc.pin, arc.related, arc.timing_type, arc.table) for arc in plan_cell(cell)
+               if arc.name in result.left_out}
     pins = []
     for pin in kit_cell.pins.values():
         model = PinModel(name=pin.name, direction=pin.direction, clock=pin.clock, function=pin.function,
@@ -753,7 +763,10 @@ def cell_model(kit, kit_cell, result):
                         values = result.constraints[arc.name]
                         tables[kind] = (grid.template, grid_table(result.grids[arc.name],
                                                                   lambda point: values[point][0] / time))
-            missing = set(group.tables) - set(tables)
+            missing = {kind for kind in group.tables
+                       if (group.pin, group.related_pin, group.timing_type, kind) not in skipped} - set(tables)
+            if not tables and not missing:
+                continue
             if missing:
                 raise CharacteriseError(f"{kit_cell.name}: no measured table for {sorted(missing)} of "
                                         f"{group.timing_type} {group.related_pin} to {group.pin}")

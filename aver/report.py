@@ -54,9 +54,9 @@ def fresh_against_kit(root, selection, plain=None):
         tables = record.get("left_out_tables", [])
         if tables:
             names = ", ".join(f"{entry['arc']} of {entry['cell']}" for entry in tables)
-            lines += [f"The study left {names} out of this library, since each missed its unseen points, so the "
-                      f"comparison below lacks their entries. The report Constraints at the unseen points gives "
-                      f"their errors.", ""]
+            lines += [f"The study left {names} out of this library, since each missed its refinement probes or "
+                      f"its unseen points, so the comparison below lacks their entries. The report Constraints at "
+                      f"the unseen points gives their errors.", ""]
         lines += ["| Class | Entries | Median error | Worst error |", "|---|---|---|---|"]
         groups = ["delay", "slew"] + list(compare.CONSTRAINT_CLASSES)
         for group in groups:
@@ -143,8 +143,11 @@ def states_section(record):
 def unseen_points(root, selection, plain=None):
     """Each unseen point of each written library, from the records of the last own checks."""
     lines = ["# Constraints at the unseen points", "",
-             "The unseen points of a constraint table are the midpoints of the first and the last interval "
-             "of each index of the kit's grid, taken together in both axes. The own checks search each one "
+             "The unseen points of a constraint table come from its written grid. A one-axis table takes the "
+             "midpoint of every interval, and a two-axis table the centres of the grid cells on one diagonal, "
+             "with the shorter axis wrapping round, so that every interval of either axis holds one. Beside "
+             "them stand the midpoints of the first and the last interval of each index of the kit's grid, "
+             "taken together in both axes. No point is a grid value or a refinement probe. The own checks search each one "
              "directly on the netlist that the library was characterised on, over every state and history, "
              "from a bracket around the library's value that widens until it holds, and compare the library's "
              "interpolated value. The bound is 5 % of the direct value or 2 ps, "
@@ -180,9 +183,10 @@ def unseen_points(root, selection, plain=None):
             lines.append("")
             left_out = record.get("left_out", {}).get(cell, {})
             if left_out:
-                lines += ["The study left these tables out of the library, since a point of each missed its bound. "
-                          "Each row gives the worst point, from the library that the study wrote before it left "
-                          "the table out.", "",
+                lines += ["The study left these tables out of the library, since a refinement probe of each missed "
+                          "half the bound after the last round, or a gate point missed the bound. Each row gives the "
+                          "worst point, from the last round of the refinement or from the library that the study "
+                          "wrote before it left the table out.", "",
                           "| Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) |",
                           "|---|---|---|---|---|---|"]
                 for arc, entry in sorted(left_out.items()):
@@ -190,7 +194,29 @@ def unseen_points(root, selection, plain=None):
                     lines.append(f"| {arc} | {slews} | {entry['library'] * 1e12:.2f} | {entry['direct'] * 1e12:.2f} | "
                                  f"{entry['error'] * 1e12:+.2f} | {entry['bound'] * 1e12:.2f} |")
                 lines.append("")
-    return "\n".join(lines)
+    return "\n".join(lines + probe_cases(root))
+
+
+def probe_cases(root):
+    """The fixed cases of the review's probe, from the record of the last own checks."""
+    path = Path(root) / unseen.CASE_RECORD
+    if not path.is_file():
+        raise ReportError(f"no record of the probe cases in {unseen.CASE_RECORD}; run `make check` first")
+    record = json.loads(path.read_text())
+    lines = ["## Fixed cases", "",
+             f"Made by `make check` in the run of {record['run']}. A review probe of the libraries at random "
+             f"off-grid slews found these arc-points past the bound. `tests/cases/probe_points.toml` keeps them, "
+             f"and each is searched as a gate point is. A case that misses stands in `signoff/pending`.", "",
+             "| Corner | Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) | Result |",
+             "|---|---|---|---|---|---|---|---|"]
+    if not record["cases"]:
+        raise ReportError(f"{unseen.CASE_RECORD} holds no case")
+    for case in record["cases"]:
+        slews = ", ".join(f"{slew:g}" for slew in case["slews"])
+        lines.append(f"| {case['corner']} | {case['arc']} | {slews} | {case['library'] * 1e12:.2f} | "
+                     f"{case['direct'] * 1e12:.2f} | {(case['library'] - case['direct']) * 1e12:+.2f} | "
+                     f"{case['bound'] * 1e12:.2f} | {'pass' if case['passed'] else 'missed, listed'} |")
+    return lines + [""]
 
 
 def write(root, selection, plain=None):

@@ -177,6 +177,7 @@ def run(selection, root, plain=False):
 
     # Extract and count first
     grids = {} if plain else grid.read_grids(root)
+    refused = {} if plain else grid.read_left_out(root)
     prepared = []
     expected = 0
     for corner_name, cells in selection.items():
@@ -188,7 +189,8 @@ def run(selection, root, plain=False):
             subcircuit = netlist.read(path, cell)
             folder = root / "build" / "runs" / ("plain" if plain else "") / corner_name / cell
             items.append(characterise.Characteriser(kit, kit.cell(cell), corner, path, root, subcircuit.ports,
-                                                    folder=folder, grids=grids.get(corner_name, {}).get(cell)))
+                                                    folder=folder, grids=grids.get(corner_name, {}).get(cell),
+                                                    left_out=refused.get(corner_name, {}).get(cell, {})))
         searches, transients = estimate(items)
         print(f"{corner_name} on {source}: {len(items)} cells, about {searches} searches and {transients} transients, "
               f"about {transients * SECONDS_PER_TRANSIENT / 3600:.2f} core-hours on {jobs.workers()} workers",
@@ -230,7 +232,7 @@ def run(selection, root, plain=False):
                 print(f"left out {library.relative_to(root)}, which misses {'; '.join(misses)}; "
                       f"kept as {left_out.relative_to(root)} for the report", flush=True)
 
-        # Leave out each table that the refinement could not bring within its bound
+        # Record each table that the refinement could not bring within its bound, which is never characterised
         left_out_tables = [] if misses else refused_tables(root, corner_name, items, plain)
         for entry in left_out_tables:
             print(f"left out {entry['arc']} of {entry['cell']} at {corner_name}: after its last round of refinement "
@@ -240,13 +242,10 @@ def run(selection, root, plain=False):
 
         # Judge a written library's unseen points, and leave out each table that misses one
         if not misses:
-            refused = {}
+            absent = {}
             for entry in left_out_tables:
-                refused.setdefault(entry["cell"], {})[entry["arc"]] = entry
-            if refused:
-                models = [without_tables(model, refused.get(model.name, {})) for model in models]
-                library.write_text(banner + write_library(kit, LIBRARY_NAME.format(corner=corner_name), models))
-            missed = unseen.missed_tables(unseen.assess(root, corner_name, cells, library, plain, refused))
+                absent.setdefault(entry["cell"], {})[entry["arc"]] = entry
+            missed = unseen.missed_tables(unseen.assess(root, corner_name, cells, library, plain, absent))
             if missed:
                 models = [without_tables(model, missed.get(model.name, {})) for model in models]
                 library.write_text(banner + write_library(kit, LIBRARY_NAME.format(corner=corner_name), models))
@@ -268,18 +267,19 @@ def run(selection, root, plain=False):
 
 
 def refused_tables(root, corner, items, plain=False):
-    """The records of the tables that the refinement left out at a corner, with each
-    table's key; the plain library keeps the kit's grids and leaves none out."""
+    """The records of the tables that the refinement left out at a corner, which the
+    characterisers of items hold in their left_out, with each table's key; the plain
+    library keeps the kit's grids and leaves none out."""
     if plain:
         return []
     refused = grid.read_left_out(root).get(corner, {})
     found = []
     for item in items:
-        arcs = {arc.name: arc for arc in item.arcs}
+        arcs = item.left_out
         for name, entry in sorted(refused.get(item.kit_cell.name, {}).items()):
             if name not in arcs:
-                raise characterise.CharacteriseError(f"{grid.GRIDS} leaves out {name}, which "
-                                                     f"{item.kit_cell.name} does not have")
+                raise characterise.CharacteriseError(f"{grid.GRIDS} leaves out {name}, which the characteriser "
+                                                     f"of {item.kit_cell.name} does not leave out")
             arc = arcs[name]
             found.append({"arc": name, "kind": arc.kind, "slews": entry["slews"], "library": entry["table"],
                           "direct": entry["direct"], "state": "", "table": [arc.pin, arc.related, arc.timing_type,

@@ -25,6 +25,7 @@ SAME_SLEW = 0.5 * 10 ** -grid.PROBE_DIGITS
 
 CASES = Path("tests") / "cases" / "probe_points.toml"
 CASE_NAME = "unmet:case"
+CASE_RECORD = Path("build") / "lib" / "probe_cases.json"
 CASE_FIELDS = ("corner", "cell", "arc", "variables", "slews", "found")
 
 
@@ -597,6 +598,7 @@ def run_cases(root, selection, pending=None):
         print("probe cases: 1 failed")
         return 1
     failures = 0
+    results = []
     groups = {}
     for case in cases:
         groups.setdefault((case.corner, case.cell), []).append(case)
@@ -644,6 +646,9 @@ def run_cases(root, selection, pending=None):
         # Hold each miss to its row
         for case, point in zip(sound, points):
             listed = case.key in rows
+            results.append(dataclasses.asdict(point) | {"key": case.key, "corner": corner, "cell": cell,
+                                                        "found": case.found, "bound": point.bound,
+                                                        "passed": point.passed, "listed": listed})
             line = (f"{case.arc} of {cell} at {corner} at ({shown(case.slews)}) ns: library "
                     f"{point.library * 1e12:.2f} ps, direct {point.direct * 1e12:.2f} ps, error "
                     f"{point.error * 1e12:+.2f} ps against {point.bound * 1e12:.2f} ps")
@@ -663,5 +668,10 @@ def run_cases(root, selection, pending=None):
         if key.startswith(CASE_NAME + ":") and key not in keys:
             print(f"FAIL {key}: no case of {CASES} has this key, so remove its row from signoff/pending")
             failures += 1
+
+    # Keep the results for the report
+    record = root / CASE_RECORD
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps({"run": study.run_name(root), "cases": results}, indent=1))
     print(f"probe cases: {failures} failed")
     return failures

@@ -5,13 +5,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from aver import jobs, measure, spice, stimulus
+from aver import characterise, jobs, measure, netlist, spice, stimulus
 from aver.characterise import state_key
 from aver.kit import kit_tables
 from aver.plan import State
 from aver.table import Table
 
-from conftest import CELL, ROOT
+from conftest import CELL, CORNER, ROOT
 
 SWEEP_STEP = 2e-12
 
@@ -300,3 +300,31 @@ def test_a_clocked_start_agrees_with_its_preamble_run_in_the_trial(characteriser
         found[way] = measure.read_searches(records, arc, state, [point])[point].value
         print(f"{name} at {point} from {state.label()}, {way}: {found[way] * 1e12:.2f} ps")
     assert abs(found["initial conditions"] - found["preamble in the trial"]) <= 1e-12
+
+
+def test_a_left_out_table_is_never_characterised_or_written(kit, extracted, tmp_path):
+    name = "recovery_CLK_RESET_B_rise_constraint"
+    ports = netlist.read(extracted, CELL).ports
+    item = characterise.Characteriser(kit, kit.cell(CELL), CORNER, extracted, tmp_path, ports, left_out={name})
+    print(f"{name} is left out of the characteriser's {len(item.arcs)} arcs")
+    assert name not in {arc.name for arc in item.arcs} and set(item.left_out) == {name}
+
+    # Fill every other table with a made-up value
+    result = item.result
+    for arc in item.arcs:
+        result.grids[arc.name] = (arc.index_1, arc.index_2)
+        if arc.kind == "delay":
+            result.delays[arc.name] = {point: (100e-12, 50e-12, "state") for point in arc.points()}
+        else:
+            result.constraints[arc.name] = {point: (10e-12, "state", False) for point in arc.points()}
+    result.capacitance = {pin: (1e-15, 1e-15) for pin in item.cell.inputs}
+    result.leakage = {when: 1e-12 for when in kit.cell(CELL).leakage_when}
+    model = characterise.cell_model(kit, kit.cell(CELL), result)
+    kinds = {(pin.name, timing.timing_type) for pin in model.pins for timing in pin.timing}
+    print("the recovery group goes, its removal neighbour stays")
+    assert ("RESET_B", "recovery_rising") not in kinds and ("RESET_B", "removal_rising") in kinds
+
+    print("a table to leave out that the cell lacks fails")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.Characteriser(kit, kit.cell(CELL), CORNER, extracted, tmp_path, ports,
+                                   left_out={"recovery_CLK_nokit_rise_constraint"})

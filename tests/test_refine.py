@@ -1,10 +1,11 @@
 """Constraint grid refinement"""
 
 import json
+from types import SimpleNamespace
 
 import pytest
 
-from aver import grid, refine
+from aver import grid, refine, study
 from aver.characterise import CharacteriseError, refined
 from aver.plan import Arc
 from aver.grid import GridError, intervals, probe_value, read_grids, read_left_out, write_grids
@@ -190,3 +191,21 @@ def test_a_refined_grid_must_keep_the_kit_grid():
             refined([recovery_arc()], {arc.name: grid})
     with pytest.raises(CharacteriseError):
         refined([recovery_arc()], {"nokit_arc": (KIT, KIT)})
+
+
+def test_the_study_leaves_out_what_the_refinement_could_not_bring_within_its_bound(tmp_path):
+    arc = recovery_arc()
+    left_out = {"tt_025C_1v80": {"cell": {arc.name: {"slews": [0.2822, 1.5], "table": -1e-11, "direct": -1.9e-11,
+                                                     "error": 9e-12, "bound": 1.5e-12}}}}
+    write_grids(tmp_path, {}, left_out)
+    item = SimpleNamespace(left_out={arc.name: arc}, kit_cell=SimpleNamespace(name="cell"))
+    (entry,) = study.refused_tables(tmp_path, "tt_025C_1v80", [item])
+    print(f"the study's record of the left-out table: {entry}")
+    assert entry["table"] == ["RESET_B", "CLK", "recovery_rising", "rise_constraint"]
+    assert entry["error"] == 9e-12 and entry["by"] == "refinement"
+    print("another corner and the plain library leave nothing out")
+    assert study.refused_tables(tmp_path, "tt_100C_1v80", [item]) == []
+    assert study.refused_tables(tmp_path, "tt_025C_1v80", [item], plain=True) == []
+    print("a left-out arc that the characteriser does not leave out fails")
+    with pytest.raises(CharacteriseError):
+        study.refused_tables(tmp_path, "tt_025C_1v80", [SimpleNamespace(left_out={}, kit_cell=item.kit_cell)])

@@ -588,3 +588,25 @@ def test_assess_skips_the_tables_left_out_before_it(tmp_path, monkeypatch):
     print("without the record the missing table fails")
     with pytest.raises(UnseenError, match="no fall_constraint table"):
         unseen.assess(tmp_path, "tt_025C_1v80", [CELL], WRITTEN)
+
+
+def test_the_report_lists_each_probe_case_and_fails_without_its_record(tmp_path):
+    from aver import report
+
+    print("no record of the cases fails the report")
+    with pytest.raises(report.ReportError):
+        report.probe_cases(tmp_path)
+    path = tmp_path / unseen.CASE_RECORD
+    path.parent.mkdir(parents=True)
+    case = {"key": "unmet:case:tt_025C_1v80/cell/arc/0.0798_0.1155", "corner": "tt_025C_1v80", "cell": "cell",
+            "arc": "setup_CLK_D_rise_constraint", "slews": [0.0798, 0.1155], "library": 80e-12, "direct": 84.5e-12,
+            "bound": 4.225e-12, "passed": False, "listed": True}
+    path.write_text(json.dumps({"run": "commit test", "cases": [case]}))
+    lines = report.probe_cases(tmp_path)
+    print(lines[-2])
+    assert lines[-2] == ("| tt_025C_1v80 | setup_CLK_D_rise_constraint | 0.0798, 0.1155 | 80.00 | 84.50 | -4.50 | "
+                         "4.23 | missed, listed |")
+    print("a record without cases fails")
+    path.write_text(json.dumps({"run": "commit test", "cases": []}))
+    with pytest.raises(report.ReportError):
+        report.probe_cases(tmp_path)

@@ -9,7 +9,7 @@ cell = "sky130_fd_sc_hd__dfrtp_1"
 arc = "setup_CLK_D_rise_constraint"
 variables = ["related_pin_transition", "constrained_pin_transition"]
 slews = [0.0798, 0.1155]
-found = "past its bound in the review probe"
+found = "the library 4.7 ps above the probe, against 4.25 ps"
 
 [[case]]
 corner = "tt_025C_1v80"
@@ -17,7 +17,7 @@ cell = "sky130_fd_sc_hd__dfrtp_1"
 arc = "hold_CLK_D_fall_constraint"
 variables = ["related_pin_transition", "constrained_pin_transition"]
 slews = [0.0798, 0.1155]
-found = "past its bound in the review probe"
+found = "the library 2.8 ps below the probe, against 2.5 ps"
 
 [[case]]
 corner = "tt_100C_1v80"
@@ -25,7 +25,7 @@ cell = "sky130_fd_sc_hd__dfrtp_1"
 arc = "setup_CLK_D_rise_constraint"
 variables = ["related_pin_transition", "constrained_pin_transition"]
 slews = [0.7459, 0.2927]
-found = "past its bound in the review probe"
+found = "the library 3.8 ps below the probe, against 3.46 ps"
 
 [[case]]
 corner = "tt_100C_1v80"
@@ -33,4 +33,4 @@ cell = "sky130_fd_sc_hd__dfrtp_1"
 arc = "hold_CLK_D_fall_constraint"
 variables = ["related_pin_transition", "constrained_pin_transition"]
 slews = [0.7459, 0.2927]
-found = "past its bound in the review probe"
+found = "the library 2.7 ps above the probe, against 2.0 ps"
