@@ -626,7 +626,15 @@ def run_cases(root, selection, pending=None):
             failures += len(group)
             continue
         sound = []
+        absent = left_out_tables(library).get(cell, {})
         for case in group:
+            if case.arc in absent:
+                print(f"  not judged {case.key}: the study left {case.arc} out of {library.relative_to(root)}, and "
+                      f"the gate holds it to {left_out_key(corner, cell, case.arc)}")
+                if case.key in rows:
+                    print(f"  FAIL {case.key}: the case is not judged, so remove its row from signoff/pending")
+                    failures += 1
+                continue
             try:
                 inside_grid(case, tables.get(case_table(kit, case)), library)
                 sound.append(case)

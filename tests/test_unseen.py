@@ -482,6 +482,18 @@ def test_a_case_whose_library_is_missing_fails(tmp_path, monkeypatch):
     assert asked == []
 
 
+def test_a_case_on_a_left_out_table_is_not_judged(tmp_path, monkeypatch, capsys):
+    root, asked = case_root(tmp_path, monkeypatch)
+    record = {"left_out_tables": [{"cell": CELL, "arc": "setup_CLK_D_rise_constraint",
+                                   "table": ["D", "CLK", "setup_rising", "rise_constraint"]}]}
+    (root / "build" / "lib" / "tt_025C_1v80.json").write_text(json.dumps(record))
+    print("the study left the case's table out: the case is not searched and does not fail")
+    assert unseen.run_cases(root, SELECTION, {}) == 0
+    assert asked == [] and "not judged " + CASE_KEY in capsys.readouterr().out
+    print("a row for it still fails as naming no judged case")
+    assert unseen.run_cases(root, SELECTION, {CASE_KEY: "misses"}) == 1
+
+
 @pytest.mark.parametrize("change, words", [
     (("related_pin_transition\", \"constrained_pin_transition", "constrained_pin_transition\", "
       "\"related_pin_transition"), "has the variables"),
