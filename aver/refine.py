@@ -368,8 +368,11 @@ def write_report(root):
                          f"{len(probes)} | {sum(1 for probe in probes if not probe['passed'])} | "
                          f"{describe(worst)} |")
     lines += ["", "## Tables", "",
-              "| Corner | Arc | Rounds | Probes | Missed | Worst error of the last round against its bound |",
-              "|---|---|---|---|---|---|"]
+              "The last column counts the probes of each table's last round that are past the whole unseen-point "
+              "bound, twice the refinement's own.", "",
+              "| Corner | Arc | Rounds | Probes | Missed | Worst error of the last round against its bound | "
+              "Last round past the whole bound |",
+              "|---|---|---|---|---|---|---|"]
     for cell in records:
         arcs = sorted({probe["arc"] for round_ in cell["rounds"] for probe in round_["probes"]})
         for arc in arcs:
@@ -378,8 +381,10 @@ def write_report(root):
             own = [(number, probes) for number, probes in own if probes]
             every = [probe for _, probes in own for probe in probes]
             last = max(own[-1][1], key=share)
+            whole = sum(1 for probe in own[-1][1] if share(probe) > 1 / AXIS_SHARE * (1 + 1e-9))
             lines.append(f"| {cell['corner']} | {arc} | {len(own)} | {len(every)} | "
-                         f"{sum(1 for probe in every if not probe['passed'])} | {describe(last)} |")
+                         f"{sum(1 for probe in every if not probe['passed'])} | {describe(last)} | "
+                         f"{whole} of {len(own[-1][1])} |")
     left_out = [(cell["corner"], arc, probe) for cell in records for arc, probe in sorted(cell["left_out"].items())]
     lines += ["", "## Tables left out", ""]
     if left_out:
