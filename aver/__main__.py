@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bench, checks, jobs, paths, refine, report, stepcap, study
+from . import bench, checks, jobs, paths, project, refine, report, stepcap, study
 
 
 def arguments():
@@ -36,11 +36,11 @@ def selection(options):
     if sample and (options.cell or options.corner):
         raise jobs.SettingError("the CI sample is fixed; --cell and --corner apply to study, check --study "
                                 "and report")
-    chosen = study.SAMPLE if sample else study.narrow(study.BUILT, options.cell, options.corner)
+    chosen = project.SAMPLE if sample else project.narrow(project.BUILT, options.cell, options.corner)
     simulates = options.command in ("study", "sample", "refine", "paths", "stepcap", "bench")
     if simulates:
         jobs.workers()
-    study.check_kit(chosen, models=simulates)
+    project.check_kit(chosen, models=simulates)
     return chosen
 
 
@@ -49,7 +49,7 @@ def run(options):
     if options.budget:
         return budget(options, root)
     chosen = selection(options)
-    plain = study.selected_plain(chosen)
+    plain = project.selected_plain(chosen)
     if options.command in ("study", "sample"):
         study.run(chosen, root)
         if plain:
@@ -57,7 +57,7 @@ def run(options):
     elif options.command == "refine":
         refine.run(root, chosen)
     elif options.command == "paths":
-        return 1 if paths.run(root, chosen, study.written_plain(root, plain)) else 0
+        return 1 if paths.run(root, chosen, project.written_plain(root, plain)) else 0
     elif options.command == "check":
         return 1 if checks.run(root, chosen, plain) else 0
     elif options.command == "stepcap":

@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, grid, jobs, measure, spice, study
+from . import characterise, grid, jobs, measure, project, spice, study
 from .kit import KitLibrary
 from .netlist import read
 from .stimulus import trial_script
@@ -339,12 +339,12 @@ class CellRun:
 def characterise_cell(bench, corner_name, cell, grids=None):
     """A whole characterisation of one cell at one corner in the bench's root, on the
     refined constraint grids that the study uses."""
-    corner = study.CORNERS[corner_name]
-    kit = KitLibrary.load(study.kit_path(corner_name))
+    corner = project.CORNERS[corner_name]
+    kit = KitLibrary.load(project.kit_path(corner_name))
     started = time.monotonic()
     # signoff writes its work folder under the folder it runs in, so run it in the bench's root
     with contextlib.chdir(bench):
-        path = study.fresh_netlist(cell, corner_name, bench)
+        path = project.fresh_netlist(cell, corner_name, bench)
     extraction = time.monotonic() - started
     item = characterise.Characteriser(kit, kit.cell(cell), corner, path, bench, read(path, cell).ports,
                                       grids=grids)
@@ -475,9 +475,9 @@ def write(root, corner, cell):
     """Run the bench on one cell at one corner and write reports/bench.md."""
     root = Path(root).resolve()
     workers = jobs.workers()
-    study.check_kit({corner: [cell]})
+    project.check_kit({corner: [cell]})
     start_load = os.getloadavg()[0]
-    run = study.run_name(root)
+    run = project.run_name(root)
     bench = prepare(root)
     item, cell_run = characterise_cell(bench, corner, cell, grid.read_grids(root).get(corner, {}).get(cell))
     plans, deck_found, step_found, cached = compare(item, bench / "searches")
@@ -561,7 +561,7 @@ def job_kind(runs, folder):
     parts = parts[1:] if gate else parts
     plain = parts[:1] == ("plain",)
     parts = parts[1:] if plain else parts
-    corners = study.PLAIN if plain else study.SAMPLE
+    corners = project.PLAIN if plain else project.SAMPLE
     if len(parts) != 3 or parts[0] not in corners or parts[1] not in corners[parts[0]]:
         return None
     kind = TAGS.get(parts[2].rsplit(".", 1)[-1])
@@ -711,8 +711,8 @@ def library_costs(root):
     """Each cell of each library of the CI sample with its core time, from the study's records."""
     root = Path(root)
     costs = []
-    for corner, cells, plain in study.judged_libraries(study.SAMPLE, study.selected_plain(study.SAMPLE)):
-        path = study.library_path(root, corner, plain).with_suffix(".json")
+    for corner, cells, plain in project.judged_libraries(project.SAMPLE, project.selected_plain(project.SAMPLE)):
+        path = project.library_path(root, corner, plain).with_suffix(".json")
         if not path.is_file():
             raise BenchError(f"{path} is missing; build the CI sample first")
         try:

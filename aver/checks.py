@@ -5,7 +5,7 @@ import re
 from fnmatch import fnmatchcase
 from pathlib import Path
 
-from . import compare, paths, study, unseen
+from . import compare, paths, project, unseen
 from .liberty import LibertyError
 
 CLASS_LIMIT_PCT = compare.CLASS_LIMIT_PCT
@@ -26,7 +26,7 @@ def class_medians(corner, library, cells, kit=None):
     The kit's library of the corner is the default; a test passes its own.
     """
     left_out = unseen.left_out_keys(library)
-    found = compare.entries(kit if kit is not None else study.kit_path(corner), library, cells, left_out)
+    found = compare.entries(kit if kit is not None else project.kit_path(corner), library, cells, left_out)
     groups = {compare.group_of(kind, timing_type) for _, (_, _, timing_type, kind) in left_out}
     return judge_classes(compare.medians(found), library, groups)
 
@@ -138,8 +138,8 @@ def run(root, selection, plain=None):
         print(f"FAIL the pending list can't be read: {error}")
         failures += 1
         pending = None
-    for corner, cells, on_plain in study.judged_libraries(selection, plain):
-        library = study.library_path(root, corner, on_plain)
+    for corner, cells, on_plain in project.judged_libraries(selection, plain):
+        library = project.library_path(root, corner, on_plain)
         if on_plain and not library.is_file():
             listed = left_out_and_listed(library, corner, pending)
             print(f"{'left out' if listed else 'FAIL'} {corner} on the kit's plain SPICE: {listed or 'no library'}")
@@ -171,9 +171,9 @@ def run(root, selection, plain=None):
             failures += 0 if passed else 1
         failures += unseen.run(root, {corner: cells}, on_plain, dict(pending) if pending is not None else None)
     failures += unseen.run_cases(root, selection, dict(pending) if pending is not None else None)
-    failures += paths.run(root, selection, study.written_plain(root, plain))
+    failures += paths.run(root, selection, project.written_plain(root, plain))
     if pending is not None:
-        for key in gates_on_pending(pending, set(study.BUILT) | set(selection)):
+        for key in gates_on_pending(pending, set(project.BUILT) | set(selection)):
             print(f"FAIL signoff/pending parks an accuracy gate: {key}")
             failures += 1
     print(f"own checks: {failures} failed")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, jobs, netlist, spice, study
+from . import characterise, jobs, netlist, project, spice
 from .kit import KitLibrary, kit_tables
 from .measure import EDGE_STEPS, STEP_CAP
 
@@ -82,9 +82,9 @@ def judged(root, corners, plain=()):
     """The libraries to judge: each corner on the extraction, and each plain corner on the
     kit's plain SPICE under its own name and netlist folder."""
     root = Path(root)
-    found = [Judged(corner, corner, study.library_path(root, corner), root / "build" / "netlists" / corner,
+    found = [Judged(corner, corner, project.library_path(root, corner), root / "build" / "netlists" / corner,
                     root / "build" / "paths" / corner) for corner in corners]
-    found += [Judged(f"plain/{corner}", corner, study.library_path(root, corner, plain=True),
+    found += [Judged(f"plain/{corner}", corner, project.library_path(root, corner, plain=True),
                      root / "build" / "netlists" / "plain" / corner, root / "build" / "paths" / "plain" / corner,
                      plain=True) for corner in plain]
     return found
@@ -990,10 +990,10 @@ def judge_library(root, item, paths=PATHS, edges=EDGES):
         if not Path(needed).is_file():
             raise PathError(f"{needed} is missing")
     digest = hashlib.sha256(Path(item.library).read_bytes()).hexdigest()
-    corner = study.CORNERS[item.corner]
+    corner = project.CORNERS[item.corner]
     if not os.environ.get("PDK_ROOT"):
         raise PathError("PDK_ROOT is not set")
-    kit_library = study.kit_path(item.corner)
+    kit_library = project.kit_path(item.corner)
     if not kit_library.is_file():
         raise PathError(f"{kit_library} is missing")
 
@@ -1034,7 +1034,7 @@ def judge_library(root, item, paths=PATHS, edges=EDGES):
         "library": shown(item.library, root),
         "library_sha256": digest,
         "netlists": shown(item.netlists, root),
-        "run": study.run_name(root),
+        "run": project.run_name(root),
         "seconds": time.monotonic() - started,
         "instances": {name: {"cell": cell, "pins": pins} for name, (cell, pins) in sorted(instances.items())},
         "outcomes": [asdict(outcome) for outcome in outcomes],

@@ -5,7 +5,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, netlist, study, unseen
+from . import characterise, netlist, project, study
 from .grid import GRIDS, GridError, intervals, probe_value, read_grids, read_left_out, write_grids
 from .table import Table
 from .kit import KitLibrary
@@ -50,7 +50,7 @@ class Probe:
 
     @property
     def bound(self):
-        return AXIS_SHARE * unseen.bound(self.kind, self.direct)
+        return AXIS_SHARE * project.bound(self.kind, self.direct)
 
     @property
     def share(self):
@@ -163,8 +163,8 @@ def insert_missed(grid, probes, latest):
 
 def characteriser(root, corner_name, cell, path, grids, names=None):
     """A characteriser of the cell's two-axis constraint tables, or of those named."""
-    kit = KitLibrary.load(study.kit_path(corner_name))
-    item = characterise.Characteriser(kit, kit.cell(cell), study.CORNERS[corner_name], path, root,
+    kit = KitLibrary.load(project.kit_path(corner_name))
+    item = characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner_name], path, root,
                                       netlist.read(path, cell).ports, grids=grids)
     item.arcs = [arc for arc in item.arcs if arc.kind != "delay" and arc.index_2
                  and (names is None or arc.name in names)]
@@ -182,7 +182,7 @@ def refine_cell(root, corner_name, cell, grids):
     """
     root = Path(root)
     rounds = []
-    path = study.fresh_netlist(cell, corner_name, root)
+    path = project.fresh_netlist(cell, corner_name, root)
     new = {}
     latest = {}
     unresolved = {}
@@ -269,7 +269,7 @@ def run(root, selection):
                   f"{AXIS_LIMIT} values an axis", flush=True)
             own = {}
             rounds, unresolved = refine_cell(root, corner, cell, own)
-            record = {"run": study.run_name(root), "corner": corner, "cell": cell,
+            record = {"run": project.run_name(root), "corner": corner, "cell": cell,
                       "grids": {arc: list(map(list, grid)) for arc, grid in own.items()},
                       "left_out": {arc: probe_record(probe) for arc, probe in unresolved.items()},
                       "rounds": [{"round": number, "probes": [probe_record(probe) for probe in probes]}
@@ -281,7 +281,7 @@ def run(root, selection):
             # Print the cost of the grids, then merge them into the file
             grids = read_grids(root)
             grids.setdefault(corner, {})[cell] = own
-            print_cost(root, grids, {cell: study.fresh_netlist(cell, corner, root)})
+            print_cost(root, grids, {cell: project.fresh_netlist(cell, corner, root)})
             left_out = read_left_out(root)
             left_out.setdefault(corner, {})[cell] = {arc: {"slews": list(probe.slews), "table": probe.table,
                                                            "direct": probe.direct, "error": probe.error,
@@ -305,12 +305,12 @@ def print_cost(root, grids, paths):
     same at every corner, so no other run's extraction is waited for.
     """
     total = 0.0
-    for corner, cells in study.SAMPLE.items():
+    for corner, cells in project.SAMPLE.items():
         items = []
-        kit = KitLibrary.load(study.kit_path(corner))
+        kit = KitLibrary.load(project.kit_path(corner))
         for cell in cells:
-            path = paths.get(cell) or study.fresh_netlist(cell, corner, root)
-            items.append(characterise.Characteriser(kit, kit.cell(cell), study.CORNERS[corner], path, root,
+            path = paths.get(cell) or project.fresh_netlist(cell, corner, root)
+            items.append(characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner], path, root,
                                                     netlist.read(path, cell).ports,
                                                     grids=grids.get(corner, {}).get(cell)))
         _, transients = study.estimate(items)

@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import compare, paths, study, unseen
+from . import compare, paths, project, unseen
 
 BINS = (2, 5, 10, 25, 50, 100)
 BUDGET_MINUTES = 15
@@ -32,8 +32,8 @@ def fresh_against_kit(root, selection, plain=None):
               "The specification bounds the median of delays and slews together at 10 % on the extraction "
               "and at 25 % on the kit's plain SPICE, and the median of all constraints at 25 % on both. "
               "The project holds each constraint class to 25 % as well.", ""]
-    for corner, cells, on_plain in study.judged_libraries(selection, plain):
-        library = study.library_path(root, corner, on_plain)
+    for corner, cells, on_plain in project.judged_libraries(selection, plain):
+        library = project.library_path(root, corner, on_plain)
         record_path = library.with_suffix(".json")
         if not record_path.is_file():
             raise ReportError(f"{corner}: no study run to report; run `make study` first")
@@ -42,7 +42,7 @@ def fresh_against_kit(root, selection, plain=None):
             library = library.with_suffix(".left_out.lib")
         if not library.is_file():
             raise ReportError(f"{corner}: {library} is missing; run `make study` again")
-        found = compare.entries(study.kit_path(corner), library, cells, unseen.left_out_keys(library))
+        found = compare.entries(project.kit_path(corner), library, cells, unseen.left_out_keys(library))
         medians = compare.medians(found)
         source = "the kit's plain SPICE" if on_plain else "the capacitance-only extraction"
         title = f"{corner} on the kit's plain SPICE" if on_plain else corner
@@ -153,8 +153,8 @@ def unseen_points(root, selection, plain=None):
              "interpolated value. The bound is 5 % of the direct value or 2 ps, "
              "whichever is larger, and 3 ps for recovery and removal within 60 ps of zero. A table whose "
              "grid was refined is listed in the report Constraint grid refinement.", ""]
-    for corner, cells, on_plain in study.judged_libraries(selection, plain):
-        library = study.library_path(root, corner, on_plain)
+    for corner, cells, on_plain in project.judged_libraries(selection, plain):
+        library = project.library_path(root, corner, on_plain)
         record_path = library.with_suffix(".unseen.json")
         if not library.is_file():
             lines += [f"## {corner} on the kit's plain SPICE" if on_plain else f"## {corner}", "",
@@ -229,7 +229,7 @@ def write(root, selection, plain=None):
         path.write_text(text)
         print(f"wrote {path.relative_to(root)}")
     try:
-        paths.write_report(root, selection, study.written_plain(root, plain))
+        paths.write_report(root, selection, project.written_plain(root, plain))
     except paths.PathError as error:
         raise ReportError(str(error)) from error
     print(f"wrote {paths.REPORT}")

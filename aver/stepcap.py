@@ -4,7 +4,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import characterise, jobs, measure, study
+from . import characterise, jobs, measure, project
 from .kit import KitLibrary
 from .netlist import read
 
@@ -48,9 +48,9 @@ def compared_states(arc):
 def run(root, corner_name, cell):
     """Search every constraint table's corners at each cap and at a fifth of it."""
     root = Path(root)
-    corner = study.CORNERS[corner_name]
-    kit = KitLibrary.load(study.kit_path(corner_name))
-    path = study.fresh_netlist(cell, corner_name, root)
+    corner = project.CORNERS[corner_name]
+    kit = KitLibrary.load(project.kit_path(corner_name))
+    path = project.fresh_netlist(cell, corner_name, root)
     item = characterise.Characteriser(kit, kit.cell(cell), corner, path, root, read(path, cell).ports)
     item.folder = root / "build" / "runs" / "step_cap" / corner_name / cell
     item.find_states()
@@ -105,7 +105,7 @@ def write(root, corner_name, cell):
     rows, worst, seconds = run(root, corner_name, cell)
     chosen = largest_passing(worst, measure.STOP)
     lines = ["# Step cap of the constraint decks", "",
-             f"Made by `make stepcap` from the run of {study.run_name(root)}, on {cell} at {corner_name}. "
+             f"Made by `make stepcap` from the run of {project.run_name(root)}, on {cell} at {corner_name}. "
              f"Every constraint table is searched at its corners from its first switching state in both "
              f"histories, once at each cap and once at a fifth of it. A move is the largest difference "
              f"between the two at any corner, given in ps under the cap of its column. A search's precision "

@@ -2,136 +2,18 @@
 
 import dataclasses
 import json
-import os
-import subprocess
 import time
-from datetime import datetime, timezone
 from pathlib import Path
 
-from . import characterise, compare, grid, jobs, netlist, spice, unseen
-from .jobs import SettingError
+from . import characterise, compare, grid, jobs, netlist, project, unseen
 from .kit import KitLibrary
 from .libwriter import write_library
-from .measure import Corner
-
-KIT_LIBRARY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
-KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_FOLDERS = ("libs.ref/sky130_fd_sc_hd/lib", "libs.tech/combined")
-EXTRACT_CONFIGURATION = "signoff/aging.toml"
-LIBRARY_NAME = "aver_reset__{corner}"
-
-# Fresh corners: name, process, supply, temperature
-CORNERS = {
-    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.8, 25.0),
-    "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.8, 100.0),
-}
-
-# What the study builds so far, corner by corner
-BUILT = {
-    "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
-    "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
-}
-
-# What the study builds on the kit's plain SPICE, for the plain check; all of it is in the CI sample
-PLAIN = {
-    "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
-}
-
-# The fixed CI sample on the extraction
-SAMPLE = {
-    "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
-    "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
-}
 
 # Expected core seconds per transient and transients per search, from runs of the CI sample
 SECONDS_PER_TRANSIENT = 0.3
 TRANSIENTS_PER_COLD_SEARCH = 20
 TRANSIENTS_PER_WARM_SEARCH = 15
 TRANSIENTS_PER_BEND = 26
-
-
-def kit_path(corner):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SystemExit("PDK_ROOT is not set")
-    return Path(root) / os.environ.get("PDK", "sky130A") / KIT_LIBRARY.format(corner=corner)
-
-
-def narrow(selection, cells=(), corners=()):
-    """The part of a selection of the named cells at the named corners; no names means all."""
-    built_cells = sorted({cell for listed in selection.values() for cell in listed})
-    for corner in corners:
-        if corner not in selection:
-            raise SettingError(f"--corner {corner} is not a built corner; the built corners are "
-                               f"{', '.join(selection)}")
-    for cell in cells:
-        if cell not in built_cells:
-            raise SettingError(f"--cell {cell} is not a built cell; the built cells are {', '.join(built_cells)}")
-    narrowed = {}
-    for corner, listed in selection.items():
-        chosen = [cell for cell in listed if not cells or cell in cells]
-        if chosen and (not corners or corner in corners):
-            narrowed[corner] = chosen
-    if not narrowed:
-        raise SettingError(f"no cell of {', '.join(cells)} is built at {', '.join(corners)}")
-    return narrowed
-
-
-def check_kit(selection, models=True):
-    """Fail in one line unless PDK_ROOT holds the kit files that a selection reads."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SettingError("PDK_ROOT is not set; set it to the folder that holds the sky130A kit")
-    kit = Path(root) / os.environ.get("PDK", "sky130A")
-    for folder in KIT_FOLDERS:
-        if not (kit / folder).is_dir():
-            raise SettingError(f"PDK_ROOT={root} with PDK={kit.name} does not hold the kit: "
-                               f"{kit / folder} is missing")
-    for corner in selection:
-        if not kit_path(corner).is_file():
-            raise SettingError(f"PDK_ROOT={root} with PDK={kit.name} has no Liberty for {corner}: "
-                               f"{kit_path(corner)} is missing")
-        if models:
-            try:
-                spice.model_files(CORNERS[corner].process)
-            except spice.SpiceError as error:
-                raise SettingError(f"PDK_ROOT={root} with PDK={kit.name}: {error}")
-
-
-def fresh_netlist(cell, corner, root):
-    """The capacitance-only extraction of a kit cell, copied as the fresh corner netlist."""
-    extracted = netlist.extract(root / EXTRACT_CONFIGURATION, cell, root / "build" / "extracted")
-    return netlist.corner_netlist(extracted, corner, cell, root)
-
-
-def plain_netlist(cell, corner, root):
-    """The kit's plain SPICE of a cell, as the netlist of the plain library."""
-    return netlist.plain_netlist(spice.kit_root() / KIT_SPICE, cell,
-                                 Path(root) / "build" / "netlists" / "plain" / corner / f"{cell}.sp")
-
-
-def library_path(root, corner, plain=False):
-    """Where the study writes the library of a corner, on the extraction or the plain SPICE."""
-    folder = Path(root) / "build" / "lib"
-    return (folder / "plain" if plain else folder) / f"{corner}.lib"
-
-
-def judged_libraries(selection, plain=None):
-    """(corner, cells, on plain SPICE) of each library of a selection and of its plain part."""
-    return ([(corner, cells, False) for corner, cells in selection.items()]
-            + [(corner, cells, True) for corner, cells in (plain or {}).items()])
-
-
-def written_plain(root, plain):
-    """The corners of plain whose plain library is written, not left out."""
-    return [corner for corner in (plain or {}) if library_path(root, corner, plain=True).is_file()]
-
-
-def selected_plain(selection):
-    """The plain libraries of the cells and corners of a selection."""
-    chosen = {corner: [cell for cell in cells if cell in selection.get(corner, [])]
-              for corner, cells in PLAIN.items()}
-    return {corner: cells for corner, cells in chosen.items() if cells}
 
 
 def estimate(characterisers):
@@ -181,11 +63,11 @@ def run(selection, root, plain=False):
     prepared = []
     expected = 0
     for corner_name, cells in selection.items():
-        corner = CORNERS[corner_name]
-        kit = KitLibrary.load(kit_path(corner_name))
+        corner = project.CORNERS[corner_name]
+        kit = KitLibrary.load(project.kit_path(corner_name))
         items = []
         for cell in cells:
-            path = plain_netlist(cell, corner_name, root) if plain else fresh_netlist(cell, corner_name, root)
+            path = project.plain_netlist(cell, corner_name, root) if plain else project.fresh_netlist(cell, corner_name, root)
             subcircuit = netlist.read(path, cell)
             folder = root / "build" / "runs" / ("plain" if plain else "") / corner_name / cell
             items.append(characterise.Characteriser(kit, kit.cell(cell), corner, path, root, subcircuit.ports,
@@ -214,14 +96,14 @@ def run(selection, root, plain=False):
             summaries.append(summary(result))
             print(f"{result.cell} at {corner_name} on {source}: {result.jobs} jobs, {result.transients} transients, "
                   f"{result.core_seconds / 60:.1f} core-minutes", flush=True)
-        library = library_path(root, corner_name, plain)
+        library = project.library_path(root, corner_name, plain)
         library.parent.mkdir(parents=True, exist_ok=True)
         left_out = library.with_suffix(".left_out.lib")
         for path in (library, left_out):
             path.unlink(missing_ok=True)
         banner = (f"/* Written by aver-reset (python -m aver) from its own ngspice runs of {', '.join(cells)} "
                   f"at {corner_name} on {source}. Do not edit: rerun the study. */\n")
-        library.write_text(banner + write_library(kit, LIBRARY_NAME.format(corner=corner_name), models))
+        library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
 
         # Leave out a plain library that misses its bounds, keeping it aside for the report
         misses = []
@@ -245,10 +127,13 @@ def run(selection, root, plain=False):
             absent = {}
             for entry in left_out_tables:
                 absent.setdefault(entry["cell"], {})[entry["arc"]] = entry
-            missed = unseen.missed_tables(unseen.assess(root, corner_name, cells, library, plain, absent))
+            chosen = unseen.tables_to_leave_out(root, corner_name, cells, library, plain, absent)
+            missed = {cell: {arc: point for arc, point in arcs.items() if arc not in absent.get(cell, {})}
+                      for cell, arcs in chosen.items()}
+            missed = {cell: arcs for cell, arcs in missed.items() if arcs}
             if missed:
                 models = [without_tables(model, missed.get(model.name, {})) for model in models]
-                library.write_text(banner + write_library(kit, LIBRARY_NAME.format(corner=corner_name), models))
+                library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
             for cell, arcs in missed.items():
                 for arc, point in sorted(arcs.items()):
                     left_out_tables.append(dataclasses.asdict(point) | {
@@ -257,7 +142,7 @@ def run(selection, root, plain=False):
                           f"against {point.bound * 1e12:.2f} ps at its unseen point "
                           f"({', '.join(f'{slew:g}' for slew in point.slews)}) ns", flush=True)
         record = library.with_suffix(".json")
-        record.write_text(json.dumps({"corner": corner_name, "run": run_name(root), "left_out": misses,
+        record.write_text(json.dumps({"corner": corner_name, "run": project.run_name(root), "left_out": misses,
                                       "left_out_tables": left_out_tables, "seconds": time.monotonic() - started,
                                       "cells": summaries}, indent=1))
         if not misses:
@@ -302,17 +187,6 @@ def without_tables(model, missed):
                 kept.append(timing)
         pin.timing = kept
     return model
-
-
-def run_name(root):
-    """The commit and time of a run, which the reports name."""
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "no commit"
-    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"commit {commit}, {stamp}"
 
 
 def summary(result):

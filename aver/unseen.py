@@ -8,16 +8,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, grid, netlist, study
+from . import characterise, grid, netlist, project
 from .kit import KitLibrary, kit_tables
 from .liberty import LibertyError
 from .plan import CONSTRAINT_TYPES
+from .project import bound
 
-SHARE = 0.05
-FLOOR = 2e-12
-NEAR_ZERO = 60e-12
-NEAR_ZERO_BOUND = 3e-12
-NEAR_ZERO_KINDS = ("recovery", "removal")
 LEFT_OUT_NAME = "unmet:left_out"
 
 # Two slews within half of the probes' rounding grain, in ns, are one point
@@ -164,13 +160,6 @@ def gate_arc(arc, slews):
     return dataclasses.replace(arc, index_1=index_1, index_2=index_2), points
 
 
-def bound(kind, direct):
-    """The larger of 5 % and 2 ps; 3 ps for recovery and removal within 60 ps of zero."""
-    if kind in NEAR_ZERO_KINDS and abs(direct) <= NEAR_ZERO:
-        return NEAR_ZERO_BOUND
-    return max(SHARE * abs(direct), FLOOR)
-
-
 @dataclass
 class Point:
     """One unseen point: the library's interpolated value against a direct search, in seconds."""
@@ -208,7 +197,7 @@ def worst(points):
     """The point that uses the largest share of its bound."""
     if not points:
         raise UnseenError("no unseen point to judge")
-    return max(points, key=lambda point: abs(point.error) / point.bound)
+    return project.worst(points, lambda point: point.error, lambda point: point.bound)
 
 
 def table_key(arc):
@@ -227,12 +216,12 @@ def written_tables(library, cell):
 def characteriser(root, corner_name, cell, plain, folder):
     """A characteriser of a cell on the netlist that its library was characterised on,
     with its runs under build/runs/<folder>/."""
-    kit = KitLibrary.load(study.kit_path(corner_name))
+    kit = KitLibrary.load(project.kit_path(corner_name))
     source = Path("plain", corner_name) if plain else Path(corner_name)
     path = root / "build" / "netlists" / source / f"{cell}.sp"
     if not path.is_file():
         raise UnseenError(f"{path} is missing; build the library first")
-    item = characterise.Characteriser(kit, kit.cell(cell), study.CORNERS[corner_name], path, root,
+    item = characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner_name], path, root,
                                       netlist.read(path, cell).ports)
     item.folder = root / "build" / "runs" / folder / source / cell
     return item
@@ -360,15 +349,7 @@ def compare(found, library, cell, time_unit, left_out=None):
 def missed_tables(points_by_cell):
     """Per cell, the worst point of each table that has a point past its bound:
     {cell: {arc name: Point}}."""
-    missed = {}
-    for cell, points in points_by_cell.items():
-        for point in points:
-            if point.passed:
-                continue
-            held = missed.setdefault(cell, {}).get(point.arc)
-            if held is None or abs(point.error) / point.bound > abs(held.error) / held.bound:
-                missed[cell][point.arc] = point
-    return missed
+    return project.leave_out({}, points_by_cell)
 
 
 def assess(root, corner, cells, library, plain=False, left_out=None):
@@ -381,6 +362,14 @@ def assess(root, corner, cells, library, plain=False, left_out=None):
         limits, time_unit = direct_limits(root, corner, cell, plain, library, skipped)
         found[cell] = compare(limits, library, cell, time_unit, skipped)
     return found
+
+
+def tables_to_leave_out(root, corner, cells, library, plain=False, refused=None):
+    """Every table to leave out of a written library: those of refused, {cell: {arc:
+    record}}, which the refinement left out and the library lacks, and each other table
+    with a gate point past its bound, with its worst point."""
+    refused = refused or {}
+    return project.leave_out(refused, assess(root, corner, cells, library, plain, refused))
 
 
 def left_out_key(corner, cell, arc):
@@ -418,10 +407,10 @@ def run(root, selection, plain=False, pending=None):
     root = Path(root)
     failures = 0
     for corner, cells in selection.items():
-        library = study.library_path(root, corner, plain)
+        library = project.library_path(root, corner, plain)
         made = library.with_suffix(".json")
         built = json.loads(made.read_text()).get("run", "an unnamed run") if made.is_file() else "an unnamed run"
-        record = {"corner": corner, "run": study.run_name(root), "library_run": built, "cells": {}, "left_out": {}}
+        record = {"corner": corner, "run": project.run_name(root), "library_run": built, "cells": {}, "left_out": {}}
         for cell in cells:
             print(f"unseen points of {cell} at {corner} (5 % or 2 ps, whichever is larger; 3 ps for recovery "
                   f"and removal within 60 ps of zero)", flush=True)
@@ -473,7 +462,7 @@ def stale_rows(root, selection, pending):
         if not key.startswith(LEFT_OUT_NAME + ":"):
             continue
         corner, cell, arc = (key.split(":", 2)[2].split("/") + ["", ""])[:3]
-        if corner in selection and arc not in left_out_tables(study.library_path(root, corner)).get(cell, {}):
+        if corner in selection and arc not in left_out_tables(project.library_path(root, corner)).get(cell, {}):
             stale.append(key)
     return stale
 
@@ -603,7 +592,7 @@ def run_cases(root, selection, pending=None):
     for case in cases:
         groups.setdefault((case.corner, case.cell), []).append(case)
     for (corner, cell), group in groups.items():
-        if cell not in study.BUILT.get(corner, []):
+        if cell not in project.BUILT.get(corner, []):
             for case in group:
                 print(f"  FAIL {case.key}: {cell} is not built at {corner}")
             failures += len(group)
@@ -614,11 +603,11 @@ def run_cases(root, selection, pending=None):
             continue
 
         # Check each case against the kit and the written grid
-        library = study.library_path(root, corner)
+        library = project.library_path(root, corner)
         try:
             if not library.is_file():
                 raise UnseenError(f"{library.relative_to(root)} is missing")
-            kit = KitLibrary.load(study.kit_path(corner))
+            kit = KitLibrary.load(project.kit_path(corner))
             tables, _ = written_tables(library, cell)
         except UNJUDGED as error:
             for case in group:
@@ -680,6 +669,6 @@ def run_cases(root, selection, pending=None):
     # Keep the results for the report
     record = root / CASE_RECORD
     record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text(json.dumps({"run": study.run_name(root), "cases": results}, indent=1))
+    record.write_text(json.dumps({"run": project.run_name(root), "cases": results}, indent=1))
     print(f"probe cases: {failures} failed")
     return failures

@@ -1,12 +1,11 @@
 """Shared fixtures"""
 
-import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from aver import characterise, netlist, study
+from aver import characterise, netlist, project
 from aver.kit import KitLibrary
 from aver.measure import Corner
 
@@ -19,7 +18,7 @@ CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 @pytest.fixture(scope="session")
 def kit():
     print(f"reading the kit's {CORNER.name} library")
-    return KitLibrary.load(study.kit_path(CORNER.name))
+    return KitLibrary.load(project.kit_path(CORNER.name))
 
 
 @pytest.fixture(scope="session")
@@ -28,7 +27,7 @@ def extracted(tmp_path_factory):
         pytest.fail("signoff is not on PATH; the cell tests need its extraction")
     folder = tmp_path_factory.mktemp("extracted")
     print(f"extracting {CELL} with signoff")
-    return netlist.extract(ROOT / study.EXTRACT_CONFIGURATION, CELL, folder)
+    return netlist.extract(ROOT / project.EXTRACT_CONFIGURATION, CELL, folder)
 
 
 @pytest.fixture(scope="session")

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from aver import bench, measure, spice, study
+from aver import bench, measure, project, spice
 from aver.bench import BenchError, Step
 
 from conftest import CASES
@@ -212,8 +212,8 @@ def test_both_methods_give_one_limit_on_a_trial_of_known_law(tmp_path, push, pas
 
 # The CI sample's records
 
-CORNER = next(iter(study.SAMPLE))
-CELL = study.SAMPLE[CORNER][0]
+CORNER = next(iter(project.SAMPLE))
+CELL = project.SAMPLE[CORNER][0]
 
 
 def searched_records(transients, pushout, doublings, warm):
@@ -331,8 +331,8 @@ def sample_root(root):
     """A project root with the records of a whole CI sample, the plain library left out."""
     runs = root / "build" / "runs"
     sample_runs(runs, MANY, FEW)
-    for corner, cells, plain in study.judged_libraries(study.SAMPLE, study.selected_plain(study.SAMPLE)):
-        record = study.library_path(root, corner, plain).with_suffix(".json")
+    for corner, cells, plain in project.judged_libraries(project.SAMPLE, project.selected_plain(project.SAMPLE)):
+        record = project.library_path(root, corner, plain).with_suffix(".json")
         record.parent.mkdir(parents=True, exist_ok=True)
         record.write_text(json.dumps({"corner": corner, "run": "commit made up", "left_out": ["a bound"] if plain else [],
                                       "cells": [{"cell": cell, "core_seconds": 690.0} for cell in cells]}))
@@ -346,7 +346,7 @@ def test_the_ci_budget_from_the_sample_records(tmp_path):
     sample_root(tmp_path)
     text = bench.sample_report(tmp_path)
     print(text)
-    libraries = len(study.judged_libraries(study.SAMPLE, study.selected_plain(study.SAMPLE)))
+    libraries = len(project.judged_libraries(project.SAMPLE, project.selected_plain(project.SAMPLE)))
     assert text.count(f"| {CELL} | 11.5 | 15 |") == libraries
     assert "| not run, since the study left the library out |" in text
     assert "| CI | the longer of tests and sample, then check and signoff | 30.0 |" in text
@@ -357,9 +357,9 @@ def test_the_ci_budget_from_the_sample_records(tmp_path):
                                               ("times", "ci_times.tsv is missing")])
 def test_the_ci_budget_fails_without_an_input(tmp_path, missing, message):
     sample_root(tmp_path)
-    corner = list(study.SAMPLE)[-1]
-    cell = study.SAMPLE[corner][0]
-    path = {"record": study.library_path(tmp_path, corner).with_suffix(".json"),
+    corner = list(project.SAMPLE)[-1]
+    cell = project.SAMPLE[corner][0]
+    path = {"record": project.library_path(tmp_path, corner).with_suffix(".json"),
             "gate": tmp_path / "build" / "runs" / bench.UNSEEN / corner / cell / "states" / "result.json",
             "times": tmp_path / bench.CI_TIMES}[missing]
     path.unlink()

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from aver import checks, compare, study
+from aver import checks, compare, project
 from aver.checks import CheckError
 from aver.liberty import LibertyError
 
@@ -35,7 +35,7 @@ def gates(monkeypatch):
 
 
 def test_run_adds_the_failures_of_both_gates_and_the_cases(tmp_path, monkeypatch, gates):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_plain_left_out")
     monkeypatch.setattr(checks.unseen, "run", lambda root, selection, plain=False, pending=None: 2)
     monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None: 3)
@@ -45,7 +45,7 @@ def test_run_adds_the_failures_of_both_gates_and_the_cases(tmp_path, monkeypatch
 
 
 def test_run_asks_both_gates_for_each_written_library(tmp_path, monkeypatch, gates):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_plain_left_out")
     print("the left-out plain library is judged by neither gate, and the cases once on the extraction")
     checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]})
@@ -55,7 +55,7 @@ def test_run_asks_both_gates_for_each_written_library(tmp_path, monkeypatch, gat
 
 
 def test_run_hands_the_pending_rows_to_the_cases(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_plain_left_out")
     handed = []
     monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None: handed.append(pending) or 0)
@@ -140,7 +140,7 @@ def test_the_project_pending_list_reads():
     rows = checks.pending_rows(path)
     print(f"{len(rows)} rows in signoff/pending")
     assert rows
-    for selection in (study.BUILT, study.SAMPLE):
+    for selection in (project.BUILT, project.SAMPLE):
         assert checks.gates_on_pending(rows, set(selection)) == []
 
 
@@ -234,7 +234,7 @@ def project_root(tmp_path, pending):
 
 
 def test_run_counts_each_failure(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_parks_a_gate")
     selection = {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]}
     print("recovery past its bound, a missing library and a parked gate")
@@ -242,14 +242,14 @@ def test_run_counts_each_failure(tmp_path, monkeypatch):
 
 
 def test_run_fails_on_a_garbled_pending_list(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_garbled")
     print("recovery past its bound and a pending list that can't be read")
     assert checks.run(root, {"tt_025C_1v80": [CELL]}) == 2
 
 
 def test_run_fails_where_the_written_library_lacks_a_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_parks_a_gate")
     shutil.copy(CASES / "compare_written_lacks_table.lib", root / "build" / "lib" / "tt_025C_1v80.lib")
     print("a written library that lacks the kit's removal table, and a parked gate")
@@ -257,15 +257,15 @@ def test_run_fails_where_the_written_library_lacks_a_table(tmp_path, monkeypatch
 
 
 def test_run_holds_the_pending_list_to_every_built_corner(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
-    monkeypatch.setattr(study, "BUILT", {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]})
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "BUILT", {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]})
     root = project_root(tmp_path, "pending_parks_a_gate")
     print("a run narrowed to tt_100C_1v80, whose library is missing, with tt_025C_1v80's median parked")
     assert checks.run(root, {"tt_100C_1v80": [CELL]}) == 2
 
 
 def test_run_judges_the_plain_library_apart(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_parks_a_gate")
     print("the extraction's recovery past its bound, a missing plain library and a parked gate")
     assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 3
@@ -286,7 +286,7 @@ LEFT_OUT = '{"corner": "tt_025C_1v80", "left_out": ["constraints 32.0 % against 
 
 
 def test_a_left_out_plain_library_listed_in_pending_passes(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = left_out_root(tmp_path, "pending_plain_left_out", LEFT_OUT)
     print("the extraction's recovery past its bound; the left-out plain library and its goal are listed")
     assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 1
@@ -298,20 +298,20 @@ def test_a_left_out_plain_library_listed_in_pending_passes(tmp_path, monkeypatch
     '["left_out"]',
 ])
 def test_a_plain_library_missing_without_a_left_out_record_fails(tmp_path, monkeypatch, record):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = left_out_root(tmp_path, "pending_plain_left_out", record)
     assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 2
 
 
 def test_a_left_out_plain_library_without_its_row_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = left_out_root(tmp_path, "pending_parks_a_gate", LEFT_OUT)
     print("recovery past its bound, a parked gate, and a left-out plain library that no row lists")
     assert checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}) == 3
 
 
 def test_a_written_plain_library_with_its_left_out_row_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = left_out_root(tmp_path, "pending_plain_left_out", LEFT_OUT)
     shutil.copy(WRITTEN, root / "build" / "lib" / "plain" / "tt_025C_1v80.lib")
     print("recovery past its bound on both libraries, and a row that still lists the written plain library")

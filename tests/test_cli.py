@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from aver import study
+from aver import project
 from aver.jobs import SettingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,7 +47,7 @@ def test_a_cell_not_built_at_a_named_corner_fails():
     print("a cell and a corner that are each built but not together leave nothing to run")
     built = {CORNER: [CELL], "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtn_1"]}
     with pytest.raises(SettingError, match="dfrtn_1"):
-        study.narrow(built, ["sky130_fd_sc_hd__dfrtn_1"], [CORNER])
+        project.narrow(built, ["sky130_fd_sc_hd__dfrtn_1"], [CORNER])
 
 
 def test_the_sample_is_not_narrowed(tmp_path):
@@ -71,14 +71,14 @@ def test_a_kit_without_models_fails(tmp_path, monkeypatch):
     print("a kit with its Liberty but no device models fails a study, not a check")
     kit = tmp_path / "pdk" / "sky130A"
     (kit / "libs.tech" / "combined").mkdir(parents=True)
-    liberty = kit / study.KIT_LIBRARY.format(corner=CORNER)
+    liberty = kit / project.KIT_LIBRARY.format(corner=CORNER)
     liberty.parent.mkdir(parents=True)
     liberty.write_text("library (sky130_fd_sc_hd__tt_025C_1v80) { }\n")
     root = tmp_path / "root"
     root.mkdir()
     fails_in_one_line(["study"], root, "parameters_fet_tt.spice", PDK_ROOT=str(tmp_path / "pdk"))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    study.check_kit({CORNER: [CELL]}, models=False)
+    project.check_kit({CORNER: [CELL]}, models=False)
 
 
 @pytest.mark.parametrize("command", ["study", "sample", "stepcap", "bench"])
@@ -90,13 +90,13 @@ def test_a_wrong_worker_count_fails(tmp_path, command, count):
 def test_narrowing_keeps_the_named_cells_and_corners():
     built = {"tt_025C_1v80": [CELL, "sky130_fd_sc_hd__dfrtn_1"], "tt_100C_1v80": [CELL]}
     print("no names keep every built cell and corner")
-    assert study.narrow(built) == built
+    assert project.narrow(built) == built
     print("a cell keeps every corner where it is built")
-    assert study.narrow(built, [CELL]) == {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]}
+    assert project.narrow(built, [CELL]) == {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]}
     print("a corner keeps every cell built there")
-    assert study.narrow(built, [], ["tt_025C_1v80"]) == {"tt_025C_1v80": built["tt_025C_1v80"]}
+    assert project.narrow(built, [], ["tt_025C_1v80"]) == {"tt_025C_1v80": built["tt_025C_1v80"]}
     print("both narrow together")
-    assert study.narrow(built, ["sky130_fd_sc_hd__dfrtn_1"], ["tt_025C_1v80"]) == {
+    assert project.narrow(built, ["sky130_fd_sc_hd__dfrtn_1"], ["tt_025C_1v80"]) == {
         "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtn_1"]}
 
 

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from aver import compare, report, study
+from aver import compare, project, report
 from aver.compare import CompareError, Entry
 from aver.liberty import LibertyError
 
@@ -61,7 +61,7 @@ def test_medians_in_both_orders():
 
 def report_rows(tmp_path, monkeypatch):
     """The class table of the fresh report on the case pair, keyed by class."""
-    monkeypatch.setattr(study, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     folder = tmp_path / "build" / "lib"
     folder.mkdir(parents=True)
     shutil.copy(WRITTEN, folder / "tt_025C_1v80.lib")

@@ -2,7 +2,7 @@
 
 import pytest
 
-from aver import netlist, spice, study
+from aver import netlist, project, spice
 from aver.netlist import NetlistError
 
 from conftest import CASES, CELL
@@ -10,7 +10,7 @@ from conftest import CASES, CELL
 
 def test_the_plain_netlist_of_dfrtp_1(tmp_path):
     print("copying dfrtp_1 from the kit's plain SPICE")
-    path = netlist.plain_netlist(spice.kit_root() / study.KIT_SPICE, CELL, tmp_path / "plain.sp")
+    path = netlist.plain_netlist(spice.kit_root() / project.KIT_SPICE, CELL, tmp_path / "plain.sp")
     subcircuit = netlist.read(path, CELL)
     print(f"  {len(subcircuit.devices)} transistors, ports {' '.join(subcircuit.ports)}")
     assert subcircuit.ports == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
@@ -21,9 +21,9 @@ def test_the_plain_netlist_of_dfrtp_1(tmp_path):
 
 
 def test_a_second_copy_leaves_the_file_alone(tmp_path):
-    path = netlist.plain_netlist(spice.kit_root() / study.KIT_SPICE, CELL, tmp_path / "plain.sp")
+    path = netlist.plain_netlist(spice.kit_root() / project.KIT_SPICE, CELL, tmp_path / "plain.sp")
     stamp = path.stat().st_mtime_ns
-    netlist.plain_netlist(spice.kit_root() / study.KIT_SPICE, CELL, path)
+    netlist.plain_netlist(spice.kit_root() / project.KIT_SPICE, CELL, path)
     assert path.stat().st_mtime_ns == stamp
 
 

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from aver import paths, study
+from aver import paths, project
 from aver.kit import kit_tables
 from aver.paths import Outcome, PathError, Sample, TimedPath
 
@@ -160,7 +160,7 @@ def test_a_path_timed_with_other_tables_fails():
     looked = paths.check_tables(timing.paths[0], FIXTURE_LIBRARY, "written")
     print(f"{len(looked)} lookups match {FIXTURE_LIBRARY.name}")
     with pytest.raises(PathError, match="the written table gives") as raised:
-        paths.check_tables(timing.paths[0], study.kit_path(CORNER.name), "kit")
+        paths.check_tables(timing.paths[0], project.kit_path(CORNER.name), "kit")
     print(raised.value)
 
 
@@ -234,7 +234,7 @@ def test_a_report_without_a_run_fails(tmp_path):
     (tmp_path / "sta").mkdir()
     shutil.copy(ROOT / "sta" / "reset_tree.sdc", tmp_path / "sta")
     with pytest.raises(PathError, match="no timed-path run"):
-        paths.write_report(tmp_path, study.SAMPLE)
+        paths.write_report(tmp_path, project.SAMPLE)
 
 
 def test_a_pulse_width_report_without_its_note_fails():

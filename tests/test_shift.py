@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from aver import characterise, measure, netlist, shift, spice, study
+from aver import characterise, measure, netlist, project, shift, spice
 from aver.measure import Corner
 from aver.shift import ShiftError
 
@@ -140,7 +140,7 @@ def test_corner_tables_by_name(inputs, extraction):
 
 def test_a_plain_table_on_the_extraction_fails(inputs, extraction, tmp_path):
     # The kit's X0 is a PMOS and the extraction's X0 an NMOS
-    plain = netlist.read(netlist.plain_netlist(spice.kit_root() / study.KIT_SPICE, CELL, tmp_path / "plain.sp"), CELL)
+    plain = netlist.read(netlist.plain_netlist(spice.kit_root() / project.KIT_SPICE, CELL, tmp_path / "plain.sp"), CELL)
     table = shift.variant_table(plain, "vth", 10, inputs)
     print(f"  plain X0 is a {plain.devices[0].model}, extracted X0 a {extraction.devices[0].model}")
     with pytest.raises(ShiftError, match="X0 is a sky130_fd_pr__nfet_01v8 in the netlist"):

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from aver import unseen
+from aver import project, unseen
 from aver.grid import probe_value
 from aver.kit import KitLibrary
 from aver.plan import Arc, Cell, TimingGroup
@@ -267,6 +267,28 @@ def test_the_worst_point_of_each_missed_table_in_both_orders():
     assert unseen.missed_tables({"cell": [held]}) == {}
 
 
+def test_the_refinement_s_tables_stay_out_beside_the_gate_s_misses():
+    far = point("recovery", -20 * PS, -9 * PS)
+    refused = {"cell": {"arc": {"error": 4.5 * PS, "bound": 1.5 * PS}}}
+    print("a refused table stays out and its gate points are not weighed again")
+    chosen = project.leave_out(refused, {"cell": [far]})
+    assert chosen == {"cell": {"arc": refused["cell"]["arc"]}}
+    other = dataclasses.replace(far, arc="other")
+    print("a missed table beside it joins, and nothing refused and nothing missed leaves nothing out")
+    assert project.leave_out(refused, {"cell": [far, other]})["cell"]["other"] is other
+    assert project.leave_out({}, {"cell": [point("setup", 100 * PS, 1 * PS)]}) == {}
+
+
+def test_the_worst_pick_takes_the_larger_share_in_both_orders_and_the_first_of_equal_ones():
+    small, large = (3, 1.0), (2, 0.5)
+    for items in ([small, large], [large, small]):
+        assert project.worst(items, lambda item: item[0], lambda item: item[1]) == large
+    equal = [(2, 1.0), (4, 2.0)]
+    assert project.worst(equal, lambda item: item[0], lambda item: item[1]) == (2, 1.0)
+    with pytest.raises(ValueError):
+        project.worst([], abs, abs)
+
+
 def test_a_left_out_table_is_not_judged_and_must_be_absent():
     arc = setup_arc()
     found = [(arc, {(0, 0): (0.1 * NS, "state")})]
@@ -407,8 +429,8 @@ def case_root(tmp_path, monkeypatch, text=CASE, direct=AT_BOUND):
     """A project root with the case pair's written library as tt_025C_1v80, a case file, and a
     stand-in for the ngspice search that gives every point the direct value; returns the root
     and the list of searches that it was asked for."""
-    monkeypatch.setattr(unseen.study, "kit_path", lambda corner: KIT)
-    monkeypatch.setattr(unseen.study, "BUILT", {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]})
+    monkeypatch.setattr(unseen.project, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(unseen.project, "BUILT", {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]})
     (tmp_path / "build" / "lib").mkdir(parents=True)
     shutil.copy(WRITTEN, tmp_path / "build" / "lib" / "tt_025C_1v80.lib")
     if text is not None:
@@ -573,7 +595,7 @@ def test_the_project_cases_match_the_kit():
         "unmet:case:tt_100C_1v80/sky130_fd_sc_hd__dfrtp_1/hold_CLK_D_fall_constraint/0.7459_0.2927",
     ]
     for corner in ("tt_025C_1v80", "tt_100C_1v80"):
-        kit = KitLibrary.load(unseen.study.kit_path(corner))
+        kit = KitLibrary.load(unseen.project.kit_path(corner))
         for case in cases:
             if case.corner == corner:
                 print(f"{case.arc} at {corner}: {unseen.case_table(kit, case)}")

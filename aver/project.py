@@ -1,0 +1,172 @@
+"""The project's corners, kit paths, libraries and bounds"""
+
+import os
+import subprocess
+from datetime import datetime, timezone
+from pathlib import Path
+
+from . import netlist, spice
+from .jobs import SettingError
+from .measure import Corner
+
+KIT_LIBRARY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_FOLDERS = ("libs.ref/sky130_fd_sc_hd/lib", "libs.tech/combined")
+EXTRACT_CONFIGURATION = "signoff/aging.toml"
+LIBRARY_NAME = "aver_reset__{corner}"
+
+# Fresh corners: name, process, supply, temperature
+CORNERS = {
+    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+    "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.8, 100.0),
+}
+
+# What the study builds so far, corner by corner
+BUILT = {
+    "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
+    "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
+}
+
+# What the study builds on the kit's plain SPICE, for the plain check; all of it is in the CI sample
+PLAIN = {
+    "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
+}
+
+# The fixed CI sample on the extraction
+SAMPLE = {
+    "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
+    "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
+}
+
+# The unseen-point bound: the larger of 5 % and 2 ps, and 3 ps for recovery and removal within 60 ps of zero
+SHARE = 0.05
+FLOOR = 2e-12
+NEAR_ZERO = 60e-12
+NEAR_ZERO_BOUND = 3e-12
+NEAR_ZERO_KINDS = ("recovery", "removal")
+
+
+def kit_path(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    return Path(root) / os.environ.get("PDK", "sky130A") / KIT_LIBRARY.format(corner=corner)
+
+
+def narrow(selection, cells=(), corners=()):
+    """The part of a selection of the named cells at the named corners; no names means all."""
+    built_cells = sorted({cell for listed in selection.values() for cell in listed})
+    for corner in corners:
+        if corner not in selection:
+            raise SettingError(f"--corner {corner} is not a built corner; the built corners are "
+                               f"{', '.join(selection)}")
+    for cell in cells:
+        if cell not in built_cells:
+            raise SettingError(f"--cell {cell} is not a built cell; the built cells are {', '.join(built_cells)}")
+    narrowed = {}
+    for corner, listed in selection.items():
+        chosen = [cell for cell in listed if not cells or cell in cells]
+        if chosen and (not corners or corner in corners):
+            narrowed[corner] = chosen
+    if not narrowed:
+        raise SettingError(f"no cell of {', '.join(cells)} is built at {', '.join(corners)}")
+    return narrowed
+
+
+def check_kit(selection, models=True):
+    """Fail in one line unless PDK_ROOT holds the kit files that a selection reads."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SettingError("PDK_ROOT is not set; set it to the folder that holds the sky130A kit")
+    kit = Path(root) / os.environ.get("PDK", "sky130A")
+    for folder in KIT_FOLDERS:
+        if not (kit / folder).is_dir():
+            raise SettingError(f"PDK_ROOT={root} with PDK={kit.name} does not hold the kit: "
+                               f"{kit / folder} is missing")
+    for corner in selection:
+        if not kit_path(corner).is_file():
+            raise SettingError(f"PDK_ROOT={root} with PDK={kit.name} has no Liberty for {corner}: "
+                               f"{kit_path(corner)} is missing")
+        if models:
+            try:
+                spice.model_files(CORNERS[corner].process)
+            except spice.SpiceError as error:
+                raise SettingError(f"PDK_ROOT={root} with PDK={kit.name}: {error}")
+
+
+def fresh_netlist(cell, corner, root):
+    """The capacitance-only extraction of a kit cell, copied as the fresh corner netlist."""
+    extracted = netlist.extract(root / EXTRACT_CONFIGURATION, cell, root / "build" / "extracted")
+    return netlist.corner_netlist(extracted, corner, cell, root)
+
+
+def plain_netlist(cell, corner, root):
+    """The kit's plain SPICE of a cell, as the netlist of the plain library."""
+    return netlist.plain_netlist(spice.kit_root() / KIT_SPICE, cell,
+                                 Path(root) / "build" / "netlists" / "plain" / corner / f"{cell}.sp")
+
+
+def library_path(root, corner, plain=False):
+    """Where the study writes the library of a corner, on the extraction or the plain SPICE."""
+    folder = Path(root) / "build" / "lib"
+    return (folder / "plain" if plain else folder) / f"{corner}.lib"
+
+
+def judged_libraries(selection, plain=None):
+    """(corner, cells, on plain SPICE) of each library of a selection and of its plain part."""
+    return ([(corner, cells, False) for corner, cells in selection.items()]
+            + [(corner, cells, True) for corner, cells in (plain or {}).items()])
+
+
+def written_plain(root, plain):
+    """The corners of plain whose plain library is written, not left out."""
+    return [corner for corner in (plain or {}) if library_path(root, corner, plain=True).is_file()]
+
+
+def selected_plain(selection):
+    """The plain libraries of the cells and corners of a selection."""
+    chosen = {corner: [cell for cell in cells if cell in selection.get(corner, [])]
+              for corner, cells in PLAIN.items()}
+    return {corner: cells for corner, cells in chosen.items() if cells}
+
+
+def run_name(root):
+    """The commit and time of a run, which the reports name."""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "no commit"
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"commit {commit}, {stamp}"
+
+
+def bound(kind, direct):
+    """The unseen-point bound of a constraint at its direct value, in seconds."""
+    if kind in NEAR_ZERO_KINDS and abs(direct) <= NEAR_ZERO:
+        return NEAR_ZERO_BOUND
+    return max(SHARE * abs(direct), FLOOR)
+
+
+def worst(items, error, limit):
+    """The item that uses the largest share of its bound; the first of equal shares."""
+    items = list(items)
+    if not items:
+        raise ValueError("nothing to pick the worst of")
+    return max(items, key=lambda item: abs(error(item)) / limit(item))
+
+
+def leave_out(refused, points_by_cell):
+    """The tables to leave out of a library: those the refinement refused, {cell: {arc:
+    record}}, and of the rest each table with a point past its bound, from points_by_cell,
+    {cell: [point]} with error, bound, passed and arc. Returns {cell: {arc: record or
+    point}}, with a missed table's worst point."""
+    chosen = {cell: dict(arcs) for cell, arcs in refused.items() if arcs}
+    for cell, points in points_by_cell.items():
+        for point in points:
+            if point.passed or point.arc in refused.get(cell, {}):
+                continue
+            held = chosen.get(cell, {}).get(point.arc)
+            if held is None or abs(point.error) / point.bound > abs(held.error) / held.bound:
+                chosen.setdefault(cell, {})[point.arc] = point
+    return chosen
