@@ -18,6 +18,7 @@ study: install
 	$(PYTHON) -m aver study $(SELECTION)
 	$(PYTHON) -m aver check --study $(SELECTION)
 	$(SIGNOFF) run signoff/aging.toml
+	$(SIGNOFF) run signoff/plain.toml
 
 # Rebuild the CI sample from nothing
 sample: install
@@ -32,6 +33,8 @@ refine: install
 # Copy the rebuilt CI sample over the committed one, after a change of method
 lib:
 	cp build/lib/tt_025C_1v80.lib build/lib/tt_100C_1v80.lib lib/
+	mkdir -p lib/plain
+	cp build/lib/plain/tt_025C_1v80.lib lib/plain/
 
 check: install
 	$(PYTHON) -m aver check
@@ -57,6 +60,7 @@ test: install
 
 signoff:
 	$(SIGNOFF) run signoff/sample.toml
+	$(SIGNOFF) run signoff/plain.toml
 
 clean:
 	rm -rf build

@@ -184,14 +184,20 @@ def unseen_points(root, selection, plain=None):
             left_out = record.get("left_out", {}).get(cell, {})
             if left_out:
                 lines += ["The study left these tables out of the library, since a refinement probe of each missed "
-                          "half the bound after the last round, or a gate point missed the bound. Each row gives the "
-                          "worst point, from the last round of the refinement or from the library that the study "
-                          "wrote before it left the table out.", "",
-                          "| Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) |",
-                          "|---|---|---|---|---|---|"]
+                          "half the bound after the last round, a gate point missed the bound, or, in a plain "
+                          "library, its class missed its kit median. Each row gives the worst point, from the last "
+                          "round of the refinement or from the library that the study wrote before it left the "
+                          "table out, or the class median.", "",
+                          "| Table | Left out by | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) |",
+                          "|---|---|---|---|---|---|---|"]
                 for arc, entry in sorted(left_out.items()):
+                    if entry.get("by") == "kit median":
+                        lines.append(f"| {arc} | the {entry['class']} class median, {entry['median']:.1f} % against "
+                                     f"{compare.CLASS_LIMIT_PCT:.0f} % | | | | | |")
+                        continue
                     slews = ", ".join(f"{slew:g}" for slew in entry["slews"])
-                    lines.append(f"| {arc} | {slews} | {entry['library'] * 1e12:.2f} | {entry['direct'] * 1e12:.2f} | "
+                    lines.append(f"| {arc} | {entry.get('by', 'unseen points')} | {slews} | "
+                                 f"{entry['library'] * 1e12:.2f} | {entry['direct'] * 1e12:.2f} | "
                                  f"{entry['error'] * 1e12:+.2f} | {entry['bound'] * 1e12:.2f} |")
                 lines.append("")
     return "\n".join(lines + probe_cases(root))

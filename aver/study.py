@@ -105,18 +105,34 @@ def run(selection, root, plain=False):
                   f"at {corner_name} on {source}. Do not edit: rerun the study. */\n")
         library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
 
-        # Leave out a plain library that misses its bounds, keeping it aside for the report
+        # Leave out a plain library whose delays and slews miss, keeping it aside for the report
         misses = []
+        by_class = []
         if plain:
-            misses = compare.plain_misses(compare.medians(compare.entries(kit, library, cells)))
+            medians = compare.medians(compare.entries(kit, library, cells))
+            misses = compare.plain_misses(medians)
             if misses:
                 library.rename(left_out)
                 print(f"left out {library.relative_to(root)}, which misses {'; '.join(misses)}; "
                       f"kept as {left_out.relative_to(root)} for the report", flush=True)
+            else:
+                by_class = class_tables(items, compare.missed_classes(medians))
+
+        # Leave out each constraint class of a plain library that misses its kit median
+        if by_class:
+            absent = {}
+            for entry in by_class:
+                absent.setdefault(entry["cell"], {})[entry["arc"]] = entry
+                print(f"left out {entry['arc']} of {entry['cell']} at {corner_name} on {source}: the {entry['class']} "
+                      f"class is {entry['median']:.1f} % from the kit's tables at the median, against "
+                      f"{compare.CLASS_LIMIT_PCT:.0f} %", flush=True)
+            models = [without_tables(model, absent.get(model.name, {})) for model in models]
+            library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
 
         # Record each table that the refinement could not bring within its bound, which is never characterised
-        left_out_tables = [] if misses else refused_tables(root, corner_name, items, plain)
-        for entry in left_out_tables:
+        refined_out = [] if misses or plain else refused_tables(root, corner_name, items)
+        left_out_tables = by_class + refined_out
+        for entry in refined_out:
             print(f"left out {entry['arc']} of {entry['cell']} at {corner_name}: after its last round of refinement "
                   f"the table is {entry['error'] * 1e12:+.2f} ps from a direct search against "
                   f"{entry['bound'] * 1e12:.2f} ps at ({', '.join(f'{slew:g}' for slew in entry['slews'])}) ns",
@@ -149,6 +165,22 @@ def run(selection, root, plain=False):
             print(f"wrote {library.relative_to(root)}", flush=True)
             written.append(library)
     return written
+
+
+def class_tables(items, missed):
+    """The records of every constraint table of the characterisers of items whose class
+    is in missed, {class: median in percent}, with each table's key."""
+    found = []
+    for item in items:
+        for arc in item.arcs:
+            if arc.kind == "delay":
+                continue
+            group = compare.group_of(arc.table, arc.timing_type)
+            if group in missed:
+                found.append({"arc": arc.name, "kind": arc.kind, "class": group, "median": missed[group],
+                              "table": [arc.pin, arc.related, arc.timing_type, arc.table],
+                              "cell": item.kit_cell.name, "by": "kit median"})
+    return found
 
 
 def refused_tables(root, corner, items, plain=False):

@@ -15,6 +15,7 @@ from .plan import CONSTRAINT_TYPES
 from .project import bound
 
 LEFT_OUT_NAME = "unmet:left_out"
+PLAIN_FOLDER = "plain"
 
 # Two slews within half of the probes' rounding grain, in ns, are one point
 SAME_SLEW = 0.5 * 10 ** -grid.PROBE_DIGITS
@@ -372,9 +373,17 @@ def tables_to_leave_out(root, corner, cells, library, plain=False, refused=None)
     return project.leave_out(refused, assess(root, corner, cells, library, plain, refused))
 
 
-def left_out_key(corner, cell, arc):
-    """The pending key of a table that the study leaves out for missing its unseen points."""
-    return f"{LEFT_OUT_NAME}:{corner}/{cell}/{arc}"
+def left_out_key(corner, cell, arc, plain=False):
+    """The pending key of a table that the study leaves out of a library; a plain library's
+    keys start with plain/, since it shares its corner's name."""
+    return f"{LEFT_OUT_NAME}:{PLAIN_FOLDER + '/' if plain else ''}{corner}/{cell}/{arc}"
+
+
+def left_out_reason(entry):
+    """Why a table was left out, from its record."""
+    if entry.get("by") == "kit median":
+        return f"the {entry['class']} class is {entry['median']:.1f} % from the kit's tables at the median"
+    return f"error {entry['error'] * 1e12:+.2f} ps against {entry['bound'] * 1e12:.2f} ps at ({shown(entry['slews'])}) ns"
 
 
 def left_out_tables(library):
@@ -427,10 +436,9 @@ def run(root, selection, plain=False, pending=None):
 
             # Hold each left-out table to its pending row
             for arc, entry in sorted(left_out.items()):
-                key = left_out_key(corner, cell, arc)
+                key = left_out_key(corner, cell, arc, plain)
                 listed = pending is not None and key in pending
-                print(f"  {'left out' if listed else 'FAIL'} {arc}: error {entry['error'] * 1e12:+.2f} ps against "
-                      f"{entry['bound'] * 1e12:.2f} ps at ({shown(entry['slews'])}) ns"
+                print(f"  {'left out' if listed else 'FAIL'} {arc}: {left_out_reason(entry)}"
                       f"{', and signoff/pending lists ' + key if listed else ', and signoff/pending lacks ' + key}")
                 failures += 0 if listed else 1
 
@@ -447,22 +455,28 @@ def run(root, selection, plain=False, pending=None):
         path.write_text(json.dumps(record, indent=1))
 
     # Fail a row of a table that is written again
-    if pending is not None and not plain:
-        for key in stale_rows(root, selection, pending):
+    if pending is not None:
+        for key in stale_rows(root, selection, pending, plain):
             print(f"FAIL {key}: the table is written, so remove its row from signoff/pending")
             failures += 1
     print(f"unseen-point gate: {failures} failed")
     return failures
 
 
-def stale_rows(root, selection, pending):
-    """The left-out rows of pending, at the selection's corners, whose table the last study wrote."""
+def stale_rows(root, selection, pending, plain=False):
+    """The left-out rows of pending, at the selection's corners, whose table the last study
+    wrote, in the plain libraries with plain."""
     stale = []
     for key in sorted(pending):
         if not key.startswith(LEFT_OUT_NAME + ":"):
             continue
-        corner, cell, arc = (key.split(":", 2)[2].split("/") + ["", ""])[:3]
-        if corner in selection and arc not in left_out_tables(project.library_path(root, corner)).get(cell, {}):
+        parts = key.split(":", 2)[2].split("/")
+        on_plain = parts[:1] == [PLAIN_FOLDER]
+        if on_plain != plain:
+            continue
+        corner, cell, arc = ((parts[1:] if on_plain else parts) + ["", "", ""])[:3]
+        library = project.library_path(root, corner, plain)
+        if corner in selection and library.is_file() and arc not in left_out_tables(library).get(cell, {}):
             stale.append(key)
     return stale
 

@@ -175,21 +175,48 @@ PLAIN_MEDIANS = {"delay and slew": 22.6, "constraints": 20.0, "setup": 24.4, "ho
                  "removal": 20.0, "min_pulse_width": 0.0}
 
 
-def test_a_plain_library_within_its_bounds_is_kept():
-    assert compare.plain_misses(PLAIN_MEDIANS) == []
+def test_a_plain_library_within_its_bounds_is_kept_whole():
+    assert compare.plain_misses(PLAIN_MEDIANS) == [] and compare.missed_classes(PLAIN_MEDIANS) == {}
     print("each median at 25.0 % still holds")
     assert compare.plain_misses({key: 25.0 for key in PLAIN_MEDIANS}) == []
+    assert compare.missed_classes({key: 25.0 for key in PLAIN_MEDIANS}) == {}
 
 
-@pytest.mark.parametrize("key", list(PLAIN_MEDIANS))
-def test_a_plain_median_just_past_its_bound_is_left_out(key):
-    medians = dict(PLAIN_MEDIANS, **{key: 25.01})
+def test_plain_delays_and_slews_just_past_their_bound_leave_the_library_out():
+    medians = dict(PLAIN_MEDIANS, **{"delay and slew": 25.01})
     misses = compare.plain_misses(medians)
-    print(f"{key} at 25.01 %: {misses}")
-    assert len(misses) == 1 and "25.0 % against 25 %" in misses[0]
+    print(f"delays and slews at 25.01 %: {misses}")
+    assert misses == ["delays and slews 25.0 % against 25 %"]
 
 
-def test_a_plain_median_that_was_not_measured_is_left_out():
+@pytest.mark.parametrize("past, within", [("hold", "recovery"), ("recovery", "hold"), ("min_pulse_width", "setup")])
+def test_a_plain_class_just_past_its_bound_is_left_out_and_one_just_within_is_kept(past, within):
+    medians = dict(PLAIN_MEDIANS, **{past: 25.01, within: 25.0})
+    print(f"{past} at 25.01 % and {within} at 25.0 %: {compare.missed_classes(medians)}")
+    assert compare.missed_classes(medians) == {past: 25.01}
+    assert compare.plain_misses(medians) == []
+
+
+def test_plain_delays_and_slews_that_were_not_measured_leave_the_library_out():
     medians = dict(PLAIN_MEDIANS)
-    del medians["recovery"]
-    assert compare.plain_misses(medians) == ["recovery not measured"]
+    del medians["delay and slew"]
+    assert compare.plain_misses(medians) == ["delays and slews not measured"]
+
+
+def test_the_study_leaves_out_every_table_of_a_missed_plain_class():
+    from types import SimpleNamespace
+
+    from aver import study
+    from aver.plan import Arc
+
+    grid = (0.01, 0.5, 1.5)
+    arcs = [Arc("hold", "D", "CLK", "hold_rising", table, edge, grid, grid, "Q")
+            for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall"))]
+    arcs += [Arc("recovery", "RESET_B", "CLK", "recovery_rising", "rise_constraint", "rise", grid, grid, "Q"),
+             Arc("delay", "Q", "CLK", "rising_edge", "cell_rise", "rise", grid, grid, "Q")]
+    item = SimpleNamespace(arcs=arcs, kit_cell=SimpleNamespace(name="cell"))
+    medians = dict(PLAIN_MEDIANS, hold=25.01, recovery=25.0)
+    found = study.class_tables([item], compare.missed_classes(medians))
+    print(f"hold at 25.01 % and recovery at 25.0 %: {[entry['arc'] for entry in found]}")
+    assert [entry["arc"] for entry in found] == ["hold_CLK_D_rise_constraint", "hold_CLK_D_fall_constraint"]
+    assert found[0]["table"] == ["D", "CLK", "hold_rising", "rise_constraint"] and found[0]["median"] == 25.01

@@ -306,6 +306,7 @@ def test_left_out_tables_read_from_the_study_record(tmp_path):
     entry = {"cell": CELL, "arc": "recovery_CLK_RESET_B_rise_constraint", "error": 8.8e-12, "bound": 3e-12,
              "slews": [0.255, 1.0], "table": ["RESET_B", "CLK", "recovery_rising", "rise_constraint"]}
     library.with_suffix(".json").write_text(json.dumps({"left_out_tables": [entry]}))
+    library.write_text("")
     print("the record names the table, and a row whose table is written again is stale")
     assert unseen.left_out_tables(library) == {CELL: {entry["arc"]: entry}}
     assert unseen.left_out_keys(library) == {(CELL, tuple(entry["table"]))}
@@ -313,6 +314,25 @@ def test_left_out_tables_read_from_the_study_record(tmp_path):
     stale = unseen.left_out_key("tt_025C_1v80", CELL, "hold_CLK_D_rise_constraint")
     assert unseen.stale_rows(tmp_path, {"tt_025C_1v80": [CELL]}, {listed: "", stale: ""}) == [stale]
     assert unseen.stale_rows(tmp_path, {"tt_100C_1v80": [CELL]}, {listed: "", stale: ""}) == []
+
+
+def test_a_plain_library_keeps_its_own_left_out_rows(tmp_path):
+    plain = tmp_path / "build" / "lib" / "plain" / "tt_025C_1v80.lib"
+    plain.parent.mkdir(parents=True)
+    plain.write_text("")
+    entry = {"cell": CELL, "arc": "hold_CLK_D_rise_constraint", "by": "kit median", "class": "hold", "median": 32.0,
+             "table": ["D", "CLK", "hold_rising", "rise_constraint"]}
+    plain.with_suffix(".json").write_text(json.dumps({"left_out_tables": [entry]}))
+    listed = unseen.left_out_key("tt_025C_1v80", CELL, entry["arc"], plain=True)
+    print(f"a plain row is {listed}, and its reason names the class median")
+    assert listed == f"unmet:left_out:plain/tt_025C_1v80/{CELL}/{entry['arc']}"
+    assert unseen.left_out_reason(entry) == "the hold class is 32.0 % from the kit's tables at the median"
+    stale = unseen.left_out_key("tt_025C_1v80", CELL, "setup_CLK_D_rise_constraint", plain=True)
+    extraction = unseen.left_out_key("tt_025C_1v80", CELL, "setup_CLK_D_rise_constraint")
+    rows = {listed: "", stale: "", extraction: ""}
+    print("plain rows are judged against the plain library alone, and the extraction's rows against their own")
+    assert unseen.stale_rows(tmp_path, {"tt_025C_1v80": [CELL]}, rows, plain=True) == [stale]
+    assert unseen.stale_rows(tmp_path, {"tt_025C_1v80": [CELL]}, rows) == []
 
 
 def test_a_missed_table_leaves_its_model_and_an_emptied_group_goes():
