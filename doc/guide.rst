@@ -18,12 +18,15 @@ as a library of its own in ``build/lib/plain/``. That netlist has no wiring or j
 capacitance. The copy of the cell's subcircuit in ``build/netlists/plain/`` drops the ``#`` from
 the kit's internal node names, since ngspice's ``wrnodev`` leaves such nodes out. The
 specification holds this library to 25 % at the kit median for its delays and slews, and again
-for its constraints, and ``signoff/plain.toml`` signs it off. A plain library that misses either
-bound, or the project's 25 % on a constraint class, is left out of the written set. The study
-keeps it beside its record as ``<corner>.left_out.lib`` for the report, and ``signoff/pending``
-lists it with its measured error. ``signoff run`` refuses a configuration whose only corner has
-no library, so ``signoff/plain.toml`` runs only once the plain library is written, and until
-then ``make check`` holds the left-out record to its row in ``signoff/pending``.
+for its constraints, and ``signoff/plain.toml`` signs it off. The study writes the plain library
+by arc. Each constraint class that misses the project's 25 % at the kit median is left out of it
+table by table, and ``signoff/pending`` lists each table as
+``unmet:left_out:plain/<corner>/<cell>/<arc>`` with the class's measured median. The classes
+that pass keep their tables, so their pooled median stays within 25 % too. The unseen-point gate
+and the timed-path check then run on the plain library as on the others, and a table that misses
+its gate points is left out and listed in the same way. Only where the delays and slews miss
+their 25 % is the whole library left out, kept beside its record as
+``<corner>.left_out.lib`` for the report and listed as ``plain:liberty:<corner>/present``.
 
 The steps of one cell at one corner are these.
 
@@ -285,8 +288,11 @@ Check                       Bound
 Kit median of each          The median error against the kit's tables of setup, hold,
 constraint class            recovery, removal and min_pulse_width, each at most 25 %, on the
                             extraction and on the plain SPICE
-Plain library left out      Its study record gives the bounds that it missed, and
-                            ``signoff/pending`` lists ``plain:liberty:<corner>/present``
+Plain library left out      Where its delays and slews miss, its study record gives the
+                            bound, and ``signoff/pending`` lists
+                            ``plain:liberty:<corner>/present``
+Left-out tables             Each table that the study left out of a library has its row in
+                            ``signoff/pending``, and no row names a written table
 Pending list                Every row has a well-formed key and a reason, no key stands
                             twice, and no row parks an accuracy gate
 Unseen points               Each constraint table at its unseen points, searched directly,

@@ -35,14 +35,15 @@ job starts. A wrong one ends the run with one line that names it and exit status
 
 | Command | What it does |
 |---|---|
-| `make study` | Installs the package, characterises every cell and corner built so far into `build/lib/`, and the plain library into `build/lib/plain/`, runs the own checks and signs the set off with `signoff/aging.toml` |
+| `make study` | Installs the package, characterises every cell and corner built so far into `build/lib/`, and the plain library into `build/lib/plain/`, runs the own checks and signs the set off with `signoff/aging.toml` and the plain library with `signoff/plain.toml` |
 | `make test` | Installs the package and its test dependencies and runs the tests |
 
 Both commands do all their set-up on a fresh machine. CI runs `.ci/run`, which runs the tests
 while it rebuilds the CI sample, the plain library included, from nothing, then runs the own
-checks, signs the sample off with `signoff run signoff/sample.toml` and prints `signoff/pending`. The plain library
-misses its constraint bound so far, so the study leaves it out, and `signoff/pending` lists it
-with its measured error. `signoff/plain.toml` signs it off once it is written.
+checks, signs the sample off with `signoff run signoff/sample.toml` and the plain library with
+`signoff run signoff/plain.toml`, and prints `signoff/pending`. The plain library is written by
+arc. Each constraint class that misses its kit median is left out of it, and `signoff/pending`
+lists each of its tables with the class's measured median.
 
 ### Running a study
 
@@ -60,7 +61,8 @@ reruns only the jobs whose inputs changed.
 
 ### The verdict
 
-The last line of `make study` is the verdict of `signoff run`.
+`make study` ends with two verdicts of `signoff run`, that of the whole set and that of the plain
+library, and CI ends with those of the CI sample and the plain library. Each counts alike.
 
 | Last line | Meaning | Exit status |
 |---|---|---|
