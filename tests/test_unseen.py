@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from aver import unseen
+from aver import project, unseen
 from aver.grid import probe_value
 from aver.kit import KitLibrary
 from aver.plan import Arc, Cell, TimingGroup
@@ -267,6 +267,28 @@ def test_the_worst_point_of_each_missed_table_in_both_orders():
     assert unseen.missed_tables({"cell": [held]}) == {}
 
 
+def test_the_refinement_s_tables_stay_out_beside_the_gate_s_misses():
+    far = point("recovery", -20 * PS, -9 * PS)
+    refused = {"cell": {"arc": {"error": 4.5 * PS, "bound": 1.5 * PS}}}
+    print("a refused table stays out and its gate points are not weighed again")
+    chosen = project.leave_out(refused, {"cell": [far]})
+    assert chosen == {"cell": {"arc": refused["cell"]["arc"]}}
+    other = dataclasses.replace(far, arc="other")
+    print("a missed table beside it joins, and nothing refused and nothing missed leaves nothing out")
+    assert project.leave_out(refused, {"cell": [far, other]})["cell"]["other"] is other
+    assert project.leave_out({}, {"cell": [point("setup", 100 * PS, 1 * PS)]}) == {}
+
+
+def test_the_worst_pick_takes_the_larger_share_in_both_orders_and_the_first_of_equal_ones():
+    small, large = (3, 1.0), (2, 0.5)
+    for items in ([small, large], [large, small]):
+        assert project.worst(items, lambda item: item[0], lambda item: item[1]) == large
+    equal = [(2, 1.0), (4, 2.0)]
+    assert project.worst(equal, lambda item: item[0], lambda item: item[1]) == (2, 1.0)
+    with pytest.raises(ValueError):
+        project.worst([], abs, abs)
+
+
 def test_a_left_out_table_is_not_judged_and_must_be_absent():
     arc = setup_arc()
     found = [(arc, {(0, 0): (0.1 * NS, "state")})]
@@ -284,6 +306,7 @@ def test_left_out_tables_read_from_the_study_record(tmp_path):
     entry = {"cell": CELL, "arc": "recovery_CLK_RESET_B_rise_constraint", "error": 8.8e-12, "bound": 3e-12,
              "slews": [0.255, 1.0], "table": ["RESET_B", "CLK", "recovery_rising", "rise_constraint"]}
     library.with_suffix(".json").write_text(json.dumps({"left_out_tables": [entry]}))
+    library.write_text("")
     print("the record names the table, and a row whose table is written again is stale")
     assert unseen.left_out_tables(library) == {CELL: {entry["arc"]: entry}}
     assert unseen.left_out_keys(library) == {(CELL, tuple(entry["table"]))}
@@ -291,6 +314,25 @@ def test_left_out_tables_read_from_the_study_record(tmp_path):
     stale = unseen.left_out_key("tt_025C_1v80", CELL, "hold_CLK_D_rise_constraint")
     assert unseen.stale_rows(tmp_path, {"tt_025C_1v80": [CELL]}, {listed: "", stale: ""}) == [stale]
     assert unseen.stale_rows(tmp_path, {"tt_100C_1v80": [CELL]}, {listed: "", stale: ""}) == []
+
+
+def test_a_plain_library_keeps_its_own_left_out_rows(tmp_path):
+    plain = tmp_path / "build" / "lib" / "plain" / "tt_025C_1v80.lib"
+    plain.parent.mkdir(parents=True)
+    plain.write_text("")
+    entry = {"cell": CELL, "arc": "hold_CLK_D_rise_constraint", "by": "kit median", "class": "hold", "median": 32.0,
+             "table": ["D", "CLK", "hold_rising", "rise_constraint"]}
+    plain.with_suffix(".json").write_text(json.dumps({"left_out_tables": [entry]}))
+    listed = unseen.left_out_key("tt_025C_1v80", CELL, entry["arc"], plain=True)
+    print(f"a plain row is {listed}, and its reason names the class median")
+    assert listed == f"unmet:left_out:plain/tt_025C_1v80/{CELL}/{entry['arc']}"
+    assert unseen.left_out_reason(entry) == "the hold class is 32.0 % from the kit's tables at the median"
+    stale = unseen.left_out_key("tt_025C_1v80", CELL, "setup_CLK_D_rise_constraint", plain=True)
+    extraction = unseen.left_out_key("tt_025C_1v80", CELL, "setup_CLK_D_rise_constraint")
+    rows = {listed: "", stale: "", extraction: ""}
+    print("plain rows are judged against the plain library alone, and the extraction's rows against their own")
+    assert unseen.stale_rows(tmp_path, {"tt_025C_1v80": [CELL]}, rows, plain=True) == [stale]
+    assert unseen.stale_rows(tmp_path, {"tt_025C_1v80": [CELL]}, rows) == []
 
 
 def test_a_missed_table_leaves_its_model_and_an_emptied_group_goes():
@@ -407,8 +449,8 @@ def case_root(tmp_path, monkeypatch, text=CASE, direct=AT_BOUND):
     """A project root with the case pair's written library as tt_025C_1v80, a case file, and a
     stand-in for the ngspice search that gives every point the direct value; returns the root
     and the list of searches that it was asked for."""
-    monkeypatch.setattr(unseen.study, "kit_path", lambda corner: KIT)
-    monkeypatch.setattr(unseen.study, "BUILT", {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]})
+    monkeypatch.setattr(unseen.project, "kit_path", lambda corner: KIT)
+    monkeypatch.setattr(unseen.project, "BUILT", {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]})
     (tmp_path / "build" / "lib").mkdir(parents=True)
     shutil.copy(WRITTEN, tmp_path / "build" / "lib" / "tt_025C_1v80.lib")
     if text is not None:
@@ -573,7 +615,7 @@ def test_the_project_cases_match_the_kit():
         "unmet:case:tt_100C_1v80/sky130_fd_sc_hd__dfrtp_1/hold_CLK_D_fall_constraint/0.7459_0.2927",
     ]
     for corner in ("tt_025C_1v80", "tt_100C_1v80"):
-        kit = KitLibrary.load(unseen.study.kit_path(corner))
+        kit = KitLibrary.load(unseen.project.kit_path(corner))
         for case in cases:
             if case.corner == corner:
                 print(f"{case.arc} at {corner}: {unseen.case_table(kit, case)}")
