@@ -164,8 +164,12 @@ KNOWN_TEXT = re.compile(
 EDGE_MARKS = {"^": "rise", "v": "fall"}
 UNCONSTRAINED = "(Path is unconstrained)"
 
-# The check that each fixed path's endpoint pin takes
+# The check that each fixed path's endpoint pin takes. A data pin stays an endpoint without any
+# check, but a clear pin is one only while recovery or removal is defined on it.
 ENDPOINT_CHECKS = {"RESET_B": "recovery", "D": "setup"}
+ENDPOINT_ANY_CHECK = {"RESET_B": ("recovery", "removal")}
+ARRIVAL = re.compile(r"^\((\S+) ([v^])\) r (\S+):(\S+) f (\S+):(\S+)$")
+SLEWS = re.compile(r"^(\S+) \^ (\S+):(\S+) v (\S+):(\S+)$")
 
 
 def sections(text, where, names):
@@ -356,13 +360,16 @@ def pulse_widths(lines, where):
     return found
 
 
-def read_timing(text, where, paths=PATHS, checks=CHECKS):
+def read_timing(text, where, paths=PATHS, checks=CHECKS, edges=None):
     """Everything that the OpenSTA script reports, checked section by section.
 
-    checks names the constraint checks that the written library defines. The section
-    of any other check must report that no path was found, since the study left its
-    tables out of the library.
+    checks names the constraint checks that the written library defines, and edges the
+    (check, edge of the constrained pin) of each table it writes, every edge of each
+    check when not given. The section of any other check must report that no path was
+    found, since the study left its tables out of the library, and a fixed path into an
+    edge without its table is timed by its arrival alone.
     """
+    edges = edges if edges is not None else {(check, edge) for check in checks for edge in ("rise", "fall")}
     names = ["read", "units", "binding", *CHECKS, "min_pulse_width", *[f"path {n}" for n in range(len(paths))],
              "sdf"]
     found = sections(text, where, names)
@@ -401,19 +408,79 @@ def read_timing(text, where, paths=PATHS, checks=CHECKS):
         if report.check != name:
             raise PathError(f"{where}: the {name} section reports a {report.check} check")
         reported[name] = report
-    reports = [path_report(found[f"path {number}"], where, f"path {number}",
-                           unconstrained=ENDPOINT_CHECKS.get(path.end.split("/")[-1]) not in checks)
+    reports = [arrival_report(found[f"path {number}"], where, f"path {number}", path)
+               if arrival_only(path, checks) else
+               path_report(found[f"path {number}"], where, f"path {number}",
+                           unconstrained=(ENDPOINT_CHECKS.get(path.end.split("/")[-1]), path.edge) not in edges)
                for number, path in enumerate(paths)]
     return Timing(units, bound, reported, pulse_widths(found["min_pulse_width"], where), reports)
 
 
+def arrival_only(path, checks):
+    """Whether a fixed path ends at a pin that no check of the library makes an endpoint,
+    such as RESET_B where the study left recovery and removal out; OpenSTA then reports
+    no path to it, only the arrival there."""
+    pin = path.end.split("/")[-1]
+    return pin in ENDPOINT_ANY_CHECK and not any(check in checks for check in ENDPOINT_ANY_CHECK[pin])
+
+
+def arrival_report(lines, where, section, path):
+    """The launch and arrival of a path into a pin that is no endpoint, from OpenSTA's
+    report_arrival at its start and end and report_slews at its end."""
+    text = [(number, line.strip()) for number, line in lines if line.strip()]
+    notes = [line for _, line in text if line.startswith("aver note ")]
+    values = [(number, line) for number, line in text if not line.startswith("aver note ")]
+    if not notes or len(values) < 3:
+        raise PathError(f"{where}: the {section} section gives no note, arrivals and slew of {path.name}")
+    arrivals = []
+    for number, line in values[:-1]:
+        match = ARRIVAL.match(line)
+        if not match:
+            raise PathError(f"{where}:{number}: cannot read {line!r} as an arrival")
+        arrivals.append((number, match.groups()))
+    slew = SLEWS.match(values[-1][1])
+    if not slew or slew.group(1) != path.end:
+        raise PathError(f"{where}:{values[-1][0]}: cannot read {values[-1][1]!r} as the slews of {path.end}")
+
+    # Take the rising clock edge that launches the path, at its start and at its end
+    launched = [groups for _, groups in arrivals if groups[1] == "^"]
+    if len(launched) != 2:
+        raise PathError(f"{where}: the {section} section gives no single rising clock at {path.start} and "
+                        f"{path.end}")
+    launch, arrival = launched
+
+    def latest(groups, edge):
+        value = groups[3] if edge == "rise" else groups[5]
+        try:
+            return float(value)
+        except ValueError:
+            raise PathError(f"{where}: the {section} section gives no {edge} arrival") from None
+
+    try:
+        end_slew = float(slew.group(3) if path.edge == "rise" else slew.group(5))
+    except ValueError:
+        raise PathError(f"{where}: the {section} section gives no {path.edge} slew at {path.end}") from None
+    pins = [Pin(path.start, "", "rise", None, None, None, latest(launch, "rise")),
+            Pin(path.end, "", path.edge, None, end_slew, None, latest(arrival, path.edge))]
+    return PathReport(startpoint=path.start, endpoint=path.end, group="none", kind="arrival", pins=pins,
+                      arrival=pins[-1].time, check=None, clock_slew=None, margin=None, slack=None)
+
+
 def defined_checks(library, cells):
     """The constraint checks of CHECKS that a written library defines on the given cells."""
+    return tuple(name for name in CHECKS if name in {check for check, _ in defined_edges(library, cells)})
+
+
+def defined_edges(library, cells):
+    """(check, edge of the constrained pin) of each constraint table of CHECKS that a
+    written library defines on the given cells."""
     found = set()
     for cell in cells:
-        for _, _, timing_type, _ in kit_tables(library, cell).tables:
-            found |= {name for name in CHECKS if timing_type.startswith(name)}
-    return tuple(name for name in CHECKS if name in found)
+        for _, _, timing_type, kind in kit_tables(library, cell).tables:
+            for name in CHECKS:
+                if timing_type.startswith(name) and kind in ("rise_constraint", "fall_constraint"):
+                    found.add((name, kind.split("_")[0]))
+    return found
 
 
 def match_path(path, report, where):
@@ -636,7 +703,7 @@ def map_design(root, item, kit_library):
     return mapped_design(folder / f"{DESIGN}.json", item.library)
 
 
-def time_design(root, item, paths=PATHS, checks=CHECKS):
+def time_design(root, item, paths=PATHS, checks=CHECKS, edges=None):
     """Time the mapped design with OpenSTA, write its SDF and read it back."""
     folder = item.folder
     environment = {
@@ -644,14 +711,15 @@ def time_design(root, item, paths=PATHS, checks=CHECKS):
         "AVER_MAPPED": str(folder / f"{DESIGN}.v"),
         "AVER_SDC": str(root / "sta" / f"{DESIGN}.sdc"),
         "AVER_SDF": str(folder / f"{DESIGN}.sdf"),
-        "AVER_PATHS": " ".join("{" + " ".join([path.start, path.through or "{}", path.end, path.edge]) + "}"
+        "AVER_PATHS": " ".join("{" + " ".join([path.start, path.through or "{}", path.end, path.edge,
+                                               "arrival" if arrival_only(path, checks) else "path"]) + "}"
                                for path in paths),
     }
     code, log = tool_run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit",
                           str(root / "sta" / "timing.tcl")], folder, "sta.log", environment)
     if code != 0:
         raise PathError(f"OpenSTA exit status {code}, see {folder / 'sta.log'}")
-    return read_timing(log, str(folder / "sta.log"), paths, checks)
+    return read_timing(log, str(folder / "sta.log"), paths, checks, edges)
 
 
 # Playback
@@ -1000,9 +1068,12 @@ def judge_library(root, item, paths=PATHS, edges=EDGES):
     # map and time
     print(f"{item.title}: Yosys maps {DESIGN} onto {item.library}", flush=True)
     instances, ports = map_design(root, item, kit_library)
-    checks = defined_checks(item.library, sorted({cell for cell, _ in instances.values()}))
-    print(f"{item.title}: OpenSTA times {len(instances)} instances for {', '.join(checks)}", flush=True)
-    timing = time_design(root, item, paths, checks)
+    cells = sorted({cell for cell, _ in instances.values()})
+    checks = defined_checks(item.library, cells)
+    constrained = defined_edges(item.library, cells)
+    print(f"{item.title}: OpenSTA times {len(instances)} instances for {', '.join(checks) or 'no check'}",
+          flush=True)
+    timing = time_design(root, item, paths, checks, constrained)
     library = KitLibrary.load(item.library)
     for kind, unit in (("time", library.units.time), ("capacitance", library.units.capacitive_load)):
         if timing.units.get(kind, "").lower() != unit.text.lower():

@@ -219,6 +219,9 @@ def probe_cases(root):
         raise ReportError(f"{unseen.CASE_RECORD} holds no case")
     for case in record["cases"]:
         slews = ", ".join(f"{slew:g}" for slew in case["slews"])
+        if not case.get("judged", True):
+            lines.append(f"| {case['corner']} | {case['arc']} | {slews} | | | | | not judged, the table is left out |")
+            continue
         lines.append(f"| {case['corner']} | {case['arc']} | {slews} | {case['library'] * 1e12:.2f} | "
                      f"{case['direct'] * 1e12:.2f} | {(case['library'] - case['direct']) * 1e12:+.2f} | "
                      f"{case['bound'] * 1e12:.2f} | {'pass' if case['passed'] else 'missed, listed'} |")

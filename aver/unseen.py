@@ -634,6 +634,8 @@ def run_cases(root, selection, pending=None):
             if case.arc in absent:
                 print(f"  not judged {case.key}: the study left {case.arc} out of {library.relative_to(root)}, and "
                       f"the gate holds it to {left_out_key(corner, cell, case.arc)}")
+                results.append({"key": case.key, "corner": corner, "cell": cell, "arc": case.arc,
+                                "slews": list(case.slews), "found": case.found, "judged": False})
                 if case.key in rows:
                     print(f"  FAIL {case.key}: the case is not judged, so remove its row from signoff/pending")
                     failures += 1
@@ -659,7 +661,7 @@ def run_cases(root, selection, pending=None):
             listed = case.key in rows
             results.append(dataclasses.asdict(point) | {"key": case.key, "corner": corner, "cell": cell,
                                                         "found": case.found, "bound": point.bound,
-                                                        "passed": point.passed, "listed": listed})
+                                                        "passed": point.passed, "listed": listed, "judged": True})
             line = (f"{case.arc} of {cell} at {corner} at ({shown(case.slews)}) ns: library "
                     f"{point.library * 1e12:.2f} ps, direct {point.direct * 1e12:.2f} ps, error "
                     f"{point.error * 1e12:+.2f} ps against {point.bound * 1e12:.2f} ps")

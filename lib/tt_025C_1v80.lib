@@ -185,15 +185,11 @@ library ("aver_reset__tt_025C_1v80") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.002070888889;
             timing () {
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.01000000000, 0.1886000000, 0.5000000000, 1.500000000");
-                    values("0.2388346357, 0.3143333277, 0.8333333300, 2.500000000");
-                }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.1054000000, 0.5000000000, 1.500000000");
-                    values("0.1593302412, 0.1756666658, 0.8333333300, 2.500000000");
+                    values("0.1592286787, 0.1756666658, 0.8333333300, 2.500000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.00000000;
@@ -208,43 +204,6 @@ library ("aver_reset__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.002152756667;
-            timing () {
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.1121582031, 0.1859427662, 0.3341351195, 0.4611557748, 0.6677734375", \
-                        "0.06366043644, 0.1369822419, 0.2828817286, 0.4079893332, 0.6125385431", \
-                        "0.009426941328, 0.08279963021, 0.2246989937, 0.3479332874, 0.5514699232", \
-                        "-0.02329327843, 0.05109604721, 0.1909267874, 0.3128516461, 0.5153315774", \
-                        "-0.05769042969, 0.01697419319, 0.1546204842, 0.2750980134, 0.4756591797");
-                }
-                related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.07695312500, 0.1285332572, 0.1906907050, 0.2277169427, 0.2677978516", \
-                        "0.02937914384, 0.08074726253, 0.1385741839, 0.1730112450, 0.2102573013", \
-                        "0.002389792628, 0.05196644740, 0.1058193168, 0.1368353282, 0.1689965984", \
-                        "-0.006404662267, 0.04195000342, 0.09492088559, 0.1246306840, 0.1551555815", \
-                        "-0.004272460938, 0.04241922714, 0.09479751075, 0.1234568740, 0.1526611328");
-                }
-                timing_type : "setup_rising";
-                violation_delay_degrade_pct : 10.00000000;
-            }
-            timing () {
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("-0.02666015625, -0.09880900174, -0.2241907312, -0.3202596231, -0.4639892578", \
-                        "0.02094127517, -0.05067176447, -0.1775212146, -0.2787865785, -0.4389641146", \
-                        "0.07689741506, 0.002644779734, -0.1247969017, -0.2282526355, -0.3967177013", \
-                        "0.1078042156, 0.03401917079, -0.09385506806, -0.1975844052, -0.3679644161", \
-                        "0.1385742187, 0.06650533505, -0.06008612102, -0.1639725907, -0.3354492188");
-                }
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                violation_delay_degrade_pct : 10.00000000;
-            }
         }
         pin ("Q") {
             direction : "output";
@@ -342,12 +301,13 @@ library ("aver_reset__tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 1.500000000");
-                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 1.500000000");
-                    values("0.2767333984, 0.3110690820, 0.4213703335, 0.6987304687", \
-                        "0.3327631721, 0.3672226220, 0.4771853053, 0.7521300286", \
-                        "0.4024548422, 0.4367710364, 0.5448843813, 0.8155832175", \
-                        "0.4992675781, 0.5327308604, 0.6360123807, 0.8990478516");
+                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    index_2("0.01000000000, 0.06440000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.2767333984, 0.2809785500, 0.3110608709, 0.4213703335, 0.5243144666, 0.6987304687", \
+                        "0.3327216268, 0.3371627336, 0.3671981710, 0.4771794758, 0.5793480036, 0.7521403925", \
+                        "0.4024548422, 0.4068353219, 0.4368152282, 0.5448843813, 0.6455091226, 0.8155832175", \
+                        "0.4456687124, 0.4500460795, 0.4796810900, 0.5861007111, 0.6857085072, 0.8538898702", \
+                        "0.4992675781, 0.5035740419, 0.5326523766, 0.6360123807, 0.7334321031, 0.8990478516");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -355,7 +315,7 @@ library ("aver_reset__tt_025C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.2907000000, 0.5000000000, 1.500000000");
-                    values("0.3056559248, 0.4845000095, 0.8333333300, 2.500000000");
+                    values("0.3057262373, 0.4845000095, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

@@ -193,7 +193,7 @@ library ("aver_reset__tt_100C_1v80") {
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.1072000000, 0.5000000000, 1.500000000");
-                    values("0.1610758467, 0.1786666642, 0.8333333300, 2.500000000");
+                    values("0.1609899092, 0.1786666642, 0.8333333300, 2.500000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.00000000;
@@ -208,43 +208,6 @@ library ("aver_reset__tt_100C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.002179039444;
-            timing () {
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.1045654297, 0.1717915629, 0.3013922570, 0.4055157397, 0.5700439453", \
-                        "0.05870850592, 0.1255132299, 0.2529037796, 0.3557845424, 0.5193896697", \
-                        "0.007609158714, 0.07435217580, 0.1984940347, 0.2998656376, 0.4629912306", \
-                        "-0.02152691773, 0.04514525444, 0.1673873284, 0.2680123704, 0.4306211216", \
-                        "-0.05187988281, 0.01465046108, 0.1340692507, 0.2333962009, 0.3947753906");
-                }
-                related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.07658691406, 0.1249829593, 0.1803797779, 0.2109152160, 0.2401611328", \
-                        "0.03323227113, 0.08105470976, 0.1317884585, 0.1594033499, 0.1859329416", \
-                        "0.008822652318, 0.05510702104, 0.1021782290, 0.1266859292, 0.1489538001", \
-                        "0.0008785588821, 0.04600019341, 0.09230796018, 0.1158257008, 0.1366991172", \
-                        "0.001782226562, 0.04555472355, 0.09131170695, 0.1142162431, 0.1338623047");
-                }
-                timing_type : "setup_rising";
-                violation_delay_degrade_pct : 10.00000000;
-            }
-            timing () {
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("-0.02346191406, -0.08854688483, -0.1951091587, -0.2746200549, -0.3981201172", \
-                        "0.02240030214, -0.04224652976, -0.1496904289, -0.2318467364, -0.3625908367", \
-                        "0.07331444657, 0.007395364392, -0.1002494664, -0.1837905311, -0.3186715145", \
-                        "0.1000855213, 0.03503665287, -0.07184449767, -0.1556106367, -0.2917232035", \
-                        "0.1259033203, 0.06279010133, -0.04158730731, -0.1244365923, -0.2610595703");
-                }
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                violation_delay_degrade_pct : 10.00000000;
-            }
         }
         pin ("Q") {
             direction : "output";
@@ -342,12 +305,13 @@ library ("aver_reset__tt_100C_1v80") {
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 1.500000000");
-                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 1.500000000");
-                    values("0.2719726562, 0.3030838074, 0.3989238150, 0.6289062500", \
-                        "0.3252385041, 0.3563030355, 0.4516590303, 0.6797693199", \
-                        "0.3905732225, 0.4213490537, 0.5145648517, 0.7389299431", \
-                        "0.4799804687, 0.5096654045, 0.5979641294, 0.8167724609");
+                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.2719726562, 0.3030310730, 0.3989238150, 0.4845769606, 0.6289062500", \
+                        "0.3252205900, 0.3562665645, 0.4516009465, 0.5367429592, 0.6797667013", \
+                        "0.3905732225, 0.4213119538, 0.5145648517, 0.5983272451, 0.7389299431", \
+                        "0.4301769199, 0.4607444423, 0.5521431191, 0.6350444515, 0.7741719907", \
+                        "0.4799804687, 0.5097378295, 0.5979641294, 0.6795179463, 0.8167724609");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -355,7 +319,7 @@ library ("aver_reset__tt_100C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.2555000000, 0.5000000000, 1.500000000");
-                    values("0.2926188154, 0.4258333389, 0.8333333300, 2.500000000");
+                    values("0.2924938154, 0.4258333389, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

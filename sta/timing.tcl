@@ -58,9 +58,15 @@ report_check_types -min_pulse_width -verbose -max_count 1000 -digits 6
 # Report each fixed path, with its arrival alone where the library defines no check at its end
 set number 0
 foreach path $::env(AVER_PATHS) {
-    lassign $path from through to edge
+    lassign $path from through to edge mode
     puts "aver section path $number"
-    if {$through eq ""} {
+    if {$mode eq "arrival"} {
+        # A pin that no check makes an endpoint ends no path, so report its arrival and slew alone
+        puts "aver note the library defines no check at $to, so OpenSTA reports its arrival alone"
+        report_arrival -digits 6 $from
+        report_arrival -digits 6 $to
+        report_slews -digits 6 $to
+    } elseif {$through eq ""} {
         report_checks -path_delay max -unconstrained -from $from -${edge}_to $to -fields $fields -digits 6
     } else {
         report_checks -path_delay max -unconstrained -from $from -through $through -${edge}_to $to \

@@ -289,3 +289,34 @@ def test_a_path_into_a_pin_without_its_check_reports_its_arrival_alone():
     checked = text[start:text.index("aver section path 10")]
     with pytest.raises(PathError, match="constrained path"):
         paths.path_report(list(enumerate(checked.splitlines(), start=1)), "a case", "path 9", unconstrained=True)
+
+
+ARRIVALS = ROOT / "tests" / "fixtures" / "reset_tree_opensta_arrivals.txt"
+
+
+def test_a_reset_pin_without_recovery_or_removal_is_timed_by_its_arrival_alone():
+    reset = paths.PATHS[0]
+    print("RESET_B with removal, or with neither check, and a D pin with none")
+    assert not paths.arrival_only(reset, ("removal",)) and paths.arrival_only(reset, ("setup",))
+    assert not paths.arrival_only(paths.PATHS[8], ())
+    print("a plain library with setup on a falling D alone, read from a verbatim OpenSTA log")
+    timing = paths.read_timing(ARRIVALS.read_text(), str(ARRIVALS), checks=("setup",), edges={("setup", "fall")})
+    first = timing.paths[0]
+    assert first.kind == "arrival" and first.launch == 0.0
+    assert first.arrival == pytest.approx(0.311290) and first.pins[-1].slew == pytest.approx(0.169367)
+    print("the rising D, which has no setup table, is unconstrained, and the falling D is checked")
+    assert timing.paths[8].check is None and timing.paths[9].check == "setup"
+
+
+@pytest.mark.parametrize("change", [
+    ("(clk ^) r 0.311290:0.311290", "(clk ^) r 0.311290"),
+    ("stage_1_reg/RESET_B ^ 0.169367", "stage_2_reg/RESET_B ^ 0.169367"),
+    ("aver note the library defines no check at stage_1_reg/RESET_B", "the library defines no check"),
+])
+def test_a_garbled_arrival_section_fails(change):
+    text = ARRIVALS.read_text()
+    assert change[0] in text
+    with pytest.raises(PathError):
+        paths.read_timing(text.replace(change[0], change[1], 1), "garbled", checks=("setup",),
+                          edges={("setup", "fall")})
+    print(f"{change[0]!r} garbled fails")

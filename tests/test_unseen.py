@@ -660,6 +660,11 @@ def test_the_report_lists_each_probe_case_and_fails_without_its_record(tmp_path)
     print(lines[-2])
     assert lines[-2] == ("| tt_025C_1v80 | setup_CLK_D_rise_constraint | 0.0798, 0.1155 | 80.00 | 84.50 | -4.50 | "
                          "4.23 | missed, listed |")
+    print("a case on a left-out table is listed as not judged")
+    left = {"key": case["key"], "corner": "tt_100C_1v80", "cell": "cell", "arc": "hold_CLK_D_fall_constraint",
+            "slews": [0.7459, 0.2927], "judged": False}
+    path.write_text(json.dumps({"run": "commit test", "cases": [case, left]}))
+    assert report.probe_cases(tmp_path)[-2].endswith("| not judged, the table is left out |")
     print("a record without cases fails")
     path.write_text(json.dumps({"run": "commit test", "cases": []}))
     with pytest.raises(report.ReportError):

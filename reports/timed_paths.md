@@ -25,7 +25,7 @@ OpenSTA gives a pin the largest slew of all the arcs into it. At a register's Q 
 
 ## tt_025C_1v80
 
-Made by the timed-path run of commit 4fded12, 2026-12-20 14:40 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 97d0e7fec5b5) with the netlists in `build/netlists/tt_025C_1v80`.
+Made by the timed-path run of commit 6034ca3-dirty, 2026-12-20 20:06 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 41db2b714ad0) with the netlists in `build/netlists/tt_025C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -45,17 +45,15 @@ The worst path is rst_n through sync_first_reg/RESET_B to sync_second_reg/D fall
 
 | Check | Startpoint | Endpoint | Arrival (ns) | Slack (ns) |
 |---|---|---|---|---|
-| setup | rst_n | serial_out_reg | 1.6309 | 2.2694 |
-| hold | stage_7_reg | serial_out_reg | 0.3941 | 0.4073 |
 | removal | sync_second_reg | serial_out_reg | 0.5672 | 0.1705 |
 
-The library defines no recovery check, since the study left those tables out, so OpenSTA finds no such path. A fixed path into a pin whose check is left out is timed by its arrival alone.
+The library defines no setup or hold or recovery check, since the study left those tables out, so OpenSTA finds no such path. A fixed path into a pin whose check is left out is timed by its arrival alone.
 
-OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least slack of 1.7231 ns at serial_out_reg/CLK (low). It checks min_pulse_width on clock pins only, so the pulse width of RESET_B is left to the project's own constraint checks.
+OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least slack of 1.8253 ns at serial_out_reg/CLK (high). It checks min_pulse_width on clock pins only, so the pulse width of RESET_B is left to the project's own constraint checks.
 
 ## tt_100C_1v80
 
-Made by the timed-path run of commit 4fded12, 2026-12-20 14:40 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 85ee7d28e3f7) with the netlists in `build/netlists/tt_100C_1v80`.
+Made by the timed-path run of commit 6034ca3-dirty, 2026-12-20 20:06 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 b41e05cbb47d) with the netlists in `build/netlists/tt_100C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -75,10 +73,36 @@ The worst path is rst_n through sync_first_reg/RESET_B to sync_second_reg/D fall
 
 | Check | Startpoint | Endpoint | Arrival (ns) | Slack (ns) |
 |---|---|---|---|---|
-| setup | rst_n | serial_out_reg | 1.6266 | 2.2801 |
-| hold | stage_7_reg | serial_out_reg | 0.3884 | 0.3990 |
 | removal | sync_second_reg | serial_out_reg | 0.5546 | 0.1798 |
 
-The library defines no recovery check, since the study left those tables out, so OpenSTA finds no such path. A fixed path into a pin whose check is left out is timed by its arrival alone.
+The library defines no setup or hold or recovery check, since the study left those tables out, so OpenSTA finds no such path. A fixed path into a pin whose check is left out is timed by its arrival alone.
 
 OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least slack of 1.7420 ns at serial_out_reg/CLK (low). It checks min_pulse_width on clock pins only, so the pulse width of RESET_B is left to the project's own constraint checks.
+
+## tt_025C_1v80 on the kit's plain SPICE
+
+Made by the timed-path run of commit 6034ca3-dirty, 2026-12-20 20:07 UTC, on `build/lib/plain/tt_025C_1v80.lib` (SHA-256 76a3124e3b1d) with the netlists in `build/netlists/plain/tt_025C_1v80`.
+
+| Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| sync_second_reg/CLK to stage_1_reg/RESET_B rise | 0.0000 | 0.3113 | 0.3127 | +0.46 % | 0.1694 | 0.1764 | +4.2 % | 1 | pass |
+| sync_second_reg/CLK to stage_2_reg/RESET_B rise | 0.0000 | 0.3113 | 0.3127 | +0.46 % | 0.1694 | 0.1764 | +4.2 % | 1 | pass |
+| sync_second_reg/CLK to stage_3_reg/RESET_B rise | 0.0000 | 0.3113 | 0.3127 | +0.46 % | 0.1694 | 0.1764 | +4.2 % | 1 | pass |
+| sync_second_reg/CLK to stage_4_reg/RESET_B rise | 0.0000 | 0.3113 | 0.3127 | +0.46 % | 0.1694 | 0.1764 | +4.2 % | 1 | pass |
+| sync_second_reg/CLK to stage_5_reg/RESET_B rise | 0.0000 | 0.3113 | 0.3127 | +0.46 % | 0.1694 | 0.1764 | +4.2 % | 1 | pass |
+| sync_second_reg/CLK to stage_6_reg/RESET_B rise | 0.0000 | 0.3113 | 0.3127 | +0.46 % | 0.1694 | 0.1764 | +4.2 % | 1 | pass |
+| sync_second_reg/CLK to stage_7_reg/RESET_B rise | 0.0000 | 0.3113 | 0.3127 | +0.46 % | 0.1694 | 0.1764 | +4.2 % | 1 | pass |
+| sync_second_reg/CLK to serial_out_reg/RESET_B rise | 0.0000 | 0.3113 | 0.3127 | +0.46 % | 0.1694 | 0.1764 | +4.2 % | 1 | pass |
+| stage_3_reg/CLK to stage_4_reg/D rise | 0.0000 | 0.1987 | 0.1970 | -0.86 % | 0.0253 | 0.0275 | +8.9 % | 2 | pass |
+| stage_3_reg/CLK to stage_4_reg/D fall | 0.0000 | 0.2166 | 0.2156 | -0.46 % | 0.0240 | 0.0214 | -10.8 % | 1 | pass |
+| rst_n through sync_first_reg/RESET_B to sync_second_reg/D fall | 1.0000 | 1.1991 | 1.1983 | -0.45 % | 0.0249 | 0.0231 | -7.2 % | 1 | pass |
+
+The worst path is stage_3_reg/CLK to stage_4_reg/D rise, at -0.86 %.
+
+| Check | Startpoint | Endpoint | Arrival (ns) | Slack (ns) |
+|---|---|---|---|---|
+| setup | rst_n | serial_out_reg | 1.4153 | 2.5068 |
+
+The library defines no hold or recovery or removal check, since the study left those tables out, so OpenSTA finds no such path. A fixed path into a pin whose check is left out is timed by its arrival alone.
+
+OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least slack of 1.8333 ns at serial_out_reg/CLK (high). It checks min_pulse_width on clock pins only, so the pulse width of RESET_B is left to the project's own constraint checks.
