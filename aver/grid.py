@@ -27,55 +27,41 @@ def probe_value(low, high):
     return value
 
 
-def read_grids(root):
-    """The refined grids of inputs/constraint_grids.toml: {corner: {cell: {arc: (index_1, index_2)}}}.
-
-    A missing file means no table is refined; a garbled one fails.
-    """
+def read_rows(root, kind, parse):
+    """{corner: {cell: {arc: value}}} from the rows of one kind of inputs/constraint_grids.toml,
+    each parsed by parse(row). A missing file holds no row; a garbled or repeated row fails."""
     path = Path(root) / GRIDS
     if not path.is_file():
         return {}
     try:
-        rows = tomllib.loads(path.read_text()).get("grid", [])
-    except tomllib.TOMLDecodeError as error:
-        raise GridError(f"{path}: {error}") from error
-    grids = {}
-    for number, row in enumerate(rows, 1):
-        try:
-            corner, cell, arc = row["corner"], row["cell"], row["arc"]
-            index_1 = tuple(float(value) for value in row["index_1"])
-            index_2 = tuple(float(value) for value in row["index_2"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise GridError(f"{path}: grid {number} lacks or garbles {error}") from error
-        if arc in grids.get(corner, {}).get(cell, {}):
-            raise GridError(f"{path}: grid {number} repeats {arc} of {cell} at {corner}")
-        grids.setdefault(corner, {}).setdefault(cell, {})[arc] = (index_1, index_2)
-    return grids
-
-
-def read_left_out(root):
-    """The tables that the refinement could not bring within half the unseen-point bound:
-    {corner: {cell: {arc: {"slews", "table", "direct", "error", "bound"}}}}, in seconds."""
-    path = Path(root) / GRIDS
-    if not path.is_file():
-        return {}
-    try:
-        rows = tomllib.loads(path.read_text()).get("left_out", [])
+        rows = tomllib.loads(path.read_text()).get(kind, [])
     except tomllib.TOMLDecodeError as error:
         raise GridError(f"{path}: {error}") from error
     found = {}
     for number, row in enumerate(rows, 1):
         try:
-            entry = {"slews": [float(value) for value in row["slews"]]}
-            for name in ("table", "direct", "error", "bound"):
-                entry[name] = float(row[name])
             corner, cell, arc = row["corner"], row["cell"], row["arc"]
+            value = parse(row)
         except (KeyError, TypeError, ValueError) as error:
-            raise GridError(f"{path}: left_out {number} lacks or garbles {error}") from error
+            raise GridError(f"{path}: {kind} {number} lacks or garbles {error}") from error
         if arc in found.get(corner, {}).get(cell, {}):
-            raise GridError(f"{path}: left_out {number} repeats {arc} of {cell} at {corner}")
-        found.setdefault(corner, {}).setdefault(cell, {})[arc] = entry
+            raise GridError(f"{path}: {kind} {number} repeats {arc} of {cell} at {corner}")
+        found.setdefault(corner, {}).setdefault(cell, {})[arc] = value
     return found
+
+
+def read_grids(root):
+    """The refined grids: {corner: {cell: {arc: (index_1, index_2)}}}. A missing file means
+    no table is refined."""
+    return read_rows(root, "grid", lambda row: (tuple(float(value) for value in row["index_1"]),
+                                                tuple(float(value) for value in row["index_2"])))
+
+
+def read_left_out(root):
+    """The tables that the refinement could not bring within half the unseen-point bound:
+    {corner: {cell: {arc: {"slews", "table", "direct", "error", "bound"}}}}, in seconds."""
+    return read_rows(root, "left_out", lambda row: {"slews": [float(value) for value in row["slews"]]}
+                     | {name: float(row[name]) for name in ("table", "direct", "error", "bound")})
 
 
 def write_grids(root, grids, left_out=None, header=()):

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from . import characterise, netlist, project, study
 from .grid import GRIDS, GridError, intervals, probe_value, read_grids, read_left_out, write_grids
-from .table import Table
 from .kit import KitLibrary
+from .table import Table
 
 REPORT = Path("reports") / "grid_refinement.md"
 RECORDS = Path("build") / "refine"

@@ -348,3 +348,24 @@ Later findings
        result by more than the search's 0.2 ps stop against a cap five times finer
      - ``test_constraint_step_cap_converges`` and the report Step cap of the constraint decks
 
+   * - 3
+     - Refined to the plan's limits of 4 rounds, 9 values an axis and half of the unseen-point
+       bound, five of the six two-axis constraint tables of dfrtp_1 still miss at both fresh
+       corners, all but removal. The CLK axis fills its 9 values in the second round, and in
+       the last round setup on a rising D misses by 2.34 ps against 1.11 ps at (0.1007, 0.01)
+       ns and recovery by 4.49 ps against 1.50 ps at (0.3548, 1.0555) ns at tt_025C_1v80. At
+       the whole bound only those two tables have a last-round probe past it, one each.
+       Characterised in full, the refined grids would also take the two-core CI to about 65
+       minutes by the refinement's own estimate
+     - high
+     - None in the method yet. The study leaves each such table out of the library, and
+       ``signoff/pending`` lists it with its worst probe
+     - The report Constraint grid refinement and its refinement run; the rows under
+       ``unmet:left_out:`` in ``signoff/pending``
+   * - 4
+     - A one-axis pulse-width table curves between its first slew and its bend, where no
+       refinement probes it. At tt_025C_1v80 the CLK ``fall_constraint`` table misses its new
+       gate point at 0.0993 ns by 16.5 ps against 13.0 ps
+     - medium
+     - None yet. The study leaves the table out, and ``signoff/pending`` lists it
+     - The unseen-point gate on the CI sample; the report Constraints at the unseen points

@@ -326,7 +326,8 @@ random off-grid slews found setup on a rising D and hold on a falling D past the
 check searches them in the same way and compares each with its library. A case that misses is a
 listed miss, which does not fail the check while ``signoff/pending`` lists it as
 ``unmet:case:<corner>/<cell>/<arc>/<slew_1>_<slew_2>`` with its error. A miss without its row,
-a row whose case passes, and a case that can't be searched each fail.
+a row whose case passes, and a case that can't be searched each fail. A case whose table the
+study left out is not judged, and its table's own row stands for it.
 
 The study runs the same searches as soon as it has written a library. A table with a point past
 its bound is left out of the library, and the study's record gives its worst point with the
@@ -335,7 +336,11 @@ that error, and ``make check`` fails while the row is missing, while the left-ou
 written, and once a row names a table that the study wrote again. A timing group that loses its
 only table goes too, so the library then defines no such check. The kit comparison and the
 timed-path check skip what was left out, and the timed-path check requires OpenSTA to find no
-path for a check that the library does not define.
+path for a check that the library does not define. A fixed path into an edge whose table is left
+out is timed by its arrival alone. A data pin stays an endpoint without a check, so OpenSTA still
+reports its path, but a reset pin without recovery and removal is no endpoint at all, and the
+check then reads OpenSTA's ``report_arrival`` at the path's start and end and ``report_slews`` at
+its end.
 
 The kit comparison takes every entry of the kit's tables and the written entry at the same grid
 point. A written table may hold more points than the kit's, such as the bend of a pulse-width
