@@ -211,7 +211,13 @@ def test_pulse_width_between_the_first_two_slews(characteriser, sample):
                   f"{', the ramp floor' if found.at_floor else ''}")
             assert found.value >= ramp - 1e-15
             values.append(found.value)
-        table = sample[(arc.pin, arc.related, arc.timing_type, arc.table)]
+        key = (arc.pin, arc.related, arc.timing_type, arc.table)
+        if key not in sample:
+            row = f"unmet:left_out:tt_025C_1v80/{CELL}/{name}"
+            print(f"  the sample leaves {name} out, and signoff/pending must list {row}")
+            assert row in (ROOT / "signoff" / "pending").read_text().split()
+            continue
+        table = sample[key]
         written = table.lookup(slew) * item.setting.time_unit
         direct = max(values)
         three = Table([table.index_1[0], 0.5], None, [table.lookup(table.index_1[0]), table.lookup(0.5)])
