@@ -829,7 +829,7 @@ def sample_report(root):
         f"| tests | `make test`, beside the sample build | {minutes(times['tests'])} |",
         f"| sample | `make sample`, the libraries above with their unseen points | {minutes(times['sample'])} |",
         f"| check | `make check`, the own checks with the timed paths | {minutes(times['check'])} |",
-        f"| signoff | `signoff run signoff/sample.toml` | {minutes(times['signoff'])} |",
+        f"| signoff | `signoff run` on `signoff/sample.toml` and `signoff/plain.toml` | {minutes(times['signoff'])} |",
         f"| CI | the longer of tests and sample, then check and signoff | {minutes(total)} |",
         "",
         f"The CI stages took {minutes(total)} minutes against a budget of {CI_BUDGET_SECONDS / 60:g}, which is "

@@ -19,10 +19,13 @@ AXIS_LIMIT = 9
 # Each axis gets half of the unseen-point bound, since a gate point at a cell's centre carries both axes' errors
 AXIS_SHARE = 0.5
 
-# CI cost of what the grids do not change, from the two-core CI run of d91c4ed
+# CI cost of what the grids do not change, from the two-core CI run of aeb4f69: the plain library
+# with its unseen points, the share of the two cores that the tests take beside the sample, and
+# the own checks and signoff after it
 CI_CORES = 2
-CI_FIXED_MINUTES = 17
-PLAIN_CORE_MINUTES = 12.6
+PLAIN_CORE_MINUTES = 11.7
+TEST_CORE_MINUTES = 5.5
+AFTER_SAMPLE_MINUTES = 2.0
 
 # Probe kinds: along axis 1 on a grid line of axis 2, along axis 2, and inside a grid cell
 KINDS = ("axis_1", "axis_2", "cell")
@@ -318,10 +321,11 @@ def print_cost(root, grids, paths):
         total += minutes
         print(f"  grids imply about {transients} transients, {minutes:.1f} core-minutes, for {', '.join(cells)} "
               f"at {corner} with its unseen points", flush=True)
-    plain = PLAIN_CORE_MINUTES + total
-    print(f"  the CI sample with its plain library: about {plain:.1f} core-minutes, so about "
-          f"{plain / CI_CORES + CI_FIXED_MINUTES:.0f} minutes of CI on {CI_CORES} cores with "
-          f"{CI_FIXED_MINUTES} minutes for the checks and signoff", flush=True)
+    sample = PLAIN_CORE_MINUTES + total
+    print(f"  the CI sample with its plain library: about {sample:.1f} core-minutes, so about "
+          f"{(sample + TEST_CORE_MINUTES) / CI_CORES + AFTER_SAMPLE_MINUTES:.0f} minutes of CI on {CI_CORES} cores "
+          f"with the tests beside it and {AFTER_SAMPLE_MINUTES:g} minutes for the checks and signoff after it",
+          flush=True)
 
 
 def write_report(root):

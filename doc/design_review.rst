@@ -76,10 +76,12 @@ First review
      - Two lifetimes, a step cap, both criteria on one trial sequence, a budget counted before
        a study starts, runs resumable by job
      - The count printed by ``make study``; the core-minutes in the report Fresh libraries
-       against the kit's tables; ``make bench``, whose report Benchmark of one cell at one corner
+       against the kit's tables; ``make bench``, whose report Benchmarks
        gives dfrtp_1 at tt_025C_1v80 11.5 core-minutes against 15 on the kit's grids, and the
        in-deck bisection 2.4 times faster than a new deck for every step. On the refined
-       constraint grids the cell takes about 20 core-minutes, which ``signoff/pending`` lists
+       constraint grids its six two-axis tables alone took 37.3 core-minutes in the last round of
+       the refinement run that the report Constraint grid refinement names, which
+       ``signoff/pending`` lists
    * - 9
      - CI could not hold a committed 17-corner set
      - high
@@ -300,7 +302,7 @@ written grid and the plain library by arc.
      - high
      - One wrapped diagonal beside the kit's points, a CI budget written line by line from
        measured costs, and ``make refine`` printing the CI time that its grids imply
-     - The CI budget of the report Benchmark of one cell at one corner, from the two-core CI
+     - The CI budget of the report Benchmarks, from the two-core CI
        run that it names
    * - 21
      - The whole-study budget of 16 core-hours was about a third of what the refined grids and
@@ -308,7 +310,7 @@ written grid and the plain library by arc.
      - medium
      - 15 core-minutes a cell-corner for the characterisation and 5 for its unseen points,
        about 40 core-hours for the study, with refinement rounds counted on top
-     - The searches and CI budget of the report Benchmark of one cell at one corner;
+     - The searches and CI budget of the report Benchmarks;
        ``signoff/pending`` lists each budget that is not met
 
 Later findings

@@ -1,4 +1,6 @@
-# Benchmark of one cell at one corner
+# Benchmarks
+
+`make bench` writes every section of this report. `python -m aver bench --budget` writes the last two alone, from the records that the last build of the CI sample left in `build/`, without running the bench again. Each part names the run that it comes from.
 
 Made by `make bench` from the run of commit 372b535, 2026-12-20 10:23 UTC, on sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 with 4 workers. The bench clears its own root, `build/bench/`, first and runs every job there. No job was taken from a cache. A core-second is the wall time of one ngspice run, which uses one thread, so a run on a busy machine counts longer: the load average over one minute was 2.7 when the bench started and 2.3 when it ended, on 8 cores.
 
@@ -23,3 +25,47 @@ Each point is searched from its table's first switching parked state, with the s
 
 The two limits differ by at most 0.000 ps, within the 0.2 ps stop. Over the three points the per-step search took 2.4 times the core time of the in-deck search.
 At every point the two searches ran their trials at the same skews, with the same verdicts.
+
+## Searches of the CI sample
+
+Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study run of commit aeb4f69, 2026-12-20 20:37 UTC and commit aeb4f69, 2026-12-20 20:42 UTC and commit aeb4f69, 2026-12-20 20:49 UTC left for the libraries of the CI sample and their unseen points. A point is one searched point. For the other states it is one trial at the first state's limit, with the search that follows where the state fails there. Transients count every trial, the reference trial at 5 ns included. A doubling is one widening of a warm bracket whose end did not hold.
+
+| Kind | Jobs | Points | Searches | Transients | Transients a point | Doublings |
+|---|---|---|---|---|---|---|
+| Table corners, first state | 17 | 50 | 50 | 868 | 17.4 | 0 |
+| Inner points, kept states | 28 | 107 | 107 | 1229 | 11.5 | 97 |
+| Other states at the table corners | 82 | 142 | 40 | 845 | 6.0 | 104 |
+| Unseen points, first state | 13 | 61 | 61 | 462 | 7.6 | 64 |
+| Other states at the unseen points | 67 | 197 | 32 | 856 | 4.3 | 102 |
+
+A warm search may take 10 transients up to its pushout limit, the reference trial included, and 4 more for its pass-fail limit. A cold search may take 18 and 4.
+
+| Kind | Bracket | Searches | Transients a search to the pushout limit | Pass-fail transients a search | Doublings a search | Within budget |
+|---|---|---|---|---|---|---|
+| Table corners, first state | cold | 50 | 15.1 | 2.2 | 0.00 | yes |
+| Inner points, kept states | cold | 15 | 3.0 | 0.0 | 0.00 | yes |
+| Inner points, kept states | warm | 92 | 10.6 | 2.3 | 1.05 | no |
+| Other states at the table corners | warm | 40 | 11.2 | 2.9 | 2.60 | no |
+| Unseen points, first state | warm | 61 | 6.7 | 0.9 | 1.05 | yes |
+| Other states at the unseen points | warm | 32 | 12.1 | 2.4 | 3.19 | no |
+
+## CI budget
+
+The CI runs on 2 cores and may take 45 minutes of wall time. Each cell at each corner may take 15 core-minutes for its characterisation and 5 for its unseen points. The core-minutes come from the study's records in `build/lib/` and the unseen points' jobs under `build/runs/unseen/`, and the wall minutes of each CI stage from `build/ci_times.tsv`, which `.ci/run` writes.
+
+| Library | Cell | Characterisation, core-minutes | Budget | Unseen points, core-minutes | Budget | Within budget |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 9.9 | 15 | 4.0 | 5 | yes |
+| tt_100C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 7.5 | 15 | 1.8 | 5 | yes |
+| tt_025C_1v80 on the kit's plain SPICE | sky130_fd_sc_hd__dfrtp_1 | 9.9 | 15 | 1.8 | 5 | yes |
+| The CI sample | | 27.3 | | 7.6 | | |
+
+| CI stage | What it runs | Wall minutes |
+|---|---|---|
+| tests | `make test`, beside the sample build | 11.3 |
+| sample | `make sample`, the libraries above with their unseen points | 20.2 |
+| check | `make check`, the own checks with the timed paths | 1.7 |
+| signoff | `signoff run signoff/sample.toml` | 0.3 |
+| CI | the longer of tests and sample, then check and signoff | 22.2 |
+
+The CI stages took 22.2 minutes against a budget of 45, which is within it. The set-up before the first stage is left out. On 2 cores the sample's 34.9 core-minutes need at least 17.4 minutes of its 20.2.

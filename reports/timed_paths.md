@@ -25,7 +25,7 @@ OpenSTA gives a pin the largest slew of all the arcs into it. At a register's Q 
 
 ## tt_025C_1v80
 
-Made by the timed-path run of commit 6034ca3-dirty, 2026-12-20 20:06 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 41db2b714ad0) with the netlists in `build/netlists/tt_025C_1v80`.
+Made by the timed-path run of commit aeb4f69, 2026-12-20 20:50 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 41db2b714ad0) with the netlists in `build/netlists/tt_025C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80
 
-Made by the timed-path run of commit 6034ca3-dirty, 2026-12-20 20:06 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 b41e05cbb47d) with the netlists in `build/netlists/tt_100C_1v80`.
+Made by the timed-path run of commit aeb4f69, 2026-12-20 20:50 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 b41e05cbb47d) with the netlists in `build/netlists/tt_100C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_025C_1v80 on the kit's plain SPICE
 
-Made by the timed-path run of commit 6034ca3-dirty, 2026-12-20 20:07 UTC, on `build/lib/plain/tt_025C_1v80.lib` (SHA-256 76a3124e3b1d) with the netlists in `build/netlists/plain/tt_025C_1v80`.
+Made by the timed-path run of commit aeb4f69, 2026-12-20 20:50 UTC, on `build/lib/plain/tt_025C_1v80.lib` (SHA-256 76a3124e3b1d) with the netlists in `build/netlists/plain/tt_025C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@ The unseen points of a constraint table come from its written grid. A one-axis t
 
 ## tt_025C_1v80
 
-Made by `make check` in the run of commit 6034ca3-dirty, 2026-12-20 20:06 UTC, on the library that the study run of commit 6034ca3, 2026-12-20 19:55 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit aeb4f69, 2026-12-20 20:49 UTC, on the library that the study run of commit aeb4f69, 2026-12-20 20:37 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 17 points, 0 past their bound.
 
@@ -41,7 +41,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80
 
-Made by `make check` in the run of commit 6034ca3-dirty, 2026-12-20 20:06 UTC, on the library that the study run of commit 6034ca3, 2026-12-20 19:58 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit aeb4f69, 2026-12-20 20:49 UTC, on the library that the study run of commit aeb4f69, 2026-12-20 20:42 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 20 points, 0 past their bound.
 
@@ -80,7 +80,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_025C_1v80 on the kit's plain SPICE
 
-Made by `make check` in the run of commit 6034ca3-dirty, 2026-12-20 20:06 UTC, on the library that the study run of commit 6034ca3, 2026-12-20 19:58 UTC wrote on the kit's plain SPICE.
+Made by `make check` in the run of commit aeb4f69, 2026-12-20 20:49 UTC, on the library that the study run of commit aeb4f69, 2026-12-20 20:49 UTC wrote on the kit's plain SPICE.
 
 sky130_fd_sc_hd__dfrtp_1: 12 points, 0 past their bound.
 
@@ -112,7 +112,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## Fixed cases
 
-Made by `make check` in the run of commit 6034ca3-dirty, 2026-12-20 20:06 UTC. A review probe of the libraries at random off-grid slews found these arc-points past the bound. `tests/cases/probe_points.toml` keeps them, and each is searched as a gate point is. A case that misses stands in `signoff/pending`.
+Made by `make check` in the run of commit aeb4f69, 2026-12-20 20:49 UTC. A review probe of the libraries at random off-grid slews found these arc-points past the bound. `tests/cases/probe_points.toml` keeps them, and each is searched as a gate point is. A case that misses stands in `signoff/pending`.
 
 | Corner | Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) | Result |
 |---|---|---|---|---|---|---|---|
