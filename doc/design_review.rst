@@ -357,8 +357,8 @@ Later findings
        the last round setup on a rising D misses by 2.34 ps against 1.11 ps at (0.1007, 0.01)
        ns and recovery by 4.49 ps against 1.50 ps at (0.3548, 1.0555) ns at tt_025C_1v80. At
        the whole bound only those two tables have a last-round probe past it, one each.
-       Characterised in full, the refined grids would also take the two-core CI to about 65
-       minutes by the refinement's own estimate
+       Characterised in full, the refined grids would also take the two-core CI to about 52
+       minutes, on the estimate of ``make refine`` with the costs of the CI run of aeb4f69
      - high
      - None in the method yet. The study leaves each such table out of the library, and
        ``signoff/pending`` lists it with its worst probe
