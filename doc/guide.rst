@@ -307,7 +307,7 @@ every interval. A two-axis table takes the centres of the grid cells on one diag
 shorter axis wrapping round, so that every interval of either axis holds one. Beside them stand
 the points that the kit's grid gave before refinement, the midpoints of its first and last
 intervals taken together in both axes, so a refined table is judged at every point that it was
-judged at before. On dfrtp_1's 5 x 5 grid of 0.01, 0.1733, 0.5, 0.8333 and 1.5 ns these are the
+judged at before. On a 5 x 5 grid of 0.01, 0.1733, 0.5, 0.8333 and 1.5 ns these are the
 four centres at 0.0917, 0.3367, 0.6667 and 1.1667 ns on both axes, and the four kit points at
 0.255 and 1.0 ns. No gate point is a grid value or a refinement probe. A kit point that lands on
 one is dropped and the check says so, and a centre that lands on one fails.
