@@ -735,9 +735,9 @@ def cell_model(kit, kit_cell, result):
     capacitance = kit.units.capacitive_load.scale
     power = kit.units.leakage_power.scale
     cell = plan_of(kit_cell)
-    arcs = {arc.name: arc for arc in plan_cell(cell) if arc.name not in result.left_out}
-    skipped = {(arc.pin, arc.related, arc.timing_type, arc.table) for arc in plan_cell(cell)
-               if arc.name in result.left_out}
+    planned = plan_cell(cell)
+    arcs = {arc.name: arc for arc in planned if arc.name not in result.left_out}
+    skipped = {(arc.pin, arc.related, arc.timing_type, arc.table) for arc in planned if arc.name in result.left_out}
     pins = []
     for pin in kit_cell.pins.values():
         model = PinModel(name=pin.name, direction=pin.direction, clock=pin.clock, function=pin.function,

@@ -5,7 +5,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, netlist, project, study
+from . import characterise, netlist, project, study, unseen
 from .grid import GRIDS, GridError, intervals, probe_value, read_grids, read_left_out, write_grids
 from .kit import KitLibrary
 from .table import Table
@@ -88,14 +88,6 @@ def wanted_probes(index_1, index_2, new_1=None, new_2=None):
             if touched((low_1, high_1), new_1) or touched((low_2, high_2), new_2):
                 found.append(("cell", (probe_value(low_1, high_1), probe_value(low_2, high_2)), (i, j)))
     return found
-
-
-def probed_arc(arc, probes):
-    """The arc on the grid of every probe's slews, with the (i, j) of each probe."""
-    index_1 = tuple(sorted({slews[0] for _, slews, _ in probes}))
-    index_2 = tuple(sorted({slews[1] for _, slews, _ in probes}))
-    points = [(index_1.index(slews[0]), index_2.index(slews[1])) for _, slews, _ in probes]
-    return dataclasses.replace(arc, index_1=index_1, index_2=index_2), points
 
 
 def judge(arc, probes, direct, table):
@@ -213,7 +205,7 @@ def refine_cell(root, corner_name, cell, grids):
             chosen[name] = wanted_probes(arc.index_1, arc.index_2, new_1, new_2)
         arcs, points, warm = [], {}, {}
         for name, probes in chosen.items():
-            arc, listed = probed_arc(by_arc[name], probes)
+            arc, listed = unseen.gate_arc(by_arc[name], [slews for _, slews, _ in probes])
             arcs.append(arc)
             points[name] = listed
             warm[name] = {point: tables[name].lookup(arc.index_1[point[0]], arc.index_2[point[1]])

@@ -118,31 +118,28 @@ def run(selection, root, plain=False):
             else:
                 by_class = class_tables(items, compare.missed_classes(medians))
 
-        # Leave out each constraint class of a plain library that misses its kit median
-        if by_class:
-            absent = {}
-            for entry in by_class:
-                absent.setdefault(entry["cell"], {})[entry["arc"]] = entry
-                print(f"left out {entry['arc']} of {entry['cell']} at {corner_name} on {source}: the {entry['class']} "
-                      f"class is {entry['median']:.1f} % from the kit's tables at the median, against "
-                      f"{compare.CLASS_LIMIT_PCT:.0f} %", flush=True)
-            models = [without_tables(model, absent.get(model.name, {})) for model in models]
-            library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
-
-        # Record each table that the refinement could not bring within its bound, which is never characterised
+        # Record each constraint class of a plain library that misses its kit median, and each table that
+        # the refinement could not bring within its bound, which is never characterised
         refined_out = [] if misses or plain else refused_tables(root, corner_name, items)
         left_out_tables = by_class + refined_out
+        absent = {}
+        for entry in left_out_tables:
+            absent.setdefault(entry["cell"], {})[entry["arc"]] = entry
+        for entry in by_class:
+            print(f"left out {entry['arc']} of {entry['cell']} at {corner_name} on {source}: the {entry['class']} "
+                  f"class is {entry['median']:.1f} % from the kit's tables at the median, against "
+                  f"{compare.CLASS_LIMIT_PCT:.0f} %", flush=True)
         for entry in refined_out:
             print(f"left out {entry['arc']} of {entry['cell']} at {corner_name}: after its last round of refinement "
                   f"the table is {entry['error'] * 1e12:+.2f} ps from a direct search against "
                   f"{entry['bound'] * 1e12:.2f} ps at ({', '.join(f'{slew:g}' for slew in entry['slews'])}) ns",
                   flush=True)
+        if by_class:
+            models = [without_tables(model, absent.get(model.name, {})) for model in models]
+            library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
 
         # Judge a written library's unseen points, and leave out each table that misses one
         if not misses:
-            absent = {}
-            for entry in left_out_tables:
-                absent.setdefault(entry["cell"], {})[entry["arc"]] = entry
             chosen = unseen.tables_to_leave_out(root, corner_name, cells, library, plain, absent)
             missed = {cell: {arc: point for arc, point in arcs.items() if arc not in absent.get(cell, {})}
                       for cell, arcs in chosen.items()}
