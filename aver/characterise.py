@@ -14,9 +14,9 @@ from .table import Table
 
 DELAY_TOLERANCE = 0.1e-12
 CONSTRAINT_TOLERANCE = measure.STOP
-# The corners' bilinear estimate missed the kit's inner grid points of the CI sample by 46 ps at the median
+# The corners' bilinear estimate missed the inner kit points of the sample libraries of d91c4ed by 46 ps at the median
 CORNER_MISS = 50e-12
-# An estimate over the kit's grid points missed by half its distance from the corners' estimate, at the median
+# An estimate over the kit's points missed by half its distance from the corners' one, in the same libraries
 INTERPOLATED_SHARE = 0.5
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_WINDOW = 1e-9

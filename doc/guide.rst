@@ -203,7 +203,8 @@ Warm              A half-width either side of a centre, doubled until both ends 
                   the table's corners, whose expected miss is 50 ps. At the points that a
                   refined grid adds, searched next, the centre interpolates over every kit
                   point, and its expected miss is half its distance from the corners'
-                  estimate. The parked twin's limit for a clocked state, the first state's
+                  estimate. Both rules come from the medians of those misses in the sample
+                  libraries committed at d91c4ed, 46 ps and a ratio of 0.50. The parked twin's limit for a clocked state, the first state's
                   limit for a state that fails there, and the library's value at a gate
                   point take the 3 ps floor
 Ramp floor        A pulse width starts at the full driver ramp (slew / 0.6 between the 50 %
