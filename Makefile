@@ -32,7 +32,7 @@ refine: install
 
 # Copy the rebuilt CI sample over the committed one, after a change of method
 lib:
-	cp build/lib/tt_025C_1v80.lib build/lib/tt_100C_1v80.lib lib/
+	cp build/lib/tt_025C_1v80.lib build/lib/tt_100C_1v80.lib build/lib/tt_100C_1v80_vth_10y.lib lib/
 	mkdir -p lib/plain
 	cp build/lib/plain/tt_025C_1v80.lib lib/plain/
 

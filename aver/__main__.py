@@ -4,22 +4,23 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bench, checks, jobs, paths, project, refine, report, stepcap, study
+from . import bench, change, checks, direction, jobs, paths, project, refine, report, stepcap, study
 
 
 def arguments():
     parser = argparse.ArgumentParser(prog="python -m aver", description="Characterise sky130 sequential cells.")
-    parser.add_argument("command", choices=["study", "sample", "refine", "check", "paths", "report",
-                                                       "stepcap", "bench"],
+    parser.add_argument("command", choices=["study", "sample", "refine", "check", "change", "direction", "paths",
+                                            "report", "stepcap", "bench"],
                         help="study: characterise every cell and corner built so far; sample: the CI sample; "
                              "refine: the constraint grids of every built cell and corner on the extraction; "
-                             "check: own checks on the written libraries; paths: the reset tree's timed paths on the "
+                             "check: own checks on the written libraries; change and direction: those two own "
+                             "checks alone on the aged libraries of the CI sample, or of the study with --study; paths: the reset tree's timed paths on the "
                              "CI sample against ngspice; report: the reports of the last study; "
                              "stepcap: the constraint decks' step cap against a finer one, on dfrtp_1 at tt_025C_1v80; "
                              "bench: dfrtp_1 at tt_025C_1v80 against its budget, and the in-deck bisection "
                              "against one deck per step")
     parser.add_argument("--root", default=".", help="the project's root")
-    parser.add_argument("--study", action="store_true", help="check: every built library, not only the CI sample")
+    parser.add_argument("--study", action="store_true", help="check, change and direction: every built library, not only the CI sample")
     parser.add_argument("--budget", action="store_true",
                         help="bench: only the CI sample's searches and CI budget, from the records of the last "
                              "build of the CI sample, without running the bench")
@@ -32,12 +33,13 @@ def arguments():
 
 def selection(options):
     """The cells and corners of a command, after every check of the user's settings."""
-    sample = options.command in ("sample", "paths", "stepcap", "bench") or (options.command == "check" and not options.study)
+    sample = options.command in ("sample", "paths", "stepcap", "bench") or (
+        options.command in ("check", "change", "direction") and not options.study)
     if sample and (options.cell or options.corner):
         raise jobs.SettingError("the CI sample is fixed; --cell and --corner apply to study, check --study "
                                 "and report")
     chosen = project.SAMPLE if sample else project.narrow(project.BUILT, options.cell, options.corner)
-    simulates = options.command in ("study", "sample", "refine", "paths", "stepcap", "bench")
+    simulates = options.command in ("study", "sample", "refine", "change", "direction", "paths", "stepcap", "bench")
     if simulates:
         jobs.workers()
     project.check_kit(chosen, models=simulates)
@@ -55,11 +57,20 @@ def run(options):
         if plain:
             study.run(plain, root, plain=True)
     elif options.command == "refine":
-        refine.run(root, chosen)
+        fresh = project.fresh_part(chosen)
+        if not fresh:
+            raise jobs.SettingError("refine probes the fresh corners, whose grids the aged corners take; "
+                                    "name a fresh corner")
+        refine.run(root, fresh)
     elif options.command == "paths":
         return 1 if paths.run(root, chosen, project.written_plain(root, plain)) else 0
     elif options.command == "check":
         return 1 if checks.run(root, chosen, plain) else 0
+    elif options.command in ("change", "direction"):
+        aged = {corner: cells for corner, cells in chosen.items() if project.is_aged(corner)}
+        if not aged:
+            raise jobs.SettingError(f"{options.command} judges aged corners, and the selection has none")
+        return 1 if (change if options.command == "change" else direction).run(root, aged) else 0
     elif options.command == "stepcap":
         stepcap.write(root, stepcap.CORNER, stepcap.CELL)
     elif options.command == "bench":

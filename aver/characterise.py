@@ -1,5 +1,6 @@
 """Characterisation of one cell at one corner"""
 
+import ast
 import dataclasses
 import itertools
 from dataclasses import dataclass, field
@@ -18,6 +19,8 @@ CONSTRAINT_TOLERANCE = measure.STOP
 CORNER_MISS = 50e-12
 # An estimate over the kit's points missed by half its distance from the corners' one, in the same libraries
 INTERPOLATED_SHARE = 0.5
+# Aged searches start 50 ps either side of the fresh value, as the plan's Characterisation section sets
+AGED_HALF_WIDTH = 50e-12
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_WINDOW = 1e-9
 
@@ -185,6 +188,30 @@ def widest(bends):
     return list(found.values())
 
 
+def slews_of(arc, point):
+    """The slews in library units of a point of an arc's grid."""
+    i, j = point
+    return (arc.index_1[i],) if j is None else (arc.index_1[i], arc.index_2[j])
+
+
+def fresh_tables(summary):
+    """{arc name: Table in seconds} of the constraint tables in a fresh corner's record of
+    one cell, as study.summary writes it."""
+    tables = {}
+    for name, by_point in summary["constraints"].items():
+        index_1, index_2 = (tuple(float(value) for value in index) for index in summary["grids"][name])
+        values = {}
+        for key, entry in by_point.items():
+            i, j = ast.literal_eval(key)
+            values[(i, j)] = float(entry[0])
+        if index_2:
+            rows = [[values[(i, j)] for j in range(len(index_2))] for i in range(len(index_1))]
+            tables[name] = Table(index_1, index_2, rows)
+        else:
+            tables[name] = Table(index_1, None, [values[(i, None)] for i in range(len(index_1))])
+    return tables
+
+
 def on_grid(slew, index):
     """Whether a slew is one of an index's values, to within rounding."""
     return any(abs(slew - value) <= 1e-9 * abs(value) for value in index)
@@ -325,6 +352,8 @@ class Characteriser:
             models=models,
             shift=shift,
         )
+        # Set by the study for an aged corner: {arc name: Table in seconds} of its base corner
+        self.fresh = None
         self.result = CellResult(kit_cell.name, corner.name, left_out=tuple(sorted(self.left_out)))
         self.nodes = {}
         self.folders = []
@@ -431,7 +460,7 @@ class Characteriser:
         deck, scripts = measure.sweep_deck(self.setting, arc, state, self.nodes[state_key(state)], skews)
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
-    def corner_limits(self, arcs, everywhere=False, warm=None, points=None):
+    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, widths=None):
         """Each state's limit at the corners of each table, where it needs more than the first.
 
         One parked state is searched at the corners. Every other state, the clocked
@@ -439,10 +468,11 @@ class Characteriser:
         is no larger, and where it fails, it is searched there too. With everywhere,
         every point of each table is taken as a corner, and points, {arc name: [point]},
         takes the listed points of an arc instead. warm, {arc name: {point: centre}},
-        starts the first state's searches of those arcs warm. Every warm bracket here
-        starts at the floor half-width, around warm's centre or, for a state that fails
-        the first state's limit, around that limit. Returns {arc name: {state number:
-        {point: Search}}}.
+        starts the first state's searches of those arcs warm, with the half-widths of
+        widths, {arc name: {point: half-width}}. Every other warm bracket here starts at
+        the floor half-width, around warm's centre or, for a state that fails the first
+        state's limit, around that limit. Returns {arc name: {state number: {point:
+        Search}}}.
         """
         def corners(arc):
             if points is not None and arc.name in points:
@@ -458,7 +488,7 @@ class Characteriser:
             number = first[arc.name]
             batch.append((arc, number, corners(arc),
                           self.constraint_job(arc, number, arc.states[number], corners(arc), "corners",
-                                              (warm or {}).get(arc.name))))
+                                              (warm or {}).get(arc.name), widths=(widths or {}).get(arc.name))))
         self.read_constraint_batch(batch, "constraints at the corners of each table", searched)
 
         checks = []
@@ -497,7 +527,8 @@ class Characteriser:
         bend is searched, and the kept states are then searched at that new grid point.
         """
         arcs = [arc for arc in self.arcs if arc.kind != "delay"]
-        searched = self.corner_limits(arcs)
+        warm, widths = self.fresh_brackets(arcs)
+        searched = self.corner_limits(arcs, warm=warm, widths=widths)
 
         # Search the inner points on the kit's grid, and the bends
         batch = []
@@ -587,6 +618,22 @@ class Characteriser:
                 for point, (value, number) in merged.items()}
             self.result.searches[arc.name] = {arc.states[number].label(): by_point
                                               for number, by_point in searched[arc.name].items() if by_point}
+
+    def fresh_brackets(self, arcs):
+        """Centres and half-widths of the first searches at the corners of each table of an
+        aged corner: the fresh base corner's value there, 50 ps either side. A fresh
+        corner starts cold and returns (None, None)."""
+        if self.fresh is None:
+            return None, None
+        warm, widths = {}, {}
+        for arc in arcs:
+            table = self.fresh.get(arc.name)
+            if table is None:
+                raise CharacteriseError(f"{self.kit_cell.name} at {self.corner.name}: the fresh base corner has no "
+                                        f"{arc.name} table to start from")
+            warm[arc.name] = {point: table.lookup(*slews_of(arc, point)) for point in arc.corners()}
+            widths[arc.name] = {point: AGED_HALF_WIDTH for point in arc.corners()}
+        return warm, widths
 
     def read_constraint_batch(self, batch, label, searched):
         self.read_constraint_records(batch, self.run([entry[-1] for entry in batch], label), searched)
@@ -685,7 +732,8 @@ class Characteriser:
                 vdd=spice.number(self.corner.vdd), sources=sources,
                 ports=" ".join(port.lower() for port in self.setting.ports), cell=self.cell.name,
                 nodesets=self.nodes[state_key(state)], power=f"-({' + '.join(terms)})",
-                output=output.lower())
+                output=output.lower(),
+                shift=measure.shift_lines(self.setting.shift) if self.setting.shift is not None else "")
             batch.append((when, state, self.job(f"leakage.s{number}", deck, {})))
         return batch
 

@@ -5,7 +5,7 @@ import re
 from fnmatch import fnmatchcase
 from pathlib import Path
 
-from . import compare, paths, project, unseen
+from . import change, compare, direction, paths, project, unseen
 from .liberty import LibertyError
 
 CLASS_LIMIT_PCT = compare.CLASS_LIMIT_PCT
@@ -155,6 +155,11 @@ def run(root, selection, plain=None):
                   f"from signoff/pending")
             failures += 1
         source = " on the kit's plain SPICE" if on_plain else ""
+        if project.is_aged(corner):
+            print(f"{corner} is aged, so its constraints are not compared with the kit's fresh tables; the "
+                  f"unseen-point, change and direction checks judge them")
+            failures += unseen.run(root, {corner: cells}, False, dict(pending) if pending is not None else None)
+            continue
         print(f"kit median error of each constraint class at {corner}{source} (at most {CLASS_LIMIT_PCT:.0f} %)")
         try:
             judged = class_medians(corner, library, cells)
@@ -170,6 +175,10 @@ def run(root, selection, plain=None):
             print(f"  {'pass' if passed else 'FAIL'} {group:16s} {value:6.1f} %")
             failures += 0 if passed else 1
         failures += unseen.run(root, {corner: cells}, on_plain, dict(pending) if pending is not None else None)
+    aged = {corner: cells for corner, cells in selection.items() if project.is_aged(corner)}
+    if aged:
+        failures += change.run(root, aged)
+        failures += direction.run(root, aged)
     failures += unseen.run_cases(root, selection, dict(pending) if pending is not None else None)
     failures += paths.run(root, selection, project.written_plain(root, plain))
     if pending is not None:

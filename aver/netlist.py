@@ -68,22 +68,15 @@ def extract(configuration, cell, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # Keep signoff's logs beside the netlist, so that two extractions into different folders never share them
-    completed = subprocess.run(["signoff", "extract", str(configuration), cell, "--to", str(folder),
-                                "--out", str(folder / f"{cell}.extract")], capture_output=True, text=True)
+    # Run from the project's root, since signoff reads the configuration's includes from there
+    configuration = Path(configuration).resolve()
+    completed = subprocess.run(["signoff", "extract", str(configuration), cell, "--to", str(folder.resolve()),
+                                "--out", str((folder / f"{cell}.extract").resolve())], capture_output=True, text=True,
+                               cwd=configuration.parent.parent)
     written = folder / f"{cell}.spice"
     if completed.returncode != 0 or not written.is_file():
         raise NetlistError(f"signoff extract of {cell} failed: {completed.stdout}{completed.stderr}".strip())
     return written
-
-
-def corner_netlist(source, corner, cell, root):
-    """Copy a netlist unchanged to build/netlists/CORNER/CELL.sp, where signoff reads it."""
-    target = Path(root) / "build" / "netlists" / corner / f"{cell}.sp"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    text = Path(source).read_text()
-    if not target.is_file() or target.read_text() != text:
-        target.write_text(text)
-    return target
 
 
 def plain_netlist(source, cell, target):

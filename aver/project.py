@@ -1,11 +1,12 @@
 """The project's corners, kit paths, libraries and bounds"""
 
+import dataclasses
 import os
 import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import netlist, spice
+from . import corners, netlist, shift, spice
 from .jobs import SettingError
 from .measure import Corner
 
@@ -21,11 +22,20 @@ CORNERS = {
     "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.8, 100.0),
 }
 
-# What the study builds so far, corner by corner
+# Aged corners: each is its base corner with a shift table of one variant and lifetime
+AGED_BASE = "tt_100C_1v80"
+AGED_VARIANTS = ("vth", "vthmu")
+LIFETIMES = (1, 10)
+AGED = {f"{AGED_BASE}_{variant}_{years}y": dataclasses.replace(CORNERS[AGED_BASE],
+                                                               name=f"{AGED_BASE}_{variant}_{years}y")
+        for variant in AGED_VARIANTS for years in LIFETIMES}
+CORNERS = CORNERS | AGED
+
+# What the study builds so far, corner by corner, each aged corner after its base
 BUILT = {
     "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
     "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
-}
+} | {corner: ["sky130_fd_sc_hd__dfrtp_1"] for corner in AGED}
 
 # What the study builds on the kit's plain SPICE, for the plain check; all of it is in the CI sample
 PLAIN = {
@@ -36,6 +46,7 @@ PLAIN = {
 SAMPLE = {
     "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
     "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
+    "tt_100C_1v80_vth_10y": ["sky130_fd_sc_hd__dfrtp_1"],
 }
 
 # The unseen-point bound: the larger of 5 % and 2 ps, and 3 ps for recovery and removal within 60 ps of zero
@@ -46,7 +57,27 @@ NEAR_ZERO_BOUND = 3e-12
 NEAR_ZERO_KINDS = ("recovery", "removal")
 
 
+def base_corner(corner):
+    """The fresh corner that a corner is built on: its own name for a fresh corner."""
+    if corner in AGED:
+        return AGED_BASE
+    if corner not in CORNERS:
+        raise SettingError(f"{corner} is no corner of the study; the corners are {', '.join(CORNERS)}")
+    return corner
+
+
+def is_aged(corner):
+    return corner in AGED
+
+
+def fresh_part(selection):
+    """The fresh corners of a selection."""
+    return {corner: cells for corner, cells in selection.items() if not is_aged(corner)}
+
+
 def kit_path(corner):
+    """The kit's Liberty of a corner, that of its base corner for an aged one."""
+    corner = base_corner(corner)
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SystemExit("PDK_ROOT is not set")
@@ -94,10 +125,26 @@ def check_kit(selection, models=True):
                 raise SettingError(f"PDK_ROOT={root} with PDK={kit.name}: {error}")
 
 
+def extraction(cell, root):
+    """The capacitance-only extraction of a kit cell, which the characteriser runs at every corner."""
+    return netlist.extract(Path(root) / EXTRACT_CONFIGURATION, cell, Path(root) / "build" / "extracted")
+
+
+def corner_netlist(cell, corner, root, source):
+    """Write a cell's shift table and corner netlist at a corner, from its source netlist,
+    and return (corner netlist, shift table). A fresh corner's table holds no shift."""
+    subcircuit = netlist.read(source, cell)
+    inputs = shift.read_inputs() if is_aged(corner) else None
+    table = shift.corner_table(CORNERS[corner], subcircuit, inputs)
+    return corners.generate(Path(root), CORNERS[corner], cell, source, table), table
+
+
 def fresh_netlist(cell, corner, root):
-    """The capacitance-only extraction of a kit cell, copied as the fresh corner netlist."""
-    extracted = netlist.extract(root / EXTRACT_CONFIGURATION, cell, root / "build" / "extracted")
-    return netlist.corner_netlist(extracted, corner, cell, root)
+    """The extraction that the characteriser runs at a fresh corner, after writing the
+    corner netlist that signoff and the direct checks run."""
+    extracted = extraction(cell, root)
+    corner_netlist(cell, corner, root, extracted)
+    return extracted
 
 
 def plain_netlist(cell, corner, root):

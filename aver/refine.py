@@ -307,7 +307,7 @@ def print_cost(root, grids, paths):
             path = paths.get(cell) or project.fresh_netlist(cell, corner, root)
             items.append(characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner], path, root,
                                                     netlist.read(path, cell).ports,
-                                                    grids=grids.get(corner, {}).get(cell)))
+                                                    grids=grids.get(project.base_corner(corner), {}).get(cell)))
         _, transients = study.estimate(items)
         minutes = transients * study.SECONDS_PER_TRANSIENT / 60
         total += minutes

@@ -1,9 +1,10 @@
 """Reports of the last study"""
 
 import json
+import tomllib
 from pathlib import Path
 
-from . import compare, paths, project, unseen
+from . import compare, paths, project, shift, unseen
 
 BINS = (2, 5, 10, 25, 50, 100)
 BUDGET_MINUTES = 15
@@ -228,12 +229,121 @@ def probe_cases(root):
     return lines + [""]
 
 
+def assumed_inputs(corner):
+    """A sentence that names the assumed inputs that an aged corner's shift depends on,
+    which every report of it must carry."""
+    _, variant, _ = shift.aged_corner(corner)
+    inputs = shift.read_inputs()
+    data = tomllib.loads(shift.INPUTS.read_text())
+    used = [name for name in shift.VARIANT_INPUTS[variant] if name in inputs.assumed]
+    if not used:
+        return f"The shift of {corner} depends on no assumed input."
+    names = [f"{data[name]['description'].split(',')[0]} = {getattr(inputs, name):g}"
+             f"{' ' + data[name]['unit'] if data[name]['unit'] else ''}" for name in used]
+    return (f"The shift of {corner} depends on inputs that no reference document gives for this kit and that "
+            f"`inputs/ageing.toml` marks as assumed: {', '.join(names)}.")
+
+
+def ageing_checks(root, selection):
+    """The change and direction checks of each aged library, from the records of the last own checks."""
+    lines = ["# Ageing checks", "",
+             "Each aged library is judged against its fresh base library twice. The change check compares the "
+             "ageing change that the two libraries interpolate at every unseen point of the aged library with the "
+             "change between direct searches on the aged and the fresh corner netlists, over every state and "
+             "history. Its bound is 10 % of the direct change or 0.5 ps, whichever is larger. A table that either "
+             "library leaves out is not judged, and its direct change alone is searched at the midpoint of the "
+             "kit's first interval on each axis. The direction check needs every aged PMOS size to drive less "
+             "current than the fresh one at |Vgs| = |Vds| = 1.8 V, and CLK to Q rise at the 0.01 ns slew and the "
+             "smallest load to be slower aged.", ""]
+    aged = {corner: cells for corner, cells in selection.items() if project.is_aged(corner)}
+    if not aged:
+        raise ReportError("the selection holds no aged corner")
+    for corner, cells in aged.items():
+        library = project.library_path(root, corner)
+        records = {}
+        for kind in ("change", "direction"):
+            path = library.with_suffix(f".{kind}.json")
+            if not path.is_file():
+                raise ReportError(f"{corner}: no {kind} record; run `make check` first")
+            records[kind] = json.loads(path.read_text())
+        change_record, direction_record = records["change"], records["direction"]
+        lines += [f"## {corner}", "",
+                  f"Made by `make check` in the run of {change_record['run']}, on the aged library that the study "
+                  f"run of {change_record['aged_library_run']} wrote and the fresh one of "
+                  f"{change_record['fresh_library_run']}.", "", assumed_inputs(corner), ""]
+        for cell in cells:
+            change_entry = change_record["cells"].get(cell)
+            direction_entry = direction_record["cells"].get(cell)
+            if change_entry is None or direction_entry is None:
+                raise ReportError(f"{corner}: the ageing records have no {cell}")
+            lines += direction_rows(cell, direction_entry) + change_rows(cell, change_entry)
+    return "\n".join(lines)
+
+
+def direction_rows(cell, entry):
+    """The direction check of one cell as a table."""
+    lines = [f"### Direction of {cell}", "", "| Item | Fresh | Aged | Change | Result |", "|---|---|---|---|---|"]
+    if entry.get("devices_error"):
+        lines.append(f"| PMOS drain currents | | | | FAIL, {entry['devices_error']} |")
+    for row in entry["devices"]:
+        item = f"pfet_01v8_hvt {row['width']:g} by {row['length']:g} um, dvt {row['dvt'] * 1e3:g} mV, mu {row['mu']:g}"
+        if row["fresh"] is None or row["aged"] is None:
+            lines.append(f"| {item} | | | | FAIL, {row['error']} |")
+            continue
+        lines.append(f"| {item} | {row['fresh'] * 1e6:.3f} uA | {row['aged'] * 1e6:.3f} uA | "
+                     f"{(row['aged'] / row['fresh'] - 1) * 100:+.2f} % | {'pass' if row['passed'] else 'FAIL'} |")
+    delay = entry["delay"]
+    if delay is None or delay.get("fresh") is None or delay.get("aged") is None:
+        reason = (delay or {}).get("error") or "no value"
+        lines.append(f"| CLK to Q rise | | | | FAIL, {reason} |")
+    else:
+        lines.append(f"| CLK to Q rise at {delay['slew'] * 1e9:g} ns and {delay['load'] * 1e15:g} fF | "
+                     f"{delay['fresh'] * 1e12:.2f} ps | {delay['aged'] * 1e12:.2f} ps | "
+                     f"{(delay['aged'] - delay['fresh']) * 1e12:+.2f} ps | {'pass' if delay['passed'] else 'FAIL'} |")
+    return lines + [""]
+
+
+def change_rows(cell, entry):
+    """The change check of one cell as tables: the judged points, then the tables left out."""
+    lines = [f"### Ageing change of {cell}", ""]
+    if entry.get("unjudged"):
+        return lines + [f"The change could not be judged: {entry['unjudged']}.", ""]
+    points = entry["points"]
+    failed = sum(1 for point in points if not point["passed"])
+    lines += [f"{len(points)} points, {failed} past their bound.", "",
+              "| Table | Slews (ns) | Fresh library (ps) | Library change (ps) | Direct change (ps) | Error (ps) | "
+              "Bound (ps) | Result |", "|---|---|---|---|---|---|---|---|"]
+    for point in points:
+        slews = ", ".join(f"{slew:g}" for slew in point["slews"])
+        lines.append(f"| {point['arc']} | {slews} | {point['fresh_library'] * 1e12:.2f} | "
+                     f"{point['library_change'] * 1e12:+.2f} | {point['direct_change'] * 1e12:+.2f} | "
+                     f"{point['error'] * 1e12:+.2f} | {point['bound'] * 1e12:.2f} | "
+                     f"{'pass' if point['passed'] else 'FAIL'} |")
+    lines.append("")
+    for name, reason in sorted(entry.get("failed", {}).items()):
+        lines += [f"{name} failed: {reason}.", ""]
+    alone = entry.get("direct_only", [])
+    if alone:
+        lines += ["These tables are left out of a library, so only their direct change is given, and nothing is "
+                  "judged.", "",
+                  "| Table | Slews (ns) | Fresh direct (ps) | Aged direct (ps) | Direct change (ps) | Left out |",
+                  "|---|---|---|---|---|---|"]
+        for found in alone:
+            slews = ", ".join(f"{slew:g}" for slew in found["slews"])
+            lines.append(f"| {found['arc']} | {slews} | {found['fresh_direct'] * 1e12:.2f} | "
+                         f"{found['aged_direct'] * 1e12:.2f} | {found['direct_change'] * 1e12:+.2f} | "
+                         f"{entry['not_judged'].get(found['arc'], '')} |")
+        lines.append("")
+    return lines
+
+
 def write(root, selection, plain=None):
     root = Path(root)
     folder = root / "reports"
     folder.mkdir(exist_ok=True)
-    for name, text in (("fresh_vs_kit.md", fresh_against_kit(root, selection, plain)),
-                       ("unseen_points.md", unseen_points(root, selection, plain))):
+    for name, text in (("fresh_vs_kit.md", fresh_against_kit(root, project.fresh_part(selection), plain)),
+                       ("unseen_points.md", unseen_points(root, selection, plain)),
+                       ("ageing_checks.md", ageing_checks(root, selection))):
         path = folder / name
         path.write_text(text)
         print(f"wrote {path.relative_to(root)}")

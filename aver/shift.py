@@ -22,6 +22,12 @@ DEVICES = (*NMOS, PMOS)
 
 # Variants whose shift needs no stress analysis; static, toggle and togglerec need duties
 VARIANTS = ("vth", "vthmu")
+
+# Inputs of each variant's shift
+VARIANT_INPUTS = {
+    "vth": ("exponent", "amplitude", "reference_life", "nmos_shift", "nmos_mobility"),
+    "vthmu": ("exponent", "amplitude", "mobility_loss", "reference_life", "nmos_shift", "nmos_mobility"),
+}
 FRESH = r"[a-z]{2}_n?\d+C_\dv\d+"
 AGED = re.compile(rf"^(?P<base>{FRESH})_(?P<variant>vth|vthmu|static|toggle|togglerec)_(?P<years>\d+)y$")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -286,6 +292,65 @@ def variant_table(subcircuit, variant, years, inputs, exponent=None):
              "mobility_loss": inputs.mobility_loss if variant == "vthmu" else 0.0,
              "assumed": list(inputs.assumed)}
     return Table(subcircuit.name, variant, float(years), model, entries_of(subcircuit, shift_of))
+
+
+def stress_workload(variant):
+    """(workload, recovery) of a variant whose shift comes from the stress duties."""
+    workloads = {"static": ("static", False), "toggle": ("toggle", False), "togglerec": ("toggle", True)}
+    if variant not in workloads:
+        raise ShiftError(f"variant {variant} takes no stress duties; static, toggle and togglerec do")
+    return workloads[variant]
+
+
+def stress_table(subcircuit, variant, years, inputs, duties, exponent=None):
+    """The table of static, toggle or togglerec after the given years: each PMOS the shift
+    of its own stress duty, NMOS none.
+
+    duties are the stress analysis's duties of the variant's workload, with the cell,
+    workload, run and each PMOS's instance, device, nets and duty. They must name
+    exactly the subcircuit's PMOS. dvt is rounded as variant_table rounds it.
+    """
+    workload, recovery = stress_workload(variant)
+    where = f"duties of {duties.cell} under {duties.workload}"
+    if duties.workload != workload:
+        raise ShiftError(f"{where}: {variant} takes the duties of the {workload} workload")
+    if duties.cell != subcircuit.name:
+        raise ShiftError(f"{where}: the netlist is that of {subcircuit.name}")
+
+    # Match the duties to the PMOS
+    listed = {device.instance.lower(): device for device in duties.devices}
+    if len(listed) != len(duties.devices):
+        raise ShiftError(f"{where}: an instance stands twice")
+    pmos = {device.name.lower(): device for device in subcircuit.devices if device.model == PMOS}
+    if set(listed) != set(pmos):
+        missing = sorted(device.name for name, device in pmos.items() if name not in listed)
+        extra = sorted(device.instance for name, device in listed.items() if name not in pmos)
+        raise ShiftError(f"{where}: the PMOS {missing} have no duty, and the duties {extra} no PMOS")
+    for name, device in pmos.items():
+        if tuple(net.lower() for net in device.nets) != tuple(net.lower() for net in listed[name].nets):
+            raise ShiftError(f"{where}: {device.name} joins {' '.join(device.nets)} in the netlist, "
+                             f"{' '.join(listed[name].nets)} in the duties")
+
+    # Shift each PMOS by its own duty
+    n = inputs.exponent if exponent is None else exponent
+    shifts = {}
+    for name, device in listed.items():
+        value = float(spice.number(threshold_shift(inputs, years, device.duty, recovery, exponent=n)))
+        shifts[name] = -value if value else 0.0
+
+    def shift_of(device):
+        if device == PMOS:
+            return 0.0, 1.0
+        return inputs.nmos_shift, inputs.nmos_mobility
+
+    entries = tuple(Entry(entry.instance, entry.device, entry.nets, entry.width, entry.length,
+                          shifts[entry.instance.lower()], entry.mu) if entry.device == PMOS else entry
+                    for entry in entries_of(subcircuit, shift_of))
+    model = {"exponent": n, "amplitude": inputs.amplitude, "reference_life": inputs.reference_life,
+             "recoverable": inputs.recoverable if recovery else 0.0, "workload": workload,
+             "duty_run": duties.run, "duties": {device.instance: device.duty for device in duties.devices},
+             "assumed": list(inputs.assumed)}
+    return Table(subcircuit.name, variant, float(years), model, entries)
 
 
 def aged_corner(name):

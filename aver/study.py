@@ -64,15 +64,23 @@ def run(selection, root, plain=False):
     expected = 0
     for corner_name, cells in selection.items():
         corner = project.CORNERS[corner_name]
+        base = project.base_corner(corner_name)
         kit = KitLibrary.load(project.kit_path(corner_name))
         items = []
         for cell in cells:
-            path = project.plain_netlist(cell, corner_name, root) if plain else project.fresh_netlist(cell, corner_name, root)
+            shift = None
+            if plain:
+                path = project.plain_netlist(cell, corner_name, root)
+            else:
+                path = project.extraction(cell, root)
+                _, table = project.corner_netlist(cell, corner_name, root, path)
+                if project.is_aged(corner_name):
+                    shift = table
             subcircuit = netlist.read(path, cell)
             folder = root / "build" / "runs" / ("plain" if plain else "") / corner_name / cell
             items.append(characterise.Characteriser(kit, kit.cell(cell), corner, path, root, subcircuit.ports,
-                                                    folder=folder, grids=grids.get(corner_name, {}).get(cell),
-                                                    left_out=refused.get(corner_name, {}).get(cell, {})))
+                                                    folder=folder, grids=base_grids(grids, base, cell),
+                                                    left_out=refused.get(base, {}).get(cell, {}), shift=shift))
         searches, transients = estimate(items)
         print(f"{corner_name} on {source}: {len(items)} cells, about {searches} searches and {transients} transients, "
               f"about {transients * SECONDS_PER_TRANSIENT / 3600:.2f} core-hours on {jobs.workers()} workers",
@@ -91,6 +99,9 @@ def run(selection, root, plain=False):
         models = []
         summaries = []
         for item in items:
+            # Start an aged corner from its base corner's values, which this run may have just written
+            if project.is_aged(corner_name):
+                item.fresh = fresh_record(root, project.base_corner(corner_name), item.kit_cell.name)
             result = item.characterise()
             models.append(characterise.cell_model(kit, item.kit_cell, result))
             summaries.append(summary(result))
@@ -120,7 +131,7 @@ def run(selection, root, plain=False):
 
         # Record each constraint class of a plain library that misses its kit median, and each table that
         # the refinement could not bring within its bound, which is never characterised
-        refined_out = [] if misses or plain else refused_tables(root, corner_name, items)
+        refined_out = [] if misses or plain else refused_tables(root, project.base_corner(corner_name), items)
         left_out_tables = by_class + refined_out
         absent = {}
         for entry in left_out_tables:
@@ -162,6 +173,30 @@ def run(selection, root, plain=False):
             print(f"wrote {library.relative_to(root)}", flush=True)
             written.append(library)
     return written
+
+
+def base_grids(grids, base, cell):
+    """The refined grids of a cell at its base corner, which are all two-axis ones; an aged
+    corner takes them and finds each pulse-width bend in its own run."""
+    found = grids.get(base, {}).get(cell) or {}
+    one_axis = sorted(name for name, (_, index_2) in found.items() if not index_2)
+    if one_axis:
+        raise characterise.CharacteriseError(f"{grid.GRIDS} refines the one-axis tables {', '.join(one_axis)} of "
+                                             f"{cell} at {base}, which take their bends from each corner's run")
+    return found or None
+
+
+def fresh_record(root, base, cell):
+    """{arc name: Table in seconds} of a cell's constraint tables in the record of its fresh
+    base corner's last study, which an aged corner's searches start from."""
+    record = project.library_path(root, base).with_suffix(".json")
+    if not record.is_file():
+        raise characterise.CharacteriseError(f"{record.relative_to(root)} is missing; characterise {base} "
+                                             f"before its aged corners")
+    summaries = [entry for entry in json.loads(record.read_text()).get("cells", []) if entry.get("cell") == cell]
+    if len(summaries) != 1:
+        raise characterise.CharacteriseError(f"{record.relative_to(root)} holds {len(summaries)} records of {cell}")
+    return characterise.fresh_tables(summaries[0])
 
 
 def class_tables(items, missed):

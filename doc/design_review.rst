@@ -25,7 +25,9 @@ First review
      - ``test_each_pmos_width_reads_back_fresh_plus_dvt`` on one PMOS of each width, fresh and
        aged; ``test_a_zero_shift_by_alter_reproduces_the_fresh_value`` at one CLK to Q point;
        ``test_overwrite_delvto_fails_the_read_back``, which applies the fault
-       ``overwrite_delvto`` to a copy. signoff does not run the fault yet
+       ``overwrite_delvto`` to a copy, and signoff's ``faults`` check on ``signoff/sample.toml``,
+       which plants it for the read-back test. A zero shift is not yet held to every value of a
+       library, and ``signoff/pending`` lists that
    * - 2
      - The plain netlist missed the kit's tables by about 37 % at the median in the reviewers'
        runs
@@ -48,8 +50,11 @@ First review
      - Ten years of ageing moved a delay by less than the 5 % bound, so an unaged library passed
      - high
      - A change check and a direction check
-     - Not built yet: the two checks. The faults ``flip_vth_sign`` and ``no_shift`` are written
-       in ``tests/faults/`` and wait for them
+     - The change check and the direction check of ``make check`` on tt_100C_1v80_vth_10y in
+       CI, with ``tests/test_change.py`` and ``tests/test_direction.py``. signoff's ``faults``
+       check plants ``flip_vth_sign``, which the direction check catches, and ``no_shift``,
+       which the change check catches once the aged library is built again without its shift.
+       The report Ageing checks gives both checks at each aged corner
    * - 5
      - min_pulse_width had no bracket at the 0.5 and 1.5 ns slews
      - high
@@ -68,8 +73,9 @@ First review
      - medium
      - Every corner gets a netlist, the fresh ones unshifted
      - ``test_a_fresh_corner_netlist_reproduces_the_source`` to the last digit of CLK to Q, and
-       ``test_an_aged_shift_is_slower_and_the_same_by_both_paths``. The study still copies the
-       extraction unchanged for its fresh corners, since no aged corner is registered yet
+       ``test_an_aged_shift_is_slower_and_the_same_by_both_paths``. The study writes a corner
+       netlist on shifted copies for every corner, fresh ones with ``dvt = 0`` and ``mu = 1``,
+       and signoff signs off each fresh and aged library of the CI sample on its own
    * - 8
      - The study needed 27 to 73 core-hours against 8, by the reviewers' count
      - high
@@ -283,8 +289,11 @@ written grid and the plain library by arc.
      - high
      - An aged corner takes only the two-axis grids of its base corner, and each pulse-width
        table takes its bend from the corner's own run
-     - Not built yet, since no aged corner is built; the change check on
-       tt_100C_1v80_vth_10y will cover it
+     - ``test_one_axis_grids_are_not_taken_from_the_base_corner`` and the change check on
+       tt_100C_1v80_vth_10y in CI, where every pulse-width point above its bend sits on the ramp
+       floor with no change in both the libraries and the direct runs. The CLK
+       ``fall_constraint`` table is left out of every aged library by its gate (Later finding
+       4), so the change check does not judge it
    * - 19
      - Refinement could converge while the gate failed at cell centres, where the curvatures of
        both axes add, and rounds that probed only new intervals left old intervals on a new
@@ -367,7 +376,9 @@ Later findings
    * - 4
      - A one-axis pulse-width table curves between its first slew and its bend, where no
        refinement probes it. At tt_025C_1v80 the CLK ``fall_constraint`` table misses its new
-       gate point at 0.0993 ns by 16.5 ps against 13.0 ps
+       gate point at 0.0993 ns by 16.5 ps against 13.0 ps. At tt_100C_1v80 it passes at 0.99 of
+       its bound, and every aged corner leaves it out, tt_100C_1v80_vth_10y by 13.31 ps against
+       12.69 ps at 0.09405 ns
      - medium
      - None yet. The study leaves the table out, and ``signoff/pending`` lists it
      - The unseen-point gate on the CI sample; the report Constraints at the unseen points

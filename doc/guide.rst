@@ -5,10 +5,13 @@ Design
 ------
 
 A study characterises each cell at each corner and writes one Liberty library per corner. A
-corner is a process, voltage and temperature point of the kit; aged corners will add an ageing
-state. Every run uses the capacitance-only extraction that ``signoff extract`` writes for the
-cell, copied unchanged to ``build/netlists/<corner>/<cell>.sp``, which is the netlist that
-signoff simulates too. The device models are the FET models of the kit's combined library for
+fresh corner is a process, voltage and temperature point of the kit, and an aged corner adds an
+ageing state to one of them. The characteriser runs the capacitance-only extraction that
+``signoff extract`` writes for the cell to ``build/extracted/``, at every corner, and an aged
+corner shifts its devices by ``alter``. Each corner also gets its own netlist of the cell in
+``build/netlists/<corner>/<cell>.sp``, whose transistors point at shifted copies of the kit's
+devices, unshifted at a fresh corner. Signoff and the direct searches of the own checks
+simulate that netlist, so they reach the shifted devices by a second path. The device models are the FET models of the kit's combined library for
 the corner's process. The decks include only the files that the kit's ``.lib tt`` section lists
 for FETs, which keeps each job's model load short; a test checks that they give the same delay as
 the whole library to the last digit.
@@ -360,36 +363,93 @@ The tests in ``tests/test_compare.py`` and ``tests/test_checks.py`` run these ch
 small kit and written library pair in ``tests/cases/``, whose medians the tests work out by
 hand.
 
-Ageing inputs and shifted devices
----------------------------------
+Aged corners
+------------
 
-The parts of the first two ageing methods, ``vth`` and ``vthmu``, are built, but no aged corner
-is registered in the study yet. ``inputs/ageing.toml`` states every input of the shift model
-with its source, and marks A, M and s_ref as assumed. ``aver/shift.py`` reads it, gives the
-threshold shift and the mobility factor at a lifetime, and writes a shift table that lists each
-transistor of the cell netlist by instance name with its device, nets, width, length, ``dvt``
-and ``mu``. Every PMOS of ``vth`` and ``vthmu`` takes the same shift, and no NMOS takes one.
-Applying a table to a netlist whose devices do not match fails.
+An aged corner is its base corner, tt_100C_1v80, with every transistor shifted by one ageing
+method at one lifetime. The study builds four of them for dfrtp_1, and the CI sample holds
+``tt_100C_1v80_vth_10y``.
+
+=========================  ==================================================================
+Corner                     Shift of every PMOS
+=========================  ==================================================================
+``tt_100C_1v80_vth_1y``    ``dvt`` of -30.3 mV, ``mu`` of 1
+``tt_100C_1v80_vth_10y``   ``dvt`` of -40 mV, ``mu`` of 1
+``tt_100C_1v80_vthmu_1y``  ``dvt`` of -30.3 mV, ``mu`` of 0.962
+``tt_100C_1v80_vthmu_10y`` ``dvt`` of -40 mV, ``mu`` of 0.95
+=========================  ==================================================================
+
+``inputs/ageing.toml`` states every input of the shift model with its source, and marks A, M
+and s_ref as assumed, so every report of an aged corner names the assumed inputs that it
+depends on. ``aver/shift.py`` reads the inputs, gives the threshold shift and the mobility
+factor at a lifetime, and writes a shift table to ``build/shifts/<corner>/<cell>.json``. The
+table lists each transistor of the cell netlist by instance name with its device, nets, width,
+length, ``dvt`` and ``mu``. No NMOS takes a shift. Applying a table to a netlist whose devices
+do not match fails.
 
 A shift reaches the devices by two paths, which must agree.
 
 ==================  ========================================================================
 Path                How it shifts a transistor
 ==================  ========================================================================
-``alter``           With a shift table on the setting, every job reads each instance's fresh
-                    ``delvto`` after the models load, alters it to the fresh value plus
-                    ``dvt`` and ``mulu0`` to ``mu``, and reads both back. A read-back that
-                    differs, or any ``Error`` line, fails the job
+``alter``           The characteriser runs the extraction with the corner's shift table.
+                    Every job reads each instance's fresh ``delvto`` after the models load,
+                    alters it to the fresh value plus ``dvt`` and ``mulu0`` to ``mu``, and
+                    reads both back. A read-back that differs, or any ``Error`` line, fails
+                    the job
 Corner netlist      ``aver/corners.py`` copies the kit's nfet_01v8, special_nfet_01v8 and
-                    pfet_01v8_hvt subcircuits from the corner's model files into ``build/``
-                    with ``dvt`` and ``mu`` parameters, where ``delvto`` becomes the kit's
-                    expression plus ``dvt``, and points every transistor of the cell at its copy
+                    pfet_01v8_hvt subcircuits from the corner's model files into
+                    ``build/netlists/<corner>/`` with ``dvt`` and ``mu`` parameters, where
+                    ``delvto`` becomes the kit's expression plus ``dvt``, and points every
+                    transistor of the cell at its copy. Signoff and the direct searches of
+                    the own checks run this netlist, fresh corners with ``dvt = 0``
 ==================  ========================================================================
 
 The kit sets ``delvto`` on every pfet_01v8_hvt instance, so a shift is always added to it and
-never written over it. The patches in ``tests/faults/`` plant the three faults of the
-architecture in a copy of the project; signoff does not run them yet, since the change and
-direction checks are not built.
+never written over it.
+
+An aged corner takes the refined two-axis grids of its base corner and leaves out the same
+tables. Each pulse-width table finds its bend in the aged run itself, since ageing moves the
+cell's limit and with it the bend. The first search at each table corner starts 50 ps either
+side of the base corner's value there, from the base corner's study record, and doubles where
+an end does not hold. Characterise the base corner first, since the aged corner reads its
+record.
+
+Two own checks hold each aged library to its base library.
+
+==================  ========================================================================
+Check               Passes when
+==================  ========================================================================
+Ageing change       At every unseen point of the aged library, the change that the two
+                    libraries interpolate lies within 10 % of the change between direct
+                    searches on the aged and the fresh corner netlists, or 0.5 ps,
+                    whichever is larger
+Direction           Every PMOS size of the cell drives less drain current aged than fresh at
+                    \|Vgs\| = \|Vds\| = 1.8 V, and CLK to Q rise at the 0.01 ns slew and the
+                    smallest load is slower in the aged library
+==================  ========================================================================
+
+The change check exists because ten years move a typical value by 2 to 3 %, inside the 5 %
+absolute bound, so a library that was never aged would pass the absolute checks. A table that
+either library leaves out is not judged. Its direct change alone is searched at the midpoint of
+the kit's first interval on each axis and written to the report. The direction check builds its
+shift table afresh from the code each time and runs each PMOS size alone in its own deck, so a
+shift that never reaches the device reads back as an equal current and fails. ``make check``
+runs both after the unseen-point gate, ``python -m aver change`` and ``python -m aver
+direction`` run one alone, and ``make report`` writes ``reports/ageing_checks.md`` from their
+records.
+
+Three planted faults of the architecture live in ``tests/faults/``, and the ``[[fault]]`` rows
+of ``signoff/sample.toml`` have signoff plant each in a copy of the project and its build.
+
+=====================  =====================================================================
+Fault                  Caught by
+=====================  =====================================================================
+``flip_vth_sign``      The direction check, whose device currents rise aged
+``no_shift``           The change check, after the aged library is built again with every
+                       shift zero while the corner netlist keeps its shift
+``overwrite_delvto``   The read-back test, which finds ``delvto`` equal to ``dvt`` alone
+=====================  =====================================================================
 
 Timed paths
 -----------

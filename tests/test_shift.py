@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from aver import characterise, measure, netlist, project, shift, spice
+from aver import characterise, measure, netlist, project, shift, spice, stress
 from aver.measure import Corner
 from aver.shift import ShiftError
 
@@ -24,6 +24,10 @@ ONE_YEAR_SHIFT_AT_QUARTER = 0.022493653007614
 TEN_YEARS_MOBILITY = 0.95
 # 0.3 * (1 / 10) ** (-0.12 * 0.5) = 0.3 * 10 ** 0.06 = 0.3 * 1.148153621496883
 ONE_YEAR_SPREAD = 0.344446086449065
+# 0.04 V * 0.5 ** 0.12 = 0.04 V * 0.920187650625 after 10 years at a duty of 0.5
+HALF_DUTY_SHIFT = 0.036807506025
+# HALF_DUTY_SHIFT * ((1 - 0.905) + 0.905 * 0.5) = HALF_DUTY_SHIFT * 0.5475
+HALF_DUTY_RECOVERED = 0.0201521095487
 
 
 @pytest.fixture(scope="module")
@@ -100,6 +104,15 @@ def test_recovery_meets_the_plain_shift_at_both_ends(inputs, years):
         assert 0 < recovered < plain
 
 
+def test_recovery_by_hand_at_half_duty(inputs):
+    plain = shift.threshold_shift(inputs, 10, 0.5)
+    recovered = shift.threshold_shift(inputs, 10, 0.5, recovery=True)
+    print(f"  10 years at duty 0.5: {plain * 1e3:.9f} mV without recovery against {HALF_DUTY_SHIFT * 1e3:.9f} mV "
+          f"by hand, {recovered * 1e3:.9f} mV with it against {HALF_DUTY_RECOVERED * 1e3:.9f} mV")
+    assert plain == pytest.approx(HALF_DUTY_SHIFT, rel=1e-10)
+    assert recovered == pytest.approx(HALF_DUTY_RECOVERED, rel=1e-10)
+
+
 def test_vth_and_vthmu_tables(inputs, extraction):
     for variant, years, dvt, mu in (("vth", 10, -TEN_YEARS_SHIFT, 1.0), ("vth", 1, -ONE_YEAR_SHIFT, 1.0),
                                     ("vthmu", 10, -TEN_YEARS_SHIFT, TEN_YEARS_MOBILITY)):
@@ -113,6 +126,63 @@ def test_vth_and_vthmu_tables(inputs, extraction):
                    for entry in pmos)
         assert len({(entry.dvt, entry.mu) for entry in pmos}) == 1
         assert all((entry.dvt, entry.mu) == (0.0, 1.0) for entry in nmos)
+
+
+def made_up_duties(subcircuit, workload, duty_of):
+    """Duties of every PMOS of a subcircuit, each duty_of(its place among the PMOS)."""
+    pmos = [device for device in subcircuit.devices if device.model == shift.PMOS]
+    devices = tuple(stress.Duty(device.name, device.model, device.nets, *shift.geometry(device), duty_of(number))
+                    for number, device in enumerate(pmos))
+    return stress.Duties(subcircuit.name, workload, "tt_100C_1v80", "made-up duties", 10e-9, 20, 5e-12, devices)
+
+
+def test_stress_tables_by_duty(inputs, extraction):
+    vth = next(entry.dvt for entry in shift.variant_table(extraction, "vth", 10, inputs).entries
+               if entry.device == shift.PMOS)
+    for variant, workload in (("static", "static"), ("toggle", "toggle"), ("togglerec", "toggle")):
+        duties = made_up_duties(extraction, workload, lambda number: (0.0, 1.0, 0.5)[number % 3])
+        table = shift.stress_table(extraction, variant, 10, inputs, duties)
+        by_duty = {}
+        for entry in table.entries:
+            if entry.device == shift.PMOS:
+                by_duty.setdefault(duties.of(entry.instance), set()).add((entry.dvt, entry.mu))
+            else:
+                assert (entry.dvt, entry.mu) == (inputs.nmos_shift, inputs.nmos_mobility)
+        half = HALF_DUTY_RECOVERED if variant == "togglerec" else HALF_DUTY_SHIFT
+        print(f"  {variant}: dvt {by_duty[0.0]} at duty 0, {by_duty[1.0]} at duty 1 against {vth} for vth, "
+              f"{by_duty[0.5]} at duty 0.5 against {-half:.12g} by hand")
+        assert by_duty[0.0] == {(0.0, 1.0)} and by_duty[1.0] == {(vth, 1.0)}
+        (dvt, mu), = by_duty[0.5]
+        assert dvt == pytest.approx(-half, rel=1e-10) and mu == 1.0
+        assert (table.model["workload"], table.model["duty_run"]) == (workload, "made-up duties")
+        assert len(table.entries) == len(extraction.devices)
+        shift.check(table, extraction)
+
+
+def test_a_stress_table_reads_back_from_its_file(inputs, extraction, tmp_path):
+    duties = made_up_duties(extraction, "toggle", lambda number: number / 20)
+    table = shift.stress_table(extraction, "togglerec", 1, inputs, duties)
+    path = table.write(tmp_path / "table.json")
+    print(f"  wrote {path.stat().st_size} bytes with {len(table.model['duties'])} duties")
+    assert shift.read_table(path) == table
+
+
+def test_duties_that_miss_a_pmos_or_name_another_fail(inputs, extraction):
+    duties = made_up_duties(extraction, "toggle", lambda number: 0.5)
+    first = duties.devices[0]
+    missing = rf"the PMOS \['{first.instance}'\] have no duty"
+    for devices, message in ((duties.devices[1:], rf"{missing}, and the duties \[\] no PMOS"),
+                             ((dataclasses.replace(first, instance="X99"), *duties.devices[1:]),
+                              rf"{missing}, and the duties \['X99'\] no PMOS"),
+                             ((first, *duties.devices), "an instance stands twice")):
+        print(f"  duties of {', '.join(device.instance for device in devices)}")
+        with pytest.raises(ShiftError, match=message):
+            shift.stress_table(extraction, "toggle", 10, inputs, dataclasses.replace(duties, devices=devices))
+    for variant, message in (("static", "static takes the duties of the static workload"),
+                             ("vth", "vth takes no stress duties")):
+        print(f"  toggle duties for {variant} fail")
+        with pytest.raises(ShiftError, match=message):
+            shift.stress_table(extraction, variant, 10, inputs, duties)
 
 
 def test_a_table_reads_back_from_its_file(inputs, extraction, tmp_path):

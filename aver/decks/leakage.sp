@@ -15,6 +15,7 @@ xdut {{ports}} {{cell}}
 .control
 set num_threads=1
 set numdgt=12
+{{shift}}
 op
 let power = {{power}}
 let output = v({{output}})

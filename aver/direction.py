@@ -1,0 +1,337 @@
+"""Direction check of aged corners"""
+
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import corners, netlist, project, shift, spice
+from .kit import KitLibrary, kit_tables
+from .liberty import LibertyError
+
+DECK = "drive.sp"
+SENSES = ("smaller", "larger")
+DELAY = ("Q", "CLK", "rising_edge", "cell_rise")
+FIRST_SLEW = 0.01e-9
+RUNS = Path("build") / "runs" / "direction"
+UNITS = {"width": "um", "length": "um", "dvt": "V", "mu": "1", "current": "A", "slew": "s", "load": "F",
+         "delay": "s"}
+
+
+class DirectionError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One transistor of a drive deck: a label of letters, digits and _, its model, its
+    width and length in microns, and the (name, value) pairs of its parameters."""
+
+    label: str
+    model: str
+    width: float
+    length: float
+    parameters: tuple = ()
+
+
+@dataclass
+class DeviceRow:
+    """The drain currents in A of a fresh and an aged copy of one PMOS size and shift."""
+
+    width: float
+    length: float
+    dvt: float
+    mu: float
+    fresh: float | None = None
+    aged: float | None = None
+    error: str | None = None
+
+    @property
+    def passed(self):
+        return self.error is None and current_passes(self.fresh, self.aged)
+
+
+@dataclass
+class DelayRow:
+    """CLK to Q rise in s of the fresh and the aged library at the first slew in s and the first load in F."""
+
+    slew: float | None = None
+    load: float | None = None
+    fresh: float | None = None
+    aged: float | None = None
+    error: str | None = None
+
+    @property
+    def passed(self):
+        return self.error is None and judge(self.fresh, self.aged, "larger")
+
+
+# judging
+def is_value(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def judge(fresh, aged, sense):
+    """Whether an aged value lies strictly on the side of the fresh one that sense names,
+    "smaller" or "larger"; a value that is not a finite number fails."""
+    if sense not in SENSES:
+        raise DirectionError(f"no sense {sense!r}; the senses are {', '.join(SENSES)}")
+    if not is_value(fresh) or not is_value(aged):
+        return False
+    return aged < fresh if sense == "smaller" else aged > fresh
+
+
+def current_problem(current):
+    """Why a drain current can't be judged, or None.
+
+    The current is read through the zero-volt source from the drain to ground, so a
+    PMOS that conducts gives a positive value.
+    """
+    if not is_value(current):
+        return "not a number"
+    if current == 0:
+        return "zero"
+    if current < 0:
+        return "of the wrong sign"
+    return None
+
+
+def current_passes(fresh, aged):
+    """Whether an aged drain current is strictly smaller than a fresh one, both positive numbers."""
+    if current_problem(fresh) or current_problem(aged):
+        return False
+    return judge(fresh, aged, "smaller")
+
+
+def current_verdict(row):
+    """What a device row's FAIL line says is wrong, or None for a pass."""
+    if row.error is not None:
+        return f"can't be measured: {row.error}"
+    for name, value in (("fresh", row.fresh), ("aged", row.aged)):
+        problem = current_problem(value)
+        if problem:
+            return f"the {name} current is {problem}"
+    return None if current_passes(row.fresh, row.aged) else "the aged current is not smaller"
+
+
+def shown(value, scale, unit, digits=6):
+    return f"{value / scale:.{digits}f} {unit}" if is_value(value) else "no value"
+
+
+# device current
+def pmos_shapes(table):
+    """The distinct (width, length, dvt, mu) of a shift table's PMOS, by size."""
+    shapes = sorted({(entry.width, entry.length, entry.dvt, entry.mu) for entry in table.entries
+                     if entry.device == shift.PMOS})
+    if not shapes:
+        raise DirectionError(f"the shift table of {table.cell} holds no {shift.PMOS}")
+    return shapes
+
+
+def drive_deck(corner, instances):
+    """A deck of one operating point at a corner's temperature, with every instance's
+    source and bulk at the corner's supply and its gate and drain at 0, that prints
+    each drain current through a zero-volt source."""
+    labels = [item.label for item in instances]
+    if not labels or len(set(labels)) != len(labels) or not all(label.isidentifier() for label in labels):
+        raise DirectionError(f"the instance labels {labels} are not distinct names")
+    lines = []
+    for item in instances:
+        settings = [f"{name}={spice.number(value)}" for name, value in item.parameters]
+        lines.append(f"vdrain_{item.label} drain_{item.label} 0 0")
+        lines.append(" ".join([f"x{item.label} drain_{item.label} 0 supply supply {item.model}",
+                               f"w={spice.number(item.width)} l={spice.number(item.length)}", *settings]))
+    currents = "\n".join(f"let current_{label} = i(vdrain_{label})" for label in labels)
+    return spice.render(spice.template(DECK), title=f"drain current of {', '.join(labels)}",
+                        models=spice.model_lines(corner.process), devices=corners.DEVICE_FILE,
+                        temp=spice.number(corner.temp), vdd=spice.number(corner.vdd), instances="\n".join(lines),
+                        currents=currents, names=" ".join(f"current_{label}" for label in labels))
+
+
+def drain_currents(folder, corner, instances):
+    """Each instance's drain current in A, {label: current}, from one ngspice run in
+    folder beside the shifted copies of the corner's process."""
+    folder = Path(folder)
+    corners.write_devices(corner.process, folder)
+    found = [record for record in spice.run(folder, drive_deck(corner, instances)) if record["record"] == "drive"]
+    if len(found) != 1:
+        raise DirectionError(f"{folder}: {len(found)} drive records, where one was expected")
+    missing = [item.label for item in instances if f"current_{item.label}" not in found[0]]
+    if missing:
+        raise DirectionError(f"{folder}: no drain current of {', '.join(missing)}")
+    return {item.label: found[0][f"current_{item.label}"] for item in instances}
+
+
+def shape_folder(width, length, dvt, mu):
+    return "_".join(f"{name}{spice.number(value)}" for name, value in
+                    (("w", width), ("l", length), ("dvt", dvt), ("mu", mu)))
+
+
+def check_devices(corner_name, cell, source, folder):
+    """Print and return the device rows of a cell at an aged corner, with the count that failed.
+
+    The shift table is built afresh from the shift model and the source netlist, so a
+    fault in the model shows here without a rebuilt library. Each PMOS size runs in its
+    own folder under folder, with the fresh and the aged copy in a deck each.
+
+    Two devices in one deck share the Newton solve and agree only to about one part in
+    1e15, so a shift that never reached the aged copy could still come out a unit in the
+    last place smaller. Alone in identical decks they agree to the bit, and such a shift
+    fails as equal.
+    """
+    corner = project.CORNERS[corner_name]
+    table = shift.corner_table(corner, netlist.read(source, cell), shift.read_inputs())
+    shifted = corners.shifted_name(shift.PMOS)
+    rows = []
+    failed = 0
+    for width, length, dvt, mu in pmos_shapes(table):
+        row = DeviceRow(width, length, dvt, mu)
+        place = Path(folder) / shape_folder(width, length, dvt, mu)
+        fresh = Instance("fresh", shifted, width, length, (("dvt", 0.0), ("mu", 1.0)))
+        aged = Instance("aged", shifted, width, length, (("dvt", dvt), ("mu", mu)))
+        try:
+            row.fresh = drain_currents(place / "fresh", corner, [fresh])["fresh"]
+            row.aged = drain_currents(place / "aged", corner, [aged])["aged"]
+        except (spice.SpiceError, corners.CornerError, DirectionError, OSError) as error:
+            row.error = str(error)
+        verdict = current_verdict(row)
+        print(f"  {'FAIL' if verdict else 'pass'} {shift.PMOS} {width:g} by {length:g} um, dvt {dvt * 1e3:g} mV, "
+              f"mu {mu:g}: fresh {shown(row.fresh, 1e-6, 'uA')}, aged {shown(row.aged, 1e-6, 'uA')}"
+              + (f", {verdict}" if verdict else ""), flush=True)
+        failed += 1 if verdict else 0
+        rows.append(row)
+    return rows, failed
+
+
+# CLK to Q rise
+def first_delay(library, cell):
+    """(slew in s, load in F, delay in s) of a cell's CLK to Q rise in a library at the
+    first index of each axis; a first slew other than 0.01 ns fails."""
+    path = Path(library)
+    if not path.is_file():
+        raise DirectionError(f"{path} is missing")
+    try:
+        written = KitLibrary.load(path)
+        if cell not in written.cell_names:
+            raise DirectionError(f"{path} holds no {cell}")
+        tables = kit_tables(written, cell).tables
+    except (LibertyError, OSError) as error:
+        raise DirectionError(f"{path}: {error}") from error
+    table = tables.get(DELAY)
+    if table is None:
+        raise DirectionError(f"{path}: {cell} has no cell_rise of Q related to CLK on the rising edge")
+    if table.index_1 is None or table.index_2 is None:
+        raise DirectionError(f"{path}: the CLK to Q rise of {cell} is not a table of slew and load")
+    time = written.units.time.scale
+    slew = float(table.index_1[0]) * time
+    if not math.isclose(slew, FIRST_SLEW, rel_tol=1e-9):
+        raise DirectionError(f"{path}: the first slew of the CLK to Q rise of {cell} is {slew * 1e9:g} ns, "
+                             f"not {FIRST_SLEW * 1e9:g} ns")
+    load = float(table.index_2[0]) * written.units.capacitive_load.scale
+    return slew, load, float(table.values[0, 0]) * time
+
+
+def delay_row(aged_library, fresh_library, cell):
+    """The CLK to Q rise of a cell in an aged library and its base corner's library, at
+    0.01 ns and the smallest load; a smallest load that differs between them fails."""
+    _, fresh_load, fresh = first_delay(fresh_library, cell)
+    slew, load, aged = first_delay(aged_library, cell)
+    if not math.isclose(load, fresh_load, rel_tol=1e-9):
+        raise DirectionError(f"the smallest load is {load * 1e15:g} fF aged and {fresh_load * 1e15:g} fF fresh")
+    return DelayRow(slew, load, fresh, aged)
+
+
+def check_delay(aged_library, fresh_library, cell):
+    """Print and return the delay row of a cell, with the count that failed."""
+    try:
+        row = delay_row(aged_library, fresh_library, cell)
+    except DirectionError as error:
+        row = DelayRow(error=str(error))
+    if row.error is not None:
+        print(f"  FAIL CLK to Q rise can't be read: {row.error}", flush=True)
+    else:
+        print(f"  {'pass' if row.passed else 'FAIL'} CLK to Q rise at {row.slew * 1e9:g} ns and "
+              f"{row.load * 1e15:g} fF: fresh {shown(row.fresh, 1e-12, 'ps')}, aged {shown(row.aged, 1e-12, 'ps')}"
+              + ("" if row.passed else ", the aged delay is not larger"), flush=True)
+    return row, 0 if row.passed else 1
+
+
+# the check
+def record_path(root, corner):
+    return project.library_path(root, corner).with_suffix(".direction.json")
+
+
+def row_record(row):
+    """A row as JSON, with a value that is not a finite number as null."""
+    values = {name: None if isinstance(value, float) and not math.isfinite(value) else value
+              for name, value in asdict(row).items()}
+    return values | {"passed": row.passed}
+
+
+def check_cell(root, corner, cell):
+    """The record of one cell at an aged corner and the count of its failures; a part
+    that can't run counts as one failure."""
+    print(f"{cell} at {corner}: drain current at |Vgs| = |Vds| = {project.CORNERS[corner].vdd:g} V and "
+          f"{project.CORNERS[corner].temp:g} C", flush=True)
+    record = {"devices": [], "devices_error": None}
+    failed = 0
+
+    # Measure each PMOS size fresh and aged
+    try:
+        source = project.extraction(cell, root)
+        rows, failed = check_devices(corner, cell, source, root / RUNS / corner / cell)
+        record["devices"] = [row_record(row) for row in rows]
+    except Exception as error:
+        # Any error here leaves the part unrun, and an unrun part must fail rather than stop the check.
+        print(f"  FAIL the drain currents can't be measured: {error}", flush=True)
+        record["devices_error"] = str(error)
+        failed += 1
+
+    # Compare CLK to Q rise with the base corner's
+    try:
+        fresh_library = project.library_path(root, project.base_corner(corner))
+        row, delay_failed = check_delay(project.library_path(root, corner), fresh_library, cell)
+    except Exception as error:
+        print(f"  FAIL CLK to Q rise can't be read: {error}", flush=True)
+        row, delay_failed = DelayRow(error=str(error)), 1
+    record["delay"] = row_record(row)
+    return record, failed + delay_failed
+
+
+def write_record(root, corner, cells, failed):
+    path = record_path(root, corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {"corner": corner, "base": project.base_corner(corner), "run": project.run_name(root), "units": UNITS,
+            "cells": cells, "failed": failed}
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def run(root, selection):
+    """The direction check of every aged corner of a selection, {corner: [cells]}, and
+    the count of its failures; fresh corners are left alone.
+
+    An aged PMOS must drive strictly less current than a fresh one, and the aged
+    library's CLK to Q rise at 0.01 ns and the smallest load must be strictly slower
+    than the base corner's. Each corner's rows go to build/lib/<corner>.direction.json.
+    """
+    root = Path(root)
+    failures = 0
+    for corner, cells in selection.items():
+        if not project.is_aged(corner):
+            continue
+        print(f"direction of {corner} against {project.base_corner(corner)}", flush=True)
+        records = {}
+        failed = 0
+        for cell in cells:
+            records[cell], cell_failed = check_cell(root, corner, cell)
+            failed += cell_failed
+        try:
+            path = write_record(root, corner, records, failed)
+            print(f"  wrote {path.relative_to(root)}", flush=True)
+        except OSError as error:
+            print(f"  FAIL the record of {corner} can't be written: {error}", flush=True)
+            failed += 1
+        failures += failed
+    print(f"direction check: {failures} failed", flush=True)
+    return failures

@@ -1,0 +1,327 @@
+/* Written by aver-reset (python -m aver) from its own ngspice runs of sky130_fd_sc_hd__dfrtp_1 at tt_100C_1v80_vth_10y on the capacitance-only extraction. Do not edit: rerun the study. */
+library ("aver_reset__tt_100C_1v80_vth_10y") {
+    define(def_sim_opt,library,string);
+    define(default_arc_mode,library,string);
+    define(default_constraint_arc_mode,library,string);
+    define(driver_model,library,string);
+    define(leakage_sim_opt,library,string);
+    define(min_pulse_width_mode,library,string);
+    define(simulator,library,string);
+    define(switching_power_split_model,library,string);
+    define(sim_opt,timing,string);
+    define(violation_delay_degrade_pct,timing,string);
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_arc_mode : "worst_edges";
+    default_constraint_arc_mode : "worst";
+    default_leakage_power_density : 0.0000000000;
+    operating_conditions ("tt_100C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 100.00000000;
+        tree_type : "balanced_tree";
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666670", \
+            "0.0000000000, 0.0192088180, 0.0384176350", \
+            "0.0000000000, 0.0442774400, 0.0885548810", \
+            "0.0000000000, 0.1020620700, 0.2041241500", \
+            "0.0000000000, 0.2352590100, 0.4705180100", \
+            "0.0000000000, 0.4166666700, 0.8333333300", \
+            "0.0000000000, 0.5422856800, 1.0845714000", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    library_features("report_delay_calculation");
+    voltage_map("VSS", 0.0000000000);
+    voltage_map("KAPWR", 1.8000000000);
+    voltage_map("LOWLVPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.8000000000);
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VPWRIN", 1.8000000000);
+    driver_model : "ramp";
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    min_pulse_width_mode : "max";
+    nom_process : 1.0000000000;
+    nom_temperature : 100.00000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    simulation : "true";
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.00000000;
+    slew_upper_threshold_pct_rise : 80.00000000;
+    switching_power_split_model : "true";
+    default_operating_conditions : "tt_100C_1v80";
+
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        leakage_power () {
+            value : 0.08527170844;
+            when : "RESET_B&!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.07526725805;
+            when : "!RESET_B&!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.07606320886;
+            when : "RESET_B&CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.06477273093;
+            when : "RESET_B&!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.05689584272;
+            when : "!RESET_B&CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.09290570969;
+            when : "RESET_B&CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.08264780735;
+            when : "RESET_B&!CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.06879903990;
+            when : "!RESET_B&CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.07908843892;
+            when : "RESET_B&!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.06416000699;
+            when : "RESET_B&CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.06060023264;
+            when : "!RESET_B&!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.08786398796;
+            when : "RESET_B&CLK&D&Q";
+        }
+        area : 25.02400000;
+        cell_footprint : "sky130_fd_sc_hd__dfrtp";
+        cell_leakage_power : 0.07452799771;
+        ff ("IQ","IQ_N") {
+            clear : "!RESET_B";
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            capacitance : 0.002101370556;
+            clock : "true";
+            direction : "input";
+            fall_capacitance : 0.002101564444;
+            max_transition : 1.500000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.002101176667;
+            timing () {
+                related_output_pin : "Q";
+                related_pin : "CLK";
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.1094000000, 0.5000000000, 1.500000000");
+                    values("0.1655289717, 0.1823333288, 0.8333333300, 2.500000000");
+                }
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+        }
+        pin ("D") {
+            capacitance : 0.002171541389;
+            clock : "false";
+            direction : "input";
+            fall_capacitance : 0.002170965556;
+            max_transition : 1.500000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.002172117222;
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.1831150000;
+            max_transition : 1.499072000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.3544588665, 0.3631375665, 0.3811187665, 0.4157631665, 0.4845897665, 0.6420201665, 1.051243667", \
+                        "0.3588554825, 0.3675365825, 0.3855182825, 0.4201637825, 0.4889910825, 0.6464209825, 1.055645182", \
+                        "0.3691040595, 0.3777959595, 0.3957761595, 0.4304280595, 0.4992610595, 0.6566889595, 1.065911559", \
+                        "0.3926182417, 0.4013090417, 0.4193042417, 0.4539629417, 0.5227934417, 0.6802205417, 1.089442342", \
+                        "0.4346606283, 0.4433540283, 0.4613542283, 0.4960112283, 0.5648465283, 0.7222737283, 1.131495828", \
+                        "0.4887841333, 0.4974681333, 0.5154641333, 0.5501421333, 0.6189741333, 0.7764021333, 1.185624133", \
+                        "0.5450990000, 0.5537820000, 0.5717760000, 0.6064500000, 0.6752860000, 0.8327140000, 1.241938000");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.3099648665, 0.3197409665, 0.3414373665, 0.3895481665, 0.5065596665, 0.8132491665, 1.631203666", \
+                        "0.3144026825, 0.3241788825, 0.3458759825, 0.3939864825, 0.5109963825, 0.8176844825, 1.635639182", \
+                        "0.3248021595, 0.3345850595, 0.3562911595, 0.4043995595, 0.5214031595, 0.8280882595, 1.646040559", \
+                        "0.3487321417, 0.3585207417, 0.3802416417, 0.4283496417, 0.5453488417, 0.8520344417, 1.669986342", \
+                        "0.3922420283, 0.4020304283, 0.4237624283, 0.4718687283, 0.5888691283, 0.8955558283, 1.713508828", \
+                        "0.4490591333, 0.4588531333, 0.4805881333, 0.5287011333, 0.6456971333, 0.9523911333, 1.770349133", \
+                        "0.5102180000, 0.5200260000, 0.5417690000, 0.5898920000, 0.7068890000, 1.013596000, 1.831566000");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.03196270000, 0.03757260000, 0.04979040000, 0.07752970000, 0.1470322000, 0.3407464000, 0.8822745000", \
+                        "0.03198390000, 0.03759510000, 0.04980540000, 0.07754560000, 0.1470392000, 0.3407491000, 0.8822748000", \
+                        "0.03199930000, 0.03767020000, 0.04992860000, 0.07761200000, 0.1470630000, 0.3407557000, 0.8822787000", \
+                        "0.03198460000, 0.03766990000, 0.04995150000, 0.07766680000, 0.1470958000, 0.3407681000, 0.8822802000", \
+                        "0.03201260000, 0.03766820000, 0.04995170000, 0.07763200000, 0.1470909000, 0.3407629000, 0.8822761000", \
+                        "0.03199000000, 0.03760100000, 0.04987200000, 0.07766900000, 0.1470890000, 0.3407670000, 0.8822820000", \
+                        "0.03200700000, 0.03760800000, 0.04987700000, 0.07766300000, 0.1470940000, 0.3407690000, 0.8822800000");
+                }
+                related_pin : "CLK";
+                rise_transition ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.03508260000, 0.04365540000, 0.06499320000, 0.1217813000, 0.2815396000, 0.7203645000, 1.898473900", \
+                        "0.03511110000, 0.04367850000, 0.06501000000, 0.1217885000, 0.2815419000, 0.7203654000, 1.898474700", \
+                        "0.03520490000, 0.04379370000, 0.06510300000, 0.1218173000, 0.2815510000, 0.7203652000, 1.898475900", \
+                        "0.03516940000, 0.04371500000, 0.06509240000, 0.1218305000, 0.2815446000, 0.7203712000, 1.898478800", \
+                        "0.03517290000, 0.04381030000, 0.06506960000, 0.1218390000, 0.2815495000, 0.7203722000, 1.898475000", \
+                        "0.03525200000, 0.04382390000, 0.06514800000, 0.1218560000, 0.2815550000, 0.7203740000, 1.898478000", \
+                        "0.03534500000, 0.04386000000, 0.06527400000, 0.1219140000, 0.2815860000, 0.7203730000, 1.898479000");
+                }
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+            }
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.1610776665, 0.1702505665, 0.1894727665, 0.2272221665, 0.2976977665, 0.4554465665, 0.8649327665", \
+                        "0.1654532825, 0.1746309825, 0.1938631825, 0.2316270825, 0.3021239825, 0.4599000825, 0.8693591825", \
+                        "0.1768114595, 0.1859820595, 0.2051966595, 0.2429548595, 0.3134931595, 0.4713233595, 0.8807546595", \
+                        "0.2056926417, 0.2148485417, 0.2340425417, 0.2717439417, 0.3423056417, 0.5003010417, 0.9096053417", \
+                        "0.2761933283, 0.2852602283, 0.3043294283, 0.3419513283, 0.4124584283, 0.5708414283, 0.9797438283", \
+                        "0.4137952333, 0.4246942333, 0.4469771333, 0.4888981333, 0.5610221333, 0.7202161333, 1.128611133", \
+                        "0.6338450000, 0.6477870000, 0.6762860000, 0.7293220000, 0.8069870000, 0.9718670000, 1.380209000");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
+                    index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
+                    values("0.03392380000, 0.04003940000, 0.05362650000, 0.08326970000, 0.1470731000, 0.3473320000, 0.8814881000", \
+                        "0.03395150000, 0.04006400000, 0.05366300000, 0.08329830000, 0.1470974000, 0.3473229000, 0.8814628000", \
+                        "0.03399880000, 0.04015900000, 0.05381680000, 0.08340660000, 0.1471768000, 0.3473166000, 0.8814402000", \
+                        "0.03402430000, 0.04016090000, 0.05385550000, 0.08349310000, 0.1471867000, 0.3472571000, 0.8813017000", \
+                        "0.03419290000, 0.04029680000, 0.05405520000, 0.08358630000, 0.1471478000, 0.3468704000, 0.8808457000", \
+                        "0.04540250000, 0.05182480000, 0.06555290000, 0.09260690000, 0.1501960000, 0.3469980000, 0.8803970000", \
+                        "0.06508900000, 0.07299100000, 0.08981800000, 0.1158680000, 0.1606700000, 0.3527670000, 0.8810830000");
+                }
+                related_pin : "RESET_B";
+                timing_sense : "positive_unate";
+                timing_type : "clear";
+            }
+        }
+        pin ("RESET_B") {
+            capacitance : 0.003911396389;
+            clock : "false";
+            direction : "input";
+            fall_capacitance : 0.003989142778;
+            max_transition : 1.500000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.003833650000;
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.2833007812, 0.3147631784, 0.4148398175, 0.5067599564, 0.6625000000", \
+                        "0.3361682889, 0.3678103794, 0.4674351533, 0.5587135256, 0.7133035411", \
+                        "0.4007583106, 0.4321940779, 0.5297706877, 0.6197330406, 0.7717044293", \
+                        "0.4389187706, 0.4701623198, 0.5660773949, 0.6550437894, 0.8055560404", \
+                        "0.4848632812, 0.5154502065, 0.6081492174, 0.6956746140, 0.8443115234");
+                }
+                timing_type : "removal_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.2752000000, 0.5000000000, 1.500000000");
+                    values("0.3082750654, 0.4586666755, 0.8333333300, 2.500000000");
+                }
+                related_output_pin : "Q";
+                related_pin : "RESET_B";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+        }
+    }
+}

@@ -1,0 +1,225 @@
+"""Direction check of aged corners"""
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from aver import corners, direction, netlist, project, shift
+from aver.direction import DelayRow, DeviceRow, DirectionError, Instance
+
+from conftest import CASES, CELL, ROOT
+
+AGED = "tt_100C_1v80_vth_10y"
+FRESH_LIBRARY = CASES / "direction_fresh.lib"
+AGED_LIBRARY = CASES / "direction_aged.lib"
+TEN_YEARS_SHIFT = 0.04
+WIDTHS = [0.42, 0.64, 0.84, 1.0]
+FAULT_SCRIPT = """
+import sys
+from pathlib import Path
+from aver import direction
+print(f"running {direction.__file__}")
+rows, failed = direction.check_devices(sys.argv[1], sys.argv[2], Path(sys.argv[3]), Path(sys.argv[4]))
+print(f"device part: {failed} of {len(rows)} failed")
+sys.exit(1 if failed else 0)
+"""
+
+
+def below(value):
+    return math.nextafter(value, -math.inf)
+
+
+def above(value):
+    return math.nextafter(value, math.inf)
+
+
+@pytest.mark.parametrize("sense, better", [("smaller", below), ("larger", above)])
+def test_each_sense_is_strict(sense, better):
+    for fresh in (5.9e-5, 3.0e-10, 1.0):
+        print(f"  {sense}: {fresh!r} against itself and against {better(fresh)!r}")
+        assert not direction.judge(fresh, fresh, sense)
+        assert direction.judge(fresh, better(fresh), sense)
+
+
+@pytest.mark.parametrize("sense", direction.SENSES)
+def test_unequal_values_in_both_orders(sense):
+    low, high = 5.5e-5, 5.9e-5
+    print(f"  {sense}: fresh {high}, aged {low}, then the other way round")
+    assert direction.judge(high, low, sense) == (sense == "smaller")
+    assert direction.judge(low, high, sense) == (sense == "larger")
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, -math.inf, "5e-5", True])
+def test_a_value_that_is_not_a_number_fails_either_sense(value):
+    print(f"  {value!r} as the fresh and as the aged value")
+    for sense in direction.SENSES:
+        assert not direction.judge(value, 1.0, sense)
+        assert not direction.judge(1.0, value, sense)
+
+
+def test_an_unknown_sense_is_refused():
+    with pytest.raises(DirectionError, match="no sense 'slower'"):
+        direction.judge(1.0, 2.0, "slower")
+
+
+def test_drain_currents_at_and_past_the_limit():
+    fresh = 5.916130117669797e-05
+    print(f"  fresh {fresh!r}: aged equal fails, one unit in the last place below passes")
+    assert not direction.current_passes(fresh, fresh)
+    assert direction.current_passes(fresh, below(fresh))
+    print("  a larger aged current fails")
+    assert not direction.current_passes(fresh, above(fresh))
+    assert not direction.current_passes(below(fresh), fresh)
+
+
+@pytest.mark.parametrize("fresh, aged, verdict", [
+    (0.0, 0.0, "the fresh current is zero"),
+    (5.9e-5, 0.0, "the aged current is zero"),
+    (-5.9e-5, -5.5e-5, "the fresh current is of the wrong sign"),
+    (5.9e-5, -5.5e-5, "the aged current is of the wrong sign"),
+    (math.nan, 5.5e-5, "the fresh current is not a number"),
+    (5.9e-5, None, "the aged current is not a number"),
+    (5.5e-5, 5.9e-5, "the aged current is not smaller"),
+])
+def test_a_current_that_cannot_be_judged_fails(fresh, aged, verdict):
+    row = DeviceRow(0.42, 0.15, -TEN_YEARS_SHIFT, 1.0, fresh, aged)
+    print(f"  fresh {fresh}, aged {aged}: {direction.current_verdict(row)}")
+    assert not row.passed
+    assert direction.current_verdict(row) == verdict
+
+
+def test_a_device_row_that_did_not_run_fails():
+    row = DeviceRow(0.42, 0.15, -TEN_YEARS_SHIFT, 1.0, error="deck.sp failed")
+    print(f"  {direction.current_verdict(row)}")
+    assert not row.passed
+    assert direction.current_verdict(row).startswith("can't be measured")
+
+
+def test_the_delay_is_read_at_the_first_slew_and_load():
+    slew, load, fresh = direction.first_delay(FRESH_LIBRARY, CELL)
+    row = direction.delay_row(AGED_LIBRARY, FRESH_LIBRARY, CELL)
+    print(f"  {slew * 1e9:g} ns and {load * 1e15:g} fF: fresh {fresh * 1e12:g} ps, aged {row.aged * 1e12:g} ps")
+    assert (slew, load, fresh) == pytest.approx((0.01e-9, 0.5e-15, 0.3e-9), rel=1e-12)
+    assert row.aged == pytest.approx(0.31e-9, rel=1e-12)
+    assert row.passed
+    print("  the fresh library against itself fails, and so do the two libraries swapped")
+    assert not direction.delay_row(FRESH_LIBRARY, FRESH_LIBRARY, CELL).passed
+    assert not direction.delay_row(FRESH_LIBRARY, AGED_LIBRARY, CELL).passed
+
+
+def test_a_delay_one_unit_in_the_last_place_slower_passes():
+    print("  aged equal to fresh fails, one unit in the last place slower passes")
+    assert not DelayRow(1e-11, 5e-16, 3e-10, 3e-10).passed
+    assert DelayRow(1e-11, 5e-16, 3e-10, above(3e-10)).passed
+    assert not DelayRow(error="no library").passed
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_such_library.lib", "is missing"),
+    ("direction_lacks_table.lib", "has no cell_rise of Q related to CLK"),
+    ("direction_other_slew.lib", "is 0.02 ns, not 0.01 ns"),
+    ("unclosed_group.lib", "is not closed"),
+    ("compare_written.lib", f"holds no {CELL}"),
+])
+def test_a_missing_or_garbled_library_fails(case, message):
+    print(f"  {case} as the aged library")
+    with pytest.raises(DirectionError, match=message):
+        direction.delay_row(CASES / case, FRESH_LIBRARY, CELL)
+    row, failed = direction.check_delay(CASES / case, FRESH_LIBRARY, CELL)
+    assert (row.passed, failed) == (False, 1)
+
+
+def test_the_pmos_sizes_of_an_aged_table(extracted):
+    table = shift.corner_table(project.CORNERS[AGED], netlist.read(extracted, CELL), shift.read_inputs())
+    shapes = direction.pmos_shapes(table)
+    print(f"  {len(shapes)} PMOS sizes: {shapes}")
+    assert [width for width, _, _, _ in shapes] == WIDTHS
+    assert all((length, dvt, mu) == (0.15, -TEN_YEARS_SHIFT, 1.0) for _, length, dvt, mu in shapes)
+
+
+def test_the_fresh_copy_drives_as_the_kit_and_a_lower_threshold_less(tmp_path):
+    corner = project.CORNERS[AGED]
+    copy = corners.shifted_name(shift.PMOS)
+    # Run each device in a deck of its own, since devices in one deck share the Newton
+    # solve and agree there only to about one part in 1e15.
+    print(f"  {shift.PMOS}, 0.42 by 0.15 um, at {corner.vdd:g} V and {corner.temp:g} C")
+    kit = direction.drain_currents(tmp_path / "kit", corner, [Instance("kit", shift.PMOS, 0.42, 0.15)])["kit"]
+    fresh = direction.drain_currents(tmp_path / "fresh", corner,
+                                     [Instance("fresh", copy, 0.42, 0.15, (("dvt", 0.0), ("mu", 1.0)))])["fresh"]
+    aged = direction.drain_currents(tmp_path / "aged", corner, [
+        Instance("aged", copy, 0.42, 0.15, (("dvt", -TEN_YEARS_SHIFT), ("mu", 1.0)))])["aged"]
+    print(f"  kit {kit!r} A, copy at dvt 0 {fresh!r} A, copy at dvt -40 mV {aged!r} A")
+    assert kit > 0
+    assert fresh == kit
+    assert 0 < aged < fresh
+
+
+def test_a_shift_under_a_wrong_name_fails_as_equal(tmp_path):
+    corner = project.CORNERS[AGED]
+    copy = corners.shifted_name(shift.PMOS)
+    # ngspice takes a parameter that the subcircuit lacks without a word, so the
+    # misspelled shift leaves the copy fresh.
+    print("  the copy at dvt 0 against the copy given dvth = -40 mV, each in a deck of its own")
+    fresh = direction.drain_currents(tmp_path / "fresh", corner,
+                                     [Instance("fresh", copy, 0.42, 0.15, (("dvt", 0.0), ("mu", 1.0)))])["fresh"]
+    aged = direction.drain_currents(tmp_path / "aged", corner, [
+        Instance("aged", copy, 0.42, 0.15, (("dvth", -TEN_YEARS_SHIFT), ("mu", 1.0)))])["aged"]
+    print(f"  fresh {fresh!r} A, aged {aged!r} A")
+    assert aged == fresh
+    assert not direction.current_passes(fresh, aged)
+
+
+def test_the_aged_pmos_drive_less(extracted, tmp_path):
+    print(f"  {CELL} at {AGED}, the shift table built afresh")
+    rows, failed = direction.check_devices(AGED, CELL, extracted, tmp_path)
+    assert [row.width for row in rows] == WIDTHS
+    assert failed == 0 and all(row.passed for row in rows)
+    folders = [direction.shape_folder(row.width, row.length, row.dvt, row.mu) for row in rows]
+    print(f"  run folders {', '.join(folders)}, each with a fresh and an aged deck")
+    assert sorted(path.name for path in tmp_path.iterdir()) == folders
+    assert all((tmp_path / folder / label / corners.DEVICE_FILE).is_file() for folder in folders
+               for label in ("fresh", "aged"))
+
+
+def test_a_flipped_shift_fails_the_device_part(extracted, tmp_path):
+    copy = tmp_path / "copy"
+    print(f"  copying the project to {copy} and applying flip_vth_sign.patch")
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache",
+                                                               "*.egg-info", "reports", "lib"))
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "flip_vth_sign.patch")], cwd=copy, check=True)
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    print("  running the device part there, on no library")
+    completed = subprocess.run([sys.executable, "-c", FAULT_SCRIPT, AGED, CELL, str(extracted), str(tmp_path / "runs")],
+                               cwd=copy, env=environment, capture_output=True, text=True)
+    lines = completed.stdout.strip().splitlines()
+    for line in lines:
+        print(f"  {line}")
+    assert lines[0] == f"running {copy / 'aver' / 'direction.py'}"
+    assert completed.returncode == 1, completed.stderr
+    failed = [line for line in lines if line.strip().startswith("FAIL")]
+    assert len(failed) == len(WIDTHS)
+    assert all(line.endswith("the aged current is not smaller") and "dvt 40 mV" in line for line in failed)
+    assert lines[-1] == f"device part: {len(WIDTHS)} of {len(WIDTHS)} failed"
+
+
+def test_a_run_on_no_library_fails_and_writes_its_record(tmp_path, monkeypatch, extracted):
+    monkeypatch.setattr(project, "extraction", lambda cell, root: extracted)
+    selection = {"tt_100C_1v80": [CELL], AGED: [CELL]}
+    print(f"  {AGED} in a root with no library; the fresh corner is left alone")
+    failures = direction.run(tmp_path, selection)
+    record = json.loads(direction.record_path(tmp_path, AGED).read_text())
+    print(f"  {failures} failed; the record holds {len(record['cells'][CELL]['devices'])} device rows")
+    assert failures == 1
+    assert not direction.record_path(tmp_path, "tt_100C_1v80").exists()
+    assert (record["corner"], record["base"], record["failed"]) == (AGED, "tt_100C_1v80", 1)
+    assert record["run"].startswith("commit ")
+    rows = record["cells"][CELL]["devices"]
+    assert [row["width"] for row in rows] == WIDTHS and all(row["passed"] for row in rows)
+    assert all(row["fresh"] > row["aged"] > 0 for row in rows)
+    assert record["cells"][CELL]["delay"]["passed"] is False
+    assert "is missing" in record["cells"][CELL]["delay"]["error"]
