@@ -197,31 +197,31 @@ def assess(root, corner, cell, aged, fresh):
 
 def direct_line(entry):
     return (f"{entry['arc']} at ({shown(entry['slews'])}) ns: fresh {entry['fresh_direct'] / PS:.2f} ps, aged "
-            f"{entry['aged_direct'] / PS:.2f} ps, direct change {entry['direct_change'] / PS:+.2f} ps")
+            f"{entry['aged_direct'] / PS:.2f} ps, direct change {entry['direct_change'] / PS:+.2f} ps"
+            + ("; the table is left out" if entry.get("left_out") else ""))
 
 
 def fixed_point(arc):
-    """The one point at which a left-out table's change is searched: the midpoint of the
-    kit's first interval on each axis, in ns."""
-    return tuple(unseen.unseen_values(index)[0] for index in (arc.index_1, arc.index_2) if index)
+    """The one point of a table at which the method-difference table compares its direct
+    change: the first point of the kit's grid, in ns."""
+    return tuple(index[0] for index in (arc.index_1, arc.index_2) if index)
 
 
-def direct_only(root, corner, cell, names):
-    """The direct change of each table of names, which some library leaves out, at its
-    fixed point: [record] with the fresh and aged direct values in s. Nothing is judged,
-    since no library holds a value there."""
-    if not names:
-        return []
+def fixed_changes(root, corner, cell, left_out):
+    """The direct change of every constraint table of a cell at its fixed point: [record]
+    with the fresh and aged direct values in s, and the reason of each table of left_out,
+    {arc name: reason}, which some library leaves out. Nothing is judged here; the gate
+    points judge the written tables."""
     planned = planned_arcs(root, corner, cell)
-    slews = {name: [fixed_point(planned[name])] for name in sorted(names)}
+    slews = {name: [fixed_point(arc)] for name, arc in sorted(planned.items())}
     aged = by_slews(corner_search(root, corner, cell, slews, None)[0])
     fresh = by_slews(fresh_search(root, project.base_corner(corner), cell, slews, None)[0])
     found = []
     for name, (point,) in slews.items():
         (aged_value, aged_state), (fresh_value, fresh_state) = aged[name][1][point], fresh[name][1][point]
-        found.append({"arc": name, "slews": list(point), "fresh_direct": fresh_value, "aged_direct": aged_value,
-                      "direct_change": aged_value - fresh_value, "fresh_state": fresh_state,
-                      "aged_state": aged_state})
+        found.append({"arc": name, "kind": planned[name].kind, "slews": list(point), "fresh_direct": fresh_value,
+                      "aged_direct": aged_value, "direct_change": aged_value - fresh_value,
+                      "fresh_state": fresh_state, "aged_state": aged_state, "left_out": left_out.get(name)})
     return found
 
 
@@ -248,10 +248,11 @@ def run(root, selection):
 
     Each checked point is a gate point of the aged library, searched directly on the
     aged corner netlist and on its base corner's netlist. A table that either library's
-    record leaves out is not judged, and its direct change alone is searched at one fixed
-    point for the report; any other missing table, and a cell that can't be searched or
-    judged, counts as a failure. Each corner's points go beside its library as
-    <corner>.change.json for the report.
+    record leaves out is not judged; any other missing table, and a cell that can't be
+    searched or judged, counts as a failure. Every table's direct change is also searched
+    at its fixed point, the first point of the kit's grid, for the method-difference
+    table. Each corner's points go beside its library as <corner>.change.json for the
+    reports.
     """
     root = Path(root)
     failures = 0
@@ -270,14 +271,14 @@ def run(root, selection):
         for cell in selection[corner]:
             print(f"ageing change of {cell} at {corner} against {base} (10 % of the direct change or 0.5 ps, "
                   f"whichever is larger)", flush=True)
-            entry = {"points": [], "not_judged": {}, "failed": {}, "unjudged": None, "direct_only": []}
+            entry = {"points": [], "not_judged": {}, "failed": {}, "unjudged": None, "fixed": []}
             record["cells"][cell] = entry
             try:
                 for library in (aged, fresh):
                     if not library.is_file():
                         raise ChangeError(f"{library.relative_to(root)} is missing")
                 points, skipped, missing = assess(root, corner, cell, aged, fresh)
-                alone = direct_only(root, corner, cell, skipped)
+                fixed = fixed_changes(root, corner, cell, skipped)
             except Exception as error:
                 reason = str(error) if isinstance(error, unseen.UNJUDGED) else f"{type(error).__name__}: {error}"
                 print(f"FAIL {cell} at {corner}: the ageing change can't be judged: {reason}")
@@ -300,11 +301,11 @@ def run(root, selection):
                 print(f"  FAIL {cell} at {corner}: no point is judged, so nothing holds the library to its ageing")
                 failures += 1
             entry.update(points=[point.record() for point in points], not_judged=skipped, failed=missing,
-                         direct_only=alone)
+                         fixed=fixed)
 
-            # Give the direct change of each left-out table
-            for found in alone:
-                print(f"  direct only {direct_line(found)}; no library holds the table, so nothing is judged")
+            # Give each table's direct change at its fixed point
+            for found in fixed:
+                print(f"  fixed point {direct_line(found)}")
             held.extend((cell, point) for point in points)
 
         # Name the worst point

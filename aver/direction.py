@@ -11,7 +11,12 @@ from .liberty import LibertyError
 
 DECK = "drive.sp"
 SENSES = ("smaller", "larger")
-DELAY = ("Q", "CLK", "rising_edge", "cell_rise")
+DELAY = ("Q", "CLK", "rising_edge")
+# Arcs by variant: the static workload parks Q low, so no PMOS that pulls Q up is stressed, and the PMOS that
+# it does stress slow CLK to Q fall, as the second review's case 5 found
+EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
+STATIC_TABLE = "cell_fall"
+TABLE = "cell_rise"
 FIRST_SLEW = 0.01e-9
 RUNS = Path("build") / "runs" / "direction"
 UNITS = {"width": "um", "length": "um", "dvt": "V", "mu": "1", "current": "A", "slew": "s", "load": "F",
@@ -53,8 +58,9 @@ class DeviceRow:
 
 @dataclass
 class DelayRow:
-    """CLK to Q rise in s of the fresh and the aged library at the first slew in s and the first load in F."""
+    """CLK to Q rise or fall in s of the fresh and the aged library at the first slew in s and the first load in F."""
 
+    table: str = TABLE
     slew: float | None = None
     load: float | None = None
     fresh: float | None = None
@@ -167,7 +173,7 @@ def shape_folder(width, length, dvt, mu):
                     (("w", width), ("l", length), ("dvt", dvt), ("mu", mu)))
 
 
-def check_devices(corner_name, cell, source, folder):
+def check_devices(root, corner_name, cell, source, folder):
     """Print and return the device rows of a cell at an aged corner, with the count that failed.
 
     The shift table is built afresh from the shift model and the source netlist, so a
@@ -180,11 +186,17 @@ def check_devices(corner_name, cell, source, folder):
     fails as equal.
     """
     corner = project.CORNERS[corner_name]
-    table = shift.corner_table(corner, netlist.read(source, cell), shift.read_inputs())
+    table = project.shift_table(cell, corner_name, root, source)
     shifted = corners.shifted_name(shift.PMOS)
     rows = []
     failed = 0
-    for width, length, dvt, mu in pmos_shapes(table):
+    shapes = pmos_shapes(table)
+    for width, length, dvt, mu in shapes:
+        # Leave a PMOS that its workload never stresses unjudged, since it drives the fresh current
+        if (dvt, mu) == (0.0, 1.0):
+            print(f"  not judged {shift.PMOS} {width:g} by {length:g} um: its workload never stresses it, so it "
+                  f"takes no shift", flush=True)
+            continue
         row = DeviceRow(width, length, dvt, mu)
         place = Path(folder) / shape_folder(width, length, dvt, mu)
         fresh = Instance("fresh", shifted, width, length, (("dvt", 0.0), ("mu", 1.0)))
@@ -200,13 +212,23 @@ def check_devices(corner_name, cell, source, folder):
               + (f", {verdict}" if verdict else ""), flush=True)
         failed += 1 if verdict else 0
         rows.append(row)
+    if not rows:
+        raise DirectionError(f"the shift table of {cell} at {corner_name} shifts no {shift.PMOS}")
     return rows, failed
 
 
-# CLK to Q rise
-def first_delay(library, cell):
-    """(slew in s, load in F, delay in s) of a cell's CLK to Q rise in a library at the
-    first index of each axis; a first slew other than 0.01 ns fails."""
+# CLK to Q
+def delay_table(corner):
+    """The CLK to Q table that an aged corner's direction check takes: cell_fall for a
+    static corner, cell_rise for every other."""
+    _, variant, _ = shift.aged_corner(corner)
+    return STATIC_TABLE if variant == "static" else TABLE
+
+
+def first_delay(library, cell, kind=TABLE):
+    """(slew in s, load in F, delay in s) of a cell's CLK to Q table kind, cell_rise or
+    cell_fall, in a library at the first index of each axis; a first slew other than
+    0.01 ns fails."""
     path = Path(library)
     if not path.is_file():
         raise DirectionError(f"{path} is missing")
@@ -217,40 +239,42 @@ def first_delay(library, cell):
         tables = kit_tables(written, cell).tables
     except (LibertyError, OSError) as error:
         raise DirectionError(f"{path}: {error}") from error
-    table = tables.get(DELAY)
+    if kind not in EDGES:
+        raise DirectionError(f"no CLK to Q table {kind!r}; the tables are {', '.join(EDGES)}")
+    table = tables.get((*DELAY, kind))
     if table is None:
-        raise DirectionError(f"{path}: {cell} has no cell_rise of Q related to CLK on the rising edge")
+        raise DirectionError(f"{path}: {cell} has no {kind} of Q related to CLK on the rising edge")
     if table.index_1 is None or table.index_2 is None:
-        raise DirectionError(f"{path}: the CLK to Q rise of {cell} is not a table of slew and load")
+        raise DirectionError(f"{path}: the CLK to Q {EDGES[kind]} of {cell} is not a table of slew and load")
     time = written.units.time.scale
     slew = float(table.index_1[0]) * time
     if not math.isclose(slew, FIRST_SLEW, rel_tol=1e-9):
-        raise DirectionError(f"{path}: the first slew of the CLK to Q rise of {cell} is {slew * 1e9:g} ns, "
+        raise DirectionError(f"{path}: the first slew of the CLK to Q {EDGES[kind]} of {cell} is {slew * 1e9:g} ns, "
                              f"not {FIRST_SLEW * 1e9:g} ns")
     load = float(table.index_2[0]) * written.units.capacitive_load.scale
     return slew, load, float(table.values[0, 0]) * time
 
 
-def delay_row(aged_library, fresh_library, cell):
-    """The CLK to Q rise of a cell in an aged library and its base corner's library, at
-    0.01 ns and the smallest load; a smallest load that differs between them fails."""
-    _, fresh_load, fresh = first_delay(fresh_library, cell)
-    slew, load, aged = first_delay(aged_library, cell)
+def delay_row(aged_library, fresh_library, cell, kind=TABLE):
+    """The CLK to Q table kind of a cell in an aged library and its base corner's library,
+    at 0.01 ns and the smallest load; a smallest load that differs between them fails."""
+    _, fresh_load, fresh = first_delay(fresh_library, cell, kind)
+    slew, load, aged = first_delay(aged_library, cell, kind)
     if not math.isclose(load, fresh_load, rel_tol=1e-9):
         raise DirectionError(f"the smallest load is {load * 1e15:g} fF aged and {fresh_load * 1e15:g} fF fresh")
-    return DelayRow(slew, load, fresh, aged)
+    return DelayRow(kind, slew, load, fresh, aged)
 
 
-def check_delay(aged_library, fresh_library, cell):
+def check_delay(aged_library, fresh_library, cell, kind=TABLE):
     """Print and return the delay row of a cell, with the count that failed."""
     try:
-        row = delay_row(aged_library, fresh_library, cell)
+        row = delay_row(aged_library, fresh_library, cell, kind)
     except DirectionError as error:
-        row = DelayRow(error=str(error))
+        row = DelayRow(kind, error=str(error))
     if row.error is not None:
-        print(f"  FAIL CLK to Q rise can't be read: {row.error}", flush=True)
+        print(f"  FAIL CLK to Q {EDGES.get(kind, kind)} can't be read: {row.error}", flush=True)
     else:
-        print(f"  {'pass' if row.passed else 'FAIL'} CLK to Q rise at {row.slew * 1e9:g} ns and "
+        print(f"  {'pass' if row.passed else 'FAIL'} CLK to Q {EDGES[kind]} at {row.slew * 1e9:g} ns and "
               f"{row.load * 1e15:g} fF: fresh {shown(row.fresh, 1e-12, 'ps')}, aged {shown(row.aged, 1e-12, 'ps')}"
               + ("" if row.passed else ", the aged delay is not larger"), flush=True)
     return row, 0 if row.passed else 1
@@ -279,7 +303,7 @@ def check_cell(root, corner, cell):
     # Measure each PMOS size fresh and aged
     try:
         source = project.extraction(cell, root)
-        rows, failed = check_devices(corner, cell, source, root / RUNS / corner / cell)
+        rows, failed = check_devices(root, corner, cell, source, root / RUNS / corner / cell)
         record["devices"] = [row_record(row) for row in rows]
     except Exception as error:
         # Any error here leaves the part unrun, and an unrun part must fail rather than stop the check.
@@ -287,12 +311,13 @@ def check_cell(root, corner, cell):
         record["devices_error"] = str(error)
         failed += 1
 
-    # Compare CLK to Q rise with the base corner's
+    # Compare CLK to Q with the base corner's
     try:
+        kind = delay_table(corner)
         fresh_library = project.library_path(root, project.base_corner(corner))
-        row, delay_failed = check_delay(project.library_path(root, corner), fresh_library, cell)
+        row, delay_failed = check_delay(project.library_path(root, corner), fresh_library, cell, kind)
     except Exception as error:
-        print(f"  FAIL CLK to Q rise can't be read: {error}", flush=True)
+        print(f"  FAIL CLK to Q can't be read: {error}", flush=True)
         row, delay_failed = DelayRow(error=str(error)), 1
     record["delay"] = row_record(row)
     return record, failed + delay_failed
@@ -311,9 +336,10 @@ def run(root, selection):
     """The direction check of every aged corner of a selection, {corner: [cells]}, and
     the count of its failures; fresh corners are left alone.
 
-    An aged PMOS must drive strictly less current than a fresh one, and the aged
-    library's CLK to Q rise at 0.01 ns and the smallest load must be strictly slower
-    than the base corner's. Each corner's rows go to build/lib/<corner>.direction.json.
+    Each shifted PMOS size must drive strictly less current aged than fresh, and the aged
+    library's CLK to Q rise, or fall at a static corner, at 0.01 ns and the smallest load
+    must be strictly slower than the base corner's. Each corner's rows go to
+    build/lib/<corner>.direction.json.
     """
     root = Path(root)
     failures = 0

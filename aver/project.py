@@ -6,7 +6,8 @@ import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import corners, netlist, shift, spice
+from . import corners, netlist, shift, spice, stress
+from .kit import KitLibrary
 from .jobs import SettingError
 from .measure import Corner
 
@@ -24,7 +25,7 @@ CORNERS = {
 
 # Aged corners: each is its base corner with a shift table of one variant and lifetime
 AGED_BASE = "tt_100C_1v80"
-AGED_VARIANTS = ("vth", "vthmu")
+AGED_VARIANTS = ("vth", "vthmu", "static", "toggle", "togglerec")
 LIFETIMES = (1, 10)
 AGED = {f"{AGED_BASE}_{variant}_{years}y": dataclasses.replace(CORNERS[AGED_BASE],
                                                                name=f"{AGED_BASE}_{variant}_{years}y")
@@ -130,12 +131,26 @@ def extraction(cell, root):
     return netlist.extract(Path(root) / EXTRACT_CONFIGURATION, cell, Path(root) / "build" / "extracted")
 
 
+def shift_table(cell, corner, root, source):
+    """The shift table of a cell at a corner, on its source netlist. A fresh corner's table
+    holds no shift, and a static, toggle or togglerec corner first takes its workload's
+    stress duties on the fresh base corner, from the job cache where they were run."""
+    subcircuit = netlist.read(source, cell)
+    if not is_aged(corner):
+        return shift.corner_table(CORNERS[corner], subcircuit, None)
+    _, variant, _ = shift.aged_corner(corner)
+    duties = None
+    if variant not in shift.VARIANTS:
+        workload, _ = shift.stress_workload(variant)
+        kit = KitLibrary.load(kit_path(corner))
+        duties = stress.analyse(root, cell, source, stress.pins_of(kit.cell(cell)), run_name(root))[workload]
+    return shift.corner_table(CORNERS[corner], subcircuit, shift.read_inputs(), duties)
+
+
 def corner_netlist(cell, corner, root, source):
     """Write a cell's shift table and corner netlist at a corner, from its source netlist,
-    and return (corner netlist, shift table). A fresh corner's table holds no shift."""
-    subcircuit = netlist.read(source, cell)
-    inputs = shift.read_inputs() if is_aged(corner) else None
-    table = shift.corner_table(CORNERS[corner], subcircuit, inputs)
+    and return (corner netlist, shift table)."""
+    table = shift_table(cell, corner, root, source)
     return corners.generate(Path(root), CORNERS[corner], cell, source, table), table
 
 

@@ -4,7 +4,7 @@ import json
 import tomllib
 from pathlib import Path
 
-from . import compare, paths, project, shift, unseen
+from . import compare, methods, paths, project, shift, unseen
 
 BINS = (2, 5, 10, 25, 50, 100)
 BUDGET_MINUTES = 15
@@ -251,10 +251,10 @@ def ageing_checks(root, selection):
              "ageing change that the two libraries interpolate at every unseen point of the aged library with the "
              "change between direct searches on the aged and the fresh corner netlists, over every state and "
              "history. Its bound is 10 % of the direct change or 0.5 ps, whichever is larger. A table that either "
-             "library leaves out is not judged, and its direct change alone is searched at the midpoint of the "
-             "kit's first interval on each axis. The direction check needs every aged PMOS size to drive less "
-             "current than the fresh one at |Vgs| = |Vds| = 1.8 V, and CLK to Q rise at the 0.01 ns slew and the "
-             "smallest load to be slower aged.", ""]
+             "library leaves out is not judged. The direction check needs every shifted PMOS size to drive less "
+             "current than the fresh one at |Vgs| = |Vds| = 1.8 V, and CLK to Q at the 0.01 ns slew and the "
+             "smallest load to be slower aged. It takes CLK to Q fall at a static corner, whose workload parks Q "
+             "low and never stresses the PMOS that pull Q up, and CLK to Q rise at every other.", ""]
     aged = {corner: cells for corner, cells in selection.items() if project.is_aged(corner)}
     if not aged:
         raise ReportError("the selection holds no aged corner")
@@ -295,9 +295,10 @@ def direction_rows(cell, entry):
     delay = entry["delay"]
     if delay is None or delay.get("fresh") is None or delay.get("aged") is None:
         reason = (delay or {}).get("error") or "no value"
-        lines.append(f"| CLK to Q rise | | | | FAIL, {reason} |")
+        lines.append(f"| CLK to Q | | | | FAIL, {reason} |")
     else:
-        lines.append(f"| CLK to Q rise at {delay['slew'] * 1e9:g} ns and {delay['load'] * 1e15:g} fF | "
+        edge = "fall" if delay.get("table") == "cell_fall" else "rise"
+        lines.append(f"| CLK to Q {edge} at {delay['slew'] * 1e9:g} ns and {delay['load'] * 1e15:g} fF | "
                      f"{delay['fresh'] * 1e12:.2f} ps | {delay['aged'] * 1e12:.2f} ps | "
                      f"{(delay['aged'] - delay['fresh']) * 1e12:+.2f} ps | {'pass' if delay['passed'] else 'FAIL'} |")
     return lines + [""]
@@ -322,17 +323,18 @@ def change_rows(cell, entry):
     lines.append("")
     for name, reason in sorted(entry.get("failed", {}).items()):
         lines += [f"{name} failed: {reason}.", ""]
-    alone = entry.get("direct_only", [])
-    if alone:
-        lines += ["These tables are left out of a library, so only their direct change is given, and nothing is "
-                  "judged.", "",
+    fixed = entry.get("fixed", [])
+    if fixed:
+        lines += ["Each table's direct change at its fixed point, the first point of the kit's grid, is searched "
+                  "for the report Method differences, written tables and left-out ones alike. Nothing is judged "
+                  "here.", "",
                   "| Table | Slews (ns) | Fresh direct (ps) | Aged direct (ps) | Direct change (ps) | Left out |",
                   "|---|---|---|---|---|---|"]
-        for found in alone:
+        for found in fixed:
             slews = ", ".join(f"{slew:g}" for slew in found["slews"])
             lines.append(f"| {found['arc']} | {slews} | {found['fresh_direct'] * 1e12:.2f} | "
                          f"{found['aged_direct'] * 1e12:.2f} | {found['direct_change'] * 1e12:+.2f} | "
-                         f"{entry['not_judged'].get(found['arc'], '')} |")
+                         f"{found.get('left_out') or ''} |")
         lines.append("")
     return lines
 
@@ -341,9 +343,19 @@ def write(root, selection, plain=None):
     root = Path(root)
     folder = root / "reports"
     folder.mkdir(exist_ok=True)
-    for name, text in (("fresh_vs_kit.md", fresh_against_kit(root, project.fresh_part(selection), plain)),
-                       ("unseen_points.md", unseen_points(root, selection, plain)),
-                       ("ageing_checks.md", ageing_checks(root, selection))):
+    reports = [("fresh_vs_kit.md", fresh_against_kit(root, project.fresh_part(selection), plain)),
+               ("unseen_points.md", unseen_points(root, selection, plain)),
+               ("ageing_checks.md", ageing_checks(root, selection))]
+
+    # Compare the methods only where the selection holds every aged corner of its cells
+    cells = sorted({cell for corner, listed in selection.items() if project.is_aged(corner) for cell in listed})
+    lacking = sorted({corner for corner in project.AGED for cell in cells if cell not in selection.get(corner, [])})
+    if cells and not lacking:
+        reports.append(("method_difference.md", methods.report(root, cells)))
+    else:
+        print(f"left reports/method_difference.md as it is: the selection lacks the aged corners "
+              f"{', '.join(lacking) or ', '.join(project.AGED)}")
+    for name, text in reports:
         path = folder / name
         path.write_text(text)
         print(f"wrote {path.relative_to(root)}")

@@ -27,6 +27,9 @@ VARIANTS = ("vth", "vthmu")
 VARIANT_INPUTS = {
     "vth": ("exponent", "amplitude", "reference_life", "nmos_shift", "nmos_mobility"),
     "vthmu": ("exponent", "amplitude", "mobility_loss", "reference_life", "nmos_shift", "nmos_mobility"),
+    "static": ("exponent", "amplitude", "reference_life", "nmos_shift", "nmos_mobility"),
+    "toggle": ("exponent", "amplitude", "reference_life", "nmos_shift", "nmos_mobility"),
+    "togglerec": ("exponent", "amplitude", "recoverable", "reference_life", "nmos_shift", "nmos_mobility"),
 }
 FRESH = r"[a-z]{2}_n?\d+C_\dv\d+"
 AGED = re.compile(rf"^(?P<base>{FRESH})_(?P<variant>vth|vthmu|static|toggle|togglerec)_(?P<years>\d+)y$")
@@ -361,15 +364,20 @@ def aged_corner(name):
     return match.group("base"), match.group("variant"), float(match.group("years"))
 
 
-def corner_table(corner, subcircuit, inputs):
-    """The shift table of a cell at a corner: fresh, or aged at the stress condition."""
+def corner_table(corner, subcircuit, inputs, duties=None):
+    """The shift table of a cell at a corner: fresh, or aged at the stress condition. A
+    static, toggle or togglerec corner takes the duties of its workload."""
     if re.fullmatch(FRESH, corner.name):
         return fresh_table(subcircuit)
     _, variant, years = aged_corner(corner.name)
     if (corner.temp, corner.vdd) != (inputs.stress_temperature, inputs.stress_supply):
         raise ShiftError(f"{corner.name} runs at {corner.temp} C and {corner.vdd} V, but the shift model holds at "
                          f"{inputs.stress_temperature} C and {inputs.stress_supply} V")
-    return variant_table(subcircuit, variant, years, inputs)
+    if variant in VARIANTS:
+        return variant_table(subcircuit, variant, years, inputs)
+    if duties is None:
+        raise ShiftError(f"{corner.name}: variant {variant} needs the stress analysis's duties")
+    return stress_table(subcircuit, variant, years, inputs, duties)
 
 
 # matching

@@ -449,17 +449,12 @@ def duties_of(workload, subcircuit, times, volts, run, corner=CORNER):
 
 
 # runs
-def analyse(root, cell, netlist_path, pins, run=None, path=WORKLOADS):
+def analyse(root, cell, netlist_path, pins, run, path=WORKLOADS):
     """Run one transient per workload of a cell, write each workload's duties and return
     {workload: Duties}.
 
-    pins are the cell's {name: 'input' or 'output'}; run names the run, the project's
-    run name of root by default.
+    pins are the cell's {name: 'input' or 'output'}, and run names the run.
     """
-    if run is None:
-        # Import the project here, so that the project may import this module without a cycle
-        from .project import run_name
-        run = run_name(root)
     workloads = read_workloads(cell, pins, path)
     subcircuit = netlist.read(netlist_path, cell)
 

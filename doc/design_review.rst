@@ -211,8 +211,13 @@ Second review
    * - 5
      - The strict direction check would reject a correct static-workload library
      - medium
-     - On static corners, check an arc whose pull-up PMOS is stressed while parked
-     - Not built yet
+     - On static corners, check an arc whose pull-up PMOS is stressed while parked; the
+       direction check takes CLK to Q fall there, and judges only the PMOS sizes that the
+       workload shifts
+     - ``test_a_static_corner_takes_clk_to_q_fall`` and
+       ``test_an_unshifted_pmos_is_not_judged_and_a_table_that_shifts_none_fails``; the
+       direction check on tt_100C_1v80_static_1y and tt_100C_1v80_static_10y in ``make study``,
+       whose results the report Ageing checks gives
 
 Review of the first landing
 ---------------------------

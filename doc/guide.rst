@@ -366,18 +366,29 @@ hand.
 Aged corners
 ------------
 
-An aged corner is its base corner, tt_100C_1v80, with every transistor shifted by one ageing
-method at one lifetime. The study builds four of them for dfrtp_1, and the CI sample holds
-``tt_100C_1v80_vth_10y``.
+An aged corner is its base corner, tt_100C_1v80, with its transistors shifted by one ageing
+method at one lifetime. The study builds all ten of them for dfrtp_1, five methods at 1 and 10
+years, and the CI sample holds ``tt_100C_1v80_vth_10y``.
 
-=========================  ==================================================================
-Corner                     Shift of every PMOS
-=========================  ==================================================================
-``tt_100C_1v80_vth_1y``    ``dvt`` of -30.3 mV, ``mu`` of 1
-``tt_100C_1v80_vth_10y``   ``dvt`` of -40 mV, ``mu`` of 1
-``tt_100C_1v80_vthmu_1y``  ``dvt`` of -30.3 mV, ``mu`` of 0.962
-``tt_100C_1v80_vthmu_10y`` ``dvt`` of -40 mV, ``mu`` of 0.95
-=========================  ==================================================================
+==============  ===========================================================================
+Method          Shift of each PMOS
+==============  ===========================================================================
+``vth``         The same ``dvt`` for every PMOS, -30.3 mV after 1 year and -40 mV after 10
+``vthmu``       As ``vth``, and ``mu`` of 0.962 after 1 year and 0.95 after 10
+``static``      The ``dvt`` of its stress duty under the static workload, 0 or 1
+``toggle``      The ``dvt`` of its stress duty under the toggle workload
+``togglerec``   As ``toggle``, with the recoverable share relaxed while the device is off
+==============  ===========================================================================
+
+No NMOS takes a shift. ``inputs/workloads.toml`` states the two workloads of each cell. The
+static one holds the clock at its inactive level with D and Q at 0 and RESET_B high, and the
+toggle one runs a 50 % clock of 10 ns with D toggling every second cycle. The stress analysis
+in ``aver/stress.py`` runs one transient of the fresh cell at tt_100C_1v80 under each
+workload, with 100 ps edges and a 5 ps step cap. It adds one lead-in cycle before the 20
+cycles that it measures, and under the static workload the clock pulses once in that cycle so
+that the cell stores D. A PMOS is stressed while its gate lies more than VDD/2 below the higher
+of its source and drain, and its duty is the share of the 20 cycles that it spends so. The
+duties go to ``build/shifts/stress/<workload>/<cell>.json`` with the run that made them.
 
 ``inputs/ageing.toml`` states every input of the shift model with its source, and marks A, M
 and s_ref as assumed, so every report of an aged corner names the assumed inputs that it
@@ -424,10 +435,14 @@ Ageing change       At every unseen point of the aged library, the change that t
                     libraries interpolate lies within 10 % of the change between direct
                     searches on the aged and the fresh corner netlists, or 0.5 ps,
                     whichever is larger
-Direction           Every PMOS size of the cell drives less drain current aged than fresh at
-                    \|Vgs\| = \|Vds\| = 1.8 V, and CLK to Q rise at the 0.01 ns slew and the
-                    smallest load is slower in the aged library
+Direction           Every shifted PMOS size of the cell drives less drain current aged than
+                    fresh at \|Vgs\| = \|Vds\| = 1.8 V, and CLK to Q at the 0.01 ns slew and
+                    the smallest load is slower in the aged library
 ==================  ========================================================================
+
+The direction check takes CLK to Q rise at every corner but the static ones. The static
+workload parks Q low, so no PMOS that pulls Q up is stressed there, and the PMOS that it does
+stress slow CLK to Q fall instead, which the static corners take.
 
 The change check exists because ten years move a typical value by 2 to 3 %, inside the 5 %
 absolute bound, so a library that was never aged would pass the absolute checks. A table that
@@ -438,6 +453,13 @@ shift that never reaches the device reads back as an equal current and fails. ``
 runs both after the unseen-point gate, ``python -m aver change`` and ``python -m aver
 direction`` run one alone, and ``make report`` writes ``reports/ageing_checks.md`` from their
 records.
+
+The change check also searches every constraint table directly at its fixed point, the first
+point of the kit's grid, on both netlists, whether a library holds the table or not. From
+these and from the delays at the first grid point of each library, ``make report`` writes
+``reports/method_difference.md``. For each arc and lifetime it gives the fresh value, each
+method's change, the largest disagreement between methods and any disagreement of sign. A sign
+counts only where a change passes 0.5 ps, the change check's floor.
 
 Three planted faults of the architecture live in ``tests/faults/``, and the ``[[fault]]`` rows
 of ``signoff/sample.toml`` have signoff plant each in a copy of the project and its build.
@@ -533,17 +555,12 @@ for a corner that has no library yet. Every other part has a key of the project'
 ==========================  ================================================================
 Key                         Parts
 ==========================  ================================================================
-``unbuilt:inputs``          The stated ageing inputs and the workloads
-``unbuilt:part``            Stress analysis, shift tables, the corner netlist generator, the
-                            shifted devices and the aged bracket
-``unbuilt:check``           The change check and the direction check
-``unbuilt:test``            The shift tests and the fresh corner netlist test
-``unbuilt:second_measure``  The second measure of capacitance, leakage, stress duty and shift
-``unbuilt:fault``           The planted faults
-``unbuilt:report``          The ageing reports and the exponent's sensitivity rows
+``unbuilt:test``            The zero shift held to every value of a library
+``unbuilt:second_measure``  The second measure of capacitance and leakage
+``unbuilt:report``          The ageing histograms, the variability band and the exponent's
+                            sensitivity rows
 ``unbuilt:budget``          The worker memory
 ``unbuilt:macro``           The SRAM macros of the next release
-``unbuilt:case``            Cases of the second review whose part is not built yet
 ==========================  ================================================================
 
 A figure that is measured but not met yet, such as a budget, has a key under ``unmet:`` and
@@ -557,5 +574,3 @@ These rules hold for parts that later work adds.
 * The constraint grid gains points by a refinement check with its own points. The unseen points
   of the between-point gate lie off every grid value, one in every interval of the final grid,
   and never choose the grid.
-* On static-workload corners the direction check takes an arc whose pull-up PMOS is stressed
-  while the cell is parked, such as CLK to Q fall, since the PMOS that pull Q up are off there.

@@ -17,7 +17,8 @@ PS = 1e-12
 
 def test_each_aged_corner_stands_on_its_base():
     print(f"  aged corners: {', '.join(project.AGED)}")
-    assert set(project.AGED) == {f"{BASE}_{variant}_{years}y" for variant in ("vth", "vthmu") for years in (1, 10)}
+    assert set(project.AGED) == {f"{BASE}_{variant}_{years}y" for variant in ("vth", "vthmu", "static", "toggle", "togglerec")
+                                 for years in (1, 10)}
     for name, corner in project.AGED.items():
         print(f"  {name}: {corner.process}, {corner.vdd} V, {corner.temp} C on {project.base_corner(name)}")
         assert project.base_corner(name) == BASE and project.is_aged(name)

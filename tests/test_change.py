@@ -166,13 +166,13 @@ def change_root(tmp_path, monkeypatch, aged=AGED, fresh=FRESH, offset=0.0, recor
         asked.append(("fresh", base, cell, slews))
         return [found(name.split("_")[0], listed, 390 * PS) for name, listed in slews.items()], NS
 
-    def direct_only(root, corner, cell, names):
-        asked.append(("direct only", corner, cell, sorted(names)))
+    def fixed_changes(root, corner, cell, left_out):
+        asked.append(("fixed", corner, cell, sorted(left_out)))
         return []
 
     monkeypatch.setattr(unseen, "direct_limits", direct_limits)
     monkeypatch.setattr(change, "fresh_search", fresh_search)
-    monkeypatch.setattr(change, "direct_only", direct_only)
+    monkeypatch.setattr(change, "fixed_changes", fixed_changes)
     return tmp_path, asked
 
 
@@ -291,26 +291,29 @@ def test_a_selection_with_no_aged_corner_judges_nothing(tmp_path, capsys):
     assert "no aged corner in this selection" in echoed(capsys)
 
 
-def test_a_left_out_table_gets_its_direct_change_at_one_point(monkeypatch):
+def test_every_table_gets_its_direct_change_at_its_fixed_point(monkeypatch):
     asked = []
 
     def corner_search(root, corner, cell, slews, library):
         asked.append((corner, slews, library))
-        return [found("recovery", listed, 112.5 * PS) for name, listed in slews.items()], NS
+        return [found(name.split("_")[0], listed, 112.5 * PS) for name, listed in slews.items()], NS
 
     def fresh_search(root, base, cell, slews, library):
         asked.append((base, slews, library))
-        return [found("recovery", listed, 100.0 * PS) for name, listed in slews.items()], NS
+        return [found(name.split("_")[0], listed, 100.0 * PS) for name, listed in slews.items()], NS
 
-    recovery = arc("recovery")
-    monkeypatch.setattr(change, "planned_arcs", lambda root, corner, cell: {recovery.name: recovery})
+    planned = {item.name: item for item in (arc("recovery"), arc("setup"))}
+    monkeypatch.setattr(change, "planned_arcs", lambda root, corner, cell: planned)
     monkeypatch.setattr(change, "corner_search", corner_search)
     monkeypatch.setattr(change, "fresh_search", fresh_search)
-    (entry,) = change.direct_only("root", CORNER, CELL, {recovery.name: "left out"})
-    print(f"  {change.direct_line(entry)}")
-    print("the point is the midpoint of the kit's first interval on both axes, searched cold at both corners")
-    assert entry["slews"] == [0.255, 0.255]
-    assert asked == [(CORNER, {recovery.name: [(0.255, 0.255)]}, None), (BASE, {recovery.name: [(0.255, 0.255)]}, None)]
-    print("the change is aged minus fresh, 112.5 - 100 ps")
-    assert entry["direct_change"] == pytest.approx(12.5 * PS)
-    assert change.direct_only("root", CORNER, CELL, {}) == []
+    left_out = {arc("recovery").name: "left out by the refinement"}
+    found_changes = change.fixed_changes("root", CORNER, CELL, left_out)
+    for entry in found_changes:
+        print(f"  {change.direct_line(entry)}")
+    print("the point is the first point of the kit's grid, searched cold at both corners")
+    slews = {name: [(0.01, 0.01)] for name in sorted(planned)}
+    assert asked == [(CORNER, slews, None), (BASE, slews, None)]
+    assert [entry["slews"] for entry in found_changes] == [[0.01, 0.01], [0.01, 0.01]]
+    print("the change is aged minus fresh, 112.5 - 100 ps, and the left-out table carries its reason")
+    assert all(entry["direct_change"] == pytest.approx(12.5 * PS) for entry in found_changes)
+    assert [entry["left_out"] for entry in found_changes] == ["left out by the refinement", None]

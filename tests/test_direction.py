@@ -1,5 +1,6 @@
 """Direction check of aged corners"""
 
+import dataclasses
 import json
 import math
 import os
@@ -24,7 +25,8 @@ import sys
 from pathlib import Path
 from aver import direction
 print(f"running {direction.__file__}")
-rows, failed = direction.check_devices(sys.argv[1], sys.argv[2], Path(sys.argv[3]), Path(sys.argv[4]))
+rows, failed = direction.check_devices(Path(sys.argv[4]), sys.argv[1], sys.argv[2], Path(sys.argv[3]),
+                                       Path(sys.argv[4]))
 print(f"device part: {failed} of {len(rows)} failed")
 sys.exit(1 if failed else 0)
 """
@@ -114,8 +116,8 @@ def test_the_delay_is_read_at_the_first_slew_and_load():
 
 def test_a_delay_one_unit_in_the_last_place_slower_passes():
     print("  aged equal to fresh fails, one unit in the last place slower passes")
-    assert not DelayRow(1e-11, 5e-16, 3e-10, 3e-10).passed
-    assert DelayRow(1e-11, 5e-16, 3e-10, above(3e-10)).passed
+    assert not DelayRow(slew=1e-11, load=5e-16, fresh=3e-10, aged=3e-10).passed
+    assert DelayRow(slew=1e-11, load=5e-16, fresh=3e-10, aged=above(3e-10)).passed
     assert not DelayRow(error="no library").passed
 
 
@@ -176,7 +178,7 @@ def test_a_shift_under_a_wrong_name_fails_as_equal(tmp_path):
 
 def test_the_aged_pmos_drive_less(extracted, tmp_path):
     print(f"  {CELL} at {AGED}, the shift table built afresh")
-    rows, failed = direction.check_devices(AGED, CELL, extracted, tmp_path)
+    rows, failed = direction.check_devices(tmp_path, AGED, CELL, extracted, tmp_path)
     assert [row.width for row in rows] == WIDTHS
     assert failed == 0 and all(row.passed for row in rows)
     folders = [direction.shape_folder(row.width, row.length, row.dvt, row.mu) for row in rows]
@@ -223,3 +225,36 @@ def test_a_run_on_no_library_fails_and_writes_its_record(tmp_path, monkeypatch, 
     assert all(row["fresh"] > row["aged"] > 0 for row in rows)
     assert record["cells"][CELL]["delay"]["passed"] is False
     assert "is missing" in record["cells"][CELL]["delay"]["error"]
+
+
+def test_a_static_corner_takes_clk_to_q_fall():
+    for corner in project.AGED:
+        kind = direction.delay_table(corner)
+        print(f"  {corner}: {kind}")
+        assert kind == ("cell_fall" if "_static_" in corner else "cell_rise")
+    print("  the fall table is read in place of the rise table; the fixtures' fall is 0.297 ns in both, so it fails")
+    row = direction.delay_row(AGED_LIBRARY, FRESH_LIBRARY, CELL, "cell_fall")
+    assert (row.table, row.fresh, row.aged) == ("cell_fall", pytest.approx(0.297e-9), pytest.approx(0.297e-9))
+    assert not row.passed
+    with pytest.raises(DirectionError, match="has no cell_fall"):
+        direction.delay_row(AGED_LIBRARY, CASES / "direction_lacks_fall.lib", CELL, "cell_fall")
+    with pytest.raises(DirectionError, match="no CLK to Q table"):
+        direction.first_delay(FRESH_LIBRARY, CELL, "rise_constraint")
+
+
+def test_an_unshifted_pmos_is_not_judged_and_a_table_that_shifts_none_fails(extracted, tmp_path, monkeypatch):
+    table = shift.corner_table(project.CORNERS[AGED], netlist.read(extracted, CELL), shift.read_inputs())
+    first = next(entry for entry in table.entries if entry.device == shift.PMOS)
+    keep = [dataclasses.replace(entry, dvt=0.0) if entry.device == shift.PMOS and entry.width != first.width else entry
+            for entry in table.entries]
+    monkeypatch.setattr(project, "shift_table",
+                        lambda cell, corner, root, source: dataclasses.replace(table, entries=tuple(keep)))
+    print(f"  only the PMOS of width {first.width:g} keep their shift")
+    rows, failed = direction.check_devices(tmp_path, AGED, CELL, extracted, tmp_path)
+    assert [row.width for row in rows] == [first.width] and failed == 0
+    print("  with no PMOS shifted the device part fails")
+    none = [dataclasses.replace(entry, dvt=0.0) for entry in table.entries]
+    monkeypatch.setattr(project, "shift_table",
+                        lambda cell, corner, root, source: dataclasses.replace(table, entries=tuple(none)))
+    with pytest.raises(DirectionError, match="shifts no"):
+        direction.check_devices(tmp_path, AGED, CELL, extracted, tmp_path)

@@ -276,3 +276,16 @@ def test_missing_record_fails():
     arc = setup_arc()
     with pytest.raises(MeasureError, match="searches"):
         measure.read_searches([{"record": "trial"}], arc, STATE, [(1, 1)])
+
+
+def test_a_warm_pass_fail_trial_stays_below_the_pushout_bracket(tmp_path):
+    # A removal search at tt_100C_1v80_static_1y put its warm pass-fail trial between the ends of its
+    # finished pushout bracket, where it passed below the written value and the search was refused
+    plain = search(tmp_path / "plain", 150e-12, 150e-12, warm={(1, 1): 140e-12})
+    inside = (plain.low + plain.high) / 2
+    centre = inside - measure.PASS_FAIL_WARM_WIDTH
+    print(f"pushout bracket ({plain.low * 1e12:.4f}, {plain.high * 1e12:.4f}) ps; a pass-fail centre whose upper "
+          f"trial would land at {inside * 1e12:.4f} ps")
+    found = search(tmp_path / "warm", 150e-12, 150e-12, warm={(1, 1): 140e-12}, pf_centre=centre)
+    assert found.value == plain.value
+    assert 0 <= found.pass_fail - 150e-12 <= measure.PASS_FAIL_STOP

@@ -201,7 +201,7 @@ def test_corner_tables_by_name(inputs, extraction):
         print(f"  {name}: {table.variant} after {table.years:g} years")
         assert (table.variant, table.years) == (variant, years)
     for name, temperature, message in (("tt_025C_1v80_vth_10y", 25.0, "holds at 100.0 C"),
-                                       ("tt_100C_1v80_static_10y", 100.0, "needs the stress analysis"),
+                                       ("tt_100C_1v80_static_10y", 100.0, "needs the stress analysis's duties"),
                                        ("tt_100C_1v80_vth", 100.0, "not an aged corner")):
         print(f"  {name} fails")
         with pytest.raises(ShiftError, match=message):

@@ -27,7 +27,7 @@ def workloads(pins):
 @pytest.fixture(scope="module")
 def analysed(pins, extracted, tmp_path_factory):
     root = tmp_path_factory.mktemp("stress")
-    return root, stress.analyse(root, CELL, extracted, pins)
+    return root, stress.analyse(root, CELL, extracted, pins, "a test run")
 
 
 def crossings(points, level):
@@ -199,7 +199,7 @@ def test_the_duties_are_written_for_every_pmos(analysed, extracted):
               f"run {duties.run}")
         assert stress.read_duties(path) == duties
         assert [device.instance for device in duties.devices] == pmos
-        assert duties.run.startswith("commit ") and duties.corner == "tt_100C_1v80"
+        assert duties.run == "a test run" and duties.corner == "tt_100C_1v80"
         assert all(0 <= device.duty <= 1 for device in duties.devices)
 
 

@@ -7,8 +7,9 @@ hold and the delay arcs. Every number in a written library comes from the projec
 runs on the kit's device models; the kit's shipped tables are read only to compare with.
 
 So far the study holds one cell, sky130_fd_sc_hd__dfrtp_1, at the two fresh corners tt_025C_1v80 and
-tt_100C_1v80 and at four aged corners on tt_100C_1v80: the `vth` and `vthmu` methods after 1 and
-10 years. The CI sample holds both fresh corners, tt_100C_1v80_vth_10y and the plain library.
+tt_100C_1v80 and at ten aged corners on tt_100C_1v80: the `vth`, `vthmu`, `static`, `toggle` and
+`togglerec` methods after 1 and 10 years. The CI sample holds both fresh corners,
+tt_100C_1v80_vth_10y and the plain library.
 `signoff/pending` lists every part of the specification and the architecture that is not built
 yet, checks and reports included.
 
@@ -105,7 +106,7 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | `make refine` | Probes the two-axis constraint tables of every built cell and corner between their grid points in up to 4 rounds, adds grid points where a table misses, prints the core-minutes and two-core CI time that the grids imply, and writes `inputs/constraint_grids.toml` and `reports/grid_refinement.md` |
 | `make check` | Own checks on the CI sample: the kit median of each constraint class of a fresh library, the constraints at the unseen points of each table's written grid and at the fixed cases of `tests/cases/probe_points.toml` against direct searches, the ageing change and the direction of each aged library, the timed paths of the reset tree against ngspice, and no accuracy gate on the pending list |
 | `make paths` | The timed-path check alone: maps the reset tree in `sta/` onto each library of the CI sample with Yosys, times it with OpenSTA and plays its paths back in ngspice |
-| `make report` | Writes `reports/fresh_vs_kit.md`, `reports/unseen_points.md` and `reports/timed_paths.md` from the last study and the last own checks |
+| `make report` | Writes `reports/fresh_vs_kit.md`, `reports/unseen_points.md`, `reports/ageing_checks.md`, `reports/method_difference.md` and `reports/timed_paths.md` from the last study and the last own checks of every built library |
 | `make lib` | Copies the rebuilt sample over the committed one in `lib/`, after a change of method |
 | `make stepcap` | Searches the corners of the constraint tables of dfrtp_1 at tt_025C_1v80 at several step caps and at a fifth of each, and writes `reports/step_cap.md`. Its report gives the core time of each cap |
 | `make bench` | Characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 from nothing in `build/bench/` against its budget of 15 core-minutes, searches three constraint points both with the project's in-deck bisection and with a new deck for every step, and writes `reports/bench.md`. It fails if the two searches' limits differ by more than 0.2 ps. Its report gives the core time that it took, and, from the records of the last CI sample build and the stage times in `build/ci_times.tsv` that `.ci/run` writes, the transients a point by kind of search and the CI budget line by line. `python -m aver bench --budget` writes only those last two sections |
