@@ -2,6 +2,7 @@
 
 import json
 import math
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -143,12 +144,33 @@ def table(root, cell, years):
     return list(corners), rows, runs
 
 
+def runs_named(runs):
+    """Run names such as "commit 1bbc3d5, 2026-12-20 23:33 UTC" in one phrase: the run of one
+    commit from its first time to its last, or each run where the commits differ."""
+    commits = {run.split(",")[0] for run in runs}
+    if len(commits) != 1 or not all(run.endswith(" UTC") and "," in run for run in runs):
+        return "the runs of " + " and ".join(runs)
+    times = sorted(run.split(", ", 1)[1] for run in runs)
+    span = times[0] if times[0] == times[-1] else f"{times[0]} to {times[-1]}"
+    return f"the run of {commits.pop()}, {span}"
+
+
 def report(root, cells):
     """reports/method_difference.md as text, for the built cells."""
     root = Path(root)
     inputs = shift.read_inputs()
-    assumed = sorted({name for variant in shift.VARIANT_INPUTS for name in shift.VARIANT_INPUTS[variant]
-                      if name in inputs.assumed})
+    data = tomllib.loads(shift.INPUTS.read_text())
+
+    def assumed(variants):
+        names = sorted({name for variant in variants for name in shift.VARIANT_INPUTS[variant]
+                        if name in inputs.assumed})
+        return [f"{data[name]['description'].split(',')[0]} = {getattr(inputs, name):g}"
+                f"{' ' + data[name]['unit'] if data[name]['unit'] else ''}" for name in names]
+
+    every = set.intersection(*(set(assumed([variant])) for variant in shift.VARIANT_INPUTS))
+    extra = {variant: sorted(set(assumed([variant])) - every) for variant in shift.VARIANT_INPUTS}
+    extra_text = "".join(f", and `{variant}` also on {' and '.join(names)}" for variant, names in extra.items()
+                         if names)
     lines = ["# Method differences", "",
              "This report sets the five ageing methods side by side at one fixed point of each arc. A constraint "
              "is searched directly on the fresh and on each aged corner netlist at the first point of the kit's "
@@ -160,15 +182,14 @@ def report(root, cells):
              "less the smallest. A sign disagreement is marked where one method moves an arc by more than "
              f"{SIGN_FLOOR * 1e12:g} ps one way and another by more than {SIGN_FLOOR * 1e12:g} ps the other, since "
              "a smaller change lies within the searches' resolution.", "",
-             f"Every method's shift depends on the assumed amplitude A, and `vthmu` also on the assumed mobility "
-             f"loss M; `inputs/ageing.toml` marks {', '.join(assumed)} as assumed, since no reference document "
-             f"gives them for this kit.", ""]
+             f"Every method's shift depends on {' and '.join(sorted(every))}{extra_text}. No reference document "
+             f"gives these inputs for this kit, and `inputs/ageing.toml` marks them as assumed.", ""]
     for cell in cells:
         for years in project.LIFETIMES:
             variants, rows, runs = table(root, cell, years)
             lines += [f"## {cell} after {years} year{'s' if years != 1 else ''}", "",
-                      f"Made by `make report` from the change records of the own checks in the run of "
-                      f"{' and '.join(runs)}. Values and changes are in ps.", "",
+                      f"Made by `make report` from the change records of the own checks in {runs_named(runs)}. "
+                      f"Values and changes are in ps.", "",
                       "| Arc | Point | Fresh | " + " | ".join(variants) + " | Largest disagreement | Sign |",
                       "|---|---|---|" + "---|" * len(variants) + "---|---|"]
             for row in rows:

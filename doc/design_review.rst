@@ -387,3 +387,14 @@ Later findings
      - medium
      - None yet. The study leaves the table out, and ``signoff/pending`` lists it
      - The unseen-point gate on the CI sample; the report Constraints at the unseen points
+   * - 5
+     - A search's warm pass-fail trial could land between the ends of its finished pushout
+       bracket, pass there below the written value and so have the search refused as not
+       monotonic. The first study of tt_100C_1v80_static_1y stopped on removal at grid point
+       (3, 2) this way, with passing trials at 550.60 and 550.70 ps above a failing one at
+       550.54 ps
+     - medium
+     - The search tries a warm pass-fail trial only below its pushout bracket, which is already
+       narrower than the pass-fail stop
+     - ``test_a_warm_pass_fail_trial_stays_below_the_pushout_bracket``, which fails on the
+       search as it was; the study of every aged corner since

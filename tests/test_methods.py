@@ -99,3 +99,12 @@ def test_a_row_of_equal_changes():
     row = Row("removal", (0.01, 0.01), 300 * PS, {"vth": 9 * PS, "vthmu": 9 * PS})
     print("  equal changes disagree by nothing")
     assert row.spread == 0 and not row.sign_differs
+
+
+def test_runs_are_named_once_per_commit():
+    runs = ["commit 1bbc3d5, 2026-12-20 23:40 UTC", "commit 1bbc3d5, 2026-12-20 23:33 UTC"]
+    print(f"  {methods.runs_named(runs)}")
+    assert methods.runs_named(runs) == "the run of commit 1bbc3d5, 2026-12-20 23:33 UTC to 2026-12-20 23:40 UTC"
+    assert methods.runs_named(runs[:1]) == "the run of commit 1bbc3d5, 2026-12-20 23:40 UTC"
+    mixed = runs[:1] + ["commit 7b632c0, 2026-12-20 23:03 UTC"]
+    assert methods.runs_named(mixed) == "the runs of " + " and ".join(mixed)

@@ -4,7 +4,7 @@ This report compares each written table entry with the kit's entry at the same g
 
 ## tt_025C_1v80
 
-Made by `make report` from the study run of commit aeb4f69, 2026-12-20 20:37 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 7b632c0, 2026-12-20 23:06 UTC, on the capacitance-only extraction.
 
 The study left hold_CLK_D_fall_constraint of sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_rise_constraint of sky130_fd_sc_hd__dfrtp_1, recovery_CLK_RESET_B_rise_constraint of sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_fall_constraint of sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint of sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_fall_constraint of sky130_fd_sc_hd__dfrtp_1 out of this library, since each missed its refinement probes or its unseen points, so the comparison below lacks their entries. The report Constraints at the unseen points gives their errors.
 
@@ -43,7 +43,7 @@ Constraints, count of entries by absolute error:
 
 | Cell | Jobs | Transients | Core-minutes | Budget |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 82 | 1049 | 9.9 | 15 |
+| sky130_fd_sc_hd__dfrtp_1 | 82 | 1049 | 5.8 | 15 |
 
 ### Pulse-width bends
 
@@ -128,7 +128,7 @@ sky130_fd_sc_hd__dfrtp_1, removal_CLK_RESET_B_rise_constraint:
 
 ## tt_100C_1v80
 
-Made by `make report` from the study run of commit aeb4f69, 2026-12-20 20:42 UTC, on the capacitance-only extraction.
+Made by `make report` from the study run of commit 7b632c0, 2026-12-20 23:07 UTC, on the capacitance-only extraction.
 
 The study left hold_CLK_D_fall_constraint of sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_rise_constraint of sky130_fd_sc_hd__dfrtp_1, recovery_CLK_RESET_B_rise_constraint of sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_fall_constraint of sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint of sky130_fd_sc_hd__dfrtp_1 out of this library, since each missed its refinement probes or its unseen points, so the comparison below lacks their entries. The report Constraints at the unseen points gives their errors.
 
@@ -167,7 +167,7 @@ Constraints, count of entries by absolute error:
 
 | Cell | Jobs | Transients | Core-minutes | Budget |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 82 | 986 | 7.5 | 15 |
+| sky130_fd_sc_hd__dfrtp_1 | 82 | 986 | 5.5 | 15 |
 
 ### Pulse-width bends
 
@@ -252,7 +252,7 @@ sky130_fd_sc_hd__dfrtp_1, removal_CLK_RESET_B_rise_constraint:
 
 ## tt_025C_1v80 on the kit's plain SPICE
 
-Made by `make report` from the study run of commit aeb4f69, 2026-12-20 20:49 UTC, on the kit's plain SPICE.
+Made by `make report` from the study run of commit 7b632c0, 2026-12-20 23:32 UTC, on the kit's plain SPICE.
 
 The study left hold_CLK_D_rise_constraint of sky130_fd_sc_hd__dfrtp_1, hold_CLK_D_fall_constraint of sky130_fd_sc_hd__dfrtp_1, recovery_CLK_RESET_B_rise_constraint of sky130_fd_sc_hd__dfrtp_1, removal_CLK_RESET_B_rise_constraint of sky130_fd_sc_hd__dfrtp_1, pulse_CLK_CLK_fall_constraint of sky130_fd_sc_hd__dfrtp_1, setup_CLK_D_rise_constraint of sky130_fd_sc_hd__dfrtp_1 out of this library, since each missed its refinement probes or its unseen points, so the comparison below lacks their entries. The report Constraints at the unseen points gives their errors.
 
@@ -291,7 +291,7 @@ Constraints, count of entries by absolute error:
 
 | Cell | Jobs | Transients | Core-minutes | Budget |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 117 | 2289 | 9.9 | 15 |
+| sky130_fd_sc_hd__dfrtp_1 | 117 | 2289 | 12.7 | 15 |
 
 ### Pulse-width bends
 
