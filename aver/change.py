@@ -145,17 +145,17 @@ def judge(aged_found, fresh_found, aged_written, fresh_written, names=("the aged
     return points
 
 
-def corner_search(root, corner, cell, slews, library):
+def corner_search(root, corner, cell, slews, library, folder=FOLDER):
     """Direct searches of a cell at the listed points, {arc name: [slews]}, on a corner's
-    netlist, as the gate searches, with the runs under build/runs/change/. A table that
+    netlist, as the gate searches, with the runs under build/runs/<folder>/. A table that
     library lacks, or every table without a library, starts cold."""
-    item = unseen.characteriser(root, corner, cell, False, FOLDER)
+    item = unseen.characteriser(root, corner, cell, False, folder)
     return unseen.search_slews(item, slews, library)
 
 
-def fresh_search(root, base, cell, slews, library):
+def fresh_search(root, base, cell, slews, library, folder=FOLDER):
     """Direct searches at the listed points on the base corner's netlist."""
-    return corner_search(root, base, cell, slews, library)
+    return corner_search(root, base, cell, slews, library, folder)
 
 
 def planned_arcs(root, corner, cell):
@@ -183,7 +183,8 @@ def assess(root, corner, cell, aged, fresh):
     slews, skipped, missing = sort_tables(aged_found, fresh_written[0], fresh_out, names[1])
     for name, entry in aged_out.items():
         skipped[name] = left_out_note(entry, names[0])
-    fresh_found, _ = fresh_search(root, project.base_corner(corner), cell, slews, fresh)
+    # Keep each aged corner's fresh runs apart, since their gate points differ where a bend moved
+    fresh_found, _ = fresh_search(root, project.base_corner(corner), cell, slews, fresh, f"{FOLDER}/{corner}")
 
     # Judge each point
     points = judge(aged_found, fresh_found, aged_written, fresh_written, names)

@@ -162,7 +162,7 @@ def change_root(tmp_path, monkeypatch, aged=AGED, fresh=FRESH, offset=0.0, recor
         return [found(kind, [SLEWS, (0.255, 1.0)], lambda slews: 390 * PS + fixture_change(slews) + offset)
                 for kind in ("hold", "setup") if arc(kind).name not in left_out], NS
 
-    def fresh_search(root, base, cell, slews, library):
+    def fresh_search(root, base, cell, slews, library, folder=None):
         asked.append(("fresh", base, cell, slews))
         return [found(name.split("_")[0], listed, 390 * PS) for name, listed in slews.items()], NS
 
@@ -230,7 +230,7 @@ def test_a_missing_or_garbled_library_fails(tmp_path, monkeypatch, capsys, aged,
 def test_a_search_that_fails_counts_as_a_failure(tmp_path, monkeypatch, capsys):
     root, _ = change_root(tmp_path, monkeypatch, record=HOLD_RECORD)
 
-    def fails(root, base, cell, slews, library):
+    def fails(root, base, cell, slews, library, folder=None):
         raise unseen.UnseenError("build/netlists/tt_100C_1v80/test_dfrtp.sp is missing; build the library first")
 
     monkeypatch.setattr(change, "fresh_search", fails)
@@ -242,7 +242,7 @@ def test_a_search_that_fails_counts_as_a_failure(tmp_path, monkeypatch, capsys):
 def test_a_point_that_the_fresh_search_drops_fails(tmp_path, monkeypatch, capsys):
     root, _ = change_root(tmp_path, monkeypatch, record=HOLD_RECORD)
 
-    def drops(root, base, cell, slews, library):
+    def drops(root, base, cell, slews, library, folder=None):
         return [found(name.split("_")[0], listed[:1], 390 * PS) for name, listed in slews.items()], NS
 
     monkeypatch.setattr(change, "fresh_search", drops)
@@ -294,11 +294,11 @@ def test_a_selection_with_no_aged_corner_judges_nothing(tmp_path, capsys):
 def test_every_table_gets_its_direct_change_at_its_fixed_point(monkeypatch):
     asked = []
 
-    def corner_search(root, corner, cell, slews, library):
+    def corner_search(root, corner, cell, slews, library, folder=None):
         asked.append((corner, slews, library))
         return [found(name.split("_")[0], listed, 112.5 * PS) for name, listed in slews.items()], NS
 
-    def fresh_search(root, base, cell, slews, library):
+    def fresh_search(root, base, cell, slews, library, folder=None):
         asked.append((base, slews, library))
         return [found(name.split("_")[0], listed, 100.0 * PS) for name, listed in slews.items()], NS
 
