@@ -4,7 +4,7 @@ Each aged library is judged against its fresh base library twice. The change che
 
 ## tt_100C_1v80_vth_1y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:09 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:58 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:09 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_vth_1y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V.
 
@@ -57,7 +57,7 @@ Each table's direct change at its fixed point, the first point of the kit's grid
 
 ## tt_100C_1v80_vth_10y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:34 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:11 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:59 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:11 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_vth_10y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V.
 
@@ -110,7 +110,7 @@ Each table's direct change at its fixed point, the first point of the kit's grid
 
 ## tt_100C_1v80_vthmu_1y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:35 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:13 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:59 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:13 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_vthmu_1y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V, M = 0.05.
 
@@ -163,7 +163,7 @@ Each table's direct change at its fixed point, the first point of the kit's grid
 
 ## tt_100C_1v80_vthmu_10y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:36 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:14 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-21 00:00 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:14 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_vthmu_10y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V, M = 0.05.
 
@@ -216,7 +216,7 @@ Each table's direct change at its fixed point, the first point of the kit's grid
 
 ## tt_100C_1v80_static_1y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:38 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:16 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-21 00:01 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:16 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_static_1y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V.
 
@@ -267,7 +267,7 @@ Each table's direct change at its fixed point, the first point of the kit's grid
 
 ## tt_100C_1v80_static_10y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:39 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:19 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-21 00:01 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:19 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_static_10y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V.
 
@@ -318,7 +318,7 @@ Each table's direct change at its fixed point, the first point of the kit's grid
 
 ## tt_100C_1v80_toggle_1y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:40 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:22 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-21 00:02 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:22 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_toggle_1y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V.
 
@@ -379,7 +379,7 @@ Each table's direct change at its fixed point, the first point of the kit's grid
 
 ## tt_100C_1v80_toggle_10y
 
-Made by `make check` in the run of commit 1bbc3d5-dirty, 2026-12-20 23:41 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:25 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-21 00:03 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:25 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_toggle_10y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V.
 
@@ -440,7 +440,7 @@ Each table's direct change at its fixed point, the first point of the kit's grid
 
 ## tt_100C_1v80_togglerec_1y
 
-Made by `make check` in the run of commit 1bbc3d5-dirty, 2026-12-20 23:42 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:27 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-21 00:04 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:27 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_togglerec_1y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V.
 
@@ -501,7 +501,7 @@ Each table's direct change at its fixed point, the first point of the kit's grid
 
 ## tt_100C_1v80_togglerec_10y
 
-Made by `make check` in the run of commit 1bbc3d5-dirty, 2026-12-20 23:43 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:30 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
+Made by `make check` in the run of commit 71a725c, 2026-12-21 00:05 UTC, on the aged library that the study run of commit 7b632c0, 2026-12-20 23:30 UTC wrote and the fresh one of commit 7b632c0, 2026-12-20 23:07 UTC.
 
 The shift of tt_100C_1v80_togglerec_10y depends on inputs that no reference document gives for this kit and that `inputs/ageing.toml` marks as assumed: A = 0.04 V.
 

@@ -2,11 +2,11 @@
 
 This report sets the five ageing methods side by side at one fixed point of each arc. A constraint is searched directly on the fresh and on each aged corner netlist at the first point of the kit's grid, over every state and history, so a table that a library leaves out is still compared. A delay is the written library's value at its first grid point, the 0.01 ns slew and the smallest load. A constraint's point gives its two slews, or its one slew, in ns, and a delay's point its slew in ns and its load in pF. Each change is the aged value less the fresh one. The largest disagreement is the largest change less the smallest. A sign disagreement is marked where one method moves an arc by more than 0.5 ps one way and another by more than 0.5 ps the other, since a smaller change lies within the searches' resolution.
 
-Every method's shift depends on the assumed amplitude A, and `vthmu` also on the assumed mobility loss M; `inputs/ageing.toml` marks amplitude, mobility_loss as assumed, since no reference document gives them for this kit.
+Every method's shift depends on A = 0.04 V, and `vthmu` also on M = 0.05. No reference document gives these inputs for this kit, and `inputs/ageing.toml` marks them as assumed.
 
 ## sky130_fd_sc_hd__dfrtp_1 after 1 year
 
-Made by `make report` from the change records of the own checks in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC and commit 1bbc3d5, 2026-12-20 23:35 UTC and commit 1bbc3d5, 2026-12-20 23:38 UTC and commit 1bbc3d5, 2026-12-20 23:40 UTC and commit 1bbc3d5-dirty, 2026-12-20 23:42 UTC. Values and changes are in ps.
+Made by `make report` from the change records of the own checks in the run of commit 71a725c, 2026-12-20 23:58 UTC to 2026-12-21 00:04 UTC. Values and changes are in ps.
 
 | Arc | Point | Fresh | vth | vthmu | static | toggle | togglerec | Largest disagreement | Sign |
 |---|---|---|---|---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Made by `make report` from the change records of the own checks in the run of co
 
 ## sky130_fd_sc_hd__dfrtp_1 after 10 years
 
-Made by `make report` from the change records of the own checks in the run of commit 1bbc3d5, 2026-12-20 23:34 UTC and commit 1bbc3d5, 2026-12-20 23:36 UTC and commit 1bbc3d5, 2026-12-20 23:39 UTC and commit 1bbc3d5-dirty, 2026-12-20 23:41 UTC and commit 1bbc3d5-dirty, 2026-12-20 23:43 UTC. Values and changes are in ps.
+Made by `make report` from the change records of the own checks in the run of commit 71a725c, 2026-12-20 23:59 UTC to 2026-12-21 00:05 UTC. Values and changes are in ps.
 
 | Arc | Point | Fresh | vth | vthmu | static | toggle | togglerec | Largest disagreement | Sign |
 |---|---|---|---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@ The unseen points of a constraint table come from its written grid. A one-axis t
 
 ## tt_025C_1v80
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:06 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:57 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:06 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 17 points, 0 past their bound.
 
@@ -41,7 +41,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:07 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:57 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:07 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 20 points, 0 past their bound.
 
@@ -80,7 +80,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_vth_1y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:09 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:57 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:09 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -116,7 +116,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_vth_10y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:11 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:57 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:11 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -152,7 +152,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_vthmu_1y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:13 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:57 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:13 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -188,7 +188,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_vthmu_10y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:14 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:57 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:14 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -224,7 +224,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_static_1y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:16 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:57 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:16 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -260,7 +260,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_static_10y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:19 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:57 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:19 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -296,7 +296,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_toggle_1y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:22 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:58 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:22 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -332,7 +332,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_toggle_10y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:25 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:58 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:25 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -368,7 +368,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_togglerec_1y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:27 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:58 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:27 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -404,7 +404,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_100C_1v80_togglerec_10y
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:30 UTC wrote on the capacitance-only extraction.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:58 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:30 UTC wrote on the capacitance-only extraction.
 
 sky130_fd_sc_hd__dfrtp_1: 16 points, 0 past their bound.
 
@@ -440,7 +440,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## tt_025C_1v80 on the kit's plain SPICE
 
-Made by `make check` in the run of commit 1bbc3d5, 2026-12-20 23:33 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:32 UTC wrote on the kit's plain SPICE.
+Made by `make check` in the run of commit 71a725c, 2026-12-20 23:58 UTC, on the library that the study run of commit 7b632c0, 2026-12-20 23:32 UTC wrote on the kit's plain SPICE.
 
 sky130_fd_sc_hd__dfrtp_1: 12 points, 0 past their bound.
 
@@ -472,7 +472,7 @@ The study left these tables out of the library, since a refinement probe of each
 
 ## Fixed cases
 
-Made by `make check` in the run of commit 1bbc3d5-dirty, 2026-12-20 23:46 UTC. A review probe of the libraries at random off-grid slews found these arc-points past the bound. `tests/cases/probe_points.toml` keeps them, and each is searched as a gate point is. A case that misses stands in `signoff/pending`.
+Made by `make check` in the run of commit 71a725c, 2026-12-21 00:07 UTC. A review probe of the libraries at random off-grid slews found these arc-points past the bound. `tests/cases/probe_points.toml` keeps them, and each is searched as a gate point is. A case that misses stands in `signoff/pending`.
 
 | Corner | Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) | Result |
 |---|---|---|---|---|---|---|---|
