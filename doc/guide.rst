@@ -290,8 +290,8 @@ the written library lacks, or a pending list that can't be read.
 Check                       Bound
 ==========================  =================================================================
 Kit median of each          The median error against the kit's tables of setup, hold,
-constraint class            recovery, removal and min_pulse_width, each at most 25 %, on the
-                            extraction and on the plain SPICE
+constraint class            recovery, removal and min_pulse_width, each at most 25 %, in each
+                            fresh library on the extraction and on the plain SPICE
 Plain library left out      Where its delays and slews miss, its study record gives the
                             bound, and ``signoff/pending`` lists
                             ``plain:liberty:<corner>/present``
@@ -302,6 +302,11 @@ Pending list                Every row has a well-formed key and a reason, no key
 Unseen points               Each constraint table at its unseen points, searched directly,
                             within 5 % of the direct value or 2 ps, whichever is larger, and
                             3 ps for recovery and removal within 60 ps of zero
+Ageing change               Each aged library's change from its base library at its unseen
+                            points within 10 % of the direct change or 0.5 ps, whichever is
+                            larger, as the section Aged corners describes
+Direction                   Each shifted PMOS size drives less current aged, and CLK to Q is
+                            slower aged, as the section Aged corners describes
 Timed paths                 The arrival of each fixed path of the reset tree in ngspice
                             within 10 % of OpenSTA's path delay, at every corner
 ==========================  =================================================================

@@ -28,26 +28,27 @@ At every point the two searches ran their trials at the same skews, with the sam
 
 ## Searches of the CI sample
 
-Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study run of commit aeb4f69, 2026-12-20 20:37 UTC and commit aeb4f69, 2026-12-20 20:42 UTC and commit aeb4f69, 2026-12-20 20:49 UTC left for the libraries of the CI sample and their unseen points. A point is one searched point. For the other states it is one trial at the first state's limit, with the search that follows where the state fails there. Transients count every trial, the reference trial at 5 ns included. A doubling is one widening of a warm bracket whose end did not hold.
+Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study run of commit a1dbdc5, 2026-12-21 00:17 UTC and commit a1dbdc5, 2026-12-21 00:22 UTC and commit a1dbdc5, 2026-12-21 00:26 UTC and commit a1dbdc5, 2026-12-21 00:33 UTC left for the libraries of the CI sample and their unseen points. A point is one searched point. For the other states it is one trial at the first state's limit, with the search that follows where the state fails there. Transients count every trial, the reference trial at 5 ns included. A doubling is one widening of a warm bracket whose end did not hold.
 
 | Kind | Jobs | Points | Searches | Transients | Transients a point | Doublings |
 |---|---|---|---|---|---|---|
-| Table corners, first state | 17 | 50 | 50 | 868 | 17.4 | 0 |
-| Inner points, kept states | 28 | 107 | 107 | 1229 | 11.5 | 97 |
-| Other states at the table corners | 82 | 142 | 40 | 845 | 6.0 | 104 |
-| Unseen points, first state | 13 | 61 | 61 | 462 | 7.6 | 64 |
-| Other states at the unseen points | 67 | 197 | 32 | 856 | 4.3 | 102 |
+| Table corners, first state | 21 | 60 | 60 | 970 | 16.2 | 2 |
+| Inner points, kept states | 35 | 133 | 133 | 1471 | 11.1 | 125 |
+| Other states at the table corners | 102 | 172 | 46 | 1009 | 5.9 | 136 |
+| Unseen points, first state | 17 | 81 | 81 | 602 | 7.4 | 89 |
+| Other states at the unseen points | 87 | 257 | 42 | 1119 | 4.4 | 142 |
 
 A warm search may take 10 transients up to its pushout limit, the reference trial included, and 4 more for its pass-fail limit. A cold search may take 18 and 4.
 
 | Kind | Bracket | Searches | Transients a search to the pushout limit | Pass-fail transients a search | Doublings a search | Within budget |
 |---|---|---|---|---|---|---|
 | Table corners, first state | cold | 50 | 15.1 | 2.2 | 0.00 | yes |
-| Inner points, kept states | cold | 15 | 3.0 | 0.0 | 0.00 | yes |
-| Inner points, kept states | warm | 92 | 10.6 | 2.3 | 1.05 | no |
-| Other states at the table corners | warm | 40 | 11.2 | 2.9 | 2.60 | no |
-| Unseen points, first state | warm | 61 | 6.7 | 0.9 | 1.05 | yes |
-| Other states at the unseen points | warm | 32 | 12.1 | 2.4 | 3.19 | no |
+| Table corners, first state | warm | 10 | 9.5 | 0.7 | 0.20 | yes |
+| Inner points, kept states | cold | 20 | 3.0 | 0.0 | 0.00 | yes |
+| Inner points, kept states | warm | 113 | 10.6 | 1.9 | 1.11 | no |
+| Other states at the table corners | warm | 46 | 11.8 | 2.7 | 2.96 | no |
+| Unseen points, first state | warm | 81 | 6.7 | 0.7 | 1.10 | yes |
+| Other states at the unseen points | warm | 42 | 12.3 | 2.1 | 3.38 | no |
 
 ## CI budget
 
@@ -55,17 +56,18 @@ The CI runs on 2 cores and may take 45 minutes of wall time. Each cell at each c
 
 | Library | Cell | Characterisation, core-minutes | Budget | Unseen points, core-minutes | Budget | Within budget |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 9.9 | 15 | 4.0 | 5 | yes |
-| tt_100C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 7.5 | 15 | 1.8 | 5 | yes |
-| tt_025C_1v80 on the kit's plain SPICE | sky130_fd_sc_hd__dfrtp_1 | 9.9 | 15 | 1.8 | 5 | yes |
-| The CI sample | | 27.3 | | 7.6 | | |
+| tt_025C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 9.5 | 15 | 3.2 | 5 | yes |
+| tt_100C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 6.1 | 15 | 2.1 | 5 | yes |
+| tt_100C_1v80_vth_10y on the extraction | sky130_fd_sc_hd__dfrtp_1 | 5.1 | 15 | 2.2 | 5 | yes |
+| tt_025C_1v80 on the kit's plain SPICE | sky130_fd_sc_hd__dfrtp_1 | 9.8 | 15 | 2.0 | 5 | yes |
+| The CI sample | | 30.5 | | 9.5 | | |
 
 | CI stage | What it runs | Wall minutes |
 |---|---|---|
-| tests | `make test`, beside the sample build | 11.3 |
-| sample | `make sample`, the libraries above with their unseen points | 20.2 |
-| check | `make check`, the own checks with the timed paths | 1.7 |
-| signoff | `signoff run signoff/sample.toml` | 0.3 |
-| CI | the longer of tests and sample, then check and signoff | 22.2 |
+| tests | `make test`, beside the sample build | 10.3 |
+| sample | `make sample`, the libraries above with their unseen points | 23.1 |
+| check | `make check`, the own checks with the timed paths | 4.1 |
+| signoff | `signoff run` on `signoff/sample.toml` and `signoff/plain.toml` | 10.5 |
+| CI | the longer of tests and sample, then check and signoff | 37.7 |
 
-The CI stages took 22.2 minutes against a budget of 45, which is within it. The set-up before the first stage is left out. On 2 cores the sample's 34.9 core-minutes need at least 17.4 minutes of its 20.2.
+The CI stages took 37.7 minutes against a budget of 45, which is within it. The set-up before the first stage is left out. On 2 cores the sample's 40.0 core-minutes need at least 20.0 minutes of its 23.1.
