@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import project, unseen
+from . import characterise, project, unseen
 from .unseen import UnseenError, shown, table_key
 
 # The change bound: the larger of 10 % of the direct change and 0.5 ps
@@ -82,15 +82,9 @@ def worst(items, point=lambda item: item):
     return project.worst(items, lambda item: point(item).error, lambda item: point(item).bound)
 
 
-def point_slews(arc, point):
-    """The slews in ns of a point (i, j) of a searched arc."""
-    i, j = point
-    return (arc.index_1[i],) if j is None else (arc.index_1[i], arc.index_2[j])
-
-
 def by_slews(found):
     """{arc name: (arc, {slews: (value in s, state)})} of a search's results."""
-    return {arc.name: (arc, {point_slews(arc, point): result for point, result in by_point.items()})
+    return {arc.name: (arc, {characterise.slews_of(arc, point): result for point, result in by_point.items()})
             for arc, by_point in found}
 
 
@@ -118,7 +112,7 @@ def sort_tables(found, fresh_tables, fresh_out, fresh_name):
             missing[arc.name] = (f"{fresh_name} has no {arc.table} table of {arc.timing_type} {arc.related} "
                                  f"to {arc.pin}, and its record does not leave it out")
         else:
-            slews[arc.name] = sorted(point_slews(arc, point) for point in by_point)
+            slews[arc.name] = sorted(characterise.slews_of(arc, point) for point in by_point)
     return slews, skipped, missing
 
 

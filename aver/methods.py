@@ -2,7 +2,6 @@
 
 import json
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -159,16 +158,9 @@ def report(root, cells):
     """reports/method_difference.md as text, for the built cells."""
     root = Path(root)
     inputs = shift.read_inputs()
-    data = tomllib.loads(shift.INPUTS.read_text())
-
-    def assumed(variants):
-        names = sorted({name for variant in variants for name in shift.VARIANT_INPUTS[variant]
-                        if name in inputs.assumed})
-        return [f"{data[name]['description'].split(',')[0]} = {getattr(inputs, name):g}"
-                f"{' ' + data[name]['unit'] if data[name]['unit'] else ''}" for name in names]
-
-    every = set.intersection(*(set(assumed([variant])) for variant in shift.VARIANT_INPUTS))
-    extra = {variant: sorted(set(assumed([variant])) - every) for variant in shift.VARIANT_INPUTS}
+    assumed = {variant: set(shift.assumed_of(variant, inputs)) for variant in shift.VARIANT_INPUTS}
+    every = set.intersection(*assumed.values())
+    extra = {variant: sorted(names - every) for variant, names in assumed.items()}
     extra_text = "".join(f", and `{variant}` also on {' and '.join(names)}" for variant, names in extra.items()
                          if names)
     lines = ["# Method differences", "",

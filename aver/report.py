@@ -1,7 +1,6 @@
 """Reports of the last study"""
 
 import json
-import tomllib
 from pathlib import Path
 
 from . import compare, methods, paths, project, shift, unseen
@@ -233,13 +232,9 @@ def assumed_inputs(corner):
     """A sentence that names the assumed inputs that an aged corner's shift depends on,
     which every report of it must carry."""
     _, variant, _ = shift.aged_corner(corner)
-    inputs = shift.read_inputs()
-    data = tomllib.loads(shift.INPUTS.read_text())
-    used = [name for name in shift.VARIANT_INPUTS[variant] if name in inputs.assumed]
-    if not used:
+    names = shift.assumed_of(variant, shift.read_inputs())
+    if not names:
         return f"The shift of {corner} depends on no assumed input."
-    names = [f"{data[name]['description'].split(',')[0]} = {getattr(inputs, name):g}"
-             f"{' ' + data[name]['unit'] if data[name]['unit'] else ''}" for name in used]
     return (f"The shift of {corner} depends on inputs that no reference document gives for this kit and that "
             f"`inputs/ageing.toml` marks as assumed: {', '.join(names)}.")
 

@@ -356,6 +356,15 @@ def stress_table(subcircuit, variant, years, inputs, duties, exponent=None):
     return Table(subcircuit.name, variant, float(years), model, entries)
 
 
+def assumed_of(variant, inputs, path=INPUTS):
+    """Each assumed input that a variant's shift depends on, as its symbol and value, such
+    as "A = 0.04 V"."""
+    data = tomllib.loads(Path(path).read_text())
+    names = [name for name in VARIANT_INPUTS[variant] if name in inputs.assumed]
+    return [f"{data[name]['description'].split(',')[0]} = {getattr(inputs, name):g}"
+            f"{' ' + data[name]['unit'] if data[name]['unit'] else ''}" for name in names]
+
+
 def aged_corner(name):
     """(base corner, variant, years) of an aged corner's name such as tt_100C_1v80_vth_10y."""
     match = AGED.match(name)

@@ -289,3 +289,11 @@ def test_overwrite_delvto_fails_the_read_back(tmp_path):
     assert completed.returncode == 1
     assert "delvto reads back off fresh plus dvt" in completed.stdout
     assert "1 failed" in tail
+
+
+def test_each_variant_names_its_assumed_inputs(inputs):
+    for variant, expected in (("vth", ["A = 0.04 V"]), ("vthmu", ["A = 0.04 V", "M = 0.05"]),
+                              ("static", ["A = 0.04 V"]), ("togglerec", ["A = 0.04 V"])):
+        found = shift.assumed_of(variant, inputs)
+        print(f"  {variant}: {', '.join(found)}")
+        assert found == expected
