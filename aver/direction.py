@@ -5,17 +5,24 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import corners, netlist, project, shift, spice
+from . import corners, netlist, project, shift, spice, stress
 from .kit import KitLibrary, kit_tables
 from .liberty import LibertyError
+from .logic import Function, FunctionError
 
 DECK = "drive.sp"
 SENSES = ("smaller", "larger")
-DELAY = ("Q", "CLK", "rising_edge")
-# Arcs by variant: the static workload parks Q low, so no PMOS that pulls Q up is stressed, and the PMOS that
-# it does stress slow CLK to Q fall, as the second review's case 5 found
+# The clock to Q arc: the output it ends at, and the timing types of a clocked delay with the clock level that
+# each is active at
+OUTPUT = "Q"
+CLOCK_TYPES = {"rising_edge": 1, "falling_edge": 0}
+# Arcs by variant: dfrtp_1's static workload parks Q low, so no PMOS that pulls Q up is stressed, and the PMOS
+# that it does stress slow CLK to Q fall, as the second review's case 5 found. A static corner therefore takes
+# the clock to Q transition that ends at the level at which the cell's static workload parks Q, and every
+# other variant the rise.
 EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
-STATIC_TABLE = "cell_fall"
+PARKED = {0: "cell_fall", 1: "cell_rise"}
+STATIC = "static"
 TABLE = "cell_rise"
 FIRST_SLEW = 0.01e-9
 RUNS = Path("build") / "runs" / "direction"
@@ -56,11 +63,36 @@ class DeviceRow:
         return self.error is None and current_passes(self.fresh, self.aged)
 
 
+@dataclass(frozen=True)
+class ClockArc:
+    """A cell's clock to output delay arc: the output, the clock pin and its timing type,
+    rising_edge or falling_edge, as the Liberty tables are keyed."""
+
+    output: str
+    clock: str
+    timing_type: str
+
+    def key(self, kind):
+        """The kit_tables key of the arc's table kind, cell_rise or cell_fall."""
+        return self.output, self.clock, self.timing_type, kind
+
+    def name(self, kind=None):
+        """Such as "CLK_N to Q fall", or "CLK_N to Q" without a table kind."""
+        return f"{self.clock} to {self.output}" + ("" if kind is None else f" {EDGES.get(kind, kind)}")
+
+    @property
+    def edge(self):
+        return self.timing_type.replace("_", " ")
+
+
 @dataclass
 class DelayRow:
-    """CLK to Q rise or fall in s of the fresh and the aged library at the first slew in s and the first load in F."""
+    """The clock to Q rise or fall in s of the fresh and the aged library at the first slew
+    in s and the first load in F, with the clock pin and its timing type."""
 
     table: str = TABLE
+    clock: str | None = None
+    timing_type: str | None = None
     slew: float | None = None
     load: float | None = None
     fresh: float | None = None
@@ -217,64 +249,147 @@ def check_devices(root, corner_name, cell, source, folder):
     return rows, failed
 
 
-# CLK to Q
-def delay_table(corner):
-    """The CLK to Q table that an aged corner's direction check takes: cell_fall for a
-    static corner, cell_rise for every other."""
+# clock to Q
+def clock_arc(kit_cell, output=OUTPUT):
+    """The ClockArc of a cell to output, from a KitCell of the kit or of a written library:
+    the one related pin and timing type of its rising_edge or falling_edge timing groups
+    of output. A cell with no such group, or with more than one clock pin or edge, fails,
+    and so does one whose ff group clocks on another pin or the other edge."""
+    name = kit_cell.name
+    found = sorted({(related, group.timing_type) for group in kit_cell.timing
+                    if group.pin == output and group.timing_type in CLOCK_TYPES
+                    for related in group.related_pin.split()})
+    if not found:
+        raise DirectionError(f"{name} has no clocked arc to {output}: no timing group of {output} is "
+                             f"{' or '.join(CLOCK_TYPES)}")
+    if len(found) > 1:
+        arcs = ", ".join(f"{related} on the {kind.replace('_', ' ')}" for related, kind in found)
+        raise DirectionError(f"{name} has more than one clock pin or edge to {output}: {arcs}; the direction "
+                             f"check takes one")
+    arc = ClockArc(output, *found[0])
+    if kit_cell.ff is not None:
+        clocked_on = kit_cell.ff.clocked_on
+        try:
+            function = Function(clocked_on)
+            agrees = (function.pins() == [arc.clock]
+                      and function({arc.clock: CLOCK_TYPES[arc.timing_type]}) == 1
+                      and function({arc.clock: 1 - CLOCK_TYPES[arc.timing_type]}) == 0)
+        except FunctionError as error:
+            raise DirectionError(f"{name}: {error}") from error
+        if not agrees:
+            raise DirectionError(f"{name}: the ff group clocks on \"{clocked_on}\", but the timing group of "
+                                 f"{output} is related to {arc.clock} on the {arc.edge}")
+    return arc
+
+
+def parked_level(kit_cell, output=OUTPUT, workloads=stress.WORKLOADS):
+    """The level, 0 or 1, at which a cell's static workload in the file workloads parks
+    output; a workload that can't be read, or that names no level of output, fails."""
+    try:
+        workload = stress.read_workloads(kit_cell.name, stress.pins_of(kit_cell), workloads)[STATIC]
+    except stress.StressError as error:
+        raise DirectionError(str(error)) from error
+    if output not in workload.expected:
+        raise DirectionError(f"{workloads}: the {STATIC} workload of {kit_cell.name} names no level at which it "
+                             f"parks {output}; give one in its outputs, such as outputs = {{ {output} = 0 }}")
+    return workload.expected[output]
+
+
+def delay_table(corner, kit_cell, workloads=stress.WORKLOADS):
+    """The clock to Q table that an aged corner's direction check takes of a cell, a
+    KitCell: at a static corner the transition that ends at the level at which the
+    cell's static workload in the file workloads parks Q, cell_fall for 0 and cell_rise
+    for 1, and cell_rise at every other corner. A cell with no one clocked arc fails."""
     _, variant, _ = shift.aged_corner(corner)
-    return STATIC_TABLE if variant == "static" else TABLE
+    arc = clock_arc(kit_cell)
+    if variant != STATIC:
+        return TABLE
+    return PARKED[parked_level(kit_cell, arc.output, workloads)]
 
 
-def first_delay(library, cell, kind=TABLE):
-    """(slew in s, load in F, delay in s) of a cell's CLK to Q table kind, cell_rise or
-    cell_fall, in a library at the first index of each axis; a first slew other than
-    0.01 ns fails."""
+def written_library(library, cell):
+    """A written library that holds cell, as a KitLibrary; a missing or garbled one fails."""
     path = Path(library)
     if not path.is_file():
         raise DirectionError(f"{path} is missing")
     try:
         written = KitLibrary.load(path)
-        if cell not in written.cell_names:
-            raise DirectionError(f"{path} holds no {cell}")
+    except (LibertyError, OSError) as error:
+        raise DirectionError(f"{path}: {error}") from error
+    if cell not in written.cell_names:
+        raise DirectionError(f"{path} holds no {cell}")
+    return written
+
+
+def own_arc(written, cell):
+    """The ClockArc of a cell in a written library, a KitLibrary that holds it."""
+    try:
+        return clock_arc(written.cell(cell))
+    except (LibertyError, DirectionError) as error:
+        raise DirectionError(f"{written.path}: {error}") from error
+
+
+def library_arc(library, cell):
+    """The ClockArc of a cell in a written library's file."""
+    return own_arc(written_library(library, cell), cell)
+
+
+def first_delay(library, cell, kind=TABLE, arc=None):
+    """(slew in s, load in F, delay in s) of a cell's clock to Q table kind, cell_rise or
+    cell_fall, in a library at the first index of each axis; a first slew other than
+    0.01 ns fails. The arc is a ClockArc, by default that of the library's own cell."""
+    path = Path(library)
+    if kind not in EDGES:
+        raise DirectionError(f"no clock to Q table {kind!r}; the tables are {', '.join(EDGES)}")
+    written = written_library(path, cell)
+    if arc is None:
+        arc = own_arc(written, cell)
+    try:
         tables = kit_tables(written, cell).tables
     except (LibertyError, OSError) as error:
         raise DirectionError(f"{path}: {error}") from error
-    if kind not in EDGES:
-        raise DirectionError(f"no CLK to Q table {kind!r}; the tables are {', '.join(EDGES)}")
-    table = tables.get((*DELAY, kind))
+    table = tables.get(arc.key(kind))
     if table is None:
-        raise DirectionError(f"{path}: {cell} has no {kind} of Q related to CLK on the rising edge")
+        raise DirectionError(f"{path}: {cell} has no {kind} of {arc.output} related to {arc.clock} on the "
+                             f"{arc.edge}")
     if table.index_1 is None or table.index_2 is None:
-        raise DirectionError(f"{path}: the CLK to Q {EDGES[kind]} of {cell} is not a table of slew and load")
+        raise DirectionError(f"{path}: the {arc.name(kind)} of {cell} is not a table of slew and load")
     time = written.units.time.scale
     slew = float(table.index_1[0]) * time
     if not math.isclose(slew, FIRST_SLEW, rel_tol=1e-9):
-        raise DirectionError(f"{path}: the first slew of the CLK to Q {EDGES[kind]} of {cell} is {slew * 1e9:g} ns, "
+        raise DirectionError(f"{path}: the first slew of the {arc.name(kind)} of {cell} is {slew * 1e9:g} ns, "
                              f"not {FIRST_SLEW * 1e9:g} ns")
     load = float(table.index_2[0]) * written.units.capacitive_load.scale
     return slew, load, float(table.values[0, 0]) * time
 
 
-def delay_row(aged_library, fresh_library, cell, kind=TABLE):
-    """The CLK to Q table kind of a cell in an aged library and its base corner's library,
-    at 0.01 ns and the smallest load; a smallest load that differs between them fails."""
-    _, fresh_load, fresh = first_delay(fresh_library, cell, kind)
-    slew, load, aged = first_delay(aged_library, cell, kind)
+def delay_row(aged_library, fresh_library, cell, kind=TABLE, arc=None):
+    """The clock to Q table kind of a cell in an aged library and its base corner's
+    library, at 0.01 ns and the smallest load; a smallest load that differs between them
+    fails. The arc is a ClockArc, by default that of the fresh library's cell, on which
+    the aged library is then read too."""
+    if arc is None:
+        arc = library_arc(fresh_library, cell)
+    _, fresh_load, fresh = first_delay(fresh_library, cell, kind, arc)
+    slew, load, aged = first_delay(aged_library, cell, kind, arc)
     if not math.isclose(load, fresh_load, rel_tol=1e-9):
         raise DirectionError(f"the smallest load is {load * 1e15:g} fF aged and {fresh_load * 1e15:g} fF fresh")
-    return DelayRow(kind, slew, load, fresh, aged)
+    return DelayRow(kind, arc.clock, arc.timing_type, slew, load, fresh, aged)
 
 
-def check_delay(aged_library, fresh_library, cell, kind=TABLE):
+def check_delay(aged_library, fresh_library, cell, kind=TABLE, arc=None):
     """Print and return the delay row of a cell, with the count that failed."""
     try:
-        row = delay_row(aged_library, fresh_library, cell, kind)
+        if arc is None:
+            arc = library_arc(fresh_library, cell)
+        row = delay_row(aged_library, fresh_library, cell, kind, arc)
     except DirectionError as error:
-        row = DelayRow(kind, error=str(error))
+        row = DelayRow(kind, arc.clock if arc else None, arc.timing_type if arc else None, error=str(error))
+    name = arc.name(kind) if arc else f"clock to {OUTPUT} {EDGES.get(kind, kind)}"
     if row.error is not None:
-        print(f"  FAIL CLK to Q {EDGES.get(kind, kind)} can't be read: {row.error}", flush=True)
+        print(f"  FAIL {name} can't be read: {row.error}", flush=True)
     else:
-        print(f"  {'pass' if row.passed else 'FAIL'} CLK to Q {EDGES[kind]} at {row.slew * 1e9:g} ns and "
+        print(f"  {'pass' if row.passed else 'FAIL'} {name} at {row.slew * 1e9:g} ns and "
               f"{row.load * 1e15:g} fF: fresh {shown(row.fresh, 1e-12, 'ps')}, aged {shown(row.aged, 1e-12, 'ps')}"
               + ("" if row.passed else ", the aged delay is not larger"), flush=True)
     return row, 0 if row.passed else 1
@@ -311,13 +426,15 @@ def check_cell(root, corner, cell):
         record["devices_error"] = str(error)
         failed += 1
 
-    # Compare CLK to Q with the base corner's
+    # Compare clock to Q with the base corner's, on the kit cell's clock arc
     try:
-        kind = delay_table(corner)
+        kit_cell = KitLibrary.load(project.kit_path(corner)).cell(cell)
+        arc = clock_arc(kit_cell)
+        kind = delay_table(corner, kit_cell)
         fresh_library = project.library_path(root, project.base_corner(corner))
-        row, delay_failed = check_delay(project.library_path(root, corner), fresh_library, cell, kind)
+        row, delay_failed = check_delay(project.library_path(root, corner), fresh_library, cell, kind, arc)
     except Exception as error:
-        print(f"  FAIL CLK to Q can't be read: {error}", flush=True)
+        print(f"  FAIL clock to {OUTPUT} can't be read: {error}", flush=True)
         row, delay_failed = DelayRow(error=str(error)), 1
     record["delay"] = row_record(row)
     return record, failed + delay_failed
@@ -337,8 +454,9 @@ def run(root, selection):
     the count of its failures; fresh corners are left alone.
 
     Each shifted PMOS size must drive strictly less current aged than fresh, and the aged
-    library's CLK to Q rise, or fall at a static corner, at 0.01 ns and the smallest load
-    must be strictly slower than the base corner's. Each corner's rows go to
+    library's clock to Q rise, or at a static corner the transition to the level at which
+    the static workload parks Q, at 0.01 ns and the smallest load must be strictly slower
+    than the base corner's. Each corner's rows go to
     build/lib/<corner>.direction.json.
     """
     root = Path(root)

@@ -5,19 +5,18 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import project, shift
+from . import direction, project, shift
 from .kit import KitLibrary, kit_tables
 from .liberty import LibertyError
+from .logic import Function, FunctionError
 
 # Below this a change lies within the searches' resolution, so its sign is not counted
 SIGN_FLOOR = 0.5e-12
 
-# Delay arcs of the table: a name, and the key of its Liberty table
-DELAYS = (
-    ("CLK to Q rise", ("Q", "CLK", "rising_edge", "cell_rise")),
-    ("CLK to Q fall", ("Q", "CLK", "rising_edge", "cell_fall")),
-    ("RESET_B to Q fall", ("Q", "RESET_B", "clear", "cell_fall")),
-)
+# Delay arcs of the table: the clock's rise and fall, then each asynchronous pin's, clear before preset, with
+# the table of the level that each forces
+CLOCK_TABLES = ("cell_rise", "cell_fall")
+ASYNCHRONOUS = (("clear", "cell_fall"), ("preset", "cell_rise"))
 
 
 class MethodError(RuntimeError):
@@ -102,6 +101,37 @@ def constraint_rows(records, cell):
     return rows
 
 
+def delay_arcs(kit_cell):
+    """The delay arcs of a cell, a KitCell of the kit or of a written library, each a name
+    such as "CLK_N to Q rise" and the key of its Liberty table: the clock to Q rise and
+    fall on the clock pin and edge of the cell's clocked timing group, then each pin of
+    its ff group's clear to Q fall and each of its preset to Q rise."""
+    try:
+        clock = direction.clock_arc(kit_cell)
+    except direction.DirectionError as error:
+        raise MethodError(str(error)) from error
+    if kit_cell.ff is None:
+        raise MethodError(f"{kit_cell.name} has no ff group, which names its asynchronous pins")
+    arcs = [(clock.name(kind), clock.key(kind)) for kind in CLOCK_TABLES]
+    for timing_type, kind in ASYNCHRONOUS:
+        text = getattr(kit_cell.ff, timing_type)
+        try:
+            pins = Function(text).pins() if text else []
+        except FunctionError as error:
+            raise MethodError(f"{kit_cell.name}: {error}") from error
+        arcs += [(f"{pin} to {clock.output} {direction.EDGES[kind]}", (clock.output, pin, timing_type, kind))
+                 for pin in pins]
+    return tuple(arcs)
+
+
+def cell_arcs(library, cell):
+    """The delay arcs of a cell in a written library."""
+    try:
+        return delay_arcs(KitLibrary.load(library).cell(cell))
+    except (LibertyError, OSError, KeyError) as error:
+        raise MethodError(f"{library}: {error}") from error
+
+
 def first_value(library, cell, key):
     """A library table's value at its first grid point, in s, with that point in library units."""
     try:
@@ -115,14 +145,15 @@ def first_value(library, cell, key):
 
 
 def delay_rows(root, corners, cell):
-    """Rows of the delay arcs at the first point of each table, from the base library and
-    each variant's library, {variant: corner}."""
+    """Rows of the delay arcs of a cell, as its cell in the base library gives them, at the
+    first point of each table, from the base library and each variant's library,
+    {variant: corner}."""
     rows = []
     base = {project.base_corner(corner) for corner in corners.values()}
     if len(base) != 1:
         raise MethodError(f"the variants stand on more than one base corner: {sorted(base)}")
     fresh_library = project.library_path(root, base.pop())
-    for name, key in DELAYS:
+    for name, key in cell_arcs(fresh_library, cell):
         fresh, point = first_value(fresh_library, cell, key)
         changes = {}
         for variant, corner in corners.items():

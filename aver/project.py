@@ -33,10 +33,8 @@ AGED = {f"{AGED_BASE}_{variant}_{years}y": dataclasses.replace(CORNERS[AGED_BASE
 CORNERS = CORNERS | AGED
 
 # What the study builds so far, corner by corner, each aged corner after its base
-BUILT = {
-    "tt_025C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
-    "tt_100C_1v80": ["sky130_fd_sc_hd__dfrtp_1"],
-} | {corner: ["sky130_fd_sc_hd__dfrtp_1"] for corner in AGED}
+STUDY_CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__dfstp_4"]
+BUILT = {corner: list(STUDY_CELLS) for corner in CORNERS}
 
 # What the study builds on the kit's plain SPICE, for the plain check; all of it is in the CI sample
 PLAIN = {

@@ -10,12 +10,13 @@ import sys
 
 import pytest
 
-from aver import corners, direction, netlist, project, shift
-from aver.direction import DelayRow, DeviceRow, DirectionError, Instance
+from aver import corners, direction, netlist, project, shift, stress
+from aver.direction import ClockArc, DelayRow, DeviceRow, DirectionError, Instance
 
 from conftest import CASES, CELL, ROOT
 
 AGED = "tt_100C_1v80_vth_10y"
+STATIC = "tt_100C_1v80_static_10y"
 FRESH_LIBRARY = CASES / "direction_fresh.lib"
 AGED_LIBRARY = CASES / "direction_aged.lib"
 TEN_YEARS_SHIFT = 0.04
@@ -227,9 +228,9 @@ def test_a_run_on_no_library_fails_and_writes_its_record(tmp_path, monkeypatch, 
     assert "is missing" in record["cells"][CELL]["delay"]["error"]
 
 
-def test_a_static_corner_takes_clk_to_q_fall():
+def test_a_static_corner_takes_clk_to_q_fall(kit):
     for corner in project.AGED:
-        kind = direction.delay_table(corner)
+        kind = direction.delay_table(corner, kit.cell(CELL))
         print(f"  {corner}: {kind}")
         assert kind == ("cell_fall" if "_static_" in corner else "cell_rise")
     print("  the fall table is read in place of the rise table; the fixtures' fall is 0.297 ns in both, so it fails")
@@ -238,7 +239,7 @@ def test_a_static_corner_takes_clk_to_q_fall():
     assert not row.passed
     with pytest.raises(DirectionError, match="has no cell_fall"):
         direction.delay_row(AGED_LIBRARY, CASES / "direction_lacks_fall.lib", CELL, "cell_fall")
-    with pytest.raises(DirectionError, match="no CLK to Q table"):
+    with pytest.raises(DirectionError, match="no clock to Q table"):
         direction.first_delay(FRESH_LIBRARY, CELL, "rise_constraint")
 
 
@@ -258,3 +259,124 @@ def test_an_unshifted_pmos_is_not_judged_and_a_table_that_shifts_none_fails(extr
                         lambda cell, corner, root, source: dataclasses.replace(table, entries=tuple(none)))
     with pytest.raises(DirectionError, match="shifts no"):
         direction.check_devices(tmp_path, AGED, CELL, extracted, tmp_path)
+
+
+# the clock arc and the static corner's table of each cell
+FALLING = "sky130_fd_sc_hd__dfrtn_1"
+PRESET = "sky130_fd_sc_hd__dfstp_4"
+WORKLOAD = """
+[{cell}.static]
+period = "10 ns"
+cycles = 20
+clock = {{ pin = "{clock}", inactive = {inactive} }}
+data = {{ D = {data} }}
+asynchronous = {{ {asynchronous} = 1 }}
+{outputs}
+
+[{cell}.toggle]
+period = "10 ns"
+cycles = 20
+clock = {{ pin = "{clock}", inactive = {inactive}, duty = 0.5 }}
+data = {{ D = {{ start = 0, every = 2 }} }}
+asynchronous = {{ {asynchronous} = 1 }}
+"""
+# Each cell's clock, the clock's inactive level and its asynchronous pin
+PINS = {CELL: ("CLK", 0, "RESET_B"), FALLING: ("CLK_N", 1, "RESET_B"), PRESET: ("CLK", 0, "SET_B")}
+
+
+def workload_file(folder, cell, parked):
+    """A workload file of a cell whose static workload parks Q at parked, or names no output for None."""
+    clock, inactive, asynchronous = PINS[cell]
+    path = folder / f"workloads_{'none' if parked is None else parked}.toml"
+    path.write_text(WORKLOAD.format(cell=cell, clock=clock, inactive=inactive, asynchronous=asynchronous,
+                                    data=0 if parked is None else parked,
+                                    outputs="" if parked is None else f"outputs = {{ Q = {parked} }}"))
+    return path
+
+
+def library_variant(folder, name, *changes):
+    """The fresh fixture library with each (old, new) text change made, written to folder/name."""
+    text = FRESH_LIBRARY.read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+FALLING_EDGE = (('clocked_on : "CLK"', 'clocked_on : "!CLK_N"'), ('pin ("CLK")', 'pin ("CLK_N")'),
+                ('related_pin : "CLK"', 'related_pin : "CLK_N"'), ('"rising_edge"', '"falling_edge"'))
+
+
+@pytest.mark.parametrize("cell, clock, timing_type", [(CELL, "CLK", "rising_edge"),
+                                                      (FALLING, "CLK_N", "falling_edge"),
+                                                      (PRESET, "CLK", "rising_edge")])
+def test_each_cell_names_its_clock_and_its_static_table(kit, cell, clock, timing_type):
+    item = kit.cell(cell)
+    arc = direction.clock_arc(item)
+    kinds = {corner: direction.delay_table(corner, item) for corner in (STATIC, AGED, "tt_100C_1v80_toggle_1y")}
+    print(f"  {cell}: {arc.clock} on the {arc.edge}; {kinds}")
+    assert arc == ClockArc("Q", clock, timing_type)
+    assert arc.name("cell_fall") == f"{clock} to Q fall"
+    # Every static workload of inputs/workloads.toml parks Q at 0
+    assert kinds == {STATIC: "cell_fall", AGED: "cell_rise", "tt_100C_1v80_toggle_1y": "cell_rise"}
+
+
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_the_parked_level_picks_the_table(kit, tmp_path, order):
+    for cell in (FALLING, PRESET):
+        for parked in order:
+            path = workload_file(tmp_path, cell, parked)
+            kind = direction.delay_table(STATIC, kit.cell(cell), path)
+            print(f"  {cell} with Q parked at {parked}: {kind}")
+            assert kind == ("cell_rise" if parked else "cell_fall")
+            print("  and the other variants keep the rise")
+            assert direction.delay_table("tt_100C_1v80_togglerec_10y", kit.cell(cell), path) == "cell_rise"
+
+
+def test_a_static_workload_that_parks_no_output_fails(kit, tmp_path):
+    path = workload_file(tmp_path, FALLING, None)
+    print(f"  {FALLING}'s static workload names no outputs")
+    with pytest.raises(DirectionError, match="names no level at which it parks Q"):
+        direction.delay_table(STATIC, kit.cell(FALLING), path)
+    print("  a corner that reads no workload doesn't need it")
+    assert direction.delay_table(AGED, kit.cell(FALLING), path) == "cell_rise"
+    print("  a file with no workload of the cell fails too")
+    with pytest.raises(DirectionError, match="no workloads of"):
+        direction.delay_table(STATIC, kit.cell(PRESET), path)
+    assert stress.read_workloads(FALLING, stress.pins_of(kit.cell(FALLING)), path)["static"].expected == {}
+
+
+def test_a_falling_edge_library_is_read_and_printed_on_its_clock(tmp_path, capsys):
+    fresh = library_variant(tmp_path, "fresh.lib", *FALLING_EDGE)
+    aged = tmp_path / "aged.lib"
+    aged.write_text(fresh.read_text().replace('values("0.297, 0.618"', 'values("0.31, 0.618"'))
+    arc = direction.library_arc(fresh, CELL)
+    print(f"  {arc}")
+    assert arc == ClockArc("Q", "CLK_N", "falling_edge")
+    row, failed = direction.check_delay(aged, fresh, CELL, "cell_fall")
+    printed = capsys.readouterr().out
+    assert (row.clock, row.timing_type, failed) == ("CLK_N", "falling_edge", 0)
+    assert row.aged == pytest.approx(0.31e-9) and "pass CLK_N to Q fall at 0.01 ns" in printed
+    print("  the rising CLK fixture read on the falling arc fails, and names it")
+    row, failed = direction.check_delay(AGED_LIBRARY, FRESH_LIBRARY, CELL, "cell_fall", arc)
+    printed = capsys.readouterr().out
+    assert failed == 1 and "FAIL CLK_N to Q fall can't be read" in printed
+    assert "has no cell_fall of Q related to CLK_N on the falling edge" in row.error
+
+
+@pytest.mark.parametrize("name, changes, message", [
+    ("no_clocked_arc.lib", [('"rising_edge"', '"combinational"')], "has no clocked arc to Q"),
+    ("two_clocks.lib", [('related_pin : "CLK"', 'related_pin : "CLK CLK2"')], "more than one clock pin"),
+    ("other_edge.lib", [('clocked_on : "CLK"', 'clocked_on : "!CLK"')], "clocks on \"!CLK\""),
+])
+def test_a_cell_without_one_clocked_arc_fails(tmp_path, name, changes, message):
+    path = library_variant(tmp_path, name, *changes)
+    print(f"  {name}")
+    with pytest.raises(DirectionError, match=message):
+        direction.library_arc(path, CELL)
+    with pytest.raises(DirectionError, match=message):
+        direction.delay_row(AGED_LIBRARY, path, CELL)
+    row, failed = direction.check_delay(AGED_LIBRARY, path, CELL)
+    assert failed == 1 and message.replace("\\", "") in row.error

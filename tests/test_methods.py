@@ -1,11 +1,15 @@
 """Method-difference table"""
 
 import math
+import shutil
 
 import pytest
 
 from aver import methods, project
+from aver.kit import kit_tables
 from aver.methods import MethodError, Row
+
+from conftest import CASES
 
 PS = 1e-12
 CELL = "sky130_fd_sc_hd__dfrtp_1"
@@ -108,3 +112,40 @@ def test_runs_are_named_once_per_commit():
     assert methods.runs_named(runs[:1]) == "the run of commit 1bbc3d5, 2026-12-20 23:40 UTC"
     mixed = runs[:1] + ["commit 7b632c0, 2026-12-20 23:03 UTC"]
     assert methods.runs_named(mixed) == "the runs of " + " and ".join(mixed)
+
+
+@pytest.mark.parametrize("cell, arcs", [
+    (CELL, [("CLK to Q rise", ("Q", "CLK", "rising_edge", "cell_rise")),
+            ("CLK to Q fall", ("Q", "CLK", "rising_edge", "cell_fall")),
+            ("RESET_B to Q fall", ("Q", "RESET_B", "clear", "cell_fall"))]),
+    ("sky130_fd_sc_hd__dfrtn_1", [("CLK_N to Q rise", ("Q", "CLK_N", "falling_edge", "cell_rise")),
+                                  ("CLK_N to Q fall", ("Q", "CLK_N", "falling_edge", "cell_fall")),
+                                  ("RESET_B to Q fall", ("Q", "RESET_B", "clear", "cell_fall"))]),
+    ("sky130_fd_sc_hd__dfstp_4", [("CLK to Q rise", ("Q", "CLK", "rising_edge", "cell_rise")),
+                                  ("CLK to Q fall", ("Q", "CLK", "rising_edge", "cell_fall")),
+                                  ("SET_B to Q rise", ("Q", "SET_B", "preset", "cell_rise"))]),
+])
+def test_the_delay_arcs_of_each_cell(kit, cell, arcs):
+    found = methods.delay_arcs(kit.cell(cell))
+    print(f"  {cell}: {', '.join(name for name, _ in found)}")
+    assert list(found) == arcs
+    print("  every arc has its table in the kit")
+    tables = kit_tables(kit, cell).tables
+    assert all(key in tables for _, key in found)
+
+
+def test_a_base_library_without_an_arc_fails_rather_than_drops_its_row(tmp_path):
+    # The direction fixture's dfrtp_1 has CLK to Q but no RESET_B to Q; its ff group still clears on RESET_B
+    corners = methods.variants_at(10)
+    for corner in (project.AGED_BASE, *corners.values()):
+        path = project.library_path(tmp_path, corner)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / "direction_fresh.lib", path)
+    print(f"  {', '.join(name for name, _ in methods.cell_arcs(CASES / 'direction_fresh.lib', CELL))}")
+    with pytest.raises(MethodError, match="has no cell_fall of Q related to RESET_B"):
+        methods.delay_rows(tmp_path, corners, CELL)
+    print("  a cell with no clocked arc fails")
+    unclocked = tmp_path / "unclocked.lib"
+    unclocked.write_text((CASES / "direction_fresh.lib").read_text().replace('"rising_edge"', '"combinational"'))
+    with pytest.raises(MethodError, match="has no clocked arc to Q"):
+        methods.cell_arcs(unclocked, CELL)

@@ -1,9 +1,9 @@
-"""Workloads, stress duties and the stress analysis of dfrtp_1"""
+"""Workloads and stress duties, with the stress analysis of dfrtp_1"""
 
 import numpy as np
 import pytest
 
-from aver import netlist, shift, stress
+from aver import netlist, project, shift, spice, stress
 from aver.stress import StressError
 
 from conftest import CASES, CELL
@@ -11,6 +11,8 @@ from conftest import CASES, CELL
 VDD = 1.8
 THRESHOLD = VDD / 2
 LATER_CELLS = ("sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__dfbbp_1", "sky130_fd_sc_hd__sdfrtp_1")
+FALLING = "sky130_fd_sc_hd__dfrtn_1"
+PRESET = "sky130_fd_sc_hd__dfstp_4"
 
 
 @pytest.fixture(scope="module")
@@ -30,6 +32,15 @@ def analysed(pins, extracted, tmp_path_factory):
     return root, stress.analyse(root, CELL, extracted, pins, "a test run")
 
 
+@pytest.fixture(scope="module")
+def new_workloads(kit):
+    found = {}
+    for cell in (FALLING, PRESET):
+        print(f"reading the workloads of {cell} in inputs/workloads.toml")
+        found[cell] = stress.read_workloads(cell, stress.pins_of(kit.cell(cell)))
+    return found
+
+
 def crossings(points, level):
     """Times at which a PWL waveform passes a level, with the direction of each pass."""
     found = []
@@ -37,6 +48,11 @@ def crossings(points, level):
         if (v0 - level) * (v1 - level) < 0:
             found.append((t0 + (level - v0) / (v1 - v0) * (t1 - t0), "rise" if v1 > v0 else "fall"))
     return found
+
+
+def level_at(points, times):
+    """A PWL waveform's volts at the given times; past its last point it holds that point's level."""
+    return np.interp(times, [time for time, _ in points], [volts for _, volts in points])
 
 
 def clock_pmos(subcircuit):
@@ -116,6 +132,96 @@ def test_a_wrong_workload_fails(pins, case, message):
         stress.read_workloads(CELL, pins, CASES / case)
     print(f"  {raised.value}")
     assert "\n" not in str(raised.value)
+
+
+# dfrtn_1 and dfstp_4
+def test_the_static_workload_of_dfrtn_1_parks_clk_n_high(kit, new_workloads):
+    static = new_workloads[FALLING]["static"]
+    print(f"  the kit clocks {FALLING} on {kit.cell(FALLING).ff.clocked_on}; the static workload holds "
+          f"{static.clock} at {static.inactive}")
+    assert kit.cell(FALLING).ff.clocked_on == "!CLK_N"
+    assert (static.clock, static.inactive, static.duty) == ("CLK_N", 1, None)
+    assert static.pins == {"D": stress.Pattern(0), "RESET_B": stress.Pattern(1)} and static.expected == {"Q": 0}
+
+    # Check the lead-in pulse
+    points = stress.pin_points(static, VDD)["CLK_N"]
+    clock = crossings(points, THRESHOLD)
+    print(f"  CLK_N passes {THRESHOLD} V at {[(f'{time * 1e9:g} ns', way) for time, way in clock]}")
+    assert [way for _, way in clock] == ["fall", "rise"]
+    assert [time for time, _ in clock] == pytest.approx([2.5e-9, 5e-9], abs=1e-15)
+
+    # Check every cycle of the duty
+    for cycle in range(1, static.cycles + 1):
+        times = np.linspace(cycle * static.period, (cycle + 1) * static.period, 101)
+        assert np.all(level_at(points, times) == VDD), f"CLK_N leaves VDD in cycle {cycle}"
+    print(f"  CLK_N stays at {VDD} V over cycles 1 to {static.cycles}")
+
+
+def test_the_toggle_workload_of_dfrtn_1_ends_each_cycle_low(new_workloads):
+    toggle = new_workloads[FALLING]["toggle"]
+    assert (toggle.clock, toggle.inactive, toggle.duty) == ("CLK_N", 1, 0.5)
+    points = stress.pin_points(toggle, VDD)
+
+    # Check that each cycle falls to 0 and ends there
+    # Sample a whole ramp clear of each edge, since the PWL times carry rounding
+    period = toggle.period
+    for cycle in range(toggle.cycles + 1):
+        inactive = np.linspace(cycle * period + stress.EDGE, (cycle + 0.5) * period - stress.EDGE, 51)
+        active = np.linspace((cycle + 0.5) * period + stress.EDGE, (cycle + 1) * period - stress.EDGE, 51)
+        assert np.all(level_at(points["CLK_N"], inactive) == VDD), f"CLK_N is not high early in cycle {cycle}"
+        assert np.all(level_at(points["CLK_N"], active) == 0), f"CLK_N is not low late in cycle {cycle}"
+    clock = crossings(points["CLK_N"], THRESHOLD)
+    print(f"  CLK_N passes {THRESHOLD} V {len(clock)} times, first {clock[0][1]}ing at {clock[0][0] * 1e9:g} ns")
+    assert [way for _, way in clock] == ["fall", "rise"] * (toggle.cycles + 1)
+
+    # Check that D moves away from both clock edges
+    data = [time for time, _ in crossings(points["D"], THRESHOLD)]
+    gap = min(abs(moved - edge) for moved in data for edge, _ in clock)
+    print(f"  D moves {len(data)} times, at least {gap * 1e9:g} ns from a CLK_N edge")
+    assert len(data) == 10 and gap == pytest.approx(period / 4, abs=1e-15)
+
+
+def test_the_workloads_of_dfstp_4_hold_set_b_high(kit, new_workloads):
+    print(f"  the kit presets {PRESET} on {kit.cell(PRESET).ff.preset}")
+    assert kit.cell(PRESET).ff.preset == "!SET_B"
+    for name, workload in new_workloads[PRESET].items():
+        points = stress.pin_points(workload, VDD)["SET_B"]
+        print(f"  {name}: clock {workload.clock} inactive at {workload.inactive}, duty {workload.duty}, "
+              f"SET_B {workload.pins['SET_B']}, PWL points {points}")
+        assert (workload.clock, workload.inactive) == ("CLK", 0)
+        assert workload.pins["SET_B"] == stress.Pattern(1) and points == [(0.0, VDD)]
+    assert new_workloads[PRESET]["static"].expected == {"Q": 0}
+    assert new_workloads[PRESET]["toggle"].pins["D"] == stress.Pattern(0, 2)
+
+
+def test_a_dfstp_4_workload_with_a_reset_fails(kit, tmp_path):
+    path = tmp_path / "workloads.toml"
+    path.write_text("".join(f"""[{PRESET}.{name}]
+period = "10 ns"
+cycles = 20
+clock = {{ pin = "CLK", inactive = 0{duty} }}
+data = {{ D = 0 }}
+asynchronous = {{ RESET_B = 1 }}
+""" for name, duty in (("static", ""), ("toggle", ", duty = 0.5"))))
+    print(f"  reading a {PRESET} workload that holds RESET_B, as dfrtp_1's does")
+    with pytest.raises(StressError, match=rf"{PRESET}.static: {PRESET} has no input pin RESET_B") as raised:
+        stress.read_workloads(PRESET, stress.pins_of(kit.cell(PRESET)), path)
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("cell, clock, asynchronous", [(FALLING, "clk_n", "reset_b"), (PRESET, "clk", "set_b")])
+def test_the_deck_drives_each_new_cells_pins(kit, new_workloads, cell, clock, asynchronous):
+    source = spice.kit_root() / project.KIT_SPICE
+    subcircuit = netlist.read(source, cell)
+    static = new_workloads[cell]["static"]
+    deck, nodes = stress.stress_deck(static, subcircuit, source)
+    print(f"  {cell}: {len(deck.splitlines())} deck lines, {len(nodes)} saved nodes")
+    for pin in (clock, asynchronous, "d"):
+        assert f"v{pin} {pin} 0 pwl(0 0 1 0)" in deck.splitlines()
+        assert f"alter @v{pin}[pwl] = pwl_{pin}" in deck.splitlines()
+    assert f"let pwl_{clock}[1] = {spice.number(static.inactive * VDD)}" in deck.splitlines()
+    assert f"let pwl_{asynchronous}[1] = {spice.number(VDD)}" in deck.splitlines()
+    assert nodes["Q"] == "q" and f"xdut {' '.join(port.lower() for port in subcircuit.ports)} {cell}" in deck
 
 
 # duty
