@@ -1,17 +1,19 @@
 """Arc plan, side states and the screen"""
 
 import dataclasses
+import re
 
 import pytest
 
 from aver import measure, spice
-from aver.characterise import CharacteriseError, carried_states, corner_estimate, largest, plan_of, when_state
-from aver.flop import Flop
-from aver.kit import KitLibrary
-from aver.plan import Arc, Cell, PlanError, TimingGroup, plan_cell, preamble
-from aver.stimulus import start_lines
+from aver.characterise import (CellResult, CharacteriseError, carried_states, cell_model, corner_estimate, largest,
+                               plan_of, when_state)
+from aver.flop import Flop, FlopError
+from aver.kit import TABLE_KINDS, KitLibrary
+from aver.plan import Arc, Cell, Event, PlanError, TimingGroup, plan_cell, preamble
+from aver.stimulus import pin_vector, start_lines, stimulus_lines
 
-from conftest import CASES, CELL
+from conftest import CASES, CELL, FALLING_CELL, PRESET_CELL
 
 GRID_3 = ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
 GRID_7 = ((0.01, 1.5), (0.0005, 0.17))
@@ -215,3 +217,259 @@ def test_start_lines_of_each_history():
 def test_a_missing_or_garbled_node_file_fails(text, history):
     with pytest.raises(ValueError):
         start_lines(text, "Q", history)
+
+
+NEW_CELLS = (FALLING_CELL, PRESET_CELL)
+TRANSITION_OF = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+
+
+def new_arcs(kit, name):
+    return {arc.name: arc for arc in plan_cell(plan_of(kit.cell(name)))}
+
+
+def planned_tables(arcs):
+    """{(pin, related pin, timing type, table kind): (index_1, index_2, pushout limit)} of every
+    table that the arcs give; a delay arc gives its transition table as well."""
+    tables = {}
+    for arc in arcs:
+        kinds = [arc.table, TRANSITION_OF[arc.table]] if arc.kind == "delay" else [arc.table]
+        for kind in kinds:
+            key = (arc.pin, arc.related, arc.timing_type, kind)
+            assert key not in tables, f"two arcs give {key}"
+            tables[key] = (tuple(float(value) for value in arc.index_1),
+                           tuple(float(value) for value in arc.index_2), arc.degrade)
+    return tables
+
+
+def kit_groups(kit_cell):
+    """The same view of every table in the kit cell's timing groups."""
+    tables = {}
+    for group in kit_cell.timing:
+        degrade = None if group.violation_delay_degrade_pct is None else group.violation_delay_degrade_pct / 100
+        for kind, grid in group.tables.items():
+            key = (group.pin, group.related_pin, group.timing_type, kind)
+            assert key not in tables, f"the kit gives {key} twice"
+            index_2 = () if grid.index_2 is None else tuple(float(value) for value in grid.index_2)
+            tables[key] = (tuple(float(value) for value in grid.index_1), index_2, degrade)
+    return tables
+
+
+@pytest.mark.parametrize("name", NEW_CELLS)
+def test_the_plan_holds_every_kit_table_on_its_grid(kit, name):
+    kit_cell = kit.cell(name)
+    arcs = plan_cell(plan_of(kit_cell))
+    print(f"{name}: {len(arcs)} arcs against {len(kit_cell.timing)} kit timing groups")
+    planned, wanted = planned_tables(arcs), kit_groups(kit_cell)
+    assert {kind for *_, kind in wanted} == set(TABLE_KINDS)
+
+    # Compare both ways
+    missing = sorted(set(wanted) - set(planned))
+    extra = sorted(set(planned) - set(wanted))
+    moved = sorted(key for key in set(wanted) & set(planned) if wanted[key] != planned[key])
+    for label, keys in (("missing from the plan", missing), ("not in the kit", extra), ("off the kit's grid", moved)):
+        for key in keys:
+            print(f"  {label}: {key}")
+    print(f"  {len(wanted)} kit tables, {len(planned)} planned")
+    assert not missing and not extra and not moved
+    assert len({arc.name for arc in arcs}) == len(arcs)
+
+
+def pwl_points(lines, pin):
+    """The (time, level) points of one pin's PWL vector in a trial's stimulus lines."""
+    vector = re.escape(pin_vector(pin))
+    entries = dict(re.findall(rf"^let {vector}\[(\d+)\] = (.+)$", lines, re.MULTILINE))
+    values = [entries[str(index)] for index in range(len(entries))]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_dfrtn_arcs_are_on_the_fall_of_clk_n(kit):
+    arcs = new_arcs(kit, FALLING_CELL)
+    fall = Event("CLK_N", 0, "anchor", "related")
+    print("CLK_N to Q switches Q both ways on the fall of CLK_N")
+    for table in ("cell_rise", "cell_fall"):
+        arc = arcs[f"delay_CLK_N_Q_{table}"]
+        assert arc.timing_type == "falling_edge"
+        assert arc.events == (fall,)
+
+    print("setup and hold of D lie before and after that fall")
+    for kind, place in (("setup", "before"), ("hold", "after")):
+        for table, level in (("rise_constraint", 1), ("fall_constraint", 0)):
+            arc = arcs[f"{kind}_CLK_N_D_{table}"]
+            assert arc.timing_type == f"{kind}_falling"
+            assert arc.events == (Event("D", level, place, "constrained"), fall)
+
+    print("recovery and removal release RESET_B with a rise before and after it")
+    for kind, place in (("recovery", "before"), ("removal", "after")):
+        arc = arcs[f"{kind}_CLK_N_RESET_B_rise_constraint"]
+        assert arc.timing_type == f"{kind}_falling"
+        assert arc.events == (Event("RESET_B", 1, place, "constrained"), fall)
+        assert all(dict(state.levels)["RESET_B"] == 0 for state in arc.states)
+
+    print("every clocked arc starts with CLK_N high")
+    clocked = [arc for arc in arcs.values() if fall in arc.events]
+    assert len(clocked) == 8
+    assert all(dict(state.levels)["CLK_N"] == 1 for arc in clocked for state in arc.states)
+
+    print("the high pulse of CLK_N ends on its fall, the low pulse starts on it")
+    high, low = arcs["pulse_CLK_N_CLK_N_rise_constraint"], arcs["pulse_CLK_N_CLK_N_fall_constraint"]
+    assert high.timing_type == low.timing_type == "min_pulse_width"
+    assert high.events == (Event("CLK_N", 1, "before", "constrained"), Event("CLK_N", 0, "anchor", "constrained"))
+    assert low.events == (Event("CLK_N", 0, "anchor", "constrained"), Event("CLK_N", 1, "after", "constrained"))
+
+    print("the pulse width of RESET_B is on its low level only")
+    reset = arcs["pulse_RESET_B_RESET_B_fall_constraint"]
+    assert reset.timing_type == "min_pulse_width"
+    assert reset.events == (Event("RESET_B", 0, "anchor", "constrained"),
+                            Event("RESET_B", 1, "after", "constrained"))
+    assert "pulse_RESET_B_RESET_B_rise_constraint" not in arcs
+
+
+def test_dfrtn_stimuli_clock_on_the_fall_of_clk_n(kit):
+    cell = plan_of(kit.cell(FALLING_CELL))
+    arcs = plan_cell(cell)
+    high, low = spice.number(1.8), spice.number(0)
+    falling = [("0", high), ("anchor - ramp_related / 2", high), ("anchor + ramp_related / 2", low)]
+    clocked = [arc for arc in arcs if arc.related == "CLK_N" and arc.kind != "pulse"]
+    print(f"CLK_N falls at the anchor in every trial of {len(clocked)} arcs")
+    assert len(clocked) == 8
+    for arc in clocked:
+        for state in arc.states:
+            assert pwl_points(stimulus_lines(cell, arc, state, 1.8), "CLK_N") == falling, arc.name
+
+    print("a clocked preamble loads its value with a low pulse of CLK_N and leaves CLK_N high")
+    arc = next(arc for arc in arcs if arc.name == "delay_CLK_N_Q_cell_rise")
+    state = next(state for state in arc.states if state.history == "clocked")
+    start, moves, _ = preamble(cell, state)
+    assert start["CLK_N"] == 1
+    assert [(pin, level) for _, pin, level in moves if pin == "CLK_N"] == [("CLK_N", 0), ("CLK_N", 1)]
+
+
+def test_dfstp_presets_on_a_low_set_b(kit):
+    arcs = new_arcs(kit, PRESET_CELL)
+    print("SET_B to Q is a preset group that only raises Q")
+    arc = arcs["delay_SET_B_Q_cell_rise"]
+    assert arc.timing_type == "preset"
+    assert arc.events == (Event("SET_B", 0, "anchor", "related"),)
+    assert arc.states and all((state.start, state.expected) == (0, 1) for state in arc.states)
+    assert all(dict(state.levels)["SET_B"] == 1 for state in arc.states)
+    assert "delay_SET_B_Q_cell_fall" not in arcs
+
+    print("recovery and removal release SET_B with a rise before and after the rise of CLK")
+    clock = Event("CLK", 1, "anchor", "related")
+    for kind, place, expected in (("recovery", "before", 0), ("removal", "after", 1)):
+        arc = arcs[f"{kind}_CLK_SET_B_rise_constraint"]
+        assert arc.timing_type == f"{kind}_rising"
+        assert arc.events == (Event("SET_B", 1, place, "constrained"), clock)
+        assert arc.states
+        for state in arc.states:
+            assert dict(state.levels)["SET_B"] == 0 and dict(state.levels)["CLK"] == 0
+            assert (state.stored, state.expected) == (1, expected)
+        assert f"{kind}_CLK_SET_B_fall_constraint" not in arcs
+
+    print("the pulse width of SET_B is on its low level only")
+    arc = arcs["pulse_SET_B_SET_B_fall_constraint"]
+    assert arc.timing_type == "min_pulse_width"
+    assert arc.events == (Event("SET_B", 0, "anchor", "constrained"), Event("SET_B", 1, "after", "constrained"))
+    assert arc.states and all((state.start, state.expected) == (0, 1) for state in arc.states)
+    assert "pulse_SET_B_SET_B_rise_constraint" not in arcs
+
+
+def test_dfstp_takes_the_larger_load_grid(kit):
+    largest_load = {name: max(arc.index_2[-1] for arc in new_arcs(kit, name).values() if arc.kind == "delay")
+                    for name in (CELL, PRESET_CELL)}
+    print(f"largest load {largest_load[PRESET_CELL]} pF against {largest_load[CELL]} pF of {CELL}")
+    assert largest_load[PRESET_CELL] > 3 * largest_load[CELL]
+
+
+@pytest.mark.parametrize("name", NEW_CELLS)
+def test_every_preamble_of_a_new_cell_reaches_its_state(kit, name):
+    cell = plan_of(kit.cell(name))
+    count = 0
+    for arc in plan_cell(cell):
+        for state in arc.states:
+            _, _, ready = preamble(cell, state)
+            assert ready > 0
+            count += 1
+    print(f"the ff model confirms {count} preambles of {name}")
+
+
+def regrouped(kit_cell, timing_type, related_pin, change):
+    """A copy of a kit cell with change applied to its one timing group of timing_type on related_pin."""
+    found = [group for group in kit_cell.timing if (group.timing_type, group.related_pin) == (timing_type, related_pin)]
+    assert len(found) == 1, f"{kit_cell.name} has {len(found)} {timing_type} groups on {related_pin}"
+    pins = {name: dataclasses.replace(pin, timing=[change(group) if group is found[0] else group
+                                                   for group in pin.timing])
+            for name, pin in kit_cell.pins.items()}
+    return dataclasses.replace(kit_cell, pins=pins)
+
+
+def swapped_table(timing_type, related_pin, old, new):
+    """A garble that gives one timing group's old table the kind new."""
+    def garble(kit_cell):
+        def change(group):
+            assert old in group.tables
+            return dataclasses.replace(group, tables={new if kind == old else kind: grid
+                                                      for kind, grid in group.tables.items()})
+        return regrouped(kit_cell, timing_type, related_pin, change)
+    return garble
+
+
+def without_pushout_limit(kit_cell):
+    return regrouped(kit_cell, "hold_falling", "CLK_N",
+                     lambda group: dataclasses.replace(group, violation_delay_degrade_pct=None))
+
+
+def clocked_on(text):
+    return lambda kit_cell: dataclasses.replace(kit_cell, ff=dataclasses.replace(kit_cell.ff, clocked_on=text))
+
+
+GARBLED = {
+    "a recovery table that does not release SET_B": (
+        PRESET_CELL, swapped_table("recovery_rising", "CLK", "rise_constraint", "fall_constraint"),
+        PlanError, "does not release"),
+    "a high pulse width of SET_B, which never presets": (
+        PRESET_CELL, swapped_table("min_pulse_width", "SET_B", "fall_constraint", "rise_constraint"),
+        PlanError, "no state"),
+    "a hold group without its pushout limit": (
+        FALLING_CELL, without_pushout_limit, PlanError, "violation_delay_degrade_pct"),
+    "a clock that names no pin": (FALLING_CELL, clocked_on("!CLKN"), PlanError, "CLK_N"),
+    "an ff group without clocked_on": (FALLING_CELL, clocked_on(""), FlopError, "clocked_on"),
+    "no ff group": (FALLING_CELL, lambda kit_cell: dataclasses.replace(kit_cell, ff=None),
+                    CharacteriseError, "no ff group"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_a_garbled_new_cell_fails_the_plan(kit, case):
+    name, garble, error, message = GARBLED[case]
+    print(f"{name} with {case}")
+    with pytest.raises(error, match=message):
+        plan_cell(plan_of(garble(kit.cell(name))))
+
+
+def made_up_result(kit_cell):
+    """A result of the cell's plan with a made-up value in every table."""
+    cell = plan_of(kit_cell)
+    result = CellResult(kit_cell.name, "tt_025C_1v80")
+    for arc in plan_cell(cell):
+        result.grids[arc.name] = (arc.index_1, arc.index_2)
+        if arc.kind == "delay":
+            result.delays[arc.name] = {point: (100e-12, 50e-12, "state") for point in arc.points()}
+        else:
+            result.constraints[arc.name] = {point: (10e-12, "state", False) for point in arc.points()}
+    result.capacitance = {pin: (1e-15, 1e-15) for pin in cell.inputs}
+    result.leakage = {when: 1e-12 for when in kit_cell.leakage_when}
+    return result
+
+
+def test_a_group_of_an_unknown_timing_type_is_never_written(kit):
+    kit_cell = kit.cell(FALLING_CELL)
+    print(f"{FALLING_CELL} writes every kit group from a full result")
+    model = cell_model(kit, kit_cell, made_up_result(kit_cell))
+    assert sum(len(pin.timing) for pin in model.pins) == len(kit_cell.timing)
+
+    print("with recovery_falling misspelt, writing the cell fails")
+    garbled = regrouped(kit_cell, "recovery_falling", "CLK_N",
+                        lambda group: dataclasses.replace(group, timing_type="recovery_faling"))
+    with pytest.raises(CharacteriseError, match="recovery_faling"):
+        cell_model(kit, garbled, made_up_result(garbled))
