@@ -308,7 +308,10 @@ def plan_cell(cell):
             tables = CONSTRAINT_TABLES
             output = group.related_output_pin or next(iter(cell.outputs))
         else:
-            continue
+            # Refuse here rather than after a whole characterisation, which writes every kit group
+            known = ", ".join(sorted(DELAY_TYPES | set(CONSTRAINT_TYPES)))
+            raise PlanError(f"{cell.name}: the kit's {group.timing_type} group of {group.related_pin} to "
+                            f"{group.pin} is of no timing type that the plan builds; it builds {known}")
         degrade = None
         if kind != "delay":
             if group.degrade_pct is None:

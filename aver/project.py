@@ -140,8 +140,10 @@ def shift_table(cell, corner, root, source):
     duties = None
     if variant not in shift.VARIANTS:
         workload, _ = shift.stress_workload(variant)
-        kit = KitLibrary.load(kit_path(corner))
-        duties = stress.analyse(root, cell, source, stress.pins_of(kit.cell(cell)), run_name(root))[workload]
+        kit_cell = KitLibrary.load(kit_path(corner)).cell(cell)
+        pins = stress.pins_of(kit_cell)
+        stress.check_against_kit(stress.read_workloads(cell, pins), kit_cell)
+        duties = stress.analyse(root, cell, source, pins, run_name(root))[workload]
     return shift.corner_table(CORNERS[corner], subcircuit, shift.read_inputs(), duties)
 
 

@@ -247,9 +247,11 @@ def ageing_checks(root, selection):
              "change between direct searches on the aged and the fresh corner netlists, over every state and "
              "history. Its bound is 10 % of the direct change or 0.5 ps, whichever is larger. A table that either "
              "library leaves out is not judged. The direction check needs every shifted PMOS size to drive less "
-             "current than the fresh one at |Vgs| = |Vds| = 1.8 V, and CLK to Q at the 0.01 ns slew and the "
-             "smallest load to be slower aged. It takes CLK to Q fall at a static corner, whose workload parks Q "
-             "low and never stresses the PMOS that pull Q up, and CLK to Q rise at every other.", ""]
+             "current than the fresh one at |Vgs| = |Vds| = 1.8 V, and clock to Q at the 0.01 ns slew and the "
+             "smallest load to be slower aged. The clock is the cell's own, CLK or CLK_N. A static corner takes "
+             "the clock to Q transition that ends at the level where the cell's static workload parks Q, since "
+             "that workload never stresses the PMOS that drive Q the other way. Every other corner takes clock "
+             "to Q rise.", ""]
     aged = {corner: cells for corner, cells in selection.items() if project.is_aged(corner)}
     if not aged:
         raise ReportError("the selection holds no aged corner")
@@ -288,12 +290,13 @@ def direction_rows(cell, entry):
         lines.append(f"| {item} | {row['fresh'] * 1e6:.3f} uA | {row['aged'] * 1e6:.3f} uA | "
                      f"{(row['aged'] / row['fresh'] - 1) * 100:+.2f} % | {'pass' if row['passed'] else 'FAIL'} |")
     delay = entry["delay"]
+    clock = (delay or {}).get("clock") or "clock"
     if delay is None or delay.get("fresh") is None or delay.get("aged") is None:
         reason = (delay or {}).get("error") or "no value"
-        lines.append(f"| CLK to Q | | | | FAIL, {reason} |")
+        lines.append(f"| {clock} to Q | | | | FAIL, {reason} |")
     else:
         edge = "fall" if delay.get("table") == "cell_fall" else "rise"
-        lines.append(f"| CLK to Q {edge} at {delay['slew'] * 1e9:g} ns and {delay['load'] * 1e15:g} fF | "
+        lines.append(f"| {clock} to Q {edge} at {delay['slew'] * 1e9:g} ns and {delay['load'] * 1e15:g} fF | "
                      f"{delay['fresh'] * 1e12:.2f} ps | {delay['aged'] * 1e12:.2f} ps | "
                      f"{(delay['aged'] - delay['fresh']) * 1e12:+.2f} ps | {'pass' if delay['passed'] else 'FAIL'} |")
     return lines + [""]

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import jobs, netlist, spice
+from .logic import Function, FunctionError
 from .measure import Corner
 from .shift import PMOS, geometry, is_number
 from .stimulus import pin_source, vector_lines
@@ -477,6 +478,33 @@ def analyse(root, cell, netlist_path, pins, run, path=WORKLOADS):
         written = found[name].write(duties_path(root, name, cell))
         print(f"  {name}: {len(found[name].devices)} PMOS duties in {written}", flush=True)
     return found
+
+
+def check_against_kit(workloads, kit_cell):
+    """Fail unless each workload of {name: Workload} clocks the kit cell's ff group on its
+    clock pin with the clock at rest on the level where clocked_on is false, and holds
+    every pin of the group's clear and preset at a level where that function is false."""
+    flop = kit_cell.ff
+    if flop is None:
+        raise StressError(f"{kit_cell.name} has no ff group to hold its workloads to")
+    try:
+        clocked_on = Function(flop.clocked_on)
+        asynchronous = [Function(text) for text in (flop.clear, flop.preset) if text]
+    except FunctionError as error:
+        raise StressError(f"{kit_cell.name}: {error}") from error
+    for name, workload in workloads.items():
+        where = f"the {name} workload of {kit_cell.name}"
+        if clocked_on.pins() != [workload.clock]:
+            raise StressError(f"{where} clocks on {workload.clock}, but the kit's ff group clocks on "
+                              f"\"{flop.clocked_on}\"")
+        if clocked_on({workload.clock: workload.inactive}) != 0:
+            raise StressError(f"{where} rests {workload.clock} at {workload.inactive}, where the kit's "
+                              f"clocked_on \"{flop.clocked_on}\" is true; it rests at {1 - workload.inactive}")
+        for function in asynchronous:
+            levels = {pin: workload.pins[pin].level(0) for pin in function.pins() if pin in workload.pins}
+            if set(levels) != set(function.pins()) or function(levels) != 0:
+                raise StressError(f"{where} asserts \"{function.text}\" of the kit's ff group, which it must "
+                                  f"hold deasserted")
 
 
 def pins_of(kit_cell):

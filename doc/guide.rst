@@ -16,6 +16,22 @@ the corner's process. The decks include only the files that the kit's ``.lib tt`
 for FETs, which keeps each job's model load short; a test checks that they give the same delay as
 the whole library to the last digit.
 
+The study builds three cells at every corner.
+
+==========================  ==================  =====================  ==========================
+Cell                        Clock               Asynchronous pin       Output
+==========================  ==================  =====================  ==========================
+sky130_fd_sc_hd__dfrtp_1    CLK, rising edge    RESET_B clears Q       Q, single drive
+sky130_fd_sc_hd__dfrtn_1    CLK_N, falling      RESET_B clears Q       Q, single drive
+                            edge
+sky130_fd_sc_hd__dfstp_4    CLK, rising edge    SET_B presets Q        Q, four-times drive on
+                                                                       the kit's larger load grid
+==========================  ==================  =====================  ==========================
+
+The arc plan reads each cell's ``ff`` group and timing groups, so the arcs, side states and
+stimuli follow the cell's active clock edge and its clear or preset. A timing group whose type
+the plan does not build fails the plan before the first job.
+
 The plain check characterises dfrtp_1 at tt_025C_1v80 a second time, on the kit's plain SPICE,
 as a library of its own in ``build/lib/plain/``. That netlist has no wiring or junction
 capacitance. The copy of the cell's subcircuit in ``build/netlists/plain/`` drops the ``#`` from
@@ -246,7 +262,9 @@ dfrtp_1 by far more than the unseen-point bound, because every two-axis table cu
 slews. ``make refine`` therefore adds grid points where its own probes show that a table needs
 them, and writes the grids to ``inputs/constraint_grids.toml``. The study reads that file, and a
 table that it does not list keeps the kit's grid. The file is generated, so rerun the refinement
-rather than editing it, and commit it with the libraries that it shapes.
+rather than editing it, and commit it with the libraries that it shapes. The refinement has been
+run on dfrtp_1 only, so the constraint tables of dfrtn_1 and dfstp_4 keep the kit's grid, and
+the unseen-point gate alone decides which of them a library holds.
 
 The refinement works in rounds on each two-axis table of each built cell and corner on the
 extraction, starting from the kit's 3 x 3 grid.
@@ -372,8 +390,8 @@ Aged corners
 ------------
 
 An aged corner is its base corner, tt_100C_1v80, with its transistors shifted by one ageing
-method at one lifetime. The study builds all ten of them for dfrtp_1, five methods at 1 and 10
-years, and the CI sample holds ``tt_100C_1v80_vth_10y``.
+method at one lifetime. The study builds all ten of them for every cell, five methods at 1 and
+10 years, and the CI sample holds ``tt_100C_1v80_vth_10y`` for dfrtp_1.
 
 ==============  ===========================================================================
 Method          Shift of each PMOS
@@ -386,8 +404,11 @@ Method          Shift of each PMOS
 ==============  ===========================================================================
 
 No NMOS takes a shift. ``inputs/workloads.toml`` states the two workloads of each cell. The
-static one holds the clock at its inactive level with D and Q at 0 and RESET_B high, and the
-toggle one runs a 50 % clock of 10 ns with D toggling every second cycle. The stress analysis
+static one holds the clock at its inactive level, which is high for CLK_N, with D and Q at 0 and
+the clear or preset released. The toggle one runs a 50 % clock of 10 ns with D toggling every
+second cycle. Before the analysis runs, each workload is held to the cell's ``ff`` group. Its
+clock must be the pin of ``clocked_on`` at rest where that function is false, and every pin of
+the clear and the preset must stand where they are false. The stress analysis
 in ``aver/stress.py`` runs one transient of the fresh cell at tt_100C_1v80 under each
 workload, with 100 ps edges and a 5 ps step cap. It adds one lead-in cycle before the 20
 cycles that it measures, and under the static workload the clock pulses once in that cycle so
@@ -441,13 +462,17 @@ Ageing change       At every unseen point of the aged library, the change that t
                     searches on the aged and the fresh corner netlists, or 0.5 ps,
                     whichever is larger
 Direction           Every shifted PMOS size of the cell drives less drain current aged than
-                    fresh at \|Vgs\| = \|Vds\| = 1.8 V, and CLK to Q at the 0.01 ns slew and
-                    the smallest load is slower in the aged library
+                    fresh at \|Vgs\| = \|Vds\| = 1.8 V, and clock to Q at the 0.01 ns slew
+                    and the smallest load is slower in the aged library
 ==================  ========================================================================
 
-The direction check takes CLK to Q rise at every corner but the static ones. The static
-workload parks Q low, so no PMOS that pulls Q up is stressed there, and the PMOS that it does
-stress slow CLK to Q fall instead, which the static corners take.
+The direction check takes the cell's own clock pin and edge from its ``ff`` group and its
+clocked timing groups, CLK_N on the falling edge for dfrtn_1. It takes clock to Q rise at every
+corner but the static ones. A static workload parks Q, so the PMOS that would drive Q away from
+that level are never stressed, and the PMOS that it does stress slow the transition into it. A
+static corner therefore takes the clock to Q transition that ends at the level where the cell's
+static workload parks Q. Every static workload parks Q low, so every static corner takes clock
+to Q fall. A static workload that gives no parked level of Q fails the check.
 
 The change check exists because ten years move a typical value by 2 to 3 %, inside the 5 %
 absolute bound, so a library that was never aged would pass the absolute checks. A table that

@@ -471,5 +471,14 @@ def test_a_group_of_an_unknown_timing_type_is_never_written(kit):
     print("with recovery_falling misspelt, writing the cell fails")
     garbled = regrouped(kit_cell, "recovery_falling", "CLK_N",
                         lambda group: dataclasses.replace(group, timing_type="recovery_faling"))
-    with pytest.raises(CharacteriseError, match="recovery_faling"):
+    with pytest.raises((CharacteriseError, PlanError), match="recovery_faling"):
         cell_model(kit, garbled, made_up_result(garbled))
+
+
+def test_the_plan_refuses_a_group_of_an_unknown_timing_type(kit):
+    kit_cell = kit.cell(FALLING_CELL)
+    garbled = regrouped(kit_cell, "recovery_falling", "CLK_N",
+                        lambda group: dataclasses.replace(group, timing_type="recovery_faling"))
+    print("with recovery_falling misspelt, the plan fails before any run")
+    with pytest.raises(PlanError, match="recovery_faling"):
+        plan_cell(plan_of(garbled))

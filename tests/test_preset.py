@@ -4,13 +4,14 @@ import time
 
 from aver import measure, spice
 from aver.characterise import state_key
+from aver.kit import kit_tables
 
 SWEEP_STEP = 2e-12
-SWEEP_SPAN = 10e-12
+SWEEP_SPAN = 20e-12
 POINT = (0, 0)
 
 
-def test_preset_recovery_agrees_with_a_skew_sweep(preset_characteriser):
+def test_preset_recovery_agrees_with_a_skew_sweep(kit, preset_characteriser):
     item = preset_characteriser
     arc = next(arc for arc in item.arcs if arc.name == "recovery_CLK_SET_B_rise_constraint")
     state = next(state for state in arc.states if state.criterion == "switch" and state.history == "parked")
@@ -26,8 +27,11 @@ def test_preset_recovery_agrees_with_a_skew_sweep(preset_characteriser):
     value = found.value
     print(f"  {value * 1e12:.2f} ps in {found.steps} steps, {time.monotonic() - started:.1f} s")
 
-    # Sweep the skew around it
-    skews = [value - SWEEP_SPAN + k * SWEEP_STEP for k in range(round(2 * SWEEP_SPAN / SWEEP_STEP) + 1)]
+    # Sweep the skew on whole 2 ps steps around the kit's value, so the sweep owes nothing to the bisection
+    kit_value = kit_tables(kit, item.kit_cell.name).tables[(arc.pin, arc.related, arc.timing_type, arc.table)]
+    centre = round(float(kit_value.values[POINT]) * kit.units.time.scale / SWEEP_STEP) * SWEEP_STEP
+    print(f"  the kit gives {float(kit_value.values[POINT]):g} ns there")
+    skews = [centre - SWEEP_SPAN + k * SWEEP_STEP for k in range(round(2 * SWEEP_SPAN / SWEEP_STEP) + 1)]
     print(f"  sweeping {skews[0] * 1e12:.1f} to {skews[-1] * 1e12:.1f} ps in {len(skews)} steps of 2 ps")
     deck, scripts = measure.sweep_deck(item.setting, arc, state, nodes, {POINT: skews})
     records = spice.run(item.folder / "preset_recovery_sweep", deck, scripts)

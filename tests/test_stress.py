@@ -318,3 +318,36 @@ def test_q_follows_d_under_toggling(analysed, workloads):
     low, high = float(volts["Q"][inside].min()), float(volts["Q"][inside].max())
     print(f"  Q spans {low:.3f} to {high:.3f} V over the cycles of the duty")
     assert low < 0.1 * VDD and high > 0.9 * VDD
+
+
+@pytest.mark.parametrize("cell", [CELL, "sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__dfstp_4"])
+def test_each_workload_agrees_with_the_kits_ff_group(kit, cell):
+    kit_cell = kit.cell(cell)
+    print(f"holding the workloads of {cell} to \"{kit_cell.ff.clocked_on}\"")
+    stress.check_against_kit(stress.read_workloads(cell, stress.pins_of(kit_cell)), kit_cell)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("clock = { pin = \"CLK_N\", inactive = 1 }", "clock = { pin = \"CLK_N\", inactive = 0 }"), "rests CLK_N at 0"),
+    (("asynchronous = { RESET_B = 1 }\noutputs", "asynchronous = { RESET_B = 0 }\noutputs"), "must hold deasserted"),
+])
+def test_a_workload_against_the_kits_ff_group_fails(kit, tmp_path, change, message):
+    cell = "sky130_fd_sc_hd__dfrtn_1"
+    kit_cell = kit.cell(cell)
+    text = stress.WORKLOADS.read_text()
+    start = text.index(f"[{cell}.static]")
+    garbled = text[:start] + text[start:].replace(*change, 1)
+    assert garbled != text
+    path = tmp_path / "workloads.toml"
+    path.write_text(garbled)
+    print(f"a static workload of {cell} changed to {change[1]!r}")
+    with pytest.raises(StressError, match=message):
+        stress.check_against_kit(stress.read_workloads(cell, stress.pins_of(kit_cell), path), kit_cell)
+
+
+def test_a_workload_on_another_clock_fails(kit):
+    kit_cell = kit.cell("sky130_fd_sc_hd__dfrtn_1")
+    workloads = stress.read_workloads(CELL, stress.pins_of(kit.cell(CELL)))
+    print("dfrtp_1's workloads held to dfrtn_1's ff group")
+    with pytest.raises(StressError, match="clocks on CLK"):
+        stress.check_against_kit(workloads, kit_cell)

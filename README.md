@@ -6,10 +6,11 @@ flows leave fresh: recovery, removal and min_pulse_width on the asynchronous pin
 hold and the delay arcs. Every number in a written library comes from the project's own ngspice
 runs on the kit's device models; the kit's shipped tables are read only to compare with.
 
-So far the study holds one cell, sky130_fd_sc_hd__dfrtp_1, at the two fresh corners tt_025C_1v80 and
-tt_100C_1v80 and at ten aged corners on tt_100C_1v80: the `vth`, `vthmu`, `static`, `toggle` and
-`togglerec` methods after 1 and 10 years. The CI sample holds both fresh corners,
-tt_100C_1v80_vth_10y and the plain library.
+So far the study holds three cells at every corner. They are sky130_fd_sc_hd__dfrtp_1, the
+falling-edge sky130_fd_sc_hd__dfrtn_1 and sky130_fd_sc_hd__dfstp_4 with its preset. The corners are
+the two fresh ones, tt_025C_1v80 and tt_100C_1v80, and ten aged ones on tt_100C_1v80, which are the
+`vth`, `vthmu`, `static`, `toggle` and `togglerec` methods after 1 and 10 years. The CI sample
+holds dfrtp_1 at both fresh corners and at tt_100C_1v80_vth_10y, and the plain library.
 `signoff/pending` lists every part of the specification and the architecture that is not built
 yet, checks and reports included.
 
