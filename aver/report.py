@@ -70,6 +70,7 @@ def fresh_against_kit(root, selection, plain=None):
         lines.append(f"| all constraints | {sum(1 for e in found if e.group in compare.CONSTRAINT_CLASSES)} | "
                      f"{medians['constraints']:.1f} % | |")
         lines.append("")
+        lines += cell_medians(found, cells)
         for title, members in (("Delays and slews", ("delay", "slew")), ("Constraints", compare.CONSTRAINT_CLASSES)):
             errors = [entry.error_pct for entry in found if entry.group in members]
             lines += [f"{title}, count of entries by absolute error:", "", "```"] + histogram(errors) + ["```", ""]
@@ -81,6 +82,23 @@ def fresh_against_kit(root, selection, plain=None):
         lines += bends_section(record)
         lines += states_section(record)
     return "\n".join(lines)
+
+
+def cell_medians(found, cells):
+    """Each cell's median errors against the kit, as a table; a cell with no entry fails."""
+    lines = ["Each cell's medians, over the same entries:", "",
+             "| Cell | Delays and slews | Median | Constraints | Median |", "|---|---|---|---|---|"]
+    for cell in cells:
+        entries = [entry for entry in found if entry.cell == cell]
+        if not entries:
+            raise ReportError(f"no entry of {cell} to compare with the kit")
+        medians = compare.medians(entries)
+        timing = sum(1 for entry in entries if entry.group in ("delay", "slew"))
+        constraints = sum(1 for entry in entries if entry.group in compare.CONSTRAINT_CLASSES)
+        shown = {name: f"{medians[name]:.1f} %" if name in medians else "none" for name in
+                 ("delay and slew", "constraints")}
+        lines.append(f"| {cell} | {timing} | {shown['delay and slew']} | {constraints} | {shown['constraints']} |")
+    return lines + [""]
 
 
 def point_name(point, grid):

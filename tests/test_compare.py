@@ -220,3 +220,12 @@ def test_the_study_leaves_out_every_table_of_a_missed_plain_class():
     print(f"hold at 25.01 % and recovery at 25.0 %: {[entry['arc'] for entry in found]}")
     assert [entry["arc"] for entry in found] == ["hold_CLK_D_rise_constraint", "hold_CLK_D_fall_constraint"]
     assert found[0]["table"] == ["D", "CLK", "hold_rising", "rise_constraint"] and found[0]["median"] == 25.01
+
+
+def test_each_cells_medians_in_the_report():
+    found = entries_of("compare_written.lib")
+    lines = report.cell_medians(found, [CELL])
+    print("\n".join(lines))
+    assert f"| {CELL} | 16 | 4.5 % | 22 | 9.0 % |" in lines
+    with pytest.raises(report.ReportError, match="nokit_cell"):
+        report.cell_medians(found, [CELL, "nokit_cell"])
