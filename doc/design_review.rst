@@ -398,3 +398,18 @@ Later findings
        narrower than the pass-fail stop
      - ``test_a_warm_pass_fail_trial_stays_below_the_pushout_bracket``, which fails on the
        search as it was; the study of every aged corner since
+   * - 6
+     - The arc plan passed over a kit timing group whose type it does not build, so a
+       misspelt ``recovery_falling`` in a new cell was found only when the Liberty writer
+       refused the cell after its whole characterisation
+     - low
+     - The plan refuses such a group before the first job and names the types that it builds
+     - ``test_the_plan_refuses_a_group_of_an_unknown_timing_type``
+   * - 7
+     - Nothing tied a cell's workloads to its ``ff`` group, so a dfrtn_1 workload that rested
+       CLK_N at 0 would have been read and its stress duties taken on the wrong clock level
+     - medium
+     - Each workload is held to the ``ff`` group before the stress analysis runs. The clock
+       must rest where ``clocked_on`` is false and the clear and preset must stand released
+     - ``test_each_workload_agrees_with_the_kits_ff_group`` and
+       ``test_a_workload_against_the_kits_ff_group_fails``
