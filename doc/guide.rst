@@ -585,6 +585,8 @@ for a corner that has no library yet. Every other part has a key of the project'
 ==========================  ================================================================
 Key                         Parts
 ==========================  ================================================================
+``unbuilt:refine``          The constraint grids of each cell that ``make refine`` has not
+                            refined
 ``unbuilt:test``            The zero shift held to every value of a library
 ``unbuilt:second_measure``  The second measure of capacitance and leakage
 ``unbuilt:report``          The ageing histograms, the variability band and the exponent's
