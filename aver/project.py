@@ -2,7 +2,9 @@
 
 import dataclasses
 import os
+import shutil
 import subprocess
+import tempfile
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -125,8 +127,23 @@ def check_kit(selection, models=True):
 
 
 def extraction(cell, root):
-    """The capacitance-only extraction of a kit cell, which the characteriser runs at every corner."""
-    return netlist.extract(Path(root) / EXTRACT_CONFIGURATION, cell, Path(root) / "build" / "extracted")
+    """The capacitance-only extraction of a kit cell, which the characteriser runs at every corner.
+
+    Each call extracts into a folder of its own and then moves the netlist into
+    build/extracted/ in one rename, since `signoff extract` removes its netlist while it
+    runs and a study of another corner may be reading it.
+    """
+    folder = Path(root) / "build" / "extracted"
+    folder.mkdir(parents=True, exist_ok=True)
+    own = Path(tempfile.mkdtemp(prefix=f".{cell}.", dir=folder))
+    try:
+        written = netlist.extract(Path(root) / EXTRACT_CONFIGURATION, cell, own)
+        target = folder / written.name
+        if not target.is_file() or target.read_bytes() != written.read_bytes():
+            os.replace(written, target)
+    finally:
+        shutil.rmtree(own, ignore_errors=True)
+    return target
 
 
 def shift_table(cell, corner, root, source):

@@ -35,3 +35,48 @@ def test_a_second_copy_leaves_the_file_alone(tmp_path):
 def test_a_missing_or_garbled_source_fails(tmp_path, source, cell):
     with pytest.raises(NetlistError):
         netlist.plain_netlist(CASES / source, cell, tmp_path / "plain.sp")
+
+
+def fake_extract(text, seen):
+    """An extraction that writes text as the netlist and records whether the shared one stood meanwhile."""
+    def extract(configuration, cell, folder):
+        shared = folder.parent / f"{cell}.spice"
+        seen.append(shared.is_file())
+        written = folder / f"{cell}.spice"
+        if text is None:
+            raise NetlistError("signoff extract failed")
+        written.write_text(text)
+        return written
+    return extract
+
+
+def test_an_extraction_replaces_the_netlist_in_one_step(tmp_path, monkeypatch):
+    folder = tmp_path / "build" / "extracted"
+    folder.mkdir(parents=True)
+    shared = folder / f"{CELL}.spice"
+    shared.write_text("old\n")
+    seen = []
+    print("a second extraction runs in a folder of its own while the netlist stands")
+    monkeypatch.setattr(netlist, "extract", fake_extract("new\n", seen))
+    assert project.extraction(CELL, tmp_path) == shared
+    assert seen == [True] and shared.read_text() == "new\n"
+    assert [path.name for path in folder.iterdir()] == [shared.name]
+
+    print("an unchanged netlist keeps its file, and so the job cache's stamp")
+    stamp = shared.stat().st_mtime_ns
+    monkeypatch.setattr(netlist, "extract", fake_extract("new\n", seen))
+    project.extraction(CELL, tmp_path)
+    assert shared.stat().st_mtime_ns == stamp
+
+
+def test_a_failed_extraction_leaves_the_netlist_alone(tmp_path, monkeypatch):
+    folder = tmp_path / "build" / "extracted"
+    folder.mkdir(parents=True)
+    shared = folder / f"{CELL}.spice"
+    shared.write_text("old\n")
+    monkeypatch.setattr(netlist, "extract", fake_extract(None, []))
+    print("a failing extraction raises and leaves the last netlist and no folder behind")
+    with pytest.raises(NetlistError, match="failed"):
+        project.extraction(CELL, tmp_path)
+    assert shared.read_text() == "old\n"
+    assert [path.name for path in folder.iterdir()] == [shared.name]
