@@ -23,41 +23,41 @@ def kit():
     return KitLibrary.load(project.kit_path(CORNER.name))
 
 
-@pytest.fixture(scope="session")
-def extracted(tmp_path_factory):
+def extraction_of(cell, tmp_path_factory):
+    """A cell's extraction by signoff in a temporary folder of its own."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH; the cell tests need its extraction")
-    folder = tmp_path_factory.mktemp("extracted")
-    print(f"extracting {CELL} with signoff")
-    return netlist.extract(ROOT / project.EXTRACT_CONFIGURATION, CELL, folder)
+    print(f"extracting {cell} with signoff")
+    return netlist.extract(ROOT / project.EXTRACT_CONFIGURATION, cell, tmp_path_factory.mktemp("extracted"))
+
+
+def characteriser_of(kit, cell, extracted, tmp_path_factory):
+    """A characteriser of a cell whose run folders lie in a temporary root, with its states found."""
+    root = tmp_path_factory.mktemp("root")
+    ports = netlist.read(extracted, cell).ports
+    item = characterise.Characteriser(kit, kit.cell(cell), CORNER, extracted, root, ports)
+    print(f"finding the node voltages of every state of {cell}")
+    item.find_states()
+    return item
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    return extraction_of(CELL, tmp_path_factory)
 
 
 @pytest.fixture(scope="session")
 def characteriser(kit, extracted, tmp_path_factory):
-    """A characteriser of dfrtp_1 whose run folders lie in a temporary root."""
-    root = tmp_path_factory.mktemp("root")
-    ports = netlist.read(extracted, CELL).ports
-    item = characterise.Characteriser(kit, kit.cell(CELL), CORNER, extracted, root, ports)
-    print("finding the node voltages of every state")
-    item.find_states()
-    return item
+    """A characteriser of dfrtp_1."""
+    return characteriser_of(kit, CELL, extracted, tmp_path_factory)
 
 
 @pytest.fixture(scope="session")
 def preset_extracted(tmp_path_factory):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH; the cell tests need its extraction")
-    folder = tmp_path_factory.mktemp("preset_extracted")
-    print(f"extracting {PRESET_CELL} with signoff")
-    return netlist.extract(ROOT / project.EXTRACT_CONFIGURATION, PRESET_CELL, folder)
+    return extraction_of(PRESET_CELL, tmp_path_factory)
 
 
 @pytest.fixture(scope="session")
 def preset_characteriser(kit, preset_extracted, tmp_path_factory):
-    """A characteriser of dfstp_4 whose run folders lie in a temporary root."""
-    root = tmp_path_factory.mktemp("preset_root")
-    ports = netlist.read(preset_extracted, PRESET_CELL).ports
-    item = characterise.Characteriser(kit, kit.cell(PRESET_CELL), CORNER, preset_extracted, root, ports)
-    print(f"finding the node voltages of every state of {PRESET_CELL}")
-    item.find_states()
-    return item
+    """A characteriser of dfstp_4."""
+    return characteriser_of(kit, PRESET_CELL, preset_extracted, tmp_path_factory)
