@@ -81,6 +81,12 @@ and an overall line. A job's records are kept in its ``result.json`` with the ha
 scripts and netlist, so a second study reruns only the jobs whose inputs changed. Ctrl-C kills
 every running ngspice process, keeps the finished jobs for the cache and exits with status 130.
 
+You may run studies of different corners at once, each in its own process with its own
+``--corner`` options and ``AVER_WORKERS``. Each corner has its own run folders and library, and
+each extraction moves its netlist into place in one rename, so no study finds another's netlist
+missing or half written. Let the base corner's study end before any of its aged corners start,
+since they read its record.
+
 A job fails, naming its deck and log, when ngspice prints an ``Error`` line, when a measure that
 should succeed fails, when a search has no bracket, or when the deck does not reach its end.
 Nothing is defaulted.
