@@ -394,6 +394,27 @@ class Characteriser:
         found = measure.read_states(records, job.folder, listed)
         for (state, _), text in zip(listed, found):
             self.nodes[state_key(state)] = text
+        self.find_window()
+
+    def find_window(self):
+        """Size every later trial's window on the cell's slowest output edge, probed at the
+        first point of each delay arc in each of its states with a long window."""
+        probes = []
+        for arc in self.arcs:
+            if arc.kind != "delay":
+                continue
+            for number, state in enumerate(arc.states):
+                deck, scripts = measure.delay_deck(self.setting, arc, state, self.nodes[state_key(state)], [(0, 0)],
+                                                   window=measure.PROBE_WINDOW)
+                probes.append((arc, number, self.job(f"{arc.name}.s{number}.window", deck, scripts)))
+        records = self.run([job for _, _, job in probes], "window probes")
+        edges = [measure.read_delays(records[job.name], arc, arc.states[number], [(0, 0)])[(0, 0)]
+                 for arc, number, job in probes]
+        self.setting.window_floor = measure.settle_window(edges)
+        chosen = self.setting.constraint_window()
+        print(f"  {self.kit_cell.name} {self.corner.name}: slowest probed edge sets a floor of "
+              f"{self.setting.window_floor * 1e12:.0f} ps, so constraint trials run {chosen * 1e12:.0f} ps past "
+              f"their last edge", flush=True)
 
     # delays
     def delay_job(self, arc, number, state, points, tag):

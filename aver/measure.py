@@ -16,6 +16,11 @@ CONSTRAINT_STEP_CAP = 3e-12
 CONSTRAINT_WINDOW = 0.6e-9
 DELAY_WINDOW = 0.6e-9
 DELAY_WINDOW_PER_FARAD = 25e-9 / 1e-12
+# Probe each cell's slowest output edge with a window long enough for any cell of the library, then give
+# every trial at least 1.25 times that edge's delay and slew, which covers a pushout of 10 % and the
+# output's settling to within 10 % of its level
+PROBE_WINDOW = 4e-9
+WINDOW_SHARE = 1.25
 COLD_LOW = -1.5e-9
 COLD_HIGH = 2.5e-9
 REFERENCE_SKEW = 5e-9
@@ -57,6 +62,7 @@ class Setting:
     models: str = ""
     step_factor: float = 1.0
     shift: object = None  # shift.Table, which every deck applies by alter
+    window_floor: float = 0.0  # least trial window of the cell, in s, from its probed output edges
 
     def __post_init__(self):
         if self.shift is not None:
@@ -81,6 +87,14 @@ class Setting:
         lower = min(self.thresholds.slew_lower_rise, self.thresholds.slew_lower_fall)
         upper = max(self.thresholds.slew_upper_rise, self.thresholds.slew_upper_fall)
         return upper - lower
+
+    def constraint_window(self):
+        """Time from a constraint or bend trial's last edge to its end, in s."""
+        return max(CONSTRAINT_WINDOW, self.window_floor)
+
+    def delay_window(self, load):
+        """Time from a delay trial's input edge to its end at a load in F, in s."""
+        return max(DELAY_WINDOW, self.window_floor) + DELAY_WINDOW_PER_FARAD * load
 
     def constraint_cap(self):
         """Step cap of a constraint or bend run, whatever its ramps."""
@@ -212,11 +226,12 @@ def delay_order(points):
     return ordered
 
 
-def delay_deck(setting, arc, state, nodes, points):
+def delay_deck(setting, arc, state, nodes, points, window=None):
     """One transient per point of a delay table, from one state.
 
     The step cap follows the fastest edge of each run, input or output; the
     output edge at each load comes from the run with the fastest input there.
+    window, when given, replaces the setting's window at every point.
     """
     scripts = {"trial": trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd,
                                      with_slew=True)}
@@ -239,7 +254,7 @@ def delay_deck(setting, arc, state, nodes, points):
             f"let ramp_related = {spice.number(ramp)}",
             f"let ramp_constrained = {spice.number(ramp)}",
             f"let tmax = {cap} / {spice.number(setting.step_factor)}",
-            f"let window = {spice.number(DELAY_WINDOW + DELAY_WINDOW_PER_FARAD * load)}",
+            f"let window = {spice.number(window or setting.delay_window(load))}",
             f"alter cload = {spice.number(load)}",
             "trial",
         ]
@@ -265,6 +280,18 @@ def read_delays(records, arc, state, points):
             raise MeasureError(f"{where}: the output did not switch")
         found[point] = (trial["delay"], trial["slew"])
     return found
+
+
+def settle_window(edges):
+    """The least trial window of a cell from its probed output edges, [(delay, slew) in s]:
+    WINDOW_SHARE times the largest delay plus slew. No edge, or one that is not a
+    positive number, fails."""
+    if not edges:
+        raise MeasureError("no output edge was probed to size the trial windows")
+    for delay, slew in edges:
+        if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in (delay, slew)):
+            raise MeasureError(f"a probed output edge of delay {delay} s and slew {slew} s sizes no window")
+    return WINDOW_SHARE * max(delay + slew for delay, slew in edges)
 
 
 def pushout_limit(arc):
@@ -312,7 +339,7 @@ def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None, width
         f"let ramp_related = {spice.number(related)}",
         f"let ramp_constrained = {spice.number(constrained)}",
         f"let tmax = {spice.number(setting.constraint_cap())}",
-        f"let window = {spice.number(CONSTRAINT_WINDOW)}",
+        f"let window = {spice.number(setting.constraint_window())}",
         f"let lo = {spice.number(low)}",
         f"let hi = {spice.number(high)}",
         f"let floor_at_lo = {1 if arc.kind == 'pulse' else 0}",
@@ -567,7 +594,7 @@ def bend_deck(setting, arc, state, nodes, low, high, trial=None, limit=STEP_LIMI
         f"let degrade = {spice.number(pushout_limit(arc))}",
         f"let limit = {limit}",
         f"let reference_skew = {spice.number(REFERENCE_SKEW)}",
-        f"let window = {spice.number(CONSTRAINT_WINDOW)}",
+        f"let window = {spice.number(setting.constraint_window())}",
         "let point = -1",
         f"let grain = {spice.number(BEND_GRAIN / setting.time_unit)}",
         f"let per_slew = {spice.number(per_slew)}",

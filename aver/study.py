@@ -19,10 +19,10 @@ TRANSIENTS_PER_BEND = 26
 def estimate(characterisers):
     """Count searches and transients before a run starts.
 
-    A constraint table is searched cold at its corners in one state and warm at its
-    inner points in one state; every other state and history costs two transients a
-    corner, and one of them, such as the clocked twin of the first state, fails
-    there and is searched warm at each corner. A pulse-width table adds one bend
+    Each state of a delay arc takes one window probe. A constraint table is searched
+    cold at its corners in one state and warm at its inner points in one state; every
+    other state and history costs two transients a corner, and one of them, such as
+    the clocked twin of the first state, fails there and is searched warm at each corner. A pulse-width table adds one bend
     search and one searched point. The gate points of each table are searched warm
     from the library's value. Every state runs one preamble in each history that
     some run starts from, and the parked ones one capacitance run per input.
@@ -30,6 +30,7 @@ def estimate(characterisers):
     searches = transients = 0
     for item in characterisers:
         transients += len(item.started_states())
+        transients += sum(len(arc.states) for arc in item.arcs if arc.kind == "delay")
         transients += len(characterise.every_state(item.cell)) * len(item.cell.inputs)
         for arc in item.arcs:
             states = len(arc.states)

@@ -413,3 +413,15 @@ Later findings
        must rest where ``clocked_on`` is false and the clear and preset must stand released
      - ``test_each_workload_agrees_with_the_kits_ff_group`` and
        ``test_a_workload_against_the_kits_ff_group_fails``
+   * - 8
+     - The trial windows were fixed at 0.6 ns for every cell. The output of dfstp_4 crosses
+       its middle about 570 ps after the clock at tt_025C_1v80, so a pushed-out trial ended
+       before the output settled and failed, and at tt_100C_1v80_vthmu_1y the reference trial
+       of setup itself failed to settle
+     - high
+     - The characteriser probes each delay arc's first point with a 4 ns window and runs every
+       later trial for at least 1.25 times the largest delay plus slew. dfrtp_1 and dfrtn_1
+       keep the default windows, so their runs are unchanged
+     - ``test_the_four_times_output_lengthens_the_trial_window``,
+       ``test_a_floor_just_past_the_default_window_lengthens_every_trial`` and the study of
+       every corner since

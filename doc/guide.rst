@@ -145,6 +145,14 @@ searched at the inner points, and each point takes the largest of them. A kept c
 whose parked twin is kept too is searched at the inner points after the twin, from a bracket
 around the twin's limits.
 
+Each trial runs for a window after its last edge, 0.6 ns for a constraint and 0.6 ns plus 25 ps
+a femtofarad of load for a delay. A cell whose output is slower needs more, since a constraint
+trial may push its output out by 10 % and the output must then settle. After the states, the
+characteriser therefore probes the first point of every delay arc in each of its states with a
+4 ns window. Every later trial of the cell runs for at least 1.25 times the largest delay plus
+slew that the probes find. dfrtp_1 and dfrtn_1 stay on the default windows, and dfstp_4, whose
+output crosses its middle about 570 ps after the clock, takes about 760 ps at tt_025C_1v80.
+
 Measurements
 ------------
 

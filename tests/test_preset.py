@@ -41,3 +41,12 @@ def test_preset_recovery_agrees_with_a_skew_sweep(kit, preset_characteriser):
     swept = measure.least_passing(pairs, "preset recovery sweep")
     print(f"  the sweep passes from {swept * 1e12:.2f} ps, {time.monotonic() - started:.1f} s in all")
     assert abs(swept - value) <= SWEEP_STEP
+
+
+def test_the_four_times_output_lengthens_the_trial_window(characteriser, preset_characteriser):
+    # The output of dfstp_4 takes about 570 ps to cross its middle at 25C, so the default window would
+    # end its reference trials before the output settles
+    for item in (characteriser, preset_characteriser):
+        print(f"{item.kit_cell.name}: window floor {item.setting.window_floor * 1e12:.0f} ps")
+    assert characteriser.setting.constraint_window() == measure.CONSTRAINT_WINDOW
+    assert preset_characteriser.setting.constraint_window() > measure.CONSTRAINT_WINDOW

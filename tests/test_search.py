@@ -289,3 +289,32 @@ def test_a_warm_pass_fail_trial_stays_below_the_pushout_bracket(tmp_path):
     found = search(tmp_path / "warm", 150e-12, 150e-12, warm={(1, 1): 140e-12}, pf_centre=centre)
     assert found.value == plain.value
     assert 0 <= found.pass_fail - 150e-12 <= measure.PASS_FAIL_STOP
+
+
+def test_the_slowest_probed_edge_sizes_the_window():
+    edges = [(0.30e-9, 0.05e-9), (0.55e-9, 0.06e-9), (0.40e-9, 0.30e-9)]
+    print("the edge of the largest delay plus slew wins, in both orders")
+    for order in (edges, edges[::-1]):
+        assert measure.settle_window(order) == pytest.approx(measure.WINDOW_SHARE * 0.70e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[], [(0.3e-9, float("nan"))], [(0.0, 0.05e-9)], [(0.3e-9, -0.01e-9)]])
+def test_no_edge_or_a_garbled_one_sizes_no_window(edges):
+    print(f"probed edges {edges}")
+    with pytest.raises(MeasureError):
+        measure.settle_window(edges)
+
+
+def test_a_floor_just_past_the_default_window_lengthens_every_trial():
+    setting = stand_in()
+    load = 0.02e-12
+    print("a floor just below the default keeps it, so the decks stay as they were")
+    setting.window_floor = measure.CONSTRAINT_WINDOW * (1 - 1e-6)
+    assert setting.constraint_window() == measure.CONSTRAINT_WINDOW
+    assert setting.delay_window(load) == pytest.approx(measure.DELAY_WINDOW + measure.DELAY_WINDOW_PER_FARAD * load)
+    print("a floor just above it takes its place")
+    setting.window_floor = measure.CONSTRAINT_WINDOW * (1 + 1e-6)
+    assert setting.constraint_window() == setting.window_floor
+    assert setting.delay_window(load) == pytest.approx(setting.window_floor + measure.DELAY_WINDOW_PER_FARAD * load)
+    assert f"let window = {spice.number(setting.window_floor)}" in measure.constraint_deck(
+        setting, setup_arc(), STATE, "", [(0, 0)])[0]
