@@ -415,9 +415,11 @@ Later findings
        ``test_a_workload_against_the_kits_ff_group_fails``
    * - 8
      - The trial windows were fixed at 0.6 ns for every cell. The output of dfstp_4 crosses
-       its middle about 570 ps after the clock at tt_025C_1v80, so a pushed-out trial ended
-       before the output settled and failed, and at tt_100C_1v80_vthmu_1y the reference trial
-       of setup itself failed to settle
+       its middle about 570 ps after the clock at tt_025C_1v80. At tt_100C_1v80_vthmu_1y the
+       reference trial of setup on a rising D ended before the output settled, and at
+       tt_100C_1v80_vthmu_10y a delay trial of CLK to Q rise ended before the output crossed
+       its middle, so both studies stopped. At tt_025C_1v80 the longer window moved the written
+       tables of dfstp_4 by at most 0.24 ps, in removal
      - high
      - The characteriser probes each delay arc's first point with a 4 ns window and runs every
        later trial for at least 1.25 times the largest delay plus slew. dfrtp_1 and dfrtn_1
