@@ -158,16 +158,19 @@ def planned_arcs(root, corner, cell):
     return {arc.name: arc for arc in item.arcs if arc.kind != "delay"}
 
 
-def assess(root, corner, cell, aged, fresh):
+def assess(root, corner, cell, aged, fresh, aged_out=None):
     """The checked points of a cell at an aged corner, with aged the aged library and fresh
     its base corner's. Returns (points, not judged, failed), the last two {arc name: reason}.
 
-    Both libraries are read before any search, so that a garbled one fails at once.
+    The tables that the aged library leaves out come from its record, or from aged_out,
+    {arc name: record}, while the study is still writing it. Both libraries are read
+    before any search, so that a garbled one fails at once.
     """
     names = (aged.relative_to(root), fresh.relative_to(root))
     aged_written = unseen.written_tables(aged, cell)
     fresh_written = unseen.written_tables(fresh, cell)
-    aged_out = unseen.left_out_tables(aged).get(cell, {})
+    if aged_out is None:
+        aged_out = unseen.left_out_tables(aged).get(cell, {})
     fresh_out = unseen.left_out_tables(fresh).get(cell, {})
 
     # Search aged at the gate points
@@ -188,6 +191,29 @@ def assess(root, corner, cell, aged, fresh):
         name, point = unsearched[0]
         raise ChangeError(f"the fresh search gave no value of {name} at ({shown(point)}) ns")
     return points, skipped, missing
+
+
+def tables_to_leave_out(root, corner, cells, library, left_out):
+    """Each table of an aged library with a point past its change bound, as {cell: {arc
+    name: record}} with the worst point's record and table key. left_out, {cell: {arc
+    name: record}}, holds the tables that the study has already left out of the library.
+    A table that the base library lacks with no record of why fails."""
+    fresh = project.library_path(root, project.base_corner(corner))
+    judged = {}
+    for cell in cells:
+        points, _, missing = assess(root, corner, cell, library, fresh, left_out.get(cell, {}))
+        if missing:
+            name, reason = sorted(missing.items())[0]
+            raise ChangeError(f"{cell} at {corner}: {name}: {reason}")
+        judged[cell] = points
+    chosen = project.leave_out({}, judged)
+    found = {}
+    for cell, arcs in chosen.items():
+        planned = planned_arcs(root, corner, cell)
+        found[cell] = {name: point.record() | {"cell": cell, "slews": list(point.slews),
+                                                 "table": list(unseen.table_key(planned[name])), "by": "change check"}
+                       for name, point in arcs.items()}
+    return found
 
 
 def direct_line(entry):

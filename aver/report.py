@@ -202,8 +202,9 @@ def unseen_points(root, selection, plain=None):
             left_out = record.get("left_out", {}).get(cell, {})
             if left_out:
                 lines += ["The study left these tables out of the library, since a refinement probe of each missed "
-                          "half the bound after the last round, a gate point missed the bound, or, in a plain "
-                          "library, its class missed its kit median. Each row gives the worst point, from the last "
+                          "half the bound after the last round, a gate point missed the bound, the ageing change "
+                          "that an aged library gives missed the change check, or, in a plain library, its class "
+                          "missed its kit median. Each row gives the worst point, from the last "
                           "round of the refinement or from the library that the study wrote before it left the "
                           "table out, or the class median.", "",
                           "| Table | Left out by | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) |",
@@ -214,6 +215,12 @@ def unseen_points(root, selection, plain=None):
                                      f"{compare.CLASS_LIMIT_PCT:.0f} % | | | | | |")
                         continue
                     slews = ", ".join(f"{slew:g}" for slew in entry["slews"])
+                    if entry.get("by") == "change check":
+                        lines.append(f"| {arc} | the ageing change check | {slews} | change "
+                                     f"{entry['library_change'] * 1e12:+.2f} | change "
+                                     f"{entry['direct_change'] * 1e12:+.2f} | {entry['error'] * 1e12:+.2f} | "
+                                     f"{entry['bound'] * 1e12:.2f} |")
+                        continue
                     lines.append(f"| {arc} | {entry.get('by', 'unseen points')} | {slews} | "
                                  f"{entry['library'] * 1e12:.2f} | {entry['direct'] * 1e12:.2f} | "
                                  f"{entry['error'] * 1e12:+.2f} | {entry['bound'] * 1e12:.2f} |")

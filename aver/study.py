@@ -5,7 +5,7 @@ import json
 import time
 from pathlib import Path
 
-from . import characterise, compare, grid, jobs, netlist, project, unseen
+from . import change, characterise, compare, grid, jobs, netlist, project, unseen
 from .kit import KitLibrary
 from .libwriter import write_library
 
@@ -166,6 +166,23 @@ def run(selection, root, plain=False):
                     print(f"left out {arc} of {cell} at {corner_name}: error {point.error * 1e12:+.2f} ps "
                           f"against {point.bound * 1e12:.2f} ps at its unseen point "
                           f"({', '.join(f'{slew:g}' for slew in point.slews)}) ns", flush=True)
+        # Hold an aged library's ageing change to direct searches, and leave out each table that misses a point
+        if project.is_aged(corner_name) and not plain:
+            held = {}
+            for entry in left_out_tables:
+                held.setdefault(entry["cell"], {})[entry["arc"]] = entry
+            changed = change.tables_to_leave_out(root, corner_name, cells, library, held)
+            if changed:
+                models = [without_tables(model, changed.get(model.name, {})) for model in models]
+                library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
+            for cell, arcs in changed.items():
+                for arc, entry in sorted(arcs.items()):
+                    left_out_tables.append(entry)
+                    print(f"left out {arc} of {cell} at {corner_name}: its ageing change is "
+                          f"{entry['library_change'] * 1e12:+.2f} ps in the libraries and "
+                          f"{entry['direct_change'] * 1e12:+.2f} ps directly, an error of {entry['error'] * 1e12:+.2f} "
+                          f"ps against {entry['bound'] * 1e12:.2f} ps at ({', '.join(f'{slew:g}' for slew in entry['slews'])}) "
+                          f"ns", flush=True)
         record = library.with_suffix(".json")
         record.write_text(json.dumps({"corner": corner_name, "run": project.run_name(root), "left_out": misses,
                                       "left_out_tables": left_out_tables, "seconds": time.monotonic() - started,

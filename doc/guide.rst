@@ -489,7 +489,9 @@ static workload parks Q. Every static workload parks Q low, so every static corn
 to Q fall. A static workload that gives no parked level of Q fails the check.
 
 The change check exists because ten years move a typical value by 2 to 3 %, inside the 5 %
-absolute bound, so a library that was never aged would pass the absolute checks. A table that
+absolute bound, so a library that was never aged would pass the absolute checks. The study runs
+it on each aged library after the unseen-point gate and leaves out every table with a point past
+its change bound, which ``signoff/pending`` then lists with its worst point. A table that
 either library leaves out is not judged. Its direct change alone is searched at the midpoint of
 the kit's first interval on each axis and written to the report. The direction check builds its
 shift table afresh from the code each time and runs each PMOS size alone in its own deck, so a

@@ -317,3 +317,44 @@ def test_every_table_gets_its_direct_change_at_its_fixed_point(monkeypatch):
     print("the change is aged minus fresh, 112.5 - 100 ps, and the left-out table carries its reason")
     assert all(entry["direct_change"] == pytest.approx(12.5 * PS) for entry in found_changes)
     assert [entry["left_out"] for entry in found_changes] == ["left out by the refinement", None]
+
+
+def planned(root, corner, cell):
+    return {arc(kind).name: arc(kind) for kind in ("hold", "setup")}
+
+
+def test_the_study_leaves_out_a_table_past_its_change_bound(tmp_path, monkeypatch):
+    monkeypatch.setattr(change, "planned_arcs", planned)
+    library = tmp_path / "build" / "lib" / f"{CORNER}.lib"
+    fresh_out = {CELL: {}}
+    print("the aged searches agree with the libraries' change, so nothing is left out")
+    root, _ = change_root(tmp_path, monkeypatch, record=HOLD_RECORD)
+    assert change.tables_to_leave_out(root, CORNER, [CELL], library, fresh_out) == {}
+
+    print("2 ps more aged change than the libraries give leaves the setup table out with its worst point")
+    root, _ = change_root(tmp_path / "offset", monkeypatch, record=HOLD_RECORD, offset=2 * PS)
+    found = change.tables_to_leave_out(root, CORNER, [CELL], root / "build" / "lib" / f"{CORNER}.lib", fresh_out)
+    entry = found[CELL]["setup_CLK_D_rise_constraint"]
+    print(f"  {entry['error'] / PS:+.2f} ps against {entry['bound'] / PS:.2f} ps at {entry['slews']}")
+    assert list(found[CELL]) == ["setup_CLK_D_rise_constraint"]
+    assert entry["by"] == "change check" and entry["table"] == ["D", "CLK", "setup_rising", "rise_constraint"]
+    assert entry["error"] == pytest.approx(-2 * PS, abs=1e-15) and not entry["passed"]
+    assert unseen.left_out_reason(entry).startswith("error -2.00 ps against")
+
+
+def test_a_table_the_study_already_left_out_is_not_judged_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(change, "planned_arcs", planned)
+    root, asked = change_root(tmp_path, monkeypatch, record=HOLD_RECORD, offset=2 * PS)
+    library = root / "build" / "lib" / f"{CORNER}.lib"
+    held = {CELL: {"setup_CLK_D_rise_constraint": {"error": 3e-12, "bound": 2e-12, "slews": [0.255, 1.0]}}}
+    print("the unseen-point gate left the setup table out before the change check")
+    assert change.tables_to_leave_out(root, CORNER, [CELL], library, held) == {}
+    assert [entry for entry in asked if entry[0] == "fresh"] == [("fresh", BASE, CELL, {})]
+
+
+def test_a_table_the_base_library_lacks_unrecorded_stops_the_study(tmp_path, monkeypatch):
+    monkeypatch.setattr(change, "planned_arcs", planned)
+    root, _ = change_root(tmp_path, monkeypatch)
+    print("the fresh library lacks the hold table and its record does not say why")
+    with pytest.raises(change.ChangeError, match="hold_CLK_D_rise_constraint"):
+        change.tables_to_leave_out(root, CORNER, [CELL], root / "build" / "lib" / f"{CORNER}.lib", {CELL: {}})
