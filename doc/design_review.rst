@@ -427,3 +427,13 @@ Later findings
      - ``test_the_four_times_output_lengthens_the_trial_window``,
        ``test_a_floor_just_past_the_default_window_lengthens_every_trial`` and the study of
        every corner since
+   * - 9
+     - The study now leaves out of an aged library each table that misses the change check.
+       A shift that never reaches the characteriser makes every table miss, so the study
+       writes a library with no constraint table of the cell instead of stopping. In a run
+       of the ``no_shift`` fault the unseen-point gate left removal out at 31.69 ps against
+       30.97 ps and the change step left out the three pulse-width tables
+     - medium
+     - The change check fails a cell with no judged point, and the direction check fails a
+       clock to Q that is not slower aged. The ``no_shift`` fault row now expects the first
+     - The ``no_shift`` row of ``signoff/sample.toml``
