@@ -25,7 +25,7 @@ OpenSTA gives a pin the largest slew of all the arcs into it. At a register's Q 
 
 ## tt_025C_1v80
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:08 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 41db2b714ad0) with the netlists in `build/netlists/tt_025C_1v80`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 04:59 UTC, on `build/lib/tt_025C_1v80.lib` (SHA-256 93ffc6310e2c) with the netlists in `build/netlists/tt_025C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:08 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 b41e05cbb47d) with the netlists in `build/netlists/tt_100C_1v80`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 04:59 UTC, on `build/lib/tt_100C_1v80.lib` (SHA-256 fd5b7811221d) with the netlists in `build/netlists/tt_100C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_vth_1y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:08 UTC, on `build/lib/tt_100C_1v80_vth_1y.lib` (SHA-256 64a331fd7ba7) with the netlists in `build/netlists/tt_100C_1v80_vth_1y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 04:59 UTC, on `build/lib/tt_100C_1v80_vth_1y.lib` (SHA-256 95a63959b67b) with the netlists in `build/netlists/tt_100C_1v80_vth_1y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_vth_10y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:08 UTC, on `build/lib/tt_100C_1v80_vth_10y.lib` (SHA-256 49b57390107d) with the netlists in `build/netlists/tt_100C_1v80_vth_10y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 04:59 UTC, on `build/lib/tt_100C_1v80_vth_10y.lib` (SHA-256 dec0b64006b0) with the netlists in `build/netlists/tt_100C_1v80_vth_10y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_vthmu_1y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:08 UTC, on `build/lib/tt_100C_1v80_vthmu_1y.lib` (SHA-256 3f9a1562572c) with the netlists in `build/netlists/tt_100C_1v80_vthmu_1y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 04:59 UTC, on `build/lib/tt_100C_1v80_vthmu_1y.lib` (SHA-256 b0f03e571433) with the netlists in `build/netlists/tt_100C_1v80_vthmu_1y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -165,7 +165,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_vthmu_10y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:08 UTC, on `build/lib/tt_100C_1v80_vthmu_10y.lib` (SHA-256 ea1bba75bb0f) with the netlists in `build/netlists/tt_100C_1v80_vthmu_10y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 05:00 UTC, on `build/lib/tt_100C_1v80_vthmu_10y.lib` (SHA-256 15b72759b8b1) with the netlists in `build/netlists/tt_100C_1v80_vthmu_10y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_static_1y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:08 UTC, on `build/lib/tt_100C_1v80_static_1y.lib` (SHA-256 dd980acfb26c) with the netlists in `build/netlists/tt_100C_1v80_static_1y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 05:00 UTC, on `build/lib/tt_100C_1v80_static_1y.lib` (SHA-256 c2936c794022) with the netlists in `build/netlists/tt_100C_1v80_static_1y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -221,7 +221,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_static_10y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:08 UTC, on `build/lib/tt_100C_1v80_static_10y.lib` (SHA-256 b4fb7fe87300) with the netlists in `build/netlists/tt_100C_1v80_static_10y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 05:00 UTC, on `build/lib/tt_100C_1v80_static_10y.lib` (SHA-256 ce2e9b21984d) with the netlists in `build/netlists/tt_100C_1v80_static_10y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -249,7 +249,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_toggle_1y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:08 UTC, on `build/lib/tt_100C_1v80_toggle_1y.lib` (SHA-256 c9a174b0f17e) with the netlists in `build/netlists/tt_100C_1v80_toggle_1y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 05:00 UTC, on `build/lib/tt_100C_1v80_toggle_1y.lib` (SHA-256 33e19bf0f6d6) with the netlists in `build/netlists/tt_100C_1v80_toggle_1y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -277,7 +277,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_toggle_10y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:09 UTC, on `build/lib/tt_100C_1v80_toggle_10y.lib` (SHA-256 dbd97f5260d8) with the netlists in `build/netlists/tt_100C_1v80_toggle_10y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 05:00 UTC, on `build/lib/tt_100C_1v80_toggle_10y.lib` (SHA-256 6d2e526e343f) with the netlists in `build/netlists/tt_100C_1v80_toggle_10y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -305,7 +305,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_togglerec_1y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:09 UTC, on `build/lib/tt_100C_1v80_togglerec_1y.lib` (SHA-256 742687456abd) with the netlists in `build/netlists/tt_100C_1v80_togglerec_1y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 05:01 UTC, on `build/lib/tt_100C_1v80_togglerec_1y.lib` (SHA-256 3c6e004274e3) with the netlists in `build/netlists/tt_100C_1v80_togglerec_1y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -333,7 +333,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_100C_1v80_togglerec_10y
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:09 UTC, on `build/lib/tt_100C_1v80_togglerec_10y.lib` (SHA-256 a5f90205b67c) with the netlists in `build/netlists/tt_100C_1v80_togglerec_10y`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 05:01 UTC, on `build/lib/tt_100C_1v80_togglerec_10y.lib` (SHA-256 a31c66fd5410) with the netlists in `build/netlists/tt_100C_1v80_togglerec_10y`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -361,7 +361,7 @@ OpenSTA checks min_pulse_width high and low on the 10 clock pins, with a least s
 
 ## tt_025C_1v80 on the kit's plain SPICE
 
-Made by the timed-path run of commit 71a725c, 2026-12-21 00:09 UTC, on `build/lib/plain/tt_025C_1v80.lib` (SHA-256 76a3124e3b1d) with the netlists in `build/netlists/plain/tt_025C_1v80`.
+Made by the timed-path run of commit 3b33e07, 2026-12-21 05:01 UTC, on `build/lib/plain/tt_025C_1v80.lib` (SHA-256 76a3124e3b1d) with the netlists in `build/netlists/plain/tt_025C_1v80`.
 
 | Path | Launch (ns) | OpenSTA arrival (ns) | ngspice arrival (ns) | Error | OpenSTA slew (ns) | ngspice slew (ns) | Slew error | Switchings | Result |
 |---|---|---|---|---|---|---|---|---|---|
