@@ -464,8 +464,10 @@ def run(root, selection, plain=False, pending=None):
 
 
 def stale_rows(root, selection, pending, plain=False):
-    """The left-out rows of pending, at the selection's corners, whose table the last study
-    wrote, in the plain libraries with plain."""
+    """The left-out rows of pending, of the selection's cells at its corners, whose table the
+    last study wrote, in the plain libraries with plain. A row of a cell that the selection
+    does not hold at its corner, such as one of the study that the CI sample leaves out,
+    is not judged."""
     stale = []
     for key in sorted(pending):
         if not key.startswith(LEFT_OUT_NAME + ":"):
@@ -476,7 +478,8 @@ def stale_rows(root, selection, pending, plain=False):
             continue
         corner, cell, arc = ((parts[1:] if on_plain else parts) + ["", "", ""])[:3]
         library = project.library_path(root, corner, plain)
-        if corner in selection and library.is_file() and arc not in left_out_tables(library).get(cell, {}):
+        written = library.is_file() and arc not in left_out_tables(library).get(cell, {})
+        if cell in selection.get(corner, []) and written:
             stale.append(key)
     return stale
 

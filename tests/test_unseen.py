@@ -314,6 +314,10 @@ def test_left_out_tables_read_from_the_study_record(tmp_path):
     stale = unseen.left_out_key("tt_025C_1v80", CELL, "hold_CLK_D_rise_constraint")
     assert unseen.stale_rows(tmp_path, {"tt_025C_1v80": [CELL]}, {listed: "", stale: ""}) == [stale]
     assert unseen.stale_rows(tmp_path, {"tt_100C_1v80": [CELL]}, {listed: "", stale: ""}) == []
+    print("a row of a cell that the selection leaves out at the corner is not judged")
+    other = unseen.left_out_key("tt_025C_1v80", "test_dfrtn", "hold_CLK_N_D_rise_constraint")
+    assert unseen.stale_rows(tmp_path, {"tt_025C_1v80": [CELL]}, {listed: "", other: ""}) == []
+    assert unseen.stale_rows(tmp_path, {"tt_025C_1v80": [CELL, "test_dfrtn"]}, {listed: "", other: ""}) == [other]
 
 
 def test_a_plain_library_keeps_its_own_left_out_rows(tmp_path):
