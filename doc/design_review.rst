@@ -415,11 +415,13 @@ Later findings
        ``test_a_workload_against_the_kits_ff_group_fails``
    * - 8
      - The trial windows were fixed at 0.6 ns for every cell. The output of dfstp_4 crosses
-       its middle about 570 ps after the clock at tt_025C_1v80. At tt_100C_1v80_vthmu_1y the
+       its middle about 570 ps after the clock at tt_025C_1v80 in the study of commit 5dc8b55.
+       In the studies of commit 73ecc13 at tt_100C_1v80_vthmu_1y the
        reference trial of setup on a rising D ended before the output settled, and at
        tt_100C_1v80_vthmu_10y a delay trial of CLK to Q rise ended before the output crossed
-       its middle, so both studies stopped. At tt_025C_1v80 the longer window moved the written
-       tables of dfstp_4 by at most 0.24 ps, in removal
+       its middle, so both studies stopped. At tt_025C_1v80 the longer window of commit 5dc8b55
+       moved the written tables of dfstp_4 by at most 0.24 ps, in removal, against a trial study
+       with the fixed window from a working copy of commit f42bb08 that listed dfstp_4 as built
      - high
      - The characteriser probes each delay arc's first point with a 4 ns window and runs every
        later trial for at least 1.25 times the largest delay plus slew. dfrtp_1 and dfrtn_1
@@ -431,9 +433,11 @@ Later findings
      - The study now leaves out of an aged library each table that misses the change check.
        A shift that never reaches the characteriser makes every table miss, so the study
        writes a library with no constraint table of the cell instead of stopping. In a run
-       of the ``no_shift`` fault the unseen-point gate left removal out at 31.69 ps against
-       30.97 ps and the change step left out the three pulse-width tables
+       of the ``no_shift`` fault on a copy of commit f839ad4, the unseen-point gate left removal
+       out at 31.69 ps against 30.97 ps and the change step left out the three pulse-width
+       tables
      - medium
      - The change check fails a cell with no judged point, and the direction check fails a
-       clock to Q that is not slower aged. The ``no_shift`` fault row now expects the first
+       clock to Q that is not slower aged. The ``no_shift`` fault row now expects the change check's
+       message that no point is judged
      - The ``no_shift`` row of ``signoff/sample.toml``

@@ -151,7 +151,8 @@ trial may push its output out by 10 % and the output must then settle. After the
 characteriser therefore probes the first point of every delay arc in each of its states with a
 4 ns window. Every later trial of the cell runs for at least 1.25 times the largest delay plus
 slew that the probes find. dfrtp_1 and dfrtn_1 stay on the default windows, and dfstp_4, whose
-output crosses its middle about 570 ps after the clock, takes about 760 ps at tt_025C_1v80.
+output crosses its middle about 570 ps after the clock, takes about 760 ps at tt_025C_1v80 in
+the study run that the report Fresh libraries against the kit's tables names.
 
 Measurements
 ------------
