@@ -64,11 +64,26 @@ def read_left_out(root):
                      | {name: float(row[name]) for name in ("table", "direct", "error", "bound")})
 
 
-def write_grids(root, grids, left_out=None, header=()):
-    """Write every refined grid, and each table left out, in a stable order."""
+def read_gate_points(root):
+    """The further gate points of tables written although a probe of their last round
+    missed the refinement's target: {corner: {cell: {arc: [(slew 1, slew 2)]}}}, in ns."""
+    def parse(row):
+        points = [tuple(float(slew) for slew in point) for point in row["points"]]
+        if not points or any(len(point) != 2 for point in points):
+            raise ValueError("points")
+        return points
+
+    return read_rows(root, "gate", parse)
+
+
+def write_grids(root, grids, left_out=None, gates=None, header=()):
+    """Write every refined grid, each table left out and each table's further gate points,
+    in a stable order."""
     lines = ["# Constraint grids refined by python -m aver refine (aver/refine.py). Generated: rerun",
-             "# the refinement rather than editing. A table not listed keeps the kit's grid, and a",
-             "# left_out table still missed after the last round; the study leaves it out.", *header, ""]
+             "# the refinement rather than editing. A table not listed keeps the kit's grid. A",
+             "# left_out table missed the whole unseen-point bound at a probe of its last round, and",
+             "# the study leaves it out. A gate row gives a written table's further gate points, at",
+             "# the probes of its last round that missed half the bound.", *header, ""]
     for corner in sorted(grids):
         for cell in sorted(grids[corner]):
             for arc in sorted(grids[corner][cell]):
@@ -83,6 +98,15 @@ def write_grids(root, grids, left_out=None, header=()):
                 lines += ["[[left_out]]", f'corner = "{corner}"', f'cell = "{cell}"', f'arc = "{arc}"',
                           f"slews = [{', '.join(f'{value:g}' for value in entry['slews'])}]"]
                 lines += [f"{name} = {entry[name]:.6g}" for name in ("table", "direct", "error", "bound")] + [""]
+    gates = gates or {}
+    for corner in sorted(gates):
+        for cell in sorted(gates[corner]):
+            for arc, points in sorted(gates[corner][cell].items()):
+                if not points:
+                    continue
+                shown = ", ".join(f"[{', '.join(f'{slew:g}' for slew in point)}]" for point in sorted(points))
+                lines += ["[[gate]]", f'corner = "{corner}"', f'cell = "{cell}"', f'arc = "{arc}"',
+                          f"points = [{shown}]", ""]
     path = Path(root) / GRIDS
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
