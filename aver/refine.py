@@ -1,13 +1,18 @@
 """Constraint grid refinement"""
 
 import dataclasses
+import itertools
 import json
+import math
+import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise, netlist, project, study, unseen
-from .grid import GRIDS, GridError, intervals, probe_value, read_grids, read_left_out, write_grids
+from .grid import (GRIDS, PROBE_DIGITS, GridError, intervals, probe_value, read_gate_points, read_grids,
+                   read_left_out, write_grids)
 from .kit import KitLibrary
+from .plan import HISTORIES
 from .table import Table
 
 REPORT = Path("reports") / "grid_refinement.md"
@@ -18,6 +23,9 @@ AXIS_LIMIT = 9
 
 # Each axis gets half of the unseen-point bound, since a gate point at a cell's centre carries both axes' errors
 AXIS_SHARE = 0.5
+
+# Bisect a history switch to this share of its interval
+SWITCH_SHARE = 0.01
 
 # CI cost of what the grids do not change, from the two-core CI run of aeb4f69: the plain library
 # with its unseen points, the share of the two cores that the tests take beside the sample, and
@@ -63,6 +71,14 @@ class Probe:
     def passed(self):
         return abs(self.error) <= self.bound * (1 + 1e-9)
 
+    @property
+    def whole_bound(self):
+        return project.bound(self.kind, self.direct)
+
+    @property
+    def past_whole(self):
+        return abs(self.error) > self.whole_bound * (1 + 1e-9)
+
 
 def wanted_probes(index_1, index_2, new_1=None, new_2=None):
     """The probes of one round on a grid, as (where, (slew 1, slew 2), (cell i, cell j)).
@@ -88,6 +104,76 @@ def wanted_probes(index_1, index_2, new_1=None, new_2=None):
             if touched((low_1, high_1), new_1) or touched((low_2, high_2), new_2):
                 found.append(("cell", (probe_value(low_1, high_1), probe_value(low_2, high_2)), (i, j)))
     return found
+
+
+def wanted_pulse_probes(index, touched):
+    """The probes of one round on a one-axis table, as wanted_probes gives them: a third
+    of the way into every interval that has an end among touched, the slews of its bend
+    in the first round and of its new values after that."""
+    return [("axis_1", (probe_value(low, high),), (i,)) for i, (low, high) in enumerate(intervals(index))
+            if low in touched or high in touched]
+
+
+def history(label):
+    """The history of a state from its label, which ends in parked or clocked."""
+    name = str(label).rsplit(", ", 1)[-1]
+    if name not in HISTORIES:
+        raise RefineError(f"the state {label!r} names no history")
+    return name
+
+
+def switch_lines(index_1, index_2, worst):
+    """The intervals of a two-axis table over which its worst history changes, from
+    worst, {(i, j): history} at every grid point, as (axis, line, low, high, low's history).
+
+    An axis 1 line holds index_2 fixed and runs along index_1, and the other way round.
+    """
+    missing = [(i, j) for i in range(len(index_1)) for j in range(len(index_2)) if (i, j) not in worst]
+    if missing:
+        raise RefineError(f"the grid points {missing} have no worst history")
+    found = []
+    for j, line in enumerate(index_2):
+        for i in range(len(index_1) - 1):
+            if worst[(i, j)] != worst[(i + 1, j)]:
+                found.append((1, line, index_1[i], index_1[i + 1], worst[(i, j)]))
+    for i, line in enumerate(index_1):
+        for j in range(len(index_2) - 1):
+            if worst[(i, j)] != worst[(i, j + 1)]:
+                found.append((2, line, index_2[j], index_2[j + 1], worst[(i, j)]))
+    return found
+
+
+def bisect_switches(lines, worst_at):
+    """The slew on each line at which its two histories' limits are equal, to SWITCH_SHARE
+    of its interval.
+
+    lines are (axis, line, low, high, low's history), and worst_at([(axis, line, slew)])
+    returns the worst history at each listed point; every line steps at once, so each
+    step is one batch of searches. Returns the crossing slew of each line.
+    """
+    brackets = [[low, high] for _, _, low, high, _ in lines]
+    steps = max(0, math.ceil(math.log2(1 / SWITCH_SHARE)))
+    for _ in range(steps if lines else 0):
+        middles = [(low + high) / 2 for low, high in brackets]
+        found = worst_at([(axis, line, middle) for (axis, line, *_), middle in zip(lines, middles)])
+        if len(found) != len(lines):
+            raise RefineError(f"{len(lines)} switch points were searched but {len(found)} histories came back")
+        for bracket, middle, (*_, start), name in zip(brackets, middles, lines, found):
+            if name not in HISTORIES:
+                raise RefineError(f"the switch point at {middle:g} ns has no history, but {name!r}")
+            bracket[0 if name == start else 1] = middle
+    return [(low + high) / 2 for low, high in brackets]
+
+
+def switch_value(crossings, index):
+    """The value that an axis gains from its lines' crossings: their median, rounded as a
+    probe is; None where it lands on a grid value."""
+    if not crossings:
+        return None
+    value = round(statistics.median(crossings), PROBE_DIGITS)
+    if any(abs(value - other) < 10 ** -PROBE_DIGITS for other in index):
+        return None
+    return value
 
 
 def judge(arc, probes, direct, table):
@@ -119,21 +205,24 @@ def insert_missed(grid, probes, latest):
 
     A missed edge probe adds its slew to its axis. A missed cell probe whose cell has
     no missed edge probe adds its slew to the axis whose edge probes of that cell
-    missed more. Returns the new grid, the new values of each axis, and the slews that
-    could not be added.
+    missed more, or to the other axis where that one is full. latest maps
+    (where, slews) to the arc's latest probe there in any round. Returns the new grid,
+    the new values of each axis, and the slews that could not be added.
     """
     index_1, index_2 = grid
-    add_1, add_2 = set(), set()
+    indexes = (index_1, index_2)
+    adds = (set(), set())
     for probe in probes:
         if probe.passed:
             continue
         if probe.where == "axis_1":
-            add_1.add(probe.slews[0])
+            adds[0].add(probe.slews[0])
         elif probe.where == "axis_2":
-            add_2.add(probe.slews[1])
-    for probe in probes:
-        if probe.passed or probe.where != "cell":
-            continue
+            adds[1].add(probe.slews[1])
+
+    # Place each lone cell miss, on the other axis where its own is full
+    blocked = []
+    for probe in sorted((p for p in probes if not p.passed and p.where == "cell"), key=lambda p: p.slews):
         i, j = probe.cell
         edges_1 = [p for p in probes if p.where == "axis_1" and not p.passed and p.slews[0] == probe.slews[0]
                    and p.slews[1] in (index_2[j], index_2[j + 1])]
@@ -142,13 +231,16 @@ def insert_missed(grid, probes, latest):
         if edges_1 or edges_2:
             continue
         shares = edge_shares(latest, index_1, index_2, probe.cell)
-        if shares["axis_2"] > shares["axis_1"]:
-            add_2.add(probe.slews[1])
+        chosen = 1 if shares["axis_2"] > shares["axis_1"] else 0
+        for axis in (chosen, 1 - chosen):
+            if len(set(indexes[axis]) | adds[axis] | {probe.slews[axis]}) <= AXIS_LIMIT:
+                adds[axis].add(probe.slews[axis])
+                break
         else:
-            add_1.add(probe.slews[0])
-    blocked = []
+            blocked.append(probe.slews[chosen])
+
     grown = []
-    for index, add in ((index_1, add_1), (index_2, add_2)):
+    for index, add in zip(indexes, adds):
         room = AXIS_LIMIT - len(index)
         taken = sorted(add)[:max(room, 0)] if len(add) > room else sorted(add)
         blocked += sorted(set(add) - set(taken))
@@ -156,31 +248,183 @@ def insert_missed(grid, probes, latest):
     return (grown[0], grown[1]), (set(grown[0]) - set(index_1), set(grown[1]) - set(index_2)), blocked
 
 
+def standing(probes, index_1, index_2):
+    """The probes that still judge a final grid: each is the latest at its place, and its
+    interval (or cell) is still one of the grid's, not split by a later value."""
+    def held(slew, index):
+        return any(probe_value(low, high) == slew for low, high in intervals(index))
+
+    found = []
+    for probe in probes:
+        if probe.where == "axis_1":
+            keep = held(probe.slews[0], index_1) and (not index_2 or probe.slews[1] in index_2)
+        elif probe.where == "axis_2":
+            keep = probe.slews[0] in index_1 and held(probe.slews[1], index_2)
+        else:
+            keep = held(probe.slews[0], index_1) and held(probe.slews[1], index_2)
+        if keep:
+            found.append(probe)
+    return found
+
+
+def further_gate_points(probes, index_1, index_2):
+    """The gate points that a written two-axis table takes where a standing probe missed
+    the refinement's target: the centre of a cell probe's cell, and the midpoint of an
+    edge probe's interval on its grid line, in ns."""
+    def middle(slew, index):
+        for low, high in intervals(index):
+            if low < slew < high:
+                return round((low + high) / 2, PROBE_DIGITS + 1)
+        raise RefineError(f"the probe slew {slew:g} lies in no interval of {index}")
+
+    points = set()
+    for probe in probes:
+        if probe.passed:
+            continue
+        slew_1, slew_2 = probe.slews
+        if probe.where in ("axis_1", "cell"):
+            slew_1 = middle(slew_1, index_1)
+        if probe.where in ("axis_2", "cell"):
+            slew_2 = middle(slew_2, index_2)
+        points.add((slew_1, slew_2))
+    return sorted(points)
+
+
+def outcome(probes, index_1, index_2):
+    """The verdict on a table at the end of its refinement, from the latest probe at each
+    place: (the worst probe past the whole unseen-point bound, or None where the table is
+    written, and the further gate points of a written two-axis table)."""
+    kept = standing(probes, index_1, index_2)
+    if not kept:
+        raise RefineError("no probe judges the final grid")
+    past = [probe for probe in kept if probe.past_whole]
+    if past:
+        return max(past, key=lambda probe: probe.share), []
+    return None, further_gate_points(kept, index_1, index_2) if index_2 else []
+
+
 def characteriser(root, corner_name, cell, path, grids, names=None):
-    """A characteriser of the cell's two-axis constraint tables, or of those named."""
+    """A characteriser of the cell's two-axis constraint tables and pulse widths, or of
+    those named."""
     kit = KitLibrary.load(project.kit_path(corner_name))
     item = characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner_name], path, root,
                                       netlist.read(path, cell).ports, grids=grids)
-    item.arcs = [arc for arc in item.arcs if arc.kind != "delay" and arc.index_2
-                 and (names is None or arc.name in names)]
+    item.arcs = [arc for arc in item.arcs if refined_kind(arc) and (names is None or arc.name in names)]
     return item
 
 
-def refine_cell(root, corner_name, cell, grids):
-    """Refine the two-axis constraint tables of one cell at one corner in rounds.
+def refined_kind(arc):
+    return arc.kind != "delay" and (bool(arc.index_2) or arc.kind == "pulse")
 
-    Each round characterises the tables on their grids, searches every probe directly
-    over every state and history, and adds the slews of the probes that miss. grids,
-    {arc: (index_1, index_2)}, is updated in place. Returns the probes of every round as
-    [(round, [Probe])] and {arc: the worst probe of its last round} for each table that
-    still misses after the last round or at the axis limit.
+
+def slews_at(arc, point):
+    i, j = point
+    return (arc.index_1[i],) if j is None else (arc.index_1[i], arc.index_2[j])
+
+
+def written_tables(item):
+    """{arc name: Table in seconds} of what a characteriser's run found on its grids."""
+    tables = {}
+    for arc in item.arcs:
+        values = item.result.constraints[arc.name]
+        if arc.index_2:
+            tables[arc.name] = Table(arc.index_1, arc.index_2, [[values[(i, j)][0] for j in range(len(arc.index_2))]
+                                                               for i in range(len(arc.index_1))])
+        else:
+            tables[arc.name] = Table(arc.index_1, None, [values[(i, None)][0] for i in range(len(arc.index_1))])
+    return tables
+
+
+def largest_at(item, arcs, points, warm, folder):
+    """The largest limit over every state and history at the listed points of each arc,
+    {arc name: {slews: (value in s, state label)}}, searched from warm centres."""
+    item.folder = folder
+    searched = item.corner_limits(arcs, warm=warm, points=points)
+    found = {}
+    for arc in arcs:
+        by_state = {state: {point: search.value for point, search in by_point.items()}
+                    for state, by_point in searched[arc.name].items() if by_point}
+        merged = characterise.largest(by_state)
+        found[arc.name] = {slews_at(arc, point): (value, arc.states[number].label())
+                           for point, (value, number) in merged.items()}
+    return found
+
+
+def history_switches(item, tables, folder, done):
+    """The value each two-axis table's axis gains where its worst history switches
+    between neighbouring grid values, {arc name: (new on axis 1, new on axis 2)}.
+
+    done holds the (arc, axis) pairs that gained a switch value in an earlier round;
+    they gain none again. The switch points of every table step together.
+    """
+    lines = []
+    for arc in item.arcs:
+        if not arc.index_2:
+            continue
+        worst = {point: history(label) for point, (_, label, _) in item.result.constraints[arc.name].items()}
+        lines += [(arc, *line) for line in switch_lines(arc.index_1, arc.index_2, worst)
+                  if (arc.name, line[0]) not in done]
+    if not lines:
+        return {}
+    print(f"  the worst history switches inside {len(lines)} intervals of "
+          f"{', '.join(sorted({arc.name for arc, *_ in lines}))}; bisecting each", flush=True)
+    by_arc = {arc.name: arc for arc, *_ in lines}
+    steps = itertools.count(1)
+
+    def worst_at(listed):
+        wanted = {}
+        for (arc, *_), (axis, line, slew) in zip(lines, listed):
+            wanted.setdefault(arc.name, []).append((slew, line) if axis == 1 else (line, slew))
+        arcs, points, warm = [], {}, {}
+        for name, slews in wanted.items():
+            arc, points[name] = unseen.gate_arc(by_arc[name], slews)
+            arcs.append(arc)
+            warm[name] = {point: tables[name].lookup(*slews_at(arc, point)) for point in points[name]}
+        found = largest_at(item, arcs, points, warm, folder / f"switch_{next(steps)}")
+        return [history(found[arc.name][(slew, line) if axis == 1 else (line, slew)][1])
+                for (arc, *_), (axis, line, slew) in zip(lines, listed)]
+
+    crossings = bisect_switches([line for _, *line in lines], worst_at)
+    added = {}
+    for (arc, axis, line, low, high, _), crossing in zip(lines, crossings):
+        print(f"  {arc.name}: the histories cross at {crossing:.4g} ns of ({low:g}, {high:g}) on the axis {axis} "
+              f"line {line:g} ns", flush=True)
+        added.setdefault(arc.name, ([], []))[axis - 1].append(crossing)
+    found = {}
+    for name, (along_1, along_2) in added.items():
+        arc = by_arc[name]
+        values = []
+        for axis, crossings_of, index in ((1, along_1, arc.index_1), (2, along_2, arc.index_2)):
+            value = switch_value(crossings_of, index) if len(index) < AXIS_LIMIT else None
+            values.append(set() if value is None else {value})
+            if value is not None:
+                done.add((name, axis))
+                print(f"  {name} gains {value:g} ns on axis {axis}, the median of its crossings", flush=True)
+        found[name] = tuple(values)
+    return found
+
+
+def refine_cell(root, corner_name, cell, grids):
+    """Refine the two-axis constraint tables and pulse widths of one cell at one corner in
+    rounds.
+
+    Each round characterises the tables on their grids, adds the slew where a table's
+    worst history switches, searches every probe directly over every state and
+    history, and adds the slews of the probes that miss. grids, {arc: (index_1,
+    index_2)}, is updated in place; a pulse width's grid leaves out its bend, which
+    each corner finds in its own run. Returns the probes of every round as
+    [(round, [Probe])], {arc: the worst probe past the whole bound} for each table left
+    out, {arc: [further gate point]}, {arc: [switch slews]} and {arc: (index_1,
+    index_2)} of the grid that each table was last characterised on, bends included.
     """
     root = Path(root)
     rounds = []
     path = project.fresh_netlist(cell, corner_name, root)
     new = {}
     latest = {}
-    unresolved = {}
+    final = {}
+    switched = set()
+    switches = {}
     for number in range(1, ROUNDS + 1):
         item = characteriser(root, corner_name, cell, path, dict(grids), set(new) if number > 1 else None)
         folder = root / "build" / "runs" / "refine" / corner_name / cell / f"round_{number}"
@@ -188,64 +432,75 @@ def refine_cell(root, corner_name, cell, grids):
         item.find_states()
         item.constraints()
         by_arc = {arc.name: arc for arc in item.arcs}
-        tables = {}
+        tables = written_tables(item)
         for name, arc in by_arc.items():
-            values = item.result.constraints[name]
-            tables[name] = Table(arc.index_1, arc.index_2,
-                                 [[values[(i, j)][0] for j in range(len(arc.index_2))]
-                                  for i in range(len(arc.index_1))])
+            final[name] = (arc.index_1, arc.index_2)
         if new:
             print(f"round {number}: probing the intervals beside the new values of {', '.join(sorted(new))}",
                   flush=True)
 
+        # Find where the worst history switches
+        gained = history_switches(item, tables, folder, switched) if number < ROUNDS else {}
+        for name, values in gained.items():
+            switches.setdefault(name, []).extend(value for axis in values for value in axis)
+
         # Search every probe of the tables still refined
         chosen = {}
         for name, arc in by_arc.items():
-            new_1, new_2 = new.get(name, (None, None))
-            chosen[name] = wanted_probes(arc.index_1, arc.index_2, new_1, new_2)
+            if arc.index_2:
+                new_1, new_2 = new.get(name, (None, None))
+                chosen[name] = wanted_probes(arc.index_1, arc.index_2, new_1, new_2)
+            else:
+                stored = grids.get(name, (item.kit_grids[name][0], ()))[0]
+                bend = set(arc.index_1) - set(stored)
+                chosen[name] = wanted_pulse_probes(arc.index_1, new[name][0] if name in new else bend or set(stored))
         arcs, points, warm = [], {}, {}
         for name, probes in chosen.items():
-            arc, listed = unseen.gate_arc(by_arc[name], [slews for _, slews, _ in probes])
+            if not probes:
+                continue
+            arc, points[name] = unseen.gate_arc(by_arc[name], [slews for _, slews, _ in probes])
             arcs.append(arc)
-            points[name] = listed
-            warm[name] = {point: tables[name].lookup(arc.index_1[point[0]], arc.index_2[point[1]])
-                          for point in listed}
-        item.folder = folder / "probes"
-        searched = item.corner_limits(arcs, warm=warm, points=points)
+            warm[name] = {point: tables[name].lookup(*slews_at(arc, point)) for point in points[name]}
+        found_at = largest_at(item, arcs, points, warm, folder / "probes")
 
         # Judge the probes and grow the grids
         found = []
         new = {}
         for arc in arcs:
-            by_state = {state: {point: search.value for point, search in by_point.items()}
-                        for state, by_point in searched[arc.name].items() if by_point}
-            merged = characterise.largest(by_state)
-            direct = {(arc.index_1[i], arc.index_2[j]): value for (i, j), (value, _) in merged.items()}
+            direct = {slews: value for slews, (value, _) in found_at[arc.name].items()}
             probes = judge(arc, chosen[arc.name], direct, tables[arc.name])
             found += probes
+            own = latest.setdefault(arc.name, {})
             for probe in probes:
-                latest[(probe.where, probe.slews)] = probe
-            grid = (by_arc[arc.name].index_1, by_arc[arc.name].index_2)
-            grown, added, blocked = insert_missed(grid, probes, latest)
-            missed = [probe for probe in probes if not probe.passed]
-            if not missed:
+                own[(probe.where, probe.slews)] = probe
+            table = by_arc[arc.name]
+            stored = grids.get(arc.name, item.kit_grids[arc.name])
+            grid = (table.index_1, table.index_2) if table.index_2 else (tuple(stored[0]), ())
+            grown, added, _ = insert_missed(grid, probes, own)
+            extra = gained.get(arc.name, (set(), set()))
+            if number == ROUNDS or not (added[0] or added[1] or extra[0] or extra[1]):
                 continue
-
-            # Keep the grid of a table that can't grow, which the study leaves out
-            if blocked or number == ROUNDS:
-                unresolved[arc.name] = max(missed, key=lambda probe: probe.share)
-                continue
-            grids[arc.name] = grown
-            new[arc.name] = added
+            grids[arc.name] = (tuple(sorted(set(grown[0]) | extra[0])), tuple(sorted(set(grown[1]) | extra[1])))
+            new[arc.name] = (added[0] | extra[0], added[1] | extra[1])
         for probe in found:
             print(f"  round {number} {'pass' if probe.passed else 'miss'} {probe.arc} {probe.where} at "
-                  f"({probe.slews[0]:g}, {probe.slews[1]:g}) ns: table {probe.table * 1e12:.1f} ps, direct "
+                  f"({', '.join(f'{slew:g}' for slew in probe.slews)}) ns: table {probe.table * 1e12:.1f} ps, direct "
                   f"{probe.direct * 1e12:.1f} ps, error {probe.error * 1e12:+.1f} ps against "
                   f"{probe.bound * 1e12:.1f} ps", flush=True)
         rounds.append((number, found))
         if not new:
             break
-    return rounds, unresolved
+
+    # Judge each table on the latest probe at each place of its final grid
+    left_out, gates = {}, {}
+    for name, own in latest.items():
+        index_1, index_2 = final[name]
+        worst, points = outcome(list(own.values()), index_1, index_2)
+        if worst is not None:
+            left_out[name] = worst
+        elif points:
+            gates[name] = points
+    return rounds, left_out, gates, switches, final
 
 
 def run(root, selection):
@@ -258,15 +513,19 @@ def run(root, selection):
     root = Path(root)
     read_grids(root)
     read_left_out(root)
+    read_gate_points(root)
     for corner, cells in selection.items():
         for cell in cells:
             print(f"refining the constraint grids of {cell} at {corner}, up to {ROUNDS} rounds and "
                   f"{AXIS_LIMIT} values an axis", flush=True)
             own = {}
-            rounds, unresolved = refine_cell(root, corner, cell, own)
+            rounds, unresolved, gates, switches, final = refine_cell(root, corner, cell, own)
             record = {"run": project.run_name(root), "corner": corner, "cell": cell,
                       "grids": {arc: list(map(list, grid)) for arc, grid in own.items()},
+                      "final": {arc: list(map(list, grid)) for arc, grid in final.items()},
                       "left_out": {arc: probe_record(probe) for arc, probe in unresolved.items()},
+                      "gates": {arc: list(map(list, points)) for arc, points in gates.items()},
+                      "switches": switches,
                       "rounds": [{"round": number, "probes": [probe_record(probe) for probe in probes]}
                                  for number, probes in rounds]}
             path = root / RECORDS / f"{corner}.{cell}.json"
@@ -280,17 +539,21 @@ def run(root, selection):
             left_out = read_left_out(root)
             left_out.setdefault(corner, {})[cell] = {arc: {"slews": list(probe.slews), "table": probe.table,
                                                            "direct": probe.direct, "error": probe.error,
-                                                           "bound": probe.bound}
+                                                           "bound": probe.whole_bound}
                                                      for arc, probe in unresolved.items()}
-            write_grids(root, grids, left_out)
+            further = read_gate_points(root)
+            further.setdefault(corner, {})[cell] = gates
+            write_grids(root, grids, left_out, further)
             print(f"refined {cell} at {corner} in {len(rounds)} rounds: {len(own)} tables gained points, "
-                  f"{len(unresolved)} still miss", flush=True)
+                  f"{len(unresolved)} miss the whole bound and are left out, {len(gates)} take further gate "
+                  f"points", flush=True)
     write_report(root)
     print(f"wrote {GRIDS} and {REPORT}", flush=True)
 
 
 def probe_record(probe):
-    return dataclasses.asdict(probe) | {"bound": float(probe.bound), "passed": bool(probe.passed)}
+    return dataclasses.asdict(probe) | {"bound": float(probe.bound), "passed": bool(probe.passed),
+                                        "whole_bound": float(probe.whole_bound)}
 
 
 def print_cost(root, grids, paths):

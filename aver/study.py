@@ -194,14 +194,9 @@ def run(selection, root, plain=False):
 
 
 def base_grids(grids, base, cell):
-    """The refined grids of a cell at its base corner, which are all two-axis ones; an aged
-    corner takes them and finds each pulse-width bend in its own run."""
-    found = grids.get(base, {}).get(cell) or {}
-    one_axis = sorted(name for name, (_, index_2) in found.items() if not index_2)
-    if one_axis:
-        raise characterise.CharacteriseError(f"{grid.GRIDS} refines the one-axis tables {', '.join(one_axis)} of "
-                                             f"{cell} at {base}, which take their bends from each corner's run")
-    return found or None
+    """The refined grids of a cell at its base corner. A refined pulse-width grid holds no
+    bend, so an aged corner takes it and adds the bend of its own run."""
+    return grids.get(base, {}).get(cell) or None
 
 
 def fresh_record(root, base, cell):

@@ -42,16 +42,16 @@ def test_every_aged_corner_follows_its_base_in_the_study():
                                                   if name != AGED}
 
 
-def test_one_axis_grids_are_not_taken_from_the_base_corner():
+def test_every_refined_grid_is_taken_from_the_base_corner():
     two_axis = {"recovery_CLK_RESET_B_rise_constraint": ((0.01, 0.5, 1.5), (0.01, 0.2, 1.5))}
     grids = {BASE: {CELL: two_axis}}
     print("  the two-axis grids of the base corner pass to its aged corners")
     assert study.base_grids(grids, BASE, CELL) == two_axis
     assert study.base_grids({}, BASE, CELL) is None
-    print("  a one-axis grid in the grids file fails, since each corner finds its own bend")
-    grids[BASE][CELL] = two_axis | {"pulse_CLK_CLK_rise_constraint": ((0.01, 0.2, 0.5, 1.5), ())}
-    with pytest.raises(CharacteriseError, match="pulse_CLK_CLK_rise_constraint"):
-        study.base_grids(grids, BASE, CELL)
+    print("  a refined pulse-width grid passes too, without a bend, which each corner adds from its own run")
+    pulse = {"pulse_CLK_CLK_rise_constraint": ((0.01, 0.0413, 0.5, 1.5), ())}
+    grids[BASE][CELL] = two_axis | pulse
+    assert study.base_grids(grids, BASE, CELL) == two_axis | pulse
 
 
 def record_summary():

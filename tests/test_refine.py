@@ -209,3 +209,116 @@ def test_the_study_leaves_out_what_the_refinement_could_not_bring_within_its_bou
     print("a left-out arc that the characteriser does not leave out fails")
     with pytest.raises(CharacteriseError):
         study.refused_tables(tmp_path, "tt_025C_1v80", [SimpleNamespace(left_out={}, kit_cell=item.kit_cell)])
+
+
+def probe_at(where, slews, error, direct=100 * PS, cell=(0, 0)):
+    return Probe("setup", "setup", where, slews, cell, direct + error, direct)
+
+
+def test_a_table_is_left_out_only_past_the_whole_bound_in_both_orders():
+    index = (0.01, 0.5, 1.5)
+    between = probe_at("axis_1", (0.1733, 0.01), 3.5 * PS)
+    within = probe_at("cell", (0.1733, 0.1733), 1 * PS)
+    past = probe_at("cell", (0.8333, 0.8333), 5.06 * PS, cell=(1, 1))
+    print("half the bound is 2.5 ps and the whole 5 ps: a probe at 3.5 ps leaves the table written")
+    for order in ([between, within], [within, between]):
+        worst, points = refine.outcome(order, index, index)
+        assert worst is None and points == [(0.255, 0.01)]
+    print("a probe just past the whole bound leaves it out, whichever comes first")
+    for order in ([between, past, within], [past, within, between]):
+        worst, points = refine.outcome(order, index, index)
+        assert worst is past and points == []
+    print("a probe at the whole bound itself is within it")
+    assert refine.outcome([probe_at("axis_1", (0.1733, 0.01), 5 * PS)], index, index)[0] is None
+
+
+def test_the_further_gate_points_of_a_written_table():
+    index_1 = (0.01, 0.1733, 0.5, 1.5)
+    index_2 = (0.01, 0.5, 1.5)
+    probes = [probe_at("cell", (0.2822, 0.8333), 2.6 * PS, cell=(1, 1)),
+              probe_at("axis_2", (0.5, 0.1733), -2.51 * PS, cell=(1, 0)),
+              probe_at("axis_1", (0.0644, 1.5), 2.49 * PS, cell=(0, 1))]
+    points = refine.further_gate_points(probes, index_1, index_2)
+    print(f"a cell probe past half the bound gives its cell's centre, an edge probe its interval's midpoint: {points}")
+    assert points == [(0.33665, 1.0), (0.5, 0.255)]
+    print("a probe just within half the bound adds nothing")
+    assert refine.further_gate_points(probes[2:], index_1, index_2) == []
+
+
+def test_a_split_interval_no_longer_judges_the_table():
+    early = probe_at("axis_1", (0.1733, 0.01), 4 * PS)
+    late = probe_at("cell", (0.2822, 0.1733), 1 * PS, cell=(1, 0))
+    index_1 = (0.01, 0.1733, 0.5, 1.5)
+    print("the probe at 0.1733 stood in (0.01, 0.5); once 0.1733 is a grid value it no longer judges the table")
+    assert refine.standing([early, late], index_1, KIT) == [late]
+    assert refine.standing([early], KIT, KIT) == [early]
+    print("a table that nothing judges fails")
+    with pytest.raises(RefineError):
+        refine.outcome([early], index_1, KIT)
+
+
+def test_a_full_axis_hands_a_cell_probe_to_the_other():
+    full = (0.01, 0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.0, 1.5)
+    alone = probe("setup", 100 * PS, 6 * PS, "cell", (0.0233, 0.1733), (0, 0))
+    edge_1 = probe("setup", 100 * PS, 2.4 * PS, "axis_1", (0.0233, 0.5), (0, 0))
+    latest = {(edge_1.where, edge_1.slews): edge_1}
+    grown, added, blocked = insert_missed((full, KIT), [alone, edge_1], latest)
+    print(f"axis 1 is full, so the cell's slew joins axis 2: {added}")
+    assert added == (set(), {0.1733}) and grown == (full, (0.01, 0.1733, 0.5, 1.5)) and blocked == []
+    print("with both axes full the table stays as it is")
+    grown, added, blocked = insert_missed((full, full), [probe("setup", 100 * PS, 6 * PS, "cell", (0.0233, 0.0233),
+                                                               (0, 0)), edge_1], latest)
+    assert grown == (full, full) and added == (set(), set()) and blocked == [0.0233]
+
+
+def test_the_history_switch_is_found_within_a_hundredth_of_its_interval():
+    low, high = 0.8333, 1.5
+
+    def limits(slew):
+        return {"parked": 100 - 40 * slew, "clocked": 30 + 30 * slew}
+
+    def worst_at(listed):
+        return [max(limits(slew).items(), key=lambda item: item[1])[0] for _, _, slew in listed]
+
+    crossing = 70 / 70
+    (found,) = refine.bisect_switches([(2, 0.1733, low, high, "parked")], worst_at)
+    print(f"the histories cross at {crossing} ns, the bisection gives {found:.4f} ns")
+    assert abs(found - crossing) <= refine.SWITCH_SHARE * (high - low)
+    print("a line whose histories do not change adds nothing")
+    worst = {(i, j): "clocked" for i in range(3) for j in range(3)}
+    assert refine.switch_lines(KIT, KIT, worst) == []
+    worst[(1, 2)] = "parked"
+    print(f"one point of another history: {refine.switch_lines(KIT, KIT, worst)}")
+    assert refine.switch_lines(KIT, KIT, worst) == [(1, 1.5, 0.01, 0.5, "clocked"), (1, 1.5, 0.5, 1.5, "parked"),
+                                                    (2, 0.5, 0.5, 1.5, "clocked")]
+    print("a grid point without its history fails, as does a history that names neither")
+    del worst[(0, 0)]
+    with pytest.raises(RefineError):
+        refine.switch_lines(KIT, KIT, worst)
+    with pytest.raises(RefineError):
+        refine.bisect_switches([(2, 0.1733, low, high, "parked")], lambda listed: ["nokit"])
+    with pytest.raises(RefineError):
+        refine.history("D=1 CLK=0 Q0=0")
+    assert refine.history("D=1 CLK=0 Q0=0, clocked") == "clocked"
+
+
+def test_the_switch_value_is_the_median_of_the_crossings():
+    print("three lines cross at 1.0, 1.2 and 1.1 ns: the axis gains 1.1 ns")
+    assert refine.switch_value([1.0, 1.2, 1.1], KIT) == 1.1
+    print("a median on a grid value adds nothing, nor do no crossings")
+    assert refine.switch_value([0.49999, 0.5, 0.6], KIT) is None
+    assert refine.switch_value([], KIT) is None
+
+
+def test_a_pulse_width_table_is_probed_beside_its_bend():
+    index = (0.01, 0.1886, 0.5, 1.5)
+    found = refine.wanted_pulse_probes(index, {0.1886})
+    print(f"the bend at 0.1886 ns: probes {found}")
+    assert found == [("axis_1", (0.0695,), (0,)), ("axis_1", (0.2924,), (1,))]
+    just_past = Probe("pulse", "pulse", "axis_1", (0.0695,), (0,), 300 * PS * 1.0251, 300 * PS)
+    just_within = Probe("pulse", "pulse", "axis_1", (0.0695,), (0,), 300 * PS * 1.0249, 300 * PS)
+    print("a probe just past half of 5 % gains the table a value, one just within does not")
+    grown, added, _ = insert_missed(((0.01, 0.5, 1.5), ()), [just_past], {})
+    assert grown == ((0.01, 0.0695, 0.5, 1.5), ()) and added == ({0.0695}, set())
+    grown, added, _ = insert_missed(((0.01, 0.5, 1.5), ()), [just_within], {})
+    assert grown == ((0.01, 0.5, 1.5), ()) and added == (set(), set())
