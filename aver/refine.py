@@ -303,12 +303,18 @@ def outcome(probes, index_1, index_2):
     return None, further_gate_points(kept, index_1, index_2) if index_2 else []
 
 
-def characteriser(root, corner_name, cell, path, grids, names=None):
+def characteriser(root, corner_name, cell, path, grids, folder, names=None):
     """A characteriser of the cell's two-axis constraint tables and pulse widths, or of
-    those named."""
+    those named, with its states found.
+
+    The states are found before the other arcs are dropped, since the delay arcs'
+    output edges size the trial windows.
+    """
     kit = KitLibrary.load(project.kit_path(corner_name))
     item = characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner_name], path, root,
                                       netlist.read(path, cell).ports, grids=grids)
+    item.folder = folder
+    item.find_states()
     item.arcs = [arc for arc in item.arcs if refined_kind(arc) and (names is None or arc.name in names)]
     return item
 
@@ -426,10 +432,9 @@ def refine_cell(root, corner_name, cell, grids):
     switched = set()
     switches = {}
     for number in range(1, ROUNDS + 1):
-        item = characteriser(root, corner_name, cell, path, dict(grids), set(new) if number > 1 else None)
         folder = root / "build" / "runs" / "refine" / corner_name / cell / f"round_{number}"
-        item.folder = folder / "tables"
-        item.find_states()
+        item = characteriser(root, corner_name, cell, path, dict(grids), folder / "tables",
+                             set(new) if number > 1 else None)
         item.constraints()
         by_arc = {arc.name: arc for arc in item.arcs}
         tables = written_tables(item)
