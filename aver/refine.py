@@ -598,31 +598,43 @@ def write_report(root):
         if not record.get("rounds") or any(not round_["probes"] for round_ in record["rounds"]):
             raise RefineError(f"the refinement record of {record.get('cell')} at {record.get('corner')} "
                               f"has a round without probes")
+        for key in ("final", "gates", "switches", "left_out", "grids"):
+            if key not in record:
+                raise RefineError(f"the refinement record of {record.get('cell')} at {record.get('corner')} "
+                                  f"lacks its {key}; run python -m aver refine again")
     runs = "; ".join(f"{record['cell']} at {record['corner']}, the run of {record['run']}" for record in records)
     lines = ["# Constraint grid refinement", "",
              f"This report was written by `python -m aver refine` from its runs of {runs}.", "",
              "Each two-axis constraint table starts from the kit's 3 x 3 grid. In each round the refinement "
              "characterises the table on its grid and searches it directly, over every state and history, at "
              "probes a third of the way into every interval of each axis on every grid line of the other axis, "
-             "and once inside every grid cell a third of the way along both axes. A probe misses when the "
-             "table's interpolation there is further from the direct search than half of the unseen-point "
-             "bound. A missed edge probe adds its slew to its axis. A missed cell probe whose cell has no "
-             "missed edge probe adds its slew to the axis whose edge probes of that cell missed more. The next "
-             "round probes every interval beside a new value and every interval along a new grid line. "
-             f"The refinement stops after {ROUNDS} rounds or at {AXIS_LIMIT} values an axis, and a table that "
-             "still misses then is left out of the library. Probes never fall on the unseen points of the gate, "
-             "which sit at interval midpoints, and the gate never feeds the refinement. One-axis pulse-width "
-             "tables are not refined here, since they gain their bend point instead.", "",
-             "## Grids", "",
+             "and once inside every grid cell a third of the way along both axes. A pulse-width table is probed "
+             "a third of the way into each interval beside its bend, and later beside each value that it gains. "
+             "A probe misses its target when the table's interpolation there is further from the direct search "
+             "than half of the unseen-point bound. A missed edge probe adds its slew to its axis. A missed cell "
+             "probe whose cell has no missed edge probe adds its slew to the axis whose edge probes of that cell "
+             "missed more, or to the other axis where that one is full. Where a table's worst history changes "
+             "between two neighbouring grid values of one line, the refinement bisects that line for the slew "
+             "at which the parked and clocked limits are equal, to 1 % of the interval, and the axis gains the "
+             "median of those slews. The next round probes every interval beside a new value and every interval "
+             f"along a new grid line. The refinement stops after {ROUNDS} rounds or at {AXIS_LIMIT} values an "
+             "axis.", "",
+             "A table is then judged by the latest probe at each place that its final grid still holds. It is "
+             "left out of the library only where such a probe misses the whole unseen-point bound. A written "
+             "table takes, as further gate points, the centre of the cell of each such cell probe that missed "
+             "half the bound and the midpoint of the interval of each such edge probe. Probes never fall on the "
+             "unseen points of the gate, which sit at interval midpoints, and the gate never feeds the "
+             "refinement.", "",
+             "## Final grids", "",
+             "A pulse-width grid is given with the bend of this run, which each corner finds again in its own "
+             "run.", "",
              "| Corner | Arc | index_1 (ns) | index_2 (ns) |", "|---|---|---|---|"]
     for cell in records:
-        for arc, (index_1, index_2) in sorted(cell["grids"].items()):
+        for arc, (index_1, index_2) in sorted(cell["final"].items()):
             lines.append(f"| {cell['corner']} | {arc} | {', '.join(f'{v:g}' for v in index_1)} | "
-                         f"{', '.join(f'{v:g}' for v in index_2)} |")
-        if not cell["grids"]:
-            lines.append(f"| {cell['corner']} | every table keeps the kit's grid | | |")
+                         f"{', '.join(f'{v:g}' for v in index_2) or 'none'} |")
     lines += ["", "## Rounds", "",
-              "| Corner | Round | Tables probed | Probes | Missed | Worst error against its bound |",
+              "| Corner | Round | Tables probed | Probes | Missed the target | Worst error against the target |",
               "|---|---|---|---|---|---|"]
     for cell in records:
         for round_ in cell["rounds"]:
@@ -631,43 +643,78 @@ def write_report(root):
             lines.append(f"| {cell['corner']} | {round_['round']} | {len({probe['arc'] for probe in probes})} | "
                          f"{len(probes)} | {sum(1 for probe in probes if not probe['passed'])} | "
                          f"{describe(worst)} |")
+    switches = [(cell["corner"], arc, values) for cell in records for arc, values in sorted(cell["switches"].items())]
+    lines += ["", "## History switches", ""]
+    if switches:
+        lines += ["| Corner | Arc | Slews gained (ns) |", "|---|---|---|"]
+        lines += [f"| {corner} | {arc} | {', '.join(f'{value:g}' for value in values)} |"
+                  for corner, arc, values in switches]
+    else:
+        lines.append("No table's worst history switched between neighbouring grid values.")
     lines += ["", "## Tables", "",
-              "The last column counts the probes of each table's last round that are past the whole unseen-point "
-              "bound, twice the refinement's own.", "",
-              "| Corner | Arc | Rounds | Probes | Missed | Worst error of the last round against its bound | "
-              "Last round past the whole bound |",
-              "|---|---|---|---|---|---|---|"]
+              "Each table is judged by the latest probe at each place of its final grid. The share is the "
+              "error over the whole unseen-point bound, twice the refinement's target.", "",
+              "| Corner | Arc | Rounds | Probes | Judging probes | Past the target | Worst share of the whole bound | "
+              "Verdict |",
+              "|---|---|---|---|---|---|---|---|"]
     for cell in records:
-        arcs = sorted({probe["arc"] for round_ in cell["rounds"] for probe in round_["probes"]})
-        for arc in arcs:
-            own = [(round_["round"], [probe for probe in round_["probes"] if probe["arc"] == arc])
-                   for round_ in cell["rounds"]]
-            own = [(number, probes) for number, probes in own if probes]
-            every = [probe for _, probes in own for probe in probes]
-            last = max(own[-1][1], key=share)
-            whole = sum(1 for probe in own[-1][1] if share(probe) > 1 / AXIS_SHARE * (1 + 1e-9))
-            lines.append(f"| {cell['corner']} | {arc} | {len(own)} | {len(every)} | "
-                         f"{sum(1 for probe in every if not probe['passed'])} | {describe(last)} | "
-                         f"{whole} of {len(own[-1][1])} |")
+        for arc, (index_1, index_2) in sorted(cell["final"].items()):
+            every = [(round_["round"], probe) for round_ in cell["rounds"] for probe in round_["probes"]
+                     if probe["arc"] == arc]
+            kept = standing_records([probe for _, probe in every], index_1, index_2)
+            worst = max(kept, key=whole_share)
+            verdict = ("left out" if arc in cell["left_out"] else
+                       f"written, {len(cell['gates'].get(arc, []))} further gate points" if cell["gates"].get(arc)
+                       else "written")
+            lines.append(f"| {cell['corner']} | {arc} | {len({number for number, _ in every})} | {len(every)} | "
+                         f"{len(kept)} | {sum(1 for probe in kept if not probe['passed'])} | "
+                         f"{whole_share(worst):.2f}, {describe(worst, whole=True)} | {verdict} |")
+    gates = [(cell["corner"], arc, points) for cell in records for arc, points in sorted(cell["gates"].items())]
+    lines += ["", "## Further gate points", ""]
+    if gates:
+        lines += ["| Corner | Arc | Points (ns) |", "|---|---|---|"]
+        lines += [f"| {corner} | {arc} | {'; '.join(f'({point[0]:g}, {point[1]:g})' for point in points)} |"
+                  for corner, arc, points in gates]
+    else:
+        lines.append("No written table has a judging probe past the target.")
     left_out = [(cell["corner"], arc, probe) for cell in records for arc, probe in sorted(cell["left_out"].items())]
     lines += ["", "## Tables left out", ""]
     if left_out:
-        lines += ["These tables still missed after the last round, or could not grow past the axis limit, so the "
-                  "study leaves them out of the library and `signoff/pending` lists each with its error.", "",
-                  "| Corner | Arc | Worst probe |", "|---|---|---|"]
-        lines += [f"| {corner} | {arc} | {describe(probe)} |" for corner, arc, probe in left_out]
+        lines += ["These tables have a judging probe past the whole unseen-point bound, so the study leaves them "
+                  "out of the library and `signoff/pending` lists each with its error.", "",
+                  "| Corner | Arc | Worst probe against the whole bound |", "|---|---|---|"]
+        lines += [f"| {corner} | {arc} | {describe(probe, whole=True)} |" for corner, arc, probe in left_out]
     else:
-        lines.append("Every table came within half the unseen-point bound at every probe of its last round.")
+        lines.append("No table has a judging probe past the whole unseen-point bound.")
     path = Path(root) / REPORT
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def standing_records(records, index_1, index_2):
+    """The probe records that judge a final grid, the latest at each place."""
+    latest = {}
+    for record in records:
+        latest[(record["where"], tuple(record["slews"]))] = record
+    kept = standing([Probe(record["arc"], record["kind"], record["where"], tuple(record["slews"]),
+                           tuple(record["cell"]), record["table"], record["direct"]) for record in latest.values()],
+                    tuple(index_1), tuple(index_2))
+    if not kept:
+        raise RefineError(f"no probe judges the final grid of {next(iter(latest.values()))['arc']}")
+    by_place = {(record["where"], tuple(record["slews"])): record for record in latest.values()}
+    return [by_place[(probe.where, probe.slews)] for probe in kept]
+
+
+def whole_share(probe):
+    return abs(probe["table"] - probe["direct"]) / probe["whole_bound"]
 
 
 def share(probe):
     return abs(probe["table"] - probe["direct"]) / probe["bound"]
 
 
-def describe(probe):
+def describe(probe, whole=False):
     slews = ", ".join(f"{slew:g}" for slew in probe["slews"])
+    limit = probe["whole_bound"] if whole else probe["bound"]
     return (f"{probe['arc']} {probe['where'].replace('_', ' ')} at ({slews}) ns: "
-            f"{(probe['table'] - probe['direct']) * 1e12:+.1f} ps against {probe['bound'] * 1e12:.1f} ps")
+            f"{(probe['table'] - probe['direct']) * 1e12:+.2f} ps against {limit * 1e12:.2f} ps")

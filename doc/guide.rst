@@ -281,32 +281,54 @@ rather than editing it, and commit it with the libraries that it shapes. The ref
 run on dfrtp_1 only, so the constraint tables of dfrtn_1 and dfstp_4 keep the kit's grid, and
 the unseen-point gate alone decides which of them a library holds.
 
-The refinement works in rounds on each two-axis table of each built cell and corner on the
-extraction, starting from the kit's 3 x 3 grid.
+The refinement works in rounds on each two-axis table and each pulse-width table of each built
+cell at each fresh corner on the extraction, starting from the kit's grid.
 
-1. It characterises the constraint tables on their current grids.
-2. It places probes a third of the way into each interval of one axis, on every grid line of
-   the other axis, and one probe inside each grid cell, a third of the way along both axes.
-   Each probe is searched directly over every state and history, as the gate does.
-3. It compares each probe with the table's interpolation there. The bound is half of the
+1. It characterises the tables on their current grids. A pulse-width table gains its bend in
+   this run, as it does in a study.
+2. Where a two-axis table's worst history changes between two neighbouring grid values of one
+   line, it bisects that line for the slew at which the parked and clocked limits are equal, to
+   1 % of the interval. The axis gains the median of those slews, once per table and axis,
+   because bilinear interpolation can't follow the kink there.
+3. It places probes a third of the way into each interval of one axis, on every grid line of
+   the other axis, and one probe inside each grid cell, a third of the way along both axes. A
+   pulse-width table is probed a third of the way into each interval beside its bend. Each probe
+   is searched directly over every state and history, as the gate does.
+4. It compares each probe with the table's interpolation there. The target is half of the
    unseen-point bound at the probe's direct value, because a gate point at a cell's centre
    collects the error of both axes.
-4. A missed edge probe adds its slew to its axis. A missed cell probe whose cell has no missed
-   edge probe adds its slew to the axis whose edge probes of that cell came nearer their bound.
-5. The next round probes every interval beside a new value and every interval along a new grid
+5. A missed edge probe adds its slew to its axis. A missed cell probe whose cell has no missed
+   edge probe adds its slew to the axis whose edge probes of that cell came nearer their bound,
+   or to the other axis where that one is full.
+6. The next round probes every interval beside a new value and every interval along a new grid
    line, with the cells between them.
 
-The refinement stops when a round misses nothing, after 4 rounds, or when an axis would pass 9
-values. A table that still misses then is written to the grids file as ``left_out`` with its
-worst probe, and the study leaves it out of the library as it does a table that misses the gate.
+The refinement stops when a round adds nothing, after 4 rounds, or when no axis of a table has
+room for its misses, at 9 values. A table is then judged by the latest probe at each place that
+its final grid still holds, so a probe whose interval a later value split no longer counts.
+
+==============================  ===============================================================
+Judging probes                  Outcome
+==============================  ===============================================================
+All within the target           The table is written
+Some past the target, none      The table is written, and the file lists, as ``gate`` rows,
+past the whole bound            the centre of each such cell probe's cell and the midpoint of
+                                each such edge probe's interval on its grid line. The gate
+                                judges the table there too, because bilinear error grows by
+                                9/8 from a third of an interval to its middle
+One past the whole bound        The file lists the table as ``left_out`` with that probe, and
+                                the study leaves it out of the library
+==============================  ===============================================================
+
 Before it writes the file, ``make refine`` prints the core-minutes that the grids imply for each
 library of the CI sample and the two-core CI time.
 
-``reports/grid_refinement.md`` lists each round with its probes and misses, each table's final
-grid and worst probe of its last round, and the tables left out. The probes sit at a third of an
+``reports/grid_refinement.md`` lists each round with its probes and misses, the history
+switches, each table's final grid and the worst share of the whole bound among its judging
+probes, the further gate points and the tables left out. The probes sit at a third of an
 interval and the gate points at interval midpoints, so no probe is ever a gate point, and the
-gate's results never enter the refinement. One-axis pulse-width tables are not refined, since
-they gain their bend point instead.
+gate's results never enter the refinement. A refined pulse-width grid is written without its
+bend, and each corner, fresh or aged, adds the bend of its own run.
 
 The refined grids keep every value of the kit's grid with the same ends, so the kit comparison
 still finds every kit point. A grid file that drops a kit value, moves an end, names an arc that
@@ -460,8 +482,8 @@ Corner netlist      ``aver/corners.py`` copies the kit's nfet_01v8, special_nfet
 The kit sets ``delvto`` on every pfet_01v8_hvt instance, so a shift is always added to it and
 never written over it.
 
-An aged corner takes the refined two-axis grids of its base corner and leaves out the same
-tables. Each pulse-width table finds its bend in the aged run itself, since ageing moves the
+An aged corner takes the refined grids of its base corner and leaves out the same tables. Each
+pulse-width table finds its bend in the aged run itself, since ageing moves the
 cell's limit and with it the bend. The first search at each table corner starts 50 ps either
 side of the base corner's value there, from the base corner's study record, and doubles where
 an end does not hold. Characterise the base corner first, since the aged corner reads its

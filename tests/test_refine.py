@@ -126,22 +126,36 @@ def test_an_axis_stops_at_its_limit():
     assert added == ({0.0233}, set()) and blocked == [1.1667]
 
 
+def report_record(probes, left_out=None, gates=None):
+    return {"run": "commit test", "corner": "tt_025C_1v80", "cell": "cell",
+            "grids": {"arc": [list(KIT), list(KIT)]}, "final": {"arc": [list(KIT), list(KIT)]},
+            "left_out": left_out or {}, "gates": gates or {}, "switches": {"arc": [1.1]},
+            "rounds": [{"round": 1, "probes": [refine.probe_record(item) for item in probes]}]}
+
+
 def test_the_report_picks_the_worst_probe_in_both_orders(tmp_path):
     near = probe("setup", 100 * PS, 2 * PS)
-    past = probe("setup", 20 * PS, -1.5 * PS)
+    past = probe("setup", 20 * PS, -1.5 * PS, "cell", (0.1733, 0.1733))
     for order in ([near, past], [past, near]):
         folder = tmp_path / str(len(list(tmp_path.iterdir())))
         (folder / refine.RECORDS).mkdir(parents=True)
-        record = {"run": "commit test", "corner": "tt_025C_1v80", "cell": "cell", "grids": {}, "left_out": {},
-                  "rounds": [{"round": 1, "probes": [refine.probe_record(item) for item in order]}]}
+        record = report_record(order, gates={"arc": [[0.255, 0.255]]})
         (folder / refine.RECORDS / "tt_025C_1v80.cell.json").write_text(json.dumps(record))
         refine.write_report(folder)
         text = (folder / refine.REPORT).read_text()
-        print([line for line in text.splitlines() if line.startswith("| tt_025C_1v80 | 1 |")])
-        assert "| tt_025C_1v80 | 1 | 1 | 2 | 1 | arc axis 1 at (0.1733, 0.01) ns: -1.5 ps against 1.0 ps |" in text
-    print("no record, or a round without probes, fails")
+        print([line for line in text.splitlines() if line.startswith("| tt_025C_1v80 |")])
+        assert "| tt_025C_1v80 | 1 | 1 | 2 | 1 | arc cell at (0.1733, 0.1733) ns: -1.50 ps against 1.00 ps |" in text
+        assert ("| tt_025C_1v80 | arc | 1 | 2 | 2 | 1 | 0.75, arc cell at (0.1733, 0.1733) ns: -1.50 ps against "
+                "2.00 ps | written, 1 further gate points |") in text
+        assert "| tt_025C_1v80 | arc | 1.1 |" in text and "| tt_025C_1v80 | arc | (0.255, 0.255) |" in text
+    print("no record, a round without probes, or a record without its final grids fails")
     with pytest.raises(RefineError):
         refine.write_report(tmp_path / "none")
+    del record["final"]
+    (folder / refine.RECORDS / "tt_025C_1v80.cell.json").write_text(json.dumps(record))
+    with pytest.raises(RefineError):
+        refine.write_report(folder)
+    record = report_record([near])
     record["rounds"].append({"round": 2, "probes": []})
     (folder / refine.RECORDS / "tt_025C_1v80.cell.json").write_text(json.dumps(record))
     with pytest.raises(RefineError):
