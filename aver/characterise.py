@@ -3,6 +3,7 @@
 import ast
 import dataclasses
 import itertools
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,8 +20,12 @@ CONSTRAINT_TOLERANCE = measure.STOP
 CORNER_MISS = 50e-12
 # An estimate over the kit's points missed by half its distance from the corners' one, in the same libraries
 INTERPOLATED_SHARE = 0.5
-# Aged searches start 50 ps either side of the fresh value, as the plan's Characterisation section sets
+# Aged searches start 50 ps either side of the fresh value at the kit's points, as the plan's Characterisation
+# section sets
 AGED_HALF_WIDTH = 50e-12
+# Start every other aged point at the search's floor half-width. The plan's Characterisation section gives 2 ps,
+# but a 3 ps floor halves to the stop in as many steps, and the decks refuse a narrower bracket.
+AGED_CHANGE_HALF_WIDTH = measure.WARM_FLOOR
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_WINDOW = 1e-9
 
@@ -145,15 +150,24 @@ def kit_lines(arc, kit_grid):
     return rows, columns
 
 
-def inner_passes(arc, kit_grid):
-    """A table's inner points in two passes: those on the kit's grid, then those that a
-    refined grid adds. A table on one axis takes every inner point in the first."""
-    inner = [point for point in arc.points() if point not in arc.corners()]
-    if not arc.index_2:
-        return inner, []
+def kit_points(arc, kit_grid):
+    """The points of an arc's grid that lie on the kit's grid, corners included."""
     rows, columns = kit_lines(arc, kit_grid)
-    on_kit = [(i, j) for i, j in inner if i in rows and j in columns]
-    return on_kit, [point for point in inner if point not in on_kit]
+    if not arc.index_2:
+        return [(i, None) for i in rows]
+    return [(i, j) for i in rows for j in columns]
+
+
+def inner_passes(arc, kit_grid, split=False):
+    """A table's inner points in two passes: those on the kit's grid, then those that a
+    refined grid adds. A table on one axis takes every inner point in the first, unless
+    split, which an aged corner sets since its added points start from the kit's."""
+    inner = [point for point in arc.points() if point not in arc.corners()]
+    if not arc.index_2 and not split:
+        return inner, []
+    on_kit = kit_points(arc, kit_grid)
+    first = [point for point in inner if point in on_kit]
+    return first, [point for point in inner if point not in first]
 
 
 def grid_estimate(arc, values, rows, columns, points):
@@ -177,6 +191,81 @@ def refined_estimates(arc, values, rows, columns, points):
     widths = {point: measure.half_width(INTERPOLATED_SHARE * abs(centres[point] - corners[point]))
               for point in points}
     return centres, widths
+
+
+def fresh_value(arc, table, point, between=False):
+    """The fresh base corner's value in seconds at a point of an aged table, from its
+    Table. The table must hold the point's slews, unless between lets a slew fall
+    between its points, as a pulse-width bend may."""
+    slews = slews_of(arc, point)
+    indices = [index for index in (table.index_1, table.index_2) if index is not None]
+    if len(indices) != len(slews):
+        raise CharacteriseError(f"{arc.name}: the fresh table has {len(indices)} axes, the aged one {len(slews)}")
+    if not between and not all(on_grid(slew, index) for slew, index in zip(slews, indices)):
+        raise CharacteriseError(f"{arc.name}: the fresh table holds no value at {slews} ns")
+    return table.lookup(*slews)
+
+
+def ageing_change(arc, fresh, aged, kit_grid):
+    """The ageing change, aged less fresh, at the kit's points of an aged table, as a
+    Table in seconds on those points. aged maps every kit point to its aged value."""
+    rows, columns = kit_lines(arc, kit_grid)
+    points = kit_points(arc, kit_grid)
+    missing = [point for point in points if point not in aged]
+    if missing:
+        raise CharacteriseError(f"{arc.name}: no aged value at the kit's points {missing} to take the change from")
+    garbled = [point for point in points if not math.isfinite(aged[point])]
+    if garbled:
+        raise CharacteriseError(f"{arc.name}: the aged values at {garbled} are not finite")
+    change = {point: aged[point] - fresh_value(arc, fresh, point) for point in points}
+    if not arc.index_2:
+        return Table([arc.index_1[i] for i in rows], None, [change[(i, None)] for i in rows])
+    return Table([arc.index_1[i] for i in rows], [arc.index_2[j] for j in columns],
+                 [[change[(i, j)] for j in columns] for i in rows])
+
+
+def aged_brackets(arc, fresh, kit_grid, points, aged=None):
+    """Centres and half-widths of an aged table's first searches at points.
+
+    fresh is the base corner's Table in seconds. A point on the kit's grid starts
+    AGED_HALF_WIDTH either side of the fresh value there. Any other point starts
+    AGED_CHANGE_HALF_WIDTH either side of the fresh value plus the ageing change
+    interpolated over the kit's points, each of which aged, {point: value}, must
+    hold. A one-axis table may look up a point that the fresh table does not hold,
+    such as its bend. Returns ({point: centre}, {point: half-width}).
+    """
+    on_kit = kit_points(arc, kit_grid)
+    centres, widths = {}, {}
+    change = None
+    for point in points:
+        if point in on_kit:
+            centres[point], widths[point] = fresh_value(arc, fresh, point), AGED_HALF_WIDTH
+            continue
+        if change is None:
+            change = ageing_change(arc, fresh, aged or {}, kit_grid)
+        centres[point] = (fresh_value(arc, fresh, point, between=not arc.index_2)
+                          + change.lookup(*slews_of(arc, point)))
+        widths[point] = AGED_CHANGE_HALF_WIDTH
+    return centres, widths
+
+
+def corner_largest(arc, by_state):
+    """The largest limit of every state at each corner of a table, and the pass-fail
+    limit of the state that holds it, as ({point: value}, {point: pass-fail}).
+    by_state maps a state number to {point: Search}."""
+    found = largest({number: {point: search.value for point, search in by_point.items() if point in arc.corners()}
+                     for number, by_point in by_state.items()})
+    return ({point: value for point, (value, _) in found.items()},
+            {point: by_state[number][point].pass_fail for point, (_, number) in found.items()})
+
+
+def known_limits(arc, by_state, number):
+    """A state's limits at the points that it was searched at, over the largest limits at
+    the table's corners, as ({point: value}, {point: pass-fail})."""
+    values, pass_fail = corner_largest(arc, by_state)
+    own = by_state[number]
+    return (values | {point: search.value for point, search in own.items()},
+            pass_fail | {point: search.pass_fail for point, search in own.items()})
 
 
 def widest(bends):
@@ -546,10 +635,17 @@ class Characteriser:
         whose parked twin is kept too follows each pass a batch later, from a bracket at
         the floor around the twin's limits. Beside the first pass, a pulse-width table's
         bend is searched, and the kept states are then searched at that new grid point.
+
+        At an aged corner, the searches at the kit's points, corners included, start 50 ps
+        either side of the fresh value, on one axis as on two. A kept state's searches at
+        every other point, a bend included, start at the floor around the fresh value
+        plus the ageing change that its limits at the kit's points give. The other
+        states at the corners and the clocked twins keep their rule.
         """
         arcs = [arc for arc in self.arcs if arc.kind != "delay"]
-        warm, widths = self.fresh_brackets(arcs)
-        searched = self.corner_limits(arcs, warm=warm, widths=widths)
+        aged = self.fresh is not None
+        fresh_warm, fresh_widths = self.fresh_brackets(arcs)
+        searched = self.corner_limits(arcs, warm=fresh_warm, widths=fresh_widths)
 
         # Search the inner points on the kit's grid, and the bends
         batch = []
@@ -557,23 +653,17 @@ class Characteriser:
         bends = []
         kept = {}
         passes = {}
-        corner_values = {}
         for arc in arcs:
             values = {number: {point: by_point[point].value if point in by_point else float("-inf")
                                for point in arc.corners()}
                       for number, by_point in searched[arc.name].items()}
-            by_point_largest = largest(values)
-            merged = {point: value for point, (value, _) in by_point_largest.items()}
-            merged_pass_fail = {point: searched[arc.name][number][point].pass_fail
-                                for point, (_, number) in by_point_largest.items()}
-            corner_values[arc.name] = (merged, merged_pass_fail)
             keep = carried_states(values, CONSTRAINT_TOLERANCE)
             kept[arc.name] = keep
             bends += self.bend_jobs(arc, keep, searched[arc.name])
             self.result.screens[arc.name] = {arc.states[n].label(): {point: (v if v > float("-inf") else None)
                                                                      for point, v in values[n].items()}
                                              for n in values}
-            on_kit, added = passes[arc.name] = inner_passes(arc, self.kit_grids[arc.name])
+            on_kit, added = passes[arc.name] = inner_passes(arc, self.kit_grids[arc.name], split=aged)
             for number in keep:
                 if not on_kit:
                     continue
@@ -583,9 +673,13 @@ class Characteriser:
                     continue
                 warm = widths = pass_fail = None
                 if arc.index_2:
+                    merged, merged_pass_fail = corner_largest(arc, searched[arc.name])
+                    pass_fail = corner_estimate(arc, merged_pass_fail, on_kit)
+                if aged:
+                    warm, widths = fresh_warm[arc.name], fresh_widths[arc.name]
+                elif arc.index_2:
                     warm = corner_estimate(arc, merged, on_kit)
                     widths = {point: measure.half_width(CORNER_MISS) for point in on_kit}
-                    pass_fail = corner_estimate(arc, merged_pass_fail, on_kit)
                 batch.append((arc, number, on_kit,
                               self.constraint_job(arc, number, arc.states[number], on_kit, "kit.inner", warm,
                                                   pass_fail, widths)))
@@ -600,13 +694,13 @@ class Characteriser:
             added = passes[arc.name][1]
             if not added:
                 continue
-            merged, merged_pass_fail = corner_values[arc.name]
-            own = searched[arc.name][number]
-            known = merged | {point: search.value for point, search in own.items()}
-            known_pass_fail = merged_pass_fail | {point: search.pass_fail for point, search in own.items()}
+            known, known_pass_fail = known_limits(arc, searched[arc.name], number)
             rows, columns = kit_lines(arc, self.kit_grids[arc.name])
-            warm, widths = refined_estimates(arc, known, rows, columns, added)
-            pass_fail = grid_estimate(arc, known_pass_fail, rows, columns, added)
+            pass_fail = grid_estimate(arc, known_pass_fail, rows, columns, added) if arc.index_2 else None
+            if aged:
+                warm, widths = self.added_brackets(arc, number, added, searched)
+            else:
+                warm, widths = refined_estimates(arc, known, rows, columns, added)
             batch.append((arc, number, added,
                           self.constraint_job(arc, number, arc.states[number], added, "refined.inner", warm,
                                               pass_fail, widths)))
@@ -623,8 +717,12 @@ class Characteriser:
             if point is None:
                 continue
             for number in kept[arc.name]:
+                warm = widths = None
+                if aged:
+                    warm, widths = self.added_brackets(arc, number, [point], searched)
                 batch.append((arc, number, [point],
-                              self.constraint_job(arc, number, arc.states[number], [point], "bend")))
+                              self.constraint_job(arc, number, arc.states[number], [point], "bend", warm,
+                                                  widths=widths)))
         self.read_constraint_batch(batch, "clocked states at the points that the refined grids add, and pulse "
                                           "widths at their bends", searched)
 
@@ -640,21 +738,31 @@ class Characteriser:
             self.result.searches[arc.name] = {arc.states[number].label(): by_point
                                               for number, by_point in searched[arc.name].items() if by_point}
 
+    def fresh_table(self, arc):
+        """The fresh base corner's Table of an arc of an aged corner."""
+        table = self.fresh.get(arc.name)
+        if table is None:
+            raise CharacteriseError(f"{self.kit_cell.name} at {self.corner.name}: the fresh base corner has no "
+                                    f"{arc.name} table to start from")
+        return table
+
     def fresh_brackets(self, arcs):
-        """Centres and half-widths of the first searches at the corners of each table of an
-        aged corner: the fresh base corner's value there, 50 ps either side. A fresh
-        corner starts cold and returns (None, None)."""
+        """Centres and half-widths of the first searches at the kit's points of each table
+        of an aged corner, corners included: the fresh base corner's value there, 50 ps
+        either side. A fresh corner starts cold and returns (None, None)."""
         if self.fresh is None:
             return None, None
         warm, widths = {}, {}
         for arc in arcs:
-            table = self.fresh.get(arc.name)
-            if table is None:
-                raise CharacteriseError(f"{self.kit_cell.name} at {self.corner.name}: the fresh base corner has no "
-                                        f"{arc.name} table to start from")
-            warm[arc.name] = {point: table.lookup(*slews_of(arc, point)) for point in arc.corners()}
-            widths[arc.name] = {point: AGED_HALF_WIDTH for point in arc.corners()}
+            grid = self.kit_grids[arc.name]
+            warm[arc.name], widths[arc.name] = aged_brackets(arc, self.fresh_table(arc), grid, kit_points(arc, grid))
         return warm, widths
+
+    def added_brackets(self, arc, number, points, searched):
+        """Centres and half-widths of a state's first searches at the points of an aged
+        table off the kit's grid, from its limits at the kit's points."""
+        known, _ = known_limits(arc, searched[arc.name], number)
+        return aged_brackets(arc, self.fresh_table(arc), self.kit_grids[arc.name], points, known)
 
     def read_constraint_batch(self, batch, label, searched):
         self.read_constraint_records(batch, self.run([entry[-1] for entry in batch], label), searched)

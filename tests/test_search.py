@@ -175,6 +175,41 @@ def test_inner_points_on_the_kit_grid_come_first():
     assert characterise.inner_passes(setup_arc(), (GRID, GRID)) == ([(0, 1), (1, 0), (1, 1), (1, 2), (2, 1)], [])
 
 
+def test_an_aged_one_axis_table_splits_its_inner_points():
+    arc = Arc("pulse", "CLK", "CLK", "min_pulse_width", "rise_constraint", "rise", (0.01, 0.2, 0.5, 1.5), (), "Q",
+              degrade=0.1)
+    print("a fresh one-axis table takes every inner point in the first pass, an aged one its kit points alone")
+    assert characterise.inner_passes(arc, (GRID, ())) == ([(1, None), (2, None)], [])
+    assert characterise.inner_passes(arc, (GRID, ()), split=True) == ([(2, None)], [(1, None)])
+    assert characterise.kit_points(arc, (GRID, ())) == [(0, None), (2, None), (3, None)]
+    print("a two-axis table splits alike either way")
+    refined = refined_arc()
+    assert characterise.inner_passes(refined, (GRID, GRID), split=True) == characterise.inner_passes(
+        refined, (GRID, GRID))
+
+
+def limit(value, pass_fail):
+    return measure.Search(value=value, low=value - STOP, high=value, pass_fail=pass_fail, pass_fail_low=None,
+                          reference=3e-10, steps=8, doublings=0, at_floor=False, trials=[])
+
+
+def test_the_largest_corner_limit_carries_its_own_pass_fail():
+    arc = setup_arc()
+    first = {point: limit(100e-12, 90e-12) for point in arc.corners()}
+    worse = {(0, 0): limit(104e-12, 80e-12), (1, 1): limit(500e-12, 400e-12)}
+    for order in ((0, 1), (1, 0)):
+        by_state = {number: (first, worse)[number] for number in order}
+        print(f"states in the order {order}: the worse state holds corner (0, 0), and an inner point is no corner")
+        values, pass_fail = characterise.corner_largest(arc, by_state)
+        assert values == {point: 100e-12 for point in arc.corners()} | {(0, 0): 104e-12}
+        assert pass_fail == {point: 90e-12 for point in arc.corners()} | {(0, 0): 80e-12}
+    print("a state's own limits stand over the largest, and the corners fill in the rest")
+    values, pass_fail = characterise.known_limits(arc, {0: first, 1: worse}, 0)
+    assert values == {point: 100e-12 for point in arc.corners()}
+    values, _ = characterise.known_limits(arc, {0: first, 1: worse}, 1)
+    assert values == {point: 100e-12 for point in arc.corners()} | {(0, 0): 104e-12, (1, 1): 500e-12}
+
+
 def test_the_half_width_from_the_spread_at_one_point():
     arc = refined_arc()
     values = {point: value * 1e-12 for point, value in KIT_LIMITS.items()}
