@@ -174,7 +174,7 @@ def assess(root, corner, cell, aged, fresh, aged_out=None):
     fresh_out = unseen.left_out_tables(fresh).get(cell, {})
 
     # Search aged at the gate points
-    aged_found, _ = unseen.direct_limits(root, corner, cell, False, aged, aged_out)
+    aged_found, _, _ = unseen.direct_limits(root, corner, cell, False, aged, aged_out)
 
     # Search fresh at the same slews
     slews, skipped, missing = sort_tables(aged_found, fresh_written[0], fresh_out, names[1])

@@ -165,7 +165,12 @@ def unseen_points(root, selection, plain=None):
              "midpoint of every interval, and a two-axis table the centres of the grid cells on one diagonal, "
              "with the shorter axis wrapping round, so that every interval of either axis holds one. Beside "
              "them stand the midpoints of the first and the last interval of each index of the kit's grid, "
-             "taken together in both axes. No point is a grid value or a refinement probe. The own checks search each one "
+             "taken together in both axes. A centre whose slew lands on a grid value or a refinement probe moves "
+             "within its interval to 0.45 of it, or else to 0.55, 0.4 or 0.6, and a kit point there is dropped. A "
+             "table that the refinement wrote although a probe of its last round missed half the bound is judged "
+             "at further points too, at that probe's cell centre or at the midpoint of its interval on its grid "
+             "line, and the report lists those apart under each cell. No point is a refinement probe, and only "
+             "a further point lies on a grid value, of one axis at most. The own checks search each one "
              "directly on the netlist that the library was characterised on, over every state and history, "
              "from a bracket around the library's value that widens until it holds, and compare the library's "
              "interpolated value. The bound is 5 % of the direct value or 2 ps, "
@@ -189,16 +194,17 @@ def unseen_points(root, selection, plain=None):
             points = record["cells"].get(cell)
             if points is None:
                 raise ReportError(f"{corner}: the unseen-point record has no {cell}")
+            if any(point.get("gate") not in (unseen.DIAGONAL, unseen.KIT_MIDPOINT, unseen.FURTHER)
+                   for point in points):
+                raise ReportError(f"{corner}: the unseen-point record of {cell} gives a point without its kind of "
+                                  f"gate point; run `make check` again")
             failed = sum(1 for point in points if not point["passed"])
-            lines += [f"{cell}: {len(points)} points, {failed} past their bound.", "",
-                      "| Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) | Result |",
-                      "|---|---|---|---|---|---|---|"]
-            for point in points:
-                slews = ", ".join(f"{slew:g}" for slew in point["slews"])
-                lines.append(f"| {point['arc']} | {slews} | {point['library'] * 1e12:.2f} | "
-                             f"{point['direct'] * 1e12:.2f} | {(point['library'] - point['direct']) * 1e12:+.2f} | "
-                             f"{point['bound'] * 1e12:.2f} | {'pass' if point['passed'] else 'FAIL'} |")
-            lines.append("")
+            further = [point for point in points if point["gate"] == unseen.FURTHER]
+            lines += [f"{cell}: {len(points)} points, {failed} past their bound.", ""]
+            lines += point_rows([point for point in points if point["gate"] != unseen.FURTHER])
+            if further:
+                lines += [f"The further points of {cell}, from the probes of the last refinement round that "
+                          f"missed half the bound:", ""] + point_rows(further)
             left_out = record.get("left_out", {}).get(cell, {})
             if left_out:
                 lines += ["The study left these tables out of the library, since a refinement probe of each missed "
@@ -228,6 +234,18 @@ def unseen_points(root, selection, plain=None):
     return "\n".join(lines + probe_cases(root))
 
 
+def point_rows(points):
+    """Judged unseen points from a record, as a table."""
+    lines = ["| Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) | Result |",
+             "|---|---|---|---|---|---|---|"]
+    for point in points:
+        slews = ", ".join(f"{slew:g}" for slew in point["slews"])
+        lines.append(f"| {point['arc']} | {slews} | {point['library'] * 1e12:.2f} | "
+                     f"{point['direct'] * 1e12:.2f} | {(point['library'] - point['direct']) * 1e12:+.2f} | "
+                     f"{point['bound'] * 1e12:.2f} | {'pass' if point['passed'] else 'FAIL'} |")
+    return lines + [""]
+
+
 def probe_cases(root):
     """The fixed cases of the review's probe, from the record of the last own checks."""
     path = Path(root) / unseen.CASE_RECORD
@@ -245,7 +263,9 @@ def probe_cases(root):
     for case in record["cases"]:
         slews = ", ".join(f"{slew:g}" for slew in case["slews"])
         if not case.get("judged", True):
-            lines.append(f"| {case['corner']} | {case['arc']} | {slews} | | | | | not judged, the table is left out |")
+            reason = f" ({case['reason']})" if "reason" in case else ""
+            lines.append(f"| {case['corner']} | {case['arc']} | {slews} | | | | | not judged, the table is left "
+                         f"out{reason} |")
             continue
         lines.append(f"| {case['corner']} | {case['arc']} | {slews} | {case['library'] * 1e12:.2f} | "
                      f"{case['direct'] * 1e12:.2f} | {(case['library'] - case['direct']) * 1e12:+.2f} | "

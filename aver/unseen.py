@@ -7,6 +7,7 @@ import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 from . import characterise, grid, netlist, project
 from .kit import KitLibrary, kit_tables
@@ -19,6 +20,19 @@ PLAIN_FOLDER = "plain"
 
 # Two slews within half of the probes' rounding grain, in ns, are one point
 SAME_SLEW = 0.5 * 10 ** -grid.PROBE_DIGITS
+
+# Shares of its interval that a gate point's slew on a grid value or a probe moves to, in turn
+MOVES = (0.45, 0.55, 0.4, 0.6)
+
+# A moved slew keeps one digit more than a probe, so that it can sit beside one
+MOVED_DIGITS = grid.PROBE_DIGITS + 1
+
+# Kinds of gate point
+DIAGONAL = "diagonal"
+KIT_MIDPOINT = "kit midpoint"
+FURTHER = "further"
+CASE = "case"
+GATE_NAMES = {DIAGONAL: "diagonal centre", KIT_MIDPOINT: "kit midpoint", FURTHER: "further point", CASE: "case"}
 
 CASES = Path("tests") / "cases" / "probe_points.toml"
 CASE_NAME = "unmet:case"
@@ -86,15 +100,120 @@ def landing(slew, index):
     return None
 
 
-def gate_points(index_1, index_2, kit_index_1, kit_index_2):
-    """The gate points of a table, as slew tuples in ns, from its written grid and the
-    kit's grid, and the kit points dropped, as (slews, what they land on).
+class GatePoints(NamedTuple):
+    """The gate points of one table, as slew tuples in ns.
+
+    diagonal and kit hold the diagonal centres and the kit's midpoints, and further the
+    further points apart from them. dropped holds (kit point, what it lands on), moved
+    (gate kind, point as placed, point as moved, what it landed on), and merged (further
+    point, gate kind) of each further point that a diagonal centre or a kit point is.
+    """
+
+    diagonal: list
+    kit: list
+    further: list
+    dropped: list
+    moved: list
+    merged: list
+
+    @property
+    def points(self):
+        """The diagonal centres and the kit's midpoints, in order."""
+        return sorted(self.diagonal + self.kit)
+
+    @property
+    def searched(self):
+        """Every point that judges the table, in order."""
+        return sorted(self.diagonal + self.kit + self.further)
+
+    @property
+    def kinds(self):
+        """{slews: gate kind} of every point that judges the table."""
+        return ({point: DIAGONAL for point in self.diagonal} | {point: KIT_MIDPOINT for point in self.kit}
+                | {point: FURTHER for point in self.further})
+
+
+def same_point(point, others):
+    return any(all(abs(slew - other) <= SAME_SLEW for slew, other in zip(point, held)) for held in others)
+
+
+def enclosing(slew, axis):
+    """The interval of a written axis that holds a slew strictly inside it."""
+    for low, high in grid.intervals(axis):
+        if low < slew < high:
+            return low, high
+    raise UnseenError(f"the slew {slew:g} ns lies in no interval of {shown(axis)}")
+
+
+def moved_slew(slew, axis):
+    """A slew that lands on no grid value or probe of a written axis, and what the slew
+    landed on: the slew itself, or the first share of MOVES along its interval that lands
+    on nothing. Returns (None, what it lands on) where every share lands too."""
+    found = landing(slew, axis)
+    if found is None:
+        return slew, None
+    low, high = enclosing(slew, axis)
+    for share in MOVES:
+        moved = round(low + share * (high - low), MOVED_DIGITS)
+        if low < moved < high and landing(moved, axis) is None:
+            return moved, found
+    return None, found
+
+
+def placed(point, axes, names, what, fixed=()):
+    """A point with each slew that lands on a grid value or a probe moved within its
+    interval, and what the first of them landed on; the axes of fixed stay as they are."""
+    slews, landed = [], []
+    for number, (slew, axis, name) in enumerate(zip(point, axes, names)):
+        if number in fixed:
+            slews.append(slew)
+            continue
+        moved, found = moved_slew(slew, axis)
+        if moved is None:
+            low, high = enclosing(slew, axis)
+            raise UnseenError(f"the {what} ({shown(point)}) ns lands on {found} of {name}, and so does each of "
+                              f"{shown(MOVES)} of its interval ({low:g}, {high:g})")
+        slews.append(moved)
+        if found:
+            landed.append(f"{found} of {name}")
+    return tuple(slews), " and ".join(landed)
+
+
+def further_slews(point, axes, names):
+    """A further point with its slew on a grid value set to that value, and the number of
+    that axis; a point that is garbled, lies outside the grid or lies on grid values of
+    both axes fails."""
+    if len(axes) != 2:
+        raise UnseenError(f"a one-axis table takes no further gate point, not {point!r}")
+    if not isinstance(point, (tuple, list)) or len(point) != 2 or not all(
+            isinstance(slew, (int, float)) and not isinstance(slew, bool) and math.isfinite(slew) for slew in point):
+        raise UnseenError(f"the further point {point!r} is not two slews in ns")
+    slews, fixed = [], []
+    for number, (slew, axis, name) in enumerate(zip(point, axes, names)):
+        if not axis[0] - SAME_SLEW <= slew <= axis[-1] + SAME_SLEW:
+            raise UnseenError(f"the further point ({shown(point)}) ns lies outside the written {name} "
+                              f"({axis[0]:g}, {axis[-1]:g})")
+        value = next((value for value in axis if abs(slew - value) <= SAME_SLEW), None)
+        slews.append(float(slew) if value is None else value)
+        if value is not None:
+            fixed.append(number)
+    if len(fixed) == 2:
+        raise UnseenError(f"the further point ({shown(point)}) ns lies on grid values of both axes")
+    return tuple(slews), tuple(fixed)
+
+
+def gate_points(index_1, index_2, kit_index_1, kit_index_2, further=None):
+    """The gate points of a table, from its written grid, the kit's grid and the table's
+    further points in ns, as GatePoints.
 
     A one-axis table takes the midpoint of every interval. A two-axis table takes the
     centres of the grid cells on one diagonal, the shorter axis wrapping round, so that
     every interval of either axis holds one. Beside them stand the kit's old points, the
-    midpoints of the kit's first and last intervals, taken together in both axes. A
-    centre on a grid value or a probe fails, and a kit point there is dropped.
+    midpoints of the kit's first and last intervals, taken together in both axes, and
+    the further points that the refinement gave. A centre's slew on a grid value or a
+    probe moves within its interval to the first of MOVES that lands on nothing, and the
+    centre fails where every share lands. A kit point there is dropped. A further point
+    may lie on a grid value of one axis, and its other slew moves as a centre's does.
     """
     names = ("index_1", "index_2")
     axes = [written_axis(index_1, names[0])]
@@ -113,25 +232,38 @@ def gate_points(index_1, index_2, kit_index_1, kit_index_2):
 
     # Take the diagonal
     centres = [midpoints(axis) for axis in axes]
-    diagonal = [tuple(along[step % len(along)] for along in centres)
-                for step in range(max(len(along) for along in centres))]
-    for point in diagonal:
-        for slew, axis, name in zip(point, axes, names):
-            found = landing(slew, axis)
-            if found:
-                raise UnseenError(f"the centre ({shown(point)}) ns lands on {found} of {name}")
+    diagonal, moved = [], []
+    for step in range(max(len(along) for along in centres)):
+        centre = tuple(along[step % len(along)] for along in centres)
+        point, landed = placed(centre, axes, names, "centre")
+        diagonal.append(point)
+        if landed:
+            moved.append((DIAGONAL, centre, point, landed))
 
     # Add the kit's old points
-    points = list(diagonal)
-    dropped = []
+    kit, dropped = [], []
     for point in itertools.product(*(unseen_values(kit_axis) for kit_axis in kit_axes)):
         found = [f"{what} of {name}" for slew, axis, name in zip(point, axes, names)
                  if (what := landing(slew, axis))]
         if found:
             dropped.append((point, found[0]))
-        elif not any(all(abs(slew - other) <= SAME_SLEW for slew, other in zip(point, held)) for held in points):
-            points.append(point)
-    return sorted(points), dropped
+        elif not same_point(point, diagonal + kit):
+            kit.append(point)
+
+    # Add the further points
+    chosen, merged = [], []
+    for given in further or ():
+        slews, fixed = further_slews(given, axes, names)
+        point, landed = placed(slews, axes, names, "further point", fixed)
+        if landed:
+            moved.append((FURTHER, tuple(given), point, landed))
+        if same_point(point, diagonal):
+            merged.append((point, DIAGONAL))
+        elif same_point(point, kit):
+            merged.append((point, KIT_MIDPOINT))
+        elif not same_point(point, chosen):
+            chosen.append(point)
+    return GatePoints(sorted(diagonal), sorted(kit), sorted(chosen), dropped, moved, merged)
 
 
 def kit_grid(cell, arc):
@@ -143,10 +275,10 @@ def kit_grid(cell, arc):
     raise UnseenError(f"{cell.name} has no kit table for {arc.name}")
 
 
-def point_count(arc, cell):
+def point_count(arc, cell, further=None):
     """How many gate points judge an arc's table on the arc's grid, with the kit's grid
-    from the planned cell."""
-    return len(gate_points(arc.index_1, arc.index_2, *kit_grid(cell, arc))[0])
+    from the planned cell and the table's further points, if any."""
+    return len(gate_points(arc.index_1, arc.index_2, *kit_grid(cell, arc), further).searched)
 
 
 def gate_arc(arc, slews):
@@ -171,6 +303,7 @@ class Point:
     library: float
     direct: float
     state: str
+    gate: str  # DIAGONAL, KIT_MIDPOINT, FURTHER or CASE
     table: tuple = ()  # pin, related pin, timing type and table kind of the written table
 
     @property
@@ -186,12 +319,14 @@ class Point:
         return abs(self.error) <= self.bound * (1 + 1e-9)
 
 
-def judged(arc, slews, library, direct, state):
-    """A point, after checking that both values are numbers."""
+def judged(arc, slews, library, direct, state, gate):
+    """A point of a gate kind, after checking that both values are numbers."""
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (library, direct)):
         raise UnseenError(f"{arc.name} at {slews}: a value is not a number")
+    if gate not in GATE_NAMES:
+        raise UnseenError(f"{arc.name} at {slews}: {gate!r} is no kind of gate point")
     return Point(arc.name, arc.kind, tuple(float(slew) for slew in slews), float(library), float(direct), state,
-                 (arc.pin, arc.related, arc.timing_type, arc.table))
+                 gate, (arc.pin, arc.related, arc.timing_type, arc.table))
 
 
 def worst(points):
@@ -270,22 +405,38 @@ def search_slews(item, slews, library=None):
     return found, item.kit.units.time.scale
 
 
+def further_points(root, corner_name, cell):
+    """The further gate points of a cell's tables at a corner, {arc name: [slews]} in ns,
+    from the rows of its base corner in inputs/constraint_grids.toml."""
+    try:
+        rows = grid.read_gate_points(root)
+    except grid.GridError as error:
+        raise UnseenError(str(error)) from error
+    return rows.get(project.base_corner(corner_name), {}).get(cell, {})
+
+
 def direct_limits(root, corner_name, cell, plain=False, library=None, left_out=()):
     """Direct searches at every table's gate points on the corner netlist, or with plain
     on the kit's plain SPICE that the plain library was characterised on.
 
     The gate points come from the grid of each table as library writes it, beside the
-    kit's old points, and a kit point that lands on a grid value or a probe is dropped
-    with a line that says so. The arcs named in left_out are not searched. Returns
-    (arc, {point: (value in s, state label)}) for each other constraint arc, as
-    search_slews does, and the time unit in s.
+    kit's old points and, except with plain, the further points that the refinement
+    gave the base corner's table. Each point moved off a probe, each kit point dropped
+    and each further point is printed. The arcs named in left_out are not searched. A
+    further point of an arc that the cell lacks fails. Returns (arc, {point: (value in s,
+    state label)}) for each other constraint arc, as search_slews does, the time unit in
+    s, and {arc name: {slews: gate kind}}.
     """
     if library is None:
         raise UnseenError("the gate points come from the written library, and none was given")
     root = Path(root)
     item = characteriser(root, corner_name, cell, plain, "unseen")
     tables, _ = written_tables(library, cell)
-    slews = {}
+    further = {} if plain else further_points(root, corner_name, cell)
+    unknown = sorted(set(further) - {arc.name for arc in item.arcs if arc.kind != "delay"})
+    if unknown:
+        raise UnseenError(f"{grid.GRIDS} gives further gate points of {', '.join(unknown)}, which {cell} lacks")
+    slews, gates = {}, {}
     for arc in item.arcs:
         if arc.kind == "delay" or arc.name in left_out:
             continue
@@ -293,12 +444,25 @@ def direct_limits(root, corner_name, cell, plain=False, library=None, left_out=(
         if table is None:
             raise UnseenError(f"{library}: no {arc.table} table of {arc.timing_type} {arc.related} to {arc.pin}")
         try:
-            slews[arc.name], dropped = gate_points(table.index_1, table.index_2, arc.index_1, arc.index_2)
+            gate = gate_points(table.index_1, table.index_2, arc.index_1, arc.index_2, further.get(arc.name))
         except UnseenError as error:
             raise UnseenError(f"{library}: {arc.name}: {error}") from error
-        for point, what in dropped:
+
+        # Print what moved, what went and what was added
+        for kind, point, moved, what in gate.moved:
+            print(f"  moved the {GATE_NAMES[kind]} ({shown(point)}) ns of {arc.name} to ({shown(moved)}) ns: "
+                  f"it lands on {what}", flush=True)
+        for point, what in gate.dropped:
             print(f"  dropped the kit point ({shown(point)}) ns of {arc.name}: it lands on {what}", flush=True)
-    return search_slews(item, slews, library)
+        for point, kind in gate.merged:
+            print(f"  the further point ({shown(point)}) ns of {arc.name} is a {GATE_NAMES[kind]} already, and is "
+                  f"judged once", flush=True)
+        for point in gate.further:
+            print(f"  added the further point ({shown(point)}) ns of {arc.name}", flush=True)
+        slews[arc.name] = gate.searched
+        gates[arc.name] = gate.kinds
+    found, time_unit = search_slews(item, slews, library)
+    return found, time_unit, gates
 
 
 def library_values(library, cell, arcs, points=None):
@@ -316,10 +480,14 @@ def library_values(library, cell, arcs, points=None):
     return values
 
 
-def compare(found, library, cell, time_unit, left_out=None):
-    """Each unseen point with the written library's interpolated value. The tables of
-    left_out, {arc name: record with its table key}, must be absent from the library and
-    are not judged."""
+def compare(found, library, cell, time_unit, left_out=None, *, gates):
+    """Each unseen point with the written library's interpolated value, of the kind that
+    gates, {arc name: {slews: gate kind}}, gives it. The tables of left_out, {arc name:
+    record with its table key}, must be absent from the library and are not judged.
+
+    A point must lie off every grid value of the written table, except that a further
+    point may lie on one of one axis.
+    """
     try:
         tables = kit_tables(library, cell).tables
     except (LibertyError, OSError, KeyError) as error:
@@ -338,12 +506,15 @@ def compare(found, library, cell, time_unit, left_out=None):
         table = tables[key]
         for (i, j), (direct, state) in sorted(by_point.items(), key=lambda item: (item[0][0], item[0][1] or 0)):
             slews = (arc.index_1[i],) if j is None else (arc.index_1[i], arc.index_2[j])
+            gate = gates.get(arc.name, {}).get(slews)
+            if gate is None:
+                raise UnseenError(f"{library}: {arc.name} at ({shown(slews)}) ns is no gate point")
             seen = [slew for slew, index in zip(slews, (table.index_1, table.index_2))
                     if characterise.on_grid(slew, index)]
-            if seen:
+            if seen and (gate != FURTHER or len(seen) == len(slews)):
                 raise UnseenError(f"{library}: {arc.name} has a grid point at the unseen slew {seen[0]:g} ns, "
                                   f"so the point is not unseen")
-            points.append(judged(arc, slews, table.lookup(*slews) * time_unit, direct, state))
+            points.append(judged(arc, slews, table.lookup(*slews) * time_unit, direct, state, gate))
     return points
 
 
@@ -360,8 +531,8 @@ def assess(root, corner, cells, library, plain=False, left_out=None):
     found = {}
     for cell in cells:
         skipped = (left_out or {}).get(cell, {})
-        limits, time_unit = direct_limits(root, corner, cell, plain, library, skipped)
-        found[cell] = compare(limits, library, cell, time_unit, skipped)
+        limits, time_unit, gates = direct_limits(root, corner, cell, plain, library, skipped)
+        found[cell] = compare(limits, library, cell, time_unit, skipped, gates=gates)
     return found
 
 
@@ -427,8 +598,8 @@ def run(root, selection, plain=False, pending=None):
                 if not library.is_file():
                     raise UnseenError(f"{library.relative_to(root)} is missing")
                 left_out = left_out_tables(library).get(cell, {})
-                found, time_unit = direct_limits(root, corner, cell, plain, library, left_out)
-                points = compare(found, library, cell, time_unit, left_out)
+                found, time_unit, gates = direct_limits(root, corner, cell, plain, library, left_out)
+                points = compare(found, library, cell, time_unit, left_out, gates=gates)
             except UNJUDGED as error:
                 print(f"FAIL {cell} at {corner}: the unseen points can't be judged: {error}")
                 failures += 1
@@ -443,7 +614,8 @@ def run(root, selection, plain=False, pending=None):
                 failures += 0 if listed else 1
 
             for point in points:
-                print(f"  {'pass' if point.passed else 'FAIL'} {point.arc} at ({shown(point.slews)}) ns: library "
+                print(f"  {'pass' if point.passed else 'FAIL'} {point.arc} at the {GATE_NAMES[point.gate]} "
+                      f"({shown(point.slews)}) ns: library "
                       f"{point.library * 1e12:.2f} ps, direct {point.direct * 1e12:.2f} ps, error "
                       f"{point.error * 1e12:+.2f} ps against {point.bound * 1e12:.2f} ps")
                 failures += 0 if point.passed else 1
@@ -558,12 +730,16 @@ def case_search(root, corner, cell, slews, library):
 
 
 def inside_grid(case, table, library):
-    """Check that the written library has a case's table, with the case's slews inside its grid."""
+    """Check that the written library has a case's table, with the case's slews inside its
+    grid and off its grid values."""
     if table is None:
         raise UnseenError(f"{library}: no table of {case.arc}")
     for slew, index in zip(case.slews, (table.index_1, table.index_2)):
         if not index[0] < slew < index[-1]:
             raise UnseenError(f"the slew {slew:g} ns lies outside the written grid ({index[0]:g}, {index[-1]:g})")
+        if characterise.on_grid(slew, index):
+            raise UnseenError(f"the slew {slew:g} ns is a grid value of the written table, so the case is not "
+                              f"unseen")
 
 
 def judge_cases(root, corner, cell, cases, library):
@@ -572,7 +748,8 @@ def judge_cases(root, corner, cell, cases, library):
     for case in cases:
         slews.setdefault(case.arc, []).append(case.slews)
     found, time_unit = case_search(root, corner, cell, slews, library)
-    points = compare(found, library, cell, time_unit)
+    gates = {arc: {tuple(float(slew) for slew in point): CASE for point in listed} for arc, listed in slews.items()}
+    points = compare(found, library, cell, time_unit, gates=gates)
     matched = []
     for case in cases:
         at = [point for point in points if point.arc == case.arc and len(point.slews) == len(case.slews)
@@ -591,7 +768,8 @@ def run_cases(root, selection, pending=None):
     and held to the gate's bound. A case that misses needs its row in pending, {key:
     reason}, and a case that passes must have none. A case that can't be searched or
     compared, a row that names no case, and a missing or garbled case file each fail. A
-    case of a built cell and corner outside the selection is not judged.
+    case of a built cell and corner outside the selection is not judged, nor is a case
+    whose table the study left out, which its table's own row stands for.
     """
     root = Path(root)
     rows = pending or {}
@@ -626,19 +804,28 @@ def run_cases(root, selection, pending=None):
                 raise UnseenError(f"{library.relative_to(root)} is missing")
             kit = KitLibrary.load(project.kit_path(corner))
             tables, _ = written_tables(library, cell)
+            absent = left_out_tables(library).get(cell, {})
         except UNJUDGED as error:
             for case in group:
                 print(f"  FAIL {case.key}: the case can't be judged: {error}")
             failures += len(group)
             continue
         sound = []
-        absent = left_out_tables(library).get(cell, {})
         for case in group:
             if case.arc in absent:
-                print(f"  not judged {case.key}: the study left {case.arc} out of {library.relative_to(root)}, and "
-                      f"the gate holds it to {left_out_key(corner, cell, case.arc)}")
+                try:
+                    reason = left_out_reason(absent[case.arc])
+                    if case_table(kit, case) in tables:
+                        raise UnseenError(f"{library.relative_to(root)} writes {case.arc}, which its record "
+                                          f"leaves out")
+                except UNJUDGED as error:
+                    print(f"  FAIL {case.key}: the case can't be judged: {error}")
+                    failures += 1
+                    continue
+                print(f"  not judged {case.key}: the study left {case.arc} out of {library.relative_to(root)} "
+                      f"({reason}), and the gate holds it to {left_out_key(corner, cell, case.arc)}")
                 results.append({"key": case.key, "corner": corner, "cell": cell, "arc": case.arc,
-                                "slews": list(case.slews), "found": case.found, "judged": False})
+                                "slews": list(case.slews), "found": case.found, "judged": False, "reason": reason})
                 if case.key in rows:
                     print(f"  FAIL {case.key}: the case is not judged, so remove its row from signoff/pending")
                     failures += 1

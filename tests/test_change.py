@@ -159,8 +159,11 @@ def change_root(tmp_path, monkeypatch, aged=AGED, fresh=FRESH, offset=0.0, recor
 
     def direct_limits(root, corner, cell, plain, library, left_out):
         asked.append(("aged", corner, cell, library.name))
-        return [found(kind, [SLEWS, (0.255, 1.0)], lambda slews: 390 * PS + fixture_change(slews) + offset)
-                for kind in ("hold", "setup") if arc(kind).name not in left_out], NS
+        searched = [found(kind, [SLEWS, (0.255, 1.0)], lambda slews: 390 * PS + fixture_change(slews) + offset)
+                    for kind in ("hold", "setup") if arc(kind).name not in left_out]
+        gates = {name: {SLEWS: unseen.FURTHER, (0.255, 1.0): unseen.KIT_MIDPOINT}
+                 for name in (arc(kind).name for kind in ("hold", "setup")) if name not in left_out}
+        return searched, NS, gates
 
     def fresh_search(root, base, cell, slews, library, folder=None):
         asked.append(("fresh", base, cell, slews))

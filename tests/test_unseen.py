@@ -9,11 +9,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from aver import project, unseen
+from aver import characterise, grid, project, unseen
 from aver.grid import probe_value
 from aver.kit import KitLibrary
 from aver.plan import Arc, Cell, TimingGroup
-from aver.unseen import Point, UnseenError, bound, compare, gate_points, judged, unseen_values, worst
+from aver.unseen import (DIAGONAL, FURTHER, KIT_MIDPOINT, Point, UnseenError, bound, compare, gate_points, judged,
+                         unseen_values, worst)
 
 from conftest import CASES, ROOT
 
@@ -37,7 +38,12 @@ def assert_points(points, expected):
 
 
 def point(kind, direct, error):
-    return Point("arc", kind, (0.255, 0.255), direct + error, direct, "state")
+    return Point("arc", kind, (0.255, 0.255), direct + error, direct, "state", KIT_MIDPOINT)
+
+
+def centre_gates(arc, slews):
+    """The gate kinds of a search at the listed points, each a diagonal centre."""
+    return {arc.name: {tuple(point): DIAGONAL for point in slews}}
 
 
 def test_the_kit_midpoints():
@@ -52,72 +58,201 @@ def test_the_kit_midpoints():
 def test_the_points_of_a_5_x_5_grid_by_hand():
     # Midpoints of both axes: 0.09165, 0.33665, 0.66665 and 1.16665; the diagonal takes them
     # in pairs, and the kit's old points 0.255 and 1.0 stand beside them
-    points, dropped = gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID)
-    print(f"5 x 5: {points}")
-    assert_points(points, [(0.09165, 0.09165), (0.255, 0.255), (0.255, 1.0), (0.33665, 0.33665),
-                                    (0.66665, 0.66665), (1.0, 0.255), (1.0, 1.0), (1.16665, 1.16665)])
-    assert dropped == []
+    gate = gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID)
+    print(f"5 x 5: {gate.points}")
+    assert_points(gate.points, [(0.09165, 0.09165), (0.255, 0.255), (0.255, 1.0), (0.33665, 0.33665),
+                                (0.66665, 0.66665), (1.0, 0.255), (1.0, 1.0), (1.16665, 1.16665)])
+    assert gate.dropped == [] and gate.moved == [] and gate.further == []
+    print("the centres are diagonal points and the rest kit midpoints")
+    assert_points(gate.diagonal, [(0.09165, 0.09165), (0.33665, 0.33665), (0.66665, 0.66665), (1.16665, 1.16665)])
+    assert sorted(gate.kinds.values()) == [DIAGONAL] * 4 + [KIT_MIDPOINT] * 4
 
 
 def test_the_points_of_a_5_x_4_grid_by_hand():
     # Four intervals on index_1 against three on index_2, so index_2 wraps round to its first
     # interval at the fourth cell: cells (0,0), (1,1), (2,2) and (3,0)
-    points, dropped = gate_points(REFINED, FOUR, KIT_GRID, KIT_GRID)
-    print(f"5 x 4: {points}")
-    assert_points(points, [(0.09165, 0.09165), (0.255, 0.255), (0.255, 1.0), (0.33665, 0.33665),
-                                    (0.66665, 1.0), (1.0, 0.255), (1.0, 1.0), (1.16665, 0.09165)])
-    assert dropped == []
+    gate = gate_points(REFINED, FOUR, KIT_GRID, KIT_GRID)
+    print(f"5 x 4: {gate.points}")
+    assert_points(gate.points, [(0.09165, 0.09165), (0.255, 0.255), (0.255, 1.0), (0.33665, 0.33665),
+                                (0.66665, 1.0), (1.0, 0.255), (1.0, 1.0), (1.16665, 0.09165)])
+    assert gate.dropped == []
     print("the same grid turned round: index_1 wraps at the fourth cell")
-    points, _ = gate_points(FOUR, REFINED, KIT_GRID, KIT_GRID)
-    print(f"4 x 5: {points}")
-    assert_points(points, [(0.09165, 0.09165), (0.09165, 1.16665), (0.255, 0.255), (0.255, 1.0),
-                                    (0.33665, 0.33665), (1.0, 0.255), (1.0, 0.66665), (1.0, 1.0)])
+    gate = gate_points(FOUR, REFINED, KIT_GRID, KIT_GRID)
+    print(f"4 x 5: {gate.points}")
+    assert_points(gate.points, [(0.09165, 0.09165), (0.09165, 1.16665), (0.255, 0.255), (0.255, 1.0),
+                                (0.33665, 0.33665), (1.0, 0.255), (1.0, 0.66665), (1.0, 1.0)])
 
 
 def test_the_points_of_a_one_axis_grid_by_hand():
     # A pulse-width table with its bend at 0.1886 ns: midpoints 0.0993, 0.3443 and 1.0, and the
     # kit's 0.255 beside them; the kit's 1.0 is a midpoint already
-    points, dropped = gate_points((0.01, 0.1886, 0.5, 1.5), None, KIT_GRID, ())
-    print(f"one axis: {points}")
-    assert_points(points, [(0.0993,), (0.255,), (0.3443,), (1.0,)])
-    assert dropped == []
+    gate = gate_points((0.01, 0.1886, 0.5, 1.5), None, KIT_GRID, ())
+    print(f"one axis: {gate.points}")
+    assert_points(gate.points, [(0.0993,), (0.255,), (0.3443,), (1.0,)])
+    assert gate.dropped == []
     print("the kit's own one-axis grid keeps the two old points")
-    assert_points(gate_points(KIT_GRID, None, KIT_GRID, ())[0], [(0.255,), (1.0,)])
+    assert_points(gate_points(KIT_GRID, None, KIT_GRID, ()).points, [(0.255,), (1.0,)])
 
 
 def test_a_grid_value_on_a_kit_midpoint_drops_the_kit_point():
     # index_1 holds 0.255, so both kit points at 0.255 go; its midpoints are 0.1325, 0.3775 and
     # 1.0, and index_2 is the kit's, with midpoints 0.255 and 1.0
-    points, dropped = gate_points((0.01, 0.255, 0.5, 1.5), KIT_GRID, KIT_GRID, KIT_GRID)
-    print(f"points {points}, dropped {dropped}")
-    assert_points(points, [(0.1325, 0.255), (0.3775, 1.0), (1.0, 0.255), (1.0, 1.0)])
-    assert_points([point for point, _ in dropped], [(0.255, 0.255), (0.255, 1.0)])
-    assert all(what == "the grid value 0.255 of index_1" for _, what in dropped)
+    gate = gate_points((0.01, 0.255, 0.5, 1.5), KIT_GRID, KIT_GRID, KIT_GRID)
+    print(f"points {gate.points}, dropped {gate.dropped}")
+    assert_points(gate.points, [(0.1325, 0.255), (0.3775, 1.0), (1.0, 0.255), (1.0, 1.0)])
+    assert_points([point for point, _ in gate.dropped], [(0.255, 0.255), (0.255, 1.0)])
+    assert all(what == "the grid value 0.255 of index_1" for _, what in gate.dropped)
 
 
 def test_a_probe_on_a_kit_midpoint_drops_the_kit_point():
     # The probe of (0.75, 1.5) is 0.75 + 0.75 / 3 = 1.0, the kit's last midpoint
     assert probe_value(0.75, 1.5) == pytest.approx(1.0)
-    points, dropped = gate_points(KIT_GRID, (0.01, 0.5, 0.75, 1.5), KIT_GRID, KIT_GRID)
-    print(f"points {points}, dropped {dropped}")
-    assert_points(points, [(0.255, 0.255), (0.255, 1.125), (1.0, 0.255), (1.0, 0.625)])
-    assert_points([point for point, _ in dropped], [(0.255, 1.0), (1.0, 1.0)])
-    assert all(what == "the probe 1 of (0.75, 1.5) of index_2" for _, what in dropped)
+    gate = gate_points(KIT_GRID, (0.01, 0.5, 0.75, 1.5), KIT_GRID, KIT_GRID)
+    print(f"points {gate.points}, dropped {gate.dropped}")
+    assert_points(gate.points, [(0.255, 0.255), (0.255, 1.125), (1.0, 0.255), (1.0, 0.625)])
+    assert_points([point for point, _ in gate.dropped], [(0.255, 1.0), (1.0, 1.0)])
+    assert all(what == "the probe 1 of (0.75, 1.5) of index_2" for _, what in gate.dropped)
 
 
 def test_a_probe_that_is_not_a_neighbours_drops_the_kit_point():
     # 0.01 and 0.745 are not neighbours, and the probe between them is 0.01 + 0.735 / 3 = 0.255
-    points, dropped = gate_points((0.01, 0.1733, 0.5, 0.745, 1.5), None, KIT_GRID, ())
-    print(f"points {points}, dropped {dropped}")
-    assert dropped == [((0.255,), "the probe 0.255 of (0.01, 0.745) of index_1")]
-    assert (0.255,) not in points
+    gate = gate_points((0.01, 0.1733, 0.5, 0.745, 1.5), None, KIT_GRID, ())
+    print(f"points {gate.points}, dropped {gate.dropped}")
+    assert gate.dropped == [((0.255,), "the probe 0.255 of (0.01, 0.745) of index_1")]
+    assert (0.255,) not in gate.points
 
 
-def test_a_centre_on_a_probe_fails():
-    # The midpoint of (0.01, 0.5) is 0.255, which is the probe of (0.01, 0.745) too
-    print("a diagonal centre that a refinement probe could have searched")
-    with pytest.raises(UnseenError, match="lands on the probe 0.255"):
-        gate_points((0.01, 0.5, 0.745, 1.5), None, KIT_GRID, ())
+def test_a_centre_on_a_probe_moves_within_its_interval():
+    # The midpoint of (0.01, 0.5) is 0.255, which is the probe of (0.01, 0.745) too, so the
+    # centre moves to 0.45 of its interval, 0.01 + 0.45 x 0.49 = 0.2305
+    print("a one-axis centre that a refinement probe could have searched")
+    gate = gate_points((0.01, 0.5, 0.745, 1.5), None, KIT_GRID, ())
+    print(f"points {gate.points}, moved {gate.moved}")
+    assert_points(gate.points, [(0.2305,), (0.6225,), (1.0,), (1.1225,)])
+    assert gate.moved == [(DIAGONAL, (0.255,), (0.2305,), "the probe 0.255 of (0.01, 0.745) of index_1")]
+    assert gate.kinds[(0.2305,)] == DIAGONAL
+
+
+# Refined grids of setup on a rising D of dfrtp_1 at tt_100C_1v80
+MOVED_INDEX_1 = (0.01, 0.0644, 0.1007, 0.1733, 0.2822, 0.5, 0.8333, 1.0555, 1.5)
+MOVED_INDEX_2 = (0.01, 0.0644, 0.1007, 0.1733, 0.2822, 0.5, 0.8333, 1.5)
+
+
+def test_a_diagonal_centre_on_an_earlier_probe_moves_on_each_axis():
+    # The cell (0.1007, 0.1733) on both axes has its centre at 0.137 ns, the probe of (0.0644,
+    # 0.2822), 0.0644 + 0.2178 / 3. Both slews move to 0.1007 + 0.45 x 0.0726 = 0.13337 ns
+    assert probe_value(0.0644, 0.2822) == pytest.approx(0.137)
+    gate = gate_points(MOVED_INDEX_1, MOVED_INDEX_2, KIT_GRID, KIT_GRID)
+    print(f"diagonal {gate.diagonal}")
+    print(f"moved {gate.moved}")
+    assert (0.13337, 0.13337) in gate.points and gate.kinds[(0.13337, 0.13337)] == DIAGONAL
+    assert not any(abs(slew - 0.137) < 1e-9 for point in gate.points for slew in point)
+    ((kind, centre, moved, what),) = gate.moved
+    assert kind == DIAGONAL and centre == pytest.approx((0.137, 0.137)) and moved == (0.13337, 0.13337)
+    assert what == "the probe 0.137 of (0.0644, 0.2822) of index_1 and the probe 0.137 of (0.0644, 0.2822) of index_2"
+    print("the other seven centres and the four kit points stay, and no point lands on anything")
+    assert len(gate.diagonal) == 8 and len(gate.kit) == 4 and gate.dropped == []
+    for point in gate.points:
+        assert all(unseen.landing(slew, axis) is None for slew, axis in zip(point, (MOVED_INDEX_1, MOVED_INDEX_2)))
+
+
+def shares_axis(landed):
+    """An axis whose interval (0.1, 0.2) has its midpoint and its first landed shares of
+    0.45, 0.55, 0.4 and 0.6 on probes: each added value b puts the probe of (0.1, b) at
+    (0.2 + b) / 3."""
+    added = (0.25, 0.235, 0.265, 0.22, 0.28)[:landed + 1]
+    return tuple(sorted((0.01, 0.1, 0.2, 0.5, 1.5) + added))
+
+
+@pytest.mark.parametrize("landed, moved", [(0, 0.145), (1, 0.155), (2, 0.14), (3, 0.16)])
+def test_a_centre_takes_the_first_share_that_lands_on_nothing(landed, moved):
+    axis = shares_axis(landed)
+    print(f"axis {axis}: the centre 0.15 and {landed} shares land, so the centre moves to {moved}")
+    gate = gate_points(axis, axis, KIT_GRID, KIT_GRID)
+    ((_, centre, placed, _),) = gate.moved
+    assert centre == pytest.approx((0.15, 0.15)) and placed == (moved, moved)
+
+
+def test_a_centre_fails_where_every_share_lands():
+    axis = shares_axis(4)
+    print(f"axis {axis}: the centre 0.15 and all four shares of (0.1, 0.2) land on probes")
+    with pytest.raises(UnseenError, match=r"the centre \(0.15, 0.15\) ns lands on the probe 0.15 of \(0.1, 0.25\)"):
+        gate_points(axis, axis, KIT_GRID, KIT_GRID)
+    print("and so does a one-axis table on the same grid")
+    with pytest.raises(UnseenError, match=r"the centre \(0.15\) ns .* 0.45, 0.55, 0.4, 0.6 of its interval"):
+        gate_points(axis, None, KIT_GRID, ())
+
+
+def test_further_points_stand_apart_from_the_diagonal_and_the_kit():
+    # On the refined 5 x 5 grid, the last round's cell probe in (0.1733, 0.5) x (0.5, 0.8333)
+    # gives the further point at that cell's centre, and its edge probe in (0.8333, 1.5) on the
+    # grid line 0.5 of index_2 the point at the interval's midpoint on that line
+    cell_centre, edge_midpoint = (0.33665, 0.66665), (1.16665, 0.5)
+    gate = gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID, [edge_midpoint, cell_centre])
+    print(f"points {gate.points}, further {gate.further}")
+    assert_points(gate.further, [cell_centre, edge_midpoint])
+    assert len(gate.points) == 8 and len(gate.searched) == 10
+    assert not any(point in gate.points for point in gate.further)
+    assert [gate.kinds[point] for point in gate.further] == [FURTHER, FURTHER]
+    print("the further points come out in the same order whichever order they are given in")
+    assert gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID, [cell_centre, edge_midpoint]) == gate
+    print("a further point at a diagonal centre or a kit point, or given twice, is judged once")
+    gate = gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID,
+                       [cell_centre, (0.33665, 0.33665), (1.0, 0.255), cell_centre])
+    assert gate.further == [cell_centre]
+    assert gate.merged == [((0.33665, 0.33665), DIAGONAL), ((1.0, 0.255), KIT_MIDPOINT)]
+    assert gate.kinds[(0.33665, 0.33665)] == DIAGONAL and gate.kinds[(1.0, 0.255)] == KIT_MIDPOINT
+    print("no further point leaves the gate as it was")
+    assert gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID, []) == gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID)
+
+
+def test_a_further_point_on_a_probe_moves():
+    # On the setup grid of dfrtp_1 at tt_100C_1v80 the midpoint 0.137 of (0.1007, 0.1733) is
+    # the probe of (0.0644, 0.2822), so it moves to 0.13337 on either axis; the grid value
+    # 0.5 of index_2 stays
+    edge, cell = (0.137, 0.5), (0.22775, 0.137)
+    gate = gate_points(MOVED_INDEX_1, MOVED_INDEX_2, KIT_GRID, KIT_GRID, [edge, cell])
+    print(f"further {gate.further}")
+    assert gate.further == [(0.13337, 0.5), (0.22775, 0.13337)]
+    moved = [(kind, point, placed) for kind, point, placed, _ in gate.moved if kind == FURTHER]
+    assert moved == [(FURTHER, edge, (0.13337, 0.5)), (FURTHER, cell, (0.22775, 0.13337))]
+
+
+def test_a_further_point_just_off_a_grid_value():
+    # Within half a probe's grain of 0.5 the slew is on the grid line; just past it the point
+    # lies inside the cell (0.1733, 0.5) x (0.5, 0.8333) on both axes
+    on = gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID, [(0.33665, 0.50004)])
+    off = gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID, [(0.33665, 0.50006)])
+    print(f"0.50004 gives {on.further}, 0.50006 gives {off.further}")
+    assert on.further == [(0.33665, 0.5)] and off.further == [(0.33665, 0.50006)]
+    print("within half a grain past the last grid value the point is on it, and just past that it is outside")
+    assert gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID, [(1.50004, 0.66665)]).further == [(1.5, 0.66665)]
+    with pytest.raises(UnseenError, match="outside the written index_1"):
+        gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID, [(1.50006, 0.66665)])
+
+
+@pytest.mark.parametrize("point, words", [
+    ((0.1733, 0.5), "grid values of both axes"),
+    ((0.01, 1.5), "grid values of both axes"),
+    ((1.6, 0.5), "outside the written index_1"),
+    ((0.3, 0.005), "outside the written index_2"),
+    ((0.3,), "not two slews"),
+    ((0.3, 0.4, 0.6), "not two slews"),
+    (("0.3", 0.4), "not two slews"),
+    ((math.nan, 0.4), "not two slews"),
+    ((True, 0.4), "not two slews"),
+    (0.3, "not two slews"),
+])
+def test_a_garbled_or_misplaced_further_point_fails(point, words):
+    print(f"the further point {point!r}")
+    with pytest.raises(UnseenError, match=words):
+        gate_points(REFINED, REFINED, KIT_GRID, KIT_GRID, [point])
+
+
+def test_a_one_axis_table_takes_no_further_point():
+    print("a pulse-width table given a further point")
+    with pytest.raises(UnseenError, match="one-axis table takes no further"):
+        gate_points(REFINED, None, KIT_GRID, (), [(0.33665,)])
 
 
 @pytest.mark.parametrize("index_1, index_2, words", [
@@ -147,7 +282,7 @@ def test_every_interval_of_both_axes_holds_a_point():
     print(f"{len(axes) ** 2} two-axis grids and {len(axes)} one-axis grids on the kit's values")
     for index_1 in axes:
         for index_2 in axes + [None]:
-            points, _ = gate_points(index_1, index_2, KIT_GRID, KIT_GRID if index_2 else ())
+            points = gate_points(index_1, index_2, KIT_GRID, KIT_GRID if index_2 else ()).points
             for axis, along in zip((index_1, index_2), zip(*points)):
                 for low, high in zip(axis[:-1], axis[1:]):
                     assert any(low < slew < high for slew in along), (index_1, index_2, low, high)
@@ -160,6 +295,9 @@ def test_the_point_count_of_a_refined_arc():
                                                     {"rise_constraint": (KIT_GRID, KIT_GRID)})])
     print("8 points on the refined 5 x 5 grid, 4 on the kit's own")
     assert unseen.point_count(arc, cell) == 8
+    print("two further points add two, and one at a diagonal centre adds none")
+    assert unseen.point_count(arc, cell, [(0.33665, 0.66665), (1.16665, 0.5)]) == 10
+    assert unseen.point_count(arc, cell, [(0.33665, 0.66665), (0.33665, 0.33665)]) == 9
     assert unseen.point_count(dataclasses.replace(arc, index_1=KIT_GRID, index_2=KIT_GRID), cell) == 4
     with pytest.raises(UnseenError, match="no kit table"):
         unseen.point_count(dataclasses.replace(arc, table="fall_constraint"), cell)
@@ -213,39 +351,68 @@ def test_the_library_value_by_hand():
     # The case's setup table holds 0.11, 0.16, 0.39 and 0.42 ns at its four corners, so at the
     # middle of both axes bilinear interpolation gives their mean, 0.27 ns
     arc = setup_arc()
-    (found,) = compare([(arc, {(0, 0): (0.27 * NS, "state")})], WRITTEN, CELL, NS)
+    (found,) = compare([(arc, {(0, 0): (0.27 * NS, "state")})], WRITTEN, CELL, NS, gates=centre_gates(arc, [(0.755, 0.755)]))
     print(f"library {found.library / PS:.3f} ps, direct {found.direct / PS:.3f} ps")
     assert found.library == pytest.approx(0.27 * NS, rel=1e-12)
-    assert found.passed
+    assert found.passed and found.gate == DIAGONAL
     print("a direct run 2 % off still passes, one 6 % off fails")
-    (close,) = compare([(arc, {(0, 0): (0.27 * NS / 1.02, "state")})], WRITTEN, CELL, NS)
-    (far,) = compare([(arc, {(0, 0): (0.27 * NS / 1.06, "state")})], WRITTEN, CELL, NS)
+    (close,) = compare([(arc, {(0, 0): (0.27 * NS / 1.02, "state")})], WRITTEN, CELL, NS, gates=centre_gates(arc, [(0.755, 0.755)]))
+    (far,) = compare([(arc, {(0, 0): (0.27 * NS / 1.06, "state")})], WRITTEN, CELL, NS, gates=centre_gates(arc, [(0.755, 0.755)]))
     assert close.passed and not far.passed
 
 
 def test_a_missing_table_fails():
     arc = Arc("setup", "D", "CLK", "setup_rising", "fall_constraint", "fall", (0.755,), (0.755,), "Q")
     with pytest.raises(UnseenError, match="no fall_constraint table"):
-        compare([(arc, {(0, 0): (0.1 * NS, "state")})], WRITTEN, CELL, NS)
+        compare([(arc, {(0, 0): (0.1 * NS, "state")})], WRITTEN, CELL, NS, gates=centre_gates(arc, [(0.755, 0.755)]))
 
 
 def test_a_point_on_the_written_grid_fails():
     arc = Arc("setup", "D", "CLK", "setup_rising", "rise_constraint", "rise", (0.01,), (0.755,), "Q")
     print("a table that holds the unseen slew as a grid value can't be judged there")
     with pytest.raises(UnseenError, match="not unseen"):
-        compare([(arc, {(0, 0): (0.27 * NS, "state")})], WRITTEN, CELL, NS)
+        compare([(arc, {(0, 0): (0.27 * NS, "state")})], WRITTEN, CELL, NS, gates=centre_gates(arc, [(0.01, 0.755)]))
+
+
+def test_a_further_point_on_one_grid_line_is_judged():
+    # At index_2 = 0.01 the setup table holds 0.11 and 0.39 ns at the two ends of index_1, so
+    # halfway along its edge it gives 0.25 ns
+    edge = dataclasses.replace(setup_arc(), index_1=(0.755,), index_2=(0.01,))
+    found = [(edge, {(0, 0): (0.25 * NS, "state")})]
+    (point,) = compare(found, WRITTEN, CELL, NS, gates={edge.name: {(0.755, 0.01): FURTHER}})
+    print(f"further point on the grid line 0.01 ns: library {point.library / PS:.3f} ps, kind {point.gate}")
+    assert point.library == pytest.approx(0.25 * NS, rel=1e-12) and point.gate == FURTHER and point.passed
+    print("the same point as a diagonal centre is not unseen")
+    with pytest.raises(UnseenError, match="not unseen"):
+        compare(found, WRITTEN, CELL, NS, gates={edge.name: {(0.755, 0.01): DIAGONAL}})
+    print("a further point on grid values of both axes is not unseen either")
+    corner = dataclasses.replace(setup_arc(), index_1=(1.5,), index_2=(0.01,))
+    with pytest.raises(UnseenError, match="not unseen"):
+        compare([(corner, {(0, 0): (0.39 * NS, "state")})], WRITTEN, CELL, NS,
+                gates={corner.name: {(1.5, 0.01): FURTHER}})
+
+
+def test_a_point_without_its_gate_kind_fails():
+    arc = setup_arc()
+    found = [(arc, {(0, 0): (0.27 * NS, "state")})]
+    print("a searched point that the gate kinds lack, and a kind that is no gate kind")
+    with pytest.raises(UnseenError, match="is no gate point"):
+        compare(found, WRITTEN, CELL, NS, gates=centre_gates(arc, [(0.755, 0.7)]))
+    with pytest.raises(UnseenError, match="no kind of gate point"):
+        compare(found, WRITTEN, CELL, NS, gates={arc.name: {(0.755, 0.755): "probe"}})
 
 
 @pytest.mark.parametrize("library", ["missing.lib", "garbled_header.lib", "missing_semicolon.lib"])
 def test_a_missing_or_garbled_library_fails(library):
     with pytest.raises(UnseenError):
-        compare([(setup_arc(), {(0, 0): (0.27 * NS, "state")})], CASES / library, CELL, NS)
+        compare([(setup_arc(), {(0, 0): (0.27 * NS, "state")})], CASES / library, CELL, NS,
+                gates=centre_gates(setup_arc(), [(0.755, 0.755)]))
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, None, "0.27"])
 def test_a_value_that_is_not_a_number_fails(value):
     with pytest.raises(UnseenError):
-        judged(setup_arc(), (0.755, 0.755), 0.27 * NS, value, "state")
+        judged(setup_arc(), (0.755, 0.755), 0.27 * NS, value, "state", DIAGONAL)
 
 
 def test_run_counts_a_missing_library(tmp_path):
@@ -295,9 +462,11 @@ def test_a_left_out_table_is_not_judged_and_must_be_absent():
     print("a left-out arc is skipped, and one that is still written fails")
     missing = dataclasses.replace(arc, table="fall_constraint", edge="fall")
     record = {"table": [missing.pin, missing.related, missing.timing_type, missing.table]}
-    assert compare([(missing, {(0, 0): (0.1 * NS, "state")})], WRITTEN, CELL, NS, {missing.name: record}) == []
+    assert compare([(missing, {(0, 0): (0.1 * NS, "state")})], WRITTEN, CELL, NS, {missing.name: record},
+                   gates=centre_gates(missing, [(0.755, 0.755)])) == []
     with pytest.raises(UnseenError, match="left out but is written"):
-        compare(found, WRITTEN, CELL, NS, {arc.name: {"table": [arc.pin, arc.related, arc.timing_type, arc.table]}})
+        compare(found, WRITTEN, CELL, NS, {arc.name: {"table": [arc.pin, arc.related, arc.timing_type, arc.table]}},
+                gates=centre_gates(arc, [(0.755, 0.755)]))
 
 
 def test_left_out_tables_read_from_the_study_record(tmp_path):
@@ -346,9 +515,9 @@ def test_a_missed_table_leaves_its_model_and_an_emptied_group_goes():
     hold = TimingModel("CLK", "hold_rising", {"rise_constraint": ("vio", None), "fall_constraint": ("vio", None)})
     model = CellModel("cell", 1.0, None, [], None, [], [PinModel("RESET_B", "input", timing=[recovery]),
                                                         PinModel("D", "input", timing=[hold])])
-    missed = {"recovery": Point("recovery", "recovery", (0.255, 1.0), 0.0, 0.0, "state",
+    missed = {"recovery": Point("recovery", "recovery", (0.255, 1.0), 0.0, 0.0, "state", KIT_MIDPOINT,
                                 ("RESET_B", "CLK", "recovery_rising", "rise_constraint")),
-              "hold": Point("hold", "hold", (1.0, 0.255), 0.0, 0.0, "state",
+              "hold": Point("hold", "hold", (1.0, 0.255), 0.0, 0.0, "state", KIT_MIDPOINT,
                             ("D", "CLK", "hold_rising", "rise_constraint"))}
     without_tables(model, missed)
     print("RESET_B loses its recovery group; D keeps its hold group with the fall table alone")
@@ -407,7 +576,7 @@ def test_direct_limits_searches_the_gate_points_of_the_written_grid(tmp_path, mo
     arc = dataclasses.replace(setup_arc(), index_1=KIT_GRID, index_2=KIT_GRID, states=[Parked()])
     item = Searcher([arc])
     monkeypatch.setattr(unseen, "characteriser", lambda root, corner, cell, plain, folder: item)
-    found, time_unit = unseen.direct_limits(tmp_path, "tt_025C_1v80", CELL, False, WRITTEN)
+    found, time_unit, gates = unseen.direct_limits(tmp_path, "tt_025C_1v80", CELL, False, WRITTEN)
     ((searched, by_point),) = found
     slews = sorted((searched.index_1[i], searched.index_2[j]) for i, j in by_point)
     print(f"searched at {slews}")
@@ -415,7 +584,9 @@ def test_direct_limits_searches_the_gate_points_of_the_written_grid(tmp_path, mo
     _, warm, points = item.asked[1]
     print("the search is warm from the library's value at each listed point, and at no other")
     assert sorted(points[arc.name]) == sorted(by_point) and sorted(warm[arc.name]) == sorted(by_point)
-    judged_points = compare(found, WRITTEN, CELL, time_unit)
+    judged_points = compare(found, WRITTEN, CELL, time_unit, gates=gates)
+    print("the centre is a diagonal point and the four others kit midpoints")
+    assert sorted(point.gate for point in judged_points) == [DIAGONAL] + [KIT_MIDPOINT] * 4
     assert [found.slews for found in judged_points] == slews and all(found.passed for found in judged_points)
     print("the centre (0.755, 0.755) ns gives the mean of the four corners, 0.27 ns")
     centre = next(found for found in judged_points if found.slews == (0.755, 0.755))
@@ -429,8 +600,175 @@ def test_direct_limits_fails_on_a_table_that_the_library_lacks(tmp_path, monkeyp
     with pytest.raises(UnseenError, match="no fall_constraint table"):
         unseen.direct_limits(tmp_path, "tt_025C_1v80", CELL, False, WRITTEN)
     print("and a left-out table is not searched")
-    found, _ = unseen.direct_limits(tmp_path, "tt_025C_1v80", CELL, False, WRITTEN, {arc.name: {}})
-    assert found == []
+    found, _, gates = unseen.direct_limits(tmp_path, "tt_025C_1v80", CELL, False, WRITTEN, {arc.name: {}})
+    assert found == [] and gates == {}
+
+
+SETUP = "setup_CLK_D_rise_constraint"
+# Edge points on the grid lines 0.01 of index_2 and of index_1, where the setup table gives
+# (0.11 + 0.39) / 2 = 0.25 ns and (0.11 + 0.16) / 2 = 0.135 ns, and the table's one diagonal centre
+EDGES = [(0.755, 0.01), (0.01, 0.755)]
+FURTHER_ROWS = EDGES + [(0.755, 0.755)]
+
+
+def gate_root(tmp_path, monkeypatch, rows, corner="tt_025C_1v80", arc_name=SETUP):
+    """A project root whose constraint grids give an arc of the test cell at a corner the
+    further points rows, with a stand-in characteriser of the setup arc on the kit's grid;
+    returns the root and the stand-in."""
+    grid.write_grids(tmp_path, {}, gates={corner: {CELL: {arc_name: rows}}})
+    arc = dataclasses.replace(setup_arc(), index_1=KIT_GRID, index_2=KIT_GRID, states=[Parked()])
+    item = Searcher([arc])
+    monkeypatch.setattr(unseen, "characteriser", lambda root, corner, cell, plain, folder: item)
+    return tmp_path, item
+
+
+def searched_slews(found):
+    return sorted(characterise.slews_of(arc, point) for arc, by_point in found for point in by_point)
+
+
+def test_direct_limits_judges_the_further_points_apart(tmp_path, monkeypatch, capsys):
+    root, _ = gate_root(tmp_path, monkeypatch, FURTHER_ROWS)
+    found, time_unit, gates = unseen.direct_limits(root, "tt_025C_1v80", CELL, False, WRITTEN)
+    out = capsys.readouterr().out
+    print(out, end="")
+    print(f"searched at {searched_slews(found)}")
+    assert searched_slews(found) == [(0.01, 0.755), (0.255, 0.255), (0.255, 1.0), (0.755, 0.01), (0.755, 0.755),
+                                     (1.0, 0.255), (1.0, 1.0)]
+    assert "added the further point (0.755, 0.01) ns of setup_CLK_D_rise_constraint" in out
+    assert "the further point (0.755, 0.755) ns of setup_CLK_D_rise_constraint is a diagonal centre already" in out
+    print("each edge point is judged as a further point against the written table")
+    judged_points = {point.slews: point for point in compare(found, WRITTEN, CELL, time_unit, gates=gates)}
+    assert [judged_points[point].gate for point in EDGES] == [FURTHER, FURTHER]
+    assert judged_points[EDGES[0]].library == pytest.approx(0.25 * NS, rel=1e-12)
+    assert judged_points[EDGES[1]].library == pytest.approx(0.135 * NS, rel=1e-12)
+    assert judged_points[(0.755, 0.755)].gate == DIAGONAL
+    assert all(point.passed for point in judged_points.values())
+
+
+@pytest.mark.parametrize("rows_at, corner, plain, count", [
+    ("tt_025C_1v80", "tt_025C_1v80", False, 7),
+    ("tt_100C_1v80", "tt_100C_1v80_vth_10y", False, 7),
+    ("tt_100C_1v80", "tt_025C_1v80", False, 5),
+    ("tt_100C_1v80_vth_10y", "tt_100C_1v80_vth_10y", False, 5),
+    ("tt_025C_1v80", "tt_025C_1v80", True, 5),
+])
+def test_the_further_points_come_from_the_base_corner_and_never_to_plain(tmp_path, monkeypatch, rows_at, corner,
+                                                                          plain, count):
+    root, _ = gate_root(tmp_path, monkeypatch, FURTHER_ROWS, rows_at)
+    found, _, gates = unseen.direct_limits(root, corner, CELL, plain, WRITTEN)
+    print(f"rows of {rows_at}, gate at {corner}{' on plain SPICE' if plain else ''}: {len(searched_slews(found))} "
+          f"points")
+    assert len(searched_slews(found)) == count == len(gates[SETUP])
+
+
+def test_further_points_of_a_left_out_or_unknown_table(tmp_path, monkeypatch):
+    root, item = gate_root(tmp_path, monkeypatch, FURTHER_ROWS)
+    print("a left-out table's further points are not searched")
+    found, _, gates = unseen.direct_limits(root, "tt_025C_1v80", CELL, False, WRITTEN, {SETUP: {}})
+    assert found == [] and gates == {}
+    print("further points of a table that the cell lacks fail")
+    root, _ = gate_root(tmp_path / "unknown", monkeypatch, FURTHER_ROWS, arc_name="setup_CLK_D_fall_constraint")
+    with pytest.raises(UnseenError, match="setup_CLK_D_fall_constraint, which test_dfrtp lacks"):
+        unseen.direct_limits(root, "tt_025C_1v80", CELL, False, WRITTEN)
+    print("a further point on grid values of both axes fails the table")
+    root, _ = gate_root(tmp_path / "corner", monkeypatch, [(1.5, 0.01)])
+    with pytest.raises(UnseenError, match="setup_CLK_D_rise_constraint: the further point .* both axes"):
+        unseen.direct_limits(root, "tt_025C_1v80", CELL, False, WRITTEN)
+
+
+GATE_ROW = """[[gate]]
+corner = "tt_025C_1v80"
+cell = "test_dfrtp"
+arc = "setup_CLK_D_rise_constraint"
+"""
+
+
+@pytest.mark.parametrize("points", ["points = [[0.755]]", "points = []", "points = [0.755, 0.01]",
+                                    "points = [[0.755, 0.01, 0.5]]", ""])
+def test_a_garbled_gate_row_fails(tmp_path, monkeypatch, points):
+    root, _ = gate_root(tmp_path, monkeypatch, EDGES)
+    (root / grid.GRIDS).write_text(GATE_ROW + points + "\n")
+    print(f"a gate row with {points or 'no points'}")
+    with pytest.raises(UnseenError, match="gate 1 lacks or garbles"):
+        unseen.direct_limits(root, "tt_025C_1v80", CELL, False, WRITTEN)
+    print("and the gate counts it as a failure")
+    shutil.copy(WRITTEN, (root / "build" / "lib").mkdir(parents=True) or root / "build" / "lib" / "tt_025C_1v80.lib")
+    assert unseen.run(root, SELECTION) == 1
+
+
+def test_the_gate_records_and_reports_the_further_points_apart(tmp_path, monkeypatch):
+    from aver import report
+
+    root, _ = gate_root(tmp_path, monkeypatch, FURTHER_ROWS)
+    (root / "build" / "lib").mkdir(parents=True)
+    shutil.copy(WRITTEN, root / "build" / "lib" / "tt_025C_1v80.lib")
+    assert unseen.run(root, SELECTION) == 0
+    record = json.loads((root / "build" / "lib" / "tt_025C_1v80.unseen.json").read_text())
+    kinds = {tuple(point["slews"]): point["gate"] for point in record["cells"][CELL]}
+    print(f"recorded kinds {kinds}")
+    assert kinds == {(0.01, 0.755): FURTHER, (0.255, 0.255): KIT_MIDPOINT, (0.255, 1.0): KIT_MIDPOINT,
+                     (0.755, 0.01): FURTHER, (0.755, 0.755): DIAGONAL, (1.0, 0.255): KIT_MIDPOINT,
+                     (1.0, 1.0): KIT_MIDPOINT}
+    (root / unseen.CASE_RECORD).write_text(json.dumps({"run": "commit test", "cases": [
+        {"key": CASE_KEY, "corner": "tt_025C_1v80", "arc": SETUP, "slews": [0.755, 0.755], "judged": False}]}))
+    text = report.unseen_points(root, SELECTION)
+    print(text)
+    main, further = text.split(f"The further points of {CELL}")
+    assert f"{CELL}: 7 points, 0 past their bound." in main
+    assert "| setup_CLK_D_rise_constraint | 0.755, 0.755 | 270.00 |" in main
+    assert "| 0.755, 0.01 |" not in main and "| 0.01, 0.755 |" not in main
+    further = further.split("## Fixed cases")[0]
+    assert further.count("| setup_CLK_D_rise_constraint |") == 2
+    assert "| setup_CLK_D_rise_constraint | 0.01, 0.755 | 135.00 | 135.00 | +0.00 | 6.75 | pass |" in further
+    assert "| setup_CLK_D_rise_constraint | 0.755, 0.01 | 250.00 | 250.00 | +0.00 | 12.50 | pass |" in further
+
+
+def unseen_record(points):
+    return {"corner": "tt_025C_1v80", "run": "commit test", "library_run": "commit study", "cells": {CELL: points},
+            "left_out": {}}
+
+
+def recorded_point(slews, gate, library=100e-12, direct=101e-12):
+    found = {"arc": SETUP, "kind": "setup", "slews": list(slews), "library": library, "direct": direct,
+             "state": "parked", "table": ["D", "CLK", "setup_rising", "rise_constraint"], "bound": 5.05e-12,
+             "passed": abs(library - direct) <= 5.05e-12}
+    return found if gate is None else found | {"gate": gate}
+
+
+def report_root(tmp_path, points):
+    library = tmp_path / "build" / "lib" / "tt_025C_1v80.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text("")
+    library.with_suffix(".unseen.json").write_text(json.dumps(unseen_record(points)))
+    (tmp_path / unseen.CASE_RECORD).write_text(json.dumps({"run": "commit test", "cases": [
+        {"key": CASE_KEY, "corner": "tt_025C_1v80", "arc": SETUP, "slews": [0.755, 0.755], "judged": False}]}))
+    return tmp_path
+
+
+def test_the_report_lists_the_further_points_apart_from_a_small_record(tmp_path):
+    from aver import report
+
+    root = report_root(tmp_path, [recorded_point((0.2, 0.2), DIAGONAL), recorded_point((0.255, 1.0), KIT_MIDPOINT),
+                                  recorded_point((0.5, 0.3), FURTHER, direct=110e-12)])
+    text = report.unseen_points(root, SELECTION)
+    print(text)
+    assert f"{CELL}: 3 points, 1 past their bound." in text
+    main, further = text.split(f"The further points of {CELL}")
+    assert "| 0.2, 0.2 |" in main and "| 0.255, 1 |" in main and "| 0.5, 0.3 |" not in main
+    assert "| setup_CLK_D_rise_constraint | 0.5, 0.3 | 100.00 | 110.00 | -10.00 | 5.05 | FAIL |" in further
+    print("a cell without further points has no such table")
+    root = report_root(tmp_path / "plain", [recorded_point((0.2, 0.2), DIAGONAL)])
+    assert "The further points" not in report.unseen_points(root, SELECTION)
+
+
+@pytest.mark.parametrize("gate", [None, "probe"])
+def test_the_report_fails_on_a_point_without_its_gate_kind(tmp_path, gate):
+    from aver import report
+
+    root = report_root(tmp_path, [recorded_point((0.2, 0.2), DIAGONAL), recorded_point((0.5, 0.3), gate)])
+    print(f"a record with a point of kind {gate}, as a record from before the kinds gives")
+    with pytest.raises(report.ReportError, match="without its kind of gate point; run `make check` again"):
+        report.unseen_points(root, SELECTION)
 
 
 KIT = CASES / "compare_kit.lib"
@@ -481,11 +819,20 @@ def case_root(tmp_path, monkeypatch, text=CASE, direct=AT_BOUND):
 SELECTION = {"tt_025C_1v80": [CELL]}
 
 
+def case_results(root):
+    return json.loads((root / unseen.CASE_RECORD).read_text())["cases"]
+
+
 def test_a_case_at_its_bound_passes(tmp_path, monkeypatch):
     root, asked = case_root(tmp_path, monkeypatch)
     print("an error of exactly 5 % of the direct value, and no row")
     assert unseen.run_cases(root, SELECTION, {}) == 0
     assert asked == [("tt_025C_1v80", CELL, {"setup_CLK_D_rise_constraint": [(0.755, 0.755)]})]
+    print("the case is judged against the written table, which gives 0.27 ns there")
+    (result,) = case_results(root)
+    assert result["judged"] and result["passed"] and result["gate"] == unseen.CASE
+    assert result["library"] == pytest.approx(0.27 * NS, rel=1e-12)
+    assert result["table"] == ["D", "CLK", "setup_rising", "rise_constraint"]
 
 
 def test_a_case_just_past_its_bound_with_its_row_is_unmet(tmp_path, monkeypatch, capsys):
@@ -493,6 +840,9 @@ def test_a_case_just_past_its_bound_with_its_row_is_unmet(tmp_path, monkeypatch,
     print("just past 5 %, and signoff/pending lists the case")
     assert unseen.run_cases(root, SELECTION, {CASE_KEY: "misses by 12.9 ps"}) == 0
     assert "missed setup_CLK_D_rise_constraint" in capsys.readouterr().out
+    (result,) = case_results(root)
+    print(f"recorded as judged, missed and listed: error {(result['library'] - result['direct']) / PS:+.4f} ps")
+    assert result["judged"] and result["listed"] and not result["passed"]
 
 
 def test_a_case_just_past_its_bound_without_its_row_fails(tmp_path, monkeypatch):
@@ -528,16 +878,63 @@ def test_a_case_whose_library_is_missing_fails(tmp_path, monkeypatch):
     assert asked == []
 
 
+SETUP_GROUP = """            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_2_2_1") {
+                    index_1("0.01, 1.5");
+                    index_2("0.01, 1.5");
+                    values("0.11, 0.16", \\
+                        "0.39, 0.42");
+                }
+                timing_type : "setup_rising";
+            }
+"""
+SETUP_LEFT_OUT = {"cell": CELL, "arc": "setup_CLK_D_rise_constraint", "slews": [0.755, 0.755], "error": 13.5e-12,
+                  "bound": 12.9e-12, "table": ["D", "CLK", "setup_rising", "rise_constraint"], "by": "unseen points"}
+
+
+def leave_out_setup(root, written=False):
+    """Record the case's setup table as left out of the library, and drop it from the
+    library unless written."""
+    library = root / "build" / "lib" / "tt_025C_1v80.lib"
+    if not written:
+        text = library.read_text()
+        assert SETUP_GROUP in text
+        library.write_text(text.replace(SETUP_GROUP, ""))
+    library.with_suffix(".json").write_text(json.dumps({"left_out_tables": [SETUP_LEFT_OUT]}))
+
+
 def test_a_case_on_a_left_out_table_is_not_judged(tmp_path, monkeypatch, capsys):
     root, asked = case_root(tmp_path, monkeypatch)
-    record = {"left_out_tables": [{"cell": CELL, "arc": "setup_CLK_D_rise_constraint",
-                                   "table": ["D", "CLK", "setup_rising", "rise_constraint"]}]}
-    (root / "build" / "lib" / "tt_025C_1v80.json").write_text(json.dumps(record))
+    leave_out_setup(root)
     print("the study left the case's table out: the case is not searched and does not fail")
     assert unseen.run_cases(root, SELECTION, {}) == 0
-    assert asked == [] and "not judged " + CASE_KEY in capsys.readouterr().out
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert asked == [] and "not judged " + CASE_KEY in out
+    assert "(error +13.50 ps against 12.90 ps at (0.755, 0.755) ns)" in out
+    print("the record names it as not judged, with the reason, and gives no result")
+    (result,) = case_results(root)
+    assert result["judged"] is False and result["reason"] == "error +13.50 ps against 12.90 ps at (0.755, 0.755) ns"
+    assert "passed" not in result
     print("a row for it still fails as naming no judged case")
     assert unseen.run_cases(root, SELECTION, {CASE_KEY: "misses"}) == 1
+
+
+def test_a_case_on_a_table_left_out_but_written_fails(tmp_path, monkeypatch, capsys):
+    root, asked = case_root(tmp_path, monkeypatch)
+    leave_out_setup(root, written=True)
+    print("the record leaves the case's table out, but the library still writes it")
+    assert unseen.run_cases(root, SELECTION, {}) == 1
+    assert asked == [] and "which its record leaves out" in capsys.readouterr().out
+    print("a left-out record without its reason fails too")
+    leave_out_setup(root)
+    entry = {name: value for name, value in SETUP_LEFT_OUT.items() if name != "error"}
+    (root / "build" / "lib" / "tt_025C_1v80.json").write_text(json.dumps({"left_out_tables": [entry]}))
+    assert unseen.run_cases(root, SELECTION, {}) == 1
+    print("and so does a record that is not JSON")
+    (root / "build" / "lib" / "tt_025C_1v80.json").write_text("{")
+    assert unseen.run_cases(root, SELECTION, {}) == 1
 
 
 @pytest.mark.parametrize("change, words", [
@@ -627,6 +1024,27 @@ def test_the_project_cases_match_the_kit():
                                                              else "hold_rising")
 
 
+def test_a_case_on_a_written_grid_value_fails_alone(tmp_path, monkeypatch, capsys):
+    # The written library gains the grid value 0.755 on index_2 of its hold table
+    on_grid = CASE.replace("setup_CLK", "hold_CLK")
+    root, asked = case_root(tmp_path, monkeypatch, CASE + "\n" + on_grid)
+    library = root / "build" / "lib" / "tt_025C_1v80.lib"
+    hold = """                    index_1("0.01, 1.5");
+                    index_2("0.01, 1.5");
+                    values("-0.049, -0.104", \\
+                        "0.053, 0.05");"""
+    text = library.read_text()
+    assert hold in text
+    library.write_text(text.replace(hold, """                    index_1("0.01, 1.5");
+                    index_2("0.01, 0.755, 1.5");
+                    values("-0.049, -0.07, -0.104", \\
+                        "0.053, 0.05, 0.05");"""))
+    print("the hold case sits on a grid value of its written table and fails; the setup case is still judged")
+    assert unseen.run_cases(root, SELECTION, {}) == 1
+    assert "the slew 0.755 ns is a grid value of the written table" in capsys.readouterr().out
+    assert asked == [("tt_025C_1v80", CELL, {"setup_CLK_D_rise_constraint": [(0.755, 0.755)]})]
+
+
 def test_a_case_that_cant_be_compared_fails_alone(tmp_path, monkeypatch):
     outside = CASE.replace("setup_CLK", "hold_CLK").replace("[0.755, 0.755]", "[0.755, 1.6]")
     root, asked = case_root(tmp_path, monkeypatch, CASE + "\n" + outside)
@@ -669,6 +1087,11 @@ def test_the_report_lists_each_probe_case_and_fails_without_its_record(tmp_path)
             "slews": [0.7459, 0.2927], "judged": False}
     path.write_text(json.dumps({"run": "commit test", "cases": [case, left]}))
     assert report.probe_cases(tmp_path)[-2].endswith("| not judged, the table is left out |")
+    print("and with the reason where the record gives it")
+    left["reason"] = "error +13.50 ps against 12.90 ps at (0.7459, 0.2927) ns"
+    path.write_text(json.dumps({"run": "commit test", "cases": [case, left]}))
+    assert report.probe_cases(tmp_path)[-2].endswith(
+        "| not judged, the table is left out (error +13.50 ps against 12.90 ps at (0.7459, 0.2927) ns) |")
     print("a record without cases fails")
     path.write_text(json.dumps({"run": "commit test", "cases": []}))
     with pytest.raises(report.ReportError):
