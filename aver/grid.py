@@ -68,10 +68,12 @@ def read_gate_points(root):
     """The further gate points of tables written although a probe of their last round
     missed the refinement's target: {corner: {cell: {arc: [(slew 1, slew 2)]}}}, in ns."""
     def parse(row):
-        points = [tuple(float(slew) for slew in point) for point in row["points"]]
-        if not points or any(len(point) != 2 for point in points):
+        points = row["points"]
+        if not points or any(not isinstance(point, list) or len(point) != 2 for point in points):
             raise ValueError("points")
-        return points
+        if any(isinstance(slew, bool) or not isinstance(slew, (int, float)) for point in points for slew in point):
+            raise ValueError("points")
+        return [tuple(float(slew) for slew in point) for point in points]
 
     return read_rows(root, "gate", parse)
 

@@ -540,14 +540,14 @@ def run(root, selection):
             # Print the cost of the grids, then merge them into the file
             grids = read_grids(root)
             grids.setdefault(corner, {})[cell] = own
-            print_cost(root, grids, {cell: project.fresh_netlist(cell, corner, root)})
+            further = read_gate_points(root)
+            further.setdefault(corner, {})[cell] = gates
+            print_cost(root, grids, {cell: project.fresh_netlist(cell, corner, root)}, further)
             left_out = read_left_out(root)
             left_out.setdefault(corner, {})[cell] = {arc: {"slews": list(probe.slews), "table": probe.table,
                                                            "direct": probe.direct, "error": probe.error,
                                                            "bound": probe.whole_bound}
                                                      for arc, probe in unresolved.items()}
-            further = read_gate_points(root)
-            further.setdefault(corner, {})[cell] = gates
             write_grids(root, grids, left_out, further)
             print(f"refined {cell} at {corner} in {len(rounds)} rounds: {len(own)} tables gained points, "
                   f"{len(unresolved)} miss the whole bound and are left out, {len(gates)} take further gate "
@@ -561,7 +561,7 @@ def probe_record(probe):
                                         "whole_bound": float(probe.whole_bound)}
 
 
-def print_cost(root, grids, paths):
+def print_cost(root, grids, paths, gates=None):
     """Print the core-minutes of each sample library on grids, and the two-core CI time.
 
     paths maps each cell to a netlist of it, which gives the ports; the extraction is the
@@ -576,7 +576,7 @@ def print_cost(root, grids, paths):
             items.append(characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner], path, root,
                                                     netlist.read(path, cell).ports,
                                                     grids=grids.get(project.base_corner(corner), {}).get(cell)))
-        _, transients = study.estimate(items)
+        _, transients = study.estimate(items, (gates or {}).get(project.base_corner(corner), {}))
         minutes = transients * study.SECONDS_PER_TRANSIENT / 60
         total += minutes
         print(f"  grids imply about {transients} transients, {minutes:.1f} core-minutes, for {', '.join(cells)} "

@@ -16,16 +16,18 @@ TRANSIENTS_PER_WARM_SEARCH = 15
 TRANSIENTS_PER_BEND = 26
 
 
-def estimate(characterisers):
+def estimate(characterisers, further=None):
     """Count searches and transients before a run starts.
 
     Each state of a delay arc takes one window probe. A constraint table is searched
     cold at its corners in one state and warm at its inner points in one state; every
     other state and history costs two transients a corner, and one of them, such as
-    the clocked twin of the first state, fails there and is searched warm at each corner. A pulse-width table adds one bend
-    search and one searched point. The gate points of each table are searched warm
-    from the library's value. Every state runs one preamble in each history that
-    some run starts from, and the parked ones one capacitance run per input.
+    the clocked twin of the first state, fails there and is searched warm at each
+    corner. A pulse-width table adds one bend search and one searched point. The gate
+    points of each table, with its further ones from further, {cell: {arc: [point]}},
+    are searched warm from the library's value. Every state runs one preamble in each
+    history that some run starts from, and the parked ones one capacitance run per
+    input.
     """
     searches = transients = 0
     for item in characterisers:
@@ -46,7 +48,8 @@ def estimate(characterisers):
                 transients += TRANSIENTS_PER_BEND + TRANSIENTS_PER_WARM_SEARCH
 
             # Count the gate points that judge the written table
-            unseen_points = unseen.point_count(arc, item.cell)
+            own = (further or {}).get(item.kit_cell.name, {}).get(arc.name)
+            unseen_points = unseen.point_count(arc, item.cell, own)
             searches += unseen_points
             transients += unseen_points * (TRANSIENTS_PER_WARM_SEARCH + (states - 1) * 2)
     return searches, transients
@@ -61,6 +64,7 @@ def run(selection, root, plain=False):
     # Extract and count first
     grids = {} if plain else grid.read_grids(root)
     refused = {} if plain else grid.read_left_out(root)
+    gates = {} if plain else grid.read_gate_points(root)
     prepared = []
     expected = 0
     for corner_name, cells in selection.items():
@@ -82,7 +86,7 @@ def run(selection, root, plain=False):
             items.append(characterise.Characteriser(kit, kit.cell(cell), corner, path, root, subcircuit.ports,
                                                     folder=folder, grids=base_grids(grids, base, cell),
                                                     left_out=refused.get(base, {}).get(cell, {}), shift=shift))
-        searches, transients = estimate(items)
+        searches, transients = estimate(items, gates.get(base, {}))
         print(f"{corner_name} on {source}: {len(items)} cells, about {searches} searches and {transients} transients, "
               f"about {transients * SECONDS_PER_TRANSIENT / 3600:.2f} core-hours on {jobs.workers()} workers",
               flush=True)

@@ -374,7 +374,17 @@ intervals taken together in both axes, so a refined table is judged at every poi
 judged at before. On a 5 x 5 grid of 0.01, 0.1733, 0.5, 0.8333 and 1.5 ns these are the
 four centres at 0.0917, 0.3367, 0.6667 and 1.1667 ns on both axes, and the four kit points at
 0.255 and 1.0 ns. No gate point is a grid value or a refinement probe. A kit point that lands on
-one is dropped and the check says so, and a centre that lands on one fails.
+one is dropped and the check says so. A centre whose slew lands on one moves, on that axis,
+within its interval to 0.45 of it, then 0.55, 0.4 and 0.6, and takes the first that lands on
+nothing. A centre on which all four land fails the check.
+
+A table that the refinement wrote although a probe of its last round missed half the bound
+also takes the further points of its ``gate`` rows in ``inputs/constraint_grids.toml``, at the
+centre of that probe's cell or the midpoint of its interval on its grid line. An aged corner
+takes the further points of its base corner. A further point may lie on a grid value of one axis,
+its probe's line, and its other slew moves by the same rule as a centre. One that is already a
+centre or a kit point is judged once. The report lists the further points apart from the
+diagonal and the kit's points.
 
 The check searches each point on the netlist that the library was characterised on, with the
 characteriser's own search. One state starts from a warm bracket around the library's value
@@ -484,10 +494,23 @@ never written over it.
 
 An aged corner takes the refined grids of its base corner and leaves out the same tables. Each
 pulse-width table finds its bend in the aged run itself, since ageing moves the
-cell's limit and with it the bend. The first search at each table corner starts 50 ps either
-side of the base corner's value there, from the base corner's study record, and doubles where
-an end does not hold. Characterise the base corner first, since the aged corner reads its
-record.
+cell's limit and with it the bend. The aged searches start from the base corner's study
+record, and each doubles its bracket where an end does not hold.
+
+=========================  ====================================================================
+Points of an aged table    First bracket
+=========================  ====================================================================
+The kit's 3 x 3 points     50 ps either side of the base corner's value
+Every other point, the     3 ps either side of the base corner's value plus the ageing change
+bend included              interpolated over the kit's points. 3 ps is the search's floor,
+                           and from it the search halves to its 0.2 ps stop in as many steps
+                           as from 2 ps
+=========================  ====================================================================
+
+Every value is still a search at its own point, and no value is interpolated into a table.
+The other states at the corners and the clocked twins keep the rule of a fresh corner.
+Characterise the base corner first, since the aged corner reads its record, and refine the base
+corner's grids before its last study, since an aged table's points must all be in that record.
 
 Two own checks hold each aged library to its base library.
 

@@ -336,3 +336,20 @@ def test_a_pulse_width_table_is_probed_beside_its_bend():
     assert grown == ((0.01, 0.0695, 0.5, 1.5), ()) and added == ({0.0695}, set())
     grown, added, _ = insert_missed(((0.01, 0.5, 1.5), ()), [just_within], {})
     assert grown == ((0.01, 0.5, 1.5), ()) and added == (set(), set())
+
+
+def test_gate_rows_read_back_and_garbled_rows_fail(tmp_path):
+    gates = {"tt_025C_1v80": {"cell": {"arc": [(0.0372, 0.255), (0.33665, 1.0)]}}}
+    write_grids(tmp_path, {}, {}, gates)
+    print("the further gate points read back")
+    assert grid.read_gate_points(tmp_path) == gates
+    path = tmp_path / grid.GRIDS
+    text = path.read_text()
+    for garbled in (text.replace("[0.0372, 0.255]", "[0.0372]"), text.replace("[0.0372, 0.255]", '["0.0372", 0.255]'),
+                    text.replace("[0.0372, 0.255]", "[true, 0.255]"),
+                    text.replace("points = [[0.0372, 0.255], [0.33665, 1]]", "points = []"),
+                    text + text[text.index("[[gate]]"):]):
+        path.write_text(garbled)
+        with pytest.raises(GridError):
+            grid.read_gate_points(tmp_path)
+        print("a garbled gate row fails")
