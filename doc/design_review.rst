@@ -327,6 +327,59 @@ written grid and the plain library by arc.
      - The searches and CI budget of the report Benchmarks;
        ``signoff/pending`` lists each budget that is not met
 
+Fourth review
+-------------
+
+The fourth review read the leave-out rule by the whole bound, the history-switch value,
+coarse-to-fine searches with shared references and narrow aged brackets, new budgets, the
+cells section for dfbbp_1, dlrtp_2 and sdfrtp_1, and the SRAM cut. This table keeps the
+findings that the refinement and the gate answer. The others belong to parts that are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - At the search cost of commit c4b9ab1 the tables that the refinement left out would, once
+       written, take the CI sample past its two-core budget. The review recounted about 61
+       minutes against 45, and the aged corner can't fall far below its base corner, since its
+       delay, pulse-width, capacitance and leakage runs cost the same
+     - high
+     - The aged corner is at most its base corner's cost. An aged table's kit points start 50 ps
+       either side of the fresh value and every other point 3 ps either side of the fresh value
+       plus the interpolated ageing change
+     - ``test_an_added_point_starts_from_the_fresh_value_and_the_interpolated_change`` and
+       ``test_each_pass_of_an_aged_corner_starts_from_the_fresh_tables``; the CI budget of the report Benchmarks, from the clean-clone two-core CI
+       run that it names
+   * - 25
+     - A table written with a last-round probe between half and the whole bound could hide a
+       miss from the gate, because bilinear error grows by 9/8 from a third of an interval to
+       its middle. The cell of such a probe of hold on a falling D at tt_025C_1v80 held no
+       gate point
+     - high
+     - The refinement writes, as ``gate`` rows, the centre of each such cell probe's cell and
+       the midpoint of each such edge probe's interval, and the gate judges the table there
+       too. The unseen-point report lists them apart
+     - ``test_the_further_gate_points_of_a_written_table``,
+       ``test_a_table_is_left_out_only_past_the_whole_bound_in_both_orders``,
+       ``test_direct_limits_judges_the_further_points_apart`` and
+       ``test_the_gate_records_and_reports_the_further_points_apart``
+   * - 28
+     - With setup on a rising D of dfrtp_1 written at tt_100C_1v80, the diagonal centre
+       (0.137, 0.137) ns coincided with the probe a third of the way into (0.0644, 0.2822),
+       an interval of an earlier round, and the study stopped
+     - high
+     - Such a centre moves within its interval to 0.45 of it, then 0.55, 0.4 and 0.6, and
+       takes the first that lands on nothing. A centre on which all four land fails
+     - ``test_a_diagonal_centre_on_an_earlier_probe_moves_on_each_axis`` on that grid, and
+       ``test_a_centre_fails_where_every_share_lands``
+
 Later findings
 --------------
 

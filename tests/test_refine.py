@@ -353,3 +353,14 @@ def test_gate_rows_read_back_and_garbled_rows_fail(tmp_path):
         with pytest.raises(GridError):
             grid.read_gate_points(tmp_path)
         print("a garbled gate row fails")
+
+
+def test_the_refinement_sizes_its_windows_before_dropping_the_delay_arcs(extracted, tmp_path):
+    print("the refinement's characteriser keeps only constraint tables but sizes its trial windows on the delay arcs")
+    item = refine.characteriser(tmp_path, "tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_1", extracted, {},
+                                tmp_path / "tables")
+    kinds = sorted({arc.kind for arc in item.arcs})
+    print(f"  kept kinds {kinds}, window floor {item.setting.window_floor * 1e12:.0f} ps")
+    assert "delay" not in kinds and "pulse" in kinds
+    assert item.setting.window_floor > 300e-12
+    assert all(arc.index_2 or arc.kind == "pulse" for arc in item.arcs)
