@@ -200,17 +200,20 @@ def edge_shares(latest, index_1, index_2, cell):
             for axis, own in keys.items()}
 
 
-def insert_missed(grid, probes, latest):
+def insert_missed(grid, probes, latest, reserved=(0, 0)):
     """Add each missed probe's slew to its axis, at most AXIS_LIMIT values an axis.
 
     A missed edge probe adds its slew to its axis. A missed cell probe whose cell has
     no missed edge probe adds its slew to the axis whose edge probes of that cell
     missed more, or to the other axis where that one is full. latest maps
-    (where, slews) to the arc's latest probe there in any round. Returns the new grid,
-    the new values of each axis, and the slews that could not be added.
+    (where, slews) to the arc's latest probe there in any round, and reserved counts
+    the values that each axis gains in the same round otherwise, such as a history
+    switch. Returns the new grid, the new values of each axis, and the slews that
+    could not be added.
     """
     index_1, index_2 = grid
     indexes = (index_1, index_2)
+    limits = (AXIS_LIMIT - reserved[0], AXIS_LIMIT - reserved[1])
     adds = (set(), set())
     for probe in probes:
         if probe.passed:
@@ -233,15 +236,15 @@ def insert_missed(grid, probes, latest):
         shares = edge_shares(latest, index_1, index_2, probe.cell)
         chosen = 1 if shares["axis_2"] > shares["axis_1"] else 0
         for axis in (chosen, 1 - chosen):
-            if len(set(indexes[axis]) | adds[axis] | {probe.slews[axis]}) <= AXIS_LIMIT:
+            if len(set(indexes[axis]) | adds[axis] | {probe.slews[axis]}) <= limits[axis]:
                 adds[axis].add(probe.slews[axis])
                 break
         else:
             blocked.append(probe.slews[chosen])
 
     grown = []
-    for index, add in zip(indexes, adds):
-        room = AXIS_LIMIT - len(index)
+    for index, add, limit in zip(indexes, adds, limits):
+        room = limit - len(index)
         taken = sorted(add)[:max(room, 0)] if len(add) > room else sorted(add)
         blocked += sorted(set(add) - set(taken))
         grown.append(tuple(sorted(set(index) | set(taken))))
@@ -481,8 +484,8 @@ def refine_cell(root, corner_name, cell, grids):
             table = by_arc[arc.name]
             stored = grids.get(arc.name, item.kit_grids[arc.name])
             grid = (table.index_1, table.index_2) if table.index_2 else (tuple(stored[0]), ())
-            grown, added, _ = insert_missed(grid, probes, own)
             extra = gained.get(arc.name, (set(), set()))
+            grown, added, _ = insert_missed(grid, probes, own, (len(extra[0]), len(extra[1])))
             if number == ROUNDS or not (added[0] or added[1] or extra[0] or extra[1]):
                 continue
             grids[arc.name] = (tuple(sorted(set(grown[0]) | extra[0])), tuple(sorted(set(grown[1]) | extra[1])))

@@ -364,3 +364,13 @@ def test_the_refinement_sizes_its_windows_before_dropping_the_delay_arcs(extract
     assert "delay" not in kinds and "pulse" in kinds
     assert item.setting.window_floor > 300e-12
     assert all(arc.index_2 or arc.kind == "pulse" for arc in item.arcs)
+
+
+def test_a_history_switch_value_counts_against_the_axis_limit():
+    index = (0.01, 0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.5)
+    probes = [probe("setup", 100 * PS, 10 * PS, "axis_1", (0.0233, 0.01))]
+    print("8 values and one miss: the miss joins")
+    assert len(insert_missed((index, KIT), probes, {})[0][0]) == AXIS_LIMIT
+    print("8 values, a switch value reserved and one miss: the miss is blocked, so the axis ends at 9")
+    grown, added, blocked = insert_missed((index, KIT), probes, {}, (1, 0))
+    assert grown == (index, KIT) and added == (set(), set()) and blocked == [0.0233]
