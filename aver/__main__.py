@@ -28,6 +28,10 @@ def arguments():
                         help="study, refine, check --study and report: only this built cell; repeat for more")
     parser.add_argument("--corner", action="append", default=[], metavar="NAME",
                         help="study, refine, check --study and report: only this built corner; repeat for more")
+    parser.add_argument("--table", action="append", default=[], metavar="ARC",
+                        help="study: only this constraint table of each cell, such as "
+                             "removal_CLK_RESET_B_rise_constraint, beside the delays, capacitance and leakage; "
+                             "the library leaves every other constraint table out; repeat for more")
     return parser
 
 
@@ -52,7 +56,12 @@ def run(options):
         return budget(options, root)
     chosen = selection(options)
     plain = project.selected_plain(chosen)
-    if options.command in ("study", "sample"):
+    if options.table and options.command != "study":
+        raise jobs.SettingError("--table narrows a study alone")
+    if options.table:
+        study.check_tables(chosen, options.table)
+        study.run(chosen, root, tables=options.table)
+    elif options.command in ("study", "sample"):
         study.run(chosen, root)
         if plain:
             study.run(plain, root, plain=True)

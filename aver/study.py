@@ -8,6 +8,7 @@ from pathlib import Path
 from . import change, characterise, compare, grid, jobs, netlist, project, unseen
 from .kit import KitLibrary
 from .libwriter import write_library
+from .plan import plan_cell
 
 # Expected core seconds per transient and transients per search, from runs of the CI sample
 SECONDS_PER_TRANSIENT = 0.3
@@ -55,9 +56,32 @@ def estimate(characterisers, further=None):
     return searches, transients
 
 
-def run(selection, root, plain=False):
+def narrowed(arcs, tables, cell):
+    """The constraint tables of a cell's planned arcs that a study narrowed to tables leaves
+    out; every name in tables must be a constraint table of the cell."""
+    names = {arc.name for arc in arcs if arc.kind != "delay"}
+    unknown = sorted(set(tables) - names)
+    if unknown:
+        raise characterise.CharacteriseError(f"{cell} has no constraint table {', '.join(unknown)} to narrow to")
+    return sorted(names - set(tables))
+
+
+def check_tables(selection, tables):
+    """Fail on a table to narrow to that some cell of the selection does not have."""
+    for corner_name, cells in selection.items():
+        kit = KitLibrary.load(project.kit_path(corner_name))
+        for cell in cells:
+            try:
+                narrowed(plan_cell(characterise.plan_of(kit.cell(cell))), tables, cell)
+            except characterise.CharacteriseError as error:
+                raise jobs.SettingError(str(error)) from error
+
+
+def run(selection, root, plain=False, tables=None):
     """Characterise each (corner, cells) of a selection and write one library per corner,
-    on the extraction or, with plain, on the kit's plain SPICE."""
+    on the extraction or, with plain, on the kit's plain SPICE. With tables, each
+    library holds only those constraint tables beside the delays, capacitance and
+    leakage, as a planted fault's build needs."""
     root = Path(root)
     source = "the kit's plain SPICE" if plain else "the capacitance-only extraction"
 
@@ -73,6 +97,9 @@ def run(selection, root, plain=False):
         kit = KitLibrary.load(project.kit_path(corner_name))
         items = []
         for cell in cells:
+            leave_out = set(refused.get(base, {}).get(cell, {}))
+            if tables:
+                leave_out |= set(narrowed(plan_cell(characterise.plan_of(kit.cell(cell))), tables, cell))
             shift = None
             if plain:
                 path = project.plain_netlist(cell, corner_name, root)
@@ -85,7 +112,7 @@ def run(selection, root, plain=False):
             folder = root / "build" / "runs" / ("plain" if plain else "") / corner_name / cell
             items.append(characterise.Characteriser(kit, kit.cell(cell), corner, path, root, subcircuit.ports,
                                                     folder=folder, grids=base_grids(grids, base, cell),
-                                                    left_out=refused.get(base, {}).get(cell, {}), shift=shift))
+                                                    left_out=leave_out, shift=shift))
         searches, transients = estimate(items, gates.get(base, {}))
         print(f"{corner_name} on {source}: {len(items)} cells, about {searches} searches and {transients} transients, "
               f"about {transients * SECONDS_PER_TRANSIENT / 3600:.2f} core-hours on {jobs.workers()} workers",
@@ -137,7 +164,7 @@ def run(selection, root, plain=False):
         # Record each constraint class of a plain library that misses its kit median, and each table that
         # the refinement could not bring within its bound, which is never characterised
         refined_out = [] if misses or plain else refused_tables(root, project.base_corner(corner_name), items)
-        left_out_tables = by_class + refined_out
+        left_out_tables = by_class + refined_out + narrowed_tables(items, refined_out)
         absent = {}
         for entry in left_out_tables:
             absent.setdefault(entry["cell"], {})[entry["arc"]] = entry
@@ -252,6 +279,19 @@ def refused_tables(root, corner, items, plain=False):
                                                                          arc.table],
                           "cell": item.kit_cell.name, "bound": entry["bound"], "error": entry["error"],
                           "by": "refinement"})
+    return found
+
+
+def narrowed_tables(items, refined_out):
+    """The records of the tables that a narrowed study leaves out beside those that the
+    refinement left out."""
+    found = []
+    for item in items:
+        refused = {entry["arc"] for entry in refined_out if entry["cell"] == item.kit_cell.name}
+        for name, arc in sorted(item.left_out.items()):
+            if name not in refused:
+                found.append({"arc": name, "kind": arc.kind, "cell": item.kit_cell.name, "by": "narrowed",
+                              "table": [arc.pin, arc.related, arc.timing_type, arc.table]})
     return found
 
 

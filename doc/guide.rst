@@ -561,9 +561,11 @@ Fault                  Caught by
 =====================  =====================================================================
 ``flip_vth_sign``      The direction check, whose device currents rise aged
 ``no_shift``           The change check, after the aged library is built again with every
-                       shift zero while the corner netlist keeps its shift. Every table of
-                       the unaged library misses its change, so the study leaves each one
-                       out, and the change check fails because no point is left to judge
+                       shift zero while the corner netlist keeps its shift. The build is
+                       narrowed to the removal table, which the change check reads, so it
+                       costs minutes less. The unaged table misses its change, so the study
+                       leaves it out, and the change check fails because no point is left
+                       to judge
 ``overwrite_delvto``   The read-back test, which finds ``delvto`` equal to ``dvt`` alone
 =====================  =====================================================================
 

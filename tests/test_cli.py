@@ -108,3 +108,9 @@ def test_make_passes_cells_and_corners_on():
     lines = completed.stdout.splitlines()
     assert any(line.endswith(f"-m aver study {options}") for line in lines)
     assert any(line.endswith(f"-m aver check --study {options}") for line in lines)
+
+
+def test_a_table_narrows_a_study_alone(tmp_path):
+    fails_in_one_line(["check", "--table", "removal_CLK_RESET_B_rise_constraint"], tmp_path, "--table")
+    fails_in_one_line(["study", "--cell", CELL, "--corner", CORNER, "--table", "nokit_CLK_D_rise_constraint"],
+                      tmp_path, "nokit_CLK_D_rise_constraint")

@@ -374,3 +374,21 @@ def test_a_history_switch_value_counts_against_the_axis_limit():
     print("8 values, a switch value reserved and one miss: the miss is blocked, so the axis ends at 9")
     grown, added, blocked = insert_missed((index, KIT), probes, {}, (1, 0))
     assert grown == (index, KIT) and added == (set(), set()) and blocked == [0.0233]
+
+
+def test_a_narrowed_study_leaves_out_every_other_constraint_table():
+    arcs = [recovery_arc(), Arc("removal", "RESET_B", "CLK", "removal_rising", "rise_constraint", "rise", KIT, KIT,
+                                "Q"), Arc("delay", "Q", "CLK", "rising_edge", "cell_rise", "rise", KIT, KIT, "Q")]
+    names = [arc.name for arc in arcs]
+    print(f"narrowed to {names[1]}: the study leaves out {study.narrowed(arcs, [names[1]], 'cell')}")
+    assert study.narrowed(arcs, [names[1]], "cell") == [names[0]]
+    print("a delay arc or an unknown table to narrow to fails")
+    for wrong in (names[2], "nokit_constraint"):
+        with pytest.raises(CharacteriseError):
+            study.narrowed(arcs, [wrong], "cell")
+    item = SimpleNamespace(left_out={names[0]: arcs[0]}, kit_cell=SimpleNamespace(name="cell"))
+    (entry,) = study.narrowed_tables([item], [])
+    print(f"its record: {entry}")
+    assert entry["by"] == "narrowed" and entry["table"] == ["RESET_B", "CLK", "recovery_rising", "rise_constraint"]
+    print("a table that the refinement left out keeps the refinement's record")
+    assert study.narrowed_tables([item], [{"arc": names[0], "cell": "cell"}]) == []

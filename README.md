@@ -94,6 +94,11 @@ The study runs the built cells that you name at the built corners that you name.
 not built ends the run before the first job. A narrowed study writes the library of each corner
 with the named cells alone, so run the whole study before you take its verdict for the study's.
 
+`python -m aver study --table ARC` narrows a study further to one constraint table of each cell,
+such as `removal_CLK_RESET_B_rise_constraint`, beside the delays, capacitance and leakage. The
+library leaves every other constraint table out, and its record says so. The build of the planted
+fault `no_shift` uses it, since the change check that the fault must fail reads that table alone.
+
 ### Stopping and resuming
 
 Press Ctrl-C to stop a study. Every ngspice run of the pool stops within a few seconds, the
