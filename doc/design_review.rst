@@ -427,10 +427,15 @@ Later findings
        Characterised in full, the refined grids would also take the two-core CI to about 52
        minutes, on the estimate of ``make refine`` with the costs of the CI run of aeb4f69
      - high
-     - None in the method yet. The study leaves each such table out of the library, and
-       ``signoff/pending`` lists it with its worst probe
-     - The report Constraint grid refinement and its refinement run; the rows under
-       ``unmet:left_out:`` in ``signoff/pending``
+     - The refinement leaves a table out only where a probe that still judges its final grid
+       misses the whole bound, hands a cell probe whose axis is full to the other axis, and
+       adds the slew where the worst history switches (Fourth review). In its run of commit
+       9af94cb setup on a rising D at tt_025C_1v80 and recovery at both fresh corners are
+       still left out, at 1.01 and 1.06 of the whole bound, and ``signoff/pending`` lists each
+     - ``test_a_table_is_left_out_only_past_the_whole_bound_in_both_orders``,
+       ``test_a_full_axis_hands_a_cell_probe_to_the_other`` and
+       ``test_the_history_switch_is_found_within_a_hundredth_of_its_interval``; the report
+       Constraint grid refinement and its refinement run
    * - 4
      - A one-axis pulse-width table curves between its first slew and its bend, where no
        refinement probes it. At tt_025C_1v80 the CLK ``fall_constraint`` table misses its new
@@ -438,8 +443,11 @@ Later findings
        its bound, and every aged corner leaves it out, tt_100C_1v80_vth_10y by 13.31 ps against
        12.69 ps at 0.09405 ns
      - medium
-     - None yet. The study leaves the table out, and ``signoff/pending`` lists it
-     - The unseen-point gate on the CI sample; the report Constraints at the unseen points
+     - The refinement probes each pulse-width table a third of the way into each interval beside
+       its bend and adds the slews that miss, as on a two-axis table. A refined pulse-width grid
+       holds no bend, so each corner adds the bend of its own run
+     - ``test_a_pulse_width_table_is_probed_beside_its_bend``; the unseen-point gate on the CI
+       sample and the report Constraints at the unseen points
    * - 5
      - A search's warm pass-fail trial could land between the ends of its finished pushout
        bracket, pass there below the written value and so have the search refused as not
@@ -494,3 +502,13 @@ Later findings
        clock to Q that is not slower aged. The ``no_shift`` fault row now expects the change check's
        message that no point is judged
      - The ``no_shift`` row of ``signoff/sample.toml``
+   * - 10
+     - In the refinement run of commit 9af94cb the recovery grid of dfrtp_1 at tt_025C_1v80
+       reached 10 values on its CLK axis, past the limit of 9. The history switch added 0.5638
+       ns in the second round while missed probes filled the same axis, and neither step
+       counted the other's value
+     - low
+     - A history switch value is counted against the axis limit before the probes' slews are
+       added. The table is left out past the whole bound, so no library holds that grid, and
+       the next refinement run of dfrtp_1 gives it again within the limit
+     - ``test_a_history_switch_value_counts_against_the_axis_limit``

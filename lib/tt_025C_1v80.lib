@@ -185,6 +185,10 @@ library ("aver_reset__tt_025C_1v80") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.002070888889;
             timing () {
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.06950000000, 0.1092000000, 0.1886000000, 0.5000000000, 1.500000000");
+                    values("0.2388346357, 0.2493477701, 0.2643974566, 0.3143333277, 0.8333333300, 2.500000000");
+                }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
@@ -204,6 +208,55 @@ library ("aver_reset__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.002152756667;
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.02810000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.1122597656, 0.1193254931, 0.1353772008, 0.1859539149, 0.2371327295, 0.3339976930, 0.4612063974, 0.6677421875", \
+                        "0.09354171377, 0.1005799588, 0.1165765496, 0.1671913221, 0.2186733536, 0.3149371512, 0.4410739598, 0.6467684796", \
+                        "0.06374283216, 0.07067554270, 0.08645412928, 0.1369253967, 0.1879591642, 0.2829115537, 0.4080016941, 0.6123866555", \
+                        "0.04135656814, 0.04839384344, 0.06411971803, 0.1143539488, 0.1648622337, 0.2585802585, 0.3829845680, 0.5872301482", \
+                        "0.009525934616, 0.01675676125, 0.03255922558, 0.08270643721, 0.1324261655, 0.2245623775, 0.3479132972, 0.5514463808", \
+                        "-0.003139786270, 0.004165143305, 0.02029989989, 0.07046642982, 0.1199644063, 0.2115485381, 0.3343594088, 0.5374916315", \
+                        "-0.02322252809, -0.01581378886, 0.0005764843978, 0.05107489869, 0.1002855856, 0.1907708592, 0.3127518766, 0.5152539943", \
+                        "-0.03817864638, -0.03069475785, -0.01418995785, 0.03645525096, 0.08540539409, 0.1753460185, 0.2967862505, 0.4984576438", \
+                        "-0.05759667969, -0.05013040825, -0.03365454342, 0.01699248116, 0.06561238433, 0.1546808345, 0.2751192379, 0.4756513672");
+                }
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.02810000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.3548000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("-0.02671484375, -0.03362897690, -0.04956001466, -0.09888754553, -0.1453916362, -0.1736613007, -0.2240449678, -0.3201984059, -0.4640283203", \
+                        "-0.009776631861, -0.01652118289, -0.03192565540, -0.08055852285, -0.1271897646, -0.1556701759, -0.2066417473, -0.3042940019, -0.4520595194", \
+                        "0.02087949529, 0.01353480851, -0.002448394855, -0.05075261904, -0.09707177888, -0.1257349976, -0.1775936226, -0.2788201121, -0.4389831882", \
+                        "0.04428815104, 0.03652675807, 0.02000991899, -0.02880366517, -0.07507369602, -0.1037328833, -0.1559368866, -0.2583733008, -0.4232934163", \
+                        "0.07687612731, 0.06905663651, 0.05211902433, 0.002575833638, -0.04375253324, -0.07255433106, -0.1248231900, -0.2282077938, -0.3967541946", \
+                        "0.08903391086, 0.08119685739, 0.06434160461, 0.01468381964, -0.03174710453, -0.06039639229, -0.1129410482, -0.2164546828, -0.3857799649", \
+                        "0.1078383238, 0.1000801014, 0.08347459764, 0.03383844743, -0.01253238982, -0.04133051476, -0.09386952663, -0.1976359606, -0.3679979118", \
+                        "0.1216015640, 0.1138442330, 0.09738788952, 0.04807641759, 0.001934284703, -0.02676463722, -0.07946125389, -0.1834057016, -0.3542791399", \
+                        "0.1386210937, 0.1310943750, 0.1150628894, 0.06650351185, 0.02082363782, -0.007773049751, -0.06006493813, -0.1640029600, -0.3354804687");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
+                    values("-0.03727929687, -0.05657631184, -0.06819787238, -0.08751623609, -0.1091575863, -0.1384725383, -0.1655199464, -0.1764800369, -0.1881972656", \
+                        "-0.02127404122, -0.04106043270, -0.05244569945, -0.07136709632, -0.09235433103, -0.1209332699, -0.1474666755, -0.1583502820, -0.1700178185", \
+                        "-0.002512648015, -0.02220419671, -0.03349178618, -0.05212946511, -0.07245792732, -0.1001617824, -0.1256016689, -0.1360636185, -0.1475015297", \
+                        "0.008303432687, -0.01109913731, -0.02222537290, -0.04066769728, -0.06092493385, -0.08821672582, -0.1134238410, -0.1238509637, -0.1349743729", \
+                        "0.02075287725, 0.002103031679, -0.008814711341, -0.02706095651, -0.04735283452, -0.07450768032, -0.09928346454, -0.1096165712, -0.1207146537", \
+                        "0.02449723249, 0.005968547423, -0.004627257253, -0.02286896654, -0.04316850140, -0.07048961412, -0.09518366427, -0.1054199413, -0.1165491491", \
+                        "0.02866583067, 0.01033293547, -0.0001192582544, -0.01791296380, -0.03854983516, -0.06579115660, -0.09035906374, -0.1006327210, -0.1118149371", \
+                        "0.02944918958, 0.01144267174, 0.001099114962, -0.01640049859, -0.03693116891, -0.06433126612, -0.08910553225, -0.09918743232, -0.1105276622", \
+                        "0.02515527344, 0.007318164223, -0.002767075933, -0.02002723744, -0.04051706199, -0.06795471765, -0.09286282617, -0.1030270288, -0.1142490234");
+                }
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
         }
         pin ("Q") {
             direction : "output";
@@ -314,8 +367,8 @@ library ("aver_reset__tt_025C_1v80") {
             }
             timing () {
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.01000000000, 0.2907000000, 0.5000000000, 1.500000000");
-                    values("0.3057262373, 0.4845000095, 0.8333333300, 2.500000000");
+                    index_1("0.01000000000, 0.1036000000, 0.2907000000, 0.5000000000, 1.500000000");
+                    values("0.3057262373, 0.3543988452, 0.4845000095, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

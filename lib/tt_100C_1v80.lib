@@ -186,8 +186,8 @@ library ("aver_reset__tt_100C_1v80") {
             rise_capacitance : 0.002111828889;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.01000000000, 0.1682000000, 0.5000000000, 1.500000000");
-                    values("0.2286112471, 0.2803333243, 0.8333333300, 2.500000000");
+                    index_1("0.01000000000, 0.06270000000, 0.1682000000, 0.5000000000, 1.500000000");
+                    values("0.2286112471, 0.2354204489, 0.2803333243, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
@@ -208,6 +208,68 @@ library ("aver_reset__tt_100C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.002179039444;
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.02810000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.1046826172, 0.1110144254, 0.1255932038, 0.1717478566, 0.2179906790, 0.3014760447, 0.4055789963, 0.5700595703", \
+                        "0.08716050583, 0.09365480134, 0.1081834161, 0.1543942603, 0.2007771633, 0.2836032737, 0.3871680150, 0.5510543832", \
+                        "0.05872062104, 0.06498381806, 0.07934390068, 0.1254409862, 0.1711630718, 0.2529672043, 0.3557994528, 0.5193443959", \
+                        "0.03735242827, 0.04364061540, 0.05803972680, 0.1038002122, 0.1490335391, 0.2298936467, 0.3322379003, 0.4957104569", \
+                        "0.007654408295, 0.01418228616, 0.02866478409, 0.07423376072, 0.1187238145, 0.1983485929, 0.2999455993, 0.4630505322", \
+                        "-0.003711591431, 0.002875414728, 0.01735343310, 0.06291718670, 0.1071063785, 0.1863300085, 0.2874924006, 0.4505058716", \
+                        "-0.02170349002, -0.01493840408, -0.0002489553007, 0.04517057402, 0.08890951233, 0.1673553396, 0.2680927461, 0.4305635462", \
+                        "-0.03479725476, -0.02820618828, -0.01338869869, 0.03196522178, 0.07527037141, 0.1532324849, 0.2533345773, 0.4154250591", \
+                        "-0.05198144531, -0.04529717510, -0.03057816909, 0.01449134694, 0.05729435607, 0.1340499030, 0.2333085542, 0.3949238281");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.07655566406, 0.09482879018, 0.1057054350, 0.1250756730, 0.1483184103, 0.1803485279, 0.2108210559, 0.2401298828", \
+                        "0.05665830377, 0.07499028478, 0.08596858736, 0.1054876925, 0.1285139825, 0.1603870477, 0.1904658592, 0.2193173632", \
+                        "0.04657628762, 0.06500992639, 0.07611844822, 0.09514799188, 0.1176200014, 0.1485416679, 0.1777854131, 0.2059986461", \
+                        "0.03307142940, 0.05161170963, 0.06260566995, 0.08103109059, 0.1025227974, 0.1316749131, 0.1594497952, 0.1858641316", \
+                        "0.02130730644, 0.03977589035, 0.05041831190, 0.06857448866, 0.08941584284, 0.1172139961, 0.1433656357, 0.1674966979", \
+                        "0.008799109952, 0.02696219522, 0.03735776793, 0.05512202424, 0.07543142428, 0.1021546866, 0.1267416933, 0.1489302577", \
+                        "0.0007247651248, 0.01854709417, 0.02865980789, 0.04607417975, 0.06604684661, 0.09223077310, 0.1157215678, 0.1367274118", \
+                        "-0.0006491848171, 0.01669209539, 0.02684628392, 0.04411324532, 0.06401368741, 0.08994686757, 0.1131851234, 0.1335235411", \
+                        "0.001774414062, 0.01883901352, 0.02865900360, 0.04553279573, 0.06531194496, 0.09130389445, 0.1141290189, 0.1338544922");
+                }
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.3548000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("-0.02334472656, -0.04411596210, -0.08860820603, -0.1292811679, -0.1531246940, -0.1952386679, -0.2745242684, -0.3981591797", \
+                        "-0.007357706377, -0.02739987736, -0.07108183820, -0.1117695433, -0.1359602094, -0.1782502058, -0.2586244333, -0.3842756929", \
+                        "0.02241073559, 0.001364490803, -0.04221386584, -0.08260472248, -0.1068537495, -0.1497023400, -0.2319456610, -0.3624925043", \
+                        "0.04413367648, 0.02237428168, -0.02140839348, -0.06169564592, -0.08599131421, -0.1291717372, -0.2120344870, -0.3449215387", \
+                        "0.07336740379, 0.05145674229, 0.007440766166, -0.03279793845, -0.05711268130, -0.1002250809, -0.1837320841, -0.3187054386", \
+                        "0.08399424403, 0.06217076743, 0.01817941995, -0.02174815088, -0.04602575463, -0.08919540662, -0.1729325130, -0.3083647352", \
+                        "0.1001599124, 0.07858267437, 0.03498449822, -0.004599050318, -0.02869471959, -0.07183711007, -0.1556458708, -0.2916218844", \
+                        "0.1116098646, 0.09049918543, 0.04732447181, 0.008024078000, -0.01605118454, -0.05882966830, -0.1422967285, -0.2789369620", \
+                        "0.1258251953, 0.1051914978, 0.06267591951, 0.02421260788, 0.0006327437977, -0.04145213533, -0.1244568240, -0.2610830078");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
+                    values("-0.03911035156, -0.05737823392, -0.06831307545, -0.08634292442, -0.1058595378, -0.1310338323, -0.1522302202, -0.1598692511, -0.1659980469", \
+                        "-0.02411318448, -0.04268392967, -0.05357063556, -0.07107792315, -0.08993838686, -0.1145437887, -0.1352714355, -0.1428239450, -0.1487755066", \
+                        "-0.006295326108, -0.02472166436, -0.03532451048, -0.05259270271, -0.07084719486, -0.09443863105, -0.1143934376, -0.1216272003, -0.1273084477", \
+                        "0.003650295660, -0.01448411478, -0.02495338540, -0.04202885808, -0.06023581710, -0.08352492199, -0.1031770155, -0.1102785357, -0.1160326654", \
+                        "0.01490824900, -0.002724630238, -0.01299002792, -0.02989912353, -0.04827996921, -0.07116256997, -0.09065125192, -0.09781224522, -0.1037568753", \
+                        "0.01823794700, 0.0007161892192, -0.009328109019, -0.02620439784, -0.04464924412, -0.06772768166, -0.08698054546, -0.09414942192, -0.1000615855", \
+                        "0.02201665018, 0.004848595226, -0.005186642218, -0.02189576941, -0.04038779395, -0.06347435280, -0.08282663253, -0.08990065886, -0.09609490709", \
+                        "0.02303468433, 0.006196170855, -0.003701331584, -0.02030883646, -0.03893884378, -0.06228296028, -0.08160254221, -0.08875946040, -0.09496416982", \
+                        "0.02002832031, 0.003271525438, -0.006217958090, -0.02254326540, -0.04139069043, -0.06503977690, -0.08454837278, -0.09180850362, -0.09789160156");
+                }
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
         }
         pin ("Q") {
             direction : "output";

@@ -185,6 +185,10 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.002101176667;
             timing () {
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.06270000000, 0.1781000000, 0.5000000000, 1.500000000");
+                    values("0.2374003096, 0.2447642388, 0.2968333259, 0.8333333300, 2.500000000");
+                }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
@@ -204,6 +208,68 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.002172117222;
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.02810000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.1106513672, 0.1172460756, 0.1319771069, 0.1791510183, 0.2267880992, 0.3145619822, 0.4263230783, 0.6044345703", \
+                        "0.09337731706, 0.09976076226, 0.1146316358, 0.1618692564, 0.2096539357, 0.2969710990, 0.4077973033, 0.5854587200", \
+                        "0.06524651071, 0.07158885875, 0.08629621662, 0.1332476279, 0.1805740392, 0.2668993232, 0.3769496319, 0.5541828047", \
+                        "0.04437489638, 0.05074473585, 0.06530863896, 0.1123134995, 0.1591662015, 0.2443900593, 0.3539089702, 0.5311704377", \
+                        "0.01585753329, 0.02228456614, 0.03712938868, 0.08378533916, 0.1299248668, 0.2139735929, 0.3228459508, 0.4993786572", \
+                        "0.004941122631, 0.01161689984, 0.02646148666, 0.07312494562, 0.1191638428, 0.2024618835, 0.3110853914, 0.4875231638", \
+                        "-0.01177659784, -0.004918508703, 0.009958496203, 0.05669069389, 0.1023048006, 0.1848759646, 0.2928835154, 0.4687716728", \
+                        "-0.02378368445, -0.01690788263, -0.001706849248, 0.04479770261, 0.09000348363, 0.1721418599, 0.2795106250, 0.4551990200", \
+                        "-0.03804394531, -0.03125397357, -0.01613444460, 0.03032414031, 0.07507871832, 0.1559249030, 0.2626307823, 0.4374550781");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.07906347656, 0.09727155165, 0.1081047893, 0.1273882128, 0.1505007286, 0.1822704029, 0.2116284777, 0.2381455078", \
+                        "0.05889953464, 0.07716164996, 0.08809333261, 0.1075191979, 0.1305931281, 0.1621864737, 0.1913311049, 0.2173763556", \
+                        "0.04870236383, 0.06706292420, 0.07793518231, 0.09705469854, 0.1193804169, 0.1501970011, 0.1785017435, 0.2038990766", \
+                        "0.03496719630, 0.05342797267, 0.06418138171, 0.08268819979, 0.1040207527, 0.1330420607, 0.1598682949, 0.1836349383", \
+                        "0.02323260937, 0.04161205126, 0.05238249017, 0.07041970166, 0.09089510793, 0.1183363654, 0.1435248895, 0.1649793191", \
+                        "0.01172098495, 0.02977565185, 0.04028637922, 0.05771844484, 0.07799830885, 0.1042874991, 0.1276949550, 0.1467740077", \
+                        "0.005615155750, 0.02332906643, 0.03355693481, 0.05082661598, 0.07058224680, 0.09633210122, 0.1187657540, 0.1363443845", \
+                        "0.005803549558, 0.02322391140, 0.03330575459, 0.05024052529, 0.07011143135, 0.09561053945, 0.1175607593, 0.1347601621", \
+                        "0.01154003906, 0.02868372015, 0.03843136488, 0.05516046633, 0.07491007952, 0.1002804570, 0.1219182377, 0.1381435547");
+                }
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
+            timing () {
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.3548000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("-0.02693847656, -0.04807093659, -0.09384982752, -0.1365594364, -0.1620107272, -0.2071527304, -0.2930627622, -0.4271357422", \
+                        "-0.01065451760, -0.03106609799, -0.07642609073, -0.1191668277, -0.1447886818, -0.1903160540, -0.2771968827, -0.4134255717", \
+                        "0.01858265843, -0.002661880670, -0.04757606911, -0.09005275755, -0.1159423391, -0.1620720387, -0.2509614287, -0.3931146791", \
+                        "0.04014933337, 0.01817525937, -0.02716354749, -0.06956943163, -0.09534002105, -0.1416577863, -0.2314935730, -0.3760785094", \
+                        "0.06907052879, 0.04653741831, 0.001087210681, -0.04114822544, -0.06716912262, -0.1135063309, -0.2038903068, -0.3509320011", \
+                        "0.07937450340, 0.05692019431, 0.01147783288, -0.03065075189, -0.05664569828, -0.1030625355, -0.1934833287, -0.3409723173", \
+                        "0.09470694055, 0.07248210297, 0.02739934799, -0.01460627938, -0.04025416787, -0.08668849678, -0.1771693725, -0.3253665055", \
+                        "0.1051361614, 0.08336111575, 0.03848075842, -0.003087779106, -0.02855013746, -0.07466531284, -0.1651679163, -0.3138186221", \
+                        "0.1169345703, 0.09579046462, 0.05150209776, 0.01070349755, -0.01430822559, -0.06000682283, -0.1498364061, -0.2984267578");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
+                    values("-0.03990722656, -0.05806495585, -0.06892629452, -0.08680913775, -0.1061052425, -0.1308385198, -0.1509907788, -0.1576837237, -0.1615449219", \
+                        "-0.02470679417, -0.04335748622, -0.05398492411, -0.07153617570, -0.09018133542, -0.1141686293, -0.1338217930, -0.1405954805, -0.1442389632", \
+                        "-0.007232720879, -0.02555671060, -0.03627876165, -0.05341036374, -0.07145997069, -0.09445413647, -0.1130861960, -0.1193131273, -0.1227927589", \
+                        "0.002369115813, -0.01585565071, -0.02626009919, -0.04320592760, -0.06121842021, -0.08393109227, -0.1021996747, -0.1082538543, -0.1117253313", \
+                        "0.01256449900, -0.005169145544, -0.01518916695, -0.03217001001, -0.05018972686, -0.07272506997, -0.09070871286, -0.09674134679, -0.1002412503", \
+                        "0.01529965716, -0.002317951456, -0.01230109409, -0.02905507170, -0.04731645118, -0.06965295510, -0.08758162607, -0.09361770732, -0.09707627067", \
+                        "0.01751428065, 0.0004477038125, -0.009519819373, -0.02609351805, -0.04438239981, -0.06687517311, -0.08488995250, -0.09082231193, -0.09435771256", \
+                        "0.01696823511, 0.00005352870300, -0.009582200823, -0.02604115987, -0.04444834845, -0.06715932747, -0.08512810153, -0.09113448114, -0.09466259560", \
+                        "0.01064550781, -0.005980317674, -0.01556990803, -0.03153292899, -0.05011817449, -0.07324290190, -0.09118656887, -0.09727841377, -0.1008369141");
+                }
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10.00000000;
+            }
         }
         pin ("Q") {
             direction : "output";
@@ -303,11 +369,11 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
                     index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.2833007812, 0.3147631784, 0.4148398175, 0.5067599564, 0.6625000000", \
-                        "0.3361682889, 0.3678103794, 0.4674351533, 0.5587135256, 0.7133035411", \
-                        "0.4007583106, 0.4321940779, 0.5297706877, 0.6197330406, 0.7717044293", \
-                        "0.4389187706, 0.4701623198, 0.5660773949, 0.6550437894, 0.8055560404", \
-                        "0.4848632812, 0.5154502065, 0.6081492174, 0.6956746140, 0.8443115234");
+                    values("0.2833007812, 0.3147312883, 0.4147441275, 0.5066961598, 0.6625000000", \
+                        "0.3361581697, 0.3678288121, 0.4674134864, 0.5588326910, 0.7132875878", \
+                        "0.4007294725, 0.4322230667, 0.5297992267, 0.6197954092, 0.7717424431", \
+                        "0.4389505331, 0.4701288080, 0.5661250527, 0.6552167800, 0.8056018540", \
+                        "0.4848632812, 0.5153181867, 0.6083156919, 0.6955981025, 0.8443115234");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10.00000000;
