@@ -646,14 +646,10 @@ def write_report(root):
             lines.append(f"| {cell['corner']} | {round_['round']} | {len({probe['arc'] for probe in probes})} | "
                          f"{len(probes)} | {sum(1 for probe in probes if not probe['passed'])} | "
                          f"{describe(worst)} |")
-    switches = [(cell["corner"], arc, values) for cell in records for arc, values in sorted(cell["switches"].items())]
-    lines += ["", "## History switches", ""]
-    if switches:
-        lines += ["| Corner | Arc | Slews gained (ns) |", "|---|---|---|"]
-        lines += [f"| {corner} | {arc} | {', '.join(f'{value:g}' for value in values)} |"
-                  for corner, arc, values in switches]
-    else:
-        lines.append("No table's worst history switched between neighbouring grid values.")
+    lines += listed("History switches", "Slews gained (ns)",
+                    [(cell["corner"], arc, ", ".join(f"{value:g}" for value in values))
+                     for cell in records for arc, values in sorted(cell["switches"].items())],
+                    "No table's worst history switched between neighbouring grid values.")
     lines += ["", "## Tables", "",
               "Each table is judged by the latest probe at each place of its final grid. The share is the "
               "error over the whole unseen-point bound, twice the refinement's target.", "",
@@ -672,14 +668,10 @@ def write_report(root):
             lines.append(f"| {cell['corner']} | {arc} | {len({number for number, _ in every})} | {len(every)} | "
                          f"{len(kept)} | {sum(1 for probe in kept if not probe['passed'])} | "
                          f"{whole_share(worst):.2f}, {describe(worst, whole=True)} | {verdict} |")
-    gates = [(cell["corner"], arc, points) for cell in records for arc, points in sorted(cell["gates"].items())]
-    lines += ["", "## Further gate points", ""]
-    if gates:
-        lines += ["| Corner | Arc | Points (ns) |", "|---|---|---|"]
-        lines += [f"| {corner} | {arc} | {'; '.join(f'({point[0]:g}, {point[1]:g})' for point in points)} |"
-                  for corner, arc, points in gates]
-    else:
-        lines.append("No written table has a judging probe past the target.")
+    lines += listed("Further gate points", "Points (ns)",
+                    [(cell["corner"], arc, "; ".join(f"({point[0]:g}, {point[1]:g})" for point in points))
+                     for cell in records for arc, points in sorted(cell["gates"].items())],
+                    "No written table has a judging probe past the target.")
     left_out = [(cell["corner"], arc, probe) for cell in records for arc, probe in sorted(cell["left_out"].items())]
     lines += ["", "## Tables left out", ""]
     if left_out:
@@ -692,6 +684,15 @@ def write_report(root):
     path = Path(root) / REPORT
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def listed(title, column, rows, empty):
+    """A report section of (corner, arc, text) rows, or the sentence empty where there are none."""
+    lines = ["", f"## {title}", ""]
+    if not rows:
+        return lines + [empty]
+    return lines + [f"| Corner | Arc | {column} |", "|---|---|---|"] + [f"| {corner} | {arc} | {text} |"
+                                                                       for corner, arc, text in rows]
 
 
 def standing_records(records, index_1, index_2):
