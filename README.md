@@ -43,9 +43,7 @@ job starts. A wrong one ends the run with one line that names it and exit status
 
 Both commands do all their set-up on a fresh machine. CI runs `.ci/run`, which runs the tests
 while it rebuilds the CI sample, the plain library included, from nothing, then runs the own
-checks. It compares the project's copy of the locked specification in `spec/` with the lock by
-`signoff run signoff/aging.toml --only lock`, which ends SIGNOFF PARTIAL since it runs that check
-alone, signs the sample off with `signoff run signoff/sample.toml` and the plain library with
+checks, signs the sample off with `signoff run signoff/sample.toml` and the plain library with
 `signoff run signoff/plain.toml`, and prints `signoff/pending`. The plain library is written by
 arc. Each constraint class that misses its kit median is left out of it, and `signoff/pending`
 lists each of its tables with the class's measured median.
