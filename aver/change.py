@@ -139,17 +139,21 @@ def judge(aged_found, fresh_found, aged_written, fresh_written, names=("the aged
     return points
 
 
-def corner_search(root, corner, cell, slews, library, folder=FOLDER):
+def corner_search(root, corner, cell, slews, library, folder=FOLDER, shared=()):
     """Direct searches of a cell at the listed points, {arc name: [slews]}, on a corner's
     netlist, as the gate searches, with the runs under build/runs/<folder>/. A table that
-    library lacks, or every table without a library, starts cold."""
+    library lacks, or every table without a library, starts cold. A job that the runs
+    under build/runs/<shared folder>/ hold with the same inputs is taken from there."""
     item = unseen.characteriser(root, corner, cell, False, folder)
+    item.shared = tuple(unseen.characteriser(root, corner, cell, False, other).folder for other in shared)
     return unseen.search_slews(item, slews, library)
 
 
 def fresh_search(root, base, cell, slews, library, folder=FOLDER):
-    """Direct searches at the listed points on the base corner's netlist."""
-    return corner_search(root, base, cell, slews, library, folder)
+    """Direct searches at the listed points on the base corner's netlist. Where the base
+    corner's own gate searched a table at the same points from the same library, its
+    runs are taken as they are."""
+    return corner_search(root, base, cell, slews, library, folder, shared=(unseen.GATE_FOLDER,))
 
 
 def planned_arcs(root, corner, cell):

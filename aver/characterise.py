@@ -259,6 +259,11 @@ def corner_largest(arc, by_state):
             {point: by_state[number][point].pass_fail for point, (_, number) in found.items()})
 
 
+def pass_fail_offsets(values, pass_fail):
+    """The offset of each pass-fail limit below its pushout limit, {point: seconds}."""
+    return {point: values[point] - pass_fail[point] for point in pass_fail}
+
+
 def known_limits(arc, by_state, number):
     """A state's limits at the points that it was searched at, over the largest limits at
     the table's corners, as ({point: value}, {point: pass-fail})."""
@@ -446,11 +451,14 @@ class Characteriser:
         self.result = CellResult(kit_cell.name, corner.name, left_out=tuple(sorted(self.left_out)))
         self.nodes = {}
         self.folders = []
+        # Other runs' folders of the same cell and netlist, whose finished jobs this one may take
+        self.shared = ()
 
     def job(self, name, deck, scripts, outputs=(), weight=1):
         folder = self.folder / name
         self.folders.append(folder)
-        return jobs.Job(name, folder, deck, scripts, inputs=(self.netlist,), outputs=outputs, weight=weight)
+        return jobs.Job(name, folder, deck, scripts, inputs=(self.netlist,), outputs=outputs, weight=weight,
+                        shared=tuple(Path(other) / name for other in self.shared))
 
     def run(self, batch, label):
         records = jobs.run_all(batch, f"{self.kit_cell.name} {self.corner.name} {label}")
@@ -562,7 +570,7 @@ class Characteriser:
     def twin_entry(self, arc, number, twin, points, tag, searched):
         """A clocked state's searches at points, each around its parked twin's limit."""
         warm = {point: searched[arc.name][twin][point].value for point in points}
-        pass_fail = {point: searched[arc.name][twin][point].pass_fail for point in points}
+        pass_fail = {point: warm[point] - searched[arc.name][twin][point].pass_fail for point in points}
         return (arc, number, points,
                 self.constraint_job(arc, number, arc.states[number], points, tag, warm, pass_fail))
 
@@ -570,26 +578,31 @@ class Characteriser:
         deck, scripts = measure.sweep_deck(self.setting, arc, state, self.nodes[state_key(state)], skews)
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
-    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, widths=None):
+    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, widths=None, first=None,
+                      pass_fail=None):
         """Each state's limit at the corners of each table, where it needs more than the first.
 
-        One parked state is searched at the corners. Every other state, the clocked
-        ones included, is then tried once at that limit: where it passes, its own limit
-        is no larger, and where it fails, it is searched there too. With everywhere,
-        every point of each table is taken as a corner, and points, {arc name: [point]},
-        takes the listed points of an arc instead. warm, {arc name: {point: centre}},
-        starts the first state's searches of those arcs warm, with the half-widths of
-        widths, {arc name: {point: half-width}}. Every other warm bracket here starts at
-        the floor half-width, around warm's centre or, for a state that fails the first
-        state's limit, around that limit. Returns {arc name: {state number: {point:
-        Search}}}.
+        One parked state is searched at the corners, or the state that first, {arc name:
+        state number}, names. Every other state, the clocked ones included, is then
+        tried once at that limit: where it passes, its own limit is no larger, and where
+        it fails, it is searched there too. With everywhere, every point of each table
+        is taken as a corner, and points, {arc name: [point]}, takes the listed points of
+        an arc instead. warm, {arc name: {point: centre}}, starts the first state's
+        searches of those arcs warm, with the half-widths of widths, {arc name: {point:
+        half-width}}, and pass_fail, {arc name: {point: offset}}, centres their pass-fail
+        brackets that far below the pushout limit. Every other warm bracket here starts
+        at the floor half-width, around warm's centre or, for a state that fails the
+        first state's limit, around that limit. Returns {arc name: {state number:
+        {point: Search}}}.
         """
         def corners(arc):
             if points is not None and arc.name in points:
                 return list(points[arc.name])
             return arc.points() if everywhere else arc.corners()
 
-        first = {arc.name: next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0)
+        chosen = first or {}
+        first = {arc.name: chosen.get(arc.name,
+                                      next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0))
                  for arc in arcs}
         searched = {arc.name: {number: {} for number in range(len(arc.states))} for arc in arcs}
 
@@ -598,7 +611,8 @@ class Characteriser:
             number = first[arc.name]
             batch.append((arc, number, corners(arc),
                           self.constraint_job(arc, number, arc.states[number], corners(arc), "corners",
-                                              (warm or {}).get(arc.name), widths=(widths or {}).get(arc.name))))
+                                              (warm or {}).get(arc.name), (pass_fail or {}).get(arc.name),
+                                              (widths or {}).get(arc.name))))
         self.read_constraint_batch(batch, "constraints at the corners of each table", searched)
 
         checks = []
@@ -618,7 +632,8 @@ class Characteriser:
             failing = [point for point, pairs in found.items() if not pairs[0][1]]
             if failing:
                 warm = {point: skews[point][0] for point in failing}
-                pass_fail = {point: searched[arc.name][first[arc.name]][point].pass_fail for point in failing}
+                pass_fail = {point: searched[arc.name][first[arc.name]][point].value
+                             - searched[arc.name][first[arc.name]][point].pass_fail for point in failing}
                 batch.append((arc, number, failing,
                               self.constraint_job(arc, number, state, failing, "worse", warm, pass_fail)))
         self.read_constraint_batch(batch, "states that need more at a corner", searched)
@@ -674,7 +689,7 @@ class Characteriser:
                 warm = widths = pass_fail = None
                 if arc.index_2:
                     merged, merged_pass_fail = corner_largest(arc, searched[arc.name])
-                    pass_fail = corner_estimate(arc, merged_pass_fail, on_kit)
+                    pass_fail = corner_estimate(arc, pass_fail_offsets(merged, merged_pass_fail), on_kit)
                 if aged:
                     warm, widths = fresh_warm[arc.name], fresh_widths[arc.name]
                 elif arc.index_2:
@@ -696,7 +711,8 @@ class Characteriser:
                 continue
             known, known_pass_fail = known_limits(arc, searched[arc.name], number)
             rows, columns = kit_lines(arc, self.kit_grids[arc.name])
-            pass_fail = grid_estimate(arc, known_pass_fail, rows, columns, added) if arc.index_2 else None
+            pass_fail = (grid_estimate(arc, pass_fail_offsets(known, known_pass_fail), rows, columns, added)
+                         if arc.index_2 else None)
             if aged:
                 warm, widths = self.added_brackets(arc, number, added, searched)
             else:

@@ -33,6 +33,7 @@ class Job:
     inputs: tuple = ()  # files whose contents the deck reads
     outputs: tuple = ()  # files the deck writes and the caller reads
     weight: int = 1  # searches or runs in the deck, which orders a batch longest first
+    shared: tuple = ()  # other runs' folders of this job, read for a cached result and never written
 
     def key(self):
         digest = hashlib.sha256()
@@ -60,7 +61,20 @@ def file_digest(path):
 
 
 def cached(job):
-    result = Path(job.folder) / "result.json"
+    """The saved result of a job with the same key, in its own folder or else in a shared one.
+
+    A job that writes files for its caller takes its own folder's result only, since
+    the caller reads those files there.
+    """
+    for folder in (job.folder, *(() if job.outputs else job.shared)):
+        saved = saved_result(Path(folder), job)
+        if saved is not None:
+            return saved
+    return None
+
+
+def saved_result(folder, job):
+    result = folder / "result.json"
     if not result.is_file():
         return None
     try:
@@ -69,7 +83,7 @@ def cached(job):
         return None
     if saved.get("key") != job.key():
         return None
-    if any(not (Path(job.folder) / name).is_file() for name in job.outputs):
+    if any(not (folder / name).is_file() for name in job.outputs):
         return None
     return saved
 

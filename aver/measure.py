@@ -30,7 +30,11 @@ STEP_LIMIT = 40
 # Start a warm bracket no narrower than 3 ps: a 6 ps bracket halves to the stop in five steps,
 # and a narrower one saves a step only below 1.6 ps, closer than most estimates come
 WARM_FLOOR = 3e-12
-PASS_FAIL_WARM_WIDTH = 10e-12
+# Start a warm pass-fail bracket half the pass-fail stop either side of its centre, so that an estimate
+# closer than that ends the search in two trials. The offset of the pass-fail limit below the pushout
+# limit, interpolated from the kit's points, missed by 0.5 ps at the median at the points that the
+# refined grids add in the CI sample of commit f2cc147, where the pass-fail limit itself missed by 7 ps.
+PASS_FAIL_WARM_WIDTH = PASS_FAIL_STOP / 2
 SHIFT_DIGITS = 17
 
 
@@ -329,7 +333,7 @@ def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None, width
         floor = 0.0
         low, high = cold or (COLD_LOW, COLD_HIGH)
     centre = warm.get(point) if warm else None
-    pass_fail_centre = pass_fail.get(point) if pass_fail else None
+    pass_fail_offset = pass_fail.get(point) if pass_fail else None
     width = (widths or {}).get(point, WARM_FLOOR)
     if not width >= WARM_FLOOR:
         raise MeasureError(f"{arc.name} at point {point}: a warm half-width of {width} s lies below the floor")
@@ -347,8 +351,8 @@ def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None, width
         f"let warm = {0 if centre is None else 1}",
         f"let centre = {spice.number(centre or 0.0)}",
         f"let warm_width = {spice.number(width)}",
-        f"let pf_warm = {0 if pass_fail_centre is None else 1}",
-        f"let pf_centre = {spice.number(pass_fail_centre or 0.0)}",
+        f"let pf_warm = {0 if pass_fail_offset is None else 1}",
+        f"let pf_offset = {spice.number(pass_fail_offset or 0.0)}",
     ])
 
 
@@ -358,7 +362,8 @@ def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, c
 
     warm maps a point to the centre of its first bracket and widths to that
     bracket's half-width, at least the floor, which is also the default; pass_fail
-    maps a point to the centre of its first pass-fail bracket. cold replaces the
+    maps a point to the expected offset of its pass-fail limit below its pushout limit,
+    which centres its first pass-fail bracket. cold replaces the
     cold bracket of a table that is not a pulse width. trial, when given, stands in
     for the rendered trial script; the tests use it to drive the search with a known
     law.

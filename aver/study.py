@@ -181,6 +181,12 @@ def run(selection, root, plain=False, tables=None):
             models = [without_tables(model, absent.get(model.name, {})) for model in models]
             library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
 
+        # Write the record before the gate, whose searches start from its states and offsets
+        record = library.with_suffix(".json")
+        record.write_text(json.dumps({"corner": corner_name, "run": project.run_name(root), "left_out": misses,
+                                      "left_out_tables": left_out_tables, "seconds": time.monotonic() - started,
+                                      "cells": summaries}, indent=1))
+
         # Judge a written library's unseen points, and leave out each table that misses one
         if not misses:
             chosen = unseen.tables_to_leave_out(root, corner_name, cells, library, plain, absent)
@@ -214,7 +220,6 @@ def run(selection, root, plain=False, tables=None):
                           f"{entry['direct_change'] * 1e12:+.2f} ps directly, an error of {entry['error'] * 1e12:+.2f} "
                           f"ps against {entry['bound'] * 1e12:.2f} ps at ({', '.join(f'{slew:g}' for slew in entry['slews'])}) "
                           f"ns", flush=True)
-        record = library.with_suffix(".json")
         record.write_text(json.dumps({"corner": corner_name, "run": project.run_name(root), "left_out": misses,
                                       "left_out_tables": left_out_tables, "seconds": time.monotonic() - started,
                                       "cells": summaries}, indent=1))

@@ -1,10 +1,12 @@
 """Unseen-point gate on the constraint tables"""
 
+import ast
 import dataclasses
 import itertools
 import json
 import math
 import tomllib
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
@@ -14,9 +16,11 @@ from .kit import KitLibrary, kit_tables
 from .liberty import LibertyError
 from .plan import CONSTRAINT_TYPES
 from .project import bound
+from .table import Table
 
 LEFT_OUT_NAME = "unmet:left_out"
 PLAIN_FOLDER = "plain"
+GATE_FOLDER = "unseen"
 
 # Two slews within half of the probes' rounding grain, in ns, are one point
 SAME_SLEW = 0.5 * 10 ** -grid.PROBE_DIGITS
@@ -370,9 +374,11 @@ def search_slews(item, slews, library=None):
     The first state's search at each point starts from a warm bracket around the value
     that library interpolates there, and widens it by doubling until both of its ends
     hold, as the characteriser's own inner points do; a table that library lacks starts
-    cold. Returns ([(arc, {point: (value in s, state label)})], time unit in s), with
-    each arc on the distinct slews of its points and each point the largest requirement
-    over every state and history.
+    cold. The first state is the one that holds most of the table in the library's study
+    record, and its pass-fail bracket starts from the offset that its searches there
+    interpolate. Returns ([(arc, {point: (value in s, state label)})], time unit in s),
+    with each arc on the distinct slews of its points and each point the largest
+    requirement over every state and history.
     """
     planned = {arc.name: arc for arc in item.arcs if arc.kind != "delay"}
     unknown = sorted(set(slews) - set(planned))
@@ -384,14 +390,18 @@ def search_slews(item, slews, library=None):
     # Place the points
     arcs = []
     points = {}
+    # Order each arc's points, so that two runs at the same points write the same decks
     for name, listed in slews.items():
-        arc, points[name] = gate_arc(planned[name], listed)
+        arc, points[name] = gate_arc(planned[name], sorted(tuple(point) for point in listed))
         arcs.append(arc)
 
     # Search every state and history
-    warm = library_values(library, item.kit_cell.name, arcs, points) if library else None
+    warm = first = pass_fail = None
+    if library:
+        warm = library_values(library, item.kit_cell.name, arcs, points)
+        first, pass_fail = record_starts(library, item.kit_cell.name, arcs, points)
     item.find_states()
-    searched = item.corner_limits(arcs, warm=warm, points=points)
+    searched = item.corner_limits(arcs, warm=warm, points=points, first=first, pass_fail=pass_fail)
 
     # Take the largest requirement
     found = []
@@ -403,6 +413,74 @@ def search_slews(item, slews, library=None):
             raise UnseenError(f"{arc.name}: points {sorted(set(points[arc.name]) - set(merged))} unsearched")
         found.append((arc, {point: (value, arc.states[number].label()) for point, (value, number) in merged.items()}))
     return found, item.kit.units.time.scale
+
+
+def record_starts(library, cell, arcs, points):
+    """Where the searches of arcs at points, {arc name: [point]}, start from the study
+    record beside library: the state that holds most of each written table, {arc name:
+    state number}, and the offset of that state's pass-fail limit below its pushout
+    limit at each point, {arc name: {point: s}}, interpolated over its searches on the
+    written grid. An arc that the record lacks, or whose state was not searched at every
+    grid point, keeps the first state and a cold pass-fail search. A library without a
+    record starts every arc so, and says so.
+    """
+    path = Path(library).with_suffix(".json")
+    if not path.is_file():
+        print(f"  {path.name} is missing, so every gate search starts from the first state", flush=True)
+        return {}, {}
+    try:
+        entries = [entry for entry in json.loads(path.read_text()).get("cells", []) if entry.get("cell") == cell]
+    except (json.JSONDecodeError, UnicodeDecodeError, AttributeError) as error:
+        raise UnseenError(f"{path}: the study record can't be read: {error}") from error
+    if len(entries) != 1:
+        raise UnseenError(f"{path} holds {len(entries)} records of {cell}")
+    summary = entries[0]
+    first, offsets = {}, {}
+    for arc in arcs:
+        winners = summary.get("constraints", {}).get(arc.name)
+        if not winners:
+            continue
+
+        # Take the state that holds most points, the earlier one of a tie
+        labels = [state.label() for state in arc.states]
+        counts = Counter(entry[1] for entry in winners.values() if entry[1] in labels)
+        if not counts:
+            raise UnseenError(f"{path}: {arc.name} is held by no state of the plan")
+        number = min(range(len(labels)), key=lambda n: (-counts.get(labels[n], 0), n))
+        first[arc.name] = number
+
+        # Interpolate its offsets over the written grid
+        table = offset_table(summary, arc.name, labels[number])
+        if table is not None:
+            offsets[arc.name] = {point: table.lookup(*characterise.slews_of(arc, point)) for point in points[arc.name]}
+    return first, offsets
+
+
+def offset_table(summary, name, label):
+    """A Table of the offsets of one state's pass-fail limits below its pushout limits
+    over a table's grid in a study record, or None where it was not searched at every
+    grid point."""
+    grids = summary.get("grids", {}).get(name)
+    searches = summary.get("searches", {}).get(name, {}).get(label)
+    if not grids or not searches:
+        return None
+    index_1, index_2 = grids
+    found = {}
+    for key, search in searches.items():
+        try:
+            point = ast.literal_eval(key)
+            found[point] = float(search["value"]) - float(search["pass_fail"])
+        except (ValueError, SyntaxError, KeyError, TypeError) as error:
+            raise UnseenError(f"{name} from {label}: the search at {key} can't be read: {error}") from error
+    if not all(math.isfinite(value) for value in found.values()):
+        raise UnseenError(f"{name} from {label}: an offset is not finite")
+    if not index_2:
+        if any((i, None) not in found for i in range(len(index_1))):
+            return None
+        return Table(index_1, None, [found[(i, None)] for i in range(len(index_1))])
+    if any((i, j) not in found for i in range(len(index_1)) for j in range(len(index_2))):
+        return None
+    return Table(index_1, index_2, [[found[(i, j)] for j in range(len(index_2))] for i in range(len(index_1))])
 
 
 def further_points(root, corner_name, cell):
@@ -430,7 +508,7 @@ def direct_limits(root, corner_name, cell, plain=False, library=None, left_out=(
     if library is None:
         raise UnseenError("the gate points come from the written library, and none was given")
     root = Path(root)
-    item = characteriser(root, corner_name, cell, plain, "unseen")
+    item = characteriser(root, corner_name, cell, plain, GATE_FOLDER)
     tables, _ = written_tables(library, cell)
     further = {} if plain else further_points(root, corner_name, cell)
     unknown = sorted(set(further) - {arc.name for arc in item.arcs if arc.kind != "delay"})

@@ -221,7 +221,16 @@ the cell.
 The search first takes the reference trial, then brackets the limit and bisects to the pushout
 limit until the bracket is 0.2 ps wide. It then bisects to the pass-fail limit at 2 ps, inside
 the part of its own trials that fail the pushout criterion. The written value is the pushout
-limit, and it must lie on the passing side of the pass-fail limit. A search fails if it takes
+limit, and it must lie on the passing side of the pass-fail limit.
+
+Where earlier searches of the table give an estimate, the pass-fail search starts warm. Its
+centre lies the estimated offset below the pushout limit that the search has just found, and
+its first bracket reaches 1 ps, half the pass-fail stop, either side of it, so a centre closer
+than that ends the search in two trials. An end that does not hold doubles its distance until
+it does. The offset is interpolated rather than the pass-fail limit itself, because it varies far
+less over a table. In the CI sample of commit f2cc147, at the points that the refined grids add,
+the interpolated offset missed by 0.5 ps at the median and the interpolated pass-fail limit by
+7 ps. A search fails if it takes
 more than 40 steps, or if its bracket does not hold. Each search records its steps to the
 pushout limit and how often its warm bracket doubled, and ``make bench`` counts both by kind of
 search.
@@ -389,7 +398,11 @@ diagonal and the kit's points.
 The check searches each point on the netlist that the library was characterised on, with the
 characteriser's own search. One state starts from a warm bracket around the library's value
 there, doubled until both of its ends hold, as the inner points of a table do, and every other
-state and history is tried at its limit and searched where it fails there. The check takes the
+state and history is tried at its limit and searched where it fails there. The state that starts
+is the one that holds most of the written table in the library's study record, which the study
+writes before the check runs. Its pass-fail search starts from the offset that its own searches
+on the written grid interpolate at the point. A library without a record starts from the
+table's first state, and the check prints that it does. The check takes the
 largest requirement, as a table does, and compares the written library's bilinear
 interpolation. A library, table or search that is missing fails the check. The check writes
 ``<corner>.unseen.json`` beside each library, and ``make report`` turns the records into
@@ -545,6 +558,11 @@ shift that never reaches the device reads back as an equal current and fails. ``
 runs both after the unseen-point gate, ``python -m aver change`` and ``python -m aver
 direction`` run one alone, and ``make report`` writes ``reports/ageing_checks.md`` from their
 records.
+
+The change check's fresh searches at the aged library's gate points run under
+``build/runs/change/<aged corner>/``. Where the base corner's own gate searched a table at the
+same points from the same library, the check takes those runs as they are, so only the tables
+whose gate points differ, such as a pulse width whose bend moved with ageing, are searched again.
 
 The change check also searches every constraint table directly at its fixed point, the first
 point of the kit's grid, on both netlists, whether a library holds the table or not. From

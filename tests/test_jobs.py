@@ -42,6 +42,34 @@ def test_a_job_runs_and_is_cached(tmp_path):
     assert records[0]["half"] == pytest.approx(1.35)
 
 
+def test_a_job_takes_a_shared_folder_result_without_writing_there(tmp_path):
+    print("another run's folder holds the same job")
+    jobs.execute(jobs.Job("divider", tmp_path / "other" / "divider", GOOD))
+    before = (tmp_path / "other" / "divider" / "result.json").read_text()
+    job = jobs.Job("divider", tmp_path / "own" / "divider", GOOD, shared=(tmp_path / "other" / "divider",))
+    name, records, seconds, cached = jobs.execute(job)
+    assert cached and records[0]["half"] == pytest.approx(0.9)
+    assert not (tmp_path / "own" / "divider").exists()
+    assert (tmp_path / "other" / "divider" / "result.json").read_text() == before
+    print("a shared result of another deck is not taken, and the job runs in its own folder")
+    changed = jobs.Job("divider", tmp_path / "own" / "divider", GOOD.replace("r2 b 0 1k", "r2 b 0 3k"),
+                       shared=(tmp_path / "other" / "divider",))
+    name, records, seconds, cached = jobs.execute(changed)
+    assert not cached and records[0]["half"] == pytest.approx(1.35)
+    assert (tmp_path / "own" / "divider" / "result.json").is_file()
+
+
+def test_a_job_that_writes_files_takes_no_shared_result(tmp_path):
+    # The other folder holds the named output too, so only the rule keeps the job from taking it
+    print("a job whose caller reads a file from its folder runs there, although another folder holds it")
+    jobs.execute(jobs.Job("divider", tmp_path / "other" / "divider", GOOD))
+    job = jobs.Job("divider", tmp_path / "own" / "divider", GOOD, outputs=("result.json",),
+                   shared=(tmp_path / "other" / "divider",))
+    assert jobs.cached(job) is None
+    assert jobs.cached(jobs.Job("divider", tmp_path / "own" / "divider", GOOD,
+                                shared=(tmp_path / "other" / "divider",))) is not None
+
+
 def test_an_error_line_fails_the_job(tmp_path):
     print("a measure of a missing node prints an Error line")
     deck = GOOD.replace("let half = v(b)", "meas op missing find v(nowhere)\nlet half = v(b)")

@@ -37,13 +37,13 @@ def setup_arc():
 STATE = State((("CLK", 0), ("D", 0), ("RESET_B", 1)), 0, 0, 1, "switch")
 
 
-def search(tmp_path, push, pass_fail, cold=None, warm=None, point=(1, 1), pf_centre=None, widths=None):
+def search(tmp_path, push, pass_fail, cold=None, warm=None, point=(1, 1), pf_offset=None, widths=None):
     """Run one search whose trials pass above the given limits."""
     setting = stand_in()
     arc = setup_arc()
     trial = spice.render((CASES / "analytic_trial").read_text(), push=spice.number(push),
                          pass_fail=spice.number(pass_fail))
-    pass_fail_warm = {point: pf_centre} if pf_centre is not None else None
+    pass_fail_warm = {point: pf_offset} if pf_offset is not None else None
     deck, scripts = measure.constraint_deck(setting, arc, STATE, "", [point], warm=warm, trial=trial, cold=cold,
                                             pass_fail=pass_fail_warm, widths=widths)
     records = spice.run(tmp_path / "run", deck, scripts)
@@ -240,23 +240,45 @@ def test_the_half_width_at_the_floor_where_the_kit_points_agree_with_the_corners
     assert all(width == measure.WARM_FLOOR for width in widths.values())
 
 
-@pytest.mark.parametrize("centre", [101e-12, 99e-12, 400e-12, -300e-12])
-def test_a_warm_pass_fail_centre_finds_the_same_limit(tmp_path, centre):
-    print(f"pass-fail limit 100 ps below a pushout limit of 150 ps, centre {centre * 1e12:.0f} ps")
+@pytest.mark.parametrize("offset", [49e-12, 51e-12, -250e-12, 450e-12])
+def test_a_warm_pass_fail_offset_finds_the_same_limit(tmp_path, offset):
+    print(f"pass-fail limit 100 ps below a pushout limit of 150 ps, offset {offset * 1e12:.0f} ps")
     cold = search(tmp_path / "cold", 150e-12, 100e-12, warm={(1, 1): 140e-12})
-    found = search(tmp_path / "warm", 150e-12, 100e-12, warm={(1, 1): 140e-12}, pf_centre=centre)
+    found = search(tmp_path / "warm", 150e-12, 100e-12, warm={(1, 1): 140e-12}, pf_offset=offset)
     assert 0 <= found.value - 150e-12 <= STOP
     assert found.value == cold.value
     assert 0 <= found.pass_fail - 100e-12 <= measure.PASS_FAIL_STOP
     assert found.pass_fail_low < 100e-12
 
 
-def test_a_close_pass_fail_centre_saves_steps(tmp_path):
+def test_a_close_pass_fail_offset_saves_steps(tmp_path):
     cold = search(tmp_path / "cold", 150e-12, 0.0, warm={(1, 1): 140e-12})
-    found = search(tmp_path / "warm", 150e-12, 0.0, warm={(1, 1): 140e-12}, pf_centre=3e-12)
+    found = search(tmp_path / "warm", 150e-12, 0.0, warm={(1, 1): 140e-12}, pf_offset=cold.value - 3e-12)
     print(f"pass-fail 150 ps below the pushout limit: {cold.steps} steps cold, {found.steps} from a centre 3 ps off")
     assert found.steps < cold.steps
     assert 0 <= found.pass_fail <= measure.PASS_FAIL_STOP
+
+
+@pytest.mark.parametrize("miss, steps", [(0.9e-12, 2), (-0.9e-12, 2), (1.1e-12, 3), (-1.1e-12, 3)])
+def test_a_pass_fail_centre_within_half_the_stop_takes_two_trials(tmp_path, miss, steps):
+    # Every pushout trial of these searches lies above 130 ps, so the trials below it are the pass-fail search's
+    plain = search(tmp_path / "plain", 150e-12, 100e-12, warm={(1, 1): 140e-12})
+    found = search(tmp_path / "warm", 150e-12, 100e-12, warm={(1, 1): 140e-12},
+                   pf_offset=plain.value - (100e-12 + miss))
+    print(f"a pass-fail centre {miss * 1e12:+.1f} ps from the limit: {found.steps} steps in all")
+    assert 0 <= found.pass_fail - 100e-12 <= measure.PASS_FAIL_STOP
+    assert found.pass_fail_low < 100e-12
+    assert found.value == plain.value
+    assert len([trial for trial in found.trials if trial[0] < 130e-12]) == steps
+
+
+def test_a_pass_fail_centre_far_below_climbs_by_doubling(tmp_path):
+    found = search(tmp_path / "warm", 150e-12, 100e-12, warm={(1, 1): 140e-12}, pf_offset=70e-12)
+    below = [trial[0] for trial in found.trials if trial[0] < 130e-12]
+    print(f"a centre 20 ps below the pass-fail limit: trials at {', '.join(f'{skew * 1e12:.1f}' for skew in below)} ps")
+    assert 0 <= found.pass_fail - 100e-12 <= measure.PASS_FAIL_STOP
+    assert found.pass_fail_low < 100e-12
+    assert len(below) <= 9
 
 
 def judged(trials, **result):
@@ -321,7 +343,7 @@ def test_a_warm_pass_fail_trial_stays_below_the_pushout_bracket(tmp_path):
     centre = inside - measure.PASS_FAIL_WARM_WIDTH
     print(f"pushout bracket ({plain.low * 1e12:.4f}, {plain.high * 1e12:.4f}) ps; a pass-fail centre whose upper "
           f"trial would land at {inside * 1e12:.4f} ps")
-    found = search(tmp_path / "warm", 150e-12, 150e-12, warm={(1, 1): 140e-12}, pf_centre=centre)
+    found = search(tmp_path / "warm", 150e-12, 150e-12, warm={(1, 1): 140e-12}, pf_offset=plain.value - centre)
     assert found.value == plain.value
     assert 0 <= found.pass_fail - 150e-12 <= measure.PASS_FAIL_STOP
 

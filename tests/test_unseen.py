@@ -559,7 +559,7 @@ class Searcher:
     def find_states(self):
         self.asked.append("states")
 
-    def corner_limits(self, arcs, everywhere=False, warm=None, points=None):
+    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, first=None, pass_fail=None):
         self.asked.append((arcs, warm, points))
         return {arc.name: {0: {point: SimpleNamespace(value=warm[arc.name][point]) for point in points[arc.name]}}
                 for arc in arcs}
@@ -1096,3 +1096,104 @@ def test_the_report_lists_each_probe_case_and_fails_without_its_record(tmp_path)
     path.write_text(json.dumps({"run": "commit test", "cases": []}))
     with pytest.raises(report.ReportError):
         report.probe_cases(tmp_path)
+
+
+class Named:
+    def __init__(self, name):
+        self.name = name
+
+    def label(self):
+        return self.name
+
+
+SETUP_NAME = setup_arc().name
+# Offsets in ps on the kit's grid, every corner different
+OFFSETS = [[10.0, 14.0, 30.0], [12.0, 20.0, 41.0], [15.0, 27.0, 55.0]]
+
+
+def study_record(path, winners, label="clocked", offsets=OFFSETS, cell=CELL):
+    """A study record whose setup table is held by the states of winners, {point: label},
+    and whose state label was searched at every point with the offsets given."""
+    searches = {str((i, j)): {"value": 500e-12, "pass_fail": 500e-12 - offsets[i][j] * 1e-12}
+                for i in range(3) for j in range(3) if offsets[i][j] is not None}
+    summary = {"cell": cell, "grids": {SETUP_NAME: [list(KIT_GRID), list(KIT_GRID)]},
+               "constraints": {SETUP_NAME: {str(point): [500e-12, state, False] for point, state in winners.items()}},
+               "searches": {SETUP_NAME: {label: searches}}}
+    path.with_suffix(".json").write_text(json.dumps({"cells": [summary]}))
+    return path
+
+
+def gate_setup(states):
+    arc = dataclasses.replace(setup_arc(), index_1=(0.255, 1.0), index_2=(0.255, 1.0), states=states)
+    return arc, {arc.name: [(0, 0), (0, 1), (1, 1)]}
+
+
+def test_the_gate_starts_from_the_state_that_holds_most_of_the_table(tmp_path):
+    library = tmp_path / "written.lib"
+    for states in ([Named("parked"), Named("clocked")], [Named("clocked"), Named("parked")]):
+        arc, points = gate_setup(states)
+        labels = [state.label() for state in states]
+        for most, fewer in (("clocked", "parked"), ("parked", "clocked")):
+            winners = {(i, j): most for i in range(3) for j in range(3)} | {(0, 0): fewer, (2, 2): fewer}
+            study_record(library, winners, label=most)
+            first, _ = unseen.record_starts(library, CELL, [arc], points)
+            print(f"states {labels}: {most} holds 7 of 9 points and starts the gate")
+            assert first == {arc.name: labels.index(most)}
+        print(f"states {labels}: a tie goes to the earlier state")
+        study_record(library, {(0, 0): "parked", (0, 1): "clocked"})
+        first, _ = unseen.record_starts(library, CELL, [arc], points)
+        assert first == {arc.name: 0}
+
+
+def test_the_gate_offsets_interpolate_off_the_grid_and_in_the_last_interval(tmp_path):
+    library = study_record(tmp_path / "written.lib", {(1, 1): "clocked"})
+    arc, points = gate_setup([Named("parked"), Named("clocked")])
+    _, offsets = unseen.record_starts(library, CELL, [arc], points)
+
+    # Interpolate by hand in the first cell at (0.255, 0.255) and in the last one at (1.0, 1.0)
+    def by_hand(i, j, u, v):
+        grid = OFFSETS
+        return ((1 - u) * (1 - v) * grid[i][j] + (1 - u) * v * grid[i][j + 1] + u * (1 - v) * grid[i + 1][j]
+                + u * v * grid[i + 1][j + 1])
+
+    first, last = (0.255 - 0.01) / 0.49, (1.0 - 0.5) / 1.0
+    expected = {(0, 0): by_hand(0, 0, first, first), (0, 1): by_hand(0, 1, first, last),
+                (1, 1): by_hand(1, 1, last, last)}
+    for point, value in expected.items():
+        print(f"offset at {characterise.slews_of(arc, point)} ns: {offsets[arc.name][point] * 1e12:.4f} ps "
+              f"against {value:.4f} ps by hand")
+        assert offsets[arc.name][point] == pytest.approx(value * 1e-12, rel=1e-9)
+
+
+def test_a_state_searched_at_part_of_the_grid_gives_no_offsets(tmp_path):
+    gaps = [row[:] for row in OFFSETS]
+    gaps[2][2] = None
+    library = study_record(tmp_path / "written.lib", {(1, 1): "clocked"}, offsets=gaps)
+    arc, points = gate_setup([Named("parked"), Named("clocked")])
+    first, offsets = unseen.record_starts(library, CELL, [arc], points)
+    print("the state still starts the gate, with a cold pass-fail search")
+    assert first == {arc.name: 1} and offsets == {}
+
+
+def test_a_library_without_its_record_starts_from_the_first_state(tmp_path, capsys):
+    arc, points = gate_setup([Named("parked"), Named("clocked")])
+    assert unseen.record_starts(tmp_path / "written.lib", CELL, [arc], points) == ({}, {})
+    assert "written.json is missing" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{", "can't be read"),
+    (json.dumps({"cells": []}), "0 records"),
+    (json.dumps({"cells": [{"cell": CELL, "constraints": {SETUP_NAME: {"(0, 0)": [1e-10, "nostate", False]}}}]}),
+     "no state of the plan"),
+    (json.dumps({"cells": [{"cell": CELL, "grids": {SETUP_NAME: [list(KIT_GRID), list(KIT_GRID)]},
+                            "constraints": {SETUP_NAME: {"(0, 0)": [1e-10, "parked", False]}},
+                            "searches": {SETUP_NAME: {"parked": {"(0, x)": {"value": 1e-10, "pass_fail": 0}}}}}]}),
+     "can't be read"),
+])
+def test_a_garbled_record_fails_the_gate_starts(tmp_path, text, message):
+    print(f"a record that fails with '{message}'")
+    (tmp_path / "written.json").write_text(text)
+    arc, points = gate_setup([Named("parked"), Named("clocked")])
+    with pytest.raises(UnseenError, match=message):
+        unseen.record_starts(tmp_path / "written.lib", CELL, [arc], points)
