@@ -316,11 +316,35 @@ def half_width(miss):
     return max(WARM_FLOOR, miss / 2)
 
 
-def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None, widths=None):
+def launching_slew(arc, point):
+    """The slew in ns of the pin whose edge launches a point's reference transition, the
+    pin of the arc's anchor event: the clock for a flip-flop's setup, hold, recovery and
+    removal, and the constrained pin wherever the plan anchors that one."""
+    anchors = [event for event in arc.events if event.place == "anchor"]
+    if len(anchors) != 1:
+        raise MeasureError(f"{arc.name}: {len(anchors)} anchor events, so no pin launches the reference")
+    i, j = point
+    if anchors[0].slew == "related" or not arc.index_2:
+        return arc.index_1[i]
+    return arc.index_2[j]
+
+
+def shared_references(arc, points):
+    """For each of points in turn, whether it takes the reference of the point before,
+    which the same launching slew gives. A pulse width's reference is a pulse at the
+    point's own slew, so each point takes its own."""
+    if arc.kind == "pulse":
+        return [False] * len(points)
+    slews = [launching_slew(arc, point) for point in points]
+    return [index > 0 and slew == slews[index - 1] for index, slew in enumerate(slews)]
+
+
+def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None, widths=None, shared_reference=False):
     """The vectors that one constraint point's trials and search read.
 
     widths maps a warm point to the half-width of its first bracket; a warm point
-    without one starts at the floor.
+    without one starts at the floor. With shared_reference, the point takes the
+    reference delay that the point before it left.
     """
     i, j = point
     related = setting.ramp(arc.index_1[i])
@@ -353,6 +377,7 @@ def point_lines(setting, arc, point, warm=None, cold=None, pass_fail=None, width
         f"let warm_width = {spice.number(width)}",
         f"let pf_warm = {0 if pass_fail_offset is None else 1}",
         f"let pf_offset = {spice.number(pass_fail_offset or 0.0)}",
+        f"let shared_reference = {1 if shared_reference else 0}",
     ])
 
 
@@ -381,7 +406,8 @@ def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, c
         f"let reference_skew = {spice.number(REFERENCE_SKEW)}",
         f"let pf_width = {spice.number(PASS_FAIL_WARM_WIDTH)}",
     ]
-    blocks += [point_lines(setting, arc, point, warm, cold, pass_fail, widths) + "\nsearch" for point in points]
+    blocks += [point_lines(setting, arc, point, warm, cold, pass_fail, widths, shared) + "\nsearch"
+               for point, shared in zip(points, shared_references(arc, points))]
     title = f"constraint {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
     deck = setting.circuit(title, arc.output, setting.load(), nodes)
     return deck + control(setting, "\n\n".join(blocks)), scripts
@@ -416,13 +442,17 @@ def read_searches(records, arc, state, points, stop=STOP, limit=STEP_LIMIT):
             trials = []
     if len(results) != len(points):
         raise MeasureError(f"{arc.name}: {len(results)} searches for {len(points)} points")
-    for point, (result, own) in zip(points, results):
+    reference = None
+    for point, shared, (result, own) in zip(points, shared_references(arc, points), results):
         where = f"{arc.name} from {state.label()} at point {point}"
-        found[point] = judge_search(result, own, where, stop, limit)
+        found[point] = judge_search(result, own, where, stop, limit, reference if shared else None)
+        reference = found[point].reference
     return found
 
 
-def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT):
+def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT, shared=None):
+    """Check one search's record and return its Search. shared is the reference delay
+    of the point before, where this one takes it rather than its own trial."""
     if result["failed"]:
         raise MeasureError(f"{where}: the search failed")
     if any(not trial["ready_ok"] for trial in trials):
@@ -453,7 +483,15 @@ def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT):
     pass_fail = min(pf_passing)
     if high < pass_fail:
         raise MeasureError(f"{where}: the written value lies on the failing side of the pass-fail limit")
-    reference = [trial for trial in trials if trial["reference"]]
+    reference = [trial["delay"] for trial in trials if trial["reference"]]
+    if bool(result.get("shared_reference")) != (shared is not None):
+        raise MeasureError(f"{where}: the search {'took' if result.get('shared_reference') else 'did not take'} "
+                           f"the reference of the point before, against its plan")
+    if shared is not None:
+        if reference or result.get("dref") != shared:
+            raise MeasureError(f"{where}: {len(reference)} reference trials and a reference delay of "
+                               f"{result.get('dref')} s, where it takes {shared} s from the point before")
+        reference = [shared]
     if len(reference) != 1:
         raise MeasureError(f"{where}: {len(reference)} reference trials")
     return Search(
@@ -462,7 +500,7 @@ def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT):
         high=high,
         pass_fail=pass_fail,
         pass_fail_low=max(pf_failing) if pf_failing else None,
-        reference=reference[0]["delay"],
+        reference=reference[0],
         steps=steps,
         doublings=doublings,
         at_floor=at_floor,
@@ -486,17 +524,18 @@ def sweep_deck(setting, arc, state, nodes, skews):
     """
     scripts = {"trial": trial_script(setting.cell, arc, state, setting.thresholds, setting.corner.vdd)}
     lines = [f"let degrade = {spice.number(pushout_limit(arc))}"]
-    for point, values in skews.items():
-        lines.append(point_lines(setting, arc, point))
-        lines += [
-            "let nstep = 0",
-            "let reference = 1",
-            "let dref = 0",
-            f"let skew = {spice.number(REFERENCE_SKEW)}",
-            "trial",
-            "let dref = delay",
-            "let reference = 0",
-        ]
+    for (point, values), shared in zip(skews.items(), shared_references(arc, list(skews))):
+        lines.append(point_lines(setting, arc, point, shared_reference=shared))
+        lines.append("let nstep = 0")
+        if not shared:
+            lines += [
+                "let reference = 1",
+                "let dref = 0",
+                f"let skew = {spice.number(REFERENCE_SKEW)}",
+                "trial",
+                "let dref = delay",
+                "let reference = 0",
+            ]
         for skew in values:
             lines += [f"let skew = {spice.number(skew)}", "trial", "let nstep = nstep + 1"]
     title = f"skews of {arc.name} of {setting.cell.name} at {setting.corner.name} from {state.label()}"
@@ -505,23 +544,25 @@ def sweep_deck(setting, arc, state, nodes, skews):
 
 
 def read_sweep(records, arc, skews, where):
-    """Per point, the (skew, passed) pairs of the swept trials; the reference must pass."""
+    """Per point, the (skew, passed) pairs of the swept trials; the reference must pass.
+    A point that shares the reference of the point before has no reference trial."""
     trials = [record for record in records if record["record"] == "trial"]
     found = {}
     index = 0
-    for point, values in skews.items():
-        count = 1 + len(values)
+    for (point, values), shared in zip(skews.items(), shared_references(arc, list(skews))):
+        count = (0 if shared else 1) + len(values)
         own = trials[index:index + count]
         index += count
-        if len(own) != count or not own[0]["reference"]:
+        if len(own) != count or any(trial["reference"] for trial in own[0 if shared else 1:]) \
+                or not shared and not own[0]["reference"]:
             raise MeasureError(f"{where} at point {point}: {len(own)} trials for {count}")
-        if not own[0]["push_ok"]:
+        if not shared and not own[0]["push_ok"]:
             raise MeasureError(f"{where} at point {point}: the reference trial fails at a skew of 5 ns")
         if any(not trial["ready_ok"] for trial in own):
             raise MeasureError(f"{where} at point {point}: a trial did not start from its state")
         if any(trial["point"] != arc.points().index(point) for trial in own):
             raise MeasureError(f"{where}: trials out of order")
-        found[point] = [(trial["skew"], bool(trial["push_ok"])) for trial in own[1:]]
+        found[point] = [(trial["skew"], bool(trial["push_ok"])) for trial in own[0 if shared else 1:]]
     if index != len(trials):
         raise MeasureError(f"{where}: {len(trials) - index} trials more than asked")
     return found

@@ -375,3 +375,75 @@ def test_a_floor_just_past_the_default_window_lengthens_every_trial():
     assert setting.delay_window(load) == pytest.approx(setting.window_floor + measure.DELAY_WINDOW_PER_FARAD * load)
     assert f"let window = {spice.number(setting.window_floor)}" in measure.constraint_deck(
         setting, setup_arc(), STATE, "", [(0, 0)])[0]
+
+
+def searches_of(tmp_path, arc, points, sweep=False):
+    """One deck of arc at points by the known law; returns its records and its reads."""
+    setting = stand_in()
+    trial = spice.render((CASES / "analytic_trial").read_text(), push=spice.number(150e-12),
+                         pass_fail=spice.number(100e-12))
+    if sweep:
+        skews = {point: [140e-12, 160e-12] for point in points}
+        deck, _ = measure.sweep_deck(setting, arc, STATE, "", skews)
+        records = spice.run(tmp_path, deck, {"trial": trial})
+        return records, measure.read_sweep(records, arc, skews, "a made-up sweep")
+    deck, scripts = measure.constraint_deck(setting, arc, STATE, "", points, trial=trial)
+    records = spice.run(tmp_path, deck, scripts)
+    return records, measure.read_searches(records, arc, STATE, points)
+
+
+def launched_by_d():
+    arc = setup_arc()
+    arc.events = (Event("D", 1, "anchor", "constrained"), Event("CLK", 1, "before", "related"))
+    return arc
+
+
+@pytest.mark.parametrize("sweep", [False, True])
+@pytest.mark.parametrize("make, sharing, apart", [
+    (setup_arc, [(1, 0), (1, 2)], [(0, 1), (2, 1)]),
+    (launched_by_d, [(0, 1), (2, 1)], [(1, 0), (1, 2)]),
+])
+def test_points_of_one_launching_slew_share_one_reference(tmp_path, make, sharing, apart, sweep):
+    arc = make()
+    pin = next(event.pin for event in arc.events if event.place == "anchor")
+    for points, references in ((sharing, 1), (apart, 2)):
+        records, found = searches_of(tmp_path / f"{points[1]}", arc, points, sweep)
+        taken = sum(1 for record in records if record["record"] == "trial" and record["reference"])
+        print(f"{pin} launches; {'a sweep' if sweep else 'searches'} at {points}: {taken} reference trials")
+        assert taken == references
+        if not sweep:
+            assert all(search.reference == 300e-12 for search in found.values())
+            assert all(0 <= search.value - 150e-12 <= STOP for search in found.values())
+        else:
+            assert all(pairs == [(140e-12, False), (160e-12, True)] for pairs in found.values())
+
+
+def test_a_pulse_width_takes_a_reference_at_every_point():
+    arc = Arc("pulse", "CLK", "CLK", "min_pulse_width", "rise_constraint", "rise", GRID, (), "Q")
+    print("a pulse width's points never share a reference")
+    assert measure.shared_references(arc, [(0, None), (1, None), (2, None)]) == [False] * 3
+
+
+def shared_search(**result):
+    return dict(failed=0, at_floor=0, lo=1e-12, hi=1.2e-12, nstep=2, doublings=0, dref=3e-10, shared_reference=1) | result
+
+
+def test_judge_takes_the_shared_reference():
+    print("a point that takes the reference of the point before has no reference trial of its own")
+    found = measure.judge_search(shared_search(), [trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], "a made-up search",
+                                 shared=3e-10)
+    assert found.reference == 3e-10
+
+
+@pytest.mark.parametrize("result, trials, shared, message", [
+    ({}, [trial(5e-9, 1, 1, 1), trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], 3e-10, "reference trials"),
+    ({"dref": 3.1e-10}, [trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], 3e-10, "reference delay"),
+    ({}, [trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], None, "against its plan"),
+    ({"shared_reference": 0}, [trial(5e-9, 1, 1, 1), trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], 3e-10,
+     "against its plan"),
+])
+def test_judge_refuses_a_reference_against_its_plan(result, trials, shared, message):
+    print(f"a search that fails with '{message}'")
+    fields = shared_search(**result)
+    with pytest.raises(MeasureError, match=message):
+        measure.judge_search(fields, trials, "a made-up search", shared=shared)
