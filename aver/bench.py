@@ -583,7 +583,8 @@ def job_records(path):
 
 
 def searches_of(records, where):
-    """Each search of a job's records, whose transients must be its steps and its reference trial."""
+    """Each search of a job's records, whose transients must be its steps and its reference
+    trial, or its steps alone where it takes the reference of the point before."""
     found = []
     count = 0
     for record in records:
@@ -596,12 +597,14 @@ def searches_of(records, where):
             pushout = measure.whole_count(record.get("pushout_steps"), "the pushout step count")
             doublings = measure.whole_count(record.get("doublings"), "the doubling count")
             warm = measure.whole_count(record.get("warm"), "the warm flag")
+            shared = measure.whole_count(record.get("shared_reference", 0), "the shared reference flag")
         except measure.MeasureError as error:
             raise BenchError(f"{where}: search {len(found) + 1}: {error}") from None
-        if count != steps + 1 or pushout > steps or warm > 1 or doublings >= max(pushout, 1):
+        own = 0 if shared else 1
+        if count != steps + own or pushout > steps or warm > 1 or shared > 1 or doublings >= max(pushout, 1):
             raise BenchError(f"{where}: search {len(found) + 1} ran {count} transients for {steps} steps, "
                              f"{pushout} of them to the pushout limit, with {doublings} doublings")
-        found.append(Searched(bool(warm), count, pushout + 1, doublings))
+        found.append(Searched(bool(warm), count, pushout + own, doublings))
         count = 0
     if count or not found:
         raise BenchError(f"{where}: {count} transients after {len(found)} searches")
@@ -629,9 +632,9 @@ def search_costs(runs):
         tally.jobs += 1
         tally.transients += jobs.transients(records)
 
-        # Count a check's points by their reference trials
+        # Count a check's points by the points of its trials, since points of one launching slew share a reference
         if tag == "check":
-            tally.points += sum(1 for record in records if record["record"] == "trial" and record.get("reference"))
+            tally.points += len({record.get("point") for record in records if record["record"] == "trial"})
             continue
 
         # Count each search, where a worse search adds to the point that its check counted
@@ -758,7 +761,8 @@ def sample_report(root):
         f"run of {' and '.join(runs)} left for the libraries of the CI sample and their unseen points. A point "
         f"is one searched point. For the other states it is one trial at the first state's limit, with the search that "
         f"follows where the state fails there. Transients count every trial, the reference trial at "
-        f"{measure.REFERENCE_SKEW * 1e9:g} ns included. A doubling is one widening of a warm bracket whose end "
+        f"{measure.REFERENCE_SKEW * 1e9:g} ns included, which a point shares with the point before it in its "
+        f"deck where both have one launching slew. A doubling is one widening of a warm bracket whose end "
         f"did not hold.",
         "",
         "| Kind | Jobs | Points | Searches | Transients | Transients a point | Doublings |",

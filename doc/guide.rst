@@ -223,6 +223,15 @@ limit until the bracket is 0.2 ps wide. It then bisects to the pass-fail limit a
 the part of its own trials that fail the pushout criterion. The written value is the pushout
 limit, and it must lie on the passing side of the pass-fail limit.
 
+The reference delay depends on the load and on the slew of the pin whose edge launches the
+reference transition, and not on the other pin's, whose edge lies 5 ns away. That pin is the one
+that the arc plan anchors the trial on. It is the clock for the setup, hold, recovery and removal
+of a flip-flop, and the constrained pin where the plan anchors that one instead. A point that
+follows a point of the same launching slew in one deck takes that point's reference, so a row
+of a refined table takes one reference trial rather than one a point. The other states' checks
+at a limit share their references in the same way. A pulse width's reference is a pulse at the
+point's own slew, so each of its points takes its own.
+
 Where earlier searches of the table give an estimate, the pass-fail search starts warm. Its
 centre lies the estimated offset below the pushout limit that the search has just found, and
 its first bracket reaches 1 ps, half the pass-fail stop, either side of it, so a centre closer

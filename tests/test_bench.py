@@ -224,7 +224,15 @@ def searched_records(transients, pushout, doublings, warm):
 
 
 def checked_records(points):
-    return [{"record": "trial", "reference": reference} for _ in range(points) for reference in (1, 0)]
+    return [{"record": "trial", "reference": reference, "point": point} for point in range(points)
+            for reference in (1, 0)]
+
+
+def shared_records(transients, pushout, doublings, warm):
+    """The records of one search that takes the reference of the point before: its steps alone."""
+    return ([{"record": "trial", "reference": 0}] * transients
+            + [{"record": "result", "nstep": transients, "pushout_steps": pushout, "doublings": doublings,
+                "warm": warm, "shared_reference": 1}])
 
 
 def job(folder, records, seconds=1.0):
@@ -382,3 +390,21 @@ def test_each_part_of_the_report_keeps_the_other(tmp_path):
     text = path.read_text()
     assert "again" in text and "Made by" not in text and text.endswith("second\n")
     assert text.count(bench.INTRO) == 1
+
+
+def test_a_shared_reference_is_counted_once(tmp_path):
+    print("two searches of one launching slew take one reference, and a check of two such points three trials")
+    cell = tmp_path / CORNER / CELL
+    job(cell / "setup.s0.kit.inner", searched_records(10, 8, 1, 1) + shared_records(9, 7, 1, 1))
+    job(cell / "setup.s1.check", [{"record": "trial", "reference": 1, "point": 0},
+                                  {"record": "trial", "reference": 0, "point": 0},
+                                  {"record": "trial", "reference": 0, "point": 1}])
+    found = bench.searches_of(bench.job_records(cell / "setup.s0.kit.inner" / "result.json"), "a made-up job")
+    assert [(search.transients, search.pushout) for search in found] == [(10, 8), (9, 7)]
+    print("a search without its reference trial that does not say it shares one fails")
+    job(cell / "setup.s0.corners", shared_records(9, 7, 1, 1)[:-1] + [{"record": "result", "nstep": 9,
+                                                                       "pushout_steps": 7, "doublings": 1,
+                                                                       "warm": 1}])
+    with pytest.raises(bench.BenchError, match="ran 9 transients for 9 steps"):
+        bench.searches_of(bench.job_records(cell / "setup.s0.corners" / "result.json"), "a made-up job")
+
