@@ -458,7 +458,7 @@ class Characteriser:
         folder = self.folder / name
         self.folders.append(folder)
         return jobs.Job(name, folder, deck, scripts, inputs=(self.netlist,), outputs=outputs, weight=weight,
-                        shared=tuple(Path(other) / name for other in self.shared))
+                        shared=tuple(Path(other) / name for other in self.shared), root=self.root)
 
     def run(self, batch, label):
         records = jobs.run_all(batch, f"{self.kit_cell.name} {self.corner.name} {label}")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import spice
 
-FORMAT = 1
+FORMAT = 2
 TRANSIENT_RECORDS = ("trial", "capacitance", "state")
 KILL_CHECK_SECONDS = 0.1
 
@@ -34,18 +34,29 @@ class Job:
     outputs: tuple = ()  # files the deck writes and the caller reads
     weight: int = 1  # searches or runs in the deck, which orders a batch longest first
     shared: tuple = ()  # other runs' folders of this job, read for a cached result and never written
+    root: Path | None = None  # the project's root, which the key leaves out of every path
 
     def key(self):
         digest = hashlib.sha256()
         digest.update(f"format {FORMAT}\n".encode())
-        digest.update(self.deck.encode())
+        digest.update(self.portable(self.deck).encode())
         for name in sorted(self.scripts):
             digest.update(name.encode())
-            digest.update(self.scripts[name].encode())
+            digest.update(self.portable(self.scripts[name]).encode())
         for path in self.inputs:
-            digest.update(str(path).encode())
+            digest.update(self.portable(str(path)).encode())
             digest.update(file_digest(path).encode())
         return digest.hexdigest()
+
+    def portable(self, text):
+        """text with the project's root named alike wherever the project lies.
+
+        Sign-off plants each fault in a copy of the project and its build, and a key
+        that held the root would run every job of the copy again.
+        """
+        if self.root is None:
+            return text
+        return text.replace(f"{Path(self.root).resolve()}/", "<root>/")
 
 
 _DIGESTS = {}

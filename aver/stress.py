@@ -465,7 +465,7 @@ def analyse(root, cell, netlist_path, pins, run, path=WORKLOADS):
     for name, workload in workloads.items():
         deck, nodes[name] = stress_deck(workload, subcircuit, netlist_path)
         batch.append(jobs.Job(f"stress.{name}.{cell}", run_folder(root, name, cell), deck,
-                              inputs=(Path(netlist_path),), outputs=(DATA,)))
+                              inputs=(Path(netlist_path),), outputs=(DATA,), root=root))
     print(f"stress analysis of {cell} at {CORNER.name}: {len(batch)} transients of "
           f"{workloads['toggle'].cycles + 1} cycles", flush=True)
     jobs.run_all(batch, "stress")

@@ -70,6 +70,27 @@ def test_a_job_that_writes_files_takes_no_shared_result(tmp_path):
                                 shared=(tmp_path / "other" / "divider",))) is not None
 
 
+def test_a_key_is_the_same_wherever_the_project_lies(tmp_path):
+    keys = {}
+    for where in ("first", "second"):
+        root = tmp_path / where
+        netlist = root / "build" / "cell.sp"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text("* a cell\n")
+        deck = GOOD.replace("* a divider", f'* a divider\n.include "{netlist}"')
+        keys[where] = jobs.Job("divider", root / "run", deck, inputs=(netlist,), root=root).key()
+        keys[where + " without its root"] = jobs.Job("divider", root / "run", deck, inputs=(netlist,)).key()
+    print("a deck and an input under two roots give one key, and two keys without the root")
+    assert keys["first"] == keys["second"]
+    assert keys["first without its root"] != keys["second without its root"]
+    print("a changed input under one root changes its key")
+    (tmp_path / "second" / "build" / "cell.sp").write_text("* another cell\n")
+    netlist = tmp_path / "second" / "build" / "cell.sp"
+    deck = GOOD.replace("* a divider", f'* a divider\n.include "{netlist}"')
+    assert jobs.Job("divider", tmp_path / "second" / "run", deck, inputs=(netlist,),
+                    root=tmp_path / "second").key() != keys["first"]
+
+
 def test_an_error_line_fails_the_job(tmp_path):
     print("a measure of a missing node prints an Error line")
     deck = GOOD.replace("let half = v(b)", "meas op missing find v(nowhere)\nlet half = v(b)")
