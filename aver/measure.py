@@ -27,6 +27,8 @@ REFERENCE_SKEW = 5e-9
 STOP = 0.2e-12
 PASS_FAIL_STOP = 2e-12
 STEP_LIMIT = 40
+# Relative precision of the numbers on a search's result line
+RESULT_PRECISION = 1e-5
 # Start a warm bracket no narrower than 3 ps: a 6 ps bracket halves to the stop in five steps,
 # and a narrower one saves a step only below 1.6 ps, closer than most estimates come
 WARM_FLOOR = 3e-12
@@ -488,7 +490,10 @@ def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT, shared=None
         raise MeasureError(f"{where}: the search {'took' if result.get('shared_reference') else 'did not take'} "
                            f"the reference of the point before, against its plan")
     if shared is not None:
-        if reference or result.get("dref") != shared:
+        # The result line prints six digits, where a trial line prints ten
+        dref = result.get("dref")
+        close = isinstance(dref, (int, float)) and abs(dref - shared) <= RESULT_PRECISION * abs(shared)
+        if reference or not close:
             raise MeasureError(f"{where}: {len(reference)} reference trials and a reference delay of "
                                f"{result.get('dref')} s, where it takes {shared} s from the point before")
         reference = [shared]

@@ -433,11 +433,16 @@ def test_judge_takes_the_shared_reference():
     found = measure.judge_search(shared_search(), [trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], "a made-up search",
                                  shared=3e-10)
     assert found.reference == 3e-10
+    print("its result line, printed to six digits, may round the shared reference")
+    found = measure.judge_search(shared_search(dref=3.47367e-10), [trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)],
+                                 "a made-up search", shared=3.473666665e-10)
+    assert found.reference == 3.473666665e-10
 
 
 @pytest.mark.parametrize("result, trials, shared, message", [
     ({}, [trial(5e-9, 1, 1, 1), trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], 3e-10, "reference trials"),
-    ({"dref": 3.1e-10}, [trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], 3e-10, "reference delay"),
+    ({"dref": 3e-10 * (1 + 2 * measure.RESULT_PRECISION)}, [trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], 3e-10,
+     "reference delay"),
     ({}, [trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], None, "against its plan"),
     ({"shared_reference": 0}, [trial(5e-9, 1, 1, 1), trial(1e-12, 0, 0), trial(1.2e-12, 1, 1)], 3e-10,
      "against its plan"),
