@@ -512,3 +512,13 @@ Later findings
        added. The table is left out past the whole bound, so no library holds that grid, and
        the next refinement run of dfrtp_1 gives it again within the limit
      - ``test_a_history_switch_value_counts_against_the_axis_limit``
+   * - 11
+     - Every job's cache key held the project's root through the netlist path in its deck.
+       Sign-off plants each fault in a copy of the project and its build, so in the clean-clone
+       CI of commit 092a1e1 the copy's clean run of ``python -m aver change`` ran all 226 of its
+       jobs again, 26.7 core-minutes, although the copied build held every one, and the sign-off
+       stage took 20.1 minutes on two cores
+     - medium
+     - The key names every path under the project's root relative to it, and the file contents
+       of each input as before
+     - ``test_a_key_is_the_same_wherever_the_project_lies``

@@ -78,7 +78,10 @@ searches and transients and the expected core-hours. Each job is one ngspice run
 in its own folder under ``build/runs/<corner>/<cell>/``. The jobs run on a pool of
 ``AVER_WORKERS`` threads, each waiting on its own ngspice process, which prints a line per job
 and an overall line. A job's records are kept in its ``result.json`` with the hash of its deck,
-scripts and netlist, so a second study reruns only the jobs whose inputs changed. Ctrl-C kills
+scripts and netlist, so a second study reruns only the jobs whose inputs changed. The hash names
+every path under the project's root relative to that root, so a copy of the project and its
+``build/`` folder elsewhere takes the same jobs from the cache. Sign-off plants each fault in
+such a copy. Ctrl-C kills
 every running ngspice process, keeps the finished jobs for the cache and exits with status 130.
 
 You may run studies of different corners at once, each in its own process with its own

@@ -226,14 +226,14 @@ library ("aver_reset__tt_100C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.07655566406, 0.09482879018, 0.1057054350, 0.1250756730, 0.1483184103, 0.1803485279, 0.2108210559, 0.2401298828", \
-                        "0.05665830377, 0.07499028478, 0.08596858736, 0.1054876925, 0.1285139825, 0.1603870477, 0.1904658592, 0.2193173632", \
-                        "0.04657628762, 0.06500992639, 0.07611844822, 0.09514799188, 0.1176200014, 0.1485416679, 0.1777854131, 0.2059986461", \
-                        "0.03307142940, 0.05161170963, 0.06260566995, 0.08103109059, 0.1025227974, 0.1316749131, 0.1594497952, 0.1858641316", \
-                        "0.02130730644, 0.03977589035, 0.05041831190, 0.06857448866, 0.08941584284, 0.1172139961, 0.1433656357, 0.1674966979", \
-                        "0.008799109952, 0.02696219522, 0.03735776793, 0.05512202424, 0.07543142428, 0.1021546866, 0.1267416933, 0.1489302577", \
-                        "0.0007247651248, 0.01854709417, 0.02865980789, 0.04607417975, 0.06604684661, 0.09223077310, 0.1157215678, 0.1367274118", \
-                        "-0.0006491848171, 0.01669209539, 0.02684628392, 0.04411324532, 0.06401368741, 0.08994686757, 0.1131851234, 0.1335235411", \
+                    values("0.07655566406, 0.09483917142, 0.1057227434, 0.1250305574, 0.1483165295, 0.1804420354, 0.2106906948, 0.2398203125", \
+                        "0.05665830377, 0.07499867134, 0.08598257010, 0.1055128676, 0.1285664956, 0.1604185030, 0.1903131025, 0.2190407790", \
+                        "0.04657628762, 0.06501698195, 0.07613021180, 0.09516917152, 0.1174918717, 0.1485374526, 0.1777069315, 0.2059315728", \
+                        "0.03307142940, 0.05161610317, 0.06261299521, 0.08104427929, 0.1025018297, 0.1316259772, 0.1593152920, 0.1857364694", \
+                        "0.02130730644, 0.03978141115, 0.05042588455, 0.06857569095, 0.08941784691, 0.1171402846, 0.1431323729, 0.1674284671", \
+                        "0.008799109952, 0.02695460969, 0.03734512074, 0.05509925372, 0.07539346877, 0.1020863611, 0.1266609671, 0.1489178049", \
+                        "0.0007247651248, 0.01854203690, 0.02881255634, 0.04605899865, 0.06602154167, 0.09218522048, 0.1158759308, 0.1365980504", \
+                        "-0.0006491848171, 0.01668872363, 0.02684066225, 0.04410312382, 0.06399681618, 0.08991649689, 0.1131630304, 0.1335424229", \
                         "0.001774414062, 0.01883901352, 0.02865900360, 0.04553279573, 0.06531194496, 0.09130389445, 0.1141290189, 0.1338544922");
                 }
                 timing_type : "setup_rising";

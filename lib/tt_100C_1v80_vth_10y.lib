@@ -226,14 +226,14 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.07906347656, 0.09727155165, 0.1081047893, 0.1273882128, 0.1505007286, 0.1822704029, 0.2116284777, 0.2381455078", \
-                        "0.05889953464, 0.07716164996, 0.08809333261, 0.1075191979, 0.1305931281, 0.1621864737, 0.1913311049, 0.2173763556", \
-                        "0.04870236383, 0.06706292420, 0.07793518231, 0.09705469854, 0.1193804169, 0.1501970011, 0.1785017435, 0.2038990766", \
-                        "0.03496719630, 0.05342797267, 0.06418138171, 0.08268819979, 0.1040207527, 0.1330420607, 0.1598682949, 0.1836349383", \
-                        "0.02323260937, 0.04161205126, 0.05238249017, 0.07041970166, 0.09089510793, 0.1183363654, 0.1435248895, 0.1649793191", \
-                        "0.01172098495, 0.02977565185, 0.04028637922, 0.05771844484, 0.07799830885, 0.1042874991, 0.1276949550, 0.1467740077", \
-                        "0.005615155750, 0.02332906643, 0.03355693481, 0.05082661598, 0.07058224680, 0.09633210122, 0.1187657540, 0.1363443845", \
-                        "0.005803549558, 0.02322391140, 0.03330575459, 0.05024052529, 0.07011143135, 0.09561053945, 0.1175607593, 0.1347601621", \
+                    values("0.07906347656, 0.09728193290, 0.1081220977, 0.1273430972, 0.1504988477, 0.1821764104, 0.2115632144, 0.2378437500", \
+                        "0.05889953464, 0.07717244385, 0.08811132905, 0.1075515994, 0.1306576867, 0.1620521126, 0.1912434480, 0.2170642165", \
+                        "0.04870236383, 0.06707399345, 0.07795363784, 0.09708792663, 0.1194598705, 0.1500414385, 0.1784883632, 0.2037675103", \
+                        "0.03496719630, 0.05343959263, 0.06420075543, 0.08272308102, 0.1040359437, 0.1328707158, 0.1597988959, 0.1833849069", \
+                        "0.02323260937, 0.04162961756, 0.05222264604, 0.07026956260, 0.09095738379, 0.1183711520, 0.1435442351, 0.1648894046", \
+                        "0.01172098495, 0.02978975000, 0.04012238477, 0.05776076520, 0.07788135142, 0.1042269861, 0.1276793460, 0.1467537424", \
+                        "0.005615155750, 0.02333846567, 0.03354628629, 0.05085483096, 0.07062927753, 0.09622926345, 0.1187760306, 0.1362723082", \
+                        "0.005803549558, 0.02323017803, 0.03331620281, 0.05025933669, 0.07014278752, 0.09566698517, 0.1175676108, 0.1346922276", \
                         "0.01154003906, 0.02868372015, 0.03843136488, 0.05516046633, 0.07491007952, 0.1002804570, 0.1219182377, 0.1381435547");
                 }
                 timing_type : "setup_rising";

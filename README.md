@@ -60,7 +60,8 @@ transient that moves from the estimate to the measured rate as the transients ru
 from the cache counts as done and adds no core time.
 
 A job's records are kept in its `result.json` with the hash of its inputs, so a second study
-reruns only the jobs whose inputs changed.
+reruns only the jobs whose inputs changed. The hash leaves out where the project lies, so a copy
+of the project with its `build/` folder takes the same jobs from the cache.
 
 ### The verdict
 

@@ -28,27 +28,27 @@ At every point the two searches ran their trials at the same skews, with the sam
 
 ## Searches of the CI sample
 
-Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study run of commit a1dbdc5, 2026-12-21 00:17 UTC and commit a1dbdc5, 2026-12-21 00:22 UTC and commit a1dbdc5, 2026-12-21 00:26 UTC and commit a1dbdc5, 2026-12-21 00:33 UTC left for the libraries of the CI sample and their unseen points. A point is one searched point. For the other states it is one trial at the first state's limit, with the search that follows where the state fails there. Transients count every trial, the reference trial at 5 ns included. A doubling is one widening of a warm bracket whose end did not hold.
+Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study run of commit 51355ab, 2026-12-21 17:34 UTC and commit 51355ab, 2026-12-21 17:46 UTC and commit 51355ab, 2026-12-21 18:00 UTC and commit 51355ab, 2026-12-21 18:06 UTC left for the libraries of the CI sample and their unseen points. A point is one searched point. For the other states it is one trial at the first state's limit, with the search that follows where the state fails there. Transients count every trial, the reference trial at 5 ns included, which a point shares with the point before it in its deck where both have one launching slew. A doubling is one widening of a warm bracket whose end did not hold.
 
 | Kind | Jobs | Points | Searches | Transients | Transients a point | Doublings |
 |---|---|---|---|---|---|---|
-| Table corners, first state | 21 | 60 | 60 | 970 | 16.2 | 2 |
-| Inner points, kept states | 35 | 133 | 133 | 1471 | 11.1 | 125 |
-| Other states at the table corners | 102 | 172 | 46 | 1009 | 5.9 | 136 |
-| Unseen points, first state | 17 | 81 | 81 | 602 | 7.4 | 89 |
-| Other states at the unseen points | 87 | 257 | 42 | 1119 | 4.4 | 142 |
+| Table corners, first state | 32 | 104 | 104 | 1804 | 17.3 | 3 |
+| Inner points, kept states | 60 | 991 | 991 | 10451 | 10.5 | 639 |
+| Other states at the table corners | 146 | 304 | 90 | 1629 | 5.4 | 205 |
+| Unseen points, first state | 28 | 317 | 317 | 2958 | 9.3 | 103 |
+| Other states at the unseen points | 118 | 969 | 38 | 2172 | 2.2 | 162 |
 
 A warm search may take 10 transients up to its pushout limit, the reference trial included, and 4 more for its pass-fail limit. A cold search may take 18 and 4.
 
 | Kind | Bracket | Searches | Transients a search to the pushout limit | Pass-fail transients a search | Doublings a search | Within budget |
 |---|---|---|---|---|---|---|
-| Table corners, first state | cold | 50 | 15.1 | 2.2 | 0.00 | yes |
-| Table corners, first state | warm | 10 | 9.5 | 0.7 | 0.20 | yes |
-| Inner points, kept states | cold | 20 | 3.0 | 0.0 | 0.00 | yes |
-| Inner points, kept states | warm | 113 | 10.6 | 1.9 | 1.11 | no |
-| Other states at the table corners | warm | 46 | 11.8 | 2.7 | 2.96 | no |
-| Unseen points, first state | warm | 81 | 6.7 | 0.7 | 1.10 | yes |
-| Other states at the unseen points | warm | 42 | 12.3 | 2.1 | 3.38 | no |
+| Table corners, first state | cold | 78 | 15.8 | 2.8 | 0.00 | yes |
+| Table corners, first state | warm | 26 | 10.7 | 2.9 | 0.12 | no |
+| Inner points, kept states | cold | 20 | 6.5 | 0.6 | 0.00 | yes |
+| Inner points, kept states | warm | 971 | 8.3 | 2.3 | 0.66 | yes |
+| Other states at the table corners | warm | 90 | 10.3 | 2.1 | 2.28 | no |
+| Unseen points, first state | warm | 317 | 7.3 | 2.1 | 0.32 | yes |
+| Other states at the unseen points | warm | 38 | 13.6 | 0.5 | 4.26 | no |
 
 ## CI budget
 
@@ -56,18 +56,18 @@ The CI runs on 2 cores and may take 45 minutes of wall time. Each cell at each c
 
 | Library | Cell | Characterisation, core-minutes | Budget | Unseen points, core-minutes | Budget | Within budget |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 9.5 | 15 | 3.2 | 5 | yes |
-| tt_100C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 6.1 | 15 | 2.1 | 5 | yes |
-| tt_100C_1v80_vth_10y on the extraction | sky130_fd_sc_hd__dfrtp_1 | 5.1 | 15 | 2.2 | 5 | yes |
-| tt_025C_1v80 on the kit's plain SPICE | sky130_fd_sc_hd__dfrtp_1 | 9.8 | 15 | 2.0 | 5 | yes |
-| The CI sample | | 30.5 | | 9.5 | | |
+| tt_025C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 33.2 | 15 | 7.2 | 5 | no |
+| tt_100C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 18.1 | 15 | 6.2 | 5 | no |
+| tt_100C_1v80_vth_10y on the extraction | sky130_fd_sc_hd__dfrtp_1 | 17.3 | 15 | 6.0 | 5 | no |
+| tt_025C_1v80 on the kit's plain SPICE | sky130_fd_sc_hd__dfrtp_1 | 9.6 | 15 | 1.6 | 5 | yes |
+| The CI sample | | 78.2 | | 20.9 | | |
 
 | CI stage | What it runs | Wall minutes |
 |---|---|---|
-| tests | `make test`, beside the sample build | 10.3 |
-| sample | `make sample`, the libraries above with their unseen points | 23.1 |
-| check | `make check`, the own checks with the timed paths | 4.1 |
-| signoff | `signoff run` on `signoff/sample.toml` and `signoff/plain.toml` | 10.5 |
-| CI | the longer of tests and sample, then check and signoff | 37.7 |
+| tests | `make test`, beside the sample build | 18.6 |
+| sample | `make sample`, the libraries above with their unseen points | 53.3 |
+| check | `make check`, the own checks with the timed paths | 4.7 |
+| signoff | `signoff run` on `signoff/sample.toml` and `signoff/plain.toml` | 3.2 |
+| CI | the longer of tests and sample, then check and signoff | 61.2 |
 
-The CI stages took 37.7 minutes against a budget of 45, which is within it. The set-up before the first stage is left out. On 2 cores the sample's 40.0 core-minutes need at least 20.0 minutes of its 23.1.
+The CI stages took 61.2 minutes against a budget of 45, which is past it. The set-up before the first stage is left out. On 2 cores the sample's 99.1 core-minutes need at least 49.5 minutes of its 53.3.
