@@ -182,10 +182,7 @@ def run(selection, root, plain=False, tables=None):
             library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
 
         # Write the record before the gate, whose searches start from its states and offsets
-        record = library.with_suffix(".json")
-        record.write_text(json.dumps({"corner": corner_name, "run": project.run_name(root), "left_out": misses,
-                                      "left_out_tables": left_out_tables, "seconds": time.monotonic() - started,
-                                      "cells": summaries}, indent=1))
+        write_record(root, library, corner_name, misses, left_out_tables, time.monotonic() - started, summaries)
 
         # Judge a written library's unseen points, and leave out each table that misses one
         if not misses:
@@ -220,13 +217,18 @@ def run(selection, root, plain=False, tables=None):
                           f"{entry['direct_change'] * 1e12:+.2f} ps directly, an error of {entry['error'] * 1e12:+.2f} "
                           f"ps against {entry['bound'] * 1e12:.2f} ps at ({', '.join(f'{slew:g}' for slew in entry['slews'])}) "
                           f"ns", flush=True)
-        record.write_text(json.dumps({"corner": corner_name, "run": project.run_name(root), "left_out": misses,
-                                      "left_out_tables": left_out_tables, "seconds": time.monotonic() - started,
-                                      "cells": summaries}, indent=1))
+        write_record(root, library, corner_name, misses, left_out_tables, time.monotonic() - started, summaries)
         if not misses:
             print(f"wrote {library.relative_to(root)}", flush=True)
             written.append(library)
     return written
+
+
+def write_record(root, library, corner_name, misses, left_out_tables, seconds, summaries):
+    """Write a library's study record beside it."""
+    library.with_suffix(".json").write_text(json.dumps({
+        "corner": corner_name, "run": project.run_name(root), "left_out": misses,
+        "left_out_tables": left_out_tables, "seconds": seconds, "cells": summaries}, indent=1))
 
 
 def base_grids(grids, base, cell):
