@@ -145,7 +145,7 @@ def corner_search(root, corner, cell, slews, library, folder=FOLDER, shared=()):
     library lacks, or every table without a library, starts cold. A job that the runs
     under build/runs/<shared folder>/ hold with the same inputs is taken from there."""
     item = unseen.characteriser(root, corner, cell, False, folder)
-    item.shared = tuple(unseen.characteriser(root, corner, cell, False, other).folder for other in shared)
+    item.shared = tuple(unseen.run_folder(root, corner, cell, False, other) for other in shared)
     return unseen.search_slews(item, slews, library)
 
 

@@ -77,14 +77,15 @@ def cached(job):
     A job that writes files for its caller takes its own folder's result only, since
     the caller reads those files there.
     """
+    key = job.key()
     for folder in (job.folder, *(() if job.outputs else job.shared)):
-        saved = saved_result(Path(folder), job)
+        saved = saved_result(Path(folder), job, key)
         if saved is not None:
             return saved
     return None
 
 
-def saved_result(folder, job):
+def saved_result(folder, job, key):
     result = folder / "result.json"
     if not result.is_file():
         return None
@@ -92,7 +93,7 @@ def saved_result(folder, job):
         saved = json.loads(result.read_text())
     except json.JSONDecodeError:
         return None
-    if saved.get("key") != job.key():
+    if saved.get("key") != key:
         return None
     if any(not (folder / name).is_file() for name in job.outputs):
         return None

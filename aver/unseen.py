@@ -363,8 +363,14 @@ def characteriser(root, corner_name, cell, plain, folder):
         raise UnseenError(f"{path} is missing; build the library first")
     item = characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner_name], path, root,
                                       netlist.read(path, cell).ports)
-    item.folder = root / "build" / "runs" / folder / source / cell
+    item.folder = run_folder(root, corner_name, cell, plain, folder)
     return item
+
+
+def run_folder(root, corner_name, cell, plain, folder):
+    """Where a cell's runs on a corner's netlist lie under build/runs/<folder>/."""
+    source = Path("plain", corner_name) if plain else Path(corner_name)
+    return Path(root) / "build" / "runs" / folder / source / cell
 
 
 def search_slews(item, slews, library=None):

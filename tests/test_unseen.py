@@ -1197,3 +1197,11 @@ def test_a_garbled_record_fails_the_gate_starts(tmp_path, text, message):
     arc, points = gate_setup([Named("parked"), Named("clocked")])
     with pytest.raises(UnseenError, match=message):
         unseen.record_starts(tmp_path / "written.lib", CELL, [arc], points)
+
+
+def test_the_run_folder_of_a_cell_on_a_corner(tmp_path):
+    print("the gate's runs of a cell lie under build/runs/unseen/<corner>/, and a plain library's under plain/")
+    assert unseen.run_folder(tmp_path, "tt_100C_1v80", CELL, False, unseen.GATE_FOLDER) == (
+        tmp_path / "build" / "runs" / "unseen" / "tt_100C_1v80" / CELL)
+    assert unseen.run_folder(tmp_path, "tt_025C_1v80", CELL, True, "change") == (
+        tmp_path / "build" / "runs" / "change" / "plain" / "tt_025C_1v80" / CELL)
