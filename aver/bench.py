@@ -30,8 +30,8 @@ POINTS = (
     ("hold_CLK_D_fall_constraint", (2, 2)),
 )
 # What a trial prints that the per-step search reads
-TRIAL_VALUES = ("point", "nstep", "reference", "skew", "delay", "ready_ok", "push_ok", "pf_ok")
-FLAGS = ("reference", "ready_ok", "push_ok", "pf_ok")
+TRIAL_VALUES = ("point", "nstep", "reference", "skew", "delay", "ready_ok", "push_ok", "pf_ok", "margin", "margin_ok")
+FLAGS = ("reference", "ready_ok", "push_ok", "pf_ok", "margin_ok")
 
 
 class BenchError(RuntimeError):
@@ -56,8 +56,8 @@ def bisection(low, high, stop=measure.STOP, pf_stop=measure.PASS_FAIL_STOP, limi
     A generator: it yields each Step and is sent back that trial's record, and it
     returns the result record and the trials in the form that measure.judge_search
     reads. Like the script, it takes the reference trial first, then brackets and
-    bisects to the pushout limit until the bracket is no wider than stop, then to
-    the pass-fail limit at pf_stop, and it fails where the script fails: a failing
+    narrows to the pushout limit, with the rule of measure.narrowing_skew, until the
+    bracket is no wider than stop, then bisects to the pass-fail limit at pf_stop, and it fails where the script fails: a failing
     reference, a bracket that does not hold, or a step past the limit.
     """
     trials = []
@@ -73,21 +73,29 @@ def bisection(low, high, stop=measure.STOP, pf_stop=measure.PASS_FAIL_STOP, limi
     nstep += 1
     if not found["push_ok"]:
         raise BenchError("no bracket: the trial at the high end fails")
+    margin_hi = margin_of(found)
     found = yield from _step(trials, lo, nstep, dref)
     nstep += 1
     if found["push_ok"]:
         raise BenchError("no bracket: the trial at the low end passes")
+    margin_lo = margin_of(found)
 
+    moved_high = False
+    widths = [hi - lo]
+    halve = False
     while hi - lo > stop:
         if nstep >= limit:
             raise BenchError("the search ends after the step limit short of its stop")
-        skew = (lo + hi) / 2
+        skew = measure.narrowing_skew(lo, hi, margin_lo, margin_hi, moved_high, halve, stop)
         found = yield from _step(trials, skew, nstep, dref)
         nstep += 1
-        if found["push_ok"]:
-            hi = skew
+        moved_high = bool(found["push_ok"])
+        if moved_high:
+            hi, margin_hi = skew, margin_of(found)
         else:
-            lo = skew
+            lo, margin_lo = skew, margin_of(found)
+        widths.append(hi - lo)
+        halve = len(widths) >= 3 and hi - lo > measure.GUARD * widths[-3]
 
     # The pass-fail bracket: below the least trial that settles, doubling until one does not
     pushout_steps = nstep
@@ -113,6 +121,11 @@ def bisection(low, high, stop=measure.STOP, pf_stop=measure.PASS_FAIL_STOP, limi
               "pf_lo_set": 1, "pf_hi": pf_hi, "pf_hi_set": 1, "dref": dref, "nstep": nstep,
               "pushout_steps": pushout_steps, "doublings": 0}
     return result, trials
+
+
+def margin_of(record):
+    """A trial's margin as the search script reads it, or None where it gave none."""
+    return record["margin"] if record["margin_ok"] else None
 
 
 def _step(trials, skew, nstep, dref):

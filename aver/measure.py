@@ -37,6 +37,15 @@ WARM_FLOOR = 3e-12
 # limit, interpolated from the kit's points, missed by 0.5 ps at the median at the points that the
 # refined grids add in the CI sample of commit f2cc147, where the pass-fail limit itself missed by 7 ps.
 PASS_FAIL_WARM_WIDTH = PASS_FAIL_STOP / 2
+# Narrow a pushout bracket by interpolating the log of the excess delay, or of the glitch, over its
+# allowance, which runs close to straight with the skew. Lean each trial 0.3 stops past the
+# interpolated limit toward the end that moved less recently, keep it 5 % of the bracket inside
+# its ends, and halve where two trials left the bracket wider than 0.7 of its width before them.
+# These settings took 5.5 steps a warm search where bisection took 7.9, replayed on the trials
+# of the CI sample of commit 643f378.
+LEAN = 0.3
+EDGE = 0.05
+GUARD = 0.7
 SHIFT_DIGITS = 17
 
 
@@ -318,6 +327,22 @@ def half_width(miss):
     return max(WARM_FLOOR, miss / 2)
 
 
+def narrowing_skew(low, high, margin_low, margin_high, moved_high, halve, stop=STOP):
+    """The skew of the next trial that narrows a pushout bracket, as the search script aims it.
+
+    margin_low and margin_high are the margins of the failing and the passing end, the
+    log of the excess over its allowance, or None where the trial gave none. moved_high
+    says that the passing end moved last, and halve that the bracket narrowed too slowly.
+    """
+    width = high - low
+    if halve or margin_low is None or margin_high is None or not margin_low > margin_high:
+        return (low + high) / 2
+    skew = low + width * margin_low / (margin_low - margin_high)
+    skew += -LEAN * stop if moved_high else LEAN * stop
+    skew = max(skew, low + EDGE * width)
+    return min(skew, high - EDGE * width)
+
+
 def launching_slew(arc, point):
     """The slew in ns of the pin whose edge launches a point's reference transition, the
     pin of the arc's anchor event: the clock for a flip-flop's setup, hold, recovery and
@@ -407,6 +432,9 @@ def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, c
         f"let limit = {STEP_LIMIT}",
         f"let reference_skew = {spice.number(REFERENCE_SKEW)}",
         f"let pf_width = {spice.number(PASS_FAIL_WARM_WIDTH)}",
+        f"let lean = {spice.number(LEAN)}",
+        f"let edge = {spice.number(EDGE)}",
+        f"let guard = {spice.number(GUARD)}",
     ]
     blocks += [point_lines(setting, arc, point, warm, cold, pass_fail, widths, shared) + "\nsearch"
                for point, shared in zip(points, shared_references(arc, points))]

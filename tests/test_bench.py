@@ -23,7 +23,7 @@ def law(push, pass_fail):
         passed = settled and (step.reference or delay <= step.dref * 1.1)
         return {"record": "trial", "point": 4, "nstep": step.nstep, "reference": int(step.reference),
                 "skew": step.skew, "delay": delay, "slew": 0, "glitch": 0, "qend": settled, "ready_ok": 1,
-                "push_ok": int(passed), "pf_ok": int(settled)}
+                "push_ok": int(passed), "pf_ok": int(settled), "margin": 0, "margin_ok": 0}
     return trial
 
 
@@ -108,7 +108,8 @@ STEP = Step(50e-12, False, 3, DREF)
 
 def record(**changed):
     found = {"record": "trial", "point": 4, "nstep": 3, "reference": 0, "skew": 50e-12, "delay": DREF,
-             "slew": 0, "glitch": 0, "qend": 1.8, "ready_ok": 1, "push_ok": 1, "pf_ok": 1}
+             "slew": 0, "glitch": 0, "qend": 1.8, "ready_ok": 1, "push_ok": 1, "pf_ok": 1, "margin": -0.5,
+             "margin_ok": 1}
     found.update(changed)
     return [{"record": "done"}, found]
 
@@ -125,6 +126,8 @@ def test_a_clean_record_is_read():
     ([{key: value for key, value in record()[1].items() if key != "push_ok"}], "lacks push_ok"),
     (record(delay=math.nan), "no usable delay"),
     (record(pf_ok=0.5), "no usable pf_ok"),
+    (record(margin=math.inf), "no usable margin"),
+    (record(margin_ok=2), "no usable margin_ok"),
     (record(skew=60e-12), "another trial"),
     (record(nstep=4), "another trial"),
     (record(reference=1), "another trial"),
@@ -189,12 +192,19 @@ def test_the_per_step_search_refuses_a_pulse_width(tmp_path):
         bench.per_step(stand_in(), [bench.Plan(arc, STATE, (1, None), "")], tmp_path)
 
 
-@pytest.mark.parametrize("push, pass_fail", [(150e-12, 100e-12), (100e-12, 150e-12)])
-def test_both_methods_give_one_limit_on_a_trial_of_known_law(tmp_path, push, pass_fail):
-    # ngspice runs the stand-in trial of the search tests, with no transient and no model
-    print(f"pushout limit {push * 1e12:.0f} ps, pass-fail limit {pass_fail * 1e12:.0f} ps, both methods")
-    trial = spice.render((CASES / "analytic_trial").read_text(), push=spice.number(push),
-                         pass_fail=spice.number(pass_fail))
+@pytest.mark.parametrize("push, pass_fail, law", [
+    (150e-12, 100e-12, "step"), (100e-12, 150e-12, "step"), (151.37e-12, 100e-12, "smooth"),
+])
+def test_both_methods_give_one_limit_on_a_trial_of_known_law(tmp_path, push, pass_fail, law):
+    # ngspice runs the stand-in trials of the search tests, with no transient and no model. The smooth
+    # law gives a margin, so both searches interpolate, and the per-step one reads it from the log.
+    print(f"pushout limit {push * 1e12:.2f} ps, pass-fail limit {pass_fail * 1e12:.0f} ps, {law} law, both methods")
+    if law == "step":
+        trial = spice.render((CASES / "analytic_trial").read_text(), push=spice.number(push),
+                             pass_fail=spice.number(pass_fail))
+    else:
+        trial = spice.render((CASES / "smooth_trial").read_text(), push=spice.number(push),
+                             pass_fail=spice.number(pass_fail), tau=spice.number(20e-12), bend="0.3")
     plans = [bench.Plan(setup_arc(), STATE, (1, 1), "", trial)]
     setting = stand_in()
     deck = bench.in_deck(setting, plans, tmp_path / "in_deck")[plans[0].key]

@@ -281,6 +281,91 @@ def test_a_pass_fail_centre_far_below_climbs_by_doubling(tmp_path):
     assert len(below) <= 9
 
 
+# Narrowing on the margin
+
+def pushout_search(tmp_path, trial, warm, width=measure.WARM_FLOOR):
+    """One warm search by a stand-in trial; returns its Search and the steps it took to its
+    pushout limit."""
+    arc = setup_arc()
+    deck, scripts = measure.constraint_deck(stand_in(), arc, STATE, "", [(1, 1)], warm={(1, 1): warm}, trial=trial,
+                                            widths={(1, 1): width})
+    records = spice.run(tmp_path / "run", deck, scripts)
+    found = measure.read_searches(records, arc, STATE, [(1, 1)])[(1, 1)]
+    result = [record for record in records if record["record"] == "result"][0]
+    pushout = int(result["pushout_steps"])
+    print(f"  limit {found.value * 1e12:.4f} ps after {pushout} pushout steps, {found.doublings} doublings")
+    return found, pushout
+
+
+def smooth_law(push, tau, bend):
+    return spice.render((CASES / "smooth_trial").read_text(), push=spice.number(push), pass_fail="0",
+                        tau=spice.number(tau), bend=spice.number(bend))
+
+
+def test_a_straight_margin_ends_in_two_trials_after_the_ends(tmp_path):
+    # The margin is exactly (150 ps - skew) / 3 ps, so the first trial lands 0.06 ps above the limit
+    # and the second 0.06 ps below it
+    print("a margin straight in the skew, from a bracket 1.3 ps off centre")
+    found, pushout = pushout_search(tmp_path, smooth_law(150e-12, 3e-12, 0), 151.3e-12)
+    assert pushout == 4
+    assert 0 <= found.value - 150e-12 <= STOP
+    assert found.high - found.low == pytest.approx(2 * measure.LEAN * STOP, rel=1e-6)
+
+
+@pytest.mark.parametrize("bend", [0.1, 0.3])
+def test_a_bent_margin_ends_sooner_than_halving(tmp_path, bend):
+    # Halving a 6 ps bracket to the stop takes five trials after the two ends
+    print(f"a margin bent by {bend} in its log")
+    found, pushout = pushout_search(tmp_path, smooth_law(150e-12, 2e-12, bend), 148.1e-12)
+    assert pushout < 2 + 5
+    assert 0 <= found.value - 150e-12 <= STOP
+
+
+def test_a_strongly_bent_margin_is_halved_at_least_every_third_trial(tmp_path):
+    # Its log runs from -0.85 to 8.45 across the bracket, so each interpolation lands above the limit and
+    # the search takes more trials than halving would. The guard bounds it: five halvings from 6 ps, each
+    # after at most two trials that narrowed too little.
+    print("a margin bent by 1.0 in its log")
+    found, pushout = pushout_search(tmp_path, smooth_law(150e-12, 2e-12, 1.0), 148.1e-12)
+    assert pushout <= 2 + 3 * 5
+    assert 0 <= found.value - 150e-12 <= STOP
+
+
+def test_a_bracket_without_a_margin_halves(tmp_path):
+    print("a step in the delay gives no margin, so the bracket halves: 2 ends and 5 halvings")
+    trial = spice.render((CASES / "analytic_trial").read_text(), push=spice.number(150e-12),
+                         pass_fail=spice.number(100e-12))
+    found, pushout = pushout_search(tmp_path, trial, 151.3e-12)
+    assert pushout == 2 + 5
+    assert 0 <= found.value - 150e-12 <= STOP
+
+
+LOW, HIGH = 100e-12, 110e-12
+
+
+@pytest.mark.parametrize("moved_high, lean", [(False, 1), (True, -1)])
+def test_the_aim_leans_toward_the_end_that_lagged(moved_high, lean):
+    # The margin falls from 1 to -3 across the bracket, so it crosses zero a quarter of the way up
+    skew = measure.narrowing_skew(LOW, HIGH, 1.0, -3.0, moved_high, False)
+    print(f"  aim {skew * 1e12:.3f} ps with the high end {'moved' if moved_high else 'lagging'}")
+    assert skew == pytest.approx(102.5e-12 + lean * measure.LEAN * STOP, rel=1e-12)
+
+
+@pytest.mark.parametrize("margins, edge", [((1e-3, -30.0), LOW), ((30.0, -1e-3), HIGH)])
+def test_the_aim_stays_inside_the_bracket(margins, edge):
+    skew = measure.narrowing_skew(LOW, HIGH, *margins, False, False)
+    print(f"  margins {margins}: aim {skew * 1e12:.3f} ps")
+    assert abs(skew - edge) == pytest.approx(measure.EDGE * (HIGH - LOW), rel=1e-9)
+
+
+@pytest.mark.parametrize("margin_low, margin_high, halve", [
+    (None, -1.0, False), (1.0, None, False), (1.0, -1.0, True), (-1.0, 1.0, False), (0.5, 0.5, False),
+])
+def test_the_aim_halves_without_a_falling_margin(margin_low, margin_high, halve):
+    skew = measure.narrowing_skew(LOW, HIGH, margin_low, margin_high, False, halve)
+    assert skew == pytest.approx((LOW + HIGH) / 2, rel=1e-12)
+
+
 def judged(trials, **result):
     defaults = dict(failed=0, at_floor=0, lo=1e-12, hi=1.2e-12, nstep=len(trials) - 1, doublings=0)
     defaults.update(result)
