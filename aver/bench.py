@@ -521,14 +521,18 @@ CI_BUDGET_SECONDS = 45 * 60
 UNSEEN_BUDGET_SECONDS = 5 * 60
 UNSEEN = "unseen"
 # Transients a search up to its pushout limit, the reference trial included, and after it
-WARM_BUDGET = 10
+WARM_BUDGET = 8
 COLD_BUDGET = 18
-PASS_FAIL_BUDGET = 4
+AGED_BUDGET = 12
+PASS_FAIL_BUDGET = 2
 # The kind of search of each tag that ends a job's name
 TAGS = {"corners": "corner", "inner": "inner", "check": "other", "worse": "other"}
+# The tags of an aged corner's searches at the kit's points, which start 50 ps either side of the fresh value
+AGED_TAGS = ("corners", "kit.inner")
 KINDS = {
     "corner": "Table corners, first state",
     "inner": "Inner points, kept states",
+    "aged": "Kit points of an aged corner, kept states",
     "other": "Other states at the table corners",
     "unseen": "Unseen points, first state",
     "unseen other": "Other states at the unseen points",
@@ -580,6 +584,8 @@ def job_kind(runs, folder):
     kind = TAGS.get(parts[2].rsplit(".", 1)[-1])
     if gate and kind is not None:
         return {"corner": "unseen", "other": "unseen other"}.get(kind)
+    if project.is_aged(parts[0]) and parts[2].split(".", 2)[-1] in AGED_TAGS:
+        return "aged"
     return kind
 
 
@@ -750,6 +756,13 @@ def library_costs(root):
     return costs
 
 
+def budget(kind, warm):
+    """Transients that a search of a kind may take up to its pushout limit, the reference included."""
+    if not warm:
+        return COLD_BUDGET
+    return AGED_BUDGET if kind == "aged" else WARM_BUDGET
+
+
 def minutes(seconds):
     return f"{seconds / 60:.1f}"
 
@@ -790,8 +803,10 @@ def sample_report(root):
     lines += [
         "",
         f"A warm search may take {WARM_BUDGET} transients up to its pushout limit, the reference trial "
-        f"included, and {PASS_FAIL_BUDGET} more for its pass-fail limit. A cold search may take {COLD_BUDGET} "
-        f"and {PASS_FAIL_BUDGET}.",
+        f"included, and {PASS_FAIL_BUDGET} more for its pass-fail limit, on average over its kind. A search at "
+        f"the kit's points of an aged corner, from {characterise.AGED_HALF_WIDTH * 1e12:g} ps either side of the "
+        f"fresh value, may take {AGED_BUDGET} and {PASS_FAIL_BUDGET}, and a cold search {COLD_BUDGET} and "
+        f"{PASS_FAIL_BUDGET}.",
         "",
         "| Kind | Bracket | Searches | Transients a search to the pushout limit | Pass-fail transients "
         "a search | Doublings a search | Within budget |",
@@ -804,7 +819,7 @@ def sample_report(root):
                 continue
             pushout = start.pushout / start.searches
             pass_fail = start.pass_fail / start.searches
-            met = pushout <= (WARM_BUDGET if warm else COLD_BUDGET) and pass_fail <= PASS_FAIL_BUDGET
+            met = pushout <= budget(kind, warm) and pass_fail <= PASS_FAIL_BUDGET
             lines.append(f"| {label} | {'warm' if warm else 'cold'} | {start.searches} | {pushout:.1f} "
                          f"| {pass_fail:.1f} | {start.doublings / start.searches:.2f} | {within(met)} |")
 

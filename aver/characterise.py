@@ -142,6 +142,15 @@ def corner_estimate(arc, corner_values, points):
     return estimates
 
 
+def first_states(arcs, chosen=None):
+    """The state that each arc's corner searches start from, {arc name: state number}: the
+    one that chosen names, or the first whose output switches."""
+    chosen = chosen or {}
+    return {arc.name: chosen[arc.name] if arc.name in chosen
+            else next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0)
+            for arc in arcs}
+
+
 def kit_lines(arc, kit_grid):
     """The rows and columns of an arc's grid that hold the kit's own values."""
     kit_1, kit_2 = kit_grid
@@ -446,8 +455,10 @@ class Characteriser:
             models=models,
             shift=shift,
         )
-        # Set by the study for an aged corner: {arc name: Table in seconds} of its base corner
+        # Set by the study for an aged corner: {arc name: Table in seconds} of its base corner, and
+        # the gaps of its other states above the first at the table corners, as corner_limits takes them
         self.fresh = None
+        self.gaps = None
         self.result = CellResult(kit_cell.name, corner.name, left_out=tuple(sorted(self.left_out)))
         self.nodes = {}
         self.folders = []
@@ -579,7 +590,7 @@ class Characteriser:
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
     def corner_limits(self, arcs, everywhere=False, warm=None, points=None, widths=None, first=None,
-                      pass_fail=None):
+                      pass_fail=None, gaps=None):
         """Each state's limit at the corners of each table, where it needs more than the first.
 
         One parked state is searched at the corners, or the state that first, {arc name:
@@ -590,20 +601,18 @@ class Characteriser:
         an arc instead. warm, {arc name: {point: centre}}, starts the first state's
         searches of those arcs warm, with the half-widths of widths, {arc name: {point:
         half-width}}, and pass_fail, {arc name: {point: offset}}, centres their pass-fail
-        brackets that far below the pushout limit. Every other warm bracket here starts
-        at the floor half-width, around warm's centre or, for a state that fails the
-        first state's limit, around that limit. Returns {arc name: {state number:
-        {point: Search}}}.
+        brackets that far below the pushout limit. A state that fails the first state's
+        limit is searched around that limit, at the floor half-width, or where gaps,
+        {arc name: {state number: ({point: gap}, {point: half-width})}}, gives a gap above
+        it, around the limit plus the gap with its half-width. Returns {arc name: {state
+        number: {point: Search}}}.
         """
         def corners(arc):
             if points is not None and arc.name in points:
                 return list(points[arc.name])
             return arc.points() if everywhere else arc.corners()
 
-        chosen = first or {}
-        first = {arc.name: chosen.get(arc.name,
-                                      next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0))
-                 for arc in arcs}
+        first = first_states(arcs, first)
         searched = {arc.name: {number: {} for number in range(len(arc.states))} for arc in arcs}
 
         batch = []
@@ -634,8 +643,15 @@ class Characteriser:
                 warm = {point: skews[point][0] for point in failing}
                 pass_fail = {point: searched[arc.name][first[arc.name]][point].value
                              - searched[arc.name][first[arc.name]][point].pass_fail for point in failing}
+                widths = {}
+                above, half_widths = (gaps or {}).get(arc.name, {}).get(number, ({}, {}))
+                for point in failing:
+                    if above.get(point, 0.0) > 0:
+                        warm[point] += above[point]
+                        widths[point] = half_widths[point]
                 batch.append((arc, number, failing,
-                              self.constraint_job(arc, number, state, failing, "worse", warm, pass_fail)))
+                              self.constraint_job(arc, number, state, failing, "worse", warm, pass_fail,
+                                                  widths or None)))
         self.read_constraint_batch(batch, "states that need more at a corner", searched)
         return searched
 
@@ -654,13 +670,14 @@ class Characteriser:
         At an aged corner, the searches at the kit's points, corners included, start 50 ps
         either side of the fresh value, on one axis as on two. A kept state's searches at
         every other point, a bend included, start at the floor around the fresh value
-        plus the ageing change that its limits at the kit's points give. The other
-        states at the corners and the clocked twins keep their rule.
+        plus the ageing change that its limits at the kit's points give. A state that
+        fails the first state's limit at a corner starts that far above it that its gap in
+        the fresh base corner's record gives. The clocked twins keep their rule.
         """
         arcs = [arc for arc in self.arcs if arc.kind != "delay"]
         aged = self.fresh is not None
         fresh_warm, fresh_widths = self.fresh_brackets(arcs)
-        searched = self.corner_limits(arcs, warm=fresh_warm, widths=fresh_widths)
+        searched = self.corner_limits(arcs, warm=fresh_warm, widths=fresh_widths, gaps=self.gaps)
 
         # Search the inner points on the kit's grid, and the bends
         batch = []

@@ -133,7 +133,7 @@ def run(selection, root, plain=False, tables=None):
         for item in items:
             # Start an aged corner from its base corner's values, which this run may have just written
             if project.is_aged(corner_name):
-                item.fresh = fresh_record(root, project.base_corner(corner_name), item.kit_cell.name)
+                start_from_base(root, corner_name, item)
             result = item.characterise()
             models.append(characterise.cell_model(kit, item.kit_cell, result))
             summaries.append(summary(result))
@@ -235,6 +235,16 @@ def base_grids(grids, base, cell):
     """The refined grids of a cell at its base corner. A refined pulse-width grid holds no
     bend, so an aged corner takes it and adds the bend of its own run."""
     return grids.get(base, {}).get(cell) or None
+
+
+def start_from_base(root, corner_name, item):
+    """Give an aged corner's characteriser its base corner's tables and the gaps of its other
+    states above the first at the table corners, from the base corner's study record."""
+    base = project.base_corner(corner_name)
+    item.fresh = fresh_record(root, base, item.kit_cell.name)
+    arcs = [arc for arc in item.arcs if arc.kind != "delay"]
+    item.gaps = unseen.record_gaps(project.library_path(root, base), item.kit_cell.name, arcs,
+                                   {arc.name: arc.corners() for arc in arcs}, characterise.first_states(arcs))
 
 
 def fresh_record(root, base, cell):

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-from . import characterise, grid, netlist, project
+from . import characterise, grid, measure, netlist, project
 from .kit import KitLibrary, kit_tables
 from .liberty import LibertyError
 from .plan import CONSTRAINT_TYPES
@@ -382,7 +382,8 @@ def search_slews(item, slews, library=None):
     hold, as the characteriser's own inner points do; a table that library lacks starts
     cold. The first state is the one that holds most of the table in the library's study
     record, and its pass-fail bracket starts from the offset that its searches there
-    interpolate. Returns ([(arc, {point: (value in s, state label)})], time unit in s),
+    interpolate. A state that fails at the first state's limit starts its search that
+    far above it that the record's gap between the two states gives. Returns ([(arc, {point: (value in s, state label)})], time unit in s),
     with each arc on the distinct slews of its points and each point the largest
     requirement over every state and history.
     """
@@ -402,12 +403,13 @@ def search_slews(item, slews, library=None):
         arcs.append(arc)
 
     # Search every state and history
-    warm = first = pass_fail = None
+    warm = first = pass_fail = gaps = None
     if library:
         warm = library_values(library, item.kit_cell.name, arcs, points)
         first, pass_fail = record_starts(library, item.kit_cell.name, arcs, points)
+        gaps = record_gaps(library, item.kit_cell.name, arcs, points, first)
     item.find_states()
-    searched = item.corner_limits(arcs, warm=warm, points=points, first=first, pass_fail=pass_fail)
+    searched = item.corner_limits(arcs, warm=warm, points=points, first=first, pass_fail=pass_fail, gaps=gaps)
 
     # Take the largest requirement
     found = []
@@ -421,6 +423,20 @@ def search_slews(item, slews, library=None):
     return found, item.kit.units.time.scale
 
 
+def study_summary(library, cell):
+    """The study record of cell beside library, or None where the library has no record."""
+    path = Path(library).with_suffix(".json")
+    if not path.is_file():
+        return None
+    try:
+        entries = [entry for entry in json.loads(path.read_text()).get("cells", []) if entry.get("cell") == cell]
+    except (json.JSONDecodeError, UnicodeDecodeError, AttributeError) as error:
+        raise UnseenError(f"{path}: the study record can't be read: {error}") from error
+    if len(entries) != 1:
+        raise UnseenError(f"{path} holds {len(entries)} records of {cell}")
+    return entries[0]
+
+
 def record_starts(library, cell, arcs, points):
     """Where the searches of arcs at points, {arc name: [point]}, start from the study
     record beside library: the state that holds most of each written table, {arc name:
@@ -431,16 +447,10 @@ def record_starts(library, cell, arcs, points):
     record starts every arc so, and says so.
     """
     path = Path(library).with_suffix(".json")
-    if not path.is_file():
+    summary = study_summary(library, cell)
+    if summary is None:
         print(f"  {path.name} is missing, so every gate search starts from the first state", flush=True)
         return {}, {}
-    try:
-        entries = [entry for entry in json.loads(path.read_text()).get("cells", []) if entry.get("cell") == cell]
-    except (json.JSONDecodeError, UnicodeDecodeError, AttributeError) as error:
-        raise UnseenError(f"{path}: the study record can't be read: {error}") from error
-    if len(entries) != 1:
-        raise UnseenError(f"{path} holds {len(entries)} records of {cell}")
-    summary = entries[0]
     first, offsets = {}, {}
     for arc in arcs:
         winners = summary.get("constraints", {}).get(arc.name)
@@ -460,6 +470,78 @@ def record_starts(library, cell, arcs, points):
         if table is not None:
             offsets[arc.name] = {point: table.lookup(*characterise.slews_of(arc, point)) for point in points[arc.name]}
     return first, offsets
+
+
+def record_gaps(library, cell, arcs, points, first):
+    """How far each other state's limit lies above the first state's at the points of arcs,
+    {arc name: [point]}, from the study record beside library. first, {arc name: state
+    number}, names each arc's first state; an arc that it lacks starts from state 0.
+
+    A state's gap at a point is its gap at the nearest grid point at which the record
+    searched both it and the first state, nearest in steps of the written grid. The
+    half-width of its bracket is half the spread of its gaps over those grid points, and
+    at least the floor. A state that the record searched at no such point, or an arc or a
+    library without a record, gets no gap. Returns {arc name: {state number: ({point: gap
+    in s}, {point: half-width in s})}}.
+    """
+    summary = study_summary(library, cell)
+    if summary is None:
+        return {}
+    found = {}
+    for arc in arcs:
+        grids = summary.get("grids", {}).get(arc.name)
+        searches = summary.get("searches", {}).get(arc.name, {})
+        labels = [state.label() for state in arc.states]
+        number = first.get(arc.name, 0)
+        base = read_values(searches.get(labels[number], {}), arc.name, labels[number])
+        if not grids or not base:
+            continue
+        for other, label in enumerate(labels):
+            own = read_values(searches.get(label, {}), arc.name, label) if other != number else {}
+            gaps = {point: own[point] - base[point] for point in own if point in base}
+            if not gaps:
+                continue
+            spread = max(gaps.values()) - min(gaps.values())
+            width = measure.half_width(spread)
+            at = {point: gaps[nearest(characterise.slews_of(arc, point), sorted(gaps), grids)]
+                  for point in points[arc.name]}
+            found.setdefault(arc.name, {})[other] = (at, {point: width for point in at})
+    return found
+
+
+def read_values(searches, name, label):
+    """{point: pushout limit in s} of one state's searches in a study record."""
+    values = {}
+    for key, search in searches.items():
+        try:
+            point = ast.literal_eval(key)
+            values[point] = float(search["value"])
+        except (ValueError, SyntaxError, KeyError, TypeError) as error:
+            raise UnseenError(f"{name} from {label}: the search at {key} can't be read: {error}") from error
+        if not math.isfinite(values[point]):
+            raise UnseenError(f"{name} from {label}: the search at {key} is not finite")
+    return values
+
+
+def grid_position(slew, index):
+    """Where a slew lies on an axis, in steps of its grid: 1.5 halfway between its second and third values."""
+    values = [float(value) for value in index]
+    if slew <= values[0]:
+        return 0.0
+    for step, (low, high) in enumerate(zip(values, values[1:])):
+        if slew <= high:
+            return step + (slew - low) / (high - low)
+    return float(len(values) - 1)
+
+
+def nearest(slews, grid_points, grids):
+    """The grid point of grid_points nearest to slews, in steps of the grid on each axis, the
+    first one listed of a tie."""
+    position = [grid_position(slew, index) for slew, index in zip(slews, grids)]
+
+    def distance(point):
+        return sum((place - index) ** 2 for place, index in zip(position, point) if index is not None)
+    return min(grid_points, key=distance)
 
 
 def offset_table(summary, name, label):

@@ -99,6 +99,34 @@ def test_a_garbled_fresh_record_fails(tmp_path):
         study.fresh_record(tmp_path, BASE, CELL)
 
 
+def test_an_aged_corner_starts_its_other_states_from_the_gaps_of_its_base(characteriser, tmp_path):
+    arc = next(arc for arc in characteriser.arcs if arc.kind == "setup" and len(arc.states) > 1)
+    first = characterise.first_states([arc])[arc.name]
+    other = next(number for number in range(len(arc.states)) if number != first)
+    labels = [state.label() for state in arc.states]
+    corners = arc.corners()
+    own = {point: (100 + 30 * k) * PS for k, point in enumerate(arc.points())}
+    above = {point: own[point] + (12 + 7 * k) * PS for k, point in enumerate(corners)}
+    summary = {"cell": CELL, "grids": {arc.name: [list(arc.index_1), list(arc.index_2)]},
+               "constraints": {arc.name: {str(point): [value, labels[first], False] for point, value in own.items()}},
+               "searches": {arc.name: {labels[n]: {str(point): {"value": value, "pass_fail": value - 5 * PS}
+                                                   for point, value in values.items()}
+                                       for n, values in ((first, own), (other, above))}}}
+    record = project.library_path(tmp_path, BASE).with_suffix(".json")
+    record.parent.mkdir(parents=True)
+    record.write_text(json.dumps({"cells": [summary]}))
+    try:
+        study.start_from_base(tmp_path, AGED, characteriser)
+        gaps, widths = characteriser.gaps[arc.name][other]
+    finally:
+        characteriser.fresh = characteriser.gaps = None
+    print(f"  gaps of {labels[other]} at the corners: {[round(gaps[point] / PS, 3) for point in corners]} ps")
+    assert gaps == {point: pytest.approx(above[point] - own[point], rel=1e-9) for point in corners}
+    spread = max(above[point] - own[point] for point in corners) - min(above[point] - own[point] for point in corners)
+    assert all(width == pytest.approx(measure.half_width(spread), rel=1e-9) for width in widths.values())
+    assert spread == pytest.approx(21 * PS, rel=1e-9)
+
+
 def fresh_on_grid(arc):
     """A fresh Table on an arc's own grid whose values all differ."""
     if arc.index_2:
@@ -275,7 +303,7 @@ class Recorded(characterise.Characteriser):
         self.law = law
         self.started = []
 
-    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, widths=None):
+    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, widths=None, gaps=None):
         searched = {arc.name: {number: {} for number in range(len(arc.states))} for arc in arcs}
         for arc in arcs:
             first = next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0)

@@ -224,6 +224,7 @@ def test_both_methods_give_one_limit_on_a_trial_of_known_law(tmp_path, push, pas
 
 CORNER = next(iter(project.SAMPLE))
 CELL = project.SAMPLE[CORNER][0]
+AGED_CORNER = next(corner for corner in project.SAMPLE if project.is_aged(corner))
 
 
 def searched_records(transients, pushout, doublings, warm):
@@ -262,6 +263,10 @@ def sample_runs(runs, corner_searches, inner_searches):
     job(gate / "setup.s0.corners", searched_records(8, 6, 1, 1) + searched_records(10, 8, 2, 1))
     job(gate / "setup.s1.check", checked_records(2))
     job(runs / "refine" / CORNER / CELL / "round_1" / "setup.s0.corners", searched_records(30, 20, 0, 0))
+    aged = runs / AGED_CORNER / CELL
+    job(aged / "setup.s0.corners", searched_records(13, 11, 0, 1))
+    job(aged / "setup.s0.kit.inner", searched_records(12, 10, 1, 1))
+    job(aged / "setup.s0.refined.inner", searched_records(7, 5, 0, 1))
 
 
 # (transients, up to the pushout limit, doublings) of each search
@@ -276,12 +281,16 @@ def test_the_searches_are_counted_by_kind(tmp_path, corner_searches, inner_searc
     tallies, starts = bench.search_costs(tmp_path)
     for kind, tally in tallies.items():
         print(f"  {kind}: {tally}")
-    for kind, searches in (("corner", corner_searches), ("inner", inner_searches)):
-        assert tallies[kind] == bench.Tally(jobs=1, points=len(searches), searches=len(searches),
-                                            transients=sum(search[0] for search in searches),
-                                            doublings=sum(search[2] for search in searches))
+    assert tallies["corner"] == bench.Tally(jobs=1, points=len(corner_searches), searches=len(corner_searches),
+                                            transients=sum(search[0] for search in corner_searches),
+                                            doublings=sum(search[2] for search in corner_searches))
+    assert tallies["inner"] == bench.Tally(jobs=2, points=len(inner_searches) + 1, searches=len(inner_searches) + 1,
+                                           transients=sum(search[0] for search in inner_searches) + 7,
+                                           doublings=sum(search[2] for search in inner_searches))
+    assert tallies["aged"] == bench.Tally(jobs=2, points=2, searches=2, transients=13 + 12, doublings=1)
+    assert starts[("aged", True)].pushout == 11 + 10
     assert starts[("corner", False)].pushout == sum(search[1] for search in corner_searches)
-    assert starts[("inner", True)].pass_fail == sum(search[0] - search[1] for search in inner_searches)
+    assert starts[("inner", True)].pass_fail == sum(search[0] - search[1] for search in inner_searches) + 7 - 5
     assert tallies["other"] == bench.Tally(jobs=2, points=4, searches=1, transients=8 + 12, doublings=3)
     assert tallies["unseen"] == bench.Tally(jobs=1, points=2, searches=2, transients=18, doublings=3)
     assert tallies["unseen other"] == bench.Tally(jobs=1, points=2, searches=0, transients=4, doublings=0)
@@ -304,11 +313,18 @@ def test_a_garbled_search_record_fails(tmp_path, change, message):
         bench.search_costs(tmp_path)
 
 
-def test_a_kind_without_a_job_fails(tmp_path):
+@pytest.mark.parametrize("corner, name, kind", [
+    (CORNER, "setup.s0.kit.inner", "inner"), (AGED_CORNER, "setup.s0.corners", "aged"),
+])
+def test_a_kind_without_a_job_fails(tmp_path, corner, name, kind):
     sample_runs(tmp_path, MANY, FEW)
-    (tmp_path / CORNER / CELL / "setup.s0.kit.inner" / "result.json").unlink()
-    print("a run folder without inner searches fails")
-    with pytest.raises(BenchError, match="no point of inner"):
+    (tmp_path / corner / CELL / name / "result.json").unlink()
+    if kind == "inner":
+        (tmp_path / AGED_CORNER / CELL / "setup.s0.refined.inner" / "result.json").unlink()
+    else:
+        (tmp_path / AGED_CORNER / CELL / "setup.s0.kit.inner" / "result.json").unlink()
+    print(f"a run folder without {kind} searches fails")
+    with pytest.raises(BenchError, match=f"no point of {kind}"):
         bench.search_costs(tmp_path)
 
 

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from aver import characterise, grid, project, unseen
+from aver import characterise, grid, measure, project, unseen
 from aver.grid import probe_value
 from aver.kit import KitLibrary
 from aver.plan import Arc, Cell, TimingGroup
@@ -559,7 +559,8 @@ class Searcher:
     def find_states(self):
         self.asked.append("states")
 
-    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, first=None, pass_fail=None):
+    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, first=None, pass_fail=None,
+                      gaps=None):
         self.asked.append((arcs, warm, points))
         return {arc.name: {0: {point: SimpleNamespace(value=warm[arc.name][point]) for point in points[arc.name]}}
                 for arc in arcs}
@@ -1205,3 +1206,115 @@ def test_the_run_folder_of_a_cell_on_a_corner(tmp_path):
         tmp_path / "build" / "runs" / "unseen" / "tt_100C_1v80" / CELL)
     assert unseen.run_folder(tmp_path, "tt_025C_1v80", CELL, True, "change") == (
         tmp_path / "build" / "runs" / "change" / "plain" / "tt_025C_1v80" / CELL)
+
+
+# Other states' gaps above the first state
+
+def gap_record(path, own, other, grids=(KIT_GRID, KIT_GRID)):
+    """A study record of the setup table with the first state "parked" searched at the points
+    of own and the state "clocked" at those of other, {(i, j): value in ps}."""
+    def searches(values):
+        return {str(point): {"value": value * 1e-12, "pass_fail": (value - 5) * 1e-12} for point, value in values.items()}
+    summary = {"cell": CELL, "grids": {SETUP_NAME: [list(axis) for axis in grids]},
+               "constraints": {SETUP_NAME: {"(0, 0)": [1e-10, "parked", False]}},
+               "searches": {SETUP_NAME: {"parked": searches(own), "clocked": searches(other)}}}
+    path.with_suffix(".json").write_text(json.dumps({"cells": [summary]}))
+    return path
+
+
+FIRST = {(i, j): 100.0 + 10 * i + j for i in range(3) for j in range(3)}
+
+
+@pytest.mark.parametrize("near, far", [((0, 0), (2, 2)), ((2, 2), (0, 0))])
+def test_a_gap_comes_from_the_nearest_grid_point_of_the_state(tmp_path, near, far):
+    # The gate point (0.255, 0.255) ns lies half a step from (0, 0) on each axis, and the one at
+    # (1.0, 1.0) ns half a step from (2, 2)
+    library = gap_record(tmp_path / "written.lib", FIRST, {(0, 0): FIRST[(0, 0)] + 40, (2, 2): FIRST[(2, 2)] + 90})
+    arc, points = gate_setup([Named("parked"), Named("clocked")])
+    points = {arc.name: [(0, 0), (1, 1)]}
+    gaps = unseen.record_gaps(library, CELL, [arc], points, {arc.name: 0})
+    at, widths = gaps[arc.name][1]
+    print(f"gaps {at[(0, 0)] * 1e12:.2f} and {at[(1, 1)] * 1e12:.2f} ps, half-width {widths[(0, 0)] * 1e12:.2f} ps")
+    assert at[(0, 0)] == pytest.approx(40e-12, rel=1e-9) and at[(1, 1)] == pytest.approx(90e-12, rel=1e-9)
+    assert widths == {(0, 0): pytest.approx(25e-12, rel=1e-9), (1, 1): pytest.approx(25e-12, rel=1e-9)}
+    assert 0 not in gaps[arc.name]
+
+
+def test_a_gap_that_does_not_vary_keeps_the_floor(tmp_path):
+    library = gap_record(tmp_path / "written.lib", FIRST, {(1, 1): FIRST[(1, 1)] + 4, (2, 1): FIRST[(2, 1)] + 5})
+    arc, points = gate_setup([Named("parked"), Named("clocked")])
+    at, widths = unseen.record_gaps(library, CELL, [arc], points, {arc.name: 0})[arc.name][1]
+    print(f"gaps {sorted(round(value * 1e12, 2) for value in at.values())} ps spread by 1 ps")
+    assert set(widths.values()) == {measure.WARM_FLOOR}
+
+
+def test_nearest_picks_the_closer_point_in_both_orders():
+    grids = (KIT_GRID, KIT_GRID)
+    for order in ([(0, 1), (2, 1)], [(2, 1), (0, 1)]):
+        assert unseen.nearest((0.4, 0.5), order, grids) == (0, 1)
+        assert unseen.nearest((0.6, 0.5), order, grids) == (2, 1)
+    print("a point just past the middle of the second interval goes to its far end")
+    assert unseen.grid_position(1.0 + 1e-9, KIT_GRID) > 1.5
+    assert unseen.nearest((1.0 + 1e-6, 0.5), [(1, 1), (2, 1)], grids) == (2, 1)
+    assert unseen.nearest((1.0 - 1e-6, 0.5), [(1, 1), (2, 1)], grids) == (1, 1)
+
+
+def test_no_gap_without_a_record_or_a_search_of_the_state(tmp_path):
+    arc, points = gate_setup([Named("parked"), Named("clocked")])
+    assert unseen.record_gaps(tmp_path / "written.lib", CELL, [arc], points, {arc.name: 0}) == {}
+    library = gap_record(tmp_path / "written.lib", FIRST, {})
+    assert unseen.record_gaps(library, CELL, [arc], points, {arc.name: 0}) == {}
+
+
+@pytest.mark.parametrize("value, message", [("x", "can't be read"), (float("nan"), "not finite")])
+def test_a_garbled_gap_record_fails(tmp_path, value, message):
+    library = gap_record(tmp_path / "written.lib", FIRST, {(1, 1): 150.0})
+    saved = json.loads(library.with_suffix(".json").read_text())
+    saved["cells"][0]["searches"][SETUP_NAME]["clocked"]["(1, 1)"]["value"] = value
+    library.with_suffix(".json").write_text(json.dumps(saved))
+    arc, points = gate_setup([Named("parked"), Named("clocked")])
+    print(f"a gap record whose value is {value!r} fails")
+    with pytest.raises(UnseenError, match=message):
+        unseen.record_gaps(library, CELL, [arc], points, {arc.name: 0})
+
+
+class Worse(characterise.Characteriser):
+    """A characteriser whose first state finds 100 ps at every point and whose second state
+    fails there; it keeps the bracket that each search starts from."""
+
+    def __init__(self):
+        self.started = []
+        self.result = SimpleNamespace(checks={})
+
+    def constraint_job(self, arc, number, state, points, tag, warm=None, pass_fail=None, widths=None):
+        self.started.append((number, tag, warm, widths))
+        return SimpleNamespace(name=f"{number}.{tag}")
+
+    def sweep_job(self, arc, number, state, skews, tag):
+        return SimpleNamespace(name=f"{number}.{tag}")
+
+    def run(self, batch, label):
+        return {job.name: [] for job in batch}
+
+    def read_constraint_records(self, batch, records, searched):
+        for arc, number, points, _ in batch:
+            searched[arc.name][number].update({point: SimpleNamespace(value=100e-12, pass_fail=95e-12)
+                                               for point in points})
+
+
+def test_a_state_that_fails_starts_above_the_limit_by_its_gap(monkeypatch):
+    states = [Named("parked"), Named("clocked")]
+    for state in states:
+        state.criterion = "switch"
+    arc, points = gate_setup(states)
+    monkeypatch.setattr(measure, "read_sweep",
+                        lambda records, arc, skews, where: {point: [(skew[0], False)] for point, skew in skews.items()})
+    gaps = {arc.name: {1: ({(0, 0): 40e-12, (0, 1): -5e-12, (1, 1): 0.0},
+                           {(0, 0): 25e-12, (0, 1): 25e-12, (1, 1): 25e-12})}}
+    item = Worse()
+    item.corner_limits([arc], points=points, first={arc.name: 0}, gaps=gaps)
+    number, tag, warm, widths = item.started[-1]
+    print(f"the second state starts at {({point: round(value * 1e12, 2) for point, value in warm.items()})} ps")
+    assert (number, tag) == (1, "worse")
+    assert warm == {(0, 0): pytest.approx(140e-12), (0, 1): 100e-12, (1, 1): 100e-12}
+    assert widths == {(0, 0): 25e-12}
