@@ -17,7 +17,7 @@ def arguments():
                              "checks alone on the aged libraries of the CI sample, or of the study with --study; paths: the reset tree's timed paths on the "
                              "CI sample against ngspice; report: the reports of the last study; "
                              "stepcap: the constraint decks' step cap against a finer one, on dfrtp_1 at tt_025C_1v80; "
-                             "bench: dfrtp_1 at tt_025C_1v80 against its budget, and the in-deck bisection "
+                             "bench: dfrtp_1 at tt_025C_1v80 against its budget, and the in-deck search "
                              "against one deck per step")
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--study", action="store_true", help="check, change and direction: every built library, not only the CI sample")

@@ -1,4 +1,4 @@
-"""Benchmark: one cell at one corner against its budget, and the in-deck bisection
+"""Benchmark: one cell at one corner against its budget, and the in-deck search
 against a search that runs one deck per step"""
 
 import contextlib
@@ -83,7 +83,7 @@ def bisection(low, high, stop=measure.STOP, pf_stop=measure.PASS_FAIL_STOP, limi
     moved_high = False
     widths = [hi - lo]
     halve = False
-    while hi - lo > stop:
+    while hi - lo > stop * (1 + measure.ROUNDING):
         if nstep >= limit:
             raise BenchError("the search ends after the step limit short of its stop")
         skew = measure.narrowing_skew(lo, hi, margin_lo, margin_hi, moved_high, halve, stop)
@@ -110,7 +110,7 @@ def bisection(low, high, stop=measure.STOP, pf_stop=measure.PASS_FAIL_STOP, limi
         nstep += 1
         pf_lo, pf_hi = pass_fail_bracket(trials)
         width = 2 * width
-    while pf_hi - pf_lo > pf_stop:
+    while pf_hi - pf_lo > pf_stop * (1 + measure.ROUNDING):
         if nstep >= limit:
             raise BenchError("the pass-fail search ends after the step limit")
         yield from _step(trials, (pf_lo + pf_hi) / 2, nstep, dref)
@@ -421,7 +421,7 @@ def report(run, cell, corner, workers, loads, cell_run, plans, deck_found, step_
         f"| {cell} at {corner} | {cell_run.jobs} | {cell_run.transients} | {cell_run.core_seconds / 60:.1f} "
         f"| {BUDGET_SECONDS / 60:g} | {'yes' if budget_met else 'no'} | {cell_run.wall_seconds / 60:.1f} |",
         "",
-        "## In-deck bisection against one deck per step",
+        "## In-deck search against one deck per step",
         "",
         f"Each point is searched from its table's first switching parked state, with the start lines "
         f"that the characterisation found, in the cold bracket of {measure.COLD_LOW * 1e9:g} to "
@@ -429,8 +429,8 @@ def report(run, cell, corner, workers, loads, cell_run, plans, deck_found, step_
         f"then to the pass-fail limit at {measure.PASS_FAIL_STOP * 1e12:g} ps, in at most "
         f"{measure.STEP_LIMIT} steps, with the same trial script. The in-deck search is the project's "
         f"constraint deck, one ngspice job per point that loads the models once and runs the reference "
-        f"trial and every step in its `.control` loop. The per-step search bisects in Python and runs a "
-        f"new deck for every trial: the reference trial at {measure.REFERENCE_SKEW * 1e9:g} ns once per "
+        f"trial and every step in its `.control` loop. The per-step search takes each step in Python, by "
+        f"the same rule, and runs a new deck for every trial: the reference trial at {measure.REFERENCE_SKEW * 1e9:g} ns once per "
         f"point in a deck of its own, whose delay each step's deck is given, and one trial at one skew in "
         f"each step's deck. A run is one ngspice process; steps leave out the reference trial. The ratio "
         f"is the per-step search's core-seconds over the in-deck search's.",
@@ -518,6 +518,7 @@ CI_TIMES = Path("build") / "ci_times.tsv"
 CI_STAGES = ("tests", "sample", "check", "signoff")
 CI_CORES = 2
 CI_BUDGET_SECONDS = 45 * 60
+WORKER_MEMORY_BUDGET = 100 * 2 ** 20
 UNSEEN_BUDGET_SECONDS = 5 * 60
 UNSEEN = "unseen"
 # Transients a search up to its pushout limit, the reference trial included, and after it
@@ -570,9 +571,10 @@ class Searched:
     doublings: int
 
 
-def job_kind(runs, folder):
-    """The kind of search of a job folder under the run folder, or None for a job that
-    belongs to no library of the CI sample or its unseen points."""
+def sample_job(runs, folder):
+    """Where a job folder under the run folder belongs to the CI sample, whether it is one
+    of the gate's jobs and the name of its job, or None for a job that belongs to no
+    library of the CI sample or its unseen points."""
     parts = Path(folder).relative_to(runs).parts
     gate = parts[:1] == (UNSEEN,)
     parts = parts[1:] if gate else parts
@@ -581,12 +583,42 @@ def job_kind(runs, folder):
     corners = project.PLAIN if plain else project.SAMPLE
     if len(parts) != 3 or parts[0] not in corners or parts[1] not in corners[parts[0]]:
         return None
-    kind = TAGS.get(parts[2].rsplit(".", 1)[-1])
+    return gate, parts[0], parts[2]
+
+
+def job_kind(runs, folder):
+    """The kind of search of a job folder under the run folder, or None for a job that
+    belongs to no library of the CI sample or its unseen points."""
+    found = sample_job(runs, folder)
+    if found is None:
+        return None
+    gate, corner, name = found
+    kind = TAGS.get(name.rsplit(".", 1)[-1])
     if gate and kind is not None:
         return {"corner": "unseen", "other": "unseen other"}.get(kind)
-    if project.is_aged(parts[0]) and parts[2].split(".", 2)[-1] in AGED_TAGS:
+    if project.is_aged(corner) and name.split(".", 2)[-1] in AGED_TAGS:
         return "aged"
     return kind
+
+
+def peak_memory(runs):
+    """The largest peak resident memory in bytes of one ngspice run of the CI sample, and its job folder."""
+    runs = Path(runs)
+    largest = None
+    for path in sorted(runs.rglob("result.json")):
+        if sample_job(runs, path.parent) is None:
+            continue
+        try:
+            peak = json.loads(path.read_text())["peak_bytes"]
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+            raise BenchError(f"{path}: no peak memory: {error}") from None
+        if isinstance(peak, bool) or not isinstance(peak, int) or peak <= 0:
+            raise BenchError(f"{path}: {peak!r} is no peak memory in bytes")
+        if largest is None or peak > largest[0]:
+            largest = (peak, path.parent)
+    if largest is None:
+        raise BenchError(f"{runs} holds no job of the CI sample")
+    return largest
 
 
 def job_records(path):
@@ -775,6 +807,7 @@ def sample_report(root):
     """The CI sample's part of reports/bench.md, from its records in build/."""
     root = Path(root)
     tallies, starts = search_costs(root / "build" / "runs")
+    peak, peak_folder = peak_memory(root / "build" / "runs")
     costs = library_costs(root)
     times = read_ci_times(root / CI_TIMES)
     runs = sorted({cost.run for cost in costs})
@@ -868,6 +901,11 @@ def sample_report(root):
         f"{'within' if total <= CI_BUDGET_SECONDS else 'past'} it. The set-up before the first stage is left "
         f"out. On {CI_CORES} cores the sample's {minutes(characterisation + gate)} core-minutes need at least "
         f"{minutes((characterisation + gate) / CI_CORES)} minutes of its {minutes(times['sample'])}.",
+        "",
+        f"The largest ngspice run of the CI sample, {peak_folder.relative_to(root / 'build' / 'runs')}, "
+        f"peaked at {peak / 2 ** 20:.1f} MB of resident memory against a budget of "
+        f"{WORKER_MEMORY_BUDGET / 2 ** 20:g} MB a worker, which is {'within' if peak <= WORKER_MEMORY_BUDGET else 'past'} "
+        f"it. `spice.run` reads each run's peak from the `wait4` call that reaps it.",
         "",
     ]
     return "\n".join(lines)

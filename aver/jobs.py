@@ -109,12 +109,14 @@ def execute(job):
     if folder.exists():
         shutil.rmtree(folder)
     start = time.monotonic()
-    records = spice.run(folder, job.deck, job.scripts)
+    usage = {}
+    records = spice.run(folder, job.deck, job.scripts, usage)
     seconds = time.monotonic() - start
 
     # Write the result whole and last, so that a killed job never looks cached
     partial = folder / "result.json.partial"
-    partial.write_text(json.dumps({"key": job.key(), "records": records, "seconds": seconds}))
+    partial.write_text(json.dumps({"key": job.key(), "records": records, "seconds": seconds,
+                                   "peak_bytes": usage["peak_bytes"]}))
     os.replace(partial, folder / "result.json")
     return job.name, records, seconds, False
 

@@ -27,6 +27,10 @@ REFERENCE_SKEW = 5e-9
 STOP = 0.2e-12
 PASS_FAIL_STOP = 2e-12
 STEP_LIMIT = 40
+# Take a bracket within a billionth of its stop as closed. A warm pass-fail bracket whose ends lie
+# half the stop either side of a centre came out a rounding wider than the stop in one search in
+# ten of the CI sample, and each such search took a trial more.
+ROUNDING = 1e-9
 # Relative precision of the numbers on a search's result line
 RESULT_PRECISION = 1e-5
 # Start a warm bracket no narrower than 3 ps: a 6 ps bracket halves to the stop in five steps,
@@ -432,6 +436,7 @@ def constraint_deck(setting, arc, state, nodes, points, warm=None, trial=None, c
         f"let limit = {STEP_LIMIT}",
         f"let reference_skew = {spice.number(REFERENCE_SKEW)}",
         f"let pf_width = {spice.number(PASS_FAIL_WARM_WIDTH)}",
+        f"let rounding = {spice.number(ROUNDING)}",
         f"let lean = {spice.number(LEAN)}",
         f"let edge = {spice.number(EDGE)}",
         f"let guard = {spice.number(GUARD)}",
@@ -496,7 +501,7 @@ def judge_search(result, trials, where, stop=STOP, limit=STEP_LIMIT, shared=None
         raise MeasureError(f"{where}: {doublings} doublings in {steps} steps")
     low, high = result["lo"], result["hi"]
     at_floor = bool(result["at_floor"])
-    if not at_floor and high - low > stop * (1 + 1e-9):
+    if not at_floor and high - low > stop * (1 + ROUNDING):
         raise MeasureError(f"{where}: bracket {high - low:.3e} s is wider than the stop")
     passing = [trial["skew"] for trial in counted if trial["push_ok"]]
     failing = [trial["skew"] for trial in counted if not trial["push_ok"]]

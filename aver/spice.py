@@ -109,8 +109,9 @@ def _fold(terms, sign):
     return result
 
 
-def run(folder, deck, scripts=None):
-    """Write a deck and its command scripts into a run folder and run ngspice there."""
+def run(folder, deck, scripts=None, usage=None):
+    """Write a deck and its command scripts into a run folder and run ngspice there. usage,
+    a dict where given, takes the run's peak resident memory in bytes as "peak_bytes"."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in (scripts or {}).items():
@@ -124,11 +125,15 @@ def run(folder, deck, scripts=None):
                                    stderr=subprocess.STDOUT, env=environment)
         with _RUNNING_LOCK:
             _RUNNING.add(process)
+        # Reap the run with wait4, which gives its own peak resident memory in KiB
         try:
-            returncode = process.wait()
+            _, status, rusage = os.wait4(process.pid, 0)
+            process.returncode = returncode = os.waitstatus_to_exitcode(status)
         finally:
             with _RUNNING_LOCK:
                 _RUNNING.discard(process)
+    if usage is not None:
+        usage["peak_bytes"] = rusage.ru_maxrss * 1024
     text = log_path.read_text(errors="replace")
     problems = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if returncode != 0:

@@ -200,8 +200,8 @@ falling and of recovery every time it runs.
 Constraint searches
 -------------------
 
-A constraint is searched by bisection inside an ngspice ``.control`` loop, with the models loaded
-once per job. Each trial applies both criteria to one transient.
+A constraint is searched inside an ngspice ``.control`` loop, with the models loaded once per
+job. Each trial applies both criteria to one transient.
 
 ============  =============================================================================
 Criterion     A trial passes when
@@ -221,10 +221,21 @@ A pushout trial must settle too. Without that, a short reset pulse from CLK = 1 
 time and lets it fall back would pass, and the search would write a width that does not reset
 the cell.
 
-The search first takes the reference trial, then brackets the limit and bisects to the pushout
-limit until the bracket is 0.2 ps wide. It then bisects to the pass-fail limit at 2 ps, inside
+The search first takes the reference trial, then brackets the limit and narrows the bracket to
+the pushout limit until it is 0.2 ps wide. It then bisects to the pass-fail limit at 2 ps, inside
 the part of its own trials that fail the pushout criterion. The written value is the pushout
 limit, and it must lie on the passing side of the pass-fail limit.
+
+Each trial that settles gives a margin, the natural log of its excess over the allowance. The
+excess is the delay less the reference delay, against 10 % of the reference delay, or the glitch,
+against 10 % of the swing. Near the limit the excess grows about exponentially as the skew
+shrinks, so the margin runs close to a straight line in the skew. The search aims each trial
+where the line between the margins of the bracket's two ends crosses zero, then moves it 0.3 of
+the stop, 0.06 ps, past that point toward the end that moved less recently. The next trial then
+tends to move that end, and the bracket closes from both sides. A trial stays at least 5 % of the
+bracket inside its ends. The search halves the bracket instead where an end has no margin, as at
+a trial that does not settle or a pulse width whose delay does not grow before it fails, and where
+the last two trials left the bracket wider than 0.7 of its width before them.
 
 The reference delay depends on the load and on the slew of the pin whose edge launches the
 reference transition, and not on the other pin's, whose edge lies 5 ns away. That pin is the one
@@ -235,17 +246,19 @@ of a refined table takes one reference trial rather than one a point. The other 
 at a limit share their references in the same way. A pulse width's reference is a pulse at the
 point's own slew, so each of its points takes its own.
 
-Where earlier searches of the table give an estimate, the pass-fail search starts warm. Its
-centre lies the estimated offset below the pushout limit that the search has just found, and
-its first bracket reaches 1 ps, half the pass-fail stop, either side of it, so a centre closer
-than that ends the search in two trials. An end that does not hold doubles its distance until
-it does. The offset is interpolated rather than the pass-fail limit itself, because it varies far
+Where earlier searches of the table give an estimate, the pass-fail search starts warm. Its centre
+lies the estimated offset below the pushout limit that the search has just found, and its first
+bracket reaches 1 ps, half the pass-fail stop, either side of it, so a centre closer than that ends
+the search in two trials. A bracket within a billionth of its stop counts as closed, because one
+built from a centre and a half-width can come out a rounding wider. Where both of those trials
+settle, the search steps down from the lower one by a whole stop, doubling the step until a trial
+fails. Where the upper one fails, it climbs from there by 2 ps, then 4 ps and so on, until a trial
+settles. The offset is interpolated rather than the pass-fail limit itself, because it varies far
 less over a table. In the CI sample of commit f2cc147, at the points that the refined grids add,
-the interpolated offset missed by 0.5 ps at the median and the interpolated pass-fail limit by
-7 ps. A search fails if it takes
-more than 40 steps, or if its bracket does not hold. Each search records its steps to the
-pushout limit and how often its warm bracket doubled, and ``make bench`` counts both by kind of
-search.
+the interpolated offset missed by 0.5 ps at the median and the interpolated pass-fail limit by 7
+ps. A search fails if it takes more than 40 steps, or if its bracket does not hold. Each search
+records its steps to the pushout limit and how often its warm bracket doubled, and ``make bench``
+counts both by kind of search.
 
 ================  ===========================================================================
 Bracket           Use
@@ -259,9 +272,15 @@ Warm              A half-width either side of a centre, doubled until both ends 
                   refined grid adds, searched next, the centre interpolates over every kit
                   point, and its expected miss is half its distance from the corners'
                   estimate. Both rules come from the medians of those misses in the sample
-                  libraries committed at d91c4ed, 46 ps and a ratio of 0.50. The parked twin's limit for a clocked state, the first state's
-                  limit for a state that fails there, and the library's value at a gate
-                  point take the 3 ps floor
+                  libraries committed at d91c4ed, 46 ps and a ratio of 0.50. The parked
+                  twin's limit for a clocked state, the first state's limit for a state
+                  that fails there, and the library's value at a gate point take the
+                  3 ps floor
+Gap               A state that fails at the first state's limit starts above it by its gap
+                  in a study record, the record of the library under test at the gate and
+                  the base corner's record at an aged corner's table corners. The gap is
+                  the one at the nearest grid point where the record searched both states,
+                  and the half-width is half the spread of those gaps, at least 3 ps
 Ramp floor        A pulse width starts at the full driver ramp (slew / 0.6 between the 50 %
                   points); where the cell works there, that width is written as the floor
 ================  ===========================================================================

@@ -246,9 +246,10 @@ def shared_records(transients, pushout, doublings, warm):
                 "warm": warm, "shared_reference": 1}])
 
 
-def job(folder, records, seconds=1.0):
+def job(folder, records, seconds=1.0, peak=40 * 2 ** 20):
     folder.mkdir(parents=True)
-    (folder / "result.json").write_text(json.dumps({"key": "made up", "records": records, "seconds": seconds}))
+    (folder / "result.json").write_text(json.dumps({"key": "made up", "records": records, "seconds": seconds,
+                                                    "peak_bytes": peak}))
 
 
 def sample_runs(runs, corner_searches, inner_searches):
@@ -385,6 +386,38 @@ def test_the_ci_budget_from_the_sample_records(tmp_path):
     assert "| not run, since the study left the library out |" in text
     assert "| CI | the longer of tests and sample, then check and signoff | 30.0 |" in text
     assert "within it" in text
+    assert "peaked at 40.0 MB of resident memory against a budget of 100 MB a worker, which is within it" in text
+
+
+MB = 2 ** 20
+
+
+@pytest.mark.parametrize("peaks", [(30 * MB, 100 * MB + 1), (100 * MB + 1, 30 * MB)])
+def test_the_largest_run_of_the_sample_sets_the_peak(tmp_path, peaks):
+    sample_runs(tmp_path, MANY, FEW)
+    cell = tmp_path / CORNER / CELL
+    for name, peak in zip(("first", "second"), peaks):
+        job(cell / f"setup.s0.{name}", [], peak=peak)
+    job(tmp_path / "refine" / CORNER / CELL / "round_2" / "larger", [], peak=500 * MB)
+    peak, folder = bench.peak_memory(tmp_path)
+    print(f"peaks {[value / MB for value in peaks]} MB: the largest is {peak / MB:.6f} MB in {folder.name}")
+    assert peak == 100 * MB + 1 and folder.name == f"setup.s0.{('first', 'second')[peaks.index(peak)]}"
+
+
+@pytest.mark.parametrize("peak, message", [(None, "no peak memory"), (0, "no peak memory in bytes"),
+                                           (1.5, "no peak memory in bytes"), (True, "no peak memory in bytes")])
+def test_a_missing_or_garbled_peak_fails(tmp_path, peak, message):
+    sample_runs(tmp_path, MANY, FEW)
+    path = tmp_path / CORNER / CELL / "setup.s0.corners" / "result.json"
+    saved = json.loads(path.read_text())
+    if peak is None:
+        del saved["peak_bytes"]
+    else:
+        saved["peak_bytes"] = peak
+    path.write_text(json.dumps(saved))
+    print(f"a job whose peak memory is {peak!r} fails")
+    with pytest.raises(BenchError, match=message):
+        bench.peak_memory(tmp_path)
 
 
 @pytest.mark.parametrize("missing, message", [("record", "is missing"), ("gate", "holds no job"),

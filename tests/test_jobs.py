@@ -42,6 +42,34 @@ def test_a_job_runs_and_is_cached(tmp_path):
     assert records[0]["half"] == pytest.approx(1.35)
 
 
+# A deck that holds a vector of 4 million doubles, 32 MB, besides ngspice's own memory, and then
+# waits a second, so that another process can read its peak while it runs
+LARGE = GOOD.replace("let half = v(b)", "let large = vector(4000000)\nshell sleep 1\nlet half = v(b)")
+
+
+def test_the_peak_memory_of_a_run_agrees_with_the_kernel_s_own_count(tmp_path):
+    job = jobs.Job("large", tmp_path / "large", LARGE)
+    jobs.execute(job)
+    peak = json.loads((tmp_path / "large" / "result.json").read_text())["peak_bytes"]
+
+    # Read the high-water mark of a second run from /proc while it runs
+    process = subprocess.Popen(["ngspice", "-n", "-b", "deck.sp"], cwd=tmp_path / "large", stdout=subprocess.DEVNULL,
+                               stderr=subprocess.DEVNULL)
+    second = 0
+    while process.poll() is None:
+        try:
+            status = Path(f"/proc/{process.pid}/status").read_text()
+        except OSError:
+            break
+        for line in status.splitlines():
+            if line.startswith("VmHWM:"):
+                second = max(second, int(line.split()[1]) * 1024)
+        time.sleep(0.05)
+    print(f"peak {peak / 2 ** 20:.1f} MB from wait4, {second / 2 ** 20:.1f} MB read from /proc during a second run")
+    assert peak > 32 * 2 ** 20
+    assert abs(peak - second) <= 0.1 * second
+
+
 def test_a_job_takes_a_shared_folder_result_without_writing_there(tmp_path):
     print("another run's folder holds the same job")
     jobs.execute(jobs.Job("divider", tmp_path / "other" / "divider", GOOD))

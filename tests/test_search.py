@@ -259,7 +259,10 @@ def test_a_close_pass_fail_offset_saves_steps(tmp_path):
     assert 0 <= found.pass_fail <= measure.PASS_FAIL_STOP
 
 
-@pytest.mark.parametrize("miss, steps", [(0.9e-12, 2), (-0.9e-12, 2), (1.1e-12, 3), (-1.1e-12, 3)])
+# A centre 1.1 ps above the limit passes on both sides, and the trial a stop below the lower side fails.
+# One 1.1 ps below it fails at its upper side, and the climb of 2 ps from there passes, which closes a
+# bracket of the stop.
+@pytest.mark.parametrize("miss, steps", [(0.9e-12, 2), (-0.9e-12, 2), (1.1e-12, 3), (-1.1e-12, 2)])
 def test_a_pass_fail_centre_within_half_the_stop_takes_two_trials(tmp_path, miss, steps):
     # Every pushout trial of these searches lies above 130 ps, so the trials below it are the pass-fail search's
     plain = search(tmp_path / "plain", 150e-12, 100e-12, warm={(1, 1): 140e-12})
