@@ -521,11 +521,13 @@ CI_BUDGET_SECONDS = 45 * 60
 WORKER_MEMORY_BUDGET = 100 * 2 ** 20
 UNSEEN_BUDGET_SECONDS = 5 * 60
 UNSEEN = "unseen"
-# Transients a search up to its pushout limit, the reference trial included, and after it
+# Transients a search up to its pushout limit, the reference trial included, and after it. The
+# architecture's budgets set 2 for the pass-fail limit after a warm search; a cold one keeps 4.
 WARM_BUDGET = 8
 COLD_BUDGET = 18
 AGED_BUDGET = 12
 PASS_FAIL_BUDGET = 2
+COLD_PASS_FAIL_BUDGET = 4
 # The kind of search of each tag that ends a job's name
 TAGS = {"corners": "corner", "inner": "inner", "check": "other", "worse": "other"}
 # The tags of an aged corner's searches at the kit's points, which start 50 ps either side of the fresh value
@@ -839,7 +841,7 @@ def sample_report(root):
         f"included, and {PASS_FAIL_BUDGET} more for its pass-fail limit, on average over its kind. A search at "
         f"the kit's points of an aged corner, from {characterise.AGED_HALF_WIDTH * 1e12:g} ps either side of the "
         f"fresh value, may take {AGED_BUDGET} and {PASS_FAIL_BUDGET}, and a cold search {COLD_BUDGET} and "
-        f"{PASS_FAIL_BUDGET}.",
+        f"{COLD_PASS_FAIL_BUDGET}.",
         "",
         "| Kind | Bracket | Searches | Transients a search to the pushout limit | Pass-fail transients "
         "a search | Doublings a search | Within budget |",
@@ -852,7 +854,7 @@ def sample_report(root):
                 continue
             pushout = start.pushout / start.searches
             pass_fail = start.pass_fail / start.searches
-            met = pushout <= budget(kind, warm) and pass_fail <= PASS_FAIL_BUDGET
+            met = pushout <= budget(kind, warm) and pass_fail <= (PASS_FAIL_BUDGET if warm else COLD_PASS_FAIL_BUDGET)
             lines.append(f"| {label} | {'warm' if warm else 'cold'} | {start.searches} | {pushout:.1f} "
                          f"| {pass_fail:.1f} | {start.doublings / start.searches:.2f} | {within(met)} |")
 

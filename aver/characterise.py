@@ -151,6 +151,15 @@ def first_states(arcs, chosen=None):
             for arc in arcs}
 
 
+def state_offsets(offsets, arc, number, points):
+    """A state's pass-fail offsets at points from offsets, {arc name: {state number: {point:
+    offset}}}, or None where it lacks one of them."""
+    own = (offsets or {}).get(arc.name, {}).get(number, {})
+    if not all(point in own for point in points):
+        return None
+    return {point: own[point] for point in points}
+
+
 def kit_lines(arc, kit_grid):
     """The rows and columns of an arc's grid that hold the kit's own values."""
     kit_1, kit_2 = kit_grid
@@ -456,9 +465,11 @@ class Characteriser:
             shift=shift,
         )
         # Set by the study for an aged corner: {arc name: Table in seconds} of its base corner, and
-        # the gaps of its other states above the first at the table corners, as corner_limits takes them
+        # from the base corner's record the gaps of its other states above the first at the table
+        # corners and every state's pass-fail offsets at the kit's points, as corner_limits takes them
         self.fresh = None
         self.gaps = None
+        self.offsets = None
         self.result = CellResult(kit_cell.name, corner.name, left_out=tuple(sorted(self.left_out)))
         self.nodes = {}
         self.folders = []
@@ -590,7 +601,7 @@ class Characteriser:
         return self.job(f"{arc.name}.s{number}.{tag}", deck, scripts)
 
     def corner_limits(self, arcs, everywhere=False, warm=None, points=None, widths=None, first=None,
-                      pass_fail=None, gaps=None):
+                      pass_fail=None, gaps=None, offsets=None):
         """Each state's limit at the corners of each table, where it needs more than the first.
 
         One parked state is searched at the corners, or the state that first, {arc name:
@@ -604,8 +615,11 @@ class Characteriser:
         brackets that far below the pushout limit. A state that fails the first state's
         limit is searched around that limit, at the floor half-width, or where gaps,
         {arc name: {state number: ({point: gap}, {point: half-width})}}, gives a gap above
-        it, around the limit plus the gap with its half-width. Returns {arc name: {state
-        number: {point: Search}}}.
+        it, around the limit plus the gap with its half-width. offsets, {arc name: {state
+        number: {point: offset}}}, centres the pass-fail brackets of a state's searches
+        where pass_fail gives none; a state that fails the first state's limit without one
+        takes the first state's offset there. Returns {arc name: {state number: {point:
+        Search}}}.
         """
         def corners(arc):
             if points is not None and arc.name in points:
@@ -618,10 +632,10 @@ class Characteriser:
         batch = []
         for arc in arcs:
             number = first[arc.name]
+            own = (pass_fail or {}).get(arc.name) or state_offsets(offsets, arc, number, corners(arc))
             batch.append((arc, number, corners(arc),
                           self.constraint_job(arc, number, arc.states[number], corners(arc), "corners",
-                                              (warm or {}).get(arc.name), (pass_fail or {}).get(arc.name),
-                                              (widths or {}).get(arc.name))))
+                                              (warm or {}).get(arc.name), own, (widths or {}).get(arc.name))))
         self.read_constraint_batch(batch, "constraints at the corners of each table", searched)
 
         checks = []
@@ -643,6 +657,7 @@ class Characteriser:
                 warm = {point: skews[point][0] for point in failing}
                 pass_fail = {point: searched[arc.name][first[arc.name]][point].value
                              - searched[arc.name][first[arc.name]][point].pass_fail for point in failing}
+                pass_fail |= state_offsets(offsets, arc, number, failing) or {}
                 widths = {}
                 above, half_widths = (gaps or {}).get(arc.name, {}).get(number, ({}, {}))
                 for point in failing:
@@ -672,12 +687,14 @@ class Characteriser:
         every other point, a bend included, start at the floor around the fresh value
         plus the ageing change that its limits at the kit's points give. A state that
         fails the first state's limit at a corner starts that far above it that its gap in
-        the fresh base corner's record gives. The clocked twins keep their rule.
+        the fresh base corner's record gives, and the pass-fail searches at the kit's
+        points start from the offsets of that record. The clocked twins keep their rule.
         """
         arcs = [arc for arc in self.arcs if arc.kind != "delay"]
         aged = self.fresh is not None
         fresh_warm, fresh_widths = self.fresh_brackets(arcs)
-        searched = self.corner_limits(arcs, warm=fresh_warm, widths=fresh_widths, gaps=self.gaps)
+        searched = self.corner_limits(arcs, warm=fresh_warm, widths=fresh_widths, gaps=self.gaps,
+                                      offsets=self.offsets)
 
         # Search the inner points on the kit's grid, and the bends
         batch = []
@@ -706,7 +723,8 @@ class Characteriser:
                 warm = widths = pass_fail = None
                 if arc.index_2:
                     merged, merged_pass_fail = corner_largest(arc, searched[arc.name])
-                    pass_fail = corner_estimate(arc, pass_fail_offsets(merged, merged_pass_fail), on_kit)
+                    pass_fail = (state_offsets(self.offsets, arc, number, on_kit)
+                                 or corner_estimate(arc, pass_fail_offsets(merged, merged_pass_fail), on_kit))
                 if aged:
                     warm, widths = fresh_warm[arc.name], fresh_widths[arc.name]
                 elif arc.index_2:

@@ -238,13 +238,18 @@ def base_grids(grids, base, cell):
 
 
 def start_from_base(root, corner_name, item):
-    """Give an aged corner's characteriser its base corner's tables and the gaps of its other
-    states above the first at the table corners, from the base corner's study record."""
+    """Give an aged corner's characteriser its base corner's tables, the gaps of its other
+    states above the first at the table corners and every state's pass-fail offsets at
+    the kit's points, from the base corner's study record."""
     base = project.base_corner(corner_name)
     item.fresh = fresh_record(root, base, item.kit_cell.name)
     arcs = [arc for arc in item.arcs if arc.kind != "delay"]
-    item.gaps = unseen.record_gaps(project.library_path(root, base), item.kit_cell.name, arcs,
-                                   {arc.name: arc.corners() for arc in arcs}, characterise.first_states(arcs))
+    library = project.library_path(root, base)
+    item.gaps = unseen.record_gaps(library, item.kit_cell.name, arcs, {arc.name: arc.corners() for arc in arcs},
+                                   characterise.first_states(arcs))
+    item.offsets = unseen.record_offsets(library, item.kit_cell.name, arcs,
+                                         {arc.name: characterise.kit_points(arc, item.kit_grids[arc.name])
+                                          for arc in arcs})
 
 
 def fresh_record(root, base, cell):

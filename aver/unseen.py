@@ -383,7 +383,8 @@ def search_slews(item, slews, library=None):
     cold. The first state is the one that holds most of the table in the library's study
     record, and its pass-fail bracket starts from the offset that its searches there
     interpolate. A state that fails at the first state's limit starts its search that
-    far above it that the record's gap between the two states gives. Returns ([(arc, {point: (value in s, state label)})], time unit in s),
+    far above it that the record's gap between the two states gives, and its pass-fail
+    bracket from its own offset in the record. Returns ([(arc, {point: (value in s, state label)})], time unit in s),
     with each arc on the distinct slews of its points and each point the largest
     requirement over every state and history.
     """
@@ -403,13 +404,15 @@ def search_slews(item, slews, library=None):
         arcs.append(arc)
 
     # Search every state and history
-    warm = first = pass_fail = gaps = None
+    warm = first = pass_fail = gaps = offsets = None
     if library:
         warm = library_values(library, item.kit_cell.name, arcs, points)
         first, pass_fail = record_starts(library, item.kit_cell.name, arcs, points)
         gaps = record_gaps(library, item.kit_cell.name, arcs, points, first)
+        offsets = record_offsets(library, item.kit_cell.name, arcs, points)
     item.find_states()
-    searched = item.corner_limits(arcs, warm=warm, points=points, first=first, pass_fail=pass_fail, gaps=gaps)
+    searched = item.corner_limits(arcs, warm=warm, points=points, first=first, pass_fail=pass_fail, gaps=gaps,
+                                  offsets=offsets)
 
     # Take the largest requirement
     found = []
@@ -493,12 +496,12 @@ def record_gaps(library, cell, arcs, points, first):
         searches = summary.get("searches", {}).get(arc.name, {})
         labels = [state.label() for state in arc.states]
         number = first.get(arc.name, 0)
-        base = read_values(searches.get(labels[number], {}), arc.name, labels[number])
+        base = read_searches(searches.get(labels[number], {}), arc.name, labels[number])
         if not grids or not base:
             continue
         for other, label in enumerate(labels):
-            own = read_values(searches.get(label, {}), arc.name, label) if other != number else {}
-            gaps = {point: own[point] - base[point] for point in own if point in base}
+            own = read_searches(searches.get(label, {}), arc.name, label) if other != number else {}
+            gaps = {point: own[point][0] - base[point][0] for point in own if point in base}
             if not gaps:
                 continue
             spread = max(gaps.values()) - min(gaps.values())
@@ -509,18 +512,44 @@ def record_gaps(library, cell, arcs, points, first):
     return found
 
 
-def read_values(searches, name, label):
-    """{point: pushout limit in s} of one state's searches in a study record."""
-    values = {}
+def record_offsets(library, cell, arcs, points):
+    """The offset of each state's pass-fail limit below its pushout limit at the points of
+    arcs, {arc name: [point]}, from the study record beside library: at each point, the
+    offset at the nearest grid point at which the record searched the state. Returns {arc
+    name: {state number: {point: offset in s}}}; a state that the record did not search, or
+    an arc or a library without a record, gets none."""
+    summary = study_summary(library, cell)
+    if summary is None:
+        return {}
+    found = {}
+    for arc in arcs:
+        grids = summary.get("grids", {}).get(arc.name)
+        searches = summary.get("searches", {}).get(arc.name, {})
+        if not grids:
+            continue
+        for number, state in enumerate(arc.states):
+            own = read_searches(searches.get(state.label(), {}), arc.name, state.label())
+            if not own:
+                continue
+            offsets = {point: value - pass_fail for point, (value, pass_fail) in own.items()}
+            found.setdefault(arc.name, {})[number] = {
+                point: offsets[nearest(characterise.slews_of(arc, point), sorted(offsets), grids)]
+                for point in points[arc.name]}
+    return found
+
+
+def read_searches(searches, name, label):
+    """{point: (pushout limit, pass-fail limit) in s} of one state's searches in a study record."""
+    found = {}
     for key, search in searches.items():
         try:
             point = ast.literal_eval(key)
-            values[point] = float(search["value"])
+            found[point] = (float(search["value"]), float(search["pass_fail"]))
         except (ValueError, SyntaxError, KeyError, TypeError) as error:
             raise UnseenError(f"{name} from {label}: the search at {key} can't be read: {error}") from error
-        if not math.isfinite(values[point]):
+        if not all(math.isfinite(value) for value in found[point]):
             raise UnseenError(f"{name} from {label}: the search at {key} is not finite")
-    return values
+    return found
 
 
 def grid_position(slew, index):

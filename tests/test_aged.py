@@ -118,13 +118,18 @@ def test_an_aged_corner_starts_its_other_states_from_the_gaps_of_its_base(charac
     try:
         study.start_from_base(tmp_path, AGED, characteriser)
         gaps, widths = characteriser.gaps[arc.name][other]
+        offsets = characteriser.offsets[arc.name]
     finally:
-        characteriser.fresh = characteriser.gaps = None
+        characteriser.fresh = characteriser.gaps = characteriser.offsets = None
     print(f"  gaps of {labels[other]} at the corners: {[round(gaps[point] / PS, 3) for point in corners]} ps")
     assert gaps == {point: pytest.approx(above[point] - own[point], rel=1e-9) for point in corners}
     spread = max(above[point] - own[point] for point in corners) - min(above[point] - own[point] for point in corners)
     assert all(width == pytest.approx(measure.half_width(spread), rel=1e-9) for width in widths.values())
     assert spread == pytest.approx(21 * PS, rel=1e-9)
+    print("  both states take their pass-fail offsets at each of the kit's points from the base record")
+    assert set(offsets) == {first, other}
+    kit = characterise.kit_points(arc, characteriser.kit_grids[arc.name])
+    assert set(offsets[first]) == set(kit) and all(value == pytest.approx(5 * PS) for value in offsets[first].values())
 
 
 def fresh_on_grid(arc):
@@ -303,7 +308,7 @@ class Recorded(characterise.Characteriser):
         self.law = law
         self.started = []
 
-    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, widths=None, gaps=None):
+    def corner_limits(self, arcs, everywhere=False, warm=None, points=None, widths=None, gaps=None, offsets=None):
         searched = {arc.name: {number: {} for number in range(len(arc.states))} for arc in arcs}
         for arc in arcs:
             first = next((n for n, state in enumerate(arc.states) if state.criterion == "switch"), 0)

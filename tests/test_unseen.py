@@ -560,7 +560,7 @@ class Searcher:
         self.asked.append("states")
 
     def corner_limits(self, arcs, everywhere=False, warm=None, points=None, first=None, pass_fail=None,
-                      gaps=None):
+                      gaps=None, offsets=None):
         self.asked.append((arcs, warm, points))
         return {arc.name: {0: {point: SimpleNamespace(value=warm[arc.name][point]) for point in points[arc.name]}}
                 for arc in arcs}
@@ -1284,10 +1284,12 @@ class Worse(characterise.Characteriser):
 
     def __init__(self):
         self.started = []
+        self.pass_fail = []
         self.result = SimpleNamespace(checks={})
 
     def constraint_job(self, arc, number, state, points, tag, warm=None, pass_fail=None, widths=None):
         self.started.append((number, tag, warm, widths))
+        self.pass_fail.append(pass_fail)
         return SimpleNamespace(name=f"{number}.{tag}")
 
     def sweep_job(self, arc, number, state, skews, tag):
@@ -1318,3 +1320,49 @@ def test_a_state_that_fails_starts_above_the_limit_by_its_gap(monkeypatch):
     assert (number, tag) == (1, "worse")
     assert warm == {(0, 0): pytest.approx(140e-12), (0, 1): 100e-12, (1, 1): 100e-12}
     assert widths == {(0, 0): 25e-12}
+    print("without offsets of its own, the second state takes the first state's pass-fail offsets")
+    assert item.pass_fail == [None, {point: pytest.approx(5e-12) for point in points[arc.name]}]
+
+
+def test_each_state_takes_its_own_pass_fail_offsets(monkeypatch):
+    states = [Named("parked"), Named("clocked")]
+    for state in states:
+        state.criterion = "switch"
+    arc, points = gate_setup(states)
+    monkeypatch.setattr(measure, "read_sweep",
+                        lambda records, arc, skews, where: {point: [(skew[0], False)] for point, skew in skews.items()})
+    first = {point: 3e-12 + k * 1e-12 for k, point in enumerate(points[arc.name])}
+    second = {point: 20e-12 + k * 1e-12 for k, point in enumerate(points[arc.name])}
+    item = Worse()
+    item.corner_limits([arc], points=points, first={arc.name: 0}, offsets={arc.name: {0: first, 1: second}})
+    print(f"offsets {item.pass_fail}")
+    assert item.pass_fail == [first, second]
+    print("a pass-fail estimate that the caller gives comes before the record's")
+    item = Worse()
+    given = {point: 7e-12 for point in points[arc.name]}
+    item.corner_limits([arc], points=points, first={arc.name: 0}, pass_fail={arc.name: given},
+                       offsets={arc.name: {0: first, 1: second}})
+    assert item.pass_fail == [given, second]
+
+
+def test_a_state_takes_the_offset_of_its_nearest_searched_point(tmp_path):
+    own = {(i, j): 100.0 + 10 * i + j for i in range(3) for j in range(3)}
+    library = gap_record(tmp_path / "written.lib", own, {(0, 2): 160.0, (2, 0): 170.0})
+    saved = json.loads(library.with_suffix(".json").read_text())
+    saved["cells"][0]["searches"][SETUP_NAME]["clocked"]["(2, 0)"]["pass_fail"] = 150e-12
+    library.with_suffix(".json").write_text(json.dumps(saved))
+    arc, _ = gate_setup([Named("parked"), Named("clocked")])
+    points = {arc.name: [(0, 1), (1, 0)]}
+    offsets = unseen.record_offsets(library, CELL, [arc], points)
+    print(f"offsets of the second state {offsets[arc.name][1]}")
+    assert offsets[arc.name][0] == {(0, 1): pytest.approx(5e-12), (1, 0): pytest.approx(5e-12)}
+    assert offsets[arc.name][1] == {(0, 1): pytest.approx(5e-12), (1, 0): pytest.approx(20e-12)}
+    print("a state that the record searched nowhere gets no offsets")
+    library = gap_record(tmp_path / "written.lib", own, {})
+    assert 1 not in unseen.record_offsets(library, CELL, [arc], points)[arc.name]
+    saved = json.loads(library.with_suffix(".json").read_text())
+    saved["cells"][0]["searches"][SETUP_NAME]["parked"]["(1, 1)"]["pass_fail"] = "x"
+    library.with_suffix(".json").write_text(json.dumps(saved))
+    print("a garbled pass-fail limit fails")
+    with pytest.raises(UnseenError, match="can't be read"):
+        unseen.record_offsets(library, CELL, [arc], points)
