@@ -23,6 +23,8 @@ MODEL_FILES = (
     "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__{process}.pm3.spice",
     "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice",
 )
+# Seconds between readings of a run's peak memory; a peak in its last such interval is missed
+PEAK_POLL = 0.1
 SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
 
 
@@ -109,9 +111,22 @@ def _fold(terms, sign):
     return result
 
 
+def high_water(pid):
+    """The peak resident memory in bytes of a running process, or 0 where it has ended."""
+    try:
+        status = Path(f"/proc/{pid}/status").read_text()
+    except OSError:
+        return 0
+    for line in status.splitlines():
+        if line.startswith("VmHWM:"):
+            return int(line.split()[1]) * 1024
+    return 0
+
+
 def run(folder, deck, scripts=None, usage=None):
     """Write a deck and its command scripts into a run folder and run ngspice there. usage,
-    a dict where given, takes the run's peak resident memory in bytes as "peak_bytes"."""
+    a dict where given, takes the run's peak resident memory in bytes as "peak_bytes",
+    read every PEAK_POLL seconds while it runs, or None for a run too short to read."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in (scripts or {}).items():
@@ -125,15 +140,21 @@ def run(folder, deck, scripts=None, usage=None):
                                    stderr=subprocess.STDOUT, env=environment)
         with _RUNNING_LOCK:
             _RUNNING.add(process)
-        # Reap the run with wait4, which gives its own peak resident memory in KiB
+        # Read the run's high-water mark of resident memory while it runs. The kernel's own count at
+        # reaping also holds the memory of this process, which the child shares until it starts ngspice.
+        peak = None
         try:
-            _, status, rusage = os.wait4(process.pid, 0)
-            process.returncode = returncode = os.waitstatus_to_exitcode(status)
+            while True:
+                try:
+                    returncode = process.wait(timeout=PEAK_POLL)
+                    break
+                except subprocess.TimeoutExpired:
+                    peak = max(peak or 0, high_water(process.pid))
         finally:
             with _RUNNING_LOCK:
                 _RUNNING.discard(process)
     if usage is not None:
-        usage["peak_bytes"] = rusage.ru_maxrss * 1024
+        usage["peak_bytes"] = peak or None
     text = log_path.read_text(errors="replace")
     problems = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if returncode != 0:

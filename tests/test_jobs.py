@@ -12,6 +12,8 @@ import pytest
 
 from aver import jobs, spice
 
+from conftest import CASES
+
 GOOD = """* a divider
 v1 a 0 1.8
 r1 a b 1k
@@ -42,32 +44,34 @@ def test_a_job_runs_and_is_cached(tmp_path):
     assert records[0]["half"] == pytest.approx(1.35)
 
 
-# A deck that holds a vector of 4 million doubles, 32 MB, besides ngspice's own memory, and then
-# waits a second, so that another process can read its peak while it runs
-LARGE = GOOD.replace("let half = v(b)", "let large = vector(4000000)\nshell sleep 1\nlet half = v(b)")
+# A deck that holds a vector of 4 million doubles, 32 MB, besides ngspice's own memory, waits half a
+# second so that its peak is read while it runs, and prints its own high-water mark at its end
+LARGE = GOOD.replace("let half = v(b)", "let large = vector(4000000)\nshell sleep 0.5\nshell sh own_peak.sh\n"
+                     "let half = v(b)")
 
 
-def test_the_peak_memory_of_a_run_agrees_with_the_kernel_s_own_count(tmp_path):
-    job = jobs.Job("large", tmp_path / "large", LARGE)
+def test_the_peak_memory_of_a_run_agrees_with_its_own_count(tmp_path):
+    # Hold 150 MB in this process, which a count taken when the run is reaped would add to the run's
+    held = bytearray(150 * 2 ** 20)
+    held[:: 4096] = b"x" * len(held[:: 4096])
+    job = jobs.Job("large", tmp_path / "large", LARGE, {"own_peak.sh": (CASES / "own_peak.sh").read_text()})
     jobs.execute(job)
     peak = json.loads((tmp_path / "large" / "result.json").read_text())["peak_bytes"]
-
-    # Read the high-water mark of a second run from /proc while it runs
-    process = subprocess.Popen(["ngspice", "-n", "-b", "deck.sp"], cwd=tmp_path / "large", stdout=subprocess.DEVNULL,
-                               stderr=subprocess.DEVNULL)
-    second = 0
-    while process.poll() is None:
-        try:
-            status = Path(f"/proc/{process.pid}/status").read_text()
-        except OSError:
-            break
-        for line in status.splitlines():
-            if line.startswith("VmHWM:"):
-                second = max(second, int(line.split()[1]) * 1024)
-        time.sleep(0.05)
-    print(f"peak {peak / 2 ** 20:.1f} MB from wait4, {second / 2 ** 20:.1f} MB read from /proc during a second run")
+    lines = [line for line in (tmp_path / "large" / "deck.log").read_text().splitlines() if line.startswith("VmHWM:")]
+    assert len(lines) == 1, lines
+    own = int(lines[0].split()[1]) * 1024
+    print(f"peak {peak / 2 ** 20:.1f} MB read while the run ran, {own / 2 ** 20:.1f} MB from the run itself, "
+          f"beside {len(held) / 2 ** 20:.0f} MB held here")
     assert peak > 32 * 2 ** 20
-    assert abs(peak - second) <= 0.1 * second
+    assert abs(peak - own) <= 0.05 * own
+
+
+def test_a_run_too_short_to_read_has_no_peak(tmp_path):
+    job = jobs.Job("divider", tmp_path / "divider", GOOD)
+    jobs.execute(job)
+    peak = json.loads((tmp_path / "divider" / "result.json").read_text())["peak_bytes"]
+    print(f"a divider's run, which ends within {spice.PEAK_POLL} s, records {peak}")
+    assert peak is None
 
 
 def test_a_job_takes_a_shared_folder_result_without_writing_there(tmp_path):

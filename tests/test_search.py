@@ -275,6 +275,26 @@ def test_a_pass_fail_centre_within_half_the_stop_takes_two_trials(tmp_path, miss
     assert len([trial for trial in found.trials if trial[0] < 130e-12]) == steps
 
 
+def test_a_warm_pass_fail_search_ignores_a_failing_trial_far_below(tmp_path):
+    # The pushout bracket starts at 90 and 210 ps, and its lower end does not settle, so the pass-fail
+    # bracket holds a failing trial at 90 ps before the pass-fail search starts. A centre at the limit
+    # must end in its two trials, 101 and 99 ps, rather than climb from 90 ps.
+    arc = setup_arc()
+    trial = spice.render((CASES / "analytic_trial").read_text(), push=spice.number(150e-12),
+                         pass_fail=spice.number(100e-12))
+    plain, _ = pushout_search(tmp_path / "plain", trial, 150e-12, width=60e-12)
+    deck, scripts = measure.constraint_deck(stand_in(), arc, STATE, "", [(1, 1)], warm={(1, 1): 150e-12},
+                                            trial=trial, widths={(1, 1): 60e-12},
+                                            pass_fail={(1, 1): plain.value - 100e-12})
+    records = spice.run(tmp_path / "warm", deck, scripts)
+    found = measure.read_searches(records, arc, STATE, [(1, 1)])[(1, 1)]
+    result = [record for record in records if record["record"] == "result"][0]
+    after = [skew for skew, _, _ in found.trials[int(result["pushout_steps"]):]]
+    print(f"  pass-fail trials at {', '.join(f'{skew * 1e12:.2f}' for skew in after)} ps")
+    assert len(after) == 2
+    assert 0 <= found.pass_fail - 100e-12 <= measure.PASS_FAIL_STOP
+
+
 def test_a_pass_fail_centre_far_below_climbs_by_doubling(tmp_path):
     found = search(tmp_path / "warm", 150e-12, 100e-12, warm={(1, 1): 140e-12}, pf_offset=70e-12)
     below = [trial[0] for trial in found.trials if trial[0] < 130e-12]
