@@ -10,10 +10,14 @@ from .kit import KitLibrary
 from .libwriter import write_library
 from .plan import plan_cell
 
-# Expected core seconds per transient and transients per search, from runs of the CI sample
+# Expected core seconds per transient and transients per search, from runs of the CI sample. The
+# searches and the other states' points are rounded up from the CI run of commit 654bd71, where a
+# cold search took 16.0, a warm one 7.9, and another state 4.7 at a table corner and 2.2 at an unseen point.
 SECONDS_PER_TRANSIENT = 0.3
-TRANSIENTS_PER_COLD_SEARCH = 20
-TRANSIENTS_PER_WARM_SEARCH = 15
+TRANSIENTS_PER_COLD_SEARCH = 16
+TRANSIENTS_PER_WARM_SEARCH = 9
+TRANSIENTS_PER_OTHER_STATE_CORNER = 5
+TRANSIENTS_PER_OTHER_STATE_POINT = 3
 TRANSIENTS_PER_BEND = 26
 
 
@@ -22,9 +26,8 @@ def estimate(characterisers, further=None):
 
     Each state of a delay arc takes one window probe. A constraint table is searched
     cold at its corners in one state and warm at its inner points in one state; every
-    other state and history costs two transients a corner, and one of them, such as
-    the clocked twin of the first state, fails there and is searched warm at each
-    corner. A pulse-width table adds one bend search and one searched point. The gate
+    other state and history costs a trial at each corner and at each gate point, with
+    the warm searches of those that fail there. A pulse-width table adds one bend search and one searched point. The gate
     points of each table, with its further ones from further, {cell: {arc: [point]}},
     are searched warm from the library's value. Every state runs one preamble in each
     history that some run starts from, and the parked ones one capacitance run per
@@ -43,7 +46,7 @@ def estimate(characterisers, further=None):
                 continue
             searches += len(arc.points()) + corners
             transients += (corners * TRANSIENTS_PER_COLD_SEARCH + len(arc.points()) * TRANSIENTS_PER_WARM_SEARCH
-                           + (states - 1) * corners * 2)
+                           + (states - 1) * corners * TRANSIENTS_PER_OTHER_STATE_CORNER)
             if arc.kind == "pulse":
                 searches += 1
                 transients += TRANSIENTS_PER_BEND + TRANSIENTS_PER_WARM_SEARCH
@@ -52,7 +55,7 @@ def estimate(characterisers, further=None):
             own = (further or {}).get(item.kit_cell.name, {}).get(arc.name)
             unseen_points = unseen.point_count(arc, item.cell, own)
             searches += unseen_points
-            transients += unseen_points * (TRANSIENTS_PER_WARM_SEARCH + (states - 1) * 2)
+            transients += unseen_points * (TRANSIENTS_PER_WARM_SEARCH + (states - 1) * TRANSIENTS_PER_OTHER_STATE_POINT)
     return searches, transients
 
 

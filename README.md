@@ -116,7 +116,7 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | `make report` | Writes `reports/fresh_vs_kit.md`, `reports/unseen_points.md`, `reports/ageing_checks.md`, `reports/method_difference.md` and `reports/timed_paths.md` from the last study and the last own checks of every built library |
 | `make lib` | Copies the rebuilt sample over the committed one in `lib/`, after a change of method |
 | `make stepcap` | Searches the corners of the constraint tables of dfrtp_1 at tt_025C_1v80 at several step caps and at a fifth of each, and writes `reports/step_cap.md`. Its report gives the core time of each cap |
-| `make bench` | Characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 from nothing in `build/bench/` against its budget of 15 core-minutes, searches three constraint points both with the project's in-deck search and with a new deck for every step, and writes `reports/bench.md`. It fails if the two searches' limits differ by more than 0.2 ps. Its report gives the core time that it took, and, from the records of the last CI sample build and the stage times in `build/ci_times.tsv` that `.ci/run` writes, the transients a point by kind of search and the CI budget line by line. `python -m aver bench --budget` writes only those last two sections |
+| `make bench` | Characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 from nothing in `build/bench/` against its budget of 15 core-minutes, searches three constraint points both with the project's in-deck search and with a new deck for every step, and writes `reports/bench.md`. It fails if the two searches' limits differ by more than 0.2 ps. Its report gives the core time that it took, and, from the records of the last CI sample build and the stage times in `build/ci_times.tsv` that `.ci/run` writes, the transients a point by kind of search, the CI budget line by line and the peak memory of the largest ngspice run against its budget of 100 MB. `python -m aver bench --budget` writes only those last two sections |
 | `make signoff` | `signoff run signoff/sample.toml` alone |
 
 ## Layout
