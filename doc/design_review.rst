@@ -522,3 +522,37 @@ Later findings
      - The key names every path under the project's root relative to it, and the file contents
        of each input as before
      - ``test_a_key_is_the_same_wherever_the_project_lies``
+   * - 12
+     - A warm pass-fail search tried its lower trial only where no failing trial was known, and
+       climbed from the highest failing one. The pushout bracket of an aged corner's kit point
+       starts 50 ps either side of the fresh value, and its lower end often does not settle, so
+       the climb started tens of ps below an estimate that missed by 0.1 ps. In the CI of commit
+       10d01c4 such a search of setup on a falling D took 9 pass-fail trials, and the aged kit
+       points took 3.57 on average
+     - medium
+     - Each warm trial runs where it lies inside the pass-fail bracket, the climb starts only
+       from a failing upper trial, and the step down from a passing pair stops above a failing
+       trial already held. In the CI of commit 654bd71 the aged kit points took 2.02
+     - ``test_a_warm_pass_fail_search_ignores_a_failing_trial_far_below``
+   * - 13
+     - The first reading of a run's peak memory took the kernel's count from the ``wait4`` call
+       that reaps it. That count also holds the memory of the Python process that starts the run,
+       which the child shares until it starts ngspice, so in the CI of commit 10d01c4 every run
+       of the plain library read 383 MB, and a run of 72 MB read 248 MB inside the tests
+     - medium
+     - ``spice.run`` reads the run's own high-water mark from ``/proc`` every 0.1 s while it
+       runs. A run shorter than that records none
+     - ``test_the_peak_memory_of_a_run_agrees_with_its_own_count``, which holds 150 MB in the
+       test's own process
+   * - 14
+     - A pulse-width search assumes that every width above its limit resets the cell. At
+       tt_100C_1v80_vth_10y, a RESET_B pulse at a slew of 0.255 ns from CLK=1 D=1 RESET_B=1 Q0=1,
+       parked, resets Q at 446 ps and from 496 ps, and in between the outcome turns on differences
+       of 5e-18 s in the skews of the trials run before it in the same deck. A search that starts
+       below the window finds 445.8 ps, and one that starts above it, as the gate's did once it
+       started from the record's gap, finds 495.7 ps. In the CI of commit 82d9fbf and after, the
+       gate left that table out of the aged library with an error of -48.48 ps
+     - high
+     - Not fixed. The table stands in ``signoff/pending`` with its error. A pulse-width limit that
+       is written must still be checked for such a window above it, at every corner
+     - The row of the table in ``signoff/pending``
