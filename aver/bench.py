@@ -907,7 +907,7 @@ def sample_report(root):
         f"The largest ngspice run of the CI sample, {peak_folder.relative_to(root / 'build' / 'runs')}, "
         f"peaked at {peak / 2 ** 20:.1f} MB of resident memory against a budget of "
         f"{WORKER_MEMORY_BUDGET / 2 ** 20:g} MB a worker, which is {'within' if peak <= WORKER_MEMORY_BUDGET else 'past'} "
-        f"it. `spice.run` reads each run's peak from the `wait4` call that reaps it.",
+        f"it. `spice.run` reads each run's high-water mark from `/proc` every {spice.PEAK_POLL:g} s while it runs.",
         "",
     ]
     return "\n".join(lines)

@@ -702,11 +702,12 @@ Key                         Parts
 ==========================  ================================================================
 ``unbuilt:refine``          The constraint grids of each cell that ``make refine`` has not
                             refined
+``unbuilt:check``           The widths above a written pulse-width limit, checked for a window
+                            that fails
 ``unbuilt:test``            The zero shift held to every value of a library
 ``unbuilt:second_measure``  The second measure of capacitance and leakage
 ``unbuilt:report``          The ageing histograms, the variability band and the exponent's
                             sensitivity rows
-``unbuilt:budget``          The worker memory
 ``unbuilt:macro``           The SRAM macros of the next release
 ==========================  ================================================================
 

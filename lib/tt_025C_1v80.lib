@@ -187,13 +187,13 @@ library ("aver_reset__tt_025C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.06950000000, 0.1092000000, 0.1886000000, 0.5000000000, 1.500000000");
-                    values("0.2388346357, 0.2493477701, 0.2643974566, 0.3143333277, 0.8333333300, 2.500000000");
+                    values("0.2387561375, 0.2493861807, 0.2643313713, 0.3143333277, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.1054000000, 0.5000000000, 1.500000000");
-                    values("0.1592286787, 0.1756666658, 0.8333333300, 2.500000000");
+                    values("0.1592130162, 0.1756666658, 0.8333333300, 2.500000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.00000000;
@@ -212,15 +212,15 @@ library ("aver_reset__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.02810000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.1122597656, 0.1193254931, 0.1353772008, 0.1859539149, 0.2371327295, 0.3339976930, 0.4612063974, 0.6677421875", \
-                        "0.09354171377, 0.1005799588, 0.1165765496, 0.1671913221, 0.2186733536, 0.3149371512, 0.4410739598, 0.6467684796", \
-                        "0.06374283216, 0.07067554270, 0.08645412928, 0.1369253967, 0.1879591642, 0.2829115537, 0.4080016941, 0.6123866555", \
-                        "0.04135656814, 0.04839384344, 0.06411971803, 0.1143539488, 0.1648622337, 0.2585802585, 0.3829845680, 0.5872301482", \
-                        "0.009525934616, 0.01675676125, 0.03255922558, 0.08270643721, 0.1324261655, 0.2245623775, 0.3479132972, 0.5514463808", \
-                        "-0.003139786270, 0.004165143305, 0.02029989989, 0.07046642982, 0.1199644063, 0.2115485381, 0.3343594088, 0.5374916315", \
-                        "-0.02322252809, -0.01581378886, 0.0005764843978, 0.05107489869, 0.1002855856, 0.1907708592, 0.3127518766, 0.5152539943", \
-                        "-0.03817864638, -0.03069475785, -0.01418995785, 0.03645525096, 0.08540539409, 0.1753460185, 0.2967862505, 0.4984576438", \
-                        "-0.05759667969, -0.05013040825, -0.03365454342, 0.01699248116, 0.06561238433, 0.1546808345, 0.2751192379, 0.4756513672");
+                    values("0.1122091899, 0.1193732539, 0.1353448732, 0.1859273190, 0.2371216987, 0.3340238061, 0.4612231692, 0.6677970266", \
+                        "0.09346183614, 0.1006945248, 0.1165953769, 0.1672453762, 0.2187087917, 0.3148878187, 0.4410576178, 0.6467536533", \
+                        "0.06369265626, 0.07072483533, 0.08641875167, 0.1368641735, 0.1879154405, 0.2828650052, 0.4080027823, 0.6124208580", \
+                        "0.04135873715, 0.04840270870, 0.06406448051, 0.1143484724, 0.1648923310, 0.2585669403, 0.3830457528, 0.5872180736", \
+                        "0.009433241632, 0.01668648166, 0.03260741215, 0.08270010294, 0.1324376865, 0.2245911349, 0.3479279348, 0.5513421358", \
+                        "-0.003209450589, 0.004199962718, 0.02029785759, 0.07049660568, 0.1200027541, 0.2114982260, 0.3343436183, 0.5374687447", \
+                        "-0.02325492718, -0.01578107090, 0.0005858708703, 0.05110318387, 0.1002742432, 0.1908791939, 0.3128313287, 0.5152727049", \
+                        "-0.03827592706, -0.03072741017, -0.01424385154, 0.03635677954, 0.08543579192, 0.1753208190, 0.2966896605, 0.4984494357", \
+                        "-0.05768585999, -0.05016775590, -0.03367830768, 0.01688522465, 0.06557530220, 0.1545355804, 0.2750616070, 0.4756601546");
                 }
                 related_pin : "CLK";
                 timing_type : "setup_rising";
@@ -230,29 +230,29 @@ library ("aver_reset__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.02810000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.3548000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("-0.02671484375, -0.03362897690, -0.04956001466, -0.09888754553, -0.1453916362, -0.1736613007, -0.2240449678, -0.3201984059, -0.4640283203", \
-                        "-0.009776631861, -0.01652118289, -0.03192565540, -0.08055852285, -0.1271897646, -0.1556701759, -0.2066417473, -0.3042940019, -0.4520595194", \
-                        "0.02087949529, 0.01353480851, -0.002448394855, -0.05075261904, -0.09707177888, -0.1257349976, -0.1775936226, -0.2788201121, -0.4389831882", \
-                        "0.04428815104, 0.03652675807, 0.02000991899, -0.02880366517, -0.07507369602, -0.1037328833, -0.1559368866, -0.2583733008, -0.4232934163", \
-                        "0.07687612731, 0.06905663651, 0.05211902433, 0.002575833638, -0.04375253324, -0.07255433106, -0.1248231900, -0.2282077938, -0.3967541946", \
-                        "0.08903391086, 0.08119685739, 0.06434160461, 0.01468381964, -0.03174710453, -0.06039639229, -0.1129410482, -0.2164546828, -0.3857799649", \
-                        "0.1078383238, 0.1000801014, 0.08347459764, 0.03383844743, -0.01253238982, -0.04133051476, -0.09386952663, -0.1976359606, -0.3679979118", \
-                        "0.1216015640, 0.1138442330, 0.09738788952, 0.04807641759, 0.001934284703, -0.02676463722, -0.07946125389, -0.1834057016, -0.3542791399", \
-                        "0.1386210937, 0.1310943750, 0.1150628894, 0.06650351185, 0.02082363782, -0.007773049751, -0.06006493813, -0.1640029600, -0.3354804687");
+                    values("-0.02671869314, -0.03369998211, -0.04952586820, -0.09885421923, -0.1453866860, -0.1736694872, -0.2241307489, -0.3201681020, -0.4639809693", \
+                        "-0.009822080756, -0.01661919904, -0.03187032492, -0.08055471228, -0.1271748215, -0.1556690855, -0.2066396625, -0.3043368547, -0.4520636642", \
+                        "0.02102894199, 0.01350046035, -0.002401369736, -0.05073308477, -0.09701639247, -0.1257267918, -0.1775607306, -0.2786932817, -0.4389506945", \
+                        "0.04424878951, 0.03651062030, 0.01997079070, -0.02883818851, -0.07504691728, -0.1038119470, -0.1559675702, -0.2583787167, -0.4232857357", \
+                        "0.07680906559, 0.06896167182, 0.05209289196, 0.002594904218, -0.04375951051, -0.07257366355, -0.1249272767, -0.2283056144, -0.3967506793", \
+                        "0.08900055729, 0.08116722311, 0.06433927587, 0.01468352362, -0.03169619053, -0.06049642019, -0.1129626084, -0.2164835633, -0.3858307703", \
+                        "0.1078547918, 0.1000831187, 0.08344500153, 0.03388120719, -0.01247701897, -0.04129100429, -0.09387660160, -0.1977097576, -0.3680346308", \
+                        "0.1214974673, 0.1138133533, 0.09738600204, 0.04812806113, 0.001898290073, -0.02683977891, -0.07933743185, -0.1834505646, -0.3542261029", \
+                        "0.1387269213, 0.1311440551, 0.1150663438, 0.06652835344, 0.02076099652, -0.007729646465, -0.06012068291, -0.1639612040, -0.3355664139");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
-                    values("-0.03727929687, -0.05657631184, -0.06819787238, -0.08751623609, -0.1091575863, -0.1384725383, -0.1655199464, -0.1764800369, -0.1881972656", \
-                        "-0.02127404122, -0.04106043270, -0.05244569945, -0.07136709632, -0.09235433103, -0.1209332699, -0.1474666755, -0.1583502820, -0.1700178185", \
-                        "-0.002512648015, -0.02220419671, -0.03349178618, -0.05212946511, -0.07245792732, -0.1001617824, -0.1256016689, -0.1360636185, -0.1475015297", \
-                        "0.008303432687, -0.01109913731, -0.02222537290, -0.04066769728, -0.06092493385, -0.08821672582, -0.1134238410, -0.1238509637, -0.1349743729", \
-                        "0.02075287725, 0.002103031679, -0.008814711341, -0.02706095651, -0.04735283452, -0.07450768032, -0.09928346454, -0.1096165712, -0.1207146537", \
-                        "0.02449723249, 0.005968547423, -0.004627257253, -0.02286896654, -0.04316850140, -0.07048961412, -0.09518366427, -0.1054199413, -0.1165491491", \
-                        "0.02866583067, 0.01033293547, -0.0001192582544, -0.01791296380, -0.03854983516, -0.06579115660, -0.09035906374, -0.1006327210, -0.1118149371", \
-                        "0.02944918958, 0.01144267174, 0.001099114962, -0.01640049859, -0.03693116891, -0.06433126612, -0.08910553225, -0.09918743232, -0.1105276622", \
-                        "0.02515527344, 0.007318164223, -0.002767075933, -0.02002723744, -0.04051706199, -0.06795471765, -0.09286282617, -0.1030270288, -0.1142490234");
+                    values("-0.03729706967, -0.05661964460, -0.06819587472, -0.08757531693, -0.1090486863, -0.1385860936, -0.1654816839, -0.1765320234, -0.1882899685", \
+                        "-0.02126777170, -0.04106856391, -0.05263028559, -0.07132485411, -0.09230169506, -0.1210221681, -0.1474900067, -0.1583985822, -0.1701117956", \
+                        "-0.002678271864, -0.02224852600, -0.03350728754, -0.05215602076, -0.07247676706, -0.1001113203, -0.1256453201, -0.1362149280, -0.1475355618", \
+                        "0.008279860690, -0.01111037471, -0.02214014207, -0.04070595346, -0.06095136406, -0.08825772695, -0.1134153976, -0.1238111321, -0.1350563592", \
+                        "0.02072794431, 0.002072597505, -0.008809577935, -0.02699993810, -0.04743652409, -0.07454513022, -0.09938066818, -0.1096287427, -0.1208819355", \
+                        "0.02454554429, 0.005910632988, -0.004677813457, -0.02278075522, -0.04326731755, -0.07043707857, -0.09512089791, -0.1053487005, -0.1166254185", \
+                        "0.02856523309, 0.01040596375, -0.00009809318114, -0.01799212922, -0.03846387824, -0.06580111720, -0.09044372661, -0.1006314265, -0.1118093658", \
+                        "0.02946839227, 0.01145599872, 0.001144729340, -0.01645737705, -0.03696096902, -0.06437923780, -0.08907172452, -0.09925484764, -0.1104902245", \
+                        "0.02506821520, 0.007330000574, -0.002741928757, -0.02001244327, -0.04054657718, -0.06810456025, -0.09292341355, -0.1030415616, -0.1143673115");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -356,11 +356,11 @@ library ("aver_reset__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.2767333984, 0.2809785500, 0.3110608709, 0.4213703335, 0.5243144666, 0.6987304687", \
-                        "0.3327216268, 0.3371627336, 0.3671981710, 0.4771794758, 0.5793480036, 0.7521403925", \
-                        "0.4024548422, 0.4068353219, 0.4368152282, 0.5448843813, 0.6455091226, 0.8155832175", \
-                        "0.4456687124, 0.4500460795, 0.4796810900, 0.5861007111, 0.6857085072, 0.8538898702", \
-                        "0.4992675781, 0.5035740419, 0.5326523766, 0.6360123807, 0.7334321031, 0.8990478516");
+                    values("0.2767334191, 0.2809785700, 0.3110608893, 0.4213703474, 0.5243144758, 0.6987304687", \
+                        "0.3327301111, 0.3370818187, 0.3670574854, 0.4771807496, 0.5793488528, 0.7521403925", \
+                        "0.4025037757, 0.4068709779, 0.4367355733, 0.5448881755, 0.6455116522, 0.8155832175", \
+                        "0.4456439219, 0.4500806688, 0.4797077968, 0.5861070766, 0.6857127511, 0.8538898702", \
+                        "0.4992847265, 0.5035905642, 0.5326676456, 0.6360238897, 0.7334397762, 0.8990478516");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10.00000000;

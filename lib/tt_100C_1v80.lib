@@ -187,13 +187,13 @@ library ("aver_reset__tt_100C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.06270000000, 0.1682000000, 0.5000000000, 1.500000000");
-                    values("0.2286112471, 0.2354204489, 0.2803333243, 0.8333333300, 2.500000000");
+                    values("0.2286678382, 0.2354479295, 0.2803333243, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.1072000000, 0.5000000000, 1.500000000");
-                    values("0.1609899092, 0.1786666642, 0.8333333300, 2.500000000");
+                    values("0.1610476929, 0.1786666642, 0.8333333300, 2.500000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.00000000;
@@ -212,29 +212,29 @@ library ("aver_reset__tt_100C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.02810000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.1046826172, 0.1110144254, 0.1255932038, 0.1717478566, 0.2179906790, 0.3014760447, 0.4055789963, 0.5700595703", \
-                        "0.08716050583, 0.09365480134, 0.1081834161, 0.1543942603, 0.2007771633, 0.2836032737, 0.3871680150, 0.5510543832", \
-                        "0.05872062104, 0.06498381806, 0.07934390068, 0.1254409862, 0.1711630718, 0.2529672043, 0.3557994528, 0.5193443959", \
-                        "0.03735242827, 0.04364061540, 0.05803972680, 0.1038002122, 0.1490335391, 0.2298936467, 0.3322379003, 0.4957104569", \
-                        "0.007654408295, 0.01418228616, 0.02866478409, 0.07423376072, 0.1187238145, 0.1983485929, 0.2999455993, 0.4630505322", \
-                        "-0.003711591431, 0.002875414728, 0.01735343310, 0.06291718670, 0.1071063785, 0.1863300085, 0.2874924006, 0.4505058716", \
-                        "-0.02170349002, -0.01493840408, -0.0002489553007, 0.04517057402, 0.08890951233, 0.1673553396, 0.2680927461, 0.4305635462", \
-                        "-0.03479725476, -0.02820618828, -0.01338869869, 0.03196522178, 0.07527037141, 0.1532324849, 0.2533345773, 0.4154250591", \
-                        "-0.05198144531, -0.04529717510, -0.03057816909, 0.01449134694, 0.05729435607, 0.1340499030, 0.2333085542, 0.3949238281");
+                    values("0.1045876449, 0.1110471055, 0.1254894187, 0.1717000768, 0.2179335295, 0.3014450308, 0.4055373951, 0.5700693262", \
+                        "0.08717392636, 0.09362376604, 0.1080670053, 0.1544243995, 0.2006998399, 0.2836308969, 0.3870621400, 0.5509591192", \
+                        "0.05866814542, 0.06502079887, 0.07931146666, 0.1253830107, 0.1710808830, 0.2529312988, 0.3557484698, 0.5193343849", \
+                        "0.03730821137, 0.04368029679, 0.05796831358, 0.1039027674, 0.1490240046, 0.2299161041, 0.3321950147, 0.4957694342", \
+                        "0.007591457744, 0.01412412730, 0.02860075067, 0.07422789412, 0.1186423242, 0.1983758511, 0.2999387866, 0.4630090220", \
+                        "-0.003747891652, 0.002789850251, 0.01733607214, 0.06289041524, 0.1070906637, 0.1863891480, 0.2875178946, 0.4504985185", \
+                        "-0.02165057086, -0.01498787336, -0.0002735174602, 0.04523228161, 0.08889740833, 0.1674113166, 0.2680361776, 0.4305472763", \
+                        "-0.03483911176, -0.02819950435, -0.01340181832, 0.03195498569, 0.07526661179, 0.1531580031, 0.2532530386, 0.4155074118", \
+                        "-0.05205320200, -0.04532579962, -0.03055622107, 0.01457250724, 0.05718882218, 0.1339673334, 0.2332270046, 0.3948407216");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.07655566406, 0.09483917142, 0.1057227434, 0.1250305574, 0.1483165295, 0.1804420354, 0.2106906948, 0.2398203125", \
-                        "0.05665830377, 0.07499867134, 0.08598257010, 0.1055128676, 0.1285664956, 0.1604185030, 0.1903131025, 0.2190407790", \
-                        "0.04657628762, 0.06501698195, 0.07613021180, 0.09516917152, 0.1174918717, 0.1485374526, 0.1777069315, 0.2059315728", \
-                        "0.03307142940, 0.05161610317, 0.06261299521, 0.08104427929, 0.1025018297, 0.1316259772, 0.1593152920, 0.1857364694", \
-                        "0.02130730644, 0.03978141115, 0.05042588455, 0.06857569095, 0.08941784691, 0.1171402846, 0.1431323729, 0.1674284671", \
-                        "0.008799109952, 0.02695460969, 0.03734512074, 0.05509925372, 0.07539346877, 0.1020863611, 0.1266609671, 0.1489178049", \
-                        "0.0007247651248, 0.01854203690, 0.02881255634, 0.04605899865, 0.06602154167, 0.09218522048, 0.1158759308, 0.1365980504", \
-                        "-0.0006491848171, 0.01668872363, 0.02684066225, 0.04410312382, 0.06399681618, 0.08991649689, 0.1131630304, 0.1335424229", \
-                        "0.001774414062, 0.01883901352, 0.02865900360, 0.04553279573, 0.06531194496, 0.09130389445, 0.1141290189, 0.1338544922");
+                    values("0.07658223558, 0.09475847334, 0.1056709376, 0.1249892322, 0.1482852716, 0.1804089676, 0.2107150041, 0.2398793390", \
+                        "0.05663855769, 0.07493947829, 0.08592684279, 0.1053954198, 0.1285348014, 0.1603426028, 0.1903497460, 0.2190627942", \
+                        "0.04658434158, 0.06513183120, 0.07600878770, 0.09510285001, 0.1175421604, 0.1484499734, 0.1777462001, 0.2058244930", \
+                        "0.03313006119, 0.05162312576, 0.06249926699, 0.08102532794, 0.1024341331, 0.1316508493, 0.1594424641, 0.1857499887", \
+                        "0.02136583367, 0.03969709719, 0.05048115476, 0.06857956146, 0.08930438755, 0.1171159188, 0.1432084956, 0.1674310468", \
+                        "0.008821542921, 0.02688476720, 0.03738954757, 0.05503582023, 0.07533666176, 0.1020463121, 0.1266294421, 0.1487881702", \
+                        "0.0007651928630, 0.01844016565, 0.02866591921, 0.04610449179, 0.06604933201, 0.09216049178, 0.1157676385, 0.1365903046", \
+                        "-0.0007172504462, 0.01674156171, 0.02687637773, 0.04401982391, 0.06394658756, 0.08996715311, 0.1131761828, 0.1335488837", \
+                        "0.001728811297, 0.01884315249, 0.02869638529, 0.04555564559, 0.06536184352, 0.09148384804, 0.1141507346, 0.1338439134");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -243,29 +243,29 @@ library ("aver_reset__tt_100C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.3548000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("-0.02334472656, -0.04411596210, -0.08860820603, -0.1292811679, -0.1531246940, -0.1952386679, -0.2745242684, -0.3981591797", \
-                        "-0.007357706377, -0.02739987736, -0.07108183820, -0.1117695433, -0.1359602094, -0.1782502058, -0.2586244333, -0.3842756929", \
-                        "0.02241073559, 0.001364490803, -0.04221386584, -0.08260472248, -0.1068537495, -0.1497023400, -0.2319456610, -0.3624925043", \
-                        "0.04413367648, 0.02237428168, -0.02140839348, -0.06169564592, -0.08599131421, -0.1291717372, -0.2120344870, -0.3449215387", \
-                        "0.07336740379, 0.05145674229, 0.007440766166, -0.03279793845, -0.05711268130, -0.1002250809, -0.1837320841, -0.3187054386", \
-                        "0.08399424403, 0.06217076743, 0.01817941995, -0.02174815088, -0.04602575463, -0.08919540662, -0.1729325130, -0.3083647352", \
-                        "0.1001599124, 0.07858267437, 0.03498449822, -0.004599050318, -0.02869471959, -0.07183711007, -0.1556458708, -0.2916218844", \
-                        "0.1116098646, 0.09049918543, 0.04732447181, 0.008024078000, -0.01605118454, -0.05882966830, -0.1422967285, -0.2789369620", \
-                        "0.1258251953, 0.1051914978, 0.06267591951, 0.02421260788, 0.0006327437977, -0.04145213533, -0.1244568240, -0.2610830078");
+                    values("-0.02346113246, -0.04417888206, -0.08860219054, -0.1292653767, -0.1531538229, -0.1952446826, -0.2745884373, -0.3981206804", \
+                        "-0.007354033411, -0.02738286359, -0.07112922515, -0.1118680745, -0.1359109806, -0.1783513041, -0.2586150410, -0.3842241741", \
+                        "0.02246396775, 0.001365955420, -0.04223055750, -0.08266856075, -0.1067690384, -0.1498027641, -0.2318886400, -0.3624588112", \
+                        "0.04421692292, 0.02237544274, -0.02140498197, -0.06177663045, -0.08607125129, -0.1291687163, -0.2120262576, -0.3448963399", \
+                        "0.07332280870, 0.05139683573, 0.007416216984, -0.03275797369, -0.05709190918, -0.1003795864, -0.1838133572, -0.3187014625", \
+                        "0.08396558652, 0.06214604736, 0.01823830229, -0.02178835706, -0.04608012545, -0.08930355557, -0.1729756244, -0.3083699397", \
+                        "0.1001311862, 0.07863391346, 0.03501899238, -0.004616185263, -0.02879695944, -0.07193032340, -0.1555812341, -0.2916277038", \
+                        "0.1116147741, 0.09044915867, 0.04721189612, 0.007975783859, -0.01600649480, -0.05879119026, -0.1423759740, -0.2789454334", \
+                        "0.1257709266, 0.1051473925, 0.06266757681, 0.02419259394, 0.0005965281615, -0.04156024986, -0.1243714504, -0.2610484991");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
-                    values("-0.03911035156, -0.05737823392, -0.06831307545, -0.08634292442, -0.1058595378, -0.1310338323, -0.1522302202, -0.1598692511, -0.1659980469", \
-                        "-0.02411318448, -0.04268392967, -0.05357063556, -0.07107792315, -0.08993838686, -0.1145437887, -0.1352714355, -0.1428239450, -0.1487755066", \
-                        "-0.006295326108, -0.02472166436, -0.03532451048, -0.05259270271, -0.07084719486, -0.09443863105, -0.1143934376, -0.1216272003, -0.1273084477", \
-                        "0.003650295660, -0.01448411478, -0.02495338540, -0.04202885808, -0.06023581710, -0.08352492199, -0.1031770155, -0.1102785357, -0.1160326654", \
-                        "0.01490824900, -0.002724630238, -0.01299002792, -0.02989912353, -0.04827996921, -0.07116256997, -0.09065125192, -0.09781224522, -0.1037568753", \
-                        "0.01823794700, 0.0007161892192, -0.009328109019, -0.02620439784, -0.04464924412, -0.06772768166, -0.08698054546, -0.09414942192, -0.1000615855", \
-                        "0.02201665018, 0.004848595226, -0.005186642218, -0.02189576941, -0.04038779395, -0.06347435280, -0.08282663253, -0.08990065886, -0.09609490709", \
-                        "0.02303468433, 0.006196170855, -0.003701331584, -0.02030883646, -0.03893884378, -0.06228296028, -0.08160254221, -0.08875946040, -0.09496416982", \
-                        "0.02002832031, 0.003271525438, -0.006217958090, -0.02254326540, -0.04139069043, -0.06503977690, -0.08454837278, -0.09180850362, -0.09789160156");
+                    values("-0.03927632258, -0.05740478768, -0.06839229347, -0.08646498865, -0.1058346842, -0.1309337177, -0.1522527111, -0.1599498499, -0.1659488098", \
+                        "-0.02424694032, -0.04268185018, -0.05343709174, -0.07112828948, -0.08991842194, -0.1145050366, -0.1352826306, -0.1428511615, -0.1487575994", \
+                        "-0.006421636721, -0.02481109710, -0.03525040977, -0.05260666089, -0.07087175915, -0.09441560003, -0.1143494542, -0.1216220998, -0.1273305882", \
+                        "0.003626692049, -0.01453115629, -0.02490954262, -0.04196372098, -0.06029690064, -0.08351312178, -0.1031487959, -0.1103486630, -0.1161189053", \
+                        "0.01499198818, -0.002710684016, -0.01297964670, -0.02982020567, -0.04818845237, -0.07129208037, -0.09066116210, -0.09778345924, -0.1037316648", \
+                        "0.01827612305, 0.0007565717432, -0.009348041921, -0.02622125164, -0.04451609363, -0.06772822947, -0.08699568106, -0.09409105224, -0.1001645001", \
+                        "0.02200062934, 0.004799069092, -0.005167633175, -0.02184084620, -0.04045729486, -0.06357302381, -0.08288493482, -0.08998661733, -0.09609010083", \
+                        "0.02303558426, 0.006072397336, -0.003711258204, -0.02035559461, -0.03895015559, -0.06230272498, -0.08163661524, -0.08872724393, -0.09490501392", \
+                        "0.01992273617, 0.003274863866, -0.006278565805, -0.02255574430, -0.04135303568, -0.06506087225, -0.08451257240, -0.09180347035, -0.09807214107");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -370,9 +370,9 @@ library ("aver_reset__tt_100C_1v80") {
                     index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
                     index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
                     values("0.2719726562, 0.3030310730, 0.3989238150, 0.4845769606, 0.6289062500", \
-                        "0.3252205900, 0.3562665645, 0.4516009465, 0.5367429592, 0.6797667013", \
-                        "0.3905732225, 0.4213119538, 0.5145648517, 0.5983272451, 0.7389299431", \
-                        "0.4301769199, 0.4607444423, 0.5521431191, 0.6350444515, 0.7741719907", \
+                        "0.3252330200, 0.3562487441, 0.4516009465, 0.5367429592, 0.6797667013", \
+                        "0.3905029100, 0.4212744133, 0.5145648517, 0.5983272451, 0.7389299431", \
+                        "0.4301646960, 0.4607134317, 0.5521431191, 0.6350444515, 0.7741719907", \
                         "0.4799804687, 0.5097378295, 0.5979641294, 0.6795179463, 0.8167724609");
                 }
                 timing_type : "removal_rising";

@@ -187,13 +187,13 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.06270000000, 0.1781000000, 0.5000000000, 1.500000000");
-                    values("0.2374003096, 0.2447642388, 0.2968333259, 0.8333333300, 2.500000000");
+                    values("0.2374044080, 0.2447672092, 0.2968333259, 0.8333333300, 2.500000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.1094000000, 0.5000000000, 1.500000000");
-                    values("0.1655289717, 0.1823333288, 0.8333333300, 2.500000000");
+                    values("0.1655012320, 0.1823333288, 0.8333333300, 2.500000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.00000000;
@@ -212,29 +212,29 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.02810000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.1106513672, 0.1172460756, 0.1319771069, 0.1791510183, 0.2267880992, 0.3145619822, 0.4263230783, 0.6044345703", \
-                        "0.09337731706, 0.09976076226, 0.1146316358, 0.1618692564, 0.2096539357, 0.2969710990, 0.4077973033, 0.5854587200", \
-                        "0.06524651071, 0.07158885875, 0.08629621662, 0.1332476279, 0.1805740392, 0.2668993232, 0.3769496319, 0.5541828047", \
-                        "0.04437489638, 0.05074473585, 0.06530863896, 0.1123134995, 0.1591662015, 0.2443900593, 0.3539089702, 0.5311704377", \
-                        "0.01585753329, 0.02228456614, 0.03712938868, 0.08378533916, 0.1299248668, 0.2139735929, 0.3228459508, 0.4993786572", \
-                        "0.004941122631, 0.01161689984, 0.02646148666, 0.07312494562, 0.1191638428, 0.2024618835, 0.3110853914, 0.4875231638", \
-                        "-0.01177659784, -0.004918508703, 0.009958496203, 0.05669069389, 0.1023048006, 0.1848759646, 0.2928835154, 0.4687716728", \
-                        "-0.02378368445, -0.01690788263, -0.001706849248, 0.04479770261, 0.09000348363, 0.1721418599, 0.2795106250, 0.4551990200", \
-                        "-0.03804394531, -0.03125397357, -0.01613444460, 0.03032414031, 0.07507871832, 0.1559249030, 0.2626307823, 0.4374550781");
+                    values("0.1106068121, 0.1171634513, 0.1318816809, 0.1790855338, 0.2267534476, 0.3145330306, 0.4262390104, 0.6044107547", \
+                        "0.09325403596, 0.09980268905, 0.1145185885, 0.1618218414, 0.2096957063, 0.2969787286, 0.4078571356, 0.5853783761", \
+                        "0.06517417500, 0.07162033892, 0.08617648637, 0.1332540359, 0.1806688727, 0.2668529578, 0.3770414962, 0.5541522394", \
+                        "0.04432492774, 0.05078625714, 0.06532888470, 0.1122711565, 0.1591046558, 0.2442726305, 0.3540066107, 0.5310978053", \
+                        "0.01572563587, 0.02234184306, 0.03707031339, 0.08381567062, 0.1299416858, 0.2138754658, 0.3228320687, 0.4993548775", \
+                        "0.004953065478, 0.01161912095, 0.02644469632, 0.07316324714, 0.1190480903, 0.2024799135, 0.3110070589, 0.4874967925", \
+                        "-0.01175658349, -0.004990847818, 0.01001527424, 0.05669879692, 0.1022056079, 0.1848728834, 0.2928034483, 0.4688448198", \
+                        "-0.02372681969, -0.01692296205, -0.001804793692, 0.04483972711, 0.09002682122, 0.1720686354, 0.2795325264, 0.4551603618", \
+                        "-0.03808465131, -0.03128346799, -0.01614883065, 0.03034411827, 0.07498774303, 0.1559319017, 0.2625644980, 0.4374678147");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.07906347656, 0.09728193290, 0.1081220977, 0.1273430972, 0.1504988477, 0.1821764104, 0.2115632144, 0.2378437500", \
-                        "0.05889953464, 0.07717244385, 0.08811132905, 0.1075515994, 0.1306576867, 0.1620521126, 0.1912434480, 0.2170642165", \
-                        "0.04870236383, 0.06707399345, 0.07795363784, 0.09708792663, 0.1194598705, 0.1500414385, 0.1784883632, 0.2037675103", \
-                        "0.03496719630, 0.05343959263, 0.06420075543, 0.08272308102, 0.1040359437, 0.1328707158, 0.1597988959, 0.1833849069", \
-                        "0.02323260937, 0.04162961756, 0.05222264604, 0.07026956260, 0.09095738379, 0.1183711520, 0.1435442351, 0.1648894046", \
-                        "0.01172098495, 0.02978975000, 0.04012238477, 0.05776076520, 0.07788135142, 0.1042269861, 0.1276793460, 0.1467537424", \
-                        "0.005615155750, 0.02333846567, 0.03354628629, 0.05085483096, 0.07062927753, 0.09622926345, 0.1187760306, 0.1362723082", \
-                        "0.005803549558, 0.02323017803, 0.03331620281, 0.05025933669, 0.07014278752, 0.09566698517, 0.1175676108, 0.1346922276", \
-                        "0.01154003906, 0.02868372015, 0.03843136488, 0.05516046633, 0.07491007952, 0.1002804570, 0.1219182377, 0.1381435547");
+                    values("0.07913072130, 0.09733245509, 0.1081314758, 0.1273860910, 0.1505248625, 0.1821958250, 0.2115378139, 0.2378846898", \
+                        "0.05897253373, 0.07723926770, 0.08812702443, 0.1075405664, 0.1306265276, 0.1620996559, 0.1911603834, 0.2170517159", \
+                        "0.04860318285, 0.06704279794, 0.07793757533, 0.09697297563, 0.1194627626, 0.1500765445, 0.1784682416, 0.2037499274", \
+                        "0.03487580507, 0.05335884276, 0.06418756833, 0.08264860658, 0.1040019776, 0.1329870050, 0.1598083141, 0.1833980939", \
+                        "0.02329858289, 0.04166322926, 0.05234374370, 0.07036491501, 0.09098902806, 0.1184077711, 0.1434969652, 0.1648813894", \
+                        "0.01164605919, 0.02966970761, 0.04012963107, 0.05772556892, 0.07786717388, 0.1041527643, 0.1276121324, 0.1466871498", \
+                        "0.005714243044, 0.02337938564, 0.03358087185, 0.05080679378, 0.07067470246, 0.09634092164, 0.1187542693, 0.1362636936", \
+                        "0.005757306099, 0.02318828085, 0.03326021870, 0.05029170298, 0.07005821380, 0.09559391354, 0.1176133830, 0.1347453528", \
+                        "0.01157112297, 0.02862245633, 0.03845065609, 0.05517455230, 0.07478092430, 0.1002845119, 0.1218496625, 0.1381660871");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -243,29 +243,29 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.3548000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("-0.02693847656, -0.04807093659, -0.09384982752, -0.1365594364, -0.1620107272, -0.2071527304, -0.2930627622, -0.4271357422", \
-                        "-0.01065451760, -0.03106609799, -0.07642609073, -0.1191668277, -0.1447886818, -0.1903160540, -0.2771968827, -0.4134255717", \
-                        "0.01858265843, -0.002661880670, -0.04757606911, -0.09005275755, -0.1159423391, -0.1620720387, -0.2509614287, -0.3931146791", \
-                        "0.04014933337, 0.01817525937, -0.02716354749, -0.06956943163, -0.09534002105, -0.1416577863, -0.2314935730, -0.3760785094", \
-                        "0.06907052879, 0.04653741831, 0.001087210681, -0.04114822544, -0.06716912262, -0.1135063309, -0.2038903068, -0.3509320011", \
-                        "0.07937450340, 0.05692019431, 0.01147783288, -0.03065075189, -0.05664569828, -0.1030625355, -0.1934833287, -0.3409723173", \
-                        "0.09470694055, 0.07248210297, 0.02739934799, -0.01460627938, -0.04025416787, -0.08668849678, -0.1771693725, -0.3253665055", \
-                        "0.1051361614, 0.08336111575, 0.03848075842, -0.003087779106, -0.02855013746, -0.07466531284, -0.1651679163, -0.3138186221", \
-                        "0.1169345703, 0.09579046462, 0.05150209776, 0.01070349755, -0.01430822559, -0.06000682283, -0.1498364061, -0.2984267578");
+                    values("-0.02688157559, -0.04796325806, -0.09384775765, -0.1365270577, -0.1620791206, -0.2072813942, -0.2931107801, -0.4271034629", \
+                        "-0.01072322993, -0.03111765961, -0.07639927180, -0.1191125451, -0.1447393207, -0.1903036979, -0.2771861363, -0.4134788054", \
+                        "0.01866849544, -0.002725862919, -0.04767184183, -0.09010024424, -0.1158874047, -0.1619497264, -0.2509012681, -0.3931239946", \
+                        "0.04021882001, 0.01808597288, -0.02714434547, -0.06950985411, -0.09537989261, -0.1416617219, -0.2314007878, -0.3761222826", \
+                        "0.06896334678, 0.04650924039, 0.001016984956, -0.04121651923, -0.06712322294, -0.1135883429, -0.2039353391, -0.3509039403", \
+                        "0.07930845575, 0.05690640661, 0.01141148822, -0.03069269160, -0.05656404115, -0.1029868800, -0.1935210158, -0.3410174126", \
+                        "0.09467930793, 0.07254965020, 0.02727726721, -0.01453511758, -0.04027027331, -0.08660041557, -0.1772194945, -0.3254319859", \
+                        "0.1051894352, 0.08337219256, 0.03843527757, -0.003033309397, -0.02858222958, -0.07470353122, -0.1651919526, -0.3138205805", \
+                        "0.1169792667, 0.09572406355, 0.05155291019, 0.01075978495, -0.01437429512, -0.06001328759, -0.1497538094, -0.2985470392");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
                     index_2("0.01000000000, 0.06440000000, 0.1007000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.055500000, 1.500000000");
-                    values("-0.03990722656, -0.05806495585, -0.06892629452, -0.08680913775, -0.1061052425, -0.1308385198, -0.1509907788, -0.1576837237, -0.1615449219", \
-                        "-0.02470679417, -0.04335748622, -0.05398492411, -0.07153617570, -0.09018133542, -0.1141686293, -0.1338217930, -0.1405954805, -0.1442389632", \
-                        "-0.007232720879, -0.02555671060, -0.03627876165, -0.05341036374, -0.07145997069, -0.09445413647, -0.1130861960, -0.1193131273, -0.1227927589", \
-                        "0.002369115813, -0.01585565071, -0.02626009919, -0.04320592760, -0.06121842021, -0.08393109227, -0.1021996747, -0.1082538543, -0.1117253313", \
-                        "0.01256449900, -0.005169145544, -0.01518916695, -0.03217001001, -0.05018972686, -0.07272506997, -0.09070871286, -0.09674134679, -0.1002412503", \
-                        "0.01529965716, -0.002317951456, -0.01230109409, -0.02905507170, -0.04731645118, -0.06965295510, -0.08758162607, -0.09361770732, -0.09707627067", \
-                        "0.01751428065, 0.0004477038125, -0.009519819373, -0.02609351805, -0.04438239981, -0.06687517311, -0.08488995250, -0.09082231193, -0.09435771256", \
-                        "0.01696823511, 0.00005352870300, -0.009582200823, -0.02604115987, -0.04444834845, -0.06715932747, -0.08512810153, -0.09113448114, -0.09466259560", \
-                        "0.01064550781, -0.005980317674, -0.01556990803, -0.03153292899, -0.05011817449, -0.07324290190, -0.09118656887, -0.09727841377, -0.1008369141");
+                    values("-0.03991585556, -0.05796185602, -0.06877208547, -0.08680339907, -0.1061530233, -0.1308712177, -0.1509661089, -0.1577365247, -0.1615851312", \
+                        "-0.02476992874, -0.04335324953, -0.05412412104, -0.07149890264, -0.09025380919, -0.1143233979, -0.1339228288, -0.1405393959, -0.1442900900", \
+                        "-0.007252111997, -0.02564910888, -0.03626305226, -0.05343619017, -0.07144603213, -0.09445053212, -0.1131118641, -0.1193758481, -0.1227971803", \
+                        "0.002325805298, -0.01581779717, -0.02627749124, -0.04328826683, -0.06120245072, -0.08388784116, -0.1022269688, -0.1083771229, -0.1117721722", \
+                        "0.01261575590, -0.005162864465, -0.01532570160, -0.03200877704, -0.05021198853, -0.07270066156, -0.09078314856, -0.09677842122, -0.1002331286", \
+                        "0.01526597011, -0.002292078543, -0.01232228878, -0.02903051755, -0.04715068260, -0.06959637032, -0.08770543618, -0.09375991368, -0.09717499243", \
+                        "0.01756597396, 0.0003664389651, -0.009527627526, -0.02605967073, -0.04442184995, -0.06695671368, -0.08485071382, -0.09089931493, -0.09444282130", \
+                        "0.01704144066, 0.00009817026665, -0.009644020139, -0.02604161762, -0.04445653533, -0.06716649500, -0.08501363119, -0.09107759692, -0.09466866591", \
+                        "0.01049051236, -0.006088264531, -0.01554554230, -0.03163041700, -0.05013925267, -0.07319517783, -0.09118109329, -0.09722647211, -0.1008584975");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.00000000;
@@ -369,23 +369,13 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
                     index_2("0.01000000000, 0.1733000000, 0.5000000000, 0.8333000000, 1.500000000");
-                    values("0.2833007812, 0.3147312883, 0.4147441275, 0.5066961598, 0.6625000000", \
-                        "0.3361581697, 0.3678288121, 0.4674134864, 0.5588326910, 0.7132875878", \
-                        "0.4007294725, 0.4322230667, 0.5297992267, 0.6197954092, 0.7717424431", \
-                        "0.4389505331, 0.4701288080, 0.5661250527, 0.6552167800, 0.8056018540", \
-                        "0.4848632812, 0.5153181867, 0.6083156919, 0.6955981025, 0.8443115234");
+                    values("0.2831594308, 0.3148245451, 0.4147441275, 0.5066961598, 0.6625000000", \
+                        "0.3361852537, 0.3679356564, 0.4674134864, 0.5588326910, 0.7132875878", \
+                        "0.4006591600, 0.4321855262, 0.5297992267, 0.6197954092, 0.7717424431", \
+                        "0.4389206705, 0.4702735371, 0.5661250527, 0.6552167800, 0.8056018540", \
+                        "0.4848103598, 0.5154704021, 0.6083156919, 0.6955981025, 0.8443115234");
                 }
                 timing_type : "removal_rising";
-                violation_delay_degrade_pct : 10.00000000;
-            }
-            timing () {
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.01000000000, 0.2752000000, 0.5000000000, 1.500000000");
-                    values("0.3082750654, 0.4586666755, 0.8333333300, 2.500000000");
-                }
-                related_output_pin : "Q";
-                related_pin : "RESET_B";
-                timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.00000000;
             }
         }

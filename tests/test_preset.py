@@ -1,8 +1,8 @@
-"""Preset recovery of dfstp_4"""
+"""Preset recovery and the setup histories of dfstp_4"""
 
 import time
 
-from aver import measure, spice
+from aver import characterise, measure, spice
 from aver.characterise import state_key
 from aver.kit import kit_tables
 
@@ -50,3 +50,27 @@ def test_the_four_times_output_lengthens_the_trial_window(characteriser, preset_
         print(f"{item.kit_cell.name}: window floor {item.setting.window_floor * 1e12:.0f} ps")
     assert characteriser.setting.constraint_window() == measure.CONSTRAINT_WINDOW
     assert preset_characteriser.setting.constraint_window() > measure.CONSTRAINT_WINDOW
+
+
+SETUP_POINT = (0, 0)
+
+
+def test_the_falling_d_setup_keeps_the_larger_history_in_both_orders(preset_characteriser):
+    # At (0.01, 0.01) ns the study of commit 5dc8b55 wrote 65.7 ps from the clocked history of Q0=1,
+    # against 60.1 ps parked
+    item = preset_characteriser
+    arc = next(arc for arc in item.arcs if arc.kind == "setup" and arc.edge == "fall")
+    found = {}
+    for history in ("parked", "clocked"):
+        number, state = next((number, state) for number, state in enumerate(arc.states)
+                             if state.history == history and state.criterion == "switch")
+        deck, scripts = measure.constraint_deck(item.setting, arc, state, item.nodes[state_key(state)], [SETUP_POINT])
+        records = spice.run(item.folder / f"preset_setup_{history}", deck, scripts)
+        found[number] = measure.read_searches(records, arc, state, [SETUP_POINT])[SETUP_POINT].value
+        print(f"  {arc.name} at (0.01, 0.01) ns from {state.label()}: {found[number] * 1e12:.2f} ps")
+    parked, clocked = found
+    assert found[clocked] > found[parked]
+    for order in ((parked, clocked), (clocked, parked)):
+        merged = characterise.largest({number: {SETUP_POINT: found[number]} for number in order})
+        print(f"  states in the order {order}: keeps state {merged[SETUP_POINT][1]}")
+        assert merged[SETUP_POINT] == (found[clocked], clocked)

@@ -189,7 +189,7 @@ library ("aver_reset__tt_025C_1v80") {
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.01000000000, 0.04870000000, 0.5000000000, 1.500000000");
-                    values("0.07745719434, 0.08116670264, 0.8333333300, 2.500000000");
+                    values("0.07746106610, 0.08116670264, 0.8333333300, 2.500000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.00000000;
@@ -208,9 +208,9 @@ library ("aver_reset__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01000000000, 0.5000000000, 1.500000000");
                     index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.08436425781, 0.2895423199, 0.5532626953", \
-                        "0.01757093514, 0.2194391735, 0.4868839201", \
-                        "0.007760742187, 0.2074939768, 0.4749501953");
+                    values("0.08436036289, 0.2894240742, 0.5532381144", \
+                        "0.01750812645, 0.2193884356, 0.4868997205", \
+                        "0.007772907554, 0.2073923692, 0.4750014429");
                 }
                 related_pin : "CLK";
                 timing_type : "setup_rising";

@@ -28,27 +28,28 @@ At every point the two searches ran their trials at the same skews, with the sam
 
 ## Searches of the CI sample
 
-Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study run of commit 51355ab, 2026-12-21 17:34 UTC and commit 51355ab, 2026-12-21 17:46 UTC and commit 51355ab, 2026-12-21 18:00 UTC and commit 51355ab, 2026-12-21 18:06 UTC left for the libraries of the CI sample and their unseen points. A point is one searched point. For the other states it is one trial at the first state's limit, with the search that follows where the state fails there. Transients count every trial, the reference trial at 5 ns included, which a point shares with the point before it in its deck where both have one launching slew. A doubling is one widening of a warm bracket whose end did not hold.
+Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study run of commit 2bcc209, 2026-12-21 22:34 UTC and commit 2bcc209, 2026-12-21 22:47 UTC and commit 2bcc209, 2026-12-21 23:00 UTC and commit 2bcc209, 2026-12-21 23:07 UTC left for the libraries of the CI sample and their unseen points. A point is one searched point. For the other states it is one trial at the first state's limit, with the search that follows where the state fails there. Transients count every trial, the reference trial at 5 ns included, which a point shares with the point before it in its deck where both have one launching slew. A doubling is one widening of a warm bracket whose end did not hold.
 
 | Kind | Jobs | Points | Searches | Transients | Transients a point | Doublings |
 |---|---|---|---|---|---|---|
-| Table corners, first state | 32 | 104 | 104 | 1804 | 17.3 | 3 |
-| Inner points, kept states | 60 | 991 | 991 | 10451 | 10.5 | 639 |
-| Other states at the table corners | 146 | 304 | 90 | 1629 | 5.4 | 205 |
-| Unseen points, first state | 28 | 317 | 317 | 2958 | 9.3 | 103 |
-| Other states at the unseen points | 118 | 969 | 38 | 2172 | 2.2 | 162 |
+| Table corners, first state | 24 | 78 | 78 | 1246 | 16.0 | 0 |
+| Inner points, kept states | 48 | 893 | 893 | 7220 | 8.1 | 637 |
+| Kit points of an aged corner, kept states | 18 | 56 | 56 | 584 | 10.4 | 3 |
+| Other states at the table corners | 146 | 304 | 91 | 1428 | 4.7 | 157 |
+| Unseen points, first state | 28 | 317 | 317 | 2364 | 7.5 | 103 |
+| Other states at the unseen points | 118 | 969 | 38 | 2105 | 2.2 | 108 |
 
-A warm search may take 10 transients up to its pushout limit, the reference trial included, and 4 more for its pass-fail limit. A cold search may take 18 and 4.
+A warm search may take 8 transients up to its pushout limit, the reference trial included, and 2 more for its pass-fail limit, on average over its kind. A search at the kit's points of an aged corner, from 50 ps either side of the fresh value, may take 12 and 2, and a cold search 18 and 4.
 
 | Kind | Bracket | Searches | Transients a search to the pushout limit | Pass-fail transients a search | Doublings a search | Within budget |
 |---|---|---|---|---|---|---|
-| Table corners, first state | cold | 78 | 15.8 | 2.8 | 0.00 | yes |
-| Table corners, first state | warm | 26 | 10.7 | 2.9 | 0.12 | no |
-| Inner points, kept states | cold | 20 | 6.5 | 0.6 | 0.00 | yes |
-| Inner points, kept states | warm | 971 | 8.3 | 2.3 | 0.66 | yes |
-| Other states at the table corners | warm | 90 | 10.3 | 2.1 | 2.28 | no |
-| Unseen points, first state | warm | 317 | 7.3 | 2.1 | 0.32 | yes |
-| Other states at the unseen points | warm | 38 | 13.6 | 0.5 | 4.26 | no |
+| Table corners, first state | cold | 78 | 13.1 | 2.8 | 0.00 | yes |
+| Inner points, kept states | cold | 20 | 6.2 | 0.6 | 0.00 | yes |
+| Inner points, kept states | warm | 873 | 6.0 | 2.1 | 0.73 | no |
+| Kit points of an aged corner, kept states | warm | 56 | 8.4 | 2.0 | 0.05 | no |
+| Other states at the table corners | warm | 91 | 8.0 | 2.1 | 1.73 | no |
+| Unseen points, first state | warm | 317 | 5.6 | 1.8 | 0.32 | yes |
+| Other states at the unseen points | warm | 38 | 12.0 | 0.4 | 2.84 | no |
 
 ## CI budget
 
@@ -56,18 +57,20 @@ The CI runs on 2 cores and may take 45 minutes of wall time. Each cell at each c
 
 | Library | Cell | Characterisation, core-minutes | Budget | Unseen points, core-minutes | Budget | Within budget |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 33.2 | 15 | 7.2 | 5 | no |
-| tt_100C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 18.1 | 15 | 6.2 | 5 | no |
-| tt_100C_1v80_vth_10y on the extraction | sky130_fd_sc_hd__dfrtp_1 | 17.3 | 15 | 6.0 | 5 | no |
-| tt_025C_1v80 on the kit's plain SPICE | sky130_fd_sc_hd__dfrtp_1 | 9.6 | 15 | 1.6 | 5 | yes |
-| The CI sample | | 78.2 | | 20.9 | | |
+| tt_025C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 30.8 | 15 | 7.9 | 5 | no |
+| tt_100C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 17.9 | 15 | 7.9 | 5 | no |
+| tt_100C_1v80_vth_10y on the extraction | sky130_fd_sc_hd__dfrtp_1 | 15.2 | 15 | 8.1 | 5 | no |
+| tt_025C_1v80 on the kit's plain SPICE | sky130_fd_sc_hd__dfrtp_1 | 10.7 | 15 | 2.6 | 5 | yes |
+| The CI sample | | 74.6 | | 26.5 | | |
 
 | CI stage | What it runs | Wall minutes |
 |---|---|---|
-| tests | `make test`, beside the sample build | 18.6 |
-| sample | `make sample`, the libraries above with their unseen points | 53.3 |
-| check | `make check`, the own checks with the timed paths | 4.7 |
-| signoff | `signoff run` on `signoff/sample.toml` and `signoff/plain.toml` | 3.2 |
-| CI | the longer of tests and sample, then check and signoff | 61.2 |
+| tests | `make test`, beside the sample build | 16.6 |
+| sample | `make sample`, the libraries above with their unseen points | 54.0 |
+| check | `make check`, the own checks with the timed paths | 5.2 |
+| signoff | `signoff run` on `signoff/sample.toml` and `signoff/plain.toml` | 3.8 |
+| CI | the longer of tests and sample, then check and signoff | 63.0 |
 
-The CI stages took 61.2 minutes against a budget of 45, which is past it. The set-up before the first stage is left out. On 2 cores the sample's 99.1 core-minutes need at least 49.5 minutes of its 53.3.
+The CI stages took 63.0 minutes against a budget of 45, which is past it. The set-up before the first stage is left out. On 2 cores the sample's 101.0 core-minutes need at least 50.5 minutes of its 54.0.
+
+The largest ngspice run of the CI sample, tt_100C_1v80_vth_10y/sky130_fd_sc_hd__dfrtp_1/delay_CLK_Q_cell_rise.s1.screen, peaked at 44.2 MB of resident memory against a budget of 100 MB a worker, which is within it. `spice.run` reads each run's high-water mark from `/proc` every 0.1 s while it runs.
