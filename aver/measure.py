@@ -45,8 +45,9 @@ PASS_FAIL_WARM_WIDTH = PASS_FAIL_STOP / 2
 # allowance, which runs close to straight with the skew. Lean each trial 0.3 stops past the
 # interpolated limit toward the end that moved less recently, keep it 5 % of the bracket inside
 # its ends, and halve where two trials left the bracket wider than 0.7 of its width before them.
-# These settings took 5.5 steps a warm search where bisection took 7.9, replayed on the trials
-# of the CI sample of commit 643f378.
+# The settings were chosen by replaying the recorded trials of the CI sample of commit 643f378. In
+# the CI of commit 2bcc209 a warm search at the inner points took 6.0 transients to its pushout
+# limit, the reference included, where bisection had taken 8.3 in the CI of commit 51355ab.
 LEAN = 0.3
 EDGE = 0.05
 GUARD = 0.7

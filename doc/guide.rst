@@ -228,14 +228,16 @@ limit, and it must lie on the passing side of the pass-fail limit.
 
 Each trial that settles gives a margin, the natural log of its excess over the allowance. The
 excess is the delay less the reference delay, against 10 % of the reference delay, or the glitch,
-against 10 % of the swing. Near the limit the excess grows about exponentially as the skew
-shrinks, so the margin runs close to a straight line in the skew. The search aims each trial
-where the line between the margins of the bracket's two ends crosses zero, then moves it 0.3 of
-the stop, 0.06 ps, past that point toward the end that moved less recently. The next trial then
-tends to move that end, and the bracket closes from both sides. A trial stays at least 5 % of the
-bracket inside its ends. The search halves the bracket instead where an end has no margin, as at
-a trial that does not settle or a pulse width whose delay does not grow before it fails, and where
-the last two trials left the bracket wider than 0.7 of its width before them.
+against 10 % of the swing. Near the limit the excess grows about exponentially as the skew shrinks,
+so the margin runs close to a straight line in the skew. The search aims each trial where the line
+between the margins of the bracket's two ends crosses zero, then moves it 0.3 of the stop, 0.06 ps,
+past that point toward the end that moved less recently. The next trial then tends to move that
+end, and the bracket closes from both sides. A trial stays at least 5 % of the bracket inside its
+ends. The search halves the bracket instead where an end has no margin, as at a trial that does not
+settle or a pulse width whose delay does not grow before it fails, and where the last two trials
+left the bracket wider than 0.7 of its width before them. In the CI of commit 2bcc209 a warm search
+at the inner points took 6.0 transients to its pushout limit, the reference included, where
+bisection had taken 8.3 in the CI of commit 51355ab.
 
 The reference delay depends on the load and on the slew of the pin whose edge launches the
 reference transition, and not on the other pin's, whose edge lies 5 ns away. That pin is the one
