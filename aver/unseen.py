@@ -504,10 +504,8 @@ def record_gaps(library, cell, arcs, points, first):
             gaps = {point: own[point][0] - base[point][0] for point in own if point in base}
             if not gaps:
                 continue
-            spread = max(gaps.values()) - min(gaps.values())
-            width = measure.half_width(spread)
-            at = {point: gaps[nearest(characterise.slews_of(arc, point), sorted(gaps), grids)]
-                  for point in points[arc.name]}
+            width = measure.half_width(max(gaps.values()) - min(gaps.values()))
+            at = at_nearest(arc, gaps, grids, points[arc.name])
             found.setdefault(arc.name, {})[other] = (at, {point: width for point in at})
     return found
 
@@ -532,9 +530,7 @@ def record_offsets(library, cell, arcs, points):
             if not own:
                 continue
             offsets = {point: value - pass_fail for point, (value, pass_fail) in own.items()}
-            found.setdefault(arc.name, {})[number] = {
-                point: offsets[nearest(characterise.slews_of(arc, point), sorted(offsets), grids)]
-                for point in points[arc.name]}
+            found.setdefault(arc.name, {})[number] = at_nearest(arc, offsets, grids, points[arc.name])
     return found
 
 
@@ -550,6 +546,12 @@ def read_searches(searches, name, label):
         if not all(math.isfinite(value) for value in found[point]):
             raise UnseenError(f"{name} from {label}: the search at {key} is not finite")
     return found
+
+
+def at_nearest(arc, values, grids, points):
+    """{point: value} at each of an arc's points, from values, {grid point: value}, at the grid
+    point of values nearest to it on grids."""
+    return {point: values[nearest(characterise.slews_of(arc, point), sorted(values), grids)] for point in points}
 
 
 def grid_position(slew, index):
@@ -582,15 +584,7 @@ def offset_table(summary, name, label):
     if not grids or not searches:
         return None
     index_1, index_2 = grids
-    found = {}
-    for key, search in searches.items():
-        try:
-            point = ast.literal_eval(key)
-            found[point] = float(search["value"]) - float(search["pass_fail"])
-        except (ValueError, SyntaxError, KeyError, TypeError) as error:
-            raise UnseenError(f"{name} from {label}: the search at {key} can't be read: {error}") from error
-    if not all(math.isfinite(value) for value in found.values()):
-        raise UnseenError(f"{name} from {label}: an offset is not finite")
+    found = {point: value - pass_fail for point, (value, pass_fail) in read_searches(searches, name, label).items()}
     if not index_2:
         if any((i, None) not in found for i in range(len(index_1))):
             return None

@@ -1304,13 +1304,19 @@ class Worse(characterise.Characteriser):
                                                for point in points})
 
 
-def test_a_state_that_fails_starts_above_the_limit_by_its_gap(monkeypatch):
+def failing_gate(monkeypatch):
+    """A gate arc of two switching states whose second fails at the first state's limit everywhere."""
     states = [Named("parked"), Named("clocked")]
     for state in states:
         state.criterion = "switch"
     arc, points = gate_setup(states)
     monkeypatch.setattr(measure, "read_sweep",
                         lambda records, arc, skews, where: {point: [(skew[0], False)] for point, skew in skews.items()})
+    return arc, points
+
+
+def test_a_state_that_fails_starts_above_the_limit_by_its_gap(monkeypatch):
+    arc, points = failing_gate(monkeypatch)
     gaps = {arc.name: {1: ({(0, 0): 40e-12, (0, 1): -5e-12, (1, 1): 0.0},
                            {(0, 0): 25e-12, (0, 1): 25e-12, (1, 1): 25e-12})}}
     item = Worse()
@@ -1325,12 +1331,7 @@ def test_a_state_that_fails_starts_above_the_limit_by_its_gap(monkeypatch):
 
 
 def test_each_state_takes_its_own_pass_fail_offsets(monkeypatch):
-    states = [Named("parked"), Named("clocked")]
-    for state in states:
-        state.criterion = "switch"
-    arc, points = gate_setup(states)
-    monkeypatch.setattr(measure, "read_sweep",
-                        lambda records, arc, skews, where: {point: [(skew[0], False)] for point, skew in skews.items()})
+    arc, points = failing_gate(monkeypatch)
     first = {point: 3e-12 + k * 1e-12 for k, point in enumerate(points[arc.name])}
     second = {point: 20e-12 + k * 1e-12 for k, point in enumerate(points[arc.name])}
     item = Worse()
