@@ -81,7 +81,8 @@ def check_driver(kit):
 class CellResult:
     cell: str
     corner: str
-    delays: dict = field(default_factory=dict)  # arc name -> point -> (delay s, slew s, state label)
+    # arc name -> point -> (delay s, slew s, the delay's state label, the slew's state label)
+    delays: dict = field(default_factory=dict)
     constraints: dict = field(default_factory=dict)  # arc name -> point -> (value s, state label, at floor)
     left_out: tuple = ()  # constraint arcs left out of the library, never characterised
     searches: dict = field(default_factory=dict)  # arc name -> state label -> point -> Search
@@ -116,6 +117,27 @@ def carried_states(values, tolerance):
         chosen.append(best)
         open_points -= covers[best]
     return chosen
+
+
+def carried_edges(delays, slews, tolerance):
+    """States to measure at every point of a delay arc: those that hold the largest delay
+    at some screened point and those that hold the largest slew, the delay's first."""
+    chosen = carried_states(delays, tolerance)
+    return chosen + [state for state in carried_states(slews, tolerance) if state not in chosen]
+
+
+def worst_edges(edges_by_state):
+    """Per point, the largest delay and the largest slew over the states, each table apart:
+    {point: (delay, slew, delay's state, slew's state)}. edges_by_state maps a state to
+    {point: (delay, slew)}."""
+    points = [set(edges) for edges in edges_by_state.values()]
+    if not points or any(own != points[0] for own in points):
+        raise CharacteriseError("the measured states of a delay arc do not share their points")
+    delays = largest({state: {point: edge[0] for point, edge in edges.items()}
+                      for state, edges in edges_by_state.items()})
+    slews = largest({state: {point: edge[1] for point, edge in edges.items()}
+                     for state, edges in edges_by_state.items()})
+    return {point: (delay, slews[point][0], state, slews[point][1]) for point, (delay, state) in delays.items()}
 
 
 def largest(values_by_state):
@@ -556,32 +578,30 @@ class Characteriser:
         for arc in self.arcs:
             if arc.kind != "delay" or len(arc.states) == 1:
                 continue
-            values = {}
+            values, slews = {}, {}
             for screened_arc, number, job in screens:
                 if screened_arc is arc:
                     found = measure.read_delays(records[job.name], arc, arc.states[number], arc.corners())
                     values[number] = {point: found[point][0] for point in found}
+                    slews[number] = {point: found[point][1] for point in found}
             self.result.screens[arc.name] = {arc.states[n].label(): v for n, v in values.items()}
-            carried[arc.name] = carried_states(values, DELAY_TOLERANCE)
+            carried[arc.name] = carried_edges(values, slews, DELAY_TOLERANCE)
             for number in carried[arc.name]:
                 tables.append((arc, number, self.delay_job(arc, number, arc.states[number], arc.points(), "table")))
         more = [job for arc, number, job in tables if arc.name in carried]
         records.update(self.run(more, "delay tables of the slowest states"))
 
+        # Take the largest delay and the largest slew at each point, each from its own state
         for arc in self.arcs:
             if arc.kind != "delay":
                 continue
-            by_state = {}
-            pairs = {}
+            edges = {}
             for table_arc, number, job in tables:
                 if table_arc is arc:
-                    found = measure.read_delays(records[job.name], arc, arc.states[number], arc.points())
-                    by_state[number] = {point: value[0] for point, value in found.items()}
-                    pairs[number] = found
-            merged = largest(by_state)
+                    edges[number] = measure.read_delays(records[job.name], arc, arc.states[number], arc.points())
             self.result.delays[arc.name] = {
-                point: (pairs[number][point][0], pairs[number][point][1], arc.states[number].label())
-                for point, (_, number) in merged.items()}
+                point: (delay, slew, arc.states[by_delay].label(), arc.states[by_slew].label())
+                for point, (delay, slew, by_delay, by_slew) in worst_edges(edges).items()}
 
     # constraints
     def constraint_job(self, arc, number, state, points, tag, warm=None, pass_fail=None, widths=None):

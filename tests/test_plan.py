@@ -6,8 +6,8 @@ import re
 import pytest
 
 from aver import measure, spice
-from aver.characterise import (CellResult, CharacteriseError, carried_states, cell_model, corner_estimate, largest,
-                               plan_of, when_state)
+from aver.characterise import (CellResult, CharacteriseError, carried_edges, carried_states, cell_model,
+                               corner_estimate, largest, plan_of, when_state, worst_edges)
 from aver.flop import Flop, FlopError
 from aver.kit import TABLE_KINDS, KitLibrary
 from aver.plan import Arc, Cell, Event, PlanError, TimingGroup, plan_cell, preamble
@@ -132,6 +132,36 @@ def test_largest_per_point_in_both_orders():
     print("the larger value wins at each point, whichever state comes first")
     assert largest({0: {(0, 0): 1.0}, 1: {(0, 0): 2.0}})[(0, 0)] == (2.0, 1)
     assert largest({0: {(0, 0): 2.0}, 1: {(0, 0): 1.0}})[(0, 0)] == (2.0, 0)
+
+
+def test_screen_carries_the_state_with_the_slowest_edge_in_both_orders():
+    # The clear arc of dfrtp_1 at tt_100C_1v80: CLK = 0 is slower by 1.5 ps, CLK = 1 falls 18 ps more slowly
+    corner = (6, 4)
+    low_clock = ({corner: 769.38e-12}, {corner: 159.40e-12})
+    high_clock = ({corner: 767.91e-12}, {corner: 177.72e-12})
+    print("the state slowest in delay first, the one with the slowest edge after it, in both orders")
+    assert carried_edges({0: low_clock[0], 1: high_clock[0]}, {0: low_clock[1], 1: high_clock[1]}, 0.1e-12) == [0, 1]
+    assert carried_edges({0: high_clock[0], 1: low_clock[0]}, {0: high_clock[1], 1: low_clock[1]}, 0.1e-12) == [1, 0]
+    print("a state slowest in both is carried alone")
+    assert carried_edges({0: low_clock[0], 1: high_clock[0]}, {0: high_clock[1], 1: low_clock[1]}, 0.1e-12) == [0]
+
+
+def test_each_delay_table_takes_its_own_worst_state_in_both_orders():
+    point = (6, 4)
+    low_clock = {point: (769.38e-12, 159.40e-12)}
+    high_clock = {point: (767.91e-12, 177.72e-12)}
+    print("the larger delay and the larger slew, each from its own state, whichever comes first")
+    assert worst_edges({0: low_clock, 1: high_clock})[point] == (769.38e-12, 177.72e-12, 0, 1)
+    assert worst_edges({0: high_clock, 1: low_clock})[point] == (769.38e-12, 177.72e-12, 1, 0)
+    print("one state slowest in both")
+    faster = {point: (700e-12, 150e-12)}
+    assert worst_edges({0: faster, 1: high_clock})[point] == (767.91e-12, 177.72e-12, 1, 1)
+    assert worst_edges({0: high_clock, 1: faster})[point] == (767.91e-12, 177.72e-12, 0, 0)
+    print("states measured at other points, or none, fail")
+    with pytest.raises(CharacteriseError):
+        worst_edges({0: low_clock, 1: {(6, 5): (767.91e-12, 177.72e-12)}})
+    with pytest.raises(CharacteriseError):
+        worst_edges({})
 
 
 def test_the_larger_history_wins_in_both_orders(kit):
