@@ -7,7 +7,7 @@ CELLS ?=
 CORNERS ?=
 SELECTION = $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),--corner $(corner))
 
-.PHONY: install study sample refine lib check paths report stepcap bench test signoff clean
+.PHONY: install study sample refine refine-plain lib check paths report stepcap bench test signoff clean
 
 install:
 	@echo "installing the Python package and its test dependencies"
@@ -29,6 +29,11 @@ sample: install
 # write the refined grids to inputs/constraint_grids.toml and reports/grid_refinement.md
 refine: install
 	$(PYTHON) -m aver refine $(SELECTION)
+
+# Refine the plain library's grids in the same way on the kit's plain SPICE, and write them to
+# inputs/plain_constraint_grids.toml and reports/plain_grid_refinement.md
+refine-plain: install
+	$(PYTHON) -m aver refine --plain $(SELECTION)
 
 # Copy the rebuilt CI sample over the committed one, after a change of method
 lib:

@@ -12,7 +12,8 @@ def arguments():
     parser.add_argument("command", choices=["study", "sample", "refine", "check", "change", "direction", "paths",
                                             "report", "stepcap", "bench"],
                         help="study: characterise every cell and corner built so far; sample: the CI sample; "
-                             "refine: the constraint grids of every built cell and corner on the extraction; "
+                             "refine: the constraint grids of every built cell and corner on the extraction, or with "
+                             "--plain of the plain library on the kit's plain SPICE; "
                              "check: own checks on the written libraries; change and direction: those two own "
                              "checks alone on the aged libraries of the CI sample, or of the study with --study; paths: the reset tree's timed paths on the "
                              "CI sample against ngspice; report: the reports of the last study; "
@@ -21,6 +22,8 @@ def arguments():
                              "against one deck per step")
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--study", action="store_true", help="check, change and direction: every built library, not only the CI sample")
+    parser.add_argument("--plain", action="store_true",
+                        help="refine: the cells and corners of the plain library on the kit's plain SPICE")
     parser.add_argument("--budget", action="store_true",
                         help="bench: only the CI sample's searches and CI budget, from the records of the last "
                              "build of the CI sample, without running the bench")
@@ -42,7 +45,10 @@ def selection(options):
     if sample and (options.cell or options.corner):
         raise jobs.SettingError("the CI sample is fixed; --cell and --corner apply to study, check --study "
                                 "and report")
-    chosen = project.SAMPLE if sample else project.narrow(project.BUILT, options.cell, options.corner)
+    if options.plain and options.command != "refine":
+        raise jobs.SettingError("--plain applies to refine alone")
+    built = project.PLAIN if options.plain else project.BUILT
+    chosen = project.SAMPLE if sample else project.narrow(built, options.cell, options.corner)
     simulates = options.command in ("study", "sample", "refine", "change", "direction", "paths", "stepcap", "bench")
     if simulates:
         jobs.workers()
@@ -70,7 +76,7 @@ def run(options):
         if not fresh:
             raise jobs.SettingError("refine probes the fresh corners, whose grids the aged corners take; "
                                     "name a fresh corner")
-        refine.run(root, fresh)
+        refine.run(root, fresh, options.plain)
     elif options.command == "paths":
         return 1 if paths.run(root, chosen, project.written_plain(root, plain)) else 0
     elif options.command == "check":

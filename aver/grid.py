@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 GRIDS = Path("inputs") / "constraint_grids.toml"
+PLAIN_GRIDS = Path("inputs") / "plain_constraint_grids.toml"
 
 # A probe sits a third of the way into its interval, off the unseen points at the midpoints
 PROBE_SHARE = 1 / 3
@@ -27,10 +28,15 @@ def probe_value(low, high):
     return value
 
 
-def read_rows(root, kind, parse):
-    """{corner: {cell: {arc: value}}} from the rows of one kind of inputs/constraint_grids.toml,
-    each parsed by parse(row). A missing file holds no row; a garbled or repeated row fails."""
-    path = Path(root) / GRIDS
+def grids_file(plain=False):
+    """The grid file of the libraries on the extraction or, with plain, on the kit's plain SPICE."""
+    return PLAIN_GRIDS if plain else GRIDS
+
+
+def read_rows(root, kind, parse, plain=False):
+    """{corner: {cell: {arc: value}}} from the rows of one kind of a grid file, each parsed
+    by parse(row). A missing file holds no row; a garbled or repeated row fails."""
+    path = Path(root) / grids_file(plain)
     if not path.is_file():
         return {}
     try:
@@ -50,21 +56,21 @@ def read_rows(root, kind, parse):
     return found
 
 
-def read_grids(root):
+def read_grids(root, plain=False):
     """The refined grids: {corner: {cell: {arc: (index_1, index_2)}}}. A missing file means
     no table is refined."""
     return read_rows(root, "grid", lambda row: (tuple(float(value) for value in row["index_1"]),
-                                                tuple(float(value) for value in row["index_2"])))
+                                                tuple(float(value) for value in row["index_2"])), plain)
 
 
-def read_left_out(root):
-    """The tables that the refinement could not bring within half the unseen-point bound:
+def read_left_out(root, plain=False):
+    """The tables that the refinement could not bring within the whole unseen-point bound:
     {corner: {cell: {arc: {"slews", "table", "direct", "error", "bound"}}}}, in seconds."""
     return read_rows(root, "left_out", lambda row: {"slews": [float(value) for value in row["slews"]]}
-                     | {name: float(row[name]) for name in ("table", "direct", "error", "bound")})
+                     | {name: float(row[name]) for name in ("table", "direct", "error", "bound")}, plain)
 
 
-def read_gate_points(root):
+def read_gate_points(root, plain=False):
     """The further gate points of tables written although a probe of their last round
     missed the refinement's target: {corner: {cell: {arc: [(slew 1, slew 2)]}}}, in ns."""
     def parse(row):
@@ -75,17 +81,18 @@ def read_gate_points(root):
             raise ValueError("points")
         return [tuple(float(slew) for slew in point) for point in points]
 
-    return read_rows(root, "gate", parse)
+    return read_rows(root, "gate", parse, plain)
 
 
-def write_grids(root, grids, left_out=None, gates=None, header=()):
+def write_grids(root, grids, left_out=None, gates=None, header=(), plain=False):
     """Write every refined grid, each table left out and each table's further gate points,
-    in a stable order."""
-    lines = ["# Constraint grids refined by python -m aver refine (aver/refine.py). Generated: rerun",
-             "# the refinement rather than editing. A table not listed keeps the kit's grid. A",
-             "# left_out table missed the whole unseen-point bound at a probe of its last round, and",
-             "# the study leaves it out. A gate row gives a written table's further gate points, at",
-             "# the probes of its last round that missed half the bound.", *header, ""]
+    in a stable order, to the grid file of the extraction or, with plain, of the plain SPICE."""
+    command, netlist = ("refine --plain", "the kit's plain SPICE") if plain else ("refine", "the extraction")
+    lines = [f"# Constraint grids refined by python -m aver {command} (aver/refine.py) on {netlist}.",
+             "# Generated: rerun the refinement rather than editing. A table not listed keeps the",
+             "# kit's grid. A left_out table missed the whole unseen-point bound at a probe of its",
+             "# last round, and the study leaves it out. A gate row gives a written table's further",
+             "# gate points, at the probes of its last round that missed half the bound.", *header, ""]
     for corner in sorted(grids):
         for cell in sorted(grids[corner]):
             for arc in sorted(grids[corner][cell]):
@@ -109,6 +116,6 @@ def write_grids(root, grids, left_out=None, gates=None, header=()):
                 shown = ", ".join(f"[{', '.join(f'{slew:g}' for slew in point)}]" for point in sorted(points))
                 lines += ["[[gate]]", f'corner = "{corner}"', f'cell = "{cell}"', f'arc = "{arc}"',
                           f"points = [{shown}]", ""]
-    path = Path(root) / GRIDS
+    path = Path(root) / grids_file(plain)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

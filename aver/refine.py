@@ -9,13 +9,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise, netlist, project, study, unseen
-from .grid import (GRIDS, PROBE_DIGITS, GridError, intervals, probe_value, read_gate_points, read_grids,
+from .grid import (PROBE_DIGITS, GridError, grids_file, intervals, probe_value, read_gate_points, read_grids,
                    read_left_out, write_grids)
 from .kit import KitLibrary
 from .plan import HISTORIES
 from .table import Table
 
 REPORT = Path("reports") / "grid_refinement.md"
+PLAIN_REPORT = Path("reports") / "plain_grid_refinement.md"
 RECORDS = Path("build") / "refine"
 
 ROUNDS = 4
@@ -27,11 +28,9 @@ AXIS_SHARE = 0.5
 # Bisect a history switch to this share of its interval
 SWITCH_SHARE = 0.01
 
-# CI cost of what the grids do not change, from the two-core CI run of aeb4f69: the plain library
-# with its unseen points, the share of the two cores that the tests take beside the sample, and
-# the own checks and signoff after it
+# CI cost of what the grids do not change, from the two-core CI run of aeb4f69: the share of the
+# two cores that the tests take beside the sample, and the own checks and signoff after it
 CI_CORES = 2
-PLAIN_CORE_MINUTES = 11.7
 TEST_CORE_MINUTES = 5.5
 AFTER_SAMPLE_MINUTES = 2.0
 
@@ -413,9 +412,9 @@ def history_switches(item, tables, folder, done):
     return found
 
 
-def refine_cell(root, corner_name, cell, grids):
+def refine_cell(root, corner_name, cell, grids, plain=False):
     """Refine the two-axis constraint tables and pulse widths of one cell at one corner in
-    rounds.
+    rounds, on the extraction or, with plain, on the kit's plain SPICE.
 
     Each round characterises the tables on their grids, adds the slew where a table's
     worst history switches, searches every probe directly over every state and
@@ -428,14 +427,14 @@ def refine_cell(root, corner_name, cell, grids):
     """
     root = Path(root)
     rounds = []
-    path = project.fresh_netlist(cell, corner_name, root)
+    path = refined_netlist(cell, corner_name, root, plain)
     new = {}
     latest = {}
     final = {}
     switched = set()
     switches = {}
     for number in range(1, ROUNDS + 1):
-        folder = root / "build" / "runs" / "refine" / corner_name / cell / f"round_{number}"
+        folder = root / "build" / "runs" / "refine" / ("plain" if plain else "") / corner_name / cell / f"round_{number}"
         item = characteriser(root, corner_name, cell, path, dict(grids), folder / "tables",
                              set(new) if number > 1 else None)
         item.constraints()
@@ -511,24 +510,27 @@ def refine_cell(root, corner_name, cell, grids):
     return rounds, left_out, gates, switches, final
 
 
-def run(root, selection):
-    """Refine every two-axis constraint table of a selection's extraction libraries, and
-    write the grids, a record per cell and corner, and the report.
+def run(root, selection, plain=False):
+    """Refine every two-axis constraint table and pulse width of a selection's libraries on
+    the extraction or, with plain, on the kit's plain SPICE, and write the grids, a record
+    per cell and corner, and the report.
 
     Two runs on different corners may go side by side, since each merges its own
-    cells into the grids file when it ends.
+    cells into the grid file when it ends.
     """
     root = Path(root)
-    read_grids(root)
-    read_left_out(root)
-    read_gate_points(root)
+    for both in (False, True):
+        read_grids(root, both)
+        read_left_out(root, both)
+        read_gate_points(root, both)
+    source = "the kit's plain SPICE" if plain else "the extraction"
     for corner, cells in selection.items():
         for cell in cells:
-            print(f"refining the constraint grids of {cell} at {corner}, up to {ROUNDS} rounds and "
+            print(f"refining the constraint grids of {cell} at {corner} on {source}, up to {ROUNDS} rounds and "
                   f"{AXIS_LIMIT} values an axis", flush=True)
             own = {}
-            rounds, unresolved, gates, switches, final = refine_cell(root, corner, cell, own)
-            record = {"run": project.run_name(root), "corner": corner, "cell": cell,
+            rounds, unresolved, gates, switches, final = refine_cell(root, corner, cell, own, plain)
+            record = {"run": project.run_name(root), "corner": corner, "cell": cell, "plain": plain,
                       "grids": {arc: list(map(list, grid)) for arc, grid in own.items()},
                       "final": {arc: list(map(list, grid)) for arc, grid in final.items()},
                       "left_out": {arc: probe_record(probe) for arc, probe in unresolved.items()},
@@ -536,27 +538,46 @@ def run(root, selection):
                       "switches": switches,
                       "rounds": [{"round": number, "probes": [probe_record(probe) for probe in probes]}
                                  for number, probes in rounds]}
-            path = root / RECORDS / f"{corner}.{cell}.json"
+            path = root / records_folder(plain) / f"{corner}.{cell}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(record, indent=1))
 
             # Print the cost of the grids, then merge them into the file
-            grids = read_grids(root)
+            grids = read_grids(root, plain)
             grids.setdefault(corner, {})[cell] = own
-            further = read_gate_points(root)
+            further = read_gate_points(root, plain)
             further.setdefault(corner, {})[cell] = gates
-            print_cost(root, grids, {cell: project.fresh_netlist(cell, corner, root)}, further)
-            left_out = read_left_out(root)
+            print_cost(root, {plain: (grids, further), not plain: (read_grids(root, not plain),
+                                                                     read_gate_points(root, not plain))})
+            left_out = read_left_out(root, plain)
             left_out.setdefault(corner, {})[cell] = {arc: {"slews": list(probe.slews), "table": probe.table,
                                                            "direct": probe.direct, "error": probe.error,
                                                            "bound": probe.whole_bound}
                                                      for arc, probe in unresolved.items()}
-            write_grids(root, grids, left_out, further)
-            print(f"refined {cell} at {corner} in {len(rounds)} rounds: {len(own)} tables gained points, "
+            write_grids(root, grids, left_out, further, plain=plain)
+            print(f"refined {cell} at {corner} on {source} in {len(rounds)} rounds: {len(own)} tables gained points, "
                   f"{len(unresolved)} miss the whole bound and are left out, {len(gates)} take further gate "
                   f"points", flush=True)
-    write_report(root)
-    print(f"wrote {GRIDS} and {REPORT}", flush=True)
+    write_report(root, plain)
+    print(f"wrote {grids_file(plain)} and {report_file(plain)}", flush=True)
+
+
+def refined_netlist(cell, corner, root, plain=False):
+    """The netlist that a fresh corner's library is characterised on: the extraction, or with
+    plain the kit's plain SPICE."""
+    return project.plain_netlist(cell, corner, root) if plain else project.fresh_netlist(cell, corner, root)
+
+
+def records_folder(plain=False):
+    return RECORDS / "plain" if plain else RECORDS
+
+
+def report_file(plain=False):
+    return PLAIN_REPORT if plain else REPORT
+
+
+def report_title(plain=False):
+    return "Constraint grid refinement on the kit's plain SPICE" if plain else "Constraint grid refinement"
 
 
 def probe_record(probe):
@@ -564,39 +585,45 @@ def probe_record(probe):
                                         "whole_bound": float(probe.whole_bound)}
 
 
-def print_cost(root, grids, paths, gates=None):
-    """Print the core-minutes of each sample library on grids, and the two-core CI time.
+def print_cost(root, grids):
+    """Print the core-minutes of each library of the CI sample and the two-core CI time.
 
-    paths maps each cell to a netlist of it, which gives the ports; the extraction is the
-    same at every corner, so no other run's extraction is waited for.
+    grids maps plain, False for the extraction and True for the kit's plain SPICE, to
+    the ({corner: {cell: {arc: grid}}}, {corner: {cell: {arc: [further gate point]}}}) of
+    its libraries.
     """
     total = 0.0
-    for corner, cells in project.SAMPLE.items():
-        items = []
-        kit = KitLibrary.load(project.kit_path(corner))
-        for cell in cells:
-            path = paths.get(cell) or project.fresh_netlist(cell, corner, root)
-            items.append(characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner], path, root,
-                                                    netlist.read(path, cell).ports,
-                                                    grids=grids.get(project.base_corner(corner), {}).get(cell)))
-        _, transients = study.estimate(items, (gates or {}).get(project.base_corner(corner), {}))
-        minutes = transients * study.SECONDS_PER_TRANSIENT / 60
-        total += minutes
-        print(f"  grids imply about {transients} transients, {minutes:.1f} core-minutes, for {', '.join(cells)} "
-              f"at {corner} with its unseen points", flush=True)
-    sample = PLAIN_CORE_MINUTES + total
-    print(f"  the CI sample with its plain library: about {sample:.1f} core-minutes, so about "
-          f"{(sample + TEST_CORE_MINUTES) / CI_CORES + AFTER_SAMPLE_MINUTES:.0f} minutes of CI on {CI_CORES} cores "
+    for plain, libraries in ((False, project.SAMPLE), (True, project.PLAIN)):
+        own, gates = grids[plain]
+        for corner, cells in libraries.items():
+            items = []
+            kit = KitLibrary.load(project.kit_path(corner))
+            base = project.base_corner(corner)
+            for cell in cells:
+                path = refined_netlist(cell, base, root, plain)
+                items.append(characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner], path, root,
+                                                        netlist.read(path, cell).ports,
+                                                        grids=own.get(base, {}).get(cell)))
+            _, transients = study.estimate(items, gates.get(base, {}))
+            minutes = transients * study.SECONDS_PER_TRANSIENT / 60
+            total += minutes
+            print(f"  grids imply about {transients} transients, {minutes:.1f} core-minutes, for {', '.join(cells)} "
+                  f"at {corner}{' on the plain SPICE' if plain else ''} with its unseen points", flush=True)
+    print(f"  the CI sample with its plain library: about {total:.1f} core-minutes, so about "
+          f"{(total + TEST_CORE_MINUTES) / CI_CORES + AFTER_SAMPLE_MINUTES:.0f} minutes of CI on {CI_CORES} cores "
           f"with the tests beside it and {AFTER_SAMPLE_MINUTES:g} minutes for the checks and signoff after it",
           flush=True)
 
 
-def write_report(root):
-    """reports/grid_refinement.md from the records of the refinement runs."""
+def write_report(root, plain=False):
+    """The report of the refinement runs on the extraction or, with plain, on the kit's plain
+    SPICE, from their records."""
     root = Path(root)
-    records = [json.loads(path.read_text()) for path in sorted((root / RECORDS).glob("*.json"))]
+    folder = records_folder(plain)
+    records = [json.loads(path.read_text()) for path in sorted((root / folder).glob("*.json"))]
     if not records:
-        raise RefineError(f"no refinement record in {RECORDS}; run python -m aver refine first")
+        raise RefineError(f"no refinement record in {folder}; run python -m aver refine{' --plain' if plain else ''} "
+                          f"first")
     for record in records:
         if not record.get("rounds") or any(not round_["probes"] for round_ in record["rounds"]):
             raise RefineError(f"the refinement record of {record.get('cell')} at {record.get('corner')} "
@@ -606,8 +633,9 @@ def write_report(root):
                 raise RefineError(f"the refinement record of {record.get('cell')} at {record.get('corner')} "
                                   f"lacks its {key}; run python -m aver refine again")
     runs = "; ".join(f"{record['cell']} at {record['corner']}, the run of {record['run']}" for record in records)
-    lines = ["# Constraint grid refinement", "",
-             f"This report was written by `python -m aver refine` from its runs of {runs}.", "",
+    command, netlist_name = ("refine --plain", "the kit's plain SPICE") if plain else ("refine", "the extraction")
+    lines = [f"# {report_title(plain)}", "",
+             f"This report was written by `python -m aver {command}` from its runs on {netlist_name} of {runs}.", "",
              "Each two-axis constraint table starts from the kit's 3 x 3 grid. In each round the refinement "
              "characterises the table on its grid and searches it directly, over every state and history, at "
              "probes a third of the way into every interval of each axis on every grid line of the other axis, "
@@ -681,7 +709,7 @@ def write_report(root):
         lines += [f"| {corner} | {arc} | {describe(probe, whole=True)} |" for corner, arc, probe in left_out]
     else:
         lines.append("No table has a judging probe past the whole unseen-point bound.")
-    path = Path(root) / REPORT
+    path = Path(root) / report_file(plain)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 

@@ -175,7 +175,8 @@ def unseen_points(root, selection, plain=None):
              "from a bracket around the library's value that widens until it holds, and compare the library's "
              "interpolated value. The bound is 5 % of the direct value or 2 ps, "
              "whichever is larger, and 3 ps for recovery and removal within 60 ps of zero. A table whose "
-             "grid was refined is listed in the report Constraint grid refinement.", ""]
+             "grid was refined is listed in the report Constraint grid refinement, or for the plain library in "
+             "the report Constraint grid refinement on the kit's plain SPICE.", ""]
     for corner, cells, on_plain in project.judged_libraries(selection, plain):
         library = project.library_path(root, corner, on_plain)
         record_path = library.with_suffix(".unseen.json")

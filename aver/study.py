@@ -89,9 +89,9 @@ def run(selection, root, plain=False, tables=None):
     source = "the kit's plain SPICE" if plain else "the capacitance-only extraction"
 
     # Extract and count first
-    grids = {} if plain else grid.read_grids(root)
-    refused = {} if plain else grid.read_left_out(root)
-    gates = {} if plain else grid.read_gate_points(root)
+    grids = grid.read_grids(root, plain)
+    refused = grid.read_left_out(root, plain)
+    gates = grid.read_gate_points(root, plain)
     prepared = []
     expected = 0
     for corner_name, cells in selection.items():
@@ -166,7 +166,7 @@ def run(selection, root, plain=False, tables=None):
 
         # Record each constraint class of a plain library that misses its kit median, and each table that
         # the refinement could not bring within its bound, which is never characterised
-        refined_out = [] if misses or plain else refused_tables(root, project.base_corner(corner_name), items)
+        refined_out = [] if misses else refused_tables(root, project.base_corner(corner_name), items, plain)
         left_out_tables = by_class + refined_out + narrowed_tables(items, refined_out)
         absent = {}
         for entry in left_out_tables:
@@ -285,19 +285,17 @@ def class_tables(items, missed):
 
 
 def refused_tables(root, corner, items, plain=False):
-    """The records of the tables that the refinement left out at a corner, which the
-    characterisers of items hold in their left_out, with each table's key; the plain
-    library keeps the kit's grids and leaves none out."""
-    if plain:
-        return []
-    refused = grid.read_left_out(root).get(corner, {})
+    """The records of the tables that the refinement left out at a corner, on the extraction
+    or with plain on the kit's plain SPICE, which the characterisers of items hold in their
+    left_out, with each table's key."""
+    refused = grid.read_left_out(root, plain).get(corner, {})
     found = []
     for item in items:
         arcs = item.left_out
         for name, entry in sorted(refused.get(item.kit_cell.name, {}).items()):
             if name not in arcs:
-                raise characterise.CharacteriseError(f"{grid.GRIDS} leaves out {name}, which the characteriser "
-                                                     f"of {item.kit_cell.name} does not leave out")
+                raise characterise.CharacteriseError(f"{grid.grids_file(plain)} leaves out {name}, which the "
+                                                     f"characteriser of {item.kit_cell.name} does not leave out")
             arc = arcs[name]
             found.append({"arc": name, "kind": arc.kind, "slews": entry["slews"], "library": entry["table"],
                           "direct": entry["direct"], "state": "", "table": [arc.pin, arc.related, arc.timing_type,

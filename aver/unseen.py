@@ -594,11 +594,12 @@ def offset_table(summary, name, label):
     return Table(index_1, index_2, [[found[(i, j)] for j in range(len(index_2))] for i in range(len(index_1))])
 
 
-def further_points(root, corner_name, cell):
+def further_points(root, corner_name, cell, plain=False):
     """The further gate points of a cell's tables at a corner, {arc name: [slews]} in ns,
-    from the rows of its base corner in inputs/constraint_grids.toml."""
+    from the rows of its base corner in the grid file of the extraction or, with plain, of
+    the kit's plain SPICE."""
     try:
-        rows = grid.read_gate_points(root)
+        rows = grid.read_gate_points(root, plain)
     except grid.GridError as error:
         raise UnseenError(str(error)) from error
     return rows.get(project.base_corner(corner_name), {}).get(cell, {})
@@ -609,8 +610,8 @@ def direct_limits(root, corner_name, cell, plain=False, library=None, left_out=(
     on the kit's plain SPICE that the plain library was characterised on.
 
     The gate points come from the grid of each table as library writes it, beside the
-    kit's old points and, except with plain, the further points that the refinement
-    gave the base corner's table. Each point moved off a probe, each kit point dropped
+    kit's old points and the further points that the refinement gave the base corner's
+    table. Each point moved off a probe, each kit point dropped
     and each further point is printed. The arcs named in left_out are not searched. A
     further point of an arc that the cell lacks fails. Returns (arc, {point: (value in s,
     state label)}) for each other constraint arc, as search_slews does, the time unit in
@@ -621,10 +622,11 @@ def direct_limits(root, corner_name, cell, plain=False, library=None, left_out=(
     root = Path(root)
     item = characteriser(root, corner_name, cell, plain, GATE_FOLDER)
     tables, _ = written_tables(library, cell)
-    further = {} if plain else further_points(root, corner_name, cell)
+    further = further_points(root, corner_name, cell, plain)
     unknown = sorted(set(further) - {arc.name for arc in item.arcs if arc.kind != "delay"})
     if unknown:
-        raise UnseenError(f"{grid.GRIDS} gives further gate points of {', '.join(unknown)}, which {cell} lacks")
+        raise UnseenError(f"{grid.grids_file(plain)} gives further gate points of {', '.join(unknown)}, which "
+                          f"{cell} lacks")
     slews, gates = {}, {}
     for arc in item.arcs:
         if arc.kind == "delay" or arc.name in left_out:
