@@ -556,3 +556,9 @@ Later findings
      - Not fixed. The table stands in ``signoff/pending`` with its error. A pulse-width limit that
        is written must still be checked for such a window above it, at every corner
      - The row of the table in ``signoff/pending``
+   * - 15
+     - The clear arc's ``fall_transition`` of dfrtp_1 took the slew of the state slowest in
+       delay, up to 10 % short of the CLK-high state at tt_100C_1v80
+     - high
+     - Each delay and transition table takes its own largest state, and the screen carries both
+     - ``test_the_clear_fall_transition_holds_every_state``

@@ -59,7 +59,8 @@ Arc plan                    Lists each delay and constraint table with every sid
 States                      Runs a short preamble into every state once in each history and
                             keeps its node voltages as ``.nodeset`` or ``.ic`` lines
 Delays                      Screens the states and histories of each delay arc at the table's
-                            corners and measures the slowest at every point
+                            corners and measures, at every point, the largest delay and the
+                            largest slew of the states that it carries
 Capacitance and leakage     Charge over swing of each input edge in every state; leakage in
                             each state the kit lists
 Constraints                 Searches one state at the table's corners, tries every other
@@ -135,8 +136,12 @@ cell needs more setup there, since the node that the clock pulse left charged ha
 the other way.
 
 A delay arc is screened in every state and history at the four corner points of its table. A
-state is carried to the whole table if it is the slowest at some corner within 0.1 ps, and each
-point takes the slowest carried state.
+state is carried to the whole table if its delay or its slew is the largest at some corner within
+0.1 ps. The kit's delay arcs have no ``when``, so each table must hold for every state that the
+arc covers. At each point the delay table takes the largest delay of the carried states and the
+transition table the largest slew, each table apart, so the two values may come from different
+states. In dfrtp_1 at tt_100C_1v80 the clear arc's delay is largest with CLK low, while Q falls
+more slowly with CLK high.
 
 A constraint table holds the largest requirement of all its states and histories, so it never
 holds the easier one's limit. One parked state, one whose output switches where there is one, is

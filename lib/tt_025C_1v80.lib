@@ -329,13 +329,13 @@ library ("aver_reset__tt_025C_1v80") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
                     index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
-                    values("0.03181280000, 0.03717500000, 0.04907530000, 0.07566210000, 0.1300877000, 0.2996465000, 0.7494406000", \
-                        "0.03184540000, 0.03721360000, 0.04910890000, 0.07568760000, 0.1301106000, 0.2996383000, 0.7493872000", \
-                        "0.03187430000, 0.03729150000, 0.04918710000, 0.07576310000, 0.1301961000, 0.2996413000, 0.7493370000", \
-                        "0.03187390000, 0.03725590000, 0.04927890000, 0.07585170000, 0.1302150000, 0.2996079000, 0.7490986000", \
-                        "0.03194450000, 0.03736290000, 0.04935970000, 0.07593040000, 0.1301855000, 0.2993336000, 0.7481710000", \
-                        "0.04181790000, 0.04737220000, 0.05908820000, 0.08347700000, 0.1328170000, 0.2995750000, 0.7470980000", \
-                        "0.06190400000, 0.06916600000, 0.08398300000, 0.1084020000, 0.1449660000, 0.3073230000, 0.7476280000");
+                    values("0.03181280000, 0.03717500000, 0.04907530000, 0.07566210000, 0.1305561000, 0.2996465000, 0.7494406000", \
+                        "0.03184540000, 0.03721360000, 0.04910890000, 0.07568760000, 0.1305809000, 0.2996383000, 0.7493872000", \
+                        "0.03187430000, 0.03729150000, 0.04918710000, 0.07576310000, 0.1306488000, 0.2996413000, 0.7493370000", \
+                        "0.03187390000, 0.03725590000, 0.04927890000, 0.07585170000, 0.1307456000, 0.2996079000, 0.7490986000", \
+                        "0.03194450000, 0.03736290000, 0.04935970000, 0.07593040000, 0.1311537000, 0.2993336000, 0.7481710000", \
+                        "0.04181790000, 0.04737220000, 0.05908820000, 0.08347700000, 0.1367870000, 0.2995750000, 0.7470980000", \
+                        "0.06190400000, 0.06916600000, 0.08398300000, 0.1084020000, 0.1589730000, 0.3073230000, 0.7476280000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";

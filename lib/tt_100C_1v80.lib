@@ -316,13 +316,13 @@ library ("aver_reset__tt_100C_1v80") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
                     index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
-                    values("0.03429920000, 0.04251060000, 0.06281090000, 0.1165162000, 0.2677108000, 0.6840284000, 1.802354300", \
-                        "0.03434740000, 0.04254990000, 0.06283210000, 0.1165234000, 0.2677124000, 0.6840281000, 1.802355800", \
-                        "0.03442030000, 0.04258220000, 0.06289150000, 0.1165724000, 0.2677257000, 0.6840329000, 1.802358000", \
+                    values("0.03429920000, 0.04251060000, 0.06281090000, 0.1165162000, 0.2677108000, 0.6840284000, 1.802354700", \
+                        "0.03434740000, 0.04254990000, 0.06283210000, 0.1165234000, 0.2677124000, 0.6840281000, 1.802355900", \
+                        "0.03442030000, 0.04260430000, 0.06289150000, 0.1165724000, 0.2677257000, 0.6840329000, 1.802358000", \
                         "0.03440990000, 0.04266080000, 0.06295730000, 0.1165682000, 0.2677222000, 0.6840357000, 1.802357900", \
-                        "0.03442640000, 0.04260160000, 0.06295710000, 0.1165760000, 0.2677187000, 0.6840355000, 1.802358000", \
-                        "0.03446490000, 0.04264520000, 0.06297900000, 0.1166000000, 0.2677330000, 0.6840370000, 1.802358000", \
-                        "0.03451000000, 0.04274800000, 0.06309600000, 0.1166530000, 0.2677650000, 0.6840400000, 1.802361000");
+                        "0.03442640000, 0.04260160000, 0.06295710000, 0.1165760000, 0.2677198000, 0.6840355000, 1.802358000", \
+                        "0.03446490000, 0.04264520000, 0.06297900000, 0.1166000000, 0.2677330000, 0.6840370000, 1.802360000", \
+                        "0.03451000000, 0.04279100000, 0.06309600000, 0.1166530000, 0.2677650000, 0.6840400000, 1.802361000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -342,13 +342,13 @@ library ("aver_reset__tt_100C_1v80") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
                     index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
-                    values("0.03277440000, 0.03880690000, 0.05230550000, 0.08179230000, 0.1460416000, 0.3464523000, 0.8810398000", \
-                        "0.03280700000, 0.03884080000, 0.05233230000, 0.08181890000, 0.1460659000, 0.3464433000, 0.8810225000", \
-                        "0.03283430000, 0.03894090000, 0.05245960000, 0.08191910000, 0.1461456000, 0.3464372000, 0.8810062000", \
-                        "0.03284690000, 0.03894480000, 0.05253010000, 0.08199400000, 0.1461429000, 0.3463586000, 0.8808863000", \
-                        "0.03323960000, 0.03928230000, 0.05284550000, 0.08216860000, 0.1460972000, 0.3459140000, 0.8805325000", \
-                        "0.04488630000, 0.05124090000, 0.06495800000, 0.09197520000, 0.1496060000, 0.3462010000, 0.8802320000", \
-                        "0.06395700000, 0.07167700000, 0.08834400000, 0.1141570000, 0.1594810000, 0.3510900000, 0.8810290000");
+                    values("0.03277440000, 0.03880690000, 0.05230550000, 0.08179230000, 0.1480484000, 0.3464523000, 0.8810398000", \
+                        "0.03280700000, 0.03884080000, 0.05233230000, 0.08181890000, 0.1480806000, 0.3464433000, 0.8810225000", \
+                        "0.03283430000, 0.03894090000, 0.05245960000, 0.08191910000, 0.1481374000, 0.3464372000, 0.8810062000", \
+                        "0.03284690000, 0.03894480000, 0.05253010000, 0.08199400000, 0.1483321000, 0.3463586000, 0.8808863000", \
+                        "0.03323960000, 0.03928230000, 0.05284550000, 0.08216860000, 0.1492505000, 0.3459140000, 0.8805325000", \
+                        "0.04488630000, 0.05124090000, 0.06495800000, 0.09197520000, 0.1576550000, 0.3462010000, 0.8802320000", \
+                        "0.06395700000, 0.07167700000, 0.08834400000, 0.1141570000, 0.1777820000, 0.3510900000, 0.8810290000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";

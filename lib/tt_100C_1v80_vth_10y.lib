@@ -317,12 +317,12 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
                     index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
                     values("0.03508260000, 0.04365540000, 0.06499320000, 0.1217813000, 0.2815396000, 0.7203645000, 1.898473900", \
-                        "0.03511110000, 0.04367850000, 0.06501000000, 0.1217885000, 0.2815419000, 0.7203654000, 1.898474700", \
-                        "0.03520490000, 0.04379370000, 0.06510300000, 0.1218173000, 0.2815510000, 0.7203652000, 1.898475900", \
-                        "0.03516940000, 0.04371500000, 0.06509240000, 0.1218305000, 0.2815446000, 0.7203712000, 1.898478800", \
-                        "0.03517290000, 0.04381030000, 0.06506960000, 0.1218390000, 0.2815495000, 0.7203722000, 1.898475000", \
-                        "0.03525200000, 0.04382390000, 0.06514800000, 0.1218560000, 0.2815550000, 0.7203740000, 1.898478000", \
-                        "0.03534500000, 0.04386000000, 0.06527400000, 0.1219140000, 0.2815860000, 0.7203730000, 1.898479000");
+                        "0.03511110000, 0.04367850000, 0.06501000000, 0.1217885000, 0.2815419000, 0.7203654000, 1.898475300", \
+                        "0.03520490000, 0.04379370000, 0.06510300000, 0.1218173000, 0.2815510000, 0.7203682000, 1.898476600", \
+                        "0.03516940000, 0.04373880000, 0.06512510000, 0.1218305000, 0.2815454000, 0.7203712000, 1.898478800", \
+                        "0.03517290000, 0.04381030000, 0.06512260000, 0.1218390000, 0.2815495000, 0.7203722000, 1.898477000", \
+                        "0.03525200000, 0.04382390000, 0.06517000000, 0.1218560000, 0.2815550000, 0.7203740000, 1.898478000", \
+                        "0.03534500000, 0.04391700000, 0.06527400000, 0.1219140000, 0.2815860000, 0.7203730000, 1.898479000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -342,13 +342,13 @@ library ("aver_reset__tt_100C_1v80_vth_10y") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
                     index_2("0.0005000000000, 0.001337400000, 0.003577300000, 0.009568580000, 0.02559410000, 0.06845930000, 0.1831150000");
-                    values("0.03392380000, 0.04003940000, 0.05362650000, 0.08326970000, 0.1470731000, 0.3473320000, 0.8814881000", \
-                        "0.03395150000, 0.04006400000, 0.05366300000, 0.08329830000, 0.1470974000, 0.3473229000, 0.8814628000", \
-                        "0.03399880000, 0.04015900000, 0.05381680000, 0.08340660000, 0.1471768000, 0.3473166000, 0.8814402000", \
-                        "0.03402430000, 0.04016090000, 0.05385550000, 0.08349310000, 0.1471867000, 0.3472571000, 0.8813017000", \
-                        "0.03419290000, 0.04029680000, 0.05405520000, 0.08358630000, 0.1471478000, 0.3468704000, 0.8808457000", \
-                        "0.04540250000, 0.05182480000, 0.06555290000, 0.09260690000, 0.1501960000, 0.3469980000, 0.8803970000", \
-                        "0.06508900000, 0.07299100000, 0.08981800000, 0.1158680000, 0.1606700000, 0.3527670000, 0.8810830000");
+                    values("0.03392380000, 0.04003940000, 0.05362650000, 0.08326970000, 0.1489821000, 0.3473320000, 0.8814881000", \
+                        "0.03395150000, 0.04006400000, 0.05366300000, 0.08329830000, 0.1490094000, 0.3473229000, 0.8814628000", \
+                        "0.03399880000, 0.04015900000, 0.05381680000, 0.08340660000, 0.1490705000, 0.3473166000, 0.8814402000", \
+                        "0.03402430000, 0.04016090000, 0.05385550000, 0.08349310000, 0.1492303000, 0.3472571000, 0.8813017000", \
+                        "0.03419290000, 0.04029680000, 0.05405520000, 0.08358630000, 0.1498958000, 0.3468704000, 0.8808457000", \
+                        "0.04540250000, 0.05182480000, 0.06555290000, 0.09260690000, 0.1574850000, 0.3469980000, 0.8803970000", \
+                        "0.06508900000, 0.07299100000, 0.08981800000, 0.1158680000, 0.1789850000, 0.3527670000, 0.8810830000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";

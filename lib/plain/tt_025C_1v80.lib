@@ -262,13 +262,13 @@ library ("aver_reset__tt_025C_1v80") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
                     index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
-                    values("0.01901850000, 0.02769380000, 0.04919320000, 0.1075871000, 0.2683274000, 0.6987771000, 1.841940200", \
-                        "0.01905760000, 0.02772220000, 0.04921210000, 0.1075877000, 0.2683296000, 0.6987788000, 1.841941000", \
-                        "0.01904330000, 0.02774150000, 0.04928650000, 0.1076198000, 0.2683349000, 0.6987790000, 1.841942500", \
-                        "0.01907490000, 0.02776710000, 0.04931000000, 0.1076266000, 0.2683346000, 0.6987824000, 1.841943800", \
-                        "0.01904410000, 0.02773500000, 0.04925990000, 0.1076357000, 0.2683355000, 0.6987821000, 1.841943800", \
-                        "0.01908530000, 0.02774160000, 0.04933580000, 0.1076402000, 0.2683393000, 0.6987830000, 1.841944000", \
-                        "0.01912000000, 0.02784500000, 0.04938100000, 0.1076720000, 0.2683390000, 0.6987810000, 1.841944000");
+                    values("0.01901850000, 0.02769380000, 0.04919320000, 0.1075871000, 0.2683274000, 0.6987780000, 1.841940400", \
+                        "0.01905760000, 0.02772220000, 0.04921210000, 0.1075881000, 0.2683296000, 0.6987788000, 1.841941000", \
+                        "0.01904330000, 0.02775070000, 0.04929690000, 0.1076198000, 0.2683369000, 0.6987804000, 1.841942800", \
+                        "0.01907490000, 0.02776710000, 0.04931260000, 0.1076289000, 0.2683346000, 0.6987824000, 1.841943800", \
+                        "0.01904410000, 0.02773500000, 0.04925990000, 0.1076368000, 0.2683355000, 0.6987821000, 1.841943800", \
+                        "0.01908890000, 0.02776900000, 0.04933580000, 0.1076402000, 0.2683393000, 0.6987830000, 1.841945000", \
+                        "0.01914500000, 0.02784500000, 0.04938700000, 0.1076740000, 0.2683450000, 0.6987820000, 1.841944000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -288,13 +288,13 @@ library ("aver_reset__tt_025C_1v80") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.01000000000, 0.02305060000, 0.05313290000, 0.1224740000, 0.2823110000, 0.6507430000, 1.500000000");
                     index_2("0.0005000000000, 0.001327180000, 0.003522810000, 0.009350820000, 0.02482040000, 0.06588240000, 0.1748760000");
-                    values("0.01935130000, 0.02583940000, 0.03673740000, 0.05867520000, 0.1139295000, 0.2871360000, 0.7426726000", \
-                        "0.01937750000, 0.02586440000, 0.03675550000, 0.05869610000, 0.1139400000, 0.2871255000, 0.7426728000", \
-                        "0.01938050000, 0.02586530000, 0.03682800000, 0.05876880000, 0.1140211000, 0.2871040000, 0.7426729000", \
-                        "0.01936030000, 0.02582870000, 0.03678720000, 0.05886810000, 0.1139897000, 0.2869121000, 0.7426741000", \
-                        "0.02226580000, 0.02727250000, 0.03766690000, 0.05915730000, 0.1139973000, 0.2861640000, 0.7426690000", \
-                        "0.03273600000, 0.03877030000, 0.04967660000, 0.06655980000, 0.1243683000, 0.2851030000, 0.7426640000", \
-                        "0.04982800000, 0.05762700000, 0.07132000000, 0.08109500000, 0.1346430000, 0.2856240000, 0.7432100000");
+                    values("0.02046100000, 0.02583940000, 0.03673740000, 0.05867520000, 0.1198455000, 0.2871360000, 0.7426726000", \
+                        "0.02048200000, 0.02586440000, 0.03675550000, 0.05869610000, 0.1198647000, 0.2871255000, 0.7426728000", \
+                        "0.02047120000, 0.02586530000, 0.03682800000, 0.05876880000, 0.1199241000, 0.2871040000, 0.7426746000", \
+                        "0.02040980000, 0.02582870000, 0.03678720000, 0.05886810000, 0.1200757000, 0.2869121000, 0.7426741000", \
+                        "0.02226580000, 0.02727250000, 0.03766690000, 0.05915730000, 0.1201838000, 0.2861640000, 0.7426739000", \
+                        "0.03273600000, 0.03877030000, 0.04967660000, 0.06741770000, 0.1243683000, 0.2851030000, 0.7426740000", \
+                        "0.04982800000, 0.05762700000, 0.07132000000, 0.08898700000, 0.1346430000, 0.2856240000, 0.7432310000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
