@@ -179,7 +179,7 @@ def run(root, selection, plain=None):
     if aged:
         failures += change.run(root, aged)
         failures += direction.run(root, aged)
-    failures += unseen.run_cases(root, selection, dict(pending) if pending is not None else None)
+    failures += unseen.run_cases(root, selection, dict(pending) if pending is not None else None, plain)
     failures += paths.run(root, selection, project.written_plain(root, plain))
     if pending is not None:
         for key in gates_on_pending(pending, set(project.BUILT) | set(selection)):

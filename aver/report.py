@@ -254,21 +254,23 @@ def probe_cases(root):
         raise ReportError(f"no record of the probe cases in {unseen.CASE_RECORD}; run `make check` first")
     record = json.loads(path.read_text())
     lines = ["## Fixed cases", "",
-             f"Made by `make check` in the run of {record['run']}. A review probe of the libraries at random "
-             f"off-grid slews found these arc-points past the bound. `tests/cases/probe_points.toml` keeps them, "
-             f"and each is searched as a gate point is. A case that misses stands in `signoff/pending`.", "",
+             f"Made by `make check` in the run of {record['run']}. Direct searches off the grid found these "
+             f"arc-points past the bound, in a probe of the libraries at random slews or in an issue. "
+             f"`tests/cases/probe_points.toml` keeps them, and each is searched as a gate point is. A case that "
+             f"misses stands in `signoff/pending`.", "",
              "| Corner | Table | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) | Result |",
              "|---|---|---|---|---|---|---|---|"]
     if not record["cases"]:
         raise ReportError(f"{unseen.CASE_RECORD} holds no case")
     for case in record["cases"]:
         slews = ", ".join(f"{slew:g}" for slew in case["slews"])
+        corner = f"{case['corner']} on the plain SPICE" if case.get("plain") else case["corner"]
         if not case.get("judged", True):
             reason = f" ({case['reason']})" if "reason" in case else ""
-            lines.append(f"| {case['corner']} | {case['arc']} | {slews} | | | | | not judged, the table is left "
+            lines.append(f"| {corner} | {case['arc']} | {slews} | | | | | not judged, the table is left "
                          f"out{reason} |")
             continue
-        lines.append(f"| {case['corner']} | {case['arc']} | {slews} | {case['library'] * 1e12:.2f} | "
+        lines.append(f"| {corner} | {case['arc']} | {slews} | {case['library'] * 1e12:.2f} | "
                      f"{case['direct'] * 1e12:.2f} | {(case['library'] - case['direct']) * 1e12:+.2f} | "
                      f"{case['bound'] * 1e12:.2f} | {'pass' if case['passed'] else 'missed, listed'} |")
     return lines + [""]

@@ -42,6 +42,8 @@ CASES = Path("tests") / "cases" / "probe_points.toml"
 CASE_NAME = "unmet:case"
 CASE_RECORD = Path("build") / "lib" / "probe_cases.json"
 CASE_FIELDS = ("corner", "cell", "arc", "variables", "slews", "found")
+# A case of the plain library says plain = true
+PLAIN_FIELD = "plain"
 
 
 class UnseenError(RuntimeError):
@@ -859,10 +861,12 @@ class Case:
     variables: tuple
     slews: tuple
     found: str
+    plain: bool = False
 
     @property
     def key(self):
-        return f"{CASE_NAME}:{self.corner}/{self.cell}/{self.arc}/{'_'.join(f'{slew:g}' for slew in self.slews)}"
+        library = f"{PLAIN_FOLDER}/{self.corner}" if self.plain else self.corner
+        return f"{CASE_NAME}:{library}/{self.cell}/{self.arc}/{'_'.join(f'{slew:g}' for slew in self.slews)}"
 
 
 def read_cases(path):
@@ -879,8 +883,10 @@ def read_cases(path):
     cases = []
     for number, row in enumerate(rows, 1):
         where = f"{path}: case {number}"
-        if not isinstance(row, dict) or set(row) != set(CASE_FIELDS):
-            raise UnseenError(f"{where} must give exactly {', '.join(CASE_FIELDS)}")
+        if not isinstance(row, dict) or set(row) - {PLAIN_FIELD} != set(CASE_FIELDS):
+            raise UnseenError(f"{where} must give exactly {', '.join(CASE_FIELDS)}, and may give {PLAIN_FIELD}")
+        if not isinstance(row.get(PLAIN_FIELD, False), bool):
+            raise UnseenError(f"{where}: {PLAIN_FIELD} must be true or false")
         if not all(isinstance(row[name], str) and row[name].strip() for name in ("corner", "cell", "arc", "found")):
             raise UnseenError(f"{where}: corner, cell, arc and found must be text")
         slews, variables = row["slews"], row["variables"]
@@ -892,7 +898,7 @@ def read_cases(path):
                 isinstance(variable, str) for variable in variables):
             raise UnseenError(f"{where}: variables must name the table's variable of each slew")
         case = Case(row["corner"], row["cell"], row["arc"], tuple(variables), tuple(float(slew) for slew in slews),
-                    row["found"])
+                    row["found"], row.get(PLAIN_FIELD, False))
         if any(held.key == case.key for held in cases):
             raise UnseenError(f"{where} repeats {case.key}")
         cases.append(case)
@@ -916,10 +922,11 @@ def case_table(kit, case):
     raise UnseenError(f"the kit's {case.cell} has no constraint table {case.arc}")
 
 
-def case_search(root, corner, cell, slews, library):
+def case_search(root, corner, cell, slews, library, plain=False):
     """Direct searches at the points of cases, {arc name: [slews]}, as the gate searches,
-    with the runs under build/runs/cases/."""
-    return search_slews(characteriser(root, corner, cell, False, "cases"), slews, library)
+    on the corner netlist or with plain on the kit's plain SPICE, with the runs under
+    build/runs/cases/."""
+    return search_slews(characteriser(root, corner, cell, plain, "cases"), slews, library)
 
 
 def inside_grid(case, table, library):
@@ -935,12 +942,13 @@ def inside_grid(case, table, library):
                               f"unseen")
 
 
-def judge_cases(root, corner, cell, cases, library):
-    """The Point of each case of one cell at one corner, against the corner's written library."""
+def judge_cases(root, corner, cell, cases, library, plain=False):
+    """The Point of each case of one cell at one corner, against the corner's written library
+    on the extraction or, with plain, on the kit's plain SPICE."""
     slews = {}
     for case in cases:
         slews.setdefault(case.arc, []).append(case.slews)
-    found, time_unit = case_search(root, corner, cell, slews, library)
+    found, time_unit = case_search(root, corner, cell, slews, library, plain)
     gates = {arc: {tuple(float(slew) for slew in point): CASE for point in listed} for arc, listed in slews.items()}
     points = compare(found, library, cell, time_unit, gates=gates)
     matched = []
@@ -953,9 +961,9 @@ def judge_cases(root, corner, cell, cases, library):
     return matched
 
 
-def run_cases(root, selection, pending=None):
+def run_cases(root, selection, pending=None, plain=None):
     """The fixed cases of tests/cases/probe_points.toml against the written libraries of a
-    selection; returns the count of failures.
+    selection and the plain libraries of plain; returns the count of failures.
 
     Each case is searched directly over every state and history, as the gate searches,
     and held to the gate's bound. A case that misses needs its row in pending, {key:
@@ -978,20 +986,21 @@ def run_cases(root, selection, pending=None):
     results = []
     groups = {}
     for case in cases:
-        groups.setdefault((case.corner, case.cell), []).append(case)
-    for (corner, cell), group in groups.items():
-        if cell not in project.BUILT.get(corner, []):
+        groups.setdefault((case.corner, case.cell, case.plain), []).append(case)
+    for (corner, cell, on_plain), group in groups.items():
+        source = " on the kit's plain SPICE" if on_plain else ""
+        if cell not in (project.PLAIN if on_plain else project.BUILT).get(corner, []):
             for case in group:
-                print(f"  FAIL {case.key}: {cell} is not built at {corner}")
+                print(f"  FAIL {case.key}: {cell} is not built at {corner}{source}")
             failures += len(group)
             continue
-        if cell not in selection.get(corner, []):
+        if cell not in ((plain or {}) if on_plain else selection).get(corner, []):
             for case in group:
-                print(f"  not judged {case.key}: {cell} at {corner} lies outside this selection")
+                print(f"  not judged {case.key}: {cell} at {corner}{source} lies outside this selection")
             continue
 
         # Check each case against the kit and the written grid
-        library = project.library_path(root, corner)
+        library = project.library_path(root, corner, on_plain)
         try:
             if not library.is_file():
                 raise UnseenError(f"{library.relative_to(root)} is missing")
@@ -1016,9 +1025,10 @@ def run_cases(root, selection, pending=None):
                     failures += 1
                     continue
                 print(f"  not judged {case.key}: the study left {case.arc} out of {library.relative_to(root)} "
-                      f"({reason}), and the gate holds it to {left_out_key(corner, cell, case.arc)}")
+                      f"({reason}), and the gate holds it to {left_out_key(corner, cell, case.arc, on_plain)}")
                 results.append({"key": case.key, "corner": corner, "cell": cell, "arc": case.arc,
-                                "slews": list(case.slews), "found": case.found, "judged": False, "reason": reason})
+                                "plain": on_plain, "slews": list(case.slews), "found": case.found, "judged": False,
+                                "reason": reason})
                 if case.key in rows:
                     print(f"  FAIL {case.key}: the case is not judged, so remove its row from signoff/pending")
                     failures += 1
@@ -1032,7 +1042,7 @@ def run_cases(root, selection, pending=None):
 
         # Search and compare
         try:
-            points = judge_cases(root, corner, cell, sound, library) if sound else []
+            points = judge_cases(root, corner, cell, sound, library, on_plain) if sound else []
         except UNJUDGED as error:
             for case in sound:
                 print(f"  FAIL {case.key}: the case can't be judged: {error}")
@@ -1043,9 +1053,9 @@ def run_cases(root, selection, pending=None):
         for case, point in zip(sound, points):
             listed = case.key in rows
             results.append(dataclasses.asdict(point) | {"key": case.key, "corner": corner, "cell": cell,
-                                                        "found": case.found, "bound": point.bound,
+                                                        "plain": on_plain, "found": case.found, "bound": point.bound,
                                                         "passed": point.passed, "listed": listed, "judged": True})
-            line = (f"{case.arc} of {cell} at {corner} at ({shown(case.slews)}) ns: library "
+            line = (f"{case.arc} of {cell} at {corner}{source} at ({shown(case.slews)}) ns: library "
                     f"{point.library * 1e12:.2f} ps, direct {point.direct * 1e12:.2f} ps, error "
                     f"{point.error * 1e12:+.2f} ps against {point.bound * 1e12:.2f} ps")
             if point.passed and listed:

@@ -27,8 +27,8 @@ def gates(monkeypatch):
     asked = []
     monkeypatch.setattr(checks.unseen, "run", lambda root, selection, plain=False, pending=None: asked.append(
         ("unseen", dict(selection), plain)) or 0)
-    monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None: asked.append(
-        ("cases", dict(selection))) or 0)
+    monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None, plain=None: asked.append(
+        ("cases", dict(selection), dict(plain or {}))) or 0)
     monkeypatch.setattr(checks.paths, "run", lambda root, corners, plain=(): asked.append(
         ("paths", list(corners), list(plain))) or 0)
     return asked
@@ -38,7 +38,7 @@ def test_run_adds_the_failures_of_both_gates_and_the_cases(tmp_path, monkeypatch
     monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_plain_left_out")
     monkeypatch.setattr(checks.unseen, "run", lambda root, selection, plain=False, pending=None: 2)
-    monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None: 3)
+    monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None, plain=None: 3)
     monkeypatch.setattr(checks.paths, "run", lambda root, corners, plain=(): 1)
     print("recovery past its bound, two unseen points, three probe cases and one timed path past theirs")
     assert checks.run(root, {"tt_025C_1v80": [CELL]}) == 7
@@ -47,10 +47,11 @@ def test_run_adds_the_failures_of_both_gates_and_the_cases(tmp_path, monkeypatch
 def test_run_asks_both_gates_for_each_written_library(tmp_path, monkeypatch, gates):
     monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_plain_left_out")
-    print("the left-out plain library is judged by neither gate, and the cases once on the extraction")
+    print("the left-out plain library is judged by neither gate, and the cases once for both")
     checks.run(root, {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]})
     print(gates)
-    assert gates == [("unseen", {"tt_025C_1v80": [CELL]}, False), ("cases", {"tt_025C_1v80": [CELL]}),
+    assert gates == [("unseen", {"tt_025C_1v80": [CELL]}, False),
+                     ("cases", {"tt_025C_1v80": [CELL]}, {"tt_025C_1v80": [CELL]}),
                      ("paths", ["tt_025C_1v80"], [])]
 
 
@@ -58,7 +59,8 @@ def test_run_hands_the_pending_rows_to_the_cases(tmp_path, monkeypatch):
     monkeypatch.setattr(project, "kit_path", lambda corner: KIT)
     root = project_root(tmp_path, "pending_plain_left_out")
     handed = []
-    monkeypatch.setattr(checks.unseen, "run_cases", lambda root, selection, pending=None: handed.append(pending) or 0)
+    monkeypatch.setattr(checks.unseen, "run_cases",
+                        lambda root, selection, pending=None, plain=None: handed.append(pending) or 0)
     checks.run(root, {"tt_025C_1v80": [CELL]})
     print(f"{len(handed[0])} rows handed to the cases")
     assert handed[0] == dict(checks.pending_rows(root / "signoff" / "pending"))

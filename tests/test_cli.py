@@ -110,6 +110,12 @@ def test_make_passes_cells_and_corners_on():
     assert any(line.endswith(f"-m aver check --study {options}") for line in lines)
 
 
+def test_plain_narrows_a_refinement_alone(tmp_path):
+    fails_in_one_line(["study", "--plain"], tmp_path, "--plain")
+    print("the plain library is built at tt_025C_1v80 alone")
+    fails_in_one_line(["refine", "--plain", "--corner", "tt_100C_1v80"], tmp_path, "tt_100C_1v80")
+
+
 def test_a_table_narrows_a_study_alone(tmp_path):
     fails_in_one_line(["check", "--table", "removal_CLK_RESET_B_rise_constraint"], tmp_path, "--table")
     fails_in_one_line(["study", "--cell", CELL, "--corner", CORNER, "--table", "nokit_CLK_D_rise_constraint"],

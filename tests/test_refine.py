@@ -178,6 +178,23 @@ def test_grids_read_back_and_garbled_files_fail(tmp_path):
         print("garbled grids fail")
 
 
+def test_the_plain_grids_keep_a_file_of_their_own(tmp_path):
+    extracted = {"tt_025C_1v80": {"cell": {"arc": (KIT, (0.01, 0.1733, 0.5, 1.5))}}}
+    plain = {"tt_025C_1v80": {"cell": {"arc": ((0.01, 0.0644, 0.5, 1.5), KIT)}}}
+    gates = {"tt_025C_1v80": {"cell": {"arc": [(0.0372, 0.255)]}}}
+    write_grids(tmp_path, extracted)
+    write_grids(tmp_path, plain, gates=gates, plain=True)
+    print("each netlist's grids and gate points read back from its own file")
+    assert read_grids(tmp_path) == extracted and read_grids(tmp_path, plain=True) == plain
+    assert grid.read_gate_points(tmp_path, plain=True) == gates and grid.read_gate_points(tmp_path) == {}
+    assert "refine --plain" in (tmp_path / grid.PLAIN_GRIDS).read_text().splitlines()[0]
+    print("a garbled plain file fails its own reader alone")
+    (tmp_path / grid.PLAIN_GRIDS).write_text("[[grid]]\ncorner = ")
+    with pytest.raises(GridError):
+        read_grids(tmp_path, plain=True)
+    assert read_grids(tmp_path) == extracted
+
+
 def test_left_out_tables_read_back_and_garbled_rows_fail(tmp_path):
     grids = {"tt_025C_1v80": {"cell": {"arc": (KIT, (0.01, 0.1733, 0.5, 1.5))}}}
     left_out = {"tt_025C_1v80": {"cell": {"arc": {"slews": [0.2822, 1.5], "table": -1e-11, "direct": -1.9e-11,
@@ -217,12 +234,18 @@ def test_the_study_leaves_out_what_the_refinement_could_not_bring_within_its_bou
     print(f"the study's record of the left-out table: {entry}")
     assert entry["table"] == ["RESET_B", "CLK", "recovery_rising", "rise_constraint"]
     assert entry["error"] == 9e-12 and entry["by"] == "refinement"
-    print("another corner and the plain library leave nothing out")
+    print("another corner and the plain library, whose grid file lists nothing, leave nothing out")
     assert study.refused_tables(tmp_path, "tt_100C_1v80", [item]) == []
     assert study.refused_tables(tmp_path, "tt_025C_1v80", [item], plain=True) == []
     print("a left-out arc that the characteriser does not leave out fails")
     with pytest.raises(CharacteriseError):
         study.refused_tables(tmp_path, "tt_025C_1v80", [SimpleNamespace(left_out={}, kit_cell=item.kit_cell)])
+    print("the plain grid file leaves the table out of the plain library alone")
+    (tmp_path / grid.GRIDS).unlink()
+    write_grids(tmp_path, {}, left_out, plain=True)
+    assert study.refused_tables(tmp_path, "tt_025C_1v80", [item]) == []
+    (entry,) = study.refused_tables(tmp_path, "tt_025C_1v80", [item], plain=True)
+    assert entry["error"] == 9e-12 and entry["by"] == "refinement"
 
 
 def probe_at(where, slews, error, direct=100 * PS, cell=(0, 0)):

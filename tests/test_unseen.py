@@ -794,8 +794,10 @@ def case_root(tmp_path, monkeypatch, text=CASE, direct=AT_BOUND):
     and the list of searches that it was asked for."""
     monkeypatch.setattr(unseen.project, "kit_path", lambda corner: KIT)
     monkeypatch.setattr(unseen.project, "BUILT", {"tt_025C_1v80": [CELL], "tt_100C_1v80": [CELL]})
-    (tmp_path / "build" / "lib").mkdir(parents=True)
+    monkeypatch.setattr(unseen.project, "PLAIN", {"tt_025C_1v80": [CELL]})
+    (tmp_path / "build" / "lib" / "plain").mkdir(parents=True)
     shutil.copy(WRITTEN, tmp_path / "build" / "lib" / "tt_025C_1v80.lib")
+    shutil.copy(WRITTEN, tmp_path / "build" / "lib" / "plain" / "tt_025C_1v80.lib")
     if text is not None:
         (tmp_path / unseen.CASES).parent.mkdir(parents=True)
         (tmp_path / unseen.CASES).write_text(text)
@@ -803,8 +805,8 @@ def case_root(tmp_path, monkeypatch, text=CASE, direct=AT_BOUND):
                                                                        timing_type="hold_rising"))}
     asked = []
 
-    def search(root, corner, cell, slews, library):
-        asked.append((corner, cell, slews))
+    def search(root, corner, cell, slews, library, plain=False):
+        asked.append((corner, cell, slews) + (("plain", library.parent.name),) * plain)
         if direct is None:
             raise UnseenError("the stand-in search has no bracket")
         found = []
@@ -965,6 +967,34 @@ def test_cases_outside_the_selection_or_the_study(tmp_path, monkeypatch):
     assert unseen.run_cases(root, SELECTION, {}) == 1
 
 
+PLAIN_CASE = CASE + "plain = true\n"
+PLAIN_CASE_KEY = CASE_KEY.replace("case:tt_025C_1v80", "case:plain/tt_025C_1v80")
+
+
+def test_a_plain_case_is_judged_on_the_plain_library(tmp_path, monkeypatch, capsys):
+    root, asked = case_root(tmp_path, monkeypatch, PLAIN_CASE, direct=PAST_BOUND)
+    print("a case of the plain library, just past its bound, without its row and with it")
+    assert unseen.run_cases(root, SELECTION, {}, plain=SELECTION) == 1
+    assert unseen.run_cases(root, SELECTION, {PLAIN_CASE_KEY: "misses"}, plain=SELECTION) == 0
+    print("searched on the plain SPICE against build/lib/plain/, and recorded as plain")
+    assert asked == [("tt_025C_1v80", CELL, {"setup_CLK_D_rise_constraint": [(0.755, 0.755)]}, ("plain", "plain"))] * 2
+    (result,) = case_results(root)
+    assert result["plain"] and result["listed"] and not result["passed"]
+    print("the extraction's row does not cover the plain case")
+    assert unseen.run_cases(root, SELECTION, {CASE_KEY: "misses"}, plain=SELECTION) == 2
+
+
+def test_a_plain_case_outside_the_plain_selection_is_not_judged(tmp_path, monkeypatch, capsys):
+    root, asked = case_root(tmp_path, monkeypatch, PLAIN_CASE)
+    print("a selection without plain libraries leaves the plain case unjudged")
+    assert unseen.run_cases(root, SELECTION, {}) == 0
+    assert asked == [] and "not judged " + PLAIN_CASE_KEY in capsys.readouterr().out
+    print("a plain case of a corner that has no plain library fails")
+    root, asked = case_root(tmp_path / "hot", monkeypatch, PLAIN_CASE.replace("tt_025C_1v80", "tt_100C_1v80"))
+    assert unseen.run_cases(root, SELECTION, {}, plain=SELECTION) == 1
+    assert asked == []
+
+
 def test_two_cases_are_judged_each_on_its_own(tmp_path, monkeypatch):
     hold = CASE.replace("setup_CLK", "hold_CLK")
     root, asked = case_root(tmp_path, monkeypatch, CASE + "\n" + hold, direct=PAST_BOUND)
@@ -988,6 +1018,7 @@ GARBLED_CASES = {
     "one variable for two slews": CASE.replace(", \"constrained_pin_transition\"", ""),
     "an empty arc": CASE.replace('arc = "setup_CLK_D_rise_constraint"', 'arc = ""'),
     "a case twice": CASE + "\n" + CASE,
+    "plain as text": CASE + "plain = \"yes\"\n",
 }
 
 
@@ -1015,6 +1046,7 @@ def test_the_project_cases_match_the_kit():
         "unmet:case:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/hold_CLK_D_fall_constraint/0.0798_0.1155",
         "unmet:case:tt_100C_1v80/sky130_fd_sc_hd__dfrtp_1/setup_CLK_D_rise_constraint/0.7459_0.2927",
         "unmet:case:tt_100C_1v80/sky130_fd_sc_hd__dfrtp_1/hold_CLK_D_fall_constraint/0.7459_0.2927",
+        "unmet:case:plain/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/setup_CLK_D_fall_constraint/0.157_0.0115",
     ]
     for corner in ("tt_025C_1v80", "tt_100C_1v80"):
         kit = KitLibrary.load(unseen.project.kit_path(corner))
