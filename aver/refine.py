@@ -434,7 +434,8 @@ def refine_cell(root, corner_name, cell, grids, plain=False):
     switched = set()
     switches = {}
     for number in range(1, ROUNDS + 1):
-        folder = root / "build" / "runs" / "refine" / ("plain" if plain else "") / corner_name / cell / f"round_{number}"
+        folder = root / "build" / "runs" / "refine" / ("plain" if plain else "") / corner_name / cell
+        folder = folder / f"round_{number}"
         item = characteriser(root, corner_name, cell, path, dict(grids), folder / "tables",
                              set(new) if number > 1 else None)
         item.constraints()
@@ -555,9 +556,9 @@ def run(root, selection, plain=False):
                                                            "bound": probe.whole_bound}
                                                      for arc, probe in unresolved.items()}
             write_grids(root, grids, left_out, further, plain=plain)
-            print(f"refined {cell} at {corner} on {source} in {len(rounds)} rounds: {len(own)} tables gained points, "
-                  f"{len(unresolved)} miss the whole bound and are left out, {len(gates)} take further gate "
-                  f"points", flush=True)
+            print(f"refined {cell} at {corner} on {source} in {len(rounds)} rounds: {len(own)} tables gained "
+                  f"points, {len(unresolved)} miss the whole bound and are left out, {len(gates)} take further "
+                  f"gate points", flush=True)
     write_report(root, plain)
     print(f"wrote {grids_file(plain)} and {report_file(plain)}", flush=True)
 

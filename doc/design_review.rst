@@ -562,3 +562,9 @@ Later findings
      - high
      - Each delay and transition table takes its own largest state, and the screen carries both
      - ``test_the_clear_fall_transition_holds_every_state``
+   * - 16
+     - The plain library kept the kit's 3 x 3 grid, and its setup on a falling D at (0.157,
+       0.0115) ns stood 16.4 ps above a direct search, against 2.43 ps
+     - medium
+     - ``make refine-plain`` refines the plain grids on the plain SPICE
+     - The plain case in ``tests/cases/probe_points.toml``

@@ -37,8 +37,9 @@ as a library of its own in ``build/lib/plain/``. That netlist has no wiring or j
 capacitance. The copy of the cell's subcircuit in ``build/netlists/plain/`` drops the ``#`` from
 the kit's internal node names, since ngspice's ``wrnodev`` leaves such nodes out. The
 specification holds this library to 25 % at the kit median for its delays and slews, and again
-for its constraints, and ``signoff/plain.toml`` signs it off. The study writes the plain library
-by arc. Each constraint class that misses the project's 25 % at the kit median is left out of it
+for its constraints, and ``signoff/plain.toml`` signs it off. Its constraint tables take the grids
+that ``make refine-plain`` refines on the plain SPICE, as the section Constraint grid refinement
+describes. The study writes the plain library by arc. Each constraint class that misses the project's 25 % at the kit median is left out of it
 table by table, and ``signoff/pending`` lists each table as
 ``unmet:left_out:plain/<corner>/<cell>/<arc>`` with the class's measured median. The classes
 that pass keep their tables, so their pooled median stays within 25 % too. The unseen-point gate
@@ -328,8 +329,14 @@ rather than editing it, and commit it with the libraries that it shapes. The ref
 run on dfrtp_1 only, so the constraint tables of dfrtn_1 and dfstp_4 keep the kit's grid, and
 the unseen-point gate alone decides which of them a library holds.
 
+``make refine-plain`` refines the plain library in the same way on the kit's plain SPICE that
+it is characterised on, and writes ``inputs/plain_constraint_grids.toml`` and
+``reports/plain_grid_refinement.md``. The plain study reads its grids, its left-out tables and
+its further gate points from that file alone, so neither netlist's grids shape the other's
+library.
+
 The refinement works in rounds on each two-axis table and each pulse-width table of each built
-cell at each fresh corner on the extraction, starting from the kit's grid.
+cell at each fresh corner, starting from the kit's grid.
 
 1. It characterises the tables on their current grids. A pulse-width table gains its bend in
    this run, as it does in a study.
@@ -367,10 +374,11 @@ One past the whole bound        The file lists the table as ``left_out`` with th
                                 the study leaves it out of the library
 ==============================  ===============================================================
 
-Before it writes the file, ``make refine`` prints the core-minutes that the grids imply for each
-library of the CI sample and the two-core CI time.
+Before it writes the file, the refinement prints the core-minutes that the grids of both files
+imply for each library of the CI sample, the plain library included, and the two-core CI time.
 
-``reports/grid_refinement.md`` lists each round with its probes and misses, the history
+``reports/grid_refinement.md``, or ``reports/plain_grid_refinement.md`` for the plain library,
+lists each round with its probes and misses, the history
 switches, each table's final grid and the worst share of the whole bound among its judging
 probes, the further gate points and the tables left out. The probes sit at a third of an
 interval and the gate points at interval midpoints, so no probe is ever a gate point, and the
@@ -446,11 +454,15 @@ interpolation. A library, table or search that is missing fails the check. The c
 ``<corner>.unseen.json`` beside each library, and ``make report`` turns the records into
 ``reports/unseen_points.md``.
 
-``tests/cases/probe_points.toml`` holds four further points, where a probe of the libraries at
-random off-grid slews found setup on a rising D and hold on a falling D past the bound. The
-check searches them in the same way and compares each with its library. A case that misses is a
-listed miss, which does not fail the check while ``signoff/pending`` lists it as
-``unmet:case:<corner>/<cell>/<arc>/<slew_1>_<slew_2>`` with its error. A miss without its row,
+``tests/cases/probe_points.toml`` holds five further points. At four of them a probe of the
+libraries at random off-grid slews found setup on a rising D and hold on a falling D past the
+bound. The fifth is setup on a falling D of the plain library at (0.157, 0.0115) ns, which the
+kit's 3 x 3 grid overstated by several times the bound. A case marked ``plain = true`` is searched on the kit's
+plain SPICE and compared with the plain library. The check searches every case in the same way
+as a gate point and compares it with its library. A case that misses is a listed miss, which
+does not fail the check while ``signoff/pending`` lists it as
+``unmet:case:<corner>/<cell>/<arc>/<slew_1>_<slew_2>``, or
+``unmet:case:plain/<corner>/<cell>/<arc>/<slew_1>_<slew_2>``, with its error. A miss without its row,
 a row whose case passes, and a case that can't be searched each fail. A case whose table the
 study left out is not judged, and its table's own row stands for it.
 

@@ -45,8 +45,9 @@ Both commands do all their set-up on a fresh machine. CI runs `.ci/run`, which r
 while it rebuilds the CI sample, the plain library included, from nothing, then runs the own
 checks, signs the sample off with `signoff run signoff/sample.toml` and the plain library with
 `signoff run signoff/plain.toml`, and prints `signoff/pending`. The plain library is written by
-arc. Each constraint class that misses its kit median is left out of it, and `signoff/pending`
-lists each of its tables with the class's measured median.
+arc. Its constraint grids are refined on the kit's plain SPICE, as the extraction's are refined
+on the extraction. Each constraint class that misses its kit median is left out of it, and
+`signoff/pending` lists each of its tables with the class's measured median.
 
 ### Running a study
 
@@ -111,6 +112,7 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 |---|---|
 | `make sample` | Rebuilds the CI sample in `build/lib/` from nothing |
 | `make refine` | Probes the two-axis constraint tables of every built cell and corner between their grid points in up to 4 rounds, adds grid points where a table misses, prints the core-minutes and two-core CI time that the grids imply, and writes `inputs/constraint_grids.toml` and `reports/grid_refinement.md` |
+| `make refine-plain` | Refines the constraint grids of the plain library in the same way on the kit's plain SPICE, and writes `inputs/plain_constraint_grids.toml` and `reports/plain_grid_refinement.md` |
 | `make check` | Own checks on the CI sample: the kit median of each constraint class of a fresh library, the constraints at the unseen points of each table's written grid and at the fixed cases of `tests/cases/probe_points.toml` against direct searches, the ageing change and the direction of each aged library, the timed paths of the reset tree against ngspice, and no accuracy gate on the pending list |
 | `make paths` | The timed-path check alone: maps the reset tree in `sta/` onto each library of the CI sample with Yosys, times it with OpenSTA and plays its paths back in ngspice |
 | `make report` | Writes `reports/fresh_vs_kit.md`, `reports/unseen_points.md`, `reports/ageing_checks.md`, `reports/method_difference.md` and `reports/timed_paths.md` from the last study and the last own checks of every built library |
@@ -126,11 +128,11 @@ and runs the rest. A job that was stopped has no `result.json`, so it runs again
 | `aver/` | Kit reader, arc plan, deck rendering, searches, jobs, Liberty writer, comparison and own checks |
 | `aver/decks/` | SPICE deck templates and the nutmeg scripts of the trials and the search |
 | `spec/` | The locked specification, copied from the shared lock by `rsync -rl --exclude pending` |
-| `inputs/` | The stated inputs of the ageing model, and the refined constraint grids that `make refine` writes |
+| `inputs/` | The stated inputs of the ageing model, and the refined constraint grids that `make refine` and `make refine-plain` write |
 | `sta/` | The reset-tree design, its constraints, the Yosys mapping script and the OpenSTA script of the timed-path check |
 | `signoff/` | Sign-off configurations and the pending list |
 | `lib/` | The committed CI sample, written by `make lib` from a study run |
-| `reports/` | Reports that `make report`, `make refine`, `make stepcap` and `make bench` write |
+| `reports/` | Reports that `make report`, `make refine`, `make refine-plain`, `make stepcap` and `make bench` write |
 | `doc/` | The user guide and the design review table |
 | `tests/` | Tests, with the project's own inputs in `tests/cases/`, files taken from elsewhere, such as a verbatim OpenSTA log of the reset tree, in `tests/fixtures/`, and planted faults in `tests/faults/` |
 
