@@ -151,11 +151,14 @@ def run(selection, root, plain=False, tables=None):
                   f"at {corner_name} on {source}. Do not edit: rerun the study. */\n")
         library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
 
-        # Leave out a plain library whose delays and slews miss, keeping it aside for the report
+        # Leave out a plain library whose delays and slews miss, keeping it aside for the report. The
+        # comparison skips the tables that were never characterised.
+        left_by_refinement = refused_tables(root, project.base_corner(corner_name), items, plain)
         misses = []
         by_class = []
         if plain:
-            medians = compare.medians(compare.entries(kit, library, cells))
+            medians = plain_medians(kit, library, cells,
+                                    left_by_refinement + narrowed_tables(items, left_by_refinement))
             misses = compare.plain_misses(medians)
             if misses:
                 library.rename(left_out)
@@ -166,7 +169,7 @@ def run(selection, root, plain=False, tables=None):
 
         # Record each constraint class of a plain library that misses its kit median, and each table that
         # the refinement could not bring within its bound, which is never characterised
-        refined_out = [] if misses else refused_tables(root, project.base_corner(corner_name), items, plain)
+        refined_out = [] if misses else left_by_refinement
         left_out_tables = by_class + refined_out + narrowed_tables(items, refined_out)
         absent = {}
         for entry in left_out_tables:
@@ -225,6 +228,13 @@ def run(selection, root, plain=False, tables=None):
             print(f"wrote {library.relative_to(root)}", flush=True)
             written.append(library)
     return written
+
+
+def plain_medians(kit, library, cells, never):
+    """The kit median of each class of a plain library, without the tables that the records
+    of never, each with its cell and table key, left uncharacterised."""
+    skipped = frozenset((entry["cell"], tuple(entry["table"])) for entry in never)
+    return compare.medians(compare.entries(kit, library, cells, skipped))
 
 
 def write_record(root, library, corner_name, misses, left_out_tables, seconds, summaries):

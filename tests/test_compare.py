@@ -222,6 +222,19 @@ def test_the_study_leaves_out_every_table_of_a_missed_plain_class():
     assert found[0]["table"] == ["D", "CLK", "hold_rising", "rise_constraint"] and found[0]["median"] == 25.01
 
 
+def test_a_plain_library_is_compared_without_the_tables_never_characterised():
+    from aver import study
+
+    removal = {"cell": CELL, "arc": "removal_CLK_RESET_B_rise_constraint", "by": "refinement",
+               "table": ["RESET_B", "CLK", "removal_rising", "rise_constraint"]}
+    print("a library without its removal table, which the refinement left out")
+    medians = study.plain_medians(KIT, CASES / "compare_written_lacks_table.lib", [CELL], [removal])
+    assert "removal" not in medians and "recovery" in medians
+    print("without that record the missing table fails")
+    with pytest.raises(CompareError, match="lacks"):
+        study.plain_medians(KIT, CASES / "compare_written_lacks_table.lib", [CELL], [])
+
+
 def test_each_cells_medians_in_the_report():
     found = entries_of("compare_written.lib")
     lines = report.cell_medians(found, [CELL])
