@@ -80,7 +80,7 @@ def entries(kit_library, our_library, cells, left_out=frozenset()):
             own_values = own.values.reshape(len(own.index_1), -1)
             for i, row in enumerate(rows):
                 for j, column in enumerate(columns):
-                    found.append(Entry(cell, f"{related}->{pin} {timing_type}", kind, group_of(kind, timing_type),
+                    found.append(Entry(cell, table_label(related, pin, timing_type), kind, group_of(kind, timing_type),
                                        (i, j), float(values[i, j]), float(own_values[row, column])))
     return found
 
@@ -120,7 +120,7 @@ def medians(found):
 def plain_misses(medians):
     """The bounds of the whole plain library that it misses, as text: the specification
     holds its delays and slews together to 25 % at the median. A median that was not
-    measured misses. Constraint classes are judged by missed_classes instead."""
+    measured misses. Constraint tables are judged by missed_tables instead."""
     if "delay and slew" not in medians:
         return ["delays and slews not measured"]
     if not medians["delay and slew"] <= PLAIN_LIMIT_PCT:
@@ -128,8 +128,17 @@ def plain_misses(medians):
     return []
 
 
-def missed_classes(medians):
-    """{class: median} of each constraint class of a plain library that misses 25 % at the
-    median, which the study leaves out of that library by arc."""
-    return {group: medians[group] for group in CONSTRAINT_CLASSES
-            if group in medians and not medians[group] <= CLASS_LIMIT_PCT}
+def table_label(related, pin, timing_type):
+    """The name of a timing group in the entries."""
+    return f"{related}->{pin} {timing_type}"
+
+
+def missed_tables(found):
+    """{(cell, group name, table kind): median} of each constraint table of a plain library
+    that misses 25 % at the median over its entries of found, which the study leaves out
+    of that library."""
+    errors = {}
+    for entry in found:
+        if entry.group in CONSTRAINT_CLASSES:
+            errors.setdefault((entry.cell, entry.arc, entry.kind), []).append(abs(entry.error_pct))
+    return {key: median(values) for key, values in errors.items() if not median(values) <= CLASS_LIMIT_PCT}

@@ -210,15 +210,15 @@ def unseen_points(root, selection, plain=None):
             if left_out:
                 lines += ["The study left these tables out of the library, since a refinement probe of each missed "
                           "half the bound after the last round, a gate point missed the bound, the ageing change "
-                          "that an aged library gives missed the change check, or, in a plain library, its class "
+                          "that an aged library gives missed the change check, or, in a plain library, the table "
                           "missed its kit median. Each row gives the worst point, from the last "
                           "round of the refinement or from the library that the study wrote before it left the "
-                          "table out, or the class median.", "",
+                          "table out, or the table's kit median.", "",
                           "| Table | Left out by | Slews (ns) | Library (ps) | Direct (ps) | Error (ps) | Bound (ps) |",
                           "|---|---|---|---|---|---|---|"]
                 for arc, entry in sorted(left_out.items()):
                     if entry.get("by") == "kit median":
-                        lines.append(f"| {arc} | the {entry['class']} class median, {entry['median']:.1f} % against "
+                        lines.append(f"| {arc} | its kit median, {entry['median']:.1f} % against "
                                      f"{compare.CLASS_LIMIT_PCT:.0f} % | | | | | |")
                         continue
                     slews = ", ".join(f"{slew:g}" for slew in entry["slews"])

@@ -155,35 +155,34 @@ def run(selection, root, plain=False, tables=None):
         # comparison skips the tables that were never characterised.
         left_by_refinement = refused_tables(root, project.base_corner(corner_name), items, plain)
         misses = []
-        by_class = []
+        by_median = []
         if plain:
-            medians = plain_medians(kit, library, cells,
-                                    left_by_refinement + narrowed_tables(items, left_by_refinement))
-            misses = compare.plain_misses(medians)
+            found = plain_entries(kit, library, cells, left_by_refinement + narrowed_tables(items, left_by_refinement))
+            misses = compare.plain_misses(compare.medians(found))
             if misses:
                 library.rename(left_out)
                 print(f"left out {library.relative_to(root)}, which misses {'; '.join(misses)}; "
                       f"kept as {left_out.relative_to(root)} for the report", flush=True)
             else:
-                by_class = class_tables(items, compare.missed_classes(medians))
+                by_median = median_tables(items, compare.missed_tables(found))
 
-        # Record each constraint class of a plain library that misses its kit median, and each table that
+        # Record each constraint table of a plain library that misses its kit median, and each table that
         # the refinement could not bring within its bound, which is never characterised
         refined_out = [] if misses else left_by_refinement
-        left_out_tables = by_class + refined_out + narrowed_tables(items, refined_out)
+        left_out_tables = by_median + refined_out + narrowed_tables(items, refined_out)
         absent = {}
         for entry in left_out_tables:
             absent.setdefault(entry["cell"], {})[entry["arc"]] = entry
-        for entry in by_class:
-            print(f"left out {entry['arc']} of {entry['cell']} at {corner_name} on {source}: the {entry['class']} "
-                  f"class is {entry['median']:.1f} % from the kit's tables at the median, against "
+        for entry in by_median:
+            print(f"left out {entry['arc']} of {entry['cell']} at {corner_name} on {source}: the table is "
+                  f"{entry['median']:.1f} % from the kit's table at the median, against "
                   f"{compare.CLASS_LIMIT_PCT:.0f} %", flush=True)
         for entry in refined_out:
             print(f"left out {entry['arc']} of {entry['cell']} at {corner_name}: after its last round of refinement "
                   f"the table is {entry['error'] * 1e12:+.2f} ps from a direct search against "
                   f"{entry['bound'] * 1e12:.2f} ps at ({', '.join(f'{slew:g}' for slew in entry['slews'])}) ns",
                   flush=True)
-        if by_class:
+        if by_median:
             models = [without_tables(model, absent.get(model.name, {})) for model in models]
             library.write_text(banner + write_library(kit, project.LIBRARY_NAME.format(corner=corner_name), models))
 
@@ -230,11 +229,11 @@ def run(selection, root, plain=False, tables=None):
     return written
 
 
-def plain_medians(kit, library, cells, never):
-    """The kit median of each class of a plain library, without the tables that the records
+def plain_entries(kit, library, cells, never):
+    """The entries of a plain library beside the kit's, without the tables that the records
     of never, each with its cell and table key, left uncharacterised."""
     skipped = frozenset((entry["cell"], tuple(entry["table"])) for entry in never)
-    return compare.medians(compare.entries(kit, library, cells, skipped))
+    return compare.entries(kit, library, cells, skipped)
 
 
 def write_record(root, library, corner_name, misses, left_out_tables, seconds, summaries):
@@ -278,18 +277,17 @@ def fresh_record(root, base, cell):
     return characterise.fresh_tables(summaries[0])
 
 
-def class_tables(items, missed):
-    """The records of every constraint table of the characterisers of items whose class
-    is in missed, {class: median in percent}, with each table's key."""
+def median_tables(items, missed):
+    """The records of every constraint table of the characterisers of items that missed
+    holds, {(cell, group name, table kind): median in percent}, with each table's key and
+    class."""
     found = []
     for item in items:
         for arc in item.arcs:
-            if arc.kind == "delay":
-                continue
-            group = compare.group_of(arc.table, arc.timing_type)
-            if group in missed:
-                found.append({"arc": arc.name, "kind": arc.kind, "class": group, "median": missed[group],
-                              "table": [arc.pin, arc.related, arc.timing_type, arc.table],
+            key = (item.kit_cell.name, compare.table_label(arc.related, arc.pin, arc.timing_type), arc.table)
+            if arc.kind != "delay" and key in missed:
+                found.append({"arc": arc.name, "kind": arc.kind, "class": compare.group_of(arc.table, arc.timing_type),
+                              "median": missed[key], "table": [arc.pin, arc.related, arc.timing_type, arc.table],
                               "cell": item.kit_cell.name, "by": "kit median"})
     return found
 

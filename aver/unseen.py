@@ -746,7 +746,7 @@ def left_out_key(corner, cell, arc, plain=False):
 def left_out_reason(entry):
     """Why a table was left out, from its record."""
     if entry.get("by") == "kit median":
-        return f"the {entry['class']} class is {entry['median']:.1f} % from the kit's tables at the median"
+        return f"the table is {entry['median']:.1f} % from the kit's table at the median"
     if entry.get("by") == "narrowed":
         return "the study was narrowed to other tables"
     return f"error {entry['error'] * 1e12:+.2f} ps against {entry['bound'] * 1e12:.2f} ps at ({shown(entry['slews'])}) ns"

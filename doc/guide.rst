@@ -39,10 +39,13 @@ the kit's internal node names, since ngspice's ``wrnodev`` leaves such nodes out
 specification holds this library to 25 % at the kit median for its delays and slews, and again
 for its constraints, and ``signoff/plain.toml`` signs it off. Its constraint tables take the grids
 that ``make refine-plain`` refines on the plain SPICE, as the section Constraint grid refinement
-describes. The study writes the plain library by arc. Each constraint class that misses the project's 25 % at the kit median is left out of it
-table by table, and ``signoff/pending`` lists each table as
-``unmet:left_out:plain/<corner>/<cell>/<arc>`` with the class's measured median. The classes
-that pass keep their tables, so their pooled median stays within 25 % too. The unseen-point gate
+describes. The study writes the plain library by table. Each constraint table whose error against
+the kit's table misses the project's 25 % at the median over the kit's grid points is left out
+of it, and ``signoff/pending`` lists it as ``unmet:left_out:plain/<corner>/<cell>/<arc>`` with
+its measured median. Each table that stays lies within 25 %, so at the kit's grid points the
+median of each class and of all the constraints together stays within 25 % too. The rule is taken table by table, since the
+rising and the falling D of setup take different paths through the cell, and on the refined grids
+a setup class that passed as a whole held a rising-D table far from the kit's. The unseen-point gate
 and the timed-path check then run on the plain library as on the others, and a table that misses
 its gate points is left out and listed in the same way. Only where the delays and slews miss
 their 25 % is the whole library left out, kept beside its record as

@@ -175,11 +175,21 @@ PLAIN_MEDIANS = {"delay and slew": 22.6, "constraints": 20.0, "setup": 24.4, "ho
                  "removal": 20.0, "min_pulse_width": 0.0}
 
 
+def table_entries(label, kind, errors):
+    """Entries of one constraint table of CELL, each with the given error in percent."""
+    group = compare.group_of(kind, label.split()[-1])
+    return [compare.Entry(CELL, label, kind, group, (i, 0), 100.0, 100.0 + error) for i, error in enumerate(errors)]
+
+
+SETUP = "CLK->D setup_rising"
+HOLD = "CLK->D hold_rising"
+
+
 def test_a_plain_library_within_its_bounds_is_kept_whole():
-    assert compare.plain_misses(PLAIN_MEDIANS) == [] and compare.missed_classes(PLAIN_MEDIANS) == {}
-    print("each median at 25.0 % still holds")
+    assert compare.plain_misses(PLAIN_MEDIANS) == []
+    print("a table at 25.0 % at the median still holds")
     assert compare.plain_misses({key: 25.0 for key in PLAIN_MEDIANS}) == []
-    assert compare.missed_classes({key: 25.0 for key in PLAIN_MEDIANS}) == {}
+    assert compare.missed_tables(table_entries(SETUP, "rise_constraint", [10.0, 25.0, -40.0])) == {}
 
 
 def test_plain_delays_and_slews_just_past_their_bound_leave_the_library_out():
@@ -189,12 +199,19 @@ def test_plain_delays_and_slews_just_past_their_bound_leave_the_library_out():
     assert misses == ["delays and slews 25.0 % against 25 %"]
 
 
-@pytest.mark.parametrize("past, within", [("hold", "recovery"), ("recovery", "hold"), ("min_pulse_width", "setup")])
-def test_a_plain_class_just_past_its_bound_is_left_out_and_one_just_within_is_kept(past, within):
-    medians = dict(PLAIN_MEDIANS, **{past: 25.01, within: 25.0})
-    print(f"{past} at 25.01 % and {within} at 25.0 %: {compare.missed_classes(medians)}")
-    assert compare.missed_classes(medians) == {past: 25.01}
-    assert compare.plain_misses(medians) == []
+@pytest.mark.parametrize("past, within", [((SETUP, "rise_constraint"), (SETUP, "fall_constraint")),
+                                          ((SETUP, "fall_constraint"), (SETUP, "rise_constraint")),
+                                          ((HOLD, "rise_constraint"), (SETUP, "rise_constraint"))])
+def test_a_plain_table_just_past_its_bound_is_left_out_and_one_just_within_is_kept(past, within):
+    found = table_entries(*past, [5.0, -25.01, 60.0]) + table_entries(*within, [5.0, 25.0, 60.0])
+    missed = compare.missed_tables(found)
+    print(f"{past} at 25.01 % and {within} at 25.0 % at the median: {missed}")
+    assert list(missed) == [(CELL, *past)] and missed[(CELL, *past)] == pytest.approx(25.01)
+
+
+def test_delay_tables_never_miss_as_constraint_tables():
+    found = [compare.Entry(CELL, "CLK->Q rising_edge", "cell_rise", "delay", (0, 0), 100.0, 160.0)]
+    assert compare.missed_tables(found) == {}
 
 
 def test_plain_delays_and_slews_that_were_not_measured_leave_the_library_out():
@@ -203,7 +220,7 @@ def test_plain_delays_and_slews_that_were_not_measured_leave_the_library_out():
     assert compare.plain_misses(medians) == ["delays and slews not measured"]
 
 
-def test_the_study_leaves_out_every_table_of_a_missed_plain_class():
+def test_the_study_leaves_out_each_plain_table_that_misses():
     from types import SimpleNamespace
 
     from aver import study
@@ -214,12 +231,15 @@ def test_the_study_leaves_out_every_table_of_a_missed_plain_class():
             for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall"))]
     arcs += [Arc("recovery", "RESET_B", "CLK", "recovery_rising", "rise_constraint", "rise", grid, grid, "Q"),
              Arc("delay", "Q", "CLK", "rising_edge", "cell_rise", "rise", grid, grid, "Q")]
-    item = SimpleNamespace(arcs=arcs, kit_cell=SimpleNamespace(name="cell"))
-    medians = dict(PLAIN_MEDIANS, hold=25.01, recovery=25.0)
-    found = study.class_tables([item], compare.missed_classes(medians))
-    print(f"hold at 25.01 % and recovery at 25.0 %: {[entry['arc'] for entry in found]}")
-    assert [entry["arc"] for entry in found] == ["hold_CLK_D_rise_constraint", "hold_CLK_D_fall_constraint"]
-    assert found[0]["table"] == ["D", "CLK", "hold_rising", "rise_constraint"] and found[0]["median"] == 25.01
+    item = SimpleNamespace(arcs=arcs, kit_cell=SimpleNamespace(name=CELL))
+    found = (table_entries(HOLD, "fall_constraint", [25.01]) + table_entries(HOLD, "rise_constraint", [25.0])
+             + table_entries("CLK->RESET_B recovery_rising", "rise_constraint", [-30.0]))
+    missed = study.median_tables([item], compare.missed_tables(found))
+    print(f"hold fall at 25.01 %, hold rise at 25.0 % and recovery at -30 %: {[entry['arc'] for entry in missed]}")
+    assert [entry["arc"] for entry in missed] == ["hold_CLK_D_fall_constraint", "recovery_CLK_RESET_B_rise_constraint"]
+    assert missed[0]["table"] == ["D", "CLK", "hold_rising", "fall_constraint"]
+    assert missed[0]["median"] == pytest.approx(25.01) and missed[0]["class"] == "hold"
+    assert missed[0]["by"] == "kit median" and missed[1]["median"] == pytest.approx(30.0)
 
 
 def test_a_plain_library_is_compared_without_the_tables_never_characterised():
@@ -228,11 +248,12 @@ def test_a_plain_library_is_compared_without_the_tables_never_characterised():
     removal = {"cell": CELL, "arc": "removal_CLK_RESET_B_rise_constraint", "by": "refinement",
                "table": ["RESET_B", "CLK", "removal_rising", "rise_constraint"]}
     print("a library without its removal table, which the refinement left out")
-    medians = study.plain_medians(KIT, CASES / "compare_written_lacks_table.lib", [CELL], [removal])
-    assert "removal" not in medians and "recovery" in medians
+    found = study.plain_entries(KIT, CASES / "compare_written_lacks_table.lib", [CELL], [removal])
+    groups = {entry.group for entry in found}
+    assert "removal" not in groups and "recovery" in groups
     print("without that record the missing table fails")
     with pytest.raises(CompareError, match="lacks"):
-        study.plain_medians(KIT, CASES / "compare_written_lacks_table.lib", [CELL], [])
+        study.plain_entries(KIT, CASES / "compare_written_lacks_table.lib", [CELL], [])
 
 
 def test_each_cells_medians_in_the_report():

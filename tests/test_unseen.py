@@ -497,9 +497,9 @@ def test_a_plain_library_keeps_its_own_left_out_rows(tmp_path):
              "table": ["D", "CLK", "hold_rising", "rise_constraint"]}
     plain.with_suffix(".json").write_text(json.dumps({"left_out_tables": [entry]}))
     listed = unseen.left_out_key("tt_025C_1v80", CELL, entry["arc"], plain=True)
-    print(f"a plain row is {listed}, and its reason names the class median")
+    print(f"a plain row is {listed}, and its reason names the table's kit median")
     assert listed == f"unmet:left_out:plain/tt_025C_1v80/{CELL}/{entry['arc']}"
-    assert unseen.left_out_reason(entry) == "the hold class is 32.0 % from the kit's tables at the median"
+    assert unseen.left_out_reason(entry) == "the table is 32.0 % from the kit's table at the median"
     stale = unseen.left_out_key("tt_025C_1v80", CELL, "setup_CLK_D_rise_constraint", plain=True)
     extraction = unseen.left_out_key("tt_025C_1v80", CELL, "setup_CLK_D_rise_constraint")
     rows = {listed: "", stale: "", extraction: ""}

@@ -46,8 +46,8 @@ while it rebuilds the CI sample, the plain library included, from nothing, then 
 checks, signs the sample off with `signoff run signoff/sample.toml` and the plain library with
 `signoff run signoff/plain.toml`, and prints `signoff/pending`. The plain library is written by
 arc. Its constraint grids are refined on the kit's plain SPICE, as the extraction's are refined
-on the extraction. Each constraint class that misses its kit median is left out of it, and
-`signoff/pending` lists each of its tables with the class's measured median.
+on the extraction. Each constraint table that misses its kit median is left out of it, and
+`signoff/pending` lists it with its measured median.
 
 ### Running a study
 
