@@ -185,6 +185,10 @@ library ("aver_reset__tt_025C_1v80") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.001331353889;
             timing () {
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.01000000000, 0.03730000000, 0.09190000000, 0.5000000000, 1.500000000");
+                    values("0.1291562556, 0.1309284784, 0.1531666784, 0.8333333300, 2.500000000");
+                }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
@@ -206,11 +210,17 @@ library ("aver_reset__tt_025C_1v80") {
             rise_capacitance : 0.001091686667;
             timing () {
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.01000000000, 0.5000000000, 1.500000000");
-                    index_2("0.01000000000, 0.5000000000, 1.500000000");
-                    values("0.08436036289, 0.2894240742, 0.5532381144", \
-                        "0.01750812645, 0.2193884356, 0.4868997205", \
-                        "0.007772907554, 0.2073923692, 0.4750014429");
+                    index_1("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.6111000000, 0.8333000000, 1.055500000, 1.500000000");
+                    index_2("0.01000000000, 0.06440000000, 0.1733000000, 0.2822000000, 0.5000000000, 0.8333000000, 1.500000000");
+                    values("0.08436036289, 0.1083175679, 0.1591967832, 0.2075523332, 0.2894240742, 0.3911096751, 0.5532381144", \
+                        "0.06548476349, 0.08947402241, 0.1406620434, 0.1889556317, 0.2701712780, 0.3715296665, 0.5338581988", \
+                        "0.04529597019, 0.06921257825, 0.1204497946, 0.1681094736, 0.2490865740, 0.3505349615, 0.5144340584", \
+                        "0.03272854985, 0.05678085512, 0.1078006077, 0.1551360401, 0.2358257581, 0.3373704793, 0.5022655384", \
+                        "0.01750812645, 0.04201950184, 0.09267035945, 0.1392280748, 0.2193884356, 0.3210148849, 0.4868997205", \
+                        "0.01269122630, 0.03737572093, 0.08789255879, 0.1341496134, 0.2141633833, 0.3157700685, 0.4818454957", \
+                        "0.006724806931, 0.03171172374, 0.08215647314, 0.1280758346, 0.2077164041, 0.3090599410, 0.4754306649", \
+                        "0.004538546620, 0.02967935887, 0.07997596043, 0.1256941785, 0.2051007871, 0.3063110639, 0.4727942049", \
+                        "0.007772907554, 0.03277103535, 0.08285417469, 0.1282804534, 0.2073923692, 0.3083842597, 0.4750014429");
                 }
                 related_pin : "CLK";
                 timing_type : "setup_rising";
