@@ -558,13 +558,19 @@ Later findings
      - The row of the table in ``signoff/pending``
    * - 15
      - The clear arc's ``fall_transition`` of dfrtp_1 took the slew of the state slowest in
-       delay, up to 10 % short of the CLK-high state at tt_100C_1v80
+       delay, 10 % short of the CLK-high state at tt_100C_1v80 in the sample of commit 73064fa
      - high
      - Each delay and transition table takes its own largest state, and the screen carries both
      - ``test_the_clear_fall_transition_holds_every_state``
    * - 16
-     - The plain library kept the kit's 3 x 3 grid, and its setup on a falling D at (0.157,
-       0.0115) ns stood 16.4 ps above a direct search, against 2.43 ps
+     - On the kit's 3 x 3 grid, the plain library of commit e909043 wrote setup on a falling D
+       at (0.157, 0.0115) ns 16.71 ps above a direct search, against 2.41 ps
      - medium
      - ``make refine-plain`` refines the plain grids on the plain SPICE
      - The plain case in ``tests/cases/probe_points.toml``
+   * - 17
+     - In the plain build of commit b2e1b05 the setup class passed at 24.5 % with its rising-D
+       table at 34.8 %, and signoff found the constraints 26.6 % from the kit
+     - medium
+     - Each plain table meets its own kit median or is left out
+     - ``test_the_study_leaves_out_each_plain_table_that_misses``
