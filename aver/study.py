@@ -278,9 +278,8 @@ def fresh_record(root, base, cell):
 
 
 def median_tables(items, missed):
-    """The records of every constraint table of the characterisers of items that missed
-    holds, {(cell, group name, table kind): median in percent}, with each table's key and
-    class."""
+    """The records of the constraint tables of the characterisers of items that missed lists,
+    {(cell, group name, table kind): median in percent}, each with its table key and class."""
     found = []
     for item in items:
         for arc in item.arcs:

@@ -613,8 +613,8 @@ def direct_limits(root, corner_name, cell, plain=False, library=None, left_out=(
 
     The gate points come from the grid of each table as library writes it, beside the
     kit's old points and the further points that the refinement gave the base corner's
-    table. Each point moved off a probe, each kit point dropped
-    and each further point is printed. The arcs named in left_out are not searched. A
+    table. Each point moved off a probe, each kit point dropped and each further point
+    is printed. The arcs named in left_out are not searched. A
     further point of an arc that the cell lacks fails. Returns (arc, {point: (value in s,
     state label)}) for each other constraint arc, as search_slews does, the time unit in
     s, and {arc name: {slews: gate kind}}.

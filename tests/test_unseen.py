@@ -627,6 +627,17 @@ def searched_slews(found):
     return sorted(characterise.slews_of(arc, point) for arc, by_point in found for point in by_point)
 
 
+def test_the_plain_library_takes_the_further_points_of_its_own_grid_file(tmp_path, monkeypatch):
+    root, _ = gate_root(tmp_path, monkeypatch, FURTHER_ROWS)
+    print("the extraction's further points do not judge the plain library")
+    found, _, _ = unseen.direct_limits(root, "tt_025C_1v80", CELL, True, WRITTEN)
+    assert (0.755, 0.01) not in searched_slews(found)
+    print("the plain grid file's own further points do")
+    grid.write_grids(root, {}, gates={"tt_025C_1v80": {CELL: {SETUP: EDGES}}}, plain=True)
+    found, _, gates = unseen.direct_limits(root, "tt_025C_1v80", CELL, True, WRITTEN)
+    assert {(0.755, 0.01), (0.01, 0.755)} <= set(searched_slews(found))
+
+
 def test_direct_limits_judges_the_further_points_apart(tmp_path, monkeypatch, capsys):
     root, _ = gate_root(tmp_path, monkeypatch, FURTHER_ROWS)
     found, time_unit, gates = unseen.direct_limits(root, "tt_025C_1v80", CELL, False, WRITTEN)
