@@ -28,27 +28,27 @@ At every point the two searches ran their trials at the same skews, with the sam
 
 ## Searches of the CI sample
 
-Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study run of commit 2bcc209, 2026-12-21 22:34 UTC and commit 2bcc209, 2026-12-21 22:47 UTC and commit 2bcc209, 2026-12-21 23:00 UTC and commit 2bcc209, 2026-12-21 23:07 UTC left for the libraries of the CI sample and their unseen points. A point is one searched point. For the other states it is one trial at the first state's limit, with the search that follows where the state fails there. Transients count every trial, the reference trial at 5 ns included, which a point shares with the point before it in its deck where both have one launching slew. A doubling is one widening of a warm bracket whose end did not hold.
+Counted by `python -m aver bench --budget` from the job records under `build/runs/` that the study run of commit 9fefea5, 2026-12-22 17:28 UTC and commit 9fefea5, 2026-12-22 17:36 UTC and commit 9fefea5, 2026-12-22 17:42 UTC and commit 9fefea5, 2026-12-22 17:49 UTC left for the libraries of the CI sample and their unseen points. A point is one searched point. For the other states it is one trial at the first state's limit, with the search that follows where the state fails there. Transients count every trial, the reference trial at 5 ns included, which a point shares with the point before it in its deck where both have one launching slew. A doubling is one widening of a warm bracket whose end did not hold.
 
 | Kind | Jobs | Points | Searches | Transients | Transients a point | Doublings |
 |---|---|---|---|---|---|---|
-| Table corners, first state | 24 | 78 | 78 | 1246 | 16.0 | 0 |
-| Inner points, kept states | 48 | 893 | 893 | 7220 | 8.1 | 637 |
+| Table corners, first state | 23 | 74 | 74 | 1174 | 15.9 | 0 |
+| Inner points, kept states | 53 | 1301 | 1301 | 10614 | 8.2 | 1114 |
 | Kit points of an aged corner, kept states | 18 | 56 | 56 | 584 | 10.4 | 3 |
-| Other states at the table corners | 146 | 304 | 91 | 1428 | 4.7 | 157 |
-| Unseen points, first state | 28 | 317 | 317 | 2364 | 7.5 | 103 |
-| Other states at the unseen points | 118 | 969 | 38 | 2105 | 2.2 | 108 |
+| Other states at the table corners | 144 | 300 | 88 | 1377 | 4.6 | 152 |
+| Unseen points, first state | 27 | 327 | 327 | 2429 | 7.4 | 97 |
+| Other states at the unseen points | 115 | 999 | 38 | 2162 | 2.2 | 108 |
 
 A warm search may take 8 transients up to its pushout limit, the reference trial included, and 2 more for its pass-fail limit, on average over its kind. A search at the kit's points of an aged corner, from 50 ps either side of the fresh value, may take 12 and 2, and a cold search 18 and 4.
 
 | Kind | Bracket | Searches | Transients a search to the pushout limit | Pass-fail transients a search | Doublings a search | Within budget |
 |---|---|---|---|---|---|---|
-| Table corners, first state | cold | 78 | 13.1 | 2.8 | 0.00 | yes |
-| Inner points, kept states | cold | 20 | 6.2 | 0.6 | 0.00 | yes |
-| Inner points, kept states | warm | 873 | 6.0 | 2.1 | 0.73 | no |
+| Table corners, first state | cold | 74 | 13.3 | 2.6 | 0.00 | yes |
+| Inner points, kept states | cold | 21 | 6.5 | 0.7 | 0.00 | yes |
+| Inner points, kept states | warm | 1280 | 6.4 | 1.8 | 0.87 | yes |
 | Kit points of an aged corner, kept states | warm | 56 | 8.4 | 2.0 | 0.05 | no |
-| Other states at the table corners | warm | 91 | 8.0 | 2.1 | 1.73 | no |
-| Unseen points, first state | warm | 317 | 5.6 | 1.8 | 0.32 | yes |
+| Other states at the table corners | warm | 88 | 8.0 | 1.9 | 1.73 | no |
+| Unseen points, first state | warm | 327 | 5.6 | 1.8 | 0.30 | yes |
 | Other states at the unseen points | warm | 38 | 12.0 | 0.4 | 2.84 | no |
 
 ## CI budget
@@ -57,20 +57,20 @@ The CI runs on 2 cores and may take 45 minutes of wall time. Each cell at each c
 
 | Library | Cell | Characterisation, core-minutes | Budget | Unseen points, core-minutes | Budget | Within budget |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 30.8 | 15 | 7.9 | 5 | no |
-| tt_100C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 17.9 | 15 | 7.9 | 5 | no |
-| tt_100C_1v80_vth_10y on the extraction | sky130_fd_sc_hd__dfrtp_1 | 15.2 | 15 | 8.1 | 5 | no |
-| tt_025C_1v80 on the kit's plain SPICE | sky130_fd_sc_hd__dfrtp_1 | 10.7 | 15 | 2.6 | 5 | yes |
-| The CI sample | | 74.6 | | 26.5 | | |
+| tt_025C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 14.4 | 15 | 6.2 | 5 | no |
+| tt_100C_1v80 on the extraction | sky130_fd_sc_hd__dfrtp_1 | 11.4 | 15 | 4.1 | 5 | yes |
+| tt_100C_1v80_vth_10y on the extraction | sky130_fd_sc_hd__dfrtp_1 | 7.8 | 15 | 4.6 | 5 | yes |
+| tt_025C_1v80 on the kit's plain SPICE | sky130_fd_sc_hd__dfrtp_1 | 10.5 | 15 | 1.4 | 5 | yes |
+| The CI sample | | 44.1 | | 16.3 | | |
 
 | CI stage | What it runs | Wall minutes |
 |---|---|---|
-| tests | `make test`, beside the sample build | 16.6 |
-| sample | `make sample`, the libraries above with their unseen points | 54.0 |
-| check | `make check`, the own checks with the timed paths | 5.2 |
-| signoff | `signoff run` on `signoff/sample.toml` and `signoff/plain.toml` | 3.8 |
-| CI | the longer of tests and sample, then check and signoff | 63.0 |
+| tests | `make test`, beside the sample build | 9.8 |
+| sample | `make sample`, the libraries above with their unseen points | 32.2 |
+| check | `make check`, the own checks with the timed paths | 2.6 |
+| signoff | `signoff run` on `signoff/sample.toml` and `signoff/plain.toml` | 2.0 |
+| CI | the longer of tests and sample, then check and signoff | 36.9 |
 
-The CI stages took 63.0 minutes against a budget of 45, which is past it. The set-up before the first stage is left out. On 2 cores the sample's 101.0 core-minutes need at least 50.5 minutes of its 54.0.
+The CI stages took 36.9 minutes against a budget of 45, which is within it. The set-up before the first stage is left out. On 2 cores the sample's 60.4 core-minutes need at least 30.2 minutes of its 32.2.
 
-The largest ngspice run of the CI sample, tt_100C_1v80_vth_10y/sky130_fd_sc_hd__dfrtp_1/delay_CLK_Q_cell_rise.s1.screen, peaked at 44.2 MB of resident memory against a budget of 100 MB a worker, which is within it. `spice.run` reads each run's high-water mark from `/proc` every 0.1 s while it runs.
+The largest ngspice run of the CI sample, tt_100C_1v80_vth_10y/sky130_fd_sc_hd__dfrtp_1/delay_CLK_Q_cell_rise.s0.table, peaked at 44.1 MB of resident memory against a budget of 100 MB a worker, which is within it. `spice.run` reads each run's high-water mark from `/proc` every 0.1 s while it runs.
