@@ -141,4 +141,5 @@ def missed_tables(found):
     for entry in found:
         if entry.group in CONSTRAINT_CLASSES:
             errors.setdefault((entry.cell, entry.arc, entry.kind), []).append(abs(entry.error_pct))
-    return {key: median(values) for key, values in errors.items() if not median(values) <= CLASS_LIMIT_PCT}
+    medians = {key: median(values) for key, values in errors.items()}
+    return {key: value for key, value in medians.items() if not value <= CLASS_LIMIT_PCT}

@@ -594,6 +594,7 @@ def print_cost(root, grids):
     its libraries.
     """
     total = 0.0
+    paths = {}
     for plain, libraries in ((False, project.SAMPLE), (True, project.PLAIN)):
         own, gates = grids[plain]
         for corner, cells in libraries.items():
@@ -601,7 +602,11 @@ def print_cost(root, grids):
             kit = KitLibrary.load(project.kit_path(corner))
             base = project.base_corner(corner)
             for cell in cells:
-                path = refined_netlist(cell, base, root, plain)
+                # Extract a cell once, since its extraction is the same at every corner
+                key = (cell, base) if plain else (cell,)
+                if key not in paths:
+                    paths[key] = refined_netlist(cell, base, root, plain)
+                path = paths[key]
                 items.append(characterise.Characteriser(kit, kit.cell(cell), project.CORNERS[corner], path, root,
                                                         netlist.read(path, cell).ports,
                                                         grids=own.get(base, {}).get(cell)))
